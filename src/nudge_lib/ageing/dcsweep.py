@@ -1,0 +1,61 @@
+"""R3 and R5 of one NMOS by a DC sweep of that device alone (its model card, l and nfin), at the
+corner's voltage and temperature, Vgs = VDD.
+
+R3 = dVds/dId as Vds -> 0: the least-squares slope of Vds against Id over 0 to 20 mV.
+R5 = VDD / Id(Vds = VDD).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from nudge_lib.spice.run import Job, render
+
+TRIODE_MAX_V = 0.020     # V, the top of the least-squares fit for R3
+SWEEP_STEP_V = 0.001     # V
+
+
+@dataclass
+class Resistances:
+    device: str
+    r3: float            # ohm
+    r5: float            # ohm
+
+    @property
+    def x(self) -> float:
+        return self.r3 / self.r5
+
+
+def sweep_job(device: str, model: str, l: str, nfin: str, vdd: float, temp: float, model_file: str) -> Job:
+    deck = render("dc_sweep.sp", device=device, model=model, l=l, nfin=nfin, vdd=f"{vdd:g}",
+                  temp=f"{temp:g}", model_file=model_file, vstep=f"{SWEEP_STEP_V:g}")
+    return Job(f"dc sweep {device} {model} l={l} nfin={nfin}", deck, {}, [], data_file="sweep.txt")
+
+
+def op_job(device: str, model: str, l: str, nfin: str, vdd: float, temp: float, model_file: str,
+           vd1: float = 0.005, vd2: float = 0.015) -> Job:
+    deck = render("dc_op.sp", device=device, model=model, l=l, nfin=nfin, vdd=f"{vdd:g}",
+                  temp=f"{temp:g}", model_file=model_file, vd1=f"{vd1:g}", vd2=f"{vd2:g}")
+    return Job(f"dc op {device} {model} l={l} nfin={nfin}", deck, {}, ["id1", "id2", "id5"])
+
+
+def resistances(device: str, sweep_text: str, vdd: float) -> Resistances:
+    """R3 and R5 from the sweep's wrdata text (columns: Vds, Id)."""
+    rows = [ln.split() for ln in sweep_text.splitlines() if ln.strip()]
+    try:
+        data = np.array([[float(a), float(b)] for a, b in rows])
+    except ValueError as e:
+        raise ValueError(f"{device}: unreadable DC sweep data") from e
+    v, i = data[:, 0], data[:, 1]
+    low = v <= TRIODE_MAX_V + 1e-12
+    if low.sum() < 3:
+        raise ValueError(f"{device}: fewer than 3 sweep points below {TRIODE_MAX_V * 1e3:g} mV")
+    r3 = float(np.polyfit(i[low], v[low], 1)[0])
+    top = np.argmin(abs(v - vdd))
+    if abs(v[top] - vdd) > 1e-6:
+        raise ValueError(f"{device}: the sweep does not reach VDD = {vdd} V")
+    r5 = float(vdd / i[top])
+    if not (r3 > 0 and r5 > 0):
+        raise ValueError(f"{device}: R3 = {r3} ohm, R5 = {r5} ohm: not a conducting NMOS")
+    return Resistances(device, r3, r5)

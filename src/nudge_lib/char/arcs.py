@@ -1,0 +1,224 @@
+"""Clock-edge arcs of flip-flops: decks, runs and tables.
+
+One deck a grid point and side state: three clock edges with the header's
+normalized_driver_waveform; the first sets the state, the second makes the output fall and the third
+makes it rise. Delays are measured between the header's input and output thresholds, slews between
+its slew thresholds times slew_derate_from_library. The output must take the new value (within 10%
+of its rail after the edge, at the other rail before it), else the run is an error.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from nudge_lib.char.logic import evaluate, identifiers
+from nudge_lib.header import Header
+from nudge_lib.spice.run import Job, SpiceError, render
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DATA_SLEW = 10.0       # ps, the slew of the data inputs (they switch far from the clock edges)
+SETTLE_PS = 300.0      # ps added to each half period beyond the clock edge itself
+SETTLE_PS_PER_FF = 15.0
+
+
+@dataclass
+class EdgeArc:
+    """A rising_edge or falling_edge arc of a flip-flop output."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str | None
+    fall_states: list[dict[str, int]]    # side-input values that make the output fall at the edge
+    rise_states: list[dict[str, int]]
+    ports: list[str] = field(default_factory=list)
+    waveform: str | None = None          # the related pin's driver_waveform_rise name
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}/{self.pin}/{self.related_pin}/{self.timing_type}"
+
+
+class ArcError(ValueError):
+    """An arc the characteriser cannot plan."""
+
+
+def plan_edge_arcs(cell: str, iface, ports: list[str]) -> list[EdgeArc]:
+    """Every rising_edge/falling_edge arc of a cell with an ff group, with its side states.
+
+    Side states are every assignment of the data inputs that the arc's `when` allows; the next
+    state (ff next_state) decides whether the output falls or rises at the edge.
+    """
+    ffs = list(iface.groups("ff"))
+    if len(ffs) != 1:
+        raise ArcError(f"{cell}: edge arcs need exactly one ff group, found {len(ffs)}")
+    ff = ffs[0]
+    state, state_n = [a.strip() for a in ff.args[0].split(",")] if len(ff.args) == 1 else ff.args
+    next_state = ff.attr("next_state")
+    clocked_on = ff.attr("clocked_on")
+    if ff.attr("clear", None) or ff.attr("preset", None):
+        raise ArcError(f"{cell}: ff with clear or preset is not planned yet")
+    inputs = [p.args[0] for p in iface.groups("pin") if p.attr("direction") == "input"]
+    clocks = identifiers(clocked_on)
+    data = [p for p in inputs if p not in clocks]
+    arcs: list[EdgeArc] = []
+    for pin in iface.groups("pin"):
+        if pin.attr("direction") != "output":
+            continue
+        func = pin.attr("function")
+        for t in pin.groups("timing"):
+            ttype = t.attr("timing_type")
+            if ttype not in ("rising_edge", "falling_edge"):
+                continue
+            related = t.attr("related_pin")
+            when = t.attr("when", None)
+            fall, rise = [], []
+            for bits in itertools.product((0, 1), repeat=len(data)):
+                values = dict(zip(data, bits))
+                if when and not evaluate(when, values):
+                    continue
+                nxt = evaluate(next_state, values)
+                out = evaluate(func, {state: nxt, state_n: 1 - nxt})
+                (rise if out else fall).append(values)
+            if not fall or not rise:
+                raise ArcError(f"{cell}/{pin.args[0]}: no side state makes the output both fall and rise")
+            related_pin = iface.group("pin", related)
+            arcs.append(EdgeArc(cell, pin.args[0], related, ttype, when, fall, rise, ports,
+                                related_pin.attr("driver_waveform_rise", None)))
+    return arcs
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
+
+
+def _edge(head: Header, name: str | None, slew: float, t0: float, v0: float, v1: float):
+    times, levels = head.driver_times(name, slew)
+    return [(t0 + t, v0 + (v1 - v0) * lv) for t, lv in zip(times, levels)]
+
+
+def half_period(head: Header, name, slew: float, load_ff: float) -> float:
+    times, _ = head.driver_times(name, slew)
+    return float(times[-1]) + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
+
+
+def edge_job(head: Header, arc: EdgeArc, slew: float, load_ff: float, k: int,
+             netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> Job:
+    """The deck for one grid point and the k-th pair of side states."""
+    vdd = head.vdd
+    fall_state = arc.fall_states[k % len(arc.fall_states)]
+    rise_state = arc.rise_states[k % len(arc.rise_states)]
+    H = half_period(head, arc.waveform, slew, load_ff)
+    rising = arc.timing_type == "rising_edge"
+    lo, hi = (0.0, vdd) if rising else (vdd, 0.0)
+    t0 = 10.0
+    edges = [t0, t0 + 2 * H, t0 + 4 * H]            # the active edges
+    clk: list[tuple[float, float]] = [(0.0, lo)]
+    for t in edges:
+        clk += _edge(head, arc.waveform, slew, t, lo, hi)
+        clk += _edge(head, arc.waveform, slew, t + H, hi, lo)
+    sources = [f"V{arc.related_pin} {arc.related_pin} 0 PWL({_pwl(clk)})"]
+    # Data: the rise state before edge 0, the fall state before edge 1, the rise state before edge 2,
+    # each set in the middle of the inactive phase.
+    states = [rise_state, fall_state, rise_state]
+    data_pins = sorted(set(fall_state) | set(rise_state))
+    for p in data_pins:
+        pts = [(0.0, vdd * states[0][p])]
+        for e in range(1, 3):
+            t = edges[e] - 0.5 * H
+            pts += [(t, vdd * states[e - 1][p]), (t + DATA_SLEW / 0.8, vdd * states[e][p])]
+        sources.append(f"V{p} {p} 0 PWL({_pwl(pts)})")
+    th = head.thresholds
+    deck = render(
+        "flop_edge.sp",
+        cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
+        slew_ps=f"{slew:g}", load_ff=f"{load_ff:g}", model_file=model_file, netlist=netlist_name,
+        temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+        ports=" ".join(arc.ports), tstep="0.5", tstop=f"{edges[2] + H:.6g}",
+        t_fall=f"{edges[1]:.6g}", t_fall_end=f"{edges[1] + H - 1:.6g}",
+        t_rise=f"{edges[2]:.6g}", t_rise_end=f"{edges[2] + H - 1:.6g}",
+        vin_edge=f"{vdd * (th['input_threshold_pct_rise'] if rising else th['input_threshold_pct_fall']) / 100:.6g}",
+        clk_edge="RISE" if rising else "FALL",
+        vout_fall=f"{vdd * th['output_threshold_pct_fall'] / 100:.6g}",
+        vout_rise=f"{vdd * th['output_threshold_pct_rise'] / 100:.6g}",
+        vslew_lo=f"{vdd * th['slew_lower_threshold_pct_fall'] / 100:.6g}",
+        vslew_hi=f"{vdd * th['slew_upper_threshold_pct_fall'] / 100:.6g}",
+    )
+    measures = ["v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES]
+    return Job(f"{arc.key}{tag} slew={slew:g}ps load={load_ff:g}fF state={k}", deck,
+               {netlist_name: netlist_text}, measures)
+
+
+def edge_values(head: Header, job: Job, result: dict) -> dict[str, float]:
+    """Table values in ps from one run; the output must take the new value."""
+    m = result["measures"]
+    vdd = head.vdd
+    checks = {"v_before_fall": vdd, "v_after_fall": 0.0, "v_before_rise": 0.0, "v_after_rise": vdd}
+    for name, rail in checks.items():
+        if abs(m[name] - rail) > 0.1 * vdd:
+            raise SpiceError(f"{job.name}: output at {m[name]:.3f} V where {name} expects {rail:g} V "
+                             f"(the output did not take the new value)", job.deck)
+    ps = 1e12
+    return {
+        "cell_fall": m["cell_fall"] * ps,
+        "cell_rise": m["cell_rise"] * ps,
+        "fall_transition": m["fall_transition"] * ps * head.slew_derate,
+        "rise_transition": m["rise_transition"] * ps * head.slew_derate,
+    }
+
+
+def slowest(values_per_state: list[dict[str, float]]) -> dict[str, float]:
+    """The slowest side state's value of each table (delays and their slews from the same state).
+
+    A delay table takes the state with the largest delay; its transition table takes the slew of
+    that same state.
+    """
+    if not values_per_state:
+        raise ValueError("no side state to pick from")
+    out: dict[str, float] = {}
+    for delay, slew in (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")):
+        worst = max(values_per_state, key=lambda v: v[delay])
+        out[delay] = worst[delay]
+        out[slew] = worst[slew]
+    return out
+
+
+def n_states(arc: EdgeArc) -> int:
+    return max(len(arc.fall_states), len(arc.rise_states))
+
+
+def grid_tables(head, arc, idx1, idx2, runner, netlist_name, netlist_text, model_file, tag=""):
+    """Run every grid point and side state; tables of the slowest side state."""
+    jobs, where = [], []
+    for a, s in enumerate(idx1):
+        for b, c in enumerate(idx2):
+            for k in range(n_states(arc)):
+                jobs.append(edge_job(head, arc, s, c, k, netlist_name, netlist_text, model_file, tag))
+                where.append((a, b))
+    results = runner.run(jobs, progress=f"{arc.key}{tag} grid {len(idx1)}x{len(idx2)}")
+    per_point: dict[tuple[int, int], list[dict[str, float]]] = {}
+    for job, res, ab in zip(jobs, results, where):
+        per_point.setdefault(ab, []).append(edge_values(head, job, res))
+    tables = {t: np.zeros((len(idx1), len(idx2))) for t in TABLES}
+    for (a, b), vals in per_point.items():
+        worst = slowest(vals)
+        for t in TABLES:
+            tables[t][a, b] = worst[t]
+    return tables
+
+
+def point_values(head, arc, points, runner, netlist_name, netlist_text, model_file, tag=""):
+    """Simulated values (slowest side state) at arbitrary (slew, load) points."""
+    jobs, owner = [], []
+    for n, (s, c) in enumerate(points):
+        for k in range(n_states(arc)):
+            jobs.append(edge_job(head, arc, s, c, k, netlist_name, netlist_text, model_file, tag))
+            owner.append(n)
+    results = runner.run(jobs, progress=f"{arc.key}{tag} {len(points)} points")
+    per: dict[int, list] = {}
+    for job, res, n in zip(jobs, results, owner):
+        per.setdefault(n, []).append(edge_values(head, job, res))
+    return [slowest(per[n]) for n in range(len(points))]

@@ -1,0 +1,139 @@
+"""Characterise one cell at one corner (design review D2: the unit of work).
+
+Reads the project header and the cell's kit interface, plans every arc, runs the grid and the
+between-point checks, refines where linear interpolation misses by more than 2% or 1 ps (at most
+three splits per axis, counted), measures input capacitance and returns a record from which the
+Liberty is written. An arc that fails a run or cannot reach the interpolation target is left out
+and carries its reason.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from nudge_lib import header as hdr
+from nudge_lib import kit
+from nudge_lib.char import arcs as arcmod
+from nudge_lib.char import caps as capmod
+from nudge_lib.char import grid
+from nudge_lib.spice.run import Runner, SpiceError
+
+NETLIST_NAME = "cell.sp"
+
+
+@dataclass
+class ArcResult:
+    key: tuple[str, str, str]            # (pin, related_pin, timing_type)
+    template: str
+    index_1: list[float]
+    index_2: list[float]
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)
+    splits: tuple[int, int] = (0, 0)
+    worst_check_miss_ps: float | None = None    # the largest (interp - sim) - bound at the last checks
+    worst_check_error: str = ""
+    left_out: str | None = None
+
+    def as_dict(self) -> dict:
+        return {
+            "key": list(self.key), "template": self.template, "index_1": self.index_1,
+            "index_2": self.index_2, "tables": self.tables, "splits": list(self.splits),
+            "worst_check_miss_ps": self.worst_check_miss_ps,
+            "worst_check_error": self.worst_check_error, "left_out": self.left_out,
+        }
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    arcs: list[ArcResult]
+    caps: dict[str, tuple[float, float]]
+    left_out: dict[str, str] = field(default_factory=dict)
+
+    def as_dict(self) -> dict:
+        return {"cell": self.cell, "corner": self.corner, "arcs": [a.as_dict() for a in self.arcs],
+                "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out}
+
+
+def _template_of(iface, arc) -> str:
+    pin = iface.group("pin", arc.pin)
+    for t in pin.groups("timing"):
+        if t.attr("related_pin") == arc.related_pin and t.attr("timing_type") == arc.timing_type:
+            for g in t.groups():
+                if g.type in arcmod.TABLES:
+                    return g.name
+    raise kit.KitError(f"{arc.key}: no table template in the kit's timing group")
+
+
+def _template_index(head, name):
+    tpl = head.template(name)
+    vals = []
+    for axis in ("index_1", "index_2"):
+        c = tpl.complex(axis)
+        vals.append([float(v) for v in c.numbers()])
+    return vals
+
+
+def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
+    template = _template_of(iface, arc)
+    idx1, idx2 = _template_index(head, template)
+    result = ArcResult((arc.pin, arc.related_pin, arc.timing_type), template, idx1, idx2)
+    splits = (0, 0)
+    while True:
+        tables = arcmod.grid_tables(head, arc, idx1, idx2, runner, NETLIST_NAME, netlist_text,
+                                    model_file, tag)
+        checks = grid.check_points(idx1, idx2)
+        sims = arcmod.point_values(head, arc, [(c.x1, c.x2) for c in checks], runner, NETLIST_NAME,
+                                   netlist_text, model_file, tag + " checks")
+        misses = []
+        worst, worst_text = -np.inf, ""
+        for c, sim in zip(checks, sims):
+            m_point = -np.inf
+            for kind in arcmod.TABLES:
+                table_value = grid.interp2(idx1, idx2, tables[kind], c.x1, c.x2)
+                m = grid.miss(table_value, sim[kind])
+                if m > worst:
+                    worst = m
+                    worst_text = (f"{kind} at slew {c.x1:g} ps, load {c.x2:g} fF: table {table_value:.3f} ps, "
+                                  f"ngspice {sim[kind]:.3f} ps")
+                m_point = max(m_point, m)
+            misses.append(m_point)
+        result.index_1, result.index_2 = list(idx1), list(idx2)
+        result.tables = {k: v.tolist() for k, v in tables.items()}
+        result.splits = splits
+        result.worst_check_miss_ps = float(worst)
+        result.worst_check_error = worst_text
+        if max(misses) <= 0:
+            return result
+        try:
+            idx1, idx2, splits = grid.refine_step(idx1, idx2, checks, misses, splits)
+        except grid.SplitLimit as e:
+            result.left_out = f"{e}; worst check: {worst_text}"
+            return result
+
+
+def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | None = None,
+                 tag: str = "", with_caps: bool = True) -> CellResult:
+    head = hdr.project_header(corner)
+    iface = hdr.cell_interface(corner, cell)
+    ports = kit.cell_ports(cell)
+    netlist_text = netlist_text if netlist_text is not None else kit.cell_netlist(cell)
+    model_file = kit.model_path(corner)
+    arcs = arcmod.plan_edge_arcs(cell, iface, ports)
+    out = CellResult(cell, corner, [], {})
+    for arc in arcs:
+        try:
+            out.arcs.append(characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag))
+        except SpiceError as e:
+            out.left_out["/".join((arc.pin, arc.related_pin, arc.timing_type))] = str(e)
+    if with_caps:
+        inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
+        jobs = []
+        for pin in inputs:
+            p = iface.group("pin", pin)
+            jobs.append(capmod.cap_job(head, cell, ports, pin, inputs, {}, p.attr("driver_waveform_rise", None),
+                                       NETLIST_NAME, netlist_text, model_file))
+        for pin, res in zip(inputs, runner.run(jobs, progress=f"{cell} capacitance")):
+            out.caps[pin] = capmod.cap_values(head, res)
+    return out

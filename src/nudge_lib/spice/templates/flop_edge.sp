@@ -1,0 +1,23 @@
+* nudge-lib: ${cell} ${related_pin} -> ${pin} (${timing_type}), ${related_pin} slew ${slew_ps} ps, load ${load_ff} fF
+* Three clock edges: the first sets the state; the data captured at the edges at ${t_fall} ps and ${t_rise} ps
+* make ${pin} fall and rise.
+.include "${model_file}"
+.include "${netlist}"
+.temp ${temp}
+.option klu
+VVDD VDD 0 ${vdd}
+VVSS VSS 0 0
+${sources}
+X1 ${ports} ${cell}
+CLOAD ${pin} 0 ${load_ff}f
+.tran ${tstep}p ${tstop}p
+* Values before and after each measured edge: the output must take the new value.
+.meas tran v_before_fall FIND v(${pin}) AT=${t_fall}p
+.meas tran v_after_fall FIND v(${pin}) AT=${t_fall_end}p
+.meas tran v_before_rise FIND v(${pin}) AT=${t_rise}p
+.meas tran v_after_rise FIND v(${pin}) AT=${t_rise_end}p
+.meas tran cell_fall TRIG v(${related_pin}) VAL=${vin_edge} ${clk_edge}=1 TD=${t_fall}p TARG v(${pin}) VAL=${vout_fall} FALL=1 TD=${t_fall}p
+.meas tran fall_transition TRIG v(${pin}) VAL=${vslew_hi} FALL=1 TD=${t_fall}p TARG v(${pin}) VAL=${vslew_lo} FALL=1 TD=${t_fall}p
+.meas tran cell_rise TRIG v(${related_pin}) VAL=${vin_edge} ${clk_edge}=1 TD=${t_rise}p TARG v(${pin}) VAL=${vout_rise} RISE=1 TD=${t_rise}p
+.meas tran rise_transition TRIG v(${pin}) VAL=${vslew_lo} RISE=1 TD=${t_rise}p TARG v(${pin}) VAL=${vslew_hi} RISE=1 TD=${t_rise}p
+.end

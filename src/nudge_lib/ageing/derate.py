@@ -58,3 +58,7 @@ def derate_tables(tables: dict[str, list], s: float, s50: float, level: float,
                   cell_fall: str) -> dict[str, np.ndarray]:
     f = factors(s, s50, level, cell_fall)
     return {kind: np.asarray(values, float) * f[kind] for kind, values in tables.items()}
+
+# The cell_fall derate the method uses, fixed after measuring both against direct runs at 5, 10
+# and 20% (reports/ageing-DFFHQNx1-tt.md gives the measured errors and the reason).
+CELL_FALL = "S50"

@@ -1,0 +1,173 @@
+"""The build of one cell at one corner: fresh Liberty, emulation netlists, the ageing study and the
+aged Liberty (judge before write). Files go under build/:
+
+    build/char/<corner>/<cell>.json         fresh tables, capacitances, refinement record
+    build/lib/fresh/<corner>/<cell>.lib     fresh Liberty
+    build/emul/<level>/<cell>.sp            emulation netlists, ready for OSDI
+    build/age/<corner>/<cell>.json          R3, R5, x, S, the derate choice, held-out and direction rows
+    build/lib/aged/<level>/<corner>/<cell>.lib   aged Liberty at every emulated level
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from nudge_lib import header as hdr
+from nudge_lib import kit
+from nudge_lib.ageing import derate, study
+from nudge_lib.char import arcs as arcmod
+from nudge_lib.char import libwrite, plan
+from nudge_lib.liberty import write as libwriter
+from nudge_lib.liberty.ops import rename_corner
+from nudge_lib.spice.run import Runner
+
+GENERATOR = "nudge-lib (nudge char / nudge study ageing)"
+
+
+def commit() -> str:
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                             check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True).stdout.strip()
+        return rev + ("+uncommitted" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def runner(build: str = "build", workers: int | None = None) -> Runner:
+    return Runner(build, workers=workers, osdi=str(kit.osdi_path()))
+
+
+def _paths(build: Path, corner: str, cell: str) -> dict[str, Path]:
+    return {
+        "char": build / "char" / corner / f"{cell}.json",
+        "fresh_lib": build / "lib" / "fresh" / corner / f"{cell}.lib",
+        "age": build / "age" / corner / f"{cell}.json",
+    }
+
+
+def fresh_arcs(record: dict) -> dict:
+    """Arcs of a characterisation record that were not left out, keyed for libwrite."""
+    out = {}
+    for a in record["arcs"]:
+        if a["left_out"]:
+            continue
+        out[tuple(a["key"])] = {"template": a["template"], "index_1": a["index_1"],
+                                "index_2": a["index_2"], "tables": a["tables"]}
+    return out
+
+
+def write_cell_lib(corner: str, cell: str, arcs: dict, caps: dict, path: Path, name: str, comment: str):
+    head = hdr.project_header(corner)
+    iface = hdr.cell_interface(corner, cell)
+    group = libwrite.cell_group(iface, head, arcs, caps)
+    lib = libwrite.library(head, name, [group], comment)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    libwriter.write(lib, path)
+    return lib
+
+
+def build_fresh(cell: str, corner: str, run: Runner) -> dict:
+    paths = _paths(run.build, corner, cell)
+    res = plan.characterise(cell, corner, run)
+    record = res.as_dict()
+    record["ngspice_started"] = run.count
+    paths["char"].parent.mkdir(parents=True, exist_ok=True)
+    paths["char"].write_text(json.dumps(record, indent=1))
+    caps = {k: tuple(v) for k, v in record["caps"].items()}
+    write_cell_lib(corner, cell, fresh_arcs(record), caps, paths["fresh_lib"],
+                   f"nudge_{cell}_{corner}",
+                   f"{cell} at {corner}, characterised in ngspice by {GENERATOR}, commit {commit()}; "
+                   f"generated file")
+    return record
+
+
+def emulation_netlists(cell: str, drivers, fits, build: Path) -> dict[float, str]:
+    base = kit.cell_netlist(cell)
+    out = {}
+    for level in study.EMULATION_LEVELS:
+        text = study.emulation_text(cell, drivers, fits, level, base)
+        path = build / "emul" / study.level_name(level) / f"{cell}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        out[level] = text
+    return out
+
+
+def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False) -> dict:
+    """The ageing study on one cell; writes the aged Liberty of the arcs that passed."""
+    paths = _paths(run.build, corner, cell)
+    if not paths["char"].exists():
+        raise FileNotFoundError(f"no characterisation record {paths['char']}: run nudge char first")
+    fresh = json.loads(paths["char"].read_text())
+    head = hdr.project_header(corner)
+    iface = hdr.cell_interface(corner, cell)
+    edge_arcs = {(a.pin, a.related_pin, a.timing_type): a
+                 for a in arcmod.plan_edge_arcs(cell, iface, kit.cell_ports(cell))}
+    arcs = fresh_arcs(fresh)
+    outputs = sorted({k[0] for k in arcs})
+    drivers, fits = study.fit_devices(cell, corner, run, kit.cell_netlist(cell), outputs)
+    emul = emulation_netlists(cell, drivers, fits, run.build)
+    record = {"cell": cell, "corner": corner, "commit": commit(),
+              "fits": {o: [study.as_dict(f) for f in fs] for o, fs in fits.items()}, "arcs": [],
+              "left_out": {}}
+    for key, arc in arcs.items():
+        out = key[0]
+        bad = [f for f in fits[out] if f.error]
+        if bad:
+            record["left_out"]["/".join(key)] = bad[0].error
+            continue
+        s, s50 = derate.output_sensitivity([f.x for f in fits[out]])
+        st = study.ArcStudy(key, out, s, s50)
+        edge = edge_arcs[key]
+        if direction_only:
+            st.cell_fall_derate = derate.CELL_FALL
+        else:
+            st.cell_fall_derate, st.choice = study.choose_cell_fall(head, edge, arc, s, s50, run, emul)
+            if st.cell_fall_derate != derate.CELL_FALL:
+                st.missed.append(f"the choice runs favour cell_fall derate {st.cell_fall_derate}, "
+                                 f"the method fixes {derate.CELL_FALL}")
+            st.cell_fall_derate = derate.CELL_FALL
+            st.held_out = study.held_out_check(head, edge, arc, s, s50, st.cell_fall_derate, run, emul)
+            st.worst = study.worst_rows(st.held_out)
+            for cls, row in st.worst.items():
+                if row["ratio"] > 1.0:
+                    st.missed.append(f"{cls}: {row['err']:+.3f} ps against ngspice {row['spice']:.3f} ps at "
+                                     f"{row['point']} (slew {row['slew']:.4g} ps, load {row['load']:.4g} fF), "
+                                     f"level {study.level_name(row['level'])}%")
+        st.direction, st.direction_fail = study.direction_check(head, edge, arc, s, s50, st.cell_fall_derate,
+                                                                run, emul[study.DIRECTION_LEVEL])
+        st.missed += [f"direction: {f}" for f in st.direction_fail]
+        record["arcs"].append(study.as_dict(st))
+        if st.missed:
+            record["left_out"]["/".join(key)] = "; ".join(st.missed)
+    record["ngspice_started"] = run.count
+    paths["age"].parent.mkdir(parents=True, exist_ok=True)
+    paths["age"].write_text(json.dumps(record, indent=1, default=float))
+    if direction_only:
+        return record
+    # Judge before write: only arcs that passed go into the aged libraries.
+    passed = {tuple(a["key"]): a for a in record["arcs"] if not a["missed"]}
+    caps = {k: tuple(v) for k, v in fresh["caps"].items()}
+    for level in study.EMULATION_LEVELS:
+        aged = {}
+        for key, a in passed.items():
+            tables = derate.derate_tables(arcs[key]["tables"], a["s"], a["s50"], level, a["cell_fall_derate"])
+            aged[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
+        path = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
+        name = f"nudge_{cell}_{corner}"
+        comment = (f"{cell} at {corner}, hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation "
+                   f"is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, "
+                   f"not a measured aged device); derived by {GENERATOR}, commit {commit()}; generated file")
+        lib = write_cell_lib(corner, cell, aged, caps, path, name, comment)
+        renamed = rename_corner(lib, f"{name}_hci{study.level_name(level)}")
+        libwriter.write(renamed, path)
+    return record
+
+
+def table_array(values) -> np.ndarray:
+    return np.asarray(values, float)

@@ -1,0 +1,133 @@
+"""The `nudge` command.
+
+    nudge char  --cell CELL [--corner tt]           fresh Liberty of one cell at one corner
+    nudge study ageing --cell CELL [--corner tt] [--direction]
+                                                   R3/R5, emulation netlists, derate choice,
+                                                   held-out and direction checks, aged Liberty
+    nudge ci                                       the CI sample: char and study of every cell in it
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from nudge_lib import build, kit
+from nudge_lib.liberty.parse import LibertyError
+from nudge_lib.spice.run import SpiceError, ToolError
+
+CI_CELLS = ("DFFHQNx1_ASAP7_75t_R",)
+CI_CORNER = "tt"
+
+
+def _common(p):
+    p.add_argument("--cell", required=True)
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--kit", default="asap7")
+    p.add_argument("--build", default="build")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: nproc)")
+
+
+def _check(args) -> None:
+    kit.check_kit(args.kit)
+    kit.check_corner(args.corner)
+
+
+def _summary_fresh(rec: dict) -> list[str]:
+    lines = []
+    for a in rec["arcs"]:
+        what = "left out: " + a["left_out"] if a["left_out"] else "written"
+        lines.append(f"  {rec['cell']} {'/'.join(a['key'])} {rec['corner']}: {len(a['index_1'])}x{len(a['index_2'])} "
+                     f"grid, splits {a['splits'][0]}+{a['splits'][1]}, worst check {a['worst_check_miss_ps']:+.3f} ps "
+                     f"over bound; {what}")
+    for k, v in rec["left_out"].items():
+        lines.append(f"  {rec['cell']} {k}: left out: {v.splitlines()[0]}")
+    return lines
+
+
+def _summary_aged(rec: dict) -> list[str]:
+    lines = []
+    for a in rec["arcs"]:
+        state = "missed: " + "; ".join(a["missed"]) if a["missed"] else "passed, written"
+        lines.append(f"  {rec['cell']} {'/'.join(a['key'])} {rec['corner']} S={a['s']:.4f} "
+                     f"cell_fall derate {a['cell_fall_derate']}: {state}")
+        for cls, row in sorted(a["worst"].items()):
+            lines.append(f"    held-out worst {cls}: {row['err']:+.3f} ps ({100 * row['err'] / row['spice']:+.2f}%) "
+                         f"at level {row['level'] * 100:g}%, {row['point']}")
+    return lines
+
+
+def cmd_char(args) -> int:
+    _check(args)
+    run = build.runner(args.build, args.jobs)
+    rec = build.build_fresh(args.cell, args.corner, run)
+    print("\n".join(_summary_fresh(rec)))
+    return 1 if rec["left_out"] or any(a["left_out"] for a in rec["arcs"]) else 0
+
+
+def cmd_study(args) -> int:
+    _check(args)
+    if args.what != "ageing":
+        print(f"nudge: unknown study {args.what}", file=sys.stderr)
+        return 2
+    run = build.runner(args.build, args.jobs)
+    rec = build.build_aged(args.cell, args.corner, run, direction_only=args.direction)
+    print("\n".join(_summary_aged(rec)))
+    for a in rec["arcs"]:
+        for f in a["direction_fail"]:
+            print(f"  direction check failed: {'/'.join(a['key'])}: {f}")
+    missed = rec["left_out"]
+    if missed:
+        print(f"nudge study ageing: {len(missed)} arc(s) missed; left out of the aged libraries")
+    return 1 if missed else 0
+
+
+def cmd_ci(args) -> int:
+    kit.check_kit(args.kit)
+    t0 = time.time()
+    run = build.runner(args.build, args.jobs)
+    status = 0
+    lines = []
+    for cell in CI_CELLS:
+        rec = build.build_fresh(cell, CI_CORNER, run)
+        lines += _summary_fresh(rec)
+        status |= 1 if rec["left_out"] or any(a["left_out"] for a in rec["arcs"]) else 0
+        aged = build.build_aged(cell, CI_CORNER, run)
+        lines += _summary_aged(aged)
+        status |= 1 if aged["left_out"] else 0
+    print("nudge ci: what was written and left out")
+    print("\n".join(lines))
+    print(f"nudge ci: {run.count} ngspice runs started, {run.reused} results read from the store, "
+          f"{time.time() - t0:.0f} s")
+    return status
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="nudge", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("char", help="characterise one cell at one corner")
+    _common(c)
+    c.set_defaults(func=cmd_char)
+    s = sub.add_parser("study", help="run a study")
+    s.add_argument("what", choices=["ageing"])
+    _common(s)
+    s.add_argument("--direction", action="store_true", help="the direction check (D3) alone")
+    s.set_defaults(func=cmd_study)
+    ci = sub.add_parser("ci", help="the CI sample")
+    ci.add_argument("--kit", default="asap7")
+    ci.add_argument("--build", default="build")
+    ci.add_argument("--jobs", type=int, default=None)
+    ci.set_defaults(func=cmd_ci)
+    args = p.parse_args(argv)
+    try:
+        return args.func(args)
+    except (kit.KitError, ToolError, LibertyError, FileNotFoundError) as e:
+        print(f"nudge: error: {e}", file=sys.stderr)
+        return 2
+    except SpiceError as e:
+        print(f"nudge: ngspice run failed: {e}", file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -193,8 +193,8 @@ def direction_check(head, arc, fresh, s, s50, cell_fall, runner, emul_20) -> tup
     """D3: at the largest load and 20%, library change against ngspice change.
 
     Falling tables: the same sign where the model's derate is not zero, and the aged values within
-    the 5% or 2 ps bound. Rising tables: the
-    library unchanged, and ngspice's change under a quarter of its falling change.
+    the 5% or 2 ps bound. Rising tables: the library unchanged, and ngspice's change under a
+    quarter of its falling change.
     """
     idx1, idx2 = fresh["index_1"], fresh["index_2"]
     j = len(idx2) - 1
@@ -208,26 +208,33 @@ def direction_check(head, arc, fresh, s, s50, cell_fall, runner, emul_20) -> tup
             f0 = float(np.asarray(fresh["tables"][kind])[i, j])
             row[kind] = {"lib_change": float(aged[kind][i, j]) - f0, "spice_change": sim[kind] - f0,
                          "lib": float(aged[kind][i, j]), "spice": sim[kind]}
-        for fall_kind, rise_kind in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
-            fa, ri = row[fall_kind], row[rise_kind]
-            where = f"slew {x1:g} ps, load {x2:g} fF"
-            # The sign is judged where the model gives a non-zero derate (S > 0 for fall_transition;
-            # for cell_fall, S or S50 as chosen). A zero derate (S50 while x <= 0.5) is judged by size.
-            expected = s if fall_kind == "fall_transition" or cell_fall == "S" else s50
-            if expected > 0 and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
-                fails.append(f"{fall_kind} at {where}: library change {fa['lib_change']:+.3f} ps, "
-                             f"ngspice change {fa['spice_change']:+.3f} ps differ in sign")
-            if abs(fa["lib"] - fa["spice"]) > bound(fa["spice"]):
-                fails.append(f"{fall_kind} at {where}: library {fa['lib']:.3f} ps, ngspice {fa['spice']:.3f} ps "
-                             f"beyond {GATE_PCT:g}% or {GATE_PS:g} ps")
-            if ri["lib_change"] != 0.0:
-                fails.append(f"{rise_kind} at {where}: library changed by {ri['lib_change']:+.3f} ps")
-            if abs(ri["spice_change"]) >= RISE_SHARE * abs(fa["spice_change"]):
-                fails.append(f"{rise_kind} at {where}: ngspice moved {ri['spice_change']:+.3f} ps, not under "
-                             f"{RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps")
+        fails += direction_fails(row, s, s50, cell_fall)
         rows.append(row)
     return rows, fails
 
 
 def as_dict(obj):
     return asdict(obj)
+
+
+def direction_fails(row: dict, s: float, s50: float, cell_fall: str) -> list[str]:
+    """The D3 rules at one point; row holds, per table kind, lib and spice values and changes."""
+    fails = []
+    where = f"slew {row['slew']:g} ps, load {row['load']:g} fF"
+    for fall_kind, rise_kind in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
+        fa, ri = row[fall_kind], row[rise_kind]
+        # The sign is judged where the model gives a non-zero derate (S > 0 for fall_transition;
+        # for cell_fall, S or S50 as chosen). A zero derate (S50 while x <= 0.5) is judged by size.
+        expected = s if fall_kind == "fall_transition" or cell_fall == "S" else s50
+        if expected > 0 and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
+            fails.append(f"{fall_kind} at {where}: library change {fa['lib_change']:+.3f} ps, "
+                         f"ngspice change {fa['spice_change']:+.3f} ps differ in sign")
+        if abs(fa["lib"] - fa["spice"]) > bound(fa["spice"]):
+            fails.append(f"{fall_kind} at {where}: library {fa['lib']:.3f} ps, ngspice {fa['spice']:.3f} ps "
+                         f"beyond {GATE_PCT:g}% or {GATE_PS:g} ps")
+        if ri["lib_change"] != 0.0:
+            fails.append(f"{rise_kind} at {where}: library changed by {ri['lib_change']:+.3f} ps")
+        if abs(ri["spice_change"]) >= RISE_SHARE * abs(fa["spice_change"]):
+            fails.append(f"{rise_kind} at {where}: ngspice moved {ri['spice_change']:+.3f} ps, not under "
+                         f"{RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps")
+    return fails

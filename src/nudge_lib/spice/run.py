@@ -127,7 +127,9 @@ class Runner:
         return h.hexdigest()
 
     def _count_file(self) -> Path:
-        return self.build / "ngspice-runs.txt"
+        """One line a started ngspice process. NUDGE_RUN_LOG names another file (CI sets it, so the
+        runs of builds in signoff's fault copies count too)."""
+        return Path(os.environ.get("NUDGE_RUN_LOG") or self.build / "ngspice-runs.txt")
 
     def _run_one(self, job: Job) -> dict:
         key = self.key(job)

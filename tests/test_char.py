@@ -1,0 +1,114 @@
+"""Characterisation: interpolation, grid refinement limits, the slowest side state, Boolean
+expressions, the runner's failures and named errors."""
+import os
+
+import numpy as np
+import pytest
+
+from nudge_lib.char import arcs, grid, logic
+from nudge_lib.spice import run
+
+
+def corner_table():
+    """A bilinear table whose corners all differ: z = 1 + 2·s + 10·c + s·c."""
+    idx1 = np.array([5.0, 10.0, 20.0, 40.0])
+    idx2 = np.array([0.72, 1.44, 2.88])
+    z = np.array([[1 + 2 * s + 10 * c + s * c for c in idx2] for s in idx1])
+    return idx1, idx2, z
+
+
+@pytest.mark.parametrize("s,c", [(7.0, 1.0), (30.0, 2.5), (12.5, 0.72), (5.0, 2.0)])
+def test_interp2_off_grid_both_axes_and_last_interval(s, c):
+    idx1, idx2, z = corner_table()
+    # A bilinear function is reproduced exactly by bilinear interpolation inside each cell.
+    assert grid.interp2(idx1, idx2, z, s, c) == pytest.approx(1 + 2 * s + 10 * c + s * c, rel=1e-12)
+
+
+def test_interp2_hand_value():
+    idx1, idx2, z = corner_table()
+    # s = 30 (last interval, 20..40, u = 0.5), c = 2.5 (last interval, 1.44..2.88, v = 0.7361)
+    # corners: z(20,1.44)=84.2, z(40,1.44)=153.0, z(20,2.88)=127.4, z(40,2.88)=225.0
+    u, v = 0.5, (2.5 - 1.44) / 1.44
+    hand = (1 - u) * (1 - v) * 84.2 + u * (1 - v) * 153.0 + (1 - u) * v * 127.4 + u * v * 225.0
+    assert grid.interp2(idx1, idx2, z, 30.0, 2.5) == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(1 + 60 + 25 + 75, rel=1e-12)
+
+
+def test_interp2_extrapolates_linearly():
+    idx1, idx2, z = corner_table()
+    assert grid.interp2(idx1, idx2, z, 50.0, 2.88) == pytest.approx(1 + 100 + 28.8 + 144, rel=1e-12)
+
+
+def test_miss_bound_is_the_larger_of_2pct_and_1ps():
+    assert grid.miss(101.9, 100.0) < 0          # 1.9 ps inside 2 ps (2%)
+    assert grid.miss(102.1, 100.0) > 0          # just past 2%
+    assert grid.miss(10.9, 10.0) < 0            # 0.9 ps inside 1 ps
+    assert grid.miss(11.1, 10.0) > 0            # just past 1 ps
+
+
+def test_refine_splits_failing_intervals_and_counts():
+    idx1, idx2 = [5.0, 10.0, 20.0], [1.0, 2.0, 4.0]
+    checks = grid.check_points(idx1, idx2)
+    misses = [1.0 if (c.axis == 1 and c.i == 1) else -1.0 for c in checks]
+    n1, n2, splits = grid.refine_step(idx1, idx2, checks, misses, (0, 0))
+    assert n1 == [5.0, 10.0, 15.0, 20.0] and n2 == idx2 and splits == (1, 0)
+
+
+def test_refine_limit_three_splits_per_axis():
+    idx1, idx2 = [5.0, 10.0, 20.0], [1.0, 2.0, 4.0]
+    checks = grid.check_points(idx1, idx2)
+    misses = [1.0 if (c.axis == 1 and c.i == 1) else -1.0 for c in checks]
+    assert grid.refine_step(idx1, idx2, checks, misses, (2, 0))[2] == (3, 0)   # the third: allowed
+    with pytest.raises(grid.SplitLimit):
+        grid.refine_step(idx1, idx2, checks, misses, (3, 0))                    # a fourth: not
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_state_in_both_orders(order):
+    a = {"cell_fall": 50.0, "fall_transition": 20.0, "cell_rise": 40.0, "rise_transition": 30.0}
+    b = {"cell_fall": 55.0, "fall_transition": 18.0, "cell_rise": 39.0, "rise_transition": 35.0}
+    states = [a, b] if order == 0 else [b, a]
+    worst = arcs.slowest(states)
+    assert worst["cell_fall"] == 55.0 and worst["fall_transition"] == 18.0   # b's delay and its slew
+    assert worst["cell_rise"] == 40.0 and worst["rise_transition"] == 30.0   # a's delay and its slew
+
+
+def test_slowest_of_nothing_is_an_error():
+    with pytest.raises(ValueError):
+        arcs.slowest([])
+
+
+@pytest.mark.parametrize("expr,values,want", [
+    ("A B", {"A": 1, "B": 0}, 0), ("A B", {"A": 1, "B": 1}, 1), ("!D", {"D": 1}, 0),
+    ("(A+B)'", {"A": 0, "B": 0}, 1), ("A^B", {"A": 1, "B": 1}, 0), ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
+])
+def test_boolean_expressions(expr, values, want):
+    assert logic.evaluate(expr, values) == want
+
+
+def test_garbled_expression_is_an_error():
+    with pytest.raises(logic.ExpressionError):
+        logic.evaluate("(A * B", {"A": 1, "B": 1})
+
+
+def test_missing_tool_is_a_named_error(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run.ToolError, match="ngspice"):
+        run.Runner(tmp_path / "build")
+
+
+def test_failed_run_is_an_error_with_deck_and_log(tmp_path):
+    runner = run.Runner(tmp_path / "build", workers=1)
+    deck = "* broken deck\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 10p\n.meas tran vmax MAX v(a)\n.end\n"
+    with pytest.raises(run.SpiceError) as e:
+        runner.run([run.Job("missing measure", deck, {}, ["vmax", "no_such_measure"])])
+    assert "no_such_measure" in str(e.value) and "broken deck" in e.value.deck
+    assert runner.count == 1
+
+
+def test_store_key_covers_included_files(tmp_path):
+    runner = run.Runner(tmp_path / "build", workers=1)
+    deck = "* k\n.include cell.sp\n.end\n"
+    a = runner.key(run.Job("a", deck, {"cell.sp": "R1 a 0 1k\n"}))
+    b = runner.key(run.Job("b", deck, {"cell.sp": "R1 a 0 2k\n"}))
+    assert a != b

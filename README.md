@@ -1,0 +1,61 @@
+# nudge-lib
+
+A Python Liberty toolkit with an ngspice characteriser and a hot-carrier ageing step for ASAP7
+R-flavour cells. It reads and writes Liberty, characterises cells against the kit's extracted
+netlist, and writes aged libraries at ΔR3/R3 = 5, 10 and 20% after the triode/pentode delay model
+of the hot-carrier delay paper (VLSI Circuit Reliability under AC Hot-carrier Stress, section
+"Model for Circuit Degradation"). The ageing is an emulation: a series resistor of (ΔR3/R3)·R3 on
+each output-driving NMOS, proved against direct ngspice runs on that emulation netlist.
+
+## Set-up on a fresh machine
+
+    make          # creates .venv, runs the main job: the CI sample, fresh and aged, with a summary
+    make test     # the tests
+
+`make` writes build/: fresh Liberty (build/lib/fresh/tt/), emulation netlists (build/emul/LEVEL/),
+aged Liberty (build/lib/aged/LEVEL/tt/) and the study records (build/char/, build/age/).
+`.ci/run` runs the tests, the CI build and the ageing study, then every signoff run, and prints
+the ngspice run count, its wall time and signoff/pending.
+
+## Tools it needs
+
+- Python 3.11 with NumPy, pytest, Hypothesis and Matplotlib (from PyPI, into .venv by `make`).
+- ngspice 45 with the OSDI BSIM-CMG model (`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) and the
+  kit's model cards `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,FF,SS}.pm`.
+- The kit's extracted netlist `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp` and its Liberty under
+  `$FLOW_HOME/platforms/asap7/lib/NLDM` (the project header and cell interfaces are read from it).
+- OpenSTA (`sta`), Yosys, OpenROAD.
+- `signoff`, the project's sign-off command. Its last line is the verdict: only `SIGNOFF PASS` is
+  signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending.
+
+Each wrapper checks that its tool is on PATH and stops with a named error if not.
+
+## Commands
+
+    nudge char --cell DFFHQNx1_ASAP7_75t_R --corner tt     fresh Liberty of one cell at one corner
+    nudge study ageing --cell DFFHQNx1_ASAP7_75t_R         R3/R5, emulation netlists, derate choice,
+                                                          held-out and direction checks, aged Liberty
+    nudge study ageing --cell ... --direction              the direction check (D3) alone
+    nudge ci                                              the CI sample
+
+## What is built
+
+The CI sample is DFFHQNx1_ASAP7_75t_R at tt: its CLK→QN `rising_edge` arc (`cell_rise`,
+`cell_fall`, `rise_transition`, `fall_transition`) and the capacitance of CLK and D, fresh and
+aged at 5, 7.5, 10, 15 and 20%. Libraries at 5, 10 and 20% are committed in libs/; 7.5 and 15%
+are built and judged, not committed. Everything not built yet stands on signoff/pending.
+The ageing report is reports/ageing-DFFHQNx1-tt.md.
+
+## Layout
+
+    src/nudge_lib/liberty/   Liberty object model: parse, write, Table, compare, edit operations
+    src/nudge_lib/kit.py     kit paths, netlists per cell (ready for OSDI)
+    src/nudge_lib/header.py  the project header of a corner, read from the kit's SEQ file
+    src/nudge_lib/spice/     ngspice runner and deck templates
+    src/nudge_lib/char/      characterisation: arcs, capacitance, grids, Liberty writing
+    src/nudge_lib/ageing/    output-driving NMOS, DC sweeps, closed forms, derate, emulation, study
+    signoff/                 signoff configurations, locked limits, pending
+    tests/                   tests; tests/cases (inputs the project writes), tests/faults (planted faults)
+    libs/                    the written libraries (generated)
+    reports/                 short reports, each naming the command and commit that made it
+    docs/review.md           the design review's findings and the test or run that answers each

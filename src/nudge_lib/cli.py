@@ -12,7 +12,11 @@ import argparse
 import sys
 import time
 
+import json
+from pathlib import Path
+
 from nudge_lib import build, kit
+from nudge_lib.ageing import report
 from nudge_lib.liberty.parse import LibertyError
 from nudge_lib.spice.run import SpiceError, ToolError
 
@@ -95,10 +99,17 @@ def cmd_ci(args) -> int:
         aged = build.build_aged(cell, CI_CORNER, run)
         lines += _summary_aged(aged)
         status |= 1 if aged["left_out"] else 0
+    summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
+               "workers": run.workers}
+    (Path(args.build) / "ci-summary.json").write_text(json.dumps(summary))
+    for cell in CI_CELLS:
+        path = Path(args.build) / "reports" / f"ageing-{cell.split('_')[0]}-{CI_CORNER}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report.ageing_report(Path(args.build), cell, CI_CORNER, "nudge ci", summary))
     print("nudge ci: what was written and left out")
     print("\n".join(lines))
     print(f"nudge ci: {run.count} ngspice runs started, {run.reused} results read from the store, "
-          f"{time.time() - t0:.0f} s")
+          f"{summary['seconds']:.0f} s")
     return status
 
 

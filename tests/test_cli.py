@@ -1,0 +1,29 @@
+"""The nudge command's named errors: a made-up kit, an unknown corner, a missing kit file."""
+from nudge_lib import cli
+
+
+def test_unknown_kit_is_a_named_error(capsys):
+    assert cli.main(["char", "--cell", "DFFHQNx1_ASAP7_75t_R", "--kit", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_unknown_corner_is_a_named_error(capsys):
+    assert cli.main(["char", "--cell", "DFFHQNx1_ASAP7_75t_R", "--corner", "xx"]) == 2
+    assert "xx" in capsys.readouterr().err
+
+
+def test_missing_kit_file_is_a_named_error(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    from nudge_lib import header
+    header.seq_library.cache_clear()
+    try:
+        assert cli.main(["char", "--cell", "DFFHQNx1_ASAP7_75t_R", "--build", str(tmp_path / "b")]) == 2
+        err = capsys.readouterr().err
+        assert "asap7sc7p5t_SEQ_RVT_TT" in err
+    finally:
+        header.seq_library.cache_clear()
+
+
+def test_study_without_characterisation_is_a_named_error(capsys, tmp_path):
+    assert cli.main(["study", "ageing", "--cell", "DFFHQNx1_ASAP7_75t_R", "--build", str(tmp_path)]) == 2
+    assert "nudge char" in capsys.readouterr().err

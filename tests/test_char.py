@@ -1,11 +1,11 @@
 """Characterisation: interpolation, grid refinement limits, the slowest side state, Boolean
 expressions, the runner's failures and named errors."""
-import os
 
 import numpy as np
 import pytest
 
-from nudge_lib.char import arcs, grid, logic
+from nudge_lib.char import arcs, grid
+from nudge_lib.liberty import expr as logic
 from nudge_lib.spice import run
 
 

@@ -17,7 +17,7 @@ from nudge_lib.ageing import dcsweep, derate, devices, emulate, sakurai
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import grid
 from nudge_lib.char.plan import NETLIST_NAME
-from nudge_lib.spice.run import Runner, SpiceError
+from nudge_lib.spice.run import Runner
 
 WRITTEN_LEVELS = (0.05, 0.10, 0.20)
 HELD_OUT_LEVELS = (0.075, 0.15)

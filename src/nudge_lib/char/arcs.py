@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from nudge_lib.char.logic import evaluate, identifiers
+from nudge_lib.liberty.expr import evaluate, identifiers
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render
 

@@ -1,0 +1,191 @@
+"""Liberty model, parser errors, writer and compare() on small libraries."""
+
+import gzip
+import os
+from pathlib import Path
+
+import pytest
+
+from nudge_lib.liberty import write as write_mod
+from nudge_lib.liberty.compare import bool_equal, compare
+from nudge_lib.liberty.model import Attr
+from nudge_lib.liberty.parse import LibertySyntaxError, parse_text, read
+from nudge_lib.liberty.write import dumps, write
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+SMALL = r"""/* Licence text.
+   Second line. */
+library (small) {
+  time_unit : "1ps";
+  capacitive_load_unit (1,ff);
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10");
+    index_2 ("1, 2");
+  }
+  cell (AND2x1) {
+    area : 0.08748;
+    pin (A) { direction : input; capacitance : 0.5; }
+    pin (B) { direction : input; capacitance : 0.5; }
+    pin (Y) {
+      direction : output;
+      function : "(A * B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ( \
+            "10, 12", \
+            "14, 17" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ("11, 13", "15, 18");
+        }
+      }
+    }
+  }
+}
+"""
+Y = "cell(AND2x1)/pin(Y)"
+
+
+@pytest.fixture
+def lib():
+    return parse_text(SMALL, "small.lib")
+
+
+def test_group_helpers(lib):
+    assert lib.leading[0].text.startswith(" Licence text.")
+    cell = lib.cell("AND2x1")
+    assert [c.name for c in lib.cells()] == ["AND2x1"]
+    assert [p.name for p in cell.groups("pin")] == ["A", "B", "Y"]
+    y = cell.group("pin", "Y")
+    with pytest.raises(KeyError, match=r"pin\(Z\)"):
+        cell.group("pin", "Z")
+    with pytest.raises(KeyError, match="2 timing groups"):
+        y.group("timing")
+    with pytest.raises(KeyError, match="no attribute nothing"):
+        cell.attr("nothing")
+    assert lib.attr("time_unit") == "1ps" and cell.attr("nothing", None) is None
+    assert lib.complex("capacitive_load_unit").values() == ["1", "ff"]
+    assert Attr("area", "0.08748").number() == 0.08748
+
+    assert cell.set_attr("area", 0.1 + 0.2).value == "0.30000000000000004"
+    assert cell.set_attr("area", 61.0).value == "61"
+    assert y.set_attr("function", "A + B").value == '"A + B"'   # old value was quoted
+    cell.set_attr("cell_footprint", "and2")                     # new: before the first group
+    assert [type(c).__name__ for c in cell.children[:3]] == ["Attr", "Attr", "Group"]
+
+    copy = lib.copy()
+    copy.cell("AND2x1").set_attr("area", 1)
+    assert cell.attr("area") == "61"
+    y.remove(y.groups("timing")[1])
+    assert len(y.groups("timing")) == 1 and len(copy.cell("AND2x1").group("pin", "Y").groups("timing")) == 2
+
+
+def test_dumps_keeps_licence_and_layout(lib):
+    text = dumps(lib)
+    assert text.startswith("/* Licence text.\n   Second line. */\n\nlibrary (small) {\n")
+    assert '  time_unit : "1ps";\n' in text
+    assert '          values ( \\\n            "10, 12", \\\n            "14, 17" \\\n          );\n' in text
+    assert compare(parse_text(text), lib) == []
+
+
+def test_semicolon_may_be_left_out_at_a_line_end():
+    # As in the kit: "area : 0.69984" with no ';' (ICGx2p67DC_ASAP7_75t_R).
+    lib = parse_text("library (x) {\n  cell (A) {\n    area : 1\n    dont_use : true;\n  }\n}\n")
+    assert lib.cell("A").attr("area") == "1" and lib.cell("A").attr("dont_use") == "true"
+
+
+@pytest.mark.parametrize("name, line, column, words", [
+    ("unbalanced_brace.lib", 10, 1, "unbalanced brace"),
+    ("unterminated_string.lib", 7, 14, "unterminated string"),
+    ("missing_semicolon.lib", 5, 19, "missing ';'"),
+    ("empty.lib", 1, 1, "empty file"),
+])
+def test_garbled_input_raises_with_line_and_column(name, line, column, words):
+    path = str(CASES / name)
+    with pytest.raises(LibertySyntaxError) as err:
+        read(path)
+    e = err.value
+    assert (e.filename, e.line, e.column) == (path, line, column)
+    assert str(e).startswith(f"{path}:{line}:{column}: ") and words in str(e)
+
+
+def test_truncated_gz(lib, tmp_path):
+    gz = tmp_path / "small.lib.gz"
+    write(lib, gz)
+    assert gzip.decompress(gz.read_bytes()).decode() == dumps(lib)
+    assert compare(read(gz), lib) == []
+    data = gz.read_bytes()
+    gz.write_bytes(data[: len(data) // 2])
+    with pytest.raises(LibertySyntaxError) as err:
+        read(gz)
+    e = err.value
+    assert e.filename == str(gz) and e.line > 1 and e.column >= 1
+    assert f"{gz}:{e.line}:{e.column}: truncated gzip file" in str(e)
+
+
+def test_write_failure_leaves_old_file(lib, tmp_path, monkeypatch):
+    path = tmp_path / "small.lib"
+    path.write_text("old contents\n")
+    real, calls = write_mod._complex_text, []
+
+    def fail_on_third(c, ind):
+        calls.append(c.name)
+        if len(calls) == 3:
+            raise OSError("disk full (planted)")
+        return real(c, ind)
+
+    monkeypatch.setattr(write_mod, "_complex_text", fail_on_third)
+    with pytest.raises(OSError, match="planted"):
+        write(lib, path)
+    assert len(calls) == 3
+    assert path.read_text() == "old contents\n"
+    assert os.listdir(tmp_path) == ["small.lib"]
+
+
+def test_compare_finds_planted_differences(lib):
+    b = lib.copy()
+    y = b.cell("AND2x1").group("pin", "Y")
+    b.cell("AND2x1").set_attr("area", 0.09)
+    y.remove(y.groups("timing")[1])
+    values = y.groups("timing")[0].group("cell_rise").complex("values")
+    values.args[1] = '"14, 18"'
+    y.set_attr("function", "A B")
+    lib.cell("AND2x1").group("pin", "Y").set_attr("function", "AB")
+    assert compare(lib, b) == [
+        "cell(AND2x1)/area: 0.08748 != 0.09",
+        f"{Y}/function: AB != A B",
+        f"{Y}/timing(A,combinational,positive_unate,)/cell_rise: values differ at [1,1]: 17.0 != 18.0",
+        f"{Y}/timing(B,combinational,positive_unate,): only in a",
+    ]
+
+
+def test_compare_ignores_order_and_spelling(lib):
+    b = lib.copy()
+    y = b.cell("AND2x1").group("pin", "Y")
+    t1, t2 = y.groups("timing")
+    i, j = y.children.index(t1), y.children.index(t2)
+    y.children[i], y.children[j] = t2, t1
+    y.set_attr("function", "A B")
+    b.cell("AND2x1").set_attr("area", "8.748e-2")
+    assert compare(lib, b) == []
+
+
+@pytest.mark.parametrize("a, b, equal", [
+    ("A B", "A*B", True), ("A B", "A&B", True), ("A B", "AB", False),
+    ("(A * B)'", "!A + !B", True), ("A ^ B * C", "(A ^ B) * C", True),
+    ("A + B C", "A + (B * C)", True), ("A + !A", "1", True), ("!(A | B)", "A' B'", True),
+])
+def test_bool_equal(a, b, equal):
+    assert bool_equal(a, b) is equal

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from nudge_lib.char import arcs, grid
+from nudge_lib.liberty.table import interp2
 from nudge_lib.liberty import expr as logic
 from nudge_lib.spice import run
 
@@ -21,7 +22,7 @@ def corner_table():
 def test_interp2_off_grid_both_axes_and_last_interval(s, c):
     idx1, idx2, z = corner_table()
     # A bilinear function is reproduced exactly by bilinear interpolation inside each cell.
-    assert grid.interp2(idx1, idx2, z, s, c) == pytest.approx(1 + 2 * s + 10 * c + s * c, rel=1e-12)
+    assert interp2(idx1, idx2, z, s, c) == pytest.approx(1 + 2 * s + 10 * c + s * c, rel=1e-12)
 
 
 def test_interp2_hand_value():
@@ -30,13 +31,13 @@ def test_interp2_hand_value():
     # corners: z(20,1.44)=84.2, z(40,1.44)=153.0, z(20,2.88)=127.4, z(40,2.88)=225.0
     u, v = 0.5, (2.5 - 1.44) / 1.44
     hand = (1 - u) * (1 - v) * 84.2 + u * (1 - v) * 153.0 + (1 - u) * v * 127.4 + u * v * 225.0
-    assert grid.interp2(idx1, idx2, z, 30.0, 2.5) == pytest.approx(hand, rel=1e-12)
+    assert interp2(idx1, idx2, z, 30.0, 2.5) == pytest.approx(hand, rel=1e-12)
     assert hand == pytest.approx(1 + 60 + 25 + 75, rel=1e-12)
 
 
 def test_interp2_extrapolates_linearly():
     idx1, idx2, z = corner_table()
-    assert grid.interp2(idx1, idx2, z, 50.0, 2.88) == pytest.approx(1 + 100 + 28.8 + 144, rel=1e-12)
+    assert interp2(idx1, idx2, z, 50.0, 2.88) == pytest.approx(1 + 100 + 28.8 + 144, rel=1e-12)
 
 
 def test_miss_bound_is_the_larger_of_2pct_and_1ps():

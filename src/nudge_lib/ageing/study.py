@@ -16,6 +16,7 @@ from nudge_lib import kit
 from nudge_lib.ageing import dcsweep, derate, devices, emulate, sakurai
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import grid
+from nudge_lib.liberty.table import interp2
 from nudge_lib.char.plan import NETLIST_NAME
 from nudge_lib.spice.run import Runner
 
@@ -141,7 +142,7 @@ def choose_cell_fall(head, arc, fresh, s, s50, runner, emul) -> tuple[str, dict]
     for level in CHOICE_LEVELS:
         sims = _values(head, arc, pts, runner, emul[level], f" hci{level_name(level)} choice")
         for (x1, x2), sim in zip(pts, sims):
-            fresh_v = grid.interp2(idx1, idx2, table, x1, x2)
+            fresh_v = interp2(idx1, idx2, table, x1, x2)
             for opt in derate.CELL_FALL_OPTIONS:
                 lib = fresh_v * derate.factors(s, s50, level, opt)["cell_fall"]
                 err = lib - sim["cell_fall"]
@@ -181,7 +182,7 @@ def held_out_check(head, arc, fresh, s, s50, cell_fall, runner, emul) -> list[di
                        f" hci{level_name(level)} held-out")
         for (x1, x2, label), sim in zip(pts, sims):
             for kind in arcmod.TABLES:
-                lib = grid.interp2(idx1, idx2, aged[kind], x1, x2)
+                lib = interp2(idx1, idx2, aged[kind], x1, x2)
                 err = lib - sim[kind]
                 rows.append({"level": level, "slew": x1, "load": x2, "point": label, "kind": kind,
                              "lib": lib, "spice": sim[kind], "err": err,

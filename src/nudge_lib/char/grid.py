@@ -8,25 +8,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-import numpy as np
+
 
 SPLIT_PCT = 2.0       # interpolation target between points, percent of the simulated value
 SPLIT_PS = 1.0        # the same in ps, where this is the larger
 MAX_SPLITS = 3        # per axis
-
-
-def interp2(idx1: np.ndarray, idx2: np.ndarray, values: np.ndarray, x1: float, x2: float) -> float:
-    """Bilinear interpolation, linear extrapolation outside the grid (as OpenSTA does)."""
-    def locate(idx, x):
-        i = int(np.searchsorted(idx, x) - 1)
-        i = min(max(i, 0), len(idx) - 2)
-        return i, (x - idx[i]) / (idx[i + 1] - idx[i])
-
-    i, u = locate(np.asarray(idx1, float), x1)
-    j, v = locate(np.asarray(idx2, float), x2)
-    z = np.asarray(values, float)
-    return float((1 - u) * (1 - v) * z[i, j] + u * (1 - v) * z[i + 1, j]
-                 + (1 - u) * v * z[i, j + 1] + u * v * z[i + 1, j + 1])
 
 
 def miss(table_value: float, simulated: float, pct: float = SPLIT_PCT, ps: float = SPLIT_PS) -> float:

@@ -17,6 +17,7 @@ from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
 from nudge_lib.char import grid
+from nudge_lib.liberty.table import interp2
 from nudge_lib.spice.run import Runner, SpiceError
 
 NETLIST_NAME = "cell.sp"
@@ -91,7 +92,7 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
         for c, sim in zip(checks, sims):
             m_point = -np.inf
             for kind in arcmod.TABLES:
-                table_value = grid.interp2(idx1, idx2, tables[kind], c.x1, c.x2)
+                table_value = interp2(idx1, idx2, tables[kind], c.x1, c.x2)
                 m = grid.miss(table_value, sim[kind])
                 if m > worst:
                     worst = m

@@ -96,25 +96,8 @@ class Table:
         return self.values.shape
 
     def interp(self, x1, x2=None):
-        """Bilinear interpolation at (x1, x2); outside the grid the end interval
-        extends linearly, as OpenSTA does. x2 is ignored for a 1-D table.
-        Scalars give a float, arrays broadcast."""
-        i, t = self._axis(self.index_1, x1)
-        j, u = self._axis(self.index_2, 0.0 if x2 is None else x2)
-        v = self.values
-        ni, nj = v.shape
-        i1, j1 = np.minimum(i + 1, ni - 1), np.minimum(j + 1, nj - 1)
-        r = ((1 - t) * (1 - u) * v[i, j] + t * (1 - u) * v[i1, j]
-             + (1 - t) * u * v[i, j1] + t * u * v[i1, j1])
-        return float(r) if np.ndim(r) == 0 else r
-
-    @staticmethod
-    def _axis(index, x):
-        x = np.asarray(x, dtype=float)
-        if index is None or len(index) == 1:
-            return np.zeros(x.shape, dtype=int), np.zeros(x.shape)
-        i = np.clip(np.searchsorted(index, x, side="right") - 1, 0, len(index) - 2)
-        return i, (x - index[i]) / (index[i + 1] - index[i])
+        """Bilinear interpolation at (x1, x2); see interp2."""
+        return interp2(self.index_1, self.index_2, self.values, x1, x2)
 
     def write_back(self) -> None:
         """Put values back into the group, one quoted row per index_1 entry (one
@@ -146,3 +129,28 @@ class Table:
         rows = [", ".join(text.ravel())] if self.index_2 is None else [", ".join(r) for r in text]
         g.set_complex("values", [quote(r) for r in rows])
         self._read_values, self._read_text = self.values.copy(), text
+
+
+def _axis(index, x):
+    x = np.asarray(x, dtype=float)
+    if index is None or len(index) == 1:
+        return np.zeros(x.shape, dtype=int), np.zeros(x.shape)
+    index = np.asarray(index, dtype=float)
+    i = np.clip(np.searchsorted(index, x, side="right") - 1, 0, len(index) - 2)
+    return i, (x - index[i]) / (index[i + 1] - index[i])
+
+
+def interp2(index_1, index_2, values, x1, x2=None):
+    """Bilinear interpolation of a table at (x1, x2); outside the grid the end interval extends
+    linearly, as OpenSTA does. x2 is ignored for a 1-D table (index_2 None). Scalars give a float,
+    arrays broadcast."""
+    i, t = _axis(index_1, x1)
+    j, u = _axis(index_2, 0.0 if x2 is None else x2)
+    v = np.asarray(values, dtype=float)
+    if v.ndim == 1:
+        v = v[:, None]
+    ni, nj = v.shape
+    i1, j1 = np.minimum(i + 1, ni - 1), np.minimum(j + 1, nj - 1)
+    r = ((1 - t) * (1 - u) * v[i, j] + t * (1 - u) * v[i1, j]
+         + (1 - t) * u * v[i, j1] + t * u * v[i1, j1])
+    return float(r) if np.ndim(r) == 0 else r

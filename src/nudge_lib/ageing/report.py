@@ -108,9 +108,11 @@ def ageing_report(build: Path, cell: str, corner: str, command: str, summary: di
             out += ["Missed, left out of the aged libraries: " + "; ".join(a["missed"]), ""]
     out += ["## Fresh characterisation", ""]
     for a in fresh["arcs"]:
+        m = a["worst_check_miss_ps"]
+        where = f"within it by {-m:.3f} ps" if m <= 0 else f"beyond it by {m:.3f} ps"
         out.append(f"- {'/'.join(a['key'])}: {len(a['index_1'])}×{len(a['index_2'])} grid, splits "
-                   f"{a['splits'][0]} and {a['splits'][1]}; worst between-point check "
-                   f"{a['worst_check_miss_ps']:+.3f} ps beyond the 2% or 1 ps target ({a['worst_check_error']}).")
+                   f"{a['splits'][0]} and {a['splits'][1]}; the between-point check nearest the 2% or 1 ps "
+                   f"target is {where}: {a['worst_check_error']}.")
     for pin, (r, f) in fresh["caps"].items():
         out.append(f"- {pin} capacitance: rise {r * 1e15:.4f} fF, fall {f * 1e15:.4f} fF.")
     if summary:

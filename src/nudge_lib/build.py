@@ -18,7 +18,6 @@ import numpy as np
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.ageing import derate, study
-from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import libwrite, plan
 from nudge_lib.liberty import write as libwriter
 from nudge_lib.liberty.ops import rename_corner
@@ -107,7 +106,7 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     head = hdr.project_header(corner)
     iface = hdr.cell_interface(corner, cell)
     edge_arcs = {(a.pin, a.related_pin, a.timing_type): a
-                 for a in arcmod.plan_edge_arcs(cell, iface, kit.cell_ports(cell))}
+                 for a in plan.plan_arcs(cell, iface, kit.cell_ports(cell))}
     arcs = fresh_arcs(fresh)
     outputs = sorted({k[0] for k in arcs})
     drivers, fits = study.fit_devices(cell, corner, run, kit.cell_netlist(cell), outputs)

@@ -181,7 +181,7 @@ def held_out_check(head, arc, fresh, s, s50, cell_fall, runner, emul) -> list[di
         sims = _values(head, arc, [(a, b) for a, b, _ in pts], runner, emul[level],
                        f" hci{level_name(level)} held-out")
         for (x1, x2, label), sim in zip(pts, sims):
-            for kind in arcmod.TABLES:
+            for kind in arc.tables:
                 lib = interp2(idx1, idx2, aged[kind], x1, x2)
                 err = lib - sim[kind]
                 rows.append({"level": level, "slew": x1, "load": x2, "point": label, "kind": kind,
@@ -205,7 +205,7 @@ def direction_check(head, arc, fresh, s, s50, cell_fall, runner, emul_20) -> tup
     rows, fails = [], []
     for i, ((x1, x2), sim) in enumerate(zip(pts, sims)):
         row = {"slew": x1, "load": x2}
-        for kind in arcmod.TABLES:
+        for kind in arc.tables:
             f0 = float(np.asarray(fresh["tables"][kind])[i, j])
             row[kind] = {"lib_change": float(aged[kind][i, j]) - f0, "spice_change": sim[kind] - f0,
                          "lib": float(aged[kind][i, j]), "spice": sim[kind]}

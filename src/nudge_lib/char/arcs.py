@@ -37,9 +37,21 @@ class EdgeArc:
     ports: list[str] = field(default_factory=list)
     waveform: str | None = None          # the related pin's driver_waveform_rise name
 
+    tables = TABLES
+
     @property
     def key(self) -> str:
         return f"{self.cell}/{self.pin}/{self.related_pin}/{self.timing_type}"
+
+    @property
+    def n_states(self) -> int:
+        return max(len(self.fall_states), len(self.rise_states))
+
+    def job(self, head, slew, load, k, netlist_name, netlist_text, model_file, tag=""):
+        return edge_job(head, self, slew, load, k, netlist_name, netlist_text, model_file, tag)
+
+    def measure(self, head, job, result):
+        return edge_values(head, job, result)
 
 
 class ArcError(ValueError):
@@ -186,39 +198,26 @@ def slowest(values_per_state: list[dict[str, float]]) -> dict[str, float]:
     return out
 
 
-def n_states(arc: EdgeArc) -> int:
-    return max(len(arc.fall_states), len(arc.rise_states))
-
-
 def grid_tables(head, arc, idx1, idx2, runner, netlist_name, netlist_text, model_file, tag=""):
     """Run every grid point and side state; tables of the slowest side state."""
-    jobs, where = [], []
-    for a, s in enumerate(idx1):
-        for b, c in enumerate(idx2):
-            for k in range(n_states(arc)):
-                jobs.append(edge_job(head, arc, s, c, k, netlist_name, netlist_text, model_file, tag))
-                where.append((a, b))
-    results = runner.run(jobs, progress=f"{arc.key}{tag} grid {len(idx1)}x{len(idx2)}")
-    per_point: dict[tuple[int, int], list[dict[str, float]]] = {}
-    for job, res, ab in zip(jobs, results, where):
-        per_point.setdefault(ab, []).append(edge_values(head, job, res))
-    tables = {t: np.zeros((len(idx1), len(idx2))) for t in TABLES}
-    for (a, b), vals in per_point.items():
-        worst = slowest(vals)
-        for t in TABLES:
-            tables[t][a, b] = worst[t]
-    return tables
+    points = [(s, c) for s in idx1 for c in idx2]
+    vals = point_values(head, arc, points, runner, netlist_name, netlist_text, model_file,
+                        f"{tag} grid {len(idx1)}x{len(idx2)}")
+    return {t: np.array([v[t] for v in vals]).reshape(len(idx1), len(idx2)) for t in arc.tables}
 
 
 def point_values(head, arc, points, runner, netlist_name, netlist_text, model_file, tag=""):
-    """Simulated values (slowest side state) at arbitrary (slew, load) points."""
+    """Simulated values (slowest side state) at (slew, load) points.
+
+    `arc` is any arc with the protocol of EdgeArc: tables, n_states, job(...), measure(...).
+    """
     jobs, owner = [], []
     for n, (s, c) in enumerate(points):
-        for k in range(n_states(arc)):
-            jobs.append(edge_job(head, arc, s, c, k, netlist_name, netlist_text, model_file, tag))
+        for k in range(arc.n_states):
+            jobs.append(arc.job(head, s, c, k, netlist_name, netlist_text, model_file, tag))
             owner.append(n)
     results = runner.run(jobs, progress=f"{arc.key}{tag} {len(points)} points")
     per: dict[int, list] = {}
     for job, res, n in zip(jobs, results, owner):
-        per.setdefault(n, []).append(edge_values(head, job, res))
+        per.setdefault(n, []).append(arc.measure(head, job, res))
     return [slowest(per[n]) for n in range(len(points))]

@@ -16,7 +16,8 @@ PIN_INTERFACE = (
     "driver_waveform_rise", "driver_waveform_fall",
 )
 TIMING_KEYS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
-TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint",
+               "fall_constraint")
 
 
 def cap_to_liberty(farads: float, head: Header) -> float:

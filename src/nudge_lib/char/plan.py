@@ -62,7 +62,7 @@ def _template_of(iface, arc) -> str:
     for t in pin.groups("timing"):
         if t.attr("related_pin") == arc.related_pin and t.attr("timing_type") == arc.timing_type:
             for g in t.groups():
-                if g.type in arcmod.TABLES:
+                if g.type in arc.tables:
                     return g.name
     raise kit.KitError(f"{arc.key}: no table template in the kit's timing group")
 
@@ -74,6 +74,13 @@ def _template_index(head, name):
         c = tpl.complex(axis)
         vals.append([float(v) for v in c.numbers()])
     return vals
+
+
+def plan_arcs(cell: str, iface, ports: list[str]) -> list:
+    """Every delay arc of the cell: clock-edge arcs of a cell with an ff group."""
+    if iface.groups("ff"):
+        return arcmod.plan_edge_arcs(cell, iface, ports)
+    raise arcmod.ArcError(f"{cell}: only flip-flop edge arcs are planned yet")
 
 
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
@@ -91,7 +98,7 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
         worst, worst_text = -np.inf, ""
         for c, sim in zip(checks, sims):
             m_point = -np.inf
-            for kind in arcmod.TABLES:
+            for kind in arc.tables:
                 table_value = interp2(idx1, idx2, tables[kind], c.x1, c.x2)
                 m = grid.miss(table_value, sim[kind])
                 if m > worst:
@@ -121,7 +128,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
     ports = kit.cell_ports(cell)
     netlist_text = netlist_text if netlist_text is not None else kit.cell_netlist(cell)
     model_file = kit.model_path(corner)
-    arcs = arcmod.plan_edge_arcs(cell, iface, ports)
+    arcs = plan_arcs(cell, iface, ports)
     out = CellResult(cell, corner, [], {})
     for arc in arcs:
         try:

@@ -1,12 +1,354 @@
-"""Edit operations on a Liberty library. Each returns a new library and leaves its input untouched."""
+"""Edit operations on a Liberty library. Each returns a new library and leaves its input untouched.
+
+- ``subset(lib, cells)``: only the named cells; the header (every non-cell child) unchanged.
+- ``merge(libs, name, date=None, comment="")``: the cells of all inputs under the header of the
+  first input; the header attributes that decide timing must be equal in every input.
+- ``scale(lib, arc_class, factor)``: the tables of one arc class, each value times the factor.
+- ``rename_corner(lib, name)``: library name, operating_conditions name and
+  default_operating_conditions together.
+"""
 from __future__ import annotations
 
-from nudge_lib.liberty.model import Library
+import math
+import re
+from typing import Iterable
+
+from nudge_lib.liberty.compare import compare
+from nudge_lib.liberty.model import Attr, Complex, Group, Library, format_number, quote
+
+__all__ = ["OpError", "ARC_CLASSES", "merge", "rename_corner", "scale", "subset"]
 
 
 class OpError(ValueError):
     """An edit that cannot be made; the message names the item."""
 
+
+def _is_cell(c) -> bool:
+    return isinstance(c, Group) and c.type == "cell"
+
+
+def _is_template(c) -> bool:
+    return isinstance(c, Group) and c.type.endswith("_template")
+
+
+def _copy_shell(lib: Library, children: list) -> Library:
+    """A deep copy of lib with only the given children."""
+    shell = Library(lib.type, list(lib.args), list(children), lib.leading, lib.trailing)
+    return shell.copy()
+
+
+# --- subset -----------------------------------------------------------------------
+
+def subset(lib: Library, cells: Iterable[str]) -> Library:
+    """Only the named cells, in library order; every non-cell child of the library unchanged.
+    A name that is not a cell of lib is an OpError naming it."""
+    wanted = list(dict.fromkeys(cells))
+    have = {c.name for c in lib.cells()}
+    unknown = [n for n in wanted if n not in have]
+    if unknown:
+        raise OpError(f"{lib.label()}: no cell {', '.join(unknown)}")
+    keep = set(wanted)
+    return _copy_shell(lib, [c for c in lib.children if not _is_cell(c) or c.name in keep])
+
+
+# --- merge ------------------------------------------------------------------------
+
+_THRESHOLD = re.compile(r"(input|output)_threshold_pct_(rise|fall)\Z"
+                        r"|slew_(lower|upper)_threshold_pct_(rise|fall)\Z")
+
+
+def _header_items(g: Group, pick) -> dict:
+    """{name: value text} of the group's simple and complex attributes (voltage_map apart) whose
+    name pick accepts."""
+    out = {}
+    for c in g.children:
+        if isinstance(c, Attr) and pick(c.name):
+            out[c.name] = c.text
+        elif isinstance(c, Complex) and pick(c.name) and c.name != "voltage_map":
+            out[c.name] = ", ".join(c.values())
+    return out
+
+
+def _same_text(a: str | None, b: str | None) -> bool:
+    if a is None or b is None:
+        return a is b
+    if a == b:
+        return True
+    pa, pb = [x.strip() for x in a.split(",")], [x.strip() for x in b.split(",")]
+    if len(pa) != len(pb):
+        return False
+    for x, y in zip(pa, pb):
+        try:
+            if float(x) != float(y):
+                return False
+        except ValueError:
+            if x != y:
+                return False
+    return True
+
+
+def _voltage_map(lib: Library) -> dict:
+    return {c.values()[0]: c.values()[1] for c in lib.children
+            if isinstance(c, Complex) and c.name == "voltage_map" and len(c.args) == 2}
+
+
+def _unnamed(g: Group) -> Group:
+    return Group(g.type, [], g.children)
+
+
+def _first_difference(a: Library, b: Library, k: int) -> str | None:
+    """The first header difference between input 0 (a) and input k (b) that stops a merge, as
+    the OpError text, or None. Order: units, thresholds, slew_derate_from_library,
+    voltage_map, operating_conditions (contents, not name), nom_*, normalized_driver_waveform."""
+    def differs(item, va, vb):
+        return (f"merge: {item} differs: {va} in input 0 ({a.name}) "
+                f"against {vb} in input {k} ({b.name})")
+
+    def attrs(x, y, pick, where=""):
+        va, vb = _header_items(x, pick), _header_items(y, pick)
+        for name in list(va) + [n for n in vb if n not in va]:
+            if not _same_text(va.get(name), vb.get(name)):
+                return differs(name + where, va.get(name, "absent"), vb.get(name, "absent"))
+        return None
+
+    for pick in (lambda n: n.endswith("_unit"),
+                 lambda n: bool(_THRESHOLD.match(n)),
+                 lambda n: n == "slew_derate_from_library"):
+        if found := attrs(a, b, pick):
+            return found
+    ma, mb = _voltage_map(a), _voltage_map(b)
+    for name in list(ma) + [n for n in mb if n not in ma]:
+        if not _same_text(ma.get(name), mb.get(name)):
+            return differs(f"voltage_map({name})", ma.get(name, "absent"), mb.get(name, "absent"))
+    def between(item, diff):
+        return (f"merge: {item} differs between input 0 ({a.name}) and input {k} ({b.name}): "
+                f"{diff}")
+
+    ga, gb = a.groups("operating_conditions"), b.groups("operating_conditions")
+    if len(ga) != len(gb):
+        return differs("number of operating_conditions groups", len(ga), len(gb))
+    for x, y in zip(ga, gb):
+        where = f" of operating_conditions ({x.name} against {y.name})"
+        if found := attrs(x, y, lambda n: True, where):
+            return found
+        if diff := compare(_unnamed(x), _unnamed(y)):
+            return between(f"operating_conditions ({x.name} against {y.name})", diff[0])
+    if found := attrs(a, b, lambda n: n.startswith("nom_")):
+        return found
+    ga, gb = a.groups("normalized_driver_waveform"), b.groups("normalized_driver_waveform")
+    if len(ga) != len(gb):
+        return differs("number of normalized_driver_waveform groups", len(ga), len(gb))
+    for x, y in zip(ga, gb):
+        if diff := compare(x, y):
+            name = x.attr("driver_waveform_name", "without driver_waveform_name")
+            return between(f"normalized_driver_waveform ({name})", diff[0])
+    return None
+
+
+def _same_template(a: Group, b: Group) -> bool:
+    return a.type == b.type and compare(_unnamed(a), _unnamed(b)) == []
+
+
+def _set_name(g: Group, name: str) -> None:
+    g.args[0] = quote(name) if g.args[0].startswith('"') else name
+
+
+def _merge_templates(out: Library, lib: Library) -> dict[str, str]:
+    """Add lib's templates to out by content; returns {old name: new name} for lib's templates
+    that had to take another name."""
+    have = {t.name: t for t in out.children if _is_template(t)}
+    renames = {}
+    for t in (c for c in lib.children if _is_template(c)):
+        if t.name in have and _same_template(have[t.name], t):
+            continue
+        if t.name in have:
+            k = 2
+            while f"{t.name}_{k}" in have and not _same_template(have[f"{t.name}_{k}"], t):
+                k += 1
+            new = f"{t.name}_{k}"
+            renames[t.name] = new
+            if new in have:
+                continue
+        else:
+            new = t.name
+        added = t.copy()
+        _set_name(added, new)
+        last = max((i for i, c in enumerate(out.children) if _is_template(c)), default=None)
+        if last is None:
+            last = next((i for i, c in enumerate(out.children) if _is_cell(c)), len(out.children)) - 1
+        out.children.insert(last + 1, added)
+        have[new] = added
+    return renames
+
+
+_REFERENCED_GROUPS = ("input_voltage", "output_voltage")
+
+
+def _merge_referenced(out: Library, lib: Library, k: int) -> None:
+    """Add lib's input_voltage and output_voltage groups (pins name them) that out lacks; the
+    same name with other content is an OpError."""
+    for g in (c for c in lib.children if isinstance(c, Group) and c.type in _REFERENCED_GROUPS):
+        have = out.groups(g.type, g.name)
+        if have:
+            if diff := compare(have[0], g):
+                raise OpError(f"merge: {g.label()} differs: {diff[0]} (input 0 ({out.name}) "
+                              f"against input {k} ({lib.name}))")
+            continue
+        last = max((i for i, c in enumerate(out.children)
+                    if _is_template(c) or (isinstance(c, Group) and c.type in _REFERENCED_GROUPS)),
+                   default=-1)
+        out.children.insert(last + 1, g.copy())
+
+
+def _rename_tables(cell: Group, renames: dict[str, str]) -> None:
+    for g in cell.walk():
+        if g.args and g.name in renames and g.complex("values", None) is not None:
+            _set_name(g, renames[g.name])
+
+
+_PIN_DIRECTIONS = ("input", "output", "inout")
+
+
+def _add_max_transition(g: Group, text: str, inherited: bool = False, direction: str = "") -> None:
+    """max_transition on every input, output and inout pin below g that has none of its own
+    and none from an enclosing bus or bundle."""
+    for c in g.groups():
+        if c.type not in ("pin", "bus", "bundle"):
+            continue
+        own = c.attr("max_transition", None) is not None
+        pin_direction = c.attr("direction", direction)
+        if c.type == "pin" and not own and not inherited and pin_direction in _PIN_DIRECTIONS:
+            c.set_attr("max_transition", text)
+        _add_max_transition(c, text, inherited or own, pin_direction)
+
+
+def merge(libs: list[Library], name: str, date: str | None = None, comment: str = "") -> Library:
+    """The cells of all inputs in one library named `name`.
+
+    The header (every non-cell child) is the first input's, so the operating_conditions name
+    and default_operating_conditions come from the first input; the other inputs must agree
+    on units, the *_threshold_pct_* thresholds, slew_derate_from_library, voltage_map, the
+    contents of operating_conditions (its name may differ), nom_* and the
+    normalized_driver_waveform groups, else an OpError names the first difference with both
+    values. date is set to `date` (dropped when None), comment to `comment`.
+
+    Templates (lu_table_template, power_lut_template, ...) merge by content: a name with the
+    same content is kept once; a name that clashes with other content takes the first free
+    NAME_2, NAME_3, ... (or the one that already holds that content), and the tables of the
+    cells from that input are rewritten to it. default_max_transition is the smallest of the
+    inputs; every input, output and inout pin of a cell whose library allowed more, and that
+    has no max_transition of its own (or of its bus), gets max_transition equal to its
+    library's default_max_transition. input_voltage and output_voltage groups (pins name
+    them) that the first input lacks are added from the later inputs; the same name with other
+    content is an OpError. A cell in two inputs is an OpError naming the cell.
+    """
+    libs = list(libs)
+    if not libs:
+        raise OpError("merge: no input libraries")
+    where = {}
+    for k, lib in enumerate(libs):
+        for c in lib.cells():
+            if c.name in where:
+                j = where[c.name]
+                raise OpError(f"merge: cell {c.name} is in input {j} ({libs[j].name}) "
+                              f"and input {k} ({lib.name})")
+            where[c.name] = k
+    for k, lib in enumerate(libs[1:], 1):
+        if found := _first_difference(libs[0], lib, k):
+            raise OpError(found)
+
+    dmt = [lib.attr("default_max_transition", None) for lib in libs]
+    missing = [k for k, text in enumerate(dmt) if text is None]
+    if missing and len(missing) < len(libs):
+        k = missing[0]
+        raise OpError(f"merge: input {k} ({libs[k].name}) has no default_max_transition; "
+                      f"the others have one")
+
+    out = libs[0].copy()
+    out.args = [name]
+    if date is None:
+        for old in [c for c in out.children if isinstance(c, Attr) and c.name == "date"]:
+            out.remove(old)
+    else:
+        out.set_attr("date", date)
+    out.set_attr("comment", comment)
+
+    smallest = None if missing else min(range(len(libs)), key=lambda k: float(dmt[k]))
+    if smallest is not None:
+        out.set_attr("default_max_transition", dmt[smallest])
+    added_cells = []
+    for k, lib in enumerate(libs):
+        cells = out.cells() if k == 0 else [c.copy() for c in lib.cells()]
+        if k > 0:
+            renames = _merge_templates(out, lib)
+            _merge_referenced(out, lib, k)
+            for c in cells:
+                _rename_tables(c, renames)
+            added_cells.extend(cells)
+        if smallest is not None and float(dmt[k]) > float(dmt[smallest]):
+            for c in cells:
+                _add_max_transition(c, dmt[k])
+    last_cell = max((i for i, c in enumerate(out.children) if _is_cell(c)), default=len(out.children) - 1)
+    out.children[last_cell + 1:last_cell + 1] = added_cells
+    return out
+
+
+# --- scale ------------------------------------------------------------------------
+
+_CONSTRAINT = frozenset({"rise_constraint", "fall_constraint"})
+_ANY = ""
+
+# class: (parent group type, prefix of the parent's timing_type, table group types)
+ARC_CLASSES = {
+    "delay_rise": ("timing", _ANY, frozenset({"cell_rise"})),
+    "delay_fall": ("timing", _ANY, frozenset({"cell_fall"})),
+    "transition_rise": ("timing", _ANY, frozenset({"rise_transition"})),
+    "transition_fall": ("timing", _ANY, frozenset({"fall_transition"})),
+    "setup": ("timing", "setup_", _CONSTRAINT),
+    "hold": ("timing", "hold_", _CONSTRAINT),
+    "recovery": ("timing", "recovery_", _CONSTRAINT),
+    "removal": ("timing", "removal_", _CONSTRAINT),
+    "min_pulse_width": ("timing", "min_pulse_width", _CONSTRAINT),
+    "power": ("internal_power", _ANY, frozenset({"rise_power", "fall_power", "power"})),
+}
+
+
+def _scale_values(c: Complex, factor: float) -> None:
+    rows = []
+    for arg in c.values():
+        rows.append(quote(", ".join(format_number(float(v) * factor)
+                                    for v in arg.replace(",", " ").split())))
+    c.args = rows
+
+
+def scale(lib: Library, arc_class: str, factor: float) -> Library:
+    """Every table of one arc class, each value times factor; nothing else changes.
+
+    Classes: delay_rise (cell_rise), delay_fall (cell_fall), transition_rise (rise_transition),
+    transition_fall (fall_transition) in any timing group; setup, hold, recovery, removal and
+    min_pulse_width: rise_constraint and fall_constraint in timing groups whose timing_type
+    starts with setup_, hold_, recovery_, removal_ or is min_pulse_width (non_seq_setup_* and
+    non_seq_hold_* are not included); power: rise_power, fall_power and power in
+    internal_power groups. An unknown class is an OpError."""
+    if arc_class not in ARC_CLASSES:
+        raise OpError(f"scale: unknown arc class {arc_class!r}; the classes are {', '.join(ARC_CLASSES)}")
+    factor = float(factor)
+    if not math.isfinite(factor):
+        raise OpError(f"scale: factor {factor!r} is not a finite number")
+    parent_type, prefix, table_types = ARC_CLASSES[arc_class]
+    out = lib.copy()
+    for g in out.walk():
+        if g.type != parent_type or not g.attr("timing_type", "").startswith(prefix):
+            continue
+        for t in g.groups():
+            if t.type in table_types:
+                values = t.complex("values", None)
+                if values is not None:
+                    _scale_values(values, factor)
+    return out
+
+
+# --- rename_corner ----------------------------------------------------------------
 
 def rename_corner(lib: Library, name: str) -> Library:
     """Library name, the operating_conditions name and default_operating_conditions change

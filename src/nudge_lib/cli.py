@@ -5,6 +5,7 @@
                                                    R3/R5, emulation netlists, derate choice,
                                                    held-out and direction checks, aged Liberty
     nudge ci                                       the CI sample: char and study of every cell in it
+    nudge map LIB [LIB ...] [--merged]             map the fixed small design and time it in OpenSTA
 """
 from __future__ import annotations
 
@@ -129,6 +130,13 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--build", default="build")
     ci.add_argument("--jobs", type=int, default=None)
     ci.set_defaults(func=cmd_ci)
+    m = sub.add_parser("map", help="map the fixed small design onto Liberty files (nudge_lib.map)",
+                       add_help=False)
+    m.set_defaults(func=None)
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "map":
+        from nudge_lib import map as mapper
+        return mapper.main(argv[1:])
     args = p.parse_args(argv)
     try:
         return args.func(args)

@@ -1,0 +1,10 @@
+// nudge map, the NAND route: Yosys techmap rules from the internal gates that `abc -g NAND`
+// leaves onto the library's inverter and two-input NAND. Rendered by nudge_lib.map with
+// string.Template; cell and pin names come from the Liberty.
+module \$$_NOT_ (input A, output Y);
+  ${inv_cell} _TECHMAP_REPLACE_ (.${inv_a}(A), .${inv_y}(Y));
+endmodule
+
+module \$$_NAND_ (input A, input B, output Y);
+  ${nand_cell} _TECHMAP_REPLACE_ (.${nand_a}(A), .${nand_b}(B), .${nand_y}(Y));
+endmodule

@@ -1,0 +1,101 @@
+"""`nudge map` (design review D6): the 4-bit register with enable onto a Liberty, timed in OpenSTA."""
+import os
+from pathlib import Path
+
+import pytest
+
+from nudge_lib.liberty import ops
+from nudge_lib.liberty.parse import read
+from nudge_lib.liberty.write import write
+from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design
+from nudge_lib.spice.run import ToolError
+
+REPO = Path(__file__).resolve().parents[1]
+DFF_LIB = REPO / "libs" / "tt" / "fresh" / "DFFHQNx1_ASAP7_75t_R.lib"
+KIT_CELLS = [  # kit file in $FLOW_HOME/platforms/asap7/lib/NLDM, the cells kept from it
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", ["DFFHQNx1_ASAP7_75t_R"]),
+    ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz", ["INVx1_ASAP7_75t_R"]),
+    ("asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", ["NAND2xp5_ASAP7_75t_R"]),
+]
+
+
+@pytest.fixture(scope="module")
+def kit_libs():
+    """The three kit files, read once with the project's object model."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        pytest.fail("FLOW_HOME is not set; the kit Liberty is read from $FLOW_HOME/platforms/asap7/lib/NLDM")
+    return {name: read(Path(flow) / "platforms" / "asap7" / "lib" / "NLDM" / name) for name, _ in KIT_CELLS}
+
+
+def _kit_subsets(kit_libs, folder: Path, extra: dict[str, list[str]] | None = None) -> list[Path]:
+    """One Liberty file per kit file, written into folder by the project's object model
+    (liberty.ops.subset): only the named cells, each file's header as the kit has it.
+    Nothing is gunzipped or copied from the kit as it is."""
+    out = []
+    for name, cells in KIT_CELLS:
+        path = folder / (name.removesuffix(".gz").removesuffix(".lib") + ".subset.lib")
+        write(ops.subset(kit_libs[name], cells + (extra or {}).get(name, [])), path)
+        out.append(path)
+    return out
+
+
+def test_flop_alone_fails_with_no_inverter(tmp_path):
+    with pytest.raises(MapError) as err:
+        map_design([DFF_LIB], DESIGN, TOP, tmp_path)
+    msg = str(err.value)
+    assert "$_NOT_" in err.value.stray and "Yosys internal cells remain" in msg
+    assert "the library has no inverter" in msg
+
+
+@pytest.mark.parametrize("route, extra", [
+    ("abc -g NAND, techmap", None),            # DFFHQNx1, INVx1, NAND2xp5: 2 classes, the NAND route
+    ("abc -liberty", {"asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz": ["BUFx2_ASAP7_75t_R"]}),
+])
+def test_maps_and_times_on_flop_inverter_nand2(kit_libs, tmp_path, route, extra):
+    libs = _kit_subsets(kit_libs, tmp_path, extra)
+    res = map_design(libs, DESIGN, TOP, tmp_path / "run")
+    assert res.route == route
+    assert res.cells["DFFHQNx1_ASAP7_75t_R"] == 4
+    assert set(res.cells) <= {"DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
+                              "BUFx2_ASAP7_75t_R"}
+    assert 0 < res.setup_slack_ps < 1000 and res.hold_slack_ps > 0
+    assert float(res.setup_slack_text) == res.setup_slack_ps      # time_unit 1ps
+
+
+def test_flop_without_setup_and_hold_is_untimed(kit_libs, tmp_path):
+    # the committed DFFHQNx1 has no setup_rising/hold_rising group yet: its D pins are untimed
+    libs = [DFF_LIB] + _kit_subsets(kit_libs, tmp_path)[1:]
+    with pytest.raises(MapError, match="4 registers, 0 data pins with setup and hold paths"):
+        map_design(libs, DESIGN, TOP, tmp_path / "run")
+
+
+def test_cli_each_library_and_merged(kit_libs, tmp_path, capsys):
+    libs = [str(p) for p in _kit_subsets(kit_libs, tmp_path)]
+    assert main([str(DFF_LIB), "--workdir", str(tmp_path / "one")]) == 1
+    assert "the library has no inverter" in capsys.readouterr().err
+    assert main(libs + ["--merged", "--workdir", str(tmp_path / "merged")]) == 0
+    assert "1 of 1 runs mapped and timed" in capsys.readouterr().out
+
+
+def test_missing_tool_and_missing_liberty(tmp_path, monkeypatch):
+    with pytest.raises(MapError, match="Liberty file not found: .*nope.lib"):
+        map_design([tmp_path / "nope.lib"], DESIGN, TOP, tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="tool not found on PATH: yosys"):
+        map_design([DFF_LIB], DESIGN, TOP, tmp_path)
+
+
+def test_stray_cell_is_caught():
+    netlist = """module reg4_en(clk, en, d, q);
+  input clk; input en; input [3:0] d; output [3:0] q;
+  INVx1_ASAP7_75t_R _1_ (.A(en), .Y(_2_));
+  BUFx2_ASAP7_75t_R _3_ (.A(d[0]), .Y(_4_));
+  \\$_NOT_ _5_ (.A(d[1]), .Y(_6_));
+endmodule
+"""
+    with pytest.raises(MapError) as err:
+        check_netlist(netlist, {"INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"}, ["INVx1_ASAP7_75t_R"])
+    assert err.value.stray == {"$_NOT_": 1, "BUFx2_ASAP7_75t_R": 1}
+    assert "cells that are not in the library: BUFx2_ASAP7_75t_R x1" in str(err.value)
+    assert "no inverter" not in str(err.value)

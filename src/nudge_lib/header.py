@@ -1,4 +1,6 @@
-"""The project header of a corner, read from that corner's kit SEQ file (design review D4).
+"""The project header of a corner, read from that corner's kit SEQ file, and the kit interface of
+each cell, read from the one file of the flow's platform configuration that holds it (design
+review D4).
 
 Nothing here is restated: units, thresholds, slew derate, operating conditions, nom_*, voltage_map,
 the lu_table_templates, the normalized_driver_waveforms and the licence comment all come from the
@@ -9,6 +11,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 
@@ -134,19 +137,45 @@ def header_from_library(lib: Group, corner: str) -> Header:
 
 
 @lru_cache(maxsize=None)
+def _read_cached(path: str, mtime_ns: int, size: int) -> Group:
+    return parse.read(path)
+
+
+def kit_library(path: Path) -> Group:
+    """A kit Liberty file (.lib or .lib.gz), parsed once per file version."""
+    st = Path(path).stat()
+    return _read_cached(str(path), st.st_mtime_ns, st.st_size)
+
+
+@lru_cache(maxsize=None)
 def seq_library(corner: str) -> Group:
     kit.check_corner(corner)
-    return parse.read(kit.seq_lib_path(corner))
+    return kit_library(kit.seq_lib_path(corner))
 
 
 def project_header(corner: str) -> Header:
     return header_from_library(seq_library(corner), corner)
 
 
+def cell_library(corner: str, cell: str) -> tuple[Path, Group]:
+    """The one kit file of the platform configuration that holds the cell, and its library group.
+
+    Every file kit.platform_lib_files names for the corner is searched. No file or more than one
+    is a KitError naming the cell and the files.
+    """
+    files = kit.platform_lib_files(corner)
+    found = [(p, lib) for p in files for lib in [kit_library(p)] if lib.groups("cell", cell)]
+    if len(found) != 1:
+        held = ", ".join(p.name for p, _ in found) if found else "none of them"
+        raise kit.KitError(f"cell {cell} must be in exactly one of the platform's {corner} Liberty files "
+                           f"({', '.join(p.name for p in files)}); it is in {held}")
+    return found[0]
+
+
 def cell_interface(corner: str, cell: str) -> Group:
     """The cell's kit group (the interface is read from it; its numbers are never written)."""
-    lib = seq_library(corner)
+    path, lib = cell_library(corner, cell)
     found = lib.groups("cell", cell)
-    if not found:
-        raise kit.KitError(f"cell {cell} not found in {kit.seq_lib_path(corner)}")
+    if len(found) != 1:
+        raise kit.KitError(f"cell {cell} is defined {len(found)} times in {path.name}")
     return found[0]

@@ -31,6 +31,11 @@ CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
 NETLIST_NAME = "asap7sc7p5t_28_R.sp"
 SEQ_LIB_NAME = "asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib"
 
+# The flow's platform configuration names the Liberty files of each corner (design review D4).
+PLATFORM_CONFIG = "config.mk"
+PLATFORM_CORNERS = {"tt": "TC", "ff": "BC", "ss": "WC"}
+PRIMARY_VT = "RVT"          # config.mk: VT_LIST defaults to RVT; the project is R-flavour only
+
 
 # ---------------------------------------------------------------------------
 # names
@@ -103,6 +108,81 @@ def seq_lib_path(corner: str) -> Path:
     name = SEQ_LIB_NAME.format(corner=check_corner(corner))
     path = flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / name
     return _existing(path, "kit Liberty")
+
+
+def platform_dir() -> Path:
+    """$FLOW_HOME/platforms/asap7 (the flow's PLATFORM_DIR)."""
+    return flow_home() / "platforms" / "asap7"
+
+
+_MAKE_ASSIGN = re.compile(r"^(?:export\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*(\?=|:=|\+=|=)\s*(.*)$")
+_MAKE_REF = re.compile(r"\$\(([A-Za-z_][A-Za-z0-9_]*)\)")
+
+
+def make_variables(text: str) -> dict[str, str]:
+    """The variable assignments of a makefile, unexpanded, in file order.
+
+    Backslash-newline joins lines; `#` starts a comment. `=` and `:=` set, `?=` sets an unset
+    variable, `+=` appends. Conditionals are not evaluated: every assignment counts, as read.
+    Lines that are not assignments ($(foreach ...), ifeq, endif) are skipped.
+    """
+    out: dict[str, str] = {}
+    for line in re.sub(r"\\\n", " ", text).splitlines():
+        line = line.split("#", 1)[0].strip()
+        m = _MAKE_ASSIGN.match(line)
+        if not m:
+            continue
+        name, op, value = m.group(1), m.group(2), " ".join(m.group(3).split())
+        if op == "?=" and name in out:
+            continue
+        out[name] = f"{out[name]} {value}".strip() if op == "+=" and name in out else value
+    return out
+
+
+def make_expand(value: str, variables: Mapping[str, str], source: str, depth: int = 0) -> str:
+    """Expand $(NAME) references; a reference to an unknown variable or a make function is an error."""
+    if depth > 20:
+        raise KitError(f"{source}: variable references nest too deep in {value!r}")
+
+    def ref(m: re.Match) -> str:
+        name = m.group(1)
+        if name not in variables:
+            raise KitError(f"{source}: variable {name} is not defined")
+        return make_expand(variables[name], variables, source, depth + 1)
+
+    text = _MAKE_REF.sub(ref, value)
+    if "$(" in text:
+        raise KitError(f"{source}: cannot expand {value!r} (a make function)")
+    return text
+
+
+def platform_lib_files(corner: str) -> list[Path]:
+    """The NLDM Liberty files the flow's platform configuration names for a corner.
+
+    Read from $FLOW_HOME/platforms/asap7/config.mk: the corner's `*_NLDM_LIB_FILES_T` and
+    `*_NLDM_DFF_LIB_FILE_T` templates (tt = TC, ff = BC, ss = WC), PLACEHOLDER replaced by the
+    primary VT tag as the makefile makes it (`$(patsubst %VT, %, RVT)`, that is `R`), $(LIB_DIR)
+    expanded from the makefile with PLATFORM_DIR = $FLOW_HOME/platforms/asap7. Each file named
+    once, in the makefile's order; a file that is not there is a KitError.
+    """
+    check_corner(corner)
+    pdir = platform_dir()
+    config = _existing(pdir / PLATFORM_CONFIG, "platform configuration")
+    variables = make_variables(config.read_text(encoding="utf-8"))
+    variables["PLATFORM_DIR"] = str(pdir)
+    tag = PRIMARY_VT[: -len("VT")]
+    prefix = PLATFORM_CORNERS[corner]
+    out: list[Path] = []
+    for name in (f"{prefix}_NLDM_LIB_FILES_T", f"{prefix}_NLDM_DFF_LIB_FILE_T"):
+        if name not in variables:
+            raise KitError(f"{config}: no variable {name}")
+        for word in make_expand(variables[name], variables, str(config)).split():
+            path = Path(word.replace("PLACEHOLDER", tag))
+            if path not in out:
+                out.append(_existing(path, f"kit Liberty named by {name} in {config}"))
+    if not out:
+        raise KitError(f"{config}: no Liberty file named for corner {corner}")
+    return out
 
 
 # ---------------------------------------------------------------------------

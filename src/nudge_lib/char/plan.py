@@ -16,6 +16,7 @@ from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
+from nudge_lib.char import comb
 from nudge_lib.char import grid
 from nudge_lib.liberty.table import interp2
 from nudge_lib.spice.run import Runner, SpiceError
@@ -57,18 +58,56 @@ class CellResult:
                 "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out}
 
 
-def _template_of(iface, arc) -> str:
+def _kit_template_name(iface, arc) -> str:
+    """The lu_table_template the kit's timing group of the arc names for its tables."""
     pin = iface.group("pin", arc.pin)
     for t in pin.groups("timing"):
-        if t.attr("related_pin") == arc.related_pin and t.attr("timing_type") == arc.timing_type:
+        ttype = t.attr("timing_type", None) or "combinational"
+        if arc.related_pin in t.attr("related_pin").split() and ttype == arc.timing_type:
             for g in t.groups():
                 if g.type in arc.tables:
                     return g.name
     raise kit.KitError(f"{arc.key}: no table template in the kit's timing group")
 
 
-def _template_index(head, name):
-    tpl = head.template(name)
+def _variables(tpl) -> tuple[str | None, str | None]:
+    return tpl.attr("variable_1", None), tpl.attr("variable_2", None)
+
+
+def header_template(head, kit_tpl) -> str:
+    """The project header's lu_table_template for a kit template (design review D4).
+
+    The kit name when the header has it with the same variables; else the one header template with
+    the same variable_1 and variable_2 (INVBUF and SIMPLE name delay_template_7x7_x1 what the SEQ
+    header calls delay_template_7x7). None, or a name with other variables, is a KitError.
+    """
+    want = _variables(kit_tpl)
+    same = [g for g in head.library.groups("lu_table_template", kit_tpl.name)]
+    if same:
+        if _variables(same[0]) != want:
+            raise kit.KitError(f"lu_table_template {kit_tpl.name}: the header's has variables "
+                               f"{_variables(same[0])}, the kit's {want}")
+        return kit_tpl.name
+    found = [g for g in head.library.groups("lu_table_template") if _variables(g) == want]
+    if len(found) != 1:
+        raise kit.KitError(f"lu_table_template {kit_tpl.name} (variables {want}): {len(found)} header "
+                           f"templates with the same variables, expected exactly one")
+    return found[0].name
+
+
+def _template_of(head, iface, arc) -> str:
+    """The header template the arc's tables are written against."""
+    return header_template(head, _kit_template(head, iface, arc))
+
+
+def _kit_template(head, iface, arc):
+    _, lib = hdr.cell_library(head.corner, iface.name)
+    return lib.group("lu_table_template", _kit_template_name(iface, arc))
+
+
+def _template_index(head, iface, arc):
+    """The kit template's index values: the grid the arc starts on."""
+    tpl = _kit_template(head, iface, arc)
     vals = []
     for axis in ("index_1", "index_2"):
         c = tpl.complex(axis)
@@ -77,15 +116,18 @@ def _template_index(head, name):
 
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:
-    """Every delay arc of the cell: clock-edge arcs of a cell with an ff group."""
+    """Every delay arc of the cell: clock-edge arcs of a cell with an ff group, combinational arcs
+    of a cell with no ff, latch or statetable."""
     if iface.groups("ff"):
         return arcmod.plan_edge_arcs(cell, iface, ports)
-    raise arcmod.ArcError(f"{cell}: only flip-flop edge arcs are planned yet")
+    if iface.groups("latch") or iface.groups("statetable"):
+        raise arcmod.ArcError(f"{cell}: arcs of latch and statetable cells are not planned yet")
+    return comb.plan_comb_arcs(cell, iface, ports)
 
 
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
-    template = _template_of(iface, arc)
-    idx1, idx2 = _template_index(head, template)
+    template = _template_of(head, iface, arc)
+    idx1, idx2 = _template_index(head, iface, arc)
     result = ArcResult((arc.pin, arc.related_pin, arc.timing_type), template, idx1, idx2)
     splits = (0, 0)
     while True:

@@ -13,12 +13,11 @@ import json
 import subprocess
 from pathlib import Path
 
-import numpy as np
 
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.ageing import derate, study
-from nudge_lib.char import libwrite, plan
+from nudge_lib.char import constraints, libwrite, plan
 from nudge_lib.liberty import write as libwriter
 from nudge_lib.liberty.ops import rename_corner
 from nudge_lib.spice.run import Runner
@@ -49,10 +48,11 @@ def _paths(build: Path, corner: str, cell: str) -> dict[str, Path]:
     }
 
 
-def fresh_arcs(record: dict) -> dict:
-    """Arcs of a characterisation record that were not left out, keyed for libwrite."""
+def fresh_arcs(record: dict, part: str = "arcs") -> dict:
+    """Arcs of a characterisation record (part "arcs": delay arcs; "constraints": setup and hold)
+    that were not left out, keyed for libwrite."""
     out = {}
-    for a in record["arcs"]:
+    for a in record.get(part, []):
         if a["left_out"]:
             continue
         out[tuple(a["key"])] = {"template": a["template"], "index_1": a["index_1"],
@@ -78,7 +78,7 @@ def build_fresh(cell: str, corner: str, run: Runner) -> dict:
     paths["char"].parent.mkdir(parents=True, exist_ok=True)
     paths["char"].write_text(json.dumps(record, indent=1))
     caps = {k: tuple(v) for k, v in record["caps"].items()}
-    write_cell_lib(corner, cell, fresh_arcs(record), caps, paths["fresh_lib"],
+    write_cell_lib(corner, cell, fresh_arcs(record) | fresh_arcs(record, "constraints"), caps, paths["fresh_lib"],
                    f"nudge_{cell}_{corner}",
                    f"{cell} at {corner}, characterised in ngspice by {GENERATOR}, commit {commit()}; "
                    f"generated file")
@@ -144,6 +144,16 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
         record["arcs"].append(study.as_dict(st))
         if st.missed:
             record["left_out"]["/".join(key)] = "; ".join(st.missed)
+    cons = fresh_arcs(fresh, "constraints")
+    record["constraints"] = []
+    if cons and not direction_only:
+        record["constraints"] = aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul)
+        for row in record["constraints"]:
+            if row["ratio"] > 1.0:
+                key = "/".join(row["key"])
+                record["left_out"][key] = (record["left_out"].get(key, "") +
+                                           f"{row['kind']} {row['err']:+.2f} ps at {row['point']}, level "
+                                           f"{study.level_name(row['level'])}% (gate {study.CONSTRAINT_GATE_PS:g} ps); ")
     record["ngspice_started"] = run.count
     paths["age"].parent.mkdir(parents=True, exist_ok=True)
     paths["age"].write_text(json.dumps(record, indent=1, default=float))
@@ -151,12 +161,14 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
         return record
     # Judge before write: only arcs that passed go into the aged libraries.
     passed = {tuple(a["key"]): a for a in record["arcs"] if not a["missed"]}
+    kept_constraints = {k: v for k, v in cons.items() if "/".join(k) not in record["left_out"]}
     caps = {k: tuple(v) for k, v in fresh["caps"].items()}
     for level in study.EMULATION_LEVELS:
         aged = {}
         for key, a in passed.items():
             tables = derate.derate_tables(arcs[key]["tables"], a["s"], a["s50"], level, a["cell_fall_derate"])
             aged[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
+        aged |= kept_constraints          # constraints are not derated (architecture section 7)
         path = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
         name = f"nudge_{cell}_{corner}"
         comment = (f"{cell} at {corner}, hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation "
@@ -168,5 +180,16 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     return record
 
 
-def table_array(values) -> np.ndarray:
-    return np.asarray(values, float)
+def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[dict]:
+    """D12: held-out searches of setup and hold on the emulation netlists at the held-out levels,
+    seeded at the written value ± 3 ps, with the aged delay run as the long-margin reference."""
+    head = hdr.project_header(corner)
+    ports = kit.cell_ports(cell)
+    c_arcs = {(a.pin, a.related_pin, a.timing_type): a
+              for a in constraints.plan_constraint_arcs(cell, iface, ports, list(edge_arcs.values()))}
+    model_file = str(kit.model_path(corner))
+    searchers = {level: constraints.Searcher(head, run, plan.NETLIST_NAME, emul[level], model_file,
+                                             f" hci{study.level_name(level)} held-out")
+                 for level in study.HELD_OUT_LEVELS}
+    records = [c for c in fresh.get("constraints", []) if not c["left_out"]]
+    return study.constraint_held_out(searchers, c_arcs, records, fresh["constraint_load"])

@@ -239,3 +239,43 @@ def direction_fails(row: dict, s: float, s50: float, cell_fall: str) -> list[str
             fails.append(f"{rise_kind} at {where}: ngspice moved {ri['spice_change']:+.3f} ps, not under "
                          f"{RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps")
     return fails
+
+
+CONSTRAINT_GATE_PS = 3.0     # aged setup and hold against the written table (design review D12)
+CONSTRAINT_SEED_PS = 3.0     # held-out searches start at the written value ± this
+
+
+def constraint_held_out_points(idx1, idx2) -> list[tuple[float, float, str]]:
+    """Points between index values of a constraint table (never a grid-check middle)."""
+    def at(idx, k, f):
+        return idx[k] + f * (idx[k + 1] - idx[k])
+    n1, n2 = len(idx1), len(idx2)
+    return [
+        (at(idx1, 0, 0.4), at(idx2, 1, 0.3), "between, low"),
+        (at(idx1, 1, 0.7), at(idx2, 0, 0.6), "between, middle"),
+        (at(idx1, n1 - 2, 0.35), at(idx2, n2 - 2, 0.65), "last interval, both axes"),
+    ]
+
+
+def constraint_held_out(searchers: dict, c_arcs: dict, records: list[dict], load: float) -> list[dict]:
+    """Aged setup and hold at the held-out levels: searches on the emulation netlist seeded at the
+    written value ± 3 ps. searchers: level -> Searcher on that level's emulation netlist."""
+    rows = []
+    for level, searcher in searchers.items():
+        items, seeds, meta = [], [], []
+        for rec in records:
+            arc = c_arcs[tuple(rec["key"])]
+            for kind in arc.tables:
+                table = np.asarray(rec["tables"][kind], float)
+                for x1, x2, label in constraint_held_out_points(rec["index_1"], rec["index_2"]):
+                    written = float(interp2(rec["index_1"], rec["index_2"], table, x1, x2))
+                    items.append((arc, kind, (x1, x2)))
+                    seeds.append(written)
+                    meta.append((rec, kind, x1, x2, label, written))
+        values, steps = searcher.solve(items, seeds, load, half_width=CONSTRAINT_SEED_PS)
+        for (rec, kind, x1, x2, label, written), v, n in zip(meta, values, steps):
+            err = written - v
+            rows.append({"level": level, "key": rec["key"], "kind": kind, "slew_d": x1, "slew_clk": x2,
+                         "point": label, "lib": written, "spice": v, "err": err, "runs": n,
+                         "ratio": abs(err) / CONSTRAINT_GATE_PS})
+    return rows

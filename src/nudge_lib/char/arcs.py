@@ -103,8 +103,13 @@ def plan_edge_arcs(cell: str, iface, ports: list[str]) -> list[EdgeArc]:
     return arcs
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
+def pwl(points: list[tuple[float, float]]) -> str:
+    """PWL source text, times in ps with fixed decimals (a rounding to significant digits would
+    merge the close points of a fast edge late in a long deck). Times must increase."""
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if not t1 > t0:
+            raise ValueError(f"PWL times do not increase: {t0} ps then {t1} ps")
+    return " ".join(f"{t:.4f}p {v:.6g}" for t, v in points)
 
 
 def _edge(head: Header, name: str | None, slew: float, t0: float, v0: float, v1: float):
@@ -132,7 +137,7 @@ def edge_job(head: Header, arc: EdgeArc, slew: float, load_ff: float, k: int,
     for t in edges:
         clk += _edge(head, arc.waveform, slew, t, lo, hi)
         clk += _edge(head, arc.waveform, slew, t + H, hi, lo)
-    sources = [f"V{arc.related_pin} {arc.related_pin} 0 PWL({_pwl(clk)})"]
+    sources = [f"V{arc.related_pin} {arc.related_pin} 0 PWL({pwl(clk)})"]
     # Data: the rise state before edge 0, the fall state before edge 1, the rise state before edge 2,
     # each set in the middle of the inactive phase.
     states = [rise_state, fall_state, rise_state]
@@ -142,7 +147,7 @@ def edge_job(head: Header, arc: EdgeArc, slew: float, load_ff: float, k: int,
         for e in range(1, 3):
             t = edges[e] - 0.5 * H
             pts += [(t, vdd * states[e - 1][p]), (t + DATA_SLEW / 0.8, vdd * states[e][p])]
-        sources.append(f"V{p} {p} 0 PWL({_pwl(pts)})")
+        sources.append(f"V{p} {p} 0 PWL({pwl(pts)})")
     th = head.thresholds
     deck = render(
         "flop_edge.sp",
@@ -221,3 +226,4 @@ def point_values(head, arc, points, runner, netlist_name, netlist_text, model_fi
     for job, res, n in zip(jobs, results, owner):
         per.setdefault(n, []).append(arc.measure(head, job, res))
     return [slowest(per[n]) for n in range(len(points))]
+_pwl = pwl   # the old name, until every caller uses pwl

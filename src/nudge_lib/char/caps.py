@@ -6,15 +6,12 @@ cell's internal nodes to settle. Results are in farads; the Liberty writer conve
 """
 from __future__ import annotations
 
+from nudge_lib.char.arcs import pwl
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, render
 
 CAP_SLEW = 20.0      # ps, a kit template index value
 WINDOW = 400.0       # ps of integration after each edge starts
-
-
-def _pwl(points):
-    return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
 
 
 def cap_job(head: Header, cell: str, ports: list[str], pin: str, inputs: list[str],
@@ -25,7 +22,7 @@ def cap_job(head: Header, cell: str, ports: list[str], pin: str, inputs: list[st
     r0, f0 = 50.0, 50.0 + WINDOW
     pts = [(0.0, 0.0)] + [(r0 + t, vdd * lv) for t, lv in zip(times, levels)]
     pts += [(f0 + t, vdd * (1 - lv)) for t, lv in zip(times, levels)]
-    sources = [f"VPIN {pin} 0 PWL({_pwl(pts)})"]
+    sources = [f"VPIN {pin} 0 PWL({pwl(pts)})"]
     for other in inputs:
         if other != pin:
             sources.append(f"V{other} {other} 0 {vdd * side.get(other, 0):g}")

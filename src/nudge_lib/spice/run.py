@@ -65,6 +65,7 @@ class Job:
     files: dict[str, str] = field(default_factory=dict)   # file name in the run folder -> text
     measures: list[str] = field(default_factory=list)
     data_file: str | None = None                          # a wrdata output to return as text
+    optional: list[str] = field(default_factory=list)     # measures that may fail (a search's probes)
 
 
 def _file_digest(path: str) -> str:
@@ -86,6 +87,15 @@ def ngspice_version(ngspice: str) -> str:
 
 
 INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)\"?", re.I | re.M)
+
+
+_MEAS_FAIL_RE = re.compile(r"^\s*(?:Error: measure\s+(\S+)\s|\.meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.I)
+
+
+def _optional_failure(line: str, optional: set[str]) -> bool:
+    """A failed-measure line of ngspice that names an optional measure."""
+    m = _MEAS_FAIL_RE.match(line)
+    return bool(m) and (m.group(1) or m.group(2) or "").lower() in optional
 
 
 class Runner:
@@ -124,6 +134,8 @@ class Runner:
                     raise SpiceError(f"{job.name}: included file not found: {inc}", job.deck)
                 h.update(_file_digest(inc).encode())
         h.update(" ".join(job.measures).encode())
+        if job.optional:
+            h.update(b"|optional " + " ".join(job.optional).encode())
         return h.hexdigest()
 
     def _count_file(self) -> Path:
@@ -161,12 +173,15 @@ class Runner:
             tail = "\n".join(log.splitlines()[-TAIL_LINES:])
             if proc.returncode != 0:
                 raise SpiceError(f"{job.name}: ngspice exited {proc.returncode}", job.deck, tail)
+            optional = {x.lower() for x in job.optional}
             bad = [ln for ln in log.splitlines()
-                   if re.search(r"\b(error|failed|timestep too small|singular matrix)\b", ln, re.I)]
+                   if re.search(r"\b(error|failed|timestep too small|singular matrix)\b", ln, re.I)
+                   and not _optional_failure(ln, optional)]
             values: dict[str, float] = {}
+            wanted = {x.lower() for x in job.measures} | optional
             for ln in log.splitlines():
                 m = MEAS_RE.match(ln)
-                if m and m.group(1).lower() in {x.lower() for x in job.measures}:
+                if m and m.group(1).lower() in wanted:
                     values[m.group(1).lower()] = float(m.group(2))
             missing = [m for m in job.measures if m.lower() not in values]
             if missing or bad:

@@ -1,0 +1,405 @@
+"""Setup and hold of flip-flops by search on the data-to-clock offset (design review D1, D5).
+
+Pass rule (flip-flop): at the test edge the output takes the value it must capture, and CLK->Q is
+at most 10% above its long-margin value. The long-margin reference is the delay run of the clock-edge
+arc at the same clock slew and the bench load. The rule names the measures that must exist: the
+output before the test edge (the state set in the first cycle) and after it; a missing one is an
+error. The delay measure is allowed to fail: a failed capture has no output edge.
+
+Offsets: setup is clock 50% minus data 50% (positive: data before the clock); hold is data 50% minus
+clock 50% (positive: data after the clock). Either passes at large offsets; the constraint is the
+least passing offset.
+
+Search: each ngspice run tests several offsets, one test of two clock cycles each. A bracket is seeded
+from a solved neighbouring point (± 8 ps), or wide for the first point, and both its ends are
+simulated in the first run. Each later run tests eight offsets inside the last fail-pass interval.
+The search stops when that interval is at most 0.25 ps or after 16 runs (an error); the passing
+end is written. A bracket that holds at neither end is moved outward, and counts as a step.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from nudge_lib.char.arcs import EdgeArc, _edge, point_values, pwl
+from nudge_lib.header import Header
+from nudge_lib.spice.run import Job, SpiceError, render, template
+
+PUSH_OUT = 0.10           # CLK->Q may be at most 10% above its long-margin value
+SEED_HALF_WIDTH = 8.0     # ps, bracket half-width around a solved neighbour
+WIDE = (-120.0, 200.0)    # ps, the bracket of the first point of a table
+FIRST_TESTS = 9           # offsets in the first run of a search (both ends included)
+LATER_TESTS = 8           # offsets inside the fail-pass interval in each later run
+RESOLUTION = 0.25         # ps
+MAX_STEPS = 16            # runs per search
+PROBE = 1.0               # ps, between-point probes at the interpolated value ± PROBE
+BENCH_LOAD_INDEX = 0      # the bench load: the first load index of the clock-edge arc's table
+SETTLE_PS = 250.0
+
+
+class SearchError(RuntimeError):
+    """A search that cannot give a value: no bracket, a non-monotone pass rule, or 16 steps."""
+
+
+@dataclass(eq=False)
+class ConstraintArc:
+    """setup_* or hold_* of a data pin against the clock, both kinds (rise_ and fall_constraint)."""
+
+    cell: str
+    pin: str                    # the constrained data pin
+    related_pin: str            # the clock
+    timing_type: str            # setup_rising, hold_rising, ...
+    out: str                    # the output whose capture is judged
+    out_of: dict[int, int]      # captured data value -> output value
+    edge_arc: EdgeArc           # the clock-edge arc of `out`: its delay is the long-margin reference
+    ports: list[str]
+    clk_waveform: str | None
+    d_waveform: str | None
+    tables = ("rise_constraint", "fall_constraint")
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}/{self.pin}/{self.related_pin}/{self.timing_type}"
+
+    @property
+    def is_setup(self) -> bool:
+        return self.timing_type.startswith("setup")
+
+
+def plan_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]) -> list[ConstraintArc]:
+    """setup_rising/hold_rising (and falling) groups of a one-data-input flip-flop's input pins."""
+    out: list[ConstraintArc] = []
+    for pin in iface.groups("pin"):
+        for t in pin.groups("timing"):
+            ttype = t.attr("timing_type", "")
+            if not (ttype.startswith("setup_") or ttype.startswith("hold_")):
+                continue
+            if t.attr("when", None):
+                raise SearchError(f"{cell}/{pin.name} {ttype}: constraints under a when are not planned yet")
+            related = t.attr("related_pin")
+            arcs = [a for a in edge_arcs if a.related_pin == related]
+            if len(arcs) != 1:
+                raise SearchError(f"{cell}/{pin.name} {ttype}: needs one clock-edge arc from {related}, "
+                                  f"found {len(arcs)}")
+            edge = arcs[0]
+            out_of: dict[int, int] = {}
+            for states, value in ((edge.fall_states, 0), (edge.rise_states, 1)):
+                for st in states:
+                    if set(st) != {pin.name}:
+                        raise SearchError(f"{cell}/{pin.name}: side inputs {sorted(st)} are not planned yet")
+                    out_of[st[pin.name]] = value
+            if set(out_of) != {0, 1}:
+                raise SearchError(f"{cell}/{pin.name}: the output does not follow {pin.name}")
+            out.append(ConstraintArc(cell, pin.name, related, ttype, edge.pin, out_of, edge, ports,
+                                     iface.group("pin", related).attr("driver_waveform_rise", None),
+                                     pin.attr("driver_waveform_rise", None)))
+    return out
+
+
+def _t50(head: Header, name, slew: float) -> float:
+    times, levels = head.driver_times(name, slew)
+    return float(np.interp(0.5, levels, times))
+
+
+def constraint_job(head: Header, arc: ConstraintArc, kind: str, slew_d: float, slew_clk: float,
+                   offsets: list[float], load_ff: float, netlist_name: str, netlist_text: str,
+                   model_file: str, tag: str = "") -> tuple[Job, dict]:
+    """A deck that tests each offset; returns the job and what judging its tests needs."""
+    vdd = head.vdd
+    rising_clk = arc.timing_type.endswith("rising")
+    c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
+    new = 1 if kind == "rise_constraint" else 0           # the data transition old -> new
+    old = 1 - new
+    tc = float(head.driver_times(arc.clk_waveform, slew_clk)[0][-1])
+    td = float(head.driver_times(arc.d_waveform, slew_d)[0][-1])
+    t50c, t50d = _t50(head, arc.clk_waveform, slew_clk), _t50(head, arc.d_waveform, slew_d)
+    span = max(abs(o) for o in offsets)
+    # Half a period: the data edge and the offset fit in each half, with the clock edge and settling.
+    H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
+    if H / 2 <= span + td:
+        raise SearchError(f"{arc.key}: offsets up to {span:g} ps do not fit half a period of {H:g} ps")
+    P = 2 * H
+    n = len(offsets)
+    edges = [H + c * P for c in range(2 * n)]           # clock edge starts; cycle 2i sets, 2i+1 tests
+    clk = [(0.0, c0)]
+    for t in edges:
+        clk += _edge(head, arc.clk_waveform, slew_clk, t, c0, c1)
+        clk += _edge(head, arc.clk_waveform, slew_clk, t + H, c1, c0)
+    # Data: setup captures `new` at the test edge after `old` at the set edge; hold captures `old`
+    # after `new` at the set edge, and the data moves to `new` just after (or before) the test edge.
+    first = old if arc.is_setup else new
+    d = [(0.0, vdd * first)]
+    level = first
+
+    def move(t_start: float, to: int):
+        nonlocal level
+        if to != level:
+            d.extend(_edge(head, arc.d_waveform, slew_d, t_start, vdd * level, vdd * to))
+            level = to
+
+    for i, off in enumerate(offsets):
+        t_set, t_test = edges[2 * i], edges[2 * i + 1]
+        if arc.is_setup:
+            move(t_set - H / 2, old)
+            move(t_test + t50c - off - t50d, new)
+            move(t_test + H / 2, old)
+        else:
+            move(t_set - H / 2, new)
+            move(t_set + H / 2, old)
+            move(t_test + t50c + off - t50d, new)
+    sources = [f"V{arc.related_pin} {arc.related_pin} 0 PWL({pwl(clk)})",
+               f"V{arc.pin} {arc.pin} 0 PWL({pwl(d)})"]
+    captured = new if arc.is_setup else old
+    before = arc.out_of[1 - captured]                   # the output before the test edge
+    after = arc.out_of[captured]
+    if before == after:
+        raise SearchError(f"{arc.key}: the test edge does not move {arc.out}")
+    th = head.thresholds
+    vin = vdd * th["input_threshold_pct_rise" if rising_clk else "input_threshold_pct_fall"] / 100
+    vout = vdd * th["output_threshold_pct_rise" if after else "output_threshold_pct_fall"] / 100
+    meas_t = template("constraint_test.meas")
+    measures = []
+    for i, off in enumerate(offsets):
+        t_test = edges[2 * i + 1]
+        measures.append(meas_t.substitute(
+            i=i, offset=f"{off:.6g}", t_edge=f"{t_test:.6g}", t_end=f"{t_test + P - 1:.6g}",
+            out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}", vout=f"{vout:.6g}",
+            clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
+    deck = render("flop_constraint.sp", cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin,
+                  timing_type=arc.timing_type, kind=kind, slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}",
+                  ntests=n, offsets=", ".join(f"{o:.6g}" for o in offsets), model_file=model_file,
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  ports=" ".join(arc.ports), out=arc.out, load_ff=f"{load_ff:g}", tstep="1",
+                  tstop=f"{edges[-1] + P:.6g}", measures="\n".join(measures))
+    names_req = [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)]
+    job = Job(f"{arc.key} {kind}{tag} slew {slew_d:g}/{slew_clk:g} ps, {n} offsets", deck,
+              {netlist_name: netlist_text}, names_req, optional=[f"d_{i}" for i in range(n)])
+    return job, {"before": before, "after": after, "n": n}
+
+
+def judge(head: Header, job: Job, result: dict, info: dict, reference_ps: float) -> list[bool]:
+    """Pass or fail of each test: the output takes the new value, CLK->Q within 10% of reference."""
+    m = result["measures"]
+    vdd = head.vdd
+    out = []
+    for i in range(info["n"]):
+        for name in (f"vb_{i}", f"va_{i}"):
+            if name not in m:
+                raise SpiceError(f"{job.name}: measure {name} missing", job.deck)
+        if abs(m[f"vb_{i}"] - vdd * info["before"]) > 0.1 * vdd:
+            raise SpiceError(f"{job.name}: test {i}: the output is at {m[f'vb_{i}']:.3f} V before the test "
+                             f"edge, where the first cycle must have set {vdd * info['before']:g} V", job.deck)
+        took = abs(m[f"va_{i}"] - vdd * info["after"]) <= 0.1 * vdd
+        delay = m.get(f"d_{i}")
+        out.append(bool(took and delay is not None and delay * 1e12 <= (1 + PUSH_OUT) * reference_ps))
+    return out
+
+
+def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | None, float | None]:
+    """(last failing, first passing) offset of a monotone test row; SearchError if not monotone."""
+    pairs = sorted(zip(offsets, passed))
+    flags = [p for _, p in pairs]
+    if any(a and not b for a, b in zip(flags, flags[1:])):
+        raise SearchError(f"pass rule not monotone in the offset: {pairs}")
+    fail = [o for o, p in pairs if not p]
+    ok = [o for o, p in pairs if p]
+    return (fail[-1] if fail else None), (ok[0] if ok else None)
+
+
+class Searcher:
+    """Runs searches of many points at once: one ngspice run per point and step."""
+
+    def __init__(self, head, runner, netlist_name, netlist_text, model_file, tag=""):
+        self.head, self.runner = head, runner
+        self.netlist_name, self.netlist_text, self.model_file = netlist_name, netlist_text, model_file
+        self.tag = tag
+        self.refs: dict[tuple, dict] = {}
+
+    def reference(self, arc: ConstraintArc, slew_clk: float, load: float, after: int) -> float:
+        key = (arc.edge_arc.key, slew_clk, load)
+        if key not in self.refs:
+            self.refs[key] = point_values(self.head, arc.edge_arc, [(slew_clk, load)], self.runner,
+                                          self.netlist_name, self.netlist_text, self.model_file,
+                                          self.tag + " long-margin reference")[0]
+        return self.refs[key]["cell_rise" if after else "cell_fall"]
+
+    def test_rows(self, items, offsets_per_item, load):
+        """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)); one run each."""
+        jobs, infos = [], []
+        for (arc, kind, (sd, sc)), offs in zip(items, offsets_per_item):
+            job, info = constraint_job(self.head, arc, kind, sd, sc, offs, load, self.netlist_name,
+                                       self.netlist_text, self.model_file, self.tag)
+            jobs.append(job)
+            infos.append(info)
+        results = self.runner.run(jobs, progress=f"{self.head.corner} constraints{self.tag}: {len(jobs)} runs")
+        rows = []
+        for (arc, kind, (sd, sc)), job, res, info in zip(items, jobs, results, infos):
+            ref = self.reference(arc, sc, load, info["after"])
+            rows.append(judge(self.head, job, res, info, ref))
+        return rows
+
+    def solve(self, items, seeds, load, half_width=SEED_HALF_WIDTH):
+        """Constraint values (the passing end) of each item, searched side by side.
+
+        items: (arc, kind, (slew_d, slew_clk)); seeds: a value per item or None (the wide bracket).
+        Returns the values and the runs each search took.
+        """
+        state = []
+        for seed in seeds:
+            lo, hi = WIDE if seed is None else (seed - half_width, seed + half_width)
+            state.append({"offsets": list(np.linspace(lo, hi, FIRST_TESTS)), "fail": None, "pass": None,
+                          "steps": 0, "value": None})
+        while True:
+            todo = [k for k, st in enumerate(state) if st["value"] is None]
+            if not todo:
+                return [st["value"] for st in state], [st["steps"] for st in state]
+            rows = self.test_rows([items[k] for k in todo], [state[k]["offsets"] for k in todo], load)
+            for k, flags in zip(todo, rows):
+                advance(state[k], flags, items[k])
+
+    def probe(self, items, values, load):
+        """Between-point check: value + PROBE must pass and value - PROBE must fail.
+        Returns True where the interpolated value holds."""
+        offs = [[v - PROBE, v + PROBE] for v in values]
+        rows = self.test_rows(items, offs, load)
+        return [(not r[0]) and r[1] for r in rows]
+
+
+def advance(st: dict, flags: list[bool], item) -> None:
+    """One step of a search: narrow, move or finish the bracket; SearchError past the limits."""
+    arc, kind, point = item
+    st["steps"] += 1
+    fail, ok = least_passing(st["offsets"], flags)
+    if fail is not None and (st["fail"] is None or fail > st["fail"]):
+        st["fail"] = fail
+    if ok is not None and (st["pass"] is None or ok < st["pass"]):
+        st["pass"] = ok
+    where = f"{arc.key} {kind} at slews {point} ps"
+    if st["pass"] is not None and st["fail"] is not None:
+        if st["pass"] < st["fail"]:
+            raise SearchError(f"{where}: offset {st['pass']:g} ps passed below a failing {st['fail']:g} ps")
+        if st["pass"] - st["fail"] <= RESOLUTION:
+            st["value"] = st["pass"]
+            return
+    if st["steps"] >= MAX_STEPS:
+        raise SearchError(f"{where}: no value after {MAX_STEPS} runs (fail {st['fail']}, pass {st['pass']})")
+    width = max(st["offsets"]) - min(st["offsets"])
+    if st["pass"] is None:               # every test failed: move the bracket up
+        lo = max(st["offsets"])
+        st["offsets"] = list(np.linspace(lo, lo + 2 * width, FIRST_TESTS))
+    elif st["fail"] is None:             # every test passed: move the bracket down
+        hi = min(st["offsets"])
+        st["offsets"] = list(np.linspace(hi - 2 * width, hi, FIRST_TESTS))
+    else:
+        st["offsets"] = list(np.linspace(st["fail"], st["pass"], LATER_TESTS + 2)[1:-1])
+
+
+GRID = [5.0, 20.0, 80.0, 320.0]     # ps, both axes: the 4×4 subset of the kit's constraint index
+
+
+def _seed(solved: dict, idx1, idx2, i: int, j: int):
+    """The value of the nearest solved grid point (index distance), or None."""
+    best = None
+    for (a, b), v in solved.items():
+        if a in idx1 and b in idx2:
+            d = abs(idx1.index(a) - i) + abs(idx2.index(b) - j)
+            if best is None or d < best[0]:
+                best = (d, v)
+    return None if best is None else best[1]
+
+
+def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
+    """Fill every missing grid point of every table, in waves: a point is searched once a
+    neighbour is solved (its seed), the first point of a table with the wide bracket.
+
+    tables: {(arc, kind): {"index_1", "index_2", "values": {(sd, sc): v}, "steps": int}}."""
+    while True:
+        items, seeds, owners = [], [], []
+        for (arc, kind), t in tables.items():
+            idx1, idx2, vals = t["index_1"], t["index_2"], t["values"]
+            missing = [(i, j) for i in range(len(idx1)) for j in range(len(idx2))
+                       if (idx1[i], idx2[j]) not in vals]
+            if not missing:
+                continue
+            if not vals:
+                wave = [min(missing, key=lambda ij: ij[0] + ij[1])]
+            else:
+                wave = [(i, j) for i, j in missing
+                        if any((idx1[a], idx2[b]) in vals for a, b in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1))
+                               if 0 <= a < len(idx1) and 0 <= b < len(idx2))]
+            for i, j in wave:
+                items.append((arc, kind, (idx1[i], idx2[j])))
+                seeds.append(_seed(vals, idx1, idx2, i, j))
+                owners.append((arc, kind))
+        if not items:
+            return tables
+        values, steps = searcher.solve(items, seeds, load)
+        for (arc, kind, point), v, n, owner in zip(items, values, steps, owners):
+            tables[owner]["values"][point] = v
+            tables[owner]["steps"] += n
+
+
+def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load: float) -> list[dict]:
+    """Constraint tables of every arc and kind, refined until each between-point probe holds
+    (interpolated value ± 1 ps), at most three splits per axis. Returns one record per arc:
+    index per kind is shared (both kinds of an arc split together, so one table index serves)."""
+    from nudge_lib.char import grid
+    from nudge_lib.liberty.table import interp2
+
+    state = {a.key: {"index_1": list(GRID), "index_2": list(GRID), "splits": (0, 0), "left_out": None,
+                     "check": ""} for a in arcs}
+    tables = {(a, k): {"index_1": state[a.key]["index_1"], "index_2": state[a.key]["index_2"],
+                       "values": {}, "steps": 0} for a in arcs for k in a.tables}
+    while True:
+        solve_grids(searcher, tables, load)
+        items, vals, owners, checks_of = [], [], [], {}
+        for a in arcs:
+            st = state[a.key]
+            if st["left_out"] or st.get("done"):
+                continue
+            idx1, idx2 = st["index_1"], st["index_2"]
+            checks = grid.check_points(idx1, idx2)
+            checks_of[a.key] = checks
+            for k in a.tables:
+                z = np.array([[tables[(a, k)]["values"][(s1, s2)] for s2 in idx2] for s1 in idx1])
+                for n, c in enumerate(checks):
+                    items.append((a, k, (c.x1, c.x2)))
+                    vals.append(float(interp2(idx1, idx2, z, c.x1, c.x2)))
+                    owners.append((a.key, n))
+        if not items:
+            break
+        held = searcher.probe(items, vals, load)
+        misses: dict[str, list[float]] = {key: [-1.0] * len(c) for key, c in checks_of.items()}
+        for (key, n), ok, (a, k, pt), v in zip(owners, held, items, vals):
+            if not ok:
+                misses[key][n] = 1.0
+                state[key]["check"] = f"{k} at slews {pt[0]:g}/{pt[1]:g} ps: interpolated {v:.2f} ps does not hold ± {PROBE:g} ps"
+        for a in arcs:
+            st = state[a.key]
+            if a.key not in misses:
+                continue
+            if max(misses[a.key]) <= 0:
+                st["done"] = True
+                continue
+            try:
+                n1, n2, st["splits"] = grid.refine_step(st["index_1"], st["index_2"], checks_of[a.key],
+                                                        misses[a.key], st["splits"])
+            except grid.SplitLimit as e:
+                st["left_out"] = f"{e}; {st['check']}"
+                continue
+            st["index_1"], st["index_2"] = n1, n2
+            for k in a.tables:
+                tables[(a, k)]["index_1"], tables[(a, k)]["index_2"] = n1, n2
+    out = []
+    for a in arcs:
+        st = state[a.key]
+        rec = {"key": [a.pin, a.related_pin, a.timing_type], "template": "constraint_template_7x7",
+               "index_1": st["index_1"], "index_2": st["index_2"], "splits": list(st["splits"]),
+               "left_out": st["left_out"], "worst_check_error": st["check"],
+               "steps": {k: tables[(a, k)]["steps"] for k in a.tables}, "tables": {}}
+        for k in a.tables:
+            vals = tables[(a, k)]["values"]
+            rec["tables"][k] = [[vals.get((s1, s2)) for s2 in st["index_2"]] for s1 in st["index_1"]]
+        out.append(rec)
+    return out

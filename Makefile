@@ -8,6 +8,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 NUDGE := $(PY) -m nudge_lib.cli
 CI_CELL := DFFHQNx1_ASAP7_75t_R
+CI_CELLS := DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 
 .PHONY: all venv test ci-build lib direction closed-forms signoff libs clean
 all: ci-build
@@ -26,9 +27,10 @@ test: $(PY)
 ci-build: $(PY)
 	$(NUDGE) ci
 
-# Rewrite the fresh Liberty from stored runs (no ngspice run when the store holds them).
+# Rewrite the fresh Liberty from stored runs (no ngspice run when the store holds them) and merge.
 lib: $(PY)
-	$(NUDGE) char --cell $(CI_CELL) --corner tt
+	for cell in $(CI_CELLS); do $(NUDGE) char --cell $$cell --corner tt || exit 1; done
+	$(NUDGE) merge
 
 # The direction check (design review D3) alone, at 20%.
 direction: $(PY)
@@ -43,9 +45,9 @@ signoff:
 
 # Copy the CI sample's written libraries into libs/ (committed; [[rebuilt]] compares them).
 libs:
-	mkdir -p libs/tt/fresh libs/tt/hci5 libs/tt/hci10 libs/tt/hci20
-	cp build/lib/fresh/tt/*.lib libs/tt/fresh/
-	for level in 5 10 20; do cp build/lib/aged/$$level/tt/*.lib libs/tt/hci$$level/; done
+	rm -rf libs/tt && mkdir -p libs/tt/fresh libs/tt/hci5 libs/tt/hci10 libs/tt/hci20
+	cp build/lib/ci/fresh/tt/*.lib libs/tt/fresh/
+	for level in 5 10 20; do cp build/lib/ci/$$level/tt/*.lib libs/tt/hci$$level/; done
 
 clean:
 	rm -rf build

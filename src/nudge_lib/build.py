@@ -19,6 +19,7 @@ from nudge_lib import kit
 from nudge_lib.ageing import derate, study
 from nudge_lib.char import constraints, libwrite, plan
 from nudge_lib.liberty import write as libwriter
+from nudge_lib.liberty.model import Comment
 from nudge_lib.liberty.ops import rename_corner
 from nudge_lib.spice.run import Runner
 
@@ -123,14 +124,9 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
         s, s50 = derate.output_sensitivity([f.x for f in fits[out]])
         st = study.ArcStudy(key, out, s, s50)
         edge = edge_arcs[key]
-        if direction_only:
-            st.cell_fall_derate = derate.CELL_FALL
-        else:
-            st.cell_fall_derate, st.choice = study.choose_cell_fall(head, edge, arc, s, s50, run, emul)
-            if st.cell_fall_derate != derate.CELL_FALL:
-                st.missed.append(f"the choice runs favour cell_fall derate {st.cell_fall_derate}, "
-                                 f"the method fixes {derate.CELL_FALL}")
-            st.cell_fall_derate = derate.CELL_FALL
+        # The cell_fall derate is fixed per arc by the choice runs (grid points, 5, 10, 20%).
+        st.cell_fall_derate, st.choice = study.choose_cell_fall(head, edge, arc, s, s50, run, emul)
+        if not direction_only:
             st.held_out = study.held_out_check(head, edge, arc, s, s50, st.cell_fall_derate, run, emul)
             st.worst = study.worst_rows(st.held_out)
             for cls, row in st.worst.items():
@@ -159,7 +155,13 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     paths["age"].write_text(json.dumps(record, indent=1, default=float))
     if direction_only:
         return record
-    # Judge before write: only arcs that passed go into the aged libraries.
+    # Judge before write: a cell with any arc left out is left out whole at every aged level, so a
+    # mapped design cannot use a cell whose arc is missing (design review case of a left-out arc).
+    for level in study.EMULATION_LEVELS:
+        stale = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
+        stale.unlink(missing_ok=True)
+    if record["left_out"]:
+        return record
     passed = {tuple(a["key"]): a for a in record["arcs"] if not a["missed"]}
     kept_constraints = {k: v for k, v in cons.items() if "/".join(k) not in record["left_out"]}
     caps = {k: tuple(v) for k, v in fresh["caps"].items()}
@@ -193,3 +195,41 @@ def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[d
                  for level in study.HELD_OUT_LEVELS}
     records = [c for c in fresh.get("constraints", []) if not c["left_out"]]
     return study.constraint_held_out(searchers, c_arcs, records, fresh["constraint_load"])
+
+
+def merged_path(build: Path, corner: str, level: float | None) -> Path:
+    tag = "fresh" if level is None else study.level_name(level)
+    name = f"nudge_ci_{corner}" + ("" if level is None else f"_hci{tag}")
+    return build / "lib" / "ci" / tag / corner / f"{name}.lib"
+
+
+def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
+    """One CI library per corner and level from the per-cell files, by merge (architecture
+    section 5); a cell whose file is missing at a level (left out) is named in the comment."""
+    from nudge_lib.liberty import parse
+    from nudge_lib.liberty.ops import merge
+
+    written = []
+    for level in (None, *study.EMULATION_LEVELS):
+        folder = build / "lib" / ("fresh" if level is None else f"aged/{study.level_name(level)}") / corner
+        present = [c for c in cells if (folder / f"{c}.lib").exists()]
+        missing = [c for c in cells if c not in present]
+        if not present:
+            continue
+        libs = [parse.read(folder / f"{c}.lib") for c in present]
+        path = merged_path(build, corner, level)
+        name = path.stem
+        what = ("fresh" if level is None else
+                f"hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation is emulated "
+                f"(a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a "
+                f"measured aged device)")
+        comment = (f"nudge-lib CI library at {corner}, {what}; cells {', '.join(present)}"
+                   + (f"; left out: {', '.join(missing)}" if missing else "")
+                   + f"; merged by {GENERATOR}, commit {commit()}; generated file")
+        lib = merge(libs, name, comment=comment)
+        lib = rename_corner(lib, name)
+        lib.leading = [lib.leading[0], Comment(" " + comment + " ")]   # the kit licence, then ours
+        path.parent.mkdir(parents=True, exist_ok=True)
+        libwriter.write(lib, path)
+        written.append(path)
+    return written

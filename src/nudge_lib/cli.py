@@ -5,6 +5,7 @@
                                                    R3/R5, emulation netlists, derate choice,
                                                    held-out and direction checks, aged Liberty
     nudge ci                                       the CI sample: char and study of every cell in it
+    nudge merge                                    one CI library per level from the per-cell files
     nudge map LIB [LIB ...] [--merged]             map the fixed small design and time it in OpenSTA
 """
 from __future__ import annotations
@@ -21,7 +22,7 @@ from nudge_lib.ageing import report
 from nudge_lib.liberty.parse import LibertyError
 from nudge_lib.spice.run import SpiceError, ToolError
 
-CI_CELLS = ("DFFHQNx1_ASAP7_75t_R",)
+CI_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 CI_CORNER = "tt"
 
 
@@ -100,18 +101,35 @@ def cmd_ci(args) -> int:
         aged = build.build_aged(cell, CI_CORNER, run)
         lines += _summary_aged(aged)
         status |= 1 if aged["left_out"] else 0
+    merged = build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build))
+    from nudge_lib import map as mapper
+    for path in merged:
+        try:
+            res = mapper.map_design([path], mapper.DESIGN, "reg4_en", Path(args.build) / "map" / path.stem)
+            lines.append(f"  nudge map {path.name}: {res.route} route, cells {res.cells}, setup slack "
+                         f"{res.setup_slack_ps} ps, hold slack {res.hold_slack_ps} ps")
+        except mapper.MapError as e:
+            lines.append(f"  nudge map {path.name}: FAILED: {e}")
+            status |= 1
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
                "workers": run.workers}
     (Path(args.build) / "ci-summary.json").write_text(json.dumps(summary))
-    for cell in CI_CELLS:
-        path = Path(args.build) / "reports" / f"ageing-{cell.split('_')[0]}-{CI_CORNER}.md"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report.ageing_report(Path(args.build), cell, CI_CORNER, "nudge ci", summary))
+    summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]
+    path = Path(args.build) / "reports" / f"ageing-{CI_CELLS[0].split('_')[0]}-{CI_CORNER}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report.ageing_report(Path(args.build), list(CI_CELLS), CI_CORNER, "nudge ci", summary))
     print("nudge ci: what was written and left out")
     print("\n".join(lines))
     print(f"nudge ci: {run.count} ngspice runs started, {run.reused} results read from the store, "
           f"{summary['seconds']:.0f} s")
     return status
+
+
+def cmd_merge(args) -> int:
+    kit.check_kit(args.kit)
+    for path in build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build)):
+        print(f"nudge merge: wrote {path}")
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -130,6 +148,10 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--build", default="build")
     ci.add_argument("--jobs", type=int, default=None)
     ci.set_defaults(func=cmd_ci)
+    mg = sub.add_parser("merge", help="merge the CI sample's per-cell Liberty into one library per level")
+    mg.add_argument("--kit", default="asap7")
+    mg.add_argument("--build", default="build")
+    mg.set_defaults(func=cmd_merge)
     m = sub.add_parser("map", help="map the fixed small design onto Liberty files (nudge_lib.map)",
                        add_help=False)
     m.set_defaults(func=None)

@@ -4,11 +4,16 @@ Each timing arc whose output falls takes S of the devices that pull that output 
 
     fall_transition_aged = fall_transition_fresh × (1 + S·ΔR3/R3)
 
-cell_fall takes one of two derates, both measured against direct runs before one is fixed
-(CELL_FALL_DERATE):
+cell_fall takes one of two derates, both measured for each arc against direct runs on grid points
+at 5, 10 and 20% (the choice runs, ageing.study.choose_cell_fall); the one with the smaller worst
+error is fixed for that arc, and the held-out levels judge it:
 
     "S"   the same S as fall_transition;
     "S50" the model's own 50%-point sensitivity (zero while x <= 0.5).
+
+A single output NMOS favours S50: its 50% point lies in the pentode part. A two-device stack
+favours S: the resistor on the lower device degenerates the upper device's saturated current, an
+effect the single-device model does not contain (reports/ageing-DFFHQNx1-tt.md, the CI sample).
 
 Rising tables and constraints are left as they are.
 """
@@ -59,6 +64,3 @@ def derate_tables(tables: dict[str, list], s: float, s50: float, level: float,
     f = factors(s, s50, level, cell_fall)
     return {kind: np.asarray(values, float) * f[kind] for kind, values in tables.items()}
 
-# The cell_fall derate the method uses, fixed after measuring both against direct runs at 5, 10
-# and 20% (reports/ageing-DFFHQNx1-tt.md gives the measured errors and the reason).
-CELL_FALL = "S50"

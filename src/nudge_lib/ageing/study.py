@@ -223,6 +223,9 @@ def direction_fails(row: dict, s: float, s50: float, cell_fall: str) -> list[str
     fails = []
     where = f"slew {row['slew']:g} ps, load {row['load']:g} fF"
     for fall_kind, rise_kind in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
+        if fall_kind not in row or rise_kind not in row:
+            raise ValueError(f"direction check at {where}: needs {fall_kind} and {rise_kind}; "
+                             "arcs with one output edge are not judged yet")
         fa, ri = row[fall_kind], row[rise_kind]
         # The sign is judged where the model gives a non-zero derate (S > 0 for fall_transition;
         # for cell_fall, S or S50 as chosen). A zero derate (S50 while x <= 0.5) is judged by size.

@@ -36,6 +36,10 @@ MAX_STEPS = 16            # runs per search
 PROBE = 1.0               # ps, between-point probes at the interpolated value ± PROBE
 BENCH_LOAD_INDEX = 0      # the bench load: the first load index of the clock-edge arc's table
 SETTLE_PS = 250.0
+# Largest time step (ps). Measured on a hold deck (slew 80/5 ps, nine offsets): CLK->QN within
+# 0.6 ps of a 1 ps step everywhere and the same pass and fail at every offset, in half the time;
+# 20 ps passed a test that fails at 1 ps.
+TMAX_PS = 5.0
 
 
 class SearchError(RuntimeError):
@@ -102,43 +106,63 @@ def _t50(head: Header, name, slew: float) -> float:
     return float(np.interp(0.5, levels, times))
 
 
-def constraint_job(head: Header, arc: ConstraintArc, kind: str, slew_d: float, slew_clk: float,
-                   offsets: list[float], load_ff: float, netlist_name: str, netlist_text: str,
-                   model_file: str, tag: str = "") -> tuple[Job, dict]:
-    """A deck that tests each offset; returns the job and what judging its tests needs."""
-    vdd = head.vdd
-    rising_clk = arc.timing_type.endswith("rising")
-    c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
+def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
+    """(old, new) data values of the constrained transition and the output (before, after) the
+    test edge."""
     new = 1 if kind == "rise_constraint" else 0           # the data transition old -> new
     old = 1 - new
-    tc = float(head.driver_times(arc.clk_waveform, slew_clk)[0][-1])
-    td = float(head.driver_times(arc.d_waveform, slew_d)[0][-1])
-    t50c, t50d = _t50(head, arc.clk_waveform, slew_clk), _t50(head, arc.d_waveform, slew_d)
-    span = max(abs(o) for o in offsets)
+    captured = new if arc.is_setup else old
+    before, after = arc.out_of[1 - captured], arc.out_of[captured]
+    if before == after:
+        raise SearchError(f"{arc.key}: the test edge does not move {arc.out}")
+    return old, new, before, after
+
+
+def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d: float,
+                   slew_clk: float, load_ff: float, netlist_name: str, netlist_text: str,
+                   model_file: str, tag: str = "") -> tuple[Job, list[dict]]:
+    """One deck that runs every test (arc, kind, offset) at one pair of slews, two clock cycles
+    each; returns the job and, per test, what judging it needs. The tests share one clock and one
+    data pin: setup and hold, rise_ and fall_constraint may be mixed."""
+    arcs = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:]) for a, _, _ in tests}
+    if len({k[:4] for k in arcs}) != 1 or len({k[4] for k in arcs}) != 1:
+        raise SearchError(f"tests of one deck need one cell, data pin, clock, output and clock edge: {arcs}")
+    arc0 = tests[0][0]
+    vdd = head.vdd
+    rising_clk = arc0.timing_type.endswith("rising")
+    c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
+    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
+    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
+    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
+    span = max(abs(o) for _, _, o in tests)
     # Half a period: the data edge and the offset fit in each half, with the clock edge and settling.
     H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
-    if H / 2 <= span + td:
-        raise SearchError(f"{arc.key}: offsets up to {span:g} ps do not fit half a period of {H:g} ps")
     P = 2 * H
-    n = len(offsets)
+    n = len(tests)
     edges = [H + c * P for c in range(2 * n)]           # clock edge starts; cycle 2i sets, 2i+1 tests
     clk = [(0.0, c0)]
     for t in edges:
-        clk += _edge(head, arc.clk_waveform, slew_clk, t, c0, c1)
-        clk += _edge(head, arc.clk_waveform, slew_clk, t + H, c1, c0)
+        clk += _edge(head, arc0.clk_waveform, slew_clk, t, c0, c1)
+        clk += _edge(head, arc0.clk_waveform, slew_clk, t + H, c1, c0)
     # Data: setup captures `new` at the test edge after `old` at the set edge; hold captures `old`
     # after `new` at the set edge, and the data moves to `new` just after (or before) the test edge.
-    first = old if arc.is_setup else new
-    d = [(0.0, vdd * first)]
-    level = first
+    a, k, _ = tests[0]
+    old, new, _, _ = _sense(a, k)
+    level = old if a.is_setup else new
+    d = [(0.0, vdd * level)]
 
     def move(t_start: float, to: int):
         nonlocal level
         if to != level:
-            d.extend(_edge(head, arc.d_waveform, slew_d, t_start, vdd * level, vdd * to))
+            d.extend(_edge(head, arc0.d_waveform, slew_d, t_start, vdd * level, vdd * to))
             level = to
 
-    for i, off in enumerate(offsets):
+    th = head.thresholds
+    vin = vdd * th["input_threshold_pct_rise" if rising_clk else "input_threshold_pct_fall"] / 100
+    meas_t = template("constraint_test.meas")
+    measures, infos = [], []
+    for i, (arc, kind, off) in enumerate(tests):
+        old, new, before, after = _sense(arc, kind)
         t_set, t_test = edges[2 * i], edges[2 * i + 1]
         if arc.is_setup:
             move(t_set - H / 2, old)
@@ -148,42 +172,35 @@ def constraint_job(head: Header, arc: ConstraintArc, kind: str, slew_d: float, s
             move(t_set - H / 2, new)
             move(t_set + H / 2, old)
             move(t_test + t50c + off - t50d, new)
-    sources = [f"V{arc.related_pin} {arc.related_pin} 0 PWL({pwl(clk)})",
-               f"V{arc.pin} {arc.pin} 0 PWL({pwl(d)})"]
-    captured = new if arc.is_setup else old
-    before = arc.out_of[1 - captured]                   # the output before the test edge
-    after = arc.out_of[captured]
-    if before == after:
-        raise SearchError(f"{arc.key}: the test edge does not move {arc.out}")
-    th = head.thresholds
-    vin = vdd * th["input_threshold_pct_rise" if rising_clk else "input_threshold_pct_fall"] / 100
-    vout = vdd * th["output_threshold_pct_rise" if after else "output_threshold_pct_fall"] / 100
-    meas_t = template("constraint_test.meas")
-    measures = []
-    for i, off in enumerate(offsets):
-        t_test = edges[2 * i + 1]
+        vout = vdd * th["output_threshold_pct_rise" if after else "output_threshold_pct_fall"] / 100
         measures.append(meas_t.substitute(
-            i=i, offset=f"{off:.6g}", t_edge=f"{t_test:.6g}", t_end=f"{t_test + P - 1:.6g}",
-            out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}", vout=f"{vout:.6g}",
-            clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
-    deck = render("flop_constraint.sp", cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin,
-                  timing_type=arc.timing_type, kind=kind, slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}",
-                  ntests=n, offsets=", ".join(f"{o:.6g}" for o in offsets), model_file=model_file,
+            i=i, what=f"{arc.timing_type} {kind}", offset=f"{off:.6g}", t_edge=f"{t_test:.4f}",
+            t_end=f"{t_test + P - 1:.4f}", out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}",
+            vout=f"{vout:.6g}", clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
+        infos.append({"i": i, "before": before, "after": after})
+    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
+               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
+    deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
+                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", ntests=n, model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-                  ports=" ".join(arc.ports), out=arc.out, load_ff=f"{load_ff:g}", tstep="1",
-                  tstop=f"{edges[-1] + P:.6g}", measures="\n".join(measures))
+                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
+                  tmax=f"{TMAX_PS:g}", tstop=f"{edges[-1] + P:.4f}", measures="\n".join(measures))
     names_req = [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)]
-    job = Job(f"{arc.key} {kind}{tag} slew {slew_d:g}/{slew_clk:g} ps, {n} offsets", deck,
-              {netlist_name: netlist_text}, names_req, optional=[f"d_{i}" for i in range(n)])
-    return job, {"before": before, "after": after, "n": n}
+    job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
+              f"{n} tests", deck, {netlist_name: netlist_text}, names_req,
+              optional=[f"d_{i}" for i in range(n)])
+    return job, infos
 
 
-def judge(head: Header, job: Job, result: dict, info: dict, reference_ps: float) -> list[bool]:
-    """Pass or fail of each test: the output takes the new value, CLK->Q within 10% of reference."""
+def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list[float]) -> list[bool]:
+    """Pass or fail of each test: the output takes the new value and CLK->Q is within 10% of its
+    reference. A missing measure of the output's value, or a wrong state before the test edge,
+    is an error."""
     m = result["measures"]
     vdd = head.vdd
     out = []
-    for i in range(info["n"]):
+    for info, ref in zip(infos, references_ps):
+        i = info["i"]
         for name in (f"vb_{i}", f"va_{i}"):
             if name not in m:
                 raise SpiceError(f"{job.name}: measure {name} missing", job.deck)
@@ -192,18 +209,24 @@ def judge(head: Header, job: Job, result: dict, info: dict, reference_ps: float)
                              f"edge, where the first cycle must have set {vdd * info['before']:g} V", job.deck)
         took = abs(m[f"va_{i}"] - vdd * info["after"]) <= 0.1 * vdd
         delay = m.get(f"d_{i}")
-        out.append(bool(took and delay is not None and delay * 1e12 <= (1 + PUSH_OUT) * reference_ps))
+        out.append(bool(took and delay is not None and delay * 1e12 <= (1 + PUSH_OUT) * ref))
     return out
 
 
 def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | None, float | None]:
-    """(last failing, first passing) offset of a monotone test row; SearchError if not monotone."""
-    pairs = sorted(zip(offsets, passed))
-    flags = [p for _, p in pairs]
-    if any(a and not b for a, b in zip(flags, flags[1:])):
-        raise SearchError(f"pass rule not monotone in the offset: {pairs}")
+    """(last failing offset, first passing offset above it) of a test row.
+
+    Close to the constraint the push-out measure carries numerical noise: a pass below a fail
+    within RESOLUTION is taken as noise, and the passing end stays above every failing offset
+    (the conservative side). A pass more than RESOLUTION below a fail is a SearchError."""
+    pairs = sorted((float(o), bool(p)) for o, p in zip(offsets, passed))
     fail = [o for o, p in pairs if not p]
-    ok = [o for o, p in pairs if p]
+    if fail:
+        early = [o for o, p in pairs if p and o < fail[-1]]
+        if early and fail[-1] - early[0] > RESOLUTION:
+            raise SearchError(f"pass rule not monotone in the offset: passes at {early[0]:.3f} ps, "
+                              f"fails at {fail[-1]:.3f} ps")
+    ok = [o for o, p in pairs if p and (not fail or o > fail[-1])]
     return (fail[-1] if fail else None), (ok[0] if ok else None)
 
 
@@ -225,18 +248,28 @@ class Searcher:
         return self.refs[key]["cell_rise" if after else "cell_fall"]
 
     def test_rows(self, items, offsets_per_item, load):
-        """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)); one run each."""
-        jobs, infos = [], []
-        for (arc, kind, (sd, sc)), offs in zip(items, offsets_per_item):
-            job, info = constraint_job(self.head, arc, kind, sd, sc, offs, load, self.netlist_name,
-                                       self.netlist_text, self.model_file, self.tag)
+        """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)). The tests of
+        all items at one pair of slews run in one deck."""
+        groups: dict[tuple, list[int]] = {}
+        for k, (_, _, point) in enumerate(items):
+            groups.setdefault((items[k][0].cell, items[k][0].pin, point), []).append(k)
+        jobs, metas = [], []
+        for (_, _, (sd, sc)), members in groups.items():
+            tests, owner = [], []
+            for k in members:
+                for off in offsets_per_item[k]:
+                    tests.append((items[k][0], items[k][1], float(off)))
+                    owner.append(k)
+            job, infos = constraint_job(self.head, tests, sd, sc, load, self.netlist_name,
+                                        self.netlist_text, self.model_file, self.tag)
             jobs.append(job)
-            infos.append(info)
+            metas.append((sc, tests, owner, infos))
         results = self.runner.run(jobs, progress=f"{self.head.corner} constraints{self.tag}: {len(jobs)} runs")
-        rows = []
-        for (arc, kind, (sd, sc)), job, res, info in zip(items, jobs, results, infos):
-            ref = self.reference(arc, sc, load, info["after"])
-            rows.append(judge(self.head, job, res, info, ref))
+        rows: list[list[bool]] = [[] for _ in items]
+        for job, res, (sc, tests, owner, infos) in zip(jobs, results, metas):
+            refs = [self.reference(arc, sc, load, info["after"]) for (arc, _, _), info in zip(tests, infos)]
+            for k, flag in zip(owner, judge(self.head, job, res, infos, refs)):
+                rows[k].append(flag)
         return rows
 
     def solve(self, items, seeds, load, half_width=SEED_HALF_WIDTH):
@@ -267,33 +300,28 @@ class Searcher:
 
 
 def advance(st: dict, flags: list[bool], item) -> None:
-    """One step of a search: narrow, move or finish the bracket; SearchError past the limits."""
+    """One step of a search: narrow, move or finish the bracket; SearchError past the limits.
+    The bracket comes from every offset tested so far at this point."""
     arc, kind, point = item
     st["steps"] += 1
-    fail, ok = least_passing(st["offsets"], flags)
-    if fail is not None and (st["fail"] is None or fail > st["fail"]):
-        st["fail"] = fail
-    if ok is not None and (st["pass"] is None or ok < st["pass"]):
-        st["pass"] = ok
+    st.setdefault("tested", []).extend(zip(st["offsets"], flags))
+    fail, ok = least_passing([o for o, _ in st["tested"]], [f for _, f in st["tested"]])
+    st["fail"], st["pass"] = fail, ok
     where = f"{arc.key} {kind} at slews {point} ps"
-    if st["pass"] is not None and st["fail"] is not None:
-        if st["pass"] < st["fail"]:
-            raise SearchError(f"{where}: offset {st['pass']:g} ps passed below a failing {st['fail']:g} ps")
-        if st["pass"] - st["fail"] <= RESOLUTION:
-            st["value"] = st["pass"]
-            return
+    if ok is not None and fail is not None and ok - fail <= RESOLUTION:
+        st["value"] = ok
+        return
     if st["steps"] >= MAX_STEPS:
-        raise SearchError(f"{where}: no value after {MAX_STEPS} runs (fail {st['fail']}, pass {st['pass']})")
+        raise SearchError(f"{where}: no value after {MAX_STEPS} runs (fail {fail}, pass {ok})")
     width = max(st["offsets"]) - min(st["offsets"])
-    if st["pass"] is None:               # every test failed: move the bracket up
-        lo = max(st["offsets"])
+    if ok is None:                       # nothing passed above the last fail: move the bracket up
+        lo = max(o for o, _ in st["tested"])
         st["offsets"] = list(np.linspace(lo, lo + 2 * width, FIRST_TESTS))
-    elif st["fail"] is None:             # every test passed: move the bracket down
-        hi = min(st["offsets"])
+    elif fail is None:                   # every test passed: move the bracket down
+        hi = min(o for o, _ in st["tested"])
         st["offsets"] = list(np.linspace(hi - 2 * width, hi, FIRST_TESTS))
     else:
-        st["offsets"] = list(np.linspace(st["fail"], st["pass"], LATER_TESTS + 2)[1:-1])
-
+        st["offsets"] = list(np.linspace(fail, ok, LATER_TESTS + 2)[1:-1])
 
 GRID = [5.0, 20.0, 80.0, 320.0]     # ps, both axes: the 4×4 subset of the kit's constraint index
 

@@ -64,7 +64,7 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
             out.children.append(Attr("rise_capacitance", format_number(round(rise, 6))))
             out.children.append(Attr("fall_capacitance", format_number(round(fall, 6))))
         for t in pin.groups("timing"):
-            key = (pin.name, t.attr("related_pin"), t.attr("timing_type"))
+            key = (pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"))
             if key not in arcs:
                 continue
             arc = arcs[key]

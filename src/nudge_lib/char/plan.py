@@ -16,9 +16,9 @@ from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
-from nudge_lib.char import comb
+from nudge_lib.char import comb, constraints
 from nudge_lib.char import grid
-from nudge_lib.liberty.table import interp2
+from nudge_lib.liberty.table import Table, interp2
 from nudge_lib.spice.run import Runner, SpiceError
 
 NETLIST_NAME = "cell.sp"
@@ -52,10 +52,13 @@ class CellResult:
     arcs: list[ArcResult]
     caps: dict[str, tuple[float, float]]
     left_out: dict[str, str] = field(default_factory=dict)
+    constraints: list[dict] = field(default_factory=list)
+    constraint_load: float | None = None
 
     def as_dict(self) -> dict:
         return {"cell": self.cell, "corner": self.corner, "arcs": [a.as_dict() for a in self.arcs],
-                "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out}
+                "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out,
+                "constraints": self.constraints, "constraint_load": self.constraint_load}
 
 
 def _kit_template_name(iface, arc) -> str:
@@ -106,13 +109,19 @@ def _kit_template(head, iface, arc):
 
 
 def _template_index(head, iface, arc):
-    """The kit template's index values: the grid the arc starts on."""
-    tpl = _kit_template(head, iface, arc)
-    vals = []
-    for axis in ("index_1", "index_2"):
-        c = tpl.complex(axis)
-        vals.append([float(v) for v in c.numbers()])
-    return vals
+    """The grid the arc starts on: the index of the kit's own table for this arc (its index_1 and
+    index_2 where the table carries them, as NAND2xp5's do, else its template's). No value of the
+    kit table is read."""
+    _, lib = hdr.cell_library(head.corner, iface.name)
+    pin = iface.group("pin", arc.pin)
+    for t in pin.groups("timing"):
+        ttype = t.attr("timing_type", None) or "combinational"
+        if arc.related_pin in t.attr("related_pin").split() and ttype == arc.timing_type:
+            for g in t.groups():
+                if g.type in arc.tables:
+                    tb = Table.of(g, lib)
+                    return [float(v) for v in tb.index_1], [float(v) for v in tb.index_2]
+    raise kit.KitError(f"{arc.key}: no table in the kit's timing group")
 
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:
@@ -163,6 +172,16 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
             return result
 
 
+def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
+    """The other inputs while a pin's capacitance is measured: the first side state of a
+    combinational arc from that pin (the output follows the pin, so the Miller charge counts);
+    0 for every other input where no such arc exists (a flip-flop's D and CLK)."""
+    for arc in arcs:
+        if isinstance(arc, comb.CombArc) and arc.related_pin == pin and arc.states:
+            return dict(arc.states[0].values)
+    return {}
+
+
 def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | None = None,
                  tag: str = "", with_caps: bool = True) -> CellResult:
     head = hdr.project_header(corner)
@@ -177,13 +196,31 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             out.arcs.append(characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag))
         except SpiceError as e:
             out.left_out["/".join((arc.pin, arc.related_pin, arc.timing_type))] = str(e)
+    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
+    c_arcs = constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+    if c_arcs:
+        done = {tuple(a.key): a for a in out.arcs if not a.left_out}
+        ref = done.get((c_arcs[0].edge_arc.pin, c_arcs[0].related_pin, c_arcs[0].edge_arc.timing_type))
+        if ref is None:
+            for a in c_arcs:
+                out.left_out["/".join((a.pin, a.related_pin, a.timing_type))] = \
+                    "no clock-edge arc to give the long-margin reference"
+        else:
+            out.constraint_load = ref.index_2[constraints.BENCH_LOAD_INDEX]
+            searcher = constraints.Searcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
+            try:
+                out.constraints = constraints.characterise_constraints(c_arcs, searcher, out.constraint_load)
+            except (SpiceError, constraints.SearchError) as e:
+                for a in c_arcs:
+                    out.left_out["/".join((a.pin, a.related_pin, a.timing_type))] = str(e)
     if with_caps:
         inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
         jobs = []
         for pin in inputs:
             p = iface.group("pin", pin)
-            jobs.append(capmod.cap_job(head, cell, ports, pin, inputs, {}, p.attr("driver_waveform_rise", None),
-                                       NETLIST_NAME, netlist_text, model_file))
+            jobs.append(capmod.cap_job(head, cell, ports, pin, inputs, cap_side_state(arcs, pin),
+                                       p.attr("driver_waveform_rise", None), NETLIST_NAME, netlist_text,
+                                       model_file))
         for pin, res in zip(inputs, runner.run(jobs, progress=f"{cell} capacitance")):
             out.caps[pin] = capmod.cap_values(head, res)
     return out

@@ -1,6 +1,6 @@
-* nudge-lib: ${cell} ${pin} ${timing_type} ${kind} against ${related_pin}, ${pin} slew ${slew_d} ps, ${related_pin} slew ${slew_clk} ps
+* nudge-lib: ${cell} ${pin} setup and hold against ${related_pin}, ${pin} slew ${slew_d} ps, ${related_pin} slew ${slew_clk} ps
 * ${ntests} tests of the data-to-clock offset, two clock cycles each: the first cycle sets the state,
-* the second is the test edge. Offsets (ps): ${offsets}
+* the second is the test edge.
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
@@ -10,6 +10,6 @@ VVSS VSS 0 0
 ${sources}
 X1 ${ports} ${cell}
 CLOAD ${out} 0 ${load_ff}f
-.tran ${tstep}p ${tstop}p
+.tran ${tstep}p ${tstop}p 0 ${tmax}p
 ${measures}
 .end

@@ -36,15 +36,33 @@ Each wrapper checks that its tool is on PATH and stops with a named error if not
     nudge study ageing --cell DFFHQNx1_ASAP7_75t_R         R3/R5, emulation netlists, derate choice,
                                                           held-out and direction checks, aged Liberty
     nudge study ageing --cell ... --direction              the direction check (D3) alone
-    nudge ci                                              the CI sample
+    nudge ci                                              the CI sample, merged libraries, nudge map
+    nudge merge                                           merge the CI sample's per-cell Liberty
+    nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
 
 ## What is built
 
-The CI sample is DFFHQNx1_ASAP7_75t_R at tt: its CLK→QN `rising_edge` arc (`cell_rise`,
-`cell_fall`, `rise_transition`, `fall_transition`) and the capacitance of CLK and D, fresh and
-aged at 5, 7.5, 10, 15 and 20%. Libraries at 5, 10 and 20% are committed in libs/; 7.5 and 15%
-are built and judged, not committed. Everything not built yet stands on signoff/pending.
-The ageing report is reports/ageing-DFFHQNx1-tt.md.
+The CI sample is DFFHQNx1, INVx1 and NAND2xp5 (`_ASAP7_75t_R`) at tt, merged into one library
+(`nudge merge`, the header rule of architecture section 5):
+
+- DFFHQNx1: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
+  `fall_transition`); D `setup_rising` and `hold_rising` (`rise_constraint`, `fall_constraint`) by
+  search on the data-to-clock offset; CLK and D capacitance.
+- INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
+  capacitance.
+- Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3): falling tables derated, constraints as written and
+  checked on the emulation netlist at the held-out levels.
+- `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
+  library and every aged one, and OpenSTA times it with no warning.
+
+Libraries at 5, 10 and 20% are committed in libs/; 7.5 and 15% are built and judged, not
+committed. Everything not built yet stands on signoff/pending. The ageing report is
+reports/ageing-DFFHQNx1-tt.md.
+
+Where the plan names a package that is not served, the nearest served one is used; none was
+needed so far. Yosys's `abc -liberty` refuses a library of fewer than three combinational cell
+classes, so on the CI sample `nudge map` maps through `abc -g NAND` and a techmap onto the
+library's inverter and NAND2 (src/nudge_lib/templates/map_cells.v).
 
 ## Layout
 

@@ -127,7 +127,7 @@ def test_written_setup_and_hold_against_a_second_simulation(written, tmp_path):
             items.append((arc, kind, (20.0, 20.0)))
             offs.append([v - 1.0, v])
     rows = s.test_rows(items, offs, 0.72)
-    assert runner.count == 3            # one deck for the four searches, two long-margin references
+    assert runner.count == 2            # one deck for the four searches, one long-margin reference run
     for (arc, kind, _), (short, at) in zip(items, rows):
         assert at, f"{arc.timing_type} {kind}: the written value fails"
         assert not short, f"{arc.timing_type} {kind}: 1 ps short of the written value passes"

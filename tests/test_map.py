@@ -11,12 +11,39 @@ from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design
 from nudge_lib.spice.run import ToolError
 
 REPO = Path(__file__).resolve().parents[1]
-DFF_LIB = REPO / "libs" / "tt" / "fresh" / "DFFHQNx1_ASAP7_75t_R.lib"
+CI_LIB = REPO / "libs" / "tt" / "fresh" / "nudge_ci_tt.lib"     # the committed CI library
 KIT_CELLS = [  # kit file in $FLOW_HOME/platforms/asap7/lib/NLDM, the cells kept from it
     ("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", ["DFFHQNx1_ASAP7_75t_R"]),
     ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz", ["INVx1_ASAP7_75t_R"]),
     ("asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", ["NAND2xp5_ASAP7_75t_R"]),
 ]
+
+
+@pytest.fixture
+def dff_lib(tmp_path):
+    """DFFHQNx1 alone, a subset of the committed CI library written by the project's own model."""
+    path = tmp_path / "dff_only.lib"
+    write(ops.subset(read(CI_LIB), ["DFFHQNx1_ASAP7_75t_R"]), path)
+    return path
+
+
+@pytest.fixture
+def dff_without_constraints(tmp_path):
+    """DFFHQNx1 alone with its setup_rising and hold_rising groups removed (a case made here)."""
+    lib = ops.subset(read(CI_LIB), ["DFFHQNx1_ASAP7_75t_R"])
+    d = lib.cell("DFFHQNx1_ASAP7_75t_R").group("pin", "D")
+    for t in list(d.groups("timing")):
+        d.remove(t)
+    path = tmp_path / "dff_no_constraints.lib"
+    write(lib, path)
+    return path
+
+
+def test_the_committed_ci_library_maps_and_times(tmp_path):
+    res = map_design([CI_LIB], DESIGN, TOP, tmp_path / "run")
+    assert res.cells["DFFHQNx1_ASAP7_75t_R"] == 4
+    assert set(res.cells) <= {"DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}
+    assert 0 < res.setup_slack_ps < 1000
 
 
 @pytest.fixture(scope="module")
@@ -40,9 +67,9 @@ def _kit_subsets(kit_libs, folder: Path, extra: dict[str, list[str]] | None = No
     return out
 
 
-def test_flop_alone_fails_with_no_inverter(tmp_path):
+def test_flop_alone_fails_with_no_inverter(dff_lib, tmp_path):
     with pytest.raises(MapError) as err:
-        map_design([DFF_LIB], DESIGN, TOP, tmp_path)
+        map_design([dff_lib], DESIGN, TOP, tmp_path)
     msg = str(err.value)
     assert "$_NOT_" in err.value.stray and "Yosys internal cells remain" in msg
     assert "the library has no inverter" in msg
@@ -63,27 +90,27 @@ def test_maps_and_times_on_flop_inverter_nand2(kit_libs, tmp_path, route, extra)
     assert float(res.setup_slack_text) == res.setup_slack_ps      # time_unit 1ps
 
 
-def test_flop_without_setup_and_hold_is_untimed(kit_libs, tmp_path):
-    # the committed DFFHQNx1 has no setup_rising/hold_rising group yet: its D pins are untimed
-    libs = [DFF_LIB] + _kit_subsets(kit_libs, tmp_path)[1:]
+def test_flop_without_setup_and_hold_is_untimed(kit_libs, dff_without_constraints, tmp_path):
+    # a flip-flop with no setup_rising/hold_rising group leaves its D pins untimed
+    libs = [dff_without_constraints] + _kit_subsets(kit_libs, tmp_path)[1:]
     with pytest.raises(MapError, match="4 registers, 0 data pins with setup and hold paths"):
         map_design(libs, DESIGN, TOP, tmp_path / "run")
 
 
-def test_cli_each_library_and_merged(kit_libs, tmp_path, capsys):
+def test_cli_each_library_and_merged(kit_libs, dff_lib, tmp_path, capsys):
     libs = [str(p) for p in _kit_subsets(kit_libs, tmp_path)]
-    assert main([str(DFF_LIB), "--workdir", str(tmp_path / "one")]) == 1
+    assert main([str(dff_lib), "--workdir", str(tmp_path / "one")]) == 1
     assert "the library has no inverter" in capsys.readouterr().err
     assert main(libs + ["--merged", "--workdir", str(tmp_path / "merged")]) == 0
     assert "1 of 1 runs mapped and timed" in capsys.readouterr().out
 
 
-def test_missing_tool_and_missing_liberty(tmp_path, monkeypatch):
+def test_missing_tool_and_missing_liberty(dff_lib, tmp_path, monkeypatch):
     with pytest.raises(MapError, match="Liberty file not found: .*nope.lib"):
         map_design([tmp_path / "nope.lib"], DESIGN, TOP, tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="tool not found on PATH: yosys"):
-        map_design([DFF_LIB], DESIGN, TOP, tmp_path)
+        map_design([dff_lib], DESIGN, TOP, tmp_path)
 
 
 def test_stray_cell_is_caught():

@@ -143,7 +143,7 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
             continue
         out.append(f"- {key}: {len(c['index_1'])}×{len(c['index_2'])} grid ({c['template']} variables; "
                    f"bench load {fresh['constraint_load']:g} fF), splits {c['splits'][0]} and {c['splits'][1]}, "
-                   f"search runs {', '.join(f'{k} {n}' for k, n in c['steps'].items())}.")
+                   f"search steps {', '.join(f'{k} {n}' for k, n in c['steps'].items())}.")
         for kind, rows in c["tables"].items():
             out.append(f"  - {kind} (ps), D slew rows {', '.join(f'{v:g}' for v in c['index_1'])} ps, "
                        f"CLK slew columns {', '.join(f'{v:g}' for v in c['index_2'])} ps: "

@@ -21,7 +21,7 @@ $(PY):
 venv: $(PY)
 
 test: $(PY)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest tests
 
 # The CI sample: characterisation, ageing study, aged libraries (build/).
 ci-build: $(PY)
@@ -37,7 +37,7 @@ direction: $(PY)
 	$(NUDGE) study ageing --cell $(CI_CELL) --corner tt --direction
 
 closed-forms: $(PY)
-	$(PY) -m pytest -q tests/test_sakurai.py
+	$(PY) -m pytest tests/test_sakurai.py
 
 signoff:
 	signoff run signoff/ci.toml

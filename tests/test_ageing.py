@@ -46,33 +46,58 @@ def test_sweep_garbled_or_short_is_an_error():
         dcsweep.resistances("M", short, 0.7)
 
 
+def sens_at(x, s50m=0.07):
+    return {"x": x, "s": sakurai.sensitivity(x), "s50": sakurai.sensitivity_50(x),
+            "sm": {"20": 0.35}, "s50m": {"20": s50m}}
+
+
 def test_aged_fall_transition_against_hand_value():
     # x = 0.3: S = 0.3545498 (hand value in test_sakurai). fresh fall_transition 26.04 ps at 20%:
     # 26.04 × (1 + 0.3545498 × 0.2) = 26.04 × 1.07090996 = 27.8864954 ps.
-    s, s50 = sakurai.sensitivity(0.3), sakurai.sensitivity_50(0.3)
     tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]], "cell_rise": [[56.1]],
               "rise_transition": [[25.5]]}
-    aged = derate.derate_tables(tables, s, s50, 0.20, "S50")
+    aged = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S50", "fall_transition": "S"})
     assert aged["fall_transition"][0, 0] == pytest.approx(27.8864954, abs=1e-6)
     assert aged["cell_fall"][0, 0] == 55.9          # S50 = 0 at x = 0.3
     assert aged["cell_rise"][0, 0] == 56.1 and aged["rise_transition"][0, 0] == 25.5
-    aged_s = derate.derate_tables(tables, s, s50, 0.20, "S")
+    aged_s = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S", "fall_transition": "Sm"})
     assert aged_s["cell_fall"][0, 0] == pytest.approx(55.9 * 1.07090996, abs=1e-6)
+    assert aged_s["fall_transition"][0, 0] == pytest.approx(26.04 * 1.07, abs=1e-9)      # Sm 0.35
+
+
+def test_aged_cell_fall_s50m_against_hand_value():
+    # t50/tpd of the model at x = 0.3: 0.5 / 0.9295837 = 0.5378752. S50m 0.07 at 20%:
+    # 55.9 + 0.07 × 0.2 × 0.5378752 × 26.04 = 55.9 + 0.1960878 = 56.0960878 ps.
+    tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]]}
+    aged = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S50m", "fall_transition": "S"})
+    assert aged["cell_fall"][0, 0] == pytest.approx(56.0960878, abs=1e-6)
 
 
 def test_unknown_option_and_negative_level_are_errors():
+    tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]]}
     with pytest.raises(ValueError):
-        derate.factors(0.3, 0.0, 0.1, "S70")
+        derate.derate_tables(tables, sens_at(0.3), 0.2, {"cell_fall": "S70", "fall_transition": "S"})
     with pytest.raises(ValueError):
-        derate.factors(0.3, 0.0, -0.05, "S")
+        derate.derate_tables(tables, sens_at(0.3), -0.05, {"cell_fall": "S", "fall_transition": "S"})
+    with pytest.raises(KeyError):          # no measured sensitivity at that level
+        derate.derate_tables(tables, sens_at(0.3), 0.1, {"cell_fall": "S50m", "fall_transition": "S"})
 
 
-def test_one_s_per_output_needs_equal_devices():
-    assert derate.output_sensitivity([0.3, 0.3])[0] == pytest.approx(0.3545498, abs=2e-7)
-    with pytest.raises(ValueError):
-        derate.output_sensitivity([0.3, 0.35])
-    with pytest.raises(ValueError):
-        derate.output_sensitivity([])
+def test_network_deck_follows_the_cell_connectivity():
+    """NAND2xp5's pull-down is a two-device stack: out -> inner net -> ground; DFFHQNx1's is one
+    device from out to ground."""
+    from nudge_lib.ageing import devices
+    for cell, out, chain in (("NAND2xp5_ASAP7_75t_R", "Y", 2), ("DFFHQNx1_ASAP7_75t_R", "QN", 1)):
+        text = kit.cell_netlist(cell)
+        drivers = devices.output_driving_nmos(text, cell, out)
+        job = dcsweep.network_job(cell, out, devices.flatten(text, cell), drivers, 0.7, 25, "m.pm")
+        lines = [ln.split() for ln in job.deck.splitlines() if ln.startswith("N")]
+        assert len(lines) == chain and all(ln[2] == "g" for ln in lines)
+        ends = sorted(n for ln in lines for n in (ln[1], ln[3]))
+        if chain == 1:
+            assert ends == ["0", "out"]
+        else:
+            assert ends.count("out") == 1 and ends.count("0") == 1 and ends.count("n1") == 2
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -89,7 +114,7 @@ def test_worst_row_per_arc_class_in_both_orders(order):
 def test_cell_fall_choice_takes_the_least_worst_ratio_in_both_orders(order):
     ratios = (1.38, 0.19) if order == 0 else (0.19, 1.38)
     summary = {"S": {"worst_ratio": ratios[0]}, "S50": {"worst_ratio": ratios[1]}}
-    assert study.pick_least(summary) == ("S50" if order == 0 else "S")
+    assert study.pick_least(summary, ("S", "S50")) == ("S50" if order == 0 else "S")
 
 
 def test_held_out_points_lie_between_index_values():
@@ -116,34 +141,49 @@ def row(fall=(2.0, 2.4), slew=(20.0, 22.0), rise=(0.0, 0.1), rslew=(0.0, 0.2), b
             "cell_rise": entry(*rise), "rise_transition": entry(*rslew)}
 
 
+EXPECT = {"cell_fall": 0.357, "fall_transition": 0.357}
+ZERO_CELL_FALL = {"cell_fall": 0.0, "fall_transition": 0.357}
+
+
 def test_direction_passes_a_good_row():
-    assert study.direction_fails(row(), 0.357, 0.0, "S") == []
+    assert study.direction_fails(row(), EXPECT) == []
 
 
 def test_direction_catches_a_swapped_edge():
     bad = row(fall=(0.0, 2.4), slew=(0.0, 22.0), rise=(2.0, 0.1), rslew=(20.0, 0.2))
-    fails = study.direction_fails(bad, 0.357, 0.0, "S50")
+    fails = study.direction_fails(bad, ZERO_CELL_FALL)
     assert any("rise_transition" in f and "library changed" in f for f in fails)
     assert any("fall_transition" in f and "sign" in f for f in fails)
 
 
 def test_direction_catches_opposite_sign():
-    fails = study.direction_fails(row(slew=(20.0, -1.0)), 0.357, 0.0, "S50")
+    fails = study.direction_fails(row(slew=(20.0, -1.0)), ZERO_CELL_FALL)
     assert any("sign" in f for f in fails)
 
 
 def test_direction_rising_share_limit():
     # falling change in ngspice 2.4 ps: a quarter is 0.6 ps
-    assert study.direction_fails(row(rise=(0.0, 0.59)), 0.357, 0.0, "S") == []
-    assert any("cell_rise" in f for f in study.direction_fails(row(rise=(0.0, 0.61)), 0.357, 0.0, "S"))
+    assert study.direction_fails(row(rise=(0.0, 0.59)), EXPECT) == []
+    assert any("cell_rise" in f for f in study.direction_fails(row(rise=(0.0, 0.61)), EXPECT))
 
 
-def test_direction_size_bound_just_past():
-    # base 100 ps: bound max(5% of spice, 2 ps); spice 122 ps -> 6.1 ps
-    assert study.direction_fails(row(slew=(28.0, 22.0)), 0.357, 0.0, "S") == []      # 6.0 ps off
-    assert study.direction_fails(row(slew=(28.2, 22.0)), 0.357, 0.0, "S") != []      # 6.2 ps off
+def test_change_rule_just_past_a_quarter():
+    # ngspice change 22 ps: the library's may differ by 5.5 ps
+    assert study.change_fails("fall_transition", 27.4, 22.0, "here") == []
+    assert study.change_fails("fall_transition", 27.6, 22.0, "here") != []
+    # a derate wrong by a factor of 2 (library 11 ps where ngspice moves 22 ps) fails
+    assert study.change_fails("fall_transition", 11.0, 22.0, "here") != []
+    # below the 0.5 ps floor
+    assert study.change_fails("cell_fall", 0.0, 0.49, "here") == []
+    assert study.change_fails("cell_fall", 0.0, 0.51, "here") != []
+
+
+def test_size_bound_just_past():
+    # base 100 ps, ngspice change 34 ps: bound max(5% of 134, 2) = 6.7 ps
+    assert study.direction_fails(row(slew=(40.6, 34.0)), EXPECT) == []
+    assert any("beyond" in f for f in study.direction_fails(row(slew=(40.8, 34.0)), EXPECT))
 
 
 def test_zero_derate_is_judged_by_size_alone():
-    # S50 = 0: the library keeps cell_fall, ngspice moves +2.4 ps (within 5%): no sign failure
-    assert study.direction_fails(row(fall=(0.0, 2.4)), 0.357, 0.0, "S50") == []
+    # S50 = 0: the library keeps cell_fall; ngspice moving 2.4 ps is within 5% and no sign failure
+    assert study.direction_fails(row(fall=(0.0, 2.4)), ZERO_CELL_FALL) == []

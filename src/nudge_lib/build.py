@@ -110,31 +110,33 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
                  for a in plan.plan_arcs(cell, iface, kit.cell_ports(cell))}
     arcs = fresh_arcs(fresh)
     outputs = sorted({k[0] for k in arcs})
-    drivers, fits = study.fit_devices(cell, corner, run, kit.cell_netlist(cell), outputs)
+    fresh_netlist = kit.cell_netlist(cell)
+    drivers, fits = study.fit_devices(cell, corner, run, fresh_netlist, outputs)
     emul = emulation_netlists(cell, drivers, fits, run.build)
     record = {"cell": cell, "corner": corner, "commit": commit(),
               "fits": {o: [study.as_dict(f) for f in fs] for o, fs in fits.items()}, "arcs": [],
               "left_out": {}}
     for key, arc in arcs.items():
         out = key[0]
-        bad = [f for f in fits[out] if f.error]
+        bad = [f for f in fits[out][:1] if f.error]        # the network's x decides
         if bad:
             record["left_out"]["/".join(key)] = bad[0].error
             continue
-        s, s50 = derate.output_sensitivity([f.x for f in fits[out]])
-        st = study.ArcStudy(key, out, s, s50)
+        network = fits[out][0]                 # the output's pull-down network (study.fit_devices)
+        sens = {"x": network.x, "s": network.s, "s50": network.s50, "sm": network.sm, "s50m": network.s50m}
+        st = study.ArcStudy(key, out, sens)
         edge = edge_arcs[key]
-        # The cell_fall derate is fixed per arc by the choice runs (grid points, 5, 10, 20%).
-        st.cell_fall_derate, st.choice = study.choose_cell_fall(head, edge, arc, s, s50, run, emul)
+        # The derate of each falling table is fixed per arc by the choice runs (grid points, 5, 10, 20%).
+        st.derates, st.choice = study.choose_derates(head, edge, arc, sens, run, emul)
         if not direction_only:
-            st.held_out = study.held_out_check(head, edge, arc, s, s50, st.cell_fall_derate, run, emul)
+            st.held_out = study.held_out_check(head, edge, arc, sens, st.derates, run, emul, fresh_netlist)
             st.worst = study.worst_rows(st.held_out)
             for cls, row in st.worst.items():
                 if row["ratio"] > 1.0:
                     st.missed.append(f"{cls}: {row['err']:+.3f} ps against ngspice {row['spice']:.3f} ps at "
                                      f"{row['point']} (slew {row['slew']:.4g} ps, load {row['load']:.4g} fF), "
                                      f"level {study.level_name(row['level'])}%")
-        st.direction, st.direction_fail = study.direction_check(head, edge, arc, s, s50, st.cell_fall_derate,
+        st.direction, st.direction_fail = study.direction_check(head, edge, arc, sens, st.derates,
                                                                 run, emul[study.DIRECTION_LEVEL])
         st.missed += [f"direction: {f}" for f in st.direction_fail]
         record["arcs"].append(study.as_dict(st))
@@ -168,7 +170,7 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     for level in study.EMULATION_LEVELS:
         aged = {}
         for key, a in passed.items():
-            tables = derate.derate_tables(arcs[key]["tables"], a["s"], a["s50"], level, a["cell_fall_derate"])
+            tables = derate.derate_tables(arcs[key]["tables"], a["sens"], level, a["derates"])
             aged[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
         aged |= kept_constraints          # constraints are not derated (architecture section 7)
         path = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"

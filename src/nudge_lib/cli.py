@@ -7,6 +7,15 @@
     nudge ci                                       the CI sample: char and study of every cell in it
     nudge merge                                    one CI library per level from the per-cell files
     nudge map LIB [LIB ...] [--merged]             map the fixed small design and time it in OpenSTA
+
+Edit operations (architecture section 5); each reads Liberty files and writes one, and writes
+nothing on any error:
+
+    nudge subset IN -o OUT --cells A,B             only the named cells, header unchanged
+    nudge merge -o OUT --name NAME IN [IN ...]     the cells of all inputs in one library
+    nudge scale IN -o OUT --class CLASS --factor F every table of one arc class times F
+    nudge rename-corner IN -o OUT --name NAME      library, operating_conditions and
+                                                   default_operating_conditions renamed
 """
 from __future__ import annotations
 
@@ -19,7 +28,9 @@ from pathlib import Path
 
 from nudge_lib import build, kit
 from nudge_lib.ageing import report
-from nudge_lib.liberty.parse import LibertyError
+from nudge_lib.liberty import ops
+from nudge_lib.liberty.parse import LibertyError, read
+from nudge_lib.liberty.write import write
 from nudge_lib.spice.run import SpiceError, ToolError
 
 CI_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
@@ -55,8 +66,9 @@ def _summary_aged(rec: dict) -> list[str]:
     lines = []
     for a in rec["arcs"]:
         state = "missed: " + "; ".join(a["missed"]) if a["missed"] else "passed, written"
-        lines.append(f"  {rec['cell']} {'/'.join(a['key'])} {rec['corner']} S={a['s']:.4f} "
-                     f"cell_fall derate {a['cell_fall_derate']}: {state}")
+        lines.append(f"  {rec['cell']} {'/'.join(a['key'])} {rec['corner']} x={a['sens']['x']:.4f} "
+                     f"S={a['sens']['s']:.4f}, derates " +
+                     ", ".join(f"{k} {v}" for k, v in a["derates"].items()) + f": {state}")
         for cls, row in sorted(a["worst"].items()):
             lines.append(f"    held-out worst {cls}: {row['err']:+.3f} ps ({100 * row['err'] / row['spice']:+.2f}%) "
                          f"at level {row['level'] * 100:g}%, {row['point']}")
@@ -125,7 +137,40 @@ def cmd_ci(args) -> int:
     return status
 
 
+def _written(lib, path: str, what: str) -> int:
+    write(lib, path)
+    print(f"nudge {what}: wrote {path} ({len(lib.cells())} cells)")
+    return 0
+
+
+def cmd_subset(args) -> int:
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
+    if not cells:
+        raise ops.OpError("subset: --cells names no cell")
+    return _written(ops.subset(read(args.input), cells), args.output, "subset")
+
+
+def cmd_scale(args) -> int:
+    if args.arc_class not in ops.ARC_CLASSES:
+        raise ops.OpError(f"scale: unknown arc class {args.arc_class!r}; the classes are "
+                          f"{', '.join(ops.ARC_CLASSES)}")
+    return _written(ops.scale(read(args.input), args.arc_class, args.factor), args.output, "scale")
+
+
+def cmd_rename_corner(args) -> int:
+    return _written(ops.rename_corner(read(args.input), args.name), args.output, "rename-corner")
+
+
 def cmd_merge(args) -> int:
+    if args.inputs or args.output is not None:
+        missing = [what for what, have in (("-o OUT", args.output), ("--name NAME", args.name),
+                                           ("input files", args.inputs)) if not have]
+        if missing:
+            raise ops.OpError(f"merge of files needs {', '.join(missing)} "
+                              f"(nudge merge -o OUT --name NAME IN [IN ...])")
+        libs = [read(path) for path in args.inputs]
+        merged = ops.merge(libs, args.name, date=args.date, comment=args.comment)
+        return _written(merged, args.output, "merge")
     kit.check_kit(args.kit)
     for path in build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build)):
         print(f"nudge merge: wrote {path}")
@@ -148,10 +193,33 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--build", default="build")
     ci.add_argument("--jobs", type=int, default=None)
     ci.set_defaults(func=cmd_ci)
-    mg = sub.add_parser("merge", help="merge the CI sample's per-cell Liberty into one library per level")
+    mg = sub.add_parser("merge", help="merge Liberty files into one (with no -o: merge the CI "
+                                      "sample's per-cell Liberty into one library per level)")
+    mg.add_argument("inputs", nargs="*", metavar="IN", help="Liberty files to merge")
+    mg.add_argument("-o", "--output", metavar="OUT", help="the merged library (.lib or .lib.gz)")
+    mg.add_argument("--name", help="library name of the merged library")
+    mg.add_argument("--date", help="date attribute of the merged library (default: none)")
+    mg.add_argument("--comment", default="", help="comment attribute of the merged library")
     mg.add_argument("--kit", default="asap7")
     mg.add_argument("--build", default="build")
     mg.set_defaults(func=cmd_merge)
+    ss = sub.add_parser("subset", help="only the named cells of a library")
+    ss.add_argument("input", metavar="IN")
+    ss.add_argument("-o", "--output", metavar="OUT", required=True)
+    ss.add_argument("--cells", required=True, help="cell names, comma-separated")
+    ss.set_defaults(func=cmd_subset)
+    sc = sub.add_parser("scale", help="every table of one arc class times a factor")
+    sc.add_argument("input", metavar="IN")
+    sc.add_argument("-o", "--output", metavar="OUT", required=True)
+    sc.add_argument("--class", dest="arc_class", required=True, help=", ".join(ops.ARC_CLASSES))
+    sc.add_argument("--factor", type=float, required=True)
+    sc.set_defaults(func=cmd_scale)
+    rc = sub.add_parser("rename-corner", help="rename library, operating_conditions and "
+                                              "default_operating_conditions together")
+    rc.add_argument("input", metavar="IN")
+    rc.add_argument("-o", "--output", metavar="OUT", required=True)
+    rc.add_argument("--name", required=True)
+    rc.set_defaults(func=cmd_rename_corner)
     m = sub.add_parser("map", help="map the fixed small design onto Liberty files (nudge_lib.map)",
                        add_help=False)
     m.set_defaults(func=None)
@@ -162,7 +230,7 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         return args.func(args)
-    except (kit.KitError, ToolError, LibertyError, FileNotFoundError) as e:
+    except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError) as e:
         print(f"nudge: error: {e}", file=sys.stderr)
         return 2
     except SpiceError as e:

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.56568, 54.08606, 62.79632, 75.77618, 97.3707, 137.4441, 216.2255", \
-            "50.38875, 55.90897, 64.61976, 77.59958, 99.19439, 139.2684, 218.0499", \
-            "54.01204, 59.53303, 68.24495, 81.2268, 102.8232, 142.8981, 221.6808", \
-            "60.13854, 65.6583, 74.37116, 87.35674, 108.9567, 149.0346, 227.8204", \
-            "69.00682, 74.52829, 83.24294, 96.23293, 117.8383, 157.921, 236.7118", \
-            "81.43643, 86.94158, 95.65104, 108.6478, 130.2633, 170.3586, 249.1566", \
-            "98.71628, 104.2028, 112.9012, 125.8994, 147.5238, 187.6246, 266.4319" \
+            "48.641209, 54.18625, 62.936356, 75.988583, 97.726067, 138.093983, 217.481477", \
+            "50.464273, 56.009183, 64.759804, 77.811984, 99.54976, 139.918283, 219.305877", \
+            "54.087635, 59.633313, 68.38503, 81.439239, 103.178582, 143.547989, 222.936779", \
+            "60.214216, 65.758665, 74.511314, 87.569224, 109.312103, 149.684497, 229.076381", \
+            "69.082688, 74.628855, 83.383261, 96.445522, 118.193744, 158.570908, 237.967786", \
+            "81.512363, 87.042202, 95.791452, 108.860459, 130.618816, 171.008564, 250.412625", \
+            "98.792495, 104.303667, 113.041791, 126.112164, 147.879344, 188.27457, 267.68793" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.326408, 26.963133, 37.686692, 57.162004, 95.636602, 174.896995, 338.009266", \
-            "20.324906, 26.969348, 37.688826, 57.162221, 95.637451, 174.896787, 338.009369", \
-            "20.344233, 26.98825, 37.698344, 57.171584, 95.640538, 174.898548, 338.00968", \
-            "20.366004, 27.010208, 37.718365, 57.183796, 95.646172, 174.90062, 338.010302", \
-            "20.41775, 27.063983, 37.76314, 57.212869, 95.657296, 174.903727, 338.011648", \
-            "20.435098, 27.07954, 37.787645, 57.230797, 95.676706, 174.918642, 338.022316", \
-            "20.510966, 27.145268, 37.83589, 57.259228, 95.684091, 174.920195, 338.023663" \
+            "20.290063, 26.914921, 37.619305, 57.059793, 95.465595, 174.584263, 337.404875", \
+            "20.288564, 26.921124, 37.621435, 57.06001, 95.466443, 174.584057, 337.404979", \
+            "20.307856, 26.939993, 37.630936, 57.069356, 95.469524, 174.585814, 337.405289", \
+            "20.329588, 26.961911, 37.650921, 57.081546, 95.475148, 174.587882, 337.405909", \
+            "20.381241, 27.01559, 37.695616, 57.110567, 95.486252, 174.590984, 337.407253", \
+            "20.398559, 27.031119, 37.720078, 57.128464, 95.505627, 174.605872, 337.417902", \
+            "20.474291, 27.09673, 37.768236, 57.156844, 95.512999, 174.607422, 337.419246" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.39488, 8.915042, 13.86613, 23.70376, 43.34091, 82.59389, 161.0888", \
-            "8.20935, 10.76743, 15.74493, 25.60172, 45.25067, 84.5101, 163.0084", \
-            "10.92385, 14.28598, 19.51773, 29.40487, 49.07347, 88.3444, 166.8489", \
-            "14.6691, 19.34332, 26.37505, 37.01806, 56.72476, 96.01592, 174.5313", \
-            "19.74041, 26.29072, 36.09739, 50.51278, 72.01499, 111.3625, 189.8987", \
-            "26.41548, 35.62799, 49.42201, 69.551, 98.76735, 142.0091, 220.6381", \
-            "35.03336, 47.87139, 67.2379, 95.62047, 136.4295, 195.2634, 281.9963" \
+            "6.42186, 8.96071, 13.950074, 23.864268, 43.654556, 83.213819, 162.321301", \
+            "8.239839, 10.815439, 15.829623, 25.762227, 45.564316, 85.130029, 164.240901", \
+            "10.964226, 14.342274, 19.608226, 29.567854, 49.387121, 88.964329, 168.081401", \
+            "14.725341, 19.418948, 26.483365, 37.193957, 57.044523, 96.636039, 175.763801", \
+            "19.821574, 26.396863, 36.243739, 50.725506, 72.361939, 111.995928, 191.131777", \
+            "26.535343, 35.781506, 49.627857, 69.838983, 99.189064, 142.698299, 221.898927", \
+            "35.213313, 48.098218, 67.535796, 96.025656, 137.000821, 196.103173, 283.37008" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.260861, 12.290122, 22.591069, 43.196131, 84.40867, 166.83554, 331.691475", \
-            "8.205086, 12.920182, 22.792592, 43.19579, 84.40867, 166.83554, 331.691475", \
-            "10.866107, 15.149762, 24.354246, 43.86239, 84.410058, 166.83554, 331.691475", \
-            "15.135489, 20.353151, 29.149793, 47.337444, 86.054757, 166.886913, 331.691475", \
-            "21.842966, 28.565378, 39.385643, 57.248964, 93.370989, 170.468492, 331.846318", \
-            "32.257605, 41.314228, 55.397573, 77.50228, 113.491855, 185.477777, 339.314399", \
-            "48.429163, 61.043958, 80.169905, 109.043984, 153.754177, 226.000173, 369.712358" \
+            "7.247878, 12.268146, 22.550674, 43.118893, 84.25774, 166.537223, 331.098381", \
+            "8.190414, 12.897079, 22.751837, 43.118552, 84.25774, 166.537223, 331.098381", \
+            "10.846678, 15.122672, 24.310698, 43.78396, 84.259126, 166.537223, 331.098381", \
+            "15.108426, 20.316758, 29.09767, 47.252801, 85.900884, 166.588504, 331.098381", \
+            "21.803909, 28.5143, 39.315218, 57.146598, 93.204033, 170.16368, 331.252947", \
+            "32.199926, 41.240354, 55.298518, 77.363699, 113.288921, 185.146126, 338.707674", \
+            "48.342568, 60.934806, 80.026554, 108.849004, 153.479251, 225.596065, 369.05128" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.740256, 10.028258, 14.546766, 23.529022, 41.456797, 77.289975, 148.94442", \
-            "9.118731, 11.433422, 15.976715, 24.978516, 42.919123, 78.759552, 150.41786", \
-            "11.202598, 13.903262, 18.708907, 27.745529, 45.71084, 81.566286, 153.232787", \
-            "14.316407, 17.657199, 23.335515, 33.171198, 51.229559, 87.119609, 158.805157", \
-            "18.459813, 23.0131, 30.315598, 42.127105, 62.036173, 98.183439, 169.920484", \
-            "23.310885, 29.78878, 39.971653, 55.482576, 79.682414, 119.775362, 192.091892", \
-            "28.423368, 37.651695, 52.066031, 73.715811, 105.779754, 154.801825, 235.271162" \
+            "7.62526, 9.914587, 14.438356, 23.433336, 41.387892, 77.275407, 149.038963", \
+            "8.964526, 11.277253, 15.82179, 24.832871, 42.799762, 78.694275, 150.461563", \
+            "11.004029, 13.683878, 18.476435, 27.514482, 45.496973, 81.404159, 153.179365", \
+            "14.060073, 17.365619, 22.996642, 32.792272, 50.848791, 86.771399, 158.559462", \
+            "18.151675, 22.638483, 29.85214, 41.556825, 61.369337, 97.504591, 169.30393", \
+            "22.996439, 29.360047, 39.379801, 54.685652, 78.650601, 118.534426, 190.817483", \
+            "28.211419, 37.256858, 51.40607, 72.696824, 104.319448, 152.848274, 232.882488" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.742019, 13.356372, 22.621115, 41.168541, 78.26711, 152.464477, 300.860784", \
-            "9.222232, 13.700465, 22.783457, 41.1717, 78.267121, 152.464373, 300.860784", \
-            "10.805309, 14.965421, 23.74487, 41.750625, 78.371803, 152.464063, 300.860888", \
-            "13.660837, 18.261096, 26.805204, 44.011453, 79.723751, 152.78193, 300.860681", \
-            "18.901244, 24.11093, 33.488237, 50.775295, 84.713716, 155.72011, 301.588908", \
-            "28.160477, 34.439397, 45.260004, 64.236825, 98.733881, 166.235434, 307.748541", \
-            "44.192935, 51.983783, 65.333557, 87.636629, 125.865291, 194.74483, 329.340041" \
+            "8.925566, 13.636802, 23.096067, 42.032913, 79.910403, 155.665613, 307.177642", \
+            "9.415862, 13.988119, 23.261817, 42.036139, 79.910413, 155.665508, 307.177642", \
+            "11.032177, 15.279634, 24.243416, 42.627219, 80.017293, 155.66519, 307.177748", \
+            "13.94766, 18.644505, 27.368005, 44.935516, 81.397626, 155.989732, 307.177537", \
+            "19.298093, 24.617162, 34.191355, 51.841371, 86.492361, 158.989602, 307.921054", \
+            "28.751733, 35.162484, 46.210281, 65.585539, 100.806893, 169.725705, 314.210015", \
+            "45.120808, 53.075232, 66.705297, 89.476643, 128.507953, 198.833683, 336.254848" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.549247, 9.893156, 14.454129, 23.462724, 41.405683, 77.24666, 148.905165", \
-            "9.240763, 11.612884, 16.211682, 25.255285, 43.220471, 79.074612, 150.739974", \
-            "11.85071, 14.906529, 19.784365, 28.867854, 46.866577, 82.742086, 154.419742", \
-            "15.306179, 19.461723, 26.020633, 36.143765, 54.187573, 90.091958, 161.787667", \
-            "19.802087, 25.495763, 34.469443, 48.148893, 68.861248, 104.829362, 176.544024", \
-            "25.424162, 33.20139, 45.566106, 64.336225, 92.345992, 134.24306, 206.113601", \
-            "32.102908, 42.708506, 59.576225, 85.496578, 123.987603, 180.70686, 264.998378" \
+            "7.440402, 9.784008, 14.348946, 23.369309, 41.338541, 77.233581, 149.001062", \
+            "9.088647, 11.4535, 16.048777, 25.100058, 43.090698, 78.998459, 150.772563", \
+            "11.654932, 14.672082, 19.526212, 28.601349, 46.611702, 82.539395, 154.32536", \
+            "15.060584, 19.157538, 25.63212, 35.690983, 53.715495, 89.639589, 161.439062", \
+            "19.510636, 25.112055, 33.952481, 47.456992, 68.021344, 103.947071, 175.697015", \
+            "25.111794, 32.756479, 44.915812, 63.400914, 91.048699, 132.631905, 204.411493", \
+            "31.834772, 42.254969, 58.833279, 84.319537, 122.2196, 178.199053, 261.845595" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.716708, 13.348386, 22.622835, 41.167557, 78.267089, 152.464166, 300.860681", \
-            "9.584418, 13.871589, 22.790759, 41.169763, 78.266302, 152.464063, 300.860784", \
-            "12.25124, 16.089476, 24.401776, 41.938415, 78.306789, 152.464373, 300.860577", \
-            "16.241346, 21.115702, 29.277478, 45.661932, 80.34191, 152.689957, 300.860681", \
-            "22.522813, 28.512659, 38.651554, 55.727994, 88.302328, 157.207222, 301.478809", \
-            "32.471558, 40.278273, 52.996889, 73.842668, 108.590642, 173.64976, 310.974035", \
-            "48.261301, 58.639379, 75.459392, 101.917728, 144.292095, 214.265372, 344.378429" \
+            "8.899723, 13.628649, 23.097823, 42.031909, 79.910381, 155.665296, 307.177537", \
+            "9.785652, 14.162836, 23.269272, 42.034161, 79.909578, 155.66519, 307.177642", \
+            "12.508467, 16.42729, 24.914114, 42.818952, 79.950915, 155.665508, 307.177431", \
+            "16.582348, 21.559046, 29.892187, 46.620648, 82.028764, 155.895828, 307.177537", \
+            "22.995701, 29.111309, 39.46308, 56.898056, 90.156319, 160.507937, 307.808643", \
+            "33.153329, 41.123953, 54.10961, 75.393065, 110.870606, 177.295701, 317.50323", \
+            "49.274593, 59.870569, 77.043734, 104.057587, 147.321644, 218.764077, 351.608982" \
           );
         }
       }

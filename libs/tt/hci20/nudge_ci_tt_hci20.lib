@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.56568, 54.08606, 62.79632, 75.77618, 97.3707, 137.4441, 216.2255", \
-            "50.38875, 55.90897, 64.61976, 77.59958, 99.19439, 139.2684, 218.0499", \
-            "54.01204, 59.53303, 68.24495, 81.2268, 102.8232, 142.8981, 221.6808", \
-            "60.13854, 65.6583, 74.37116, 87.35674, 108.9567, 149.0346, 227.8204", \
-            "69.00682, 74.52829, 83.24294, 96.23293, 117.8383, 157.921, 236.7118", \
-            "81.43643, 86.94158, 95.65104, 108.6478, 130.2633, 170.3586, 249.1566", \
-            "98.71628, 104.2028, 112.9012, 125.8994, 147.5238, 187.6246, 266.4319" \
+            "48.724359, 54.296548, 63.090522, 76.222417, 98.117289, 138.809438, 218.864178", \
+            "50.547417, 56.119507, 64.913979, 78.045818, 99.940986, 140.633736, 220.688578", \
+            "54.170858, 59.743714, 68.539243, 81.673111, 103.56982, 144.26345, 224.319481", \
+            "60.297528, 65.869156, 74.665609, 87.803147, 109.703364, 150.399966, 230.459086", \
+            "69.166212, 74.739566, 83.537739, 96.679564, 118.585051, 159.28639, 239.350496", \
+            "81.595957, 87.152977, 95.94603, 109.094574, 131.010203, 171.724107, 251.795379", \
+            "98.876399, 104.41471, 113.196567, 126.346396, 148.27076, 188.990119, 269.07069" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.027756, 27.893477, 38.987044, 59.134337, 98.936474, 180.931689, 349.672032", \
-            "21.026202, 27.899906, 38.989251, 59.134562, 98.937353, 180.931475, 349.672139", \
-            "21.046196, 27.91946, 38.999098, 59.144249, 98.940546, 180.933296, 349.67246", \
-            "21.068719, 27.942175, 39.01981, 59.156881, 98.946374, 180.935439, 349.673103", \
-            "21.122249, 27.997806, 39.06613, 59.186958, 98.957882, 180.938654, 349.674496", \
-            "21.140197, 28.0139, 39.091481, 59.205505, 98.977961, 180.954083, 349.685532", \
-            "21.218682, 28.081896, 39.14139, 59.234917, 98.985601, 180.95569, 349.686925" \
+            "20.997819, 27.853765, 38.931538, 59.050147, 98.795617, 180.674094, 349.174199", \
+            "20.996267, 27.860184, 38.933742, 59.050372, 98.796494, 180.67388, 349.174306", \
+            "21.016232, 27.879711, 38.943575, 59.060044, 98.799683, 180.675699, 349.174627", \
+            "21.038723, 27.902394, 38.964257, 59.072659, 98.805503, 180.677839, 349.175269", \
+            "21.092177, 27.957946, 39.010511, 59.102692, 98.816994, 180.681049, 349.17666", \
+            "21.110099, 27.974016, 39.035826, 59.121213, 98.837045, 180.696456, 349.18768", \
+            "21.188473, 28.041915, 39.085664, 59.150583, 98.844674, 180.698061, 349.189071" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.39488, 8.915042, 13.86613, 23.70376, 43.34091, 82.59389, 161.0888", \
-            "8.20935, 10.76743, 15.74493, 25.60172, 45.25067, 84.5101, 163.0084", \
-            "10.92385, 14.28598, 19.51773, 29.40487, 49.07347, 88.3444, 166.8489", \
-            "14.6691, 19.34332, 26.37505, 37.01806, 56.72476, 96.01592, 174.5313", \
-            "19.74041, 26.29072, 36.09739, 50.51278, 72.01499, 111.3625, 189.8987", \
-            "26.41548, 35.62799, 49.42201, 69.551, 98.76735, 142.0091, 220.6381", \
-            "35.03336, 47.87139, 67.2379, 95.62047, 136.4295, 195.2634, 281.9963" \
+            "6.451562, 9.010985, 14.042488, 24.040972, 43.999848, 83.896296, 163.678158", \
+            "8.273403, 10.868292, 15.922861, 25.938929, 45.909608, 85.812506, 165.597758", \
+            "11.008677, 14.404247, 19.707852, 29.747283, 49.732419, 89.646806, 169.438258", \
+            "14.787256, 19.502207, 26.602609, 37.387601, 57.396549, 97.318727, 177.120658", \
+            "19.910928, 26.513716, 36.404855, 50.959695, 72.743893, 112.693266, 192.489266", \
+            "26.6673, 35.950511, 49.854473, 70.156023, 99.653327, 143.457037, 223.286966", \
+            "35.411423, 48.347931, 67.863748, 96.471725, 137.629786, 197.027676, 284.882469" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.511392, 12.714184, 23.370557, 44.686583, 87.321131, 172.59208, 343.13625", \
-            "8.488196, 13.365983, 23.579034, 44.686229, 87.321131, 172.59208, 343.13625", \
-            "11.241034, 15.672493, 25.194571, 45.37583, 87.322566, 172.59208, 343.13625", \
-            "15.657728, 21.055422, 30.155585, 48.970789, 89.024015, 172.645225, 343.13625", \
-            "22.596642, 29.551006, 40.744616, 59.224298, 96.592687, 176.350385, 343.296436", \
-            "33.370631, 42.739745, 57.309027, 80.176441, 117.407809, 191.877554, 351.022197", \
-            "50.100177, 63.150235, 82.936109, 112.806468, 159.059354, 233.798146, 382.469016" \
+            "7.500697, 12.696082, 23.337284, 44.622962, 87.19681, 172.346358, 342.647722", \
+            "8.476111, 13.346954, 23.545464, 44.622609, 87.19681, 172.346358, 342.647722", \
+            "11.22503, 15.65018, 25.158702, 45.311228, 87.198244, 172.346358, 342.647722", \
+            "15.635436, 21.025445, 30.112652, 48.901068, 88.89727, 172.399428, 342.647722", \
+            "22.56447, 29.508933, 40.686608, 59.13998, 96.455167, 176.099312, 342.80768", \
+            "33.323121, 42.678896, 57.227435, 80.062292, 117.240654, 191.604375, 350.522442", \
+            "50.028848, 63.060328, 82.818032, 112.645864, 158.832899, 233.465284, 381.92449" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.007328, 10.374276, 15.048691, 24.340874, 42.887234, 79.95681, 154.08364", \
-            "9.433366, 11.827924, 16.52798, 25.840381, 44.400017, 81.477093, 155.60792", \
-            "11.589135, 14.382984, 19.354445, 28.702869, 47.288059, 84.380672, 158.519974", \
-            "14.810385, 18.266448, 24.14069, 34.315747, 52.997198, 90.125609, 164.284615", \
-            "19.096755, 23.807151, 31.361616, 43.580671, 64.176687, 101.571187, 175.783467", \
-            "24.115211, 30.816621, 41.350846, 57.396963, 82.431798, 123.908125, 198.719884", \
-            "29.404096, 38.950839, 53.862532, 76.259322, 109.429608, 160.143151, 243.389023" \
+            "7.780162, 10.151251, 14.839185, 24.162811, 42.774724, 79.976957, 154.36998", \
+            "9.127936, 11.520014, 16.225495, 25.562402, 44.186594, 81.395824, 155.79258", \
+            "11.19549, 13.949053, 18.897175, 28.254271, 46.88566, 84.105703, 158.510384", \
+            "14.302133, 17.689192, 23.47161, 33.57212, 52.261434, 89.478575, 163.890477", \
+            "18.486591, 23.06571, 30.445525, 42.456524, 62.870397, 100.26383, 174.647849", \
+            "23.49542, 29.970286, 40.181773, 55.823878, 80.400088, 121.479987, 196.270545", \
+            "28.994483, 38.17797, 52.56373, 74.249676, 106.549682, 156.299, 238.718135" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.043656, 13.817224, 23.401641, 42.589032, 80.96766, 157.725154, 311.241769", \
-            "9.540439, 14.173189, 23.569583, 42.5923, 80.967671, 157.725046, 311.241769", \
-            "11.178139, 15.481792, 24.564169, 43.1912, 81.075965, 157.724725, 311.241876", \
-            "14.132195, 18.891182, 27.730098, 45.530037, 82.474561, 158.053561, 311.241662", \
-            "19.553418, 24.942861, 34.643725, 52.52726, 87.636701, 161.09312, 311.995015", \
-            "29.132134, 35.627703, 46.821668, 66.453271, 102.140623, 171.971267, 318.367183", \
-            "45.717781, 53.777446, 67.587845, 90.660467, 130.208182, 201.46436, 340.703681" \
+            "9.421819, 14.394994, 24.380185, 44.369901, 84.353341, 164.320466, 324.256413", \
+            "9.939375, 14.765844, 24.555151, 44.373306, 84.353352, 164.320354, 324.256413", \
+            "11.645555, 16.129167, 25.591325, 44.99725, 84.466175, 164.32002, 324.256524", \
+            "14.723136, 19.681121, 28.889639, 47.433886, 85.923253, 164.662605, 324.256301", \
+            "20.371048, 25.985852, 36.09236, 54.723699, 91.30125, 167.829265, 325.041157", \
+            "30.350301, 37.117483, 48.779526, 69.232029, 106.411656, 179.162284, 331.679778", \
+            "47.62948, 56.026162, 70.414045, 94.451455, 135.652866, 209.888637, 354.950281" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.809729, 10.234512, 14.952859, 24.272289, 42.834356, 79.912001, 154.043031", \
-            "9.559609, 12.013578, 16.771055, 26.126701, 44.711762, 81.803025, 155.941148", \
-            "12.25961, 15.420868, 20.467011, 29.863919, 48.483675, 85.597042, 159.747884", \
-            "15.834307, 20.133235, 26.918456, 37.390879, 56.057276, 93.200516, 167.370033", \
-            "20.485343, 26.375476, 35.658787, 49.810236, 71.237255, 108.446423, 182.635548", \
-            "26.301405, 34.34698, 47.138331, 66.5561, 95.532324, 138.87502, 213.225402", \
-            "33.210595, 44.182132, 61.631859, 88.446575, 128.265706, 186.94202, 274.141956" \
+            "7.594855, 10.020531, 14.749805, 24.098766, 42.725373, 79.935126, 154.332077", \
+            "9.258476, 11.699293, 16.452612, 25.829554, 44.477515, 81.700003, 156.10358", \
+            "11.872014, 14.957175, 19.958593, 29.344465, 47.999237, 85.240944, 159.656373", \
+            "15.348368, 19.531692, 26.150894, 36.500077, 55.139091, 92.345135, 166.770077", \
+            "19.909723, 25.617277, 34.637356, 48.444448, 69.585992, 106.73266, 181.038982", \
+            "25.687165, 33.470179, 45.854875, 64.709349, 92.97284, 135.708842, 209.921709", \
+            "32.689924, 43.294012, 60.17036, 86.125439, 124.776343, 181.995667, 267.94771" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.017471, 13.808963, 23.403419, 42.588014, 80.967639, 157.724832, 311.241662", \
-            "9.915122, 14.350218, 23.577137, 42.590296, 80.966825, 157.724725, 311.241769", \
-            "12.67396, 16.644632, 25.243741, 43.385469, 81.008709, 157.725046, 311.241554", \
-            "16.801742, 21.844284, 30.287677, 47.237464, 83.114049, 157.958414, 311.241662", \
-            "23.299947, 29.496467, 39.985198, 57.650848, 91.349136, 162.631544, 311.881118", \
-            "33.591965, 41.668045, 54.825509, 76.390556, 112.337484, 179.641419, 321.70397", \
-            "49.926523, 60.662689, 78.063064, 105.434325, 149.270789, 221.658444, 356.260959" \
+            "9.394539, 14.386388, 24.382038, 44.368841, 84.353319, 164.320131, 324.256301", \
+            "10.329725, 14.950276, 24.563021, 44.371219, 84.35247, 164.32002, 324.256413", \
+            "13.203925, 17.34063, 26.299314, 45.199643, 84.396106, 164.320354, 324.256189", \
+            "17.50431, 22.757708, 31.554162, 49.212709, 86.589482, 164.56348, 324.256301", \
+            "24.274239, 30.729869, 41.657188, 60.061532, 95.168921, 169.432018, 324.922496", \
+            "34.996621, 43.410404, 57.11805, 79.584844, 117.0349, 187.153165, 335.156093", \
+            "52.014211, 63.199313, 81.327288, 109.843085, 155.512581, 230.927141, 371.15809" \
           );
         }
       }

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file */
 
 library (nudge_ci_tt_hci5) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a3e7634+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8b9cd6f+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.56568, 54.08606, 62.79632, 75.77618, 97.3707, 137.4441, 216.2255", \
-            "50.38875, 55.90897, 64.61976, 77.59958, 99.19439, 139.2684, 218.0499", \
-            "54.01204, 59.53303, 68.24495, 81.2268, 102.8232, 142.8981, 221.6808", \
-            "60.13854, 65.6583, 74.37116, 87.35674, 108.9567, 149.0346, 227.8204", \
-            "69.00682, 74.52829, 83.24294, 96.23293, 117.8383, 157.921, 236.7118", \
-            "81.43643, 86.94158, 95.65104, 108.6478, 130.2633, 170.3586, 249.1566", \
-            "98.71628, 104.2028, 112.9012, 125.8994, 147.5238, 187.6246, 266.4319" \
+            "48.602553, 54.134973, 62.864686, 75.879875, 97.54419, 137.761373, 216.838668", \
+            "50.425621, 55.957894, 64.68813, 77.703275, 99.367882, 139.585673, 218.663068", \
+            "54.048946, 59.581988, 68.313337, 81.330512, 102.996697, 143.215376, 222.293969", \
+            "60.175485, 65.707298, 74.439583, 87.460475, 109.130208, 149.35188, 228.43357", \
+            "69.043859, 74.577386, 83.311444, 96.336717, 118.011828, 158.238285, 237.324972", \
+            "81.4735, 86.990704, 95.719589, 108.75162, 130.436863, 170.675912, 249.769791", \
+            "98.753488, 104.252043, 112.969836, 126.003271, 147.697376, 187.941915, 267.045094" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.975734, 26.497962, 37.036516, 56.175837, 93.986666, 171.879647, 332.177883", \
-            "19.974258, 26.504069, 37.038613, 56.176051, 93.987501, 171.879444, 332.177985", \
-            "19.993252, 26.522645, 37.047967, 56.185252, 93.990534, 171.881174, 332.17829", \
-            "20.014647, 26.544224, 37.067642, 56.197253, 93.996071, 171.88321, 332.178901", \
-            "20.0655, 26.597072, 37.111645, 56.225824, 94.007003, 171.886263, 332.180224", \
-            "20.082549, 26.61236, 37.135728, 56.243444, 94.026078, 171.900921, 332.190708", \
-            "20.157108, 26.676954, 37.18314, 56.271384, 94.033335, 171.902448, 332.192031" \
+            "19.952032, 26.46652, 36.99257, 56.109181, 93.875145, 171.675702, 331.783734", \
+            "19.950557, 26.47262, 36.994664, 56.109394, 93.875979, 171.675498, 331.783835", \
+            "19.969528, 26.491174, 37.004007, 56.118585, 93.879008, 171.677227, 331.78414", \
+            "19.990899, 26.512728, 37.023659, 56.130571, 93.884539, 171.67926, 331.78475", \
+            "20.041691, 26.565513, 37.06761, 56.159109, 93.895458, 171.68231, 331.786072", \
+            "20.05872, 26.580783, 37.091664, 56.176707, 93.91451, 171.69695, 331.796544", \
+            "20.13319, 26.6453, 37.13902, 56.204615, 93.921759, 171.698475, 331.797865" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.39488, 8.915042, 13.86613, 23.70376, 43.34091, 82.59389, 161.0888", \
-            "8.20935, 10.76743, 15.74493, 25.60172, 45.25067, 84.5101, 163.0084", \
-            "10.92385, 14.28598, 19.51773, 29.40487, 49.07347, 88.3444, 166.8489", \
-            "14.6691, 19.34332, 26.37505, 37.01806, 56.72476, 96.01592, 174.5313", \
-            "19.74041, 26.29072, 36.09739, 50.51278, 72.01499, 111.3625, 189.8987", \
-            "26.41548, 35.62799, 49.42201, 69.551, 98.76735, 142.0091, 220.6381", \
-            "35.03336, 47.87139, 67.2379, 95.62047, 136.4295, 195.2634, 281.9963" \
+            "6.408052, 8.937337, 13.907111, 23.78212, 43.494032, 82.896539, 161.690507", \
+            "8.224234, 10.790868, 15.786277, 25.68008, 45.403792, 84.812749, 163.610107", \
+            "10.943562, 14.313463, 19.56191, 29.484439, 49.226595, 88.647049, 167.450607", \
+            "14.696557, 19.380242, 26.427929, 37.103933, 56.880868, 96.318662, 175.133007", \
+            "19.780034, 26.342539, 36.168838, 50.616633, 72.18437, 111.671739, 190.500688", \
+            "26.473997, 35.702936, 49.522504, 69.691593, 98.973231, 142.345567, 221.253635", \
+            "35.121213, 47.982127, 67.383333, 95.818282, 136.708419, 195.673377, 282.666979" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.135595, 12.078091, 22.201324, 42.450906, 82.95244, 163.95727, 325.969088", \
-            "8.06353, 12.697281, 22.399371, 42.45057, 82.95244, 163.95727, 325.969088", \
-            "10.678644, 14.888396, 23.934083, 43.10567, 82.953804, 163.95727, 325.969088", \
-            "14.87437, 20.002015, 28.646896, 46.520772, 84.570129, 164.007756, 325.969088", \
-            "21.466128, 28.072564, 38.706157, 56.261297, 91.760139, 167.527546, 326.121259", \
-            "31.701093, 40.601469, 54.441847, 76.1652, 111.533877, 182.277888, 333.460499", \
-            "47.593657, 59.990819, 78.786802, 107.162742, 151.101588, 222.101186, 363.334029" \
+            "7.127129, 12.06376, 22.174981, 42.400535, 82.854012, 163.762725, 325.582305", \
+            "8.053962, 12.682215, 22.372793, 42.4002, 82.854012, 163.762725, 325.582305", \
+            "10.665973, 14.87073, 23.905684, 43.054523, 82.855374, 163.762725, 325.582305", \
+            "14.85672, 19.978282, 28.612905, 46.465572, 84.469781, 163.813151, 325.582305", \
+            "21.440657, 28.039254, 38.660229, 56.19454, 91.65126, 167.328765, 325.734296", \
+            "31.663477, 40.553293, 54.377248, 76.074825, 111.401536, 182.061605, 333.064828", \
+            "47.537184, 59.919636, 78.693317, 107.035587, 150.922297, 221.83765, 362.902911" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.60672, 9.855249, 14.295803, 23.123096, 40.741578, 75.956557, 146.37481", \
-            "8.961414, 11.236171, 15.701083, 24.547583, 42.178677, 77.400781, 147.82283", \
-            "11.009329, 13.663401, 18.386139, 27.26686, 44.92223, 80.159093, 150.589193", \
-            "14.069419, 17.352574, 22.932928, 32.598924, 50.345739, 85.61661, 156.065429", \
-            "18.141341, 22.616075, 29.792589, 41.400323, 60.965917, 96.489564, 166.988992", \
-            "22.908723, 29.27486, 39.282057, 54.525383, 78.307722, 117.708981, 188.777896", \
-            "27.933004, 37.002122, 51.16778, 72.444055, 103.954827, 152.131163, 231.212231" \
+            "7.548851, 9.797846, 14.240637, 23.073505, 40.703802, 75.942799, 146.409306", \
+            "8.883919, 11.157505, 15.622653, 24.473012, 42.115672, 77.361668, 147.831906", \
+            "10.909586, 13.553073, 18.268894, 27.149563, 44.811969, 80.071555, 150.549707", \
+            "13.940672, 17.206009, 22.762353, 32.407592, 50.15197, 85.436017, 155.929805", \
+            "17.98647, 22.427743, 29.559438, 41.113026, 60.628901, 96.143528, 166.667908", \
+            "22.750304, 29.059031, 38.984209, 54.124193, 77.787623, 117.081454, 188.127623", \
+            "27.825153, 36.802497, 50.835026, 71.93084, 103.219329, 151.146117, 230.003909" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.591201, 13.125946, 22.230853, 40.458295, 76.916835, 149.834138, 295.670292", \
-            "9.063129, 13.464102, 22.390393, 40.4614, 76.916845, 149.834037, 295.670292", \
-            "10.618895, 14.707236, 23.33522, 41.030338, 77.019721, 149.833731, 295.670394", \
-            "13.425159, 17.946053, 26.342757, 43.252162, 78.348345, 150.146115, 295.67019", \
-            "18.575157, 23.694965, 32.910494, 49.899312, 83.252223, 153.033605, 296.385854", \
-            "27.674648, 33.845243, 44.479172, 63.128603, 97.030511, 163.367517, 302.439221", \
-            "43.430513, 51.086951, 64.206414, 86.124709, 123.693846, 191.385065, 323.65822" \
+            "8.681475, 13.263871, 22.464451, 40.883424, 77.725064, 151.408569, 298.777144", \
+            "9.158363, 13.605581, 22.625668, 40.886561, 77.725074, 151.408467, 298.777144", \
+            "10.730476, 14.861777, 23.580422, 41.461477, 77.829031, 151.408158, 298.777247", \
+            "13.566228, 18.134627, 26.619562, 43.706648, 79.171616, 151.723824, 298.777041", \
+            "18.770341, 23.943948, 33.256311, 50.423646, 84.127023, 154.641656, 299.500225", \
+            "27.965449, 34.200883, 44.946551, 63.791947, 98.05009, 165.084154, 305.617199", \
+            "43.886873, 51.623764, 64.881083, 87.029693, 124.993599, 193.396106, 327.059165" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.419007, 9.722478, 14.204765, 23.057942, 40.691347, 75.91399, 146.336233", \
-            "9.08134, 11.412537, 15.931996, 24.819578, 42.474826, 77.710406, 148.139387", \
-            "11.64626, 14.64936, 19.443043, 28.369822, 46.058029, 81.314608, 151.755671", \
-            "15.042114, 19.125966, 25.571722, 35.520207, 53.252722, 88.537679, 158.996483", \
-            "19.460458, 25.055906, 33.874772, 47.318221, 67.673244, 103.020831, 173.498262", \
-            "24.985541, 32.628595, 44.779993, 63.226288, 90.752826, 131.92708, 202.557701", \
-            "31.549064, 41.971693, 58.548407, 84.021579, 121.848551, 177.58928, 260.426589" \
+            "7.364214, 9.667337, 14.151212, 23.009487, 40.654452, 75.900976, 146.371405", \
+            "9.004875, 11.332256, 15.849576, 24.740216, 42.406615, 77.665855, 148.142906", \
+            "11.547851, 14.531453, 19.31293, 28.234789, 45.927266, 81.206788, 151.695704", \
+            "14.918627, 18.972977, 25.376222, 35.291878, 53.013271, 88.305011, 158.809405", \
+            "19.313777, 24.862842, 33.614649, 46.969905, 67.249542, 102.57301, 173.061955", \
+            "24.827978, 32.404429, 44.452596, 62.755497, 90.099568, 131.114129, 201.693441", \
+            "31.412947, 41.742434, 58.17373, 83.428731, 120.958423, 176.326278, 258.835574" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.566326, 13.118098, 22.232542, 40.457328, 76.916815, 149.833833, 295.67019", \
-            "9.419067, 13.632275, 22.397569, 40.459496, 76.916041, 149.833731, 295.670292", \
-            "12.03988, 15.811898, 23.980793, 41.214887, 76.95583, 149.834037, 295.670089", \
-            "15.961148, 20.751411, 28.772379, 44.874166, 78.95584, 150.055728, 295.67019", \
-            "22.134247, 28.020754, 37.984732, 54.766567, 86.778924, 154.495061, 296.277654", \
-            "31.911354, 39.583386, 52.08258, 72.568724, 106.717221, 170.65393, 305.609067", \
-            "47.428691, 57.627725, 74.157556, 100.159429, 141.802747, 210.568836, 338.437165" \
+            "8.656339, 13.255941, 22.466158, 40.882447, 77.725043, 151.408261, 298.777041", \
+            "9.518041, 13.77552, 22.632919, 40.884638, 77.724262, 151.408158, 298.777144", \
+            "12.166393, 15.978047, 24.232779, 41.647966, 77.764468, 151.408467, 298.776938", \
+            "16.128865, 20.969463, 29.074714, 45.345696, 79.785494, 151.632488, 298.777041", \
+            "22.36683, 28.315192, 38.383869, 55.342045, 87.690782, 156.118468, 299.390888", \
+            "32.246673, 39.999322, 52.629854, 73.331264, 107.838587, 172.447132, 308.820354", \
+            "47.927063, 58.233267, 74.936791, 101.211887, 143.292786, 212.781457, 341.993404" \
           );
         }
       }

@@ -59,3 +59,39 @@ def resistances(device: str, sweep_text: str, vdd: float) -> Resistances:
     if not (r3 > 0 and r5 > 0):
         raise ValueError(f"{device}: R3 = {r3} ohm, R5 = {r5} ohm: not a conducting NMOS")
     return Resistances(device, r3, r5)
+
+
+def network_job(cell: str, output: str, flat, drivers, vdd: float, temp: float, model_file: str,
+                ground: str = "VSS", series: dict[str, float] | None = None, tag: str = "") -> Job:
+    """A DC sweep of the output's whole pull-down network (the drivers as connected in the cell):
+    gates at VDD, the output net swept from 0 to VDD, the ground net at 0. series: ohms per driver
+    name, a resistor on the driver's chosen terminal, as the emulation netlist has it."""
+    out_net, gnd_net = flat.net(output), flat.net(ground)
+    names: dict[str, str] = {out_net: "out", gnd_net: "0"}
+
+    def node(n: str) -> str:
+        net = flat.net(n)
+        if net not in names:
+            names[net] = f"n{len(names) - 1}"
+        return names[net]
+
+    by_name = {d.name.lower(): d for d in flat.devices}
+    lines = []
+    for drv in drivers:
+        d = by_name[drv.name.lower()]
+        name = d.name if d.name.upper().startswith("N") else "N" + d.name
+        dn, sn = node(d.drain), node(d.source)
+        ohm = (series or {}).get(drv.name)
+        if ohm:
+            moved = f"{name}_hci"
+            if drv.terminal == "d":
+                lines.append(f"R{moved} {moved} {dn} {ohm!r}")
+                dn = moved
+            else:
+                lines.append(f"R{moved} {moved} {sn} {ohm!r}")
+                sn = moved
+        lines.append(f"{name} {dn} g {sn} 0 {d.model} l={d.l!r} nfin={d.nfin}")
+    deck = render("dc_network.sp", cell=cell, output=output, ndev=len(lines), vdd=f"{vdd:g}",
+                  temp=f"{temp:g}", model_file=model_file, devices="\n".join(lines),
+                  vstep=f"{SWEEP_STEP_V:g}")
+    return Job(f"dc sweep {cell} {output} pull-down network{tag}", deck, {}, [], data_file="sweep.txt")

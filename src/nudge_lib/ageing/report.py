@@ -51,7 +51,9 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         "DC sweep of each device alone (its model card, l and nfin) at Vgs = VDD, at the corner's",
         "voltage and temperature. R3: least-squares slope of Vds against Id over 0 to 20 mV.",
         "R5 = VDD / Id(Vds = VDD). x = R3/R5; S = x·ln(10x) / (0.9 + x·ln(10x/e)); S50 is the model's",
-        "50%-point sensitivity (zero while x <= 0.5).",
+        "50%-point sensitivity (zero while x <= 0.5). The output's network (its devices as connected in",
+        "the cell: one device, fingers in parallel or a series stack) is swept the same way; its S",
+        "derates the output's falling tables. Each device's own R3 sets its emulation resistor.",
         "",
         "| output | device | terminal | nfin | R3 (ohm) | R5 (ohm) | x | S | S50 |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -60,36 +62,51 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         for f in fits:
             s = f"{f['s']:.4f}" if f["s"] is not None else f"error: {f['error']}"
             s50 = f"{f['s50']:.4f}" if f["s50"] is not None else "-"
-            out.append(f"| {o} | {f['device']} | {f['terminal']} ({f['node']}) | {f['nfin']} | {f['r3']:.1f} | "
-                       f"{f['r5']:.1f} | {f['x']:.4f} | {s} | {s50} |")
+            if f["device"] == "network":
+                out.append(f"| {o} | pull-down network ({f['nfin']} device(s)) | - | - | {f['r3']:.1f} | "
+                           f"{f['r5']:.1f} | {f['x']:.4f} | **{s}** | {s50} |")
+            else:
+                out.append(f"| {o} | {f['device']} | {f['terminal']} ({f['node']}) | {f['nfin']} | {f['r3']:.1f} | "
+                           f"{f['r5']:.1f} | {f['x']:.4f} | {s} | {s50} |")
     for a in age["arcs"]:
         key = "/".join(a["key"])
         out += ["", f"### Arc {key}", ""]
         if a["choice"]:
             out += [
-                "#### cell_fall derate",
+                "#### Derates of the falling tables",
                 "",
-                "Both derates named in the plan, measured against direct runs on the emulation netlist",
-                f"at {', '.join(study.level_name(l) + '%' for l in study.CHOICE_LEVELS)} on grid points "
-                "(never the held-out points). Error = library − ngspice.",
+                "Every option of each falling table (ageing/derate.py), measured against direct runs on the",
+                f"emulation netlist at {', '.join(study.level_name(l) + '%' for l in study.CHOICE_LEVELS)} on grid "
+                "points (never the held-out points); the option of least worst error over its 5% or 2 ps "
+                "bound is fixed for this arc. Measured network sensitivities: Sm " +
+                ", ".join(f"{k}% {v:.4f}" for k, v in a["sens"]["sm"].items()) + "; S50m " +
+                ", ".join(f"{k}% {v:.4f}" for k, v in a["sens"]["s50m"].items()) + ".",
                 "",
-                "| option | level | slew (ps) | load (fF) | library (ps) | ngspice (ps) | error (ps) | error |",
-                "|---|---|---|---|---|---|---|---|",
+                "| table | option | worst error (ps) | worst over bound | fixed |",
+                "|---|---|---|---|---|",
             ]
-            for opt, c in a["choice"].items():
-                for r in c["rows"]:
-                    out.append(f"| {opt} | {study.level_name(r['level'])}% | {r['slew']:g} | {r['load']:g} | "
-                               f"{r['lib']:.2f} | {r['spice']:.2f} | {r['err']:+.2f} | {_pct(r['err'], r['spice'])} |")
-            worst = {o: c["worst_ratio"] for o, c in a["choice"].items()}
-            out += ["",
-                    "Worst error over its bound (5% or 2 ps): " +
-                    ", ".join(f"{o} {w:.2f}" for o, w in worst.items()) + ".",
-                    f"Fixed for this arc: **{a['cell_fall_derate']}**. The model puts the output's 50% point in the pentode "
-                    "part while x <= 0.5, where R3 does not act, so S50 is zero there; S applies the 90%-to-10% "
-                    "sensitivity to the 50% delay. Measured: " +
-                    "; ".join(f"{o} {'within' if w <= 1 else 'beyond'} the bound (worst {w:.2f} of it)"
-                              for o, w in worst.items()) + ".",
-                    ""]
+            for kind, opts in a["choice"].items():
+                for opt, c in opts.items():
+                    fixed = "**yes**" if a["derates"].get(kind) == opt else ""
+                    out.append(f"| {kind} | {opt} | {c['worst_err_ps']:+.2f} | {c['worst_ratio']:.2f} | {fixed} |")
+            out.append("")
+        changes = [(r["kind"], r["lib_change"], r["spice_change"], r["change_fail"],
+                    f"{r['point']}, level {study.level_name(r['level'])}%")
+                   for r in a["held_out"] if r["kind"] in ("cell_fall", "fall_transition")]
+        changes += [(k, r[k]["lib_change"], r[k]["spice_change"], r[k].get("change_fail", []),
+                     f"slew {r['slew']:g} ps, largest load, level 20%")
+                    for r in a["direction"] for k in ("cell_fall", "fall_transition") if k in r]
+        if changes:
+            fails = [c for c in changes if c[3]]
+            widest = max(changes, key=lambda c: abs(c[1] - c[2]))
+            out += [f"Change rule of the second review (case 1), measured, not a gate yet: the library's "
+                    f"aged-minus-fresh change within {study.CHANGE_SHARE:g} of ngspice's or {study.CHANGE_FLOOR_PS:g} ps, "
+                    f"at the held-out points and the direction points: {len(changes) - len(fails)} of {len(changes)} "
+                    f"hold. Widest gap {abs(widest[1] - widest[2]):.3f} ps ({widest[0]}, library {widest[1]:+.3f} ps, "
+                    f"ngspice {widest[2]:+.3f} ps, {widest[4]})."]
+            for c in fails[:6]:
+                out.append(f"- misses: {c[0]} at {c[4]}: library {c[1]:+.3f} ps, ngspice {c[2]:+.3f} ps")
+            out.append("")
         if a["worst"]:
             out += [
                 "#### Held-out levels and points",

@@ -1,0 +1,138 @@
+"""The nudge subcommands for the edit operations: subset, merge, scale and rename-corner.
+
+Inputs are cut from the kit SEQ_RVT_TT file by the project's model and written into tmp. Each
+subcommand is applied, its output read back and compared with the in-memory result of the
+library function (no difference), and OpenSTA reads the output with no warning. An unknown
+cell, an unknown arc class and a garbled input each exit non-zero with a named error and leave
+no output file."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from nudge_lib import cli
+from nudge_lib.liberty import ops
+from nudge_lib.liberty import roundtrip as rt
+from nudge_lib.liberty.compare import compare
+from nudge_lib.liberty.parse import read
+from nudge_lib.liberty.write import write
+
+SEQ_TT = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+SMALL = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"]
+OTHER = ["DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
+GARBLED = Path(__file__).resolve().parent / "cases" / "liberty" / "unbalanced_brace.lib"
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    """small.lib (three SEQ cells) and other.lib.gz (two more), written by the project's model."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set: it names the OpenROAD flow folder that holds platforms/asap7")
+    seq = read(Path(home) / rt.NLDM / SEQ_TT)
+    folder = tmp_path_factory.mktemp("ops_cli_in")
+    small, other = folder / "small.lib", folder / "other.lib.gz"
+    write(ops.subset(seq, SMALL), small)
+    write(ops.subset(seq, OTHER), other)
+    return small, other
+
+
+def opensta_reads_cleanly(path: Path, name: str, cells: int) -> None:
+    run = rt.sta_read(path, path.name)
+    assert run.ok, f"{run.error}: {run.lines}"
+    assert run.messages == [], run.lines
+    assert f"read_liberty: {name}, {cells} cells" in run.lines
+
+
+def test_subset(inputs, tmp_path, capsys):
+    small, _ = inputs
+    out = tmp_path / "subset.lib"
+    cells = SMALL[:2]
+    assert cli.main(["subset", str(small), "-o", str(out), "--cells", ",".join(cells)]) == 0
+    got = read(out)
+    assert compare(got, ops.subset(read(small), cells)) == []
+    assert [c.name for c in got.cells()] == cells
+    opensta_reads_cleanly(out, got.name, 2)
+    assert f"wrote {out}" in capsys.readouterr().out
+
+
+def test_merge(inputs, tmp_path):
+    small, other = inputs
+    out = tmp_path / "merged.lib"
+    assert cli.main(["merge", "-o", str(out), "--name", "seq_merged_tt", str(small), str(other)]) == 0
+    got = read(out)
+    assert compare(got, ops.merge([read(small), read(other)], "seq_merged_tt")) == []
+    assert [c.name for c in got.cells()] == SMALL + OTHER
+    opensta_reads_cleanly(out, "seq_merged_tt", 5)
+
+
+def test_scale(inputs, tmp_path):
+    small, _ = inputs
+    out = tmp_path / "scaled.lib.gz"
+    args = ["scale", str(small), "-o", str(out), "--class", "delay_fall", "--factor", "1.1"]
+    assert cli.main(args) == 0
+    with open(out, "rb") as f:
+        assert f.read(2) == b"\x1f\x8b"
+    got = read(out)
+    assert compare(got, ops.scale(read(small), "delay_fall", 1.1)) == []
+    diff = compare(read(small), got)
+    assert diff and all("/cell_fall: values differ" in line for line in diff), diff
+    opensta_reads_cleanly(out, got.name, 3)
+
+
+def test_rename_corner(inputs, tmp_path):
+    small, _ = inputs
+    out = tmp_path / "renamed.lib"
+    assert cli.main(["rename-corner", str(small), "-o", str(out), "--name", "seq_tt_renamed"]) == 0
+    got = read(out)
+    assert compare(got, ops.rename_corner(read(small), "seq_tt_renamed")) == []
+    assert got.attr("default_operating_conditions") == "seq_tt_renamed"
+    opensta_reads_cleanly(out, "seq_tt_renamed", 3)
+
+
+def test_unknown_cell_is_a_named_error(inputs, tmp_path, capsys):
+    small, _ = inputs
+    out = tmp_path / "subset.lib"
+    assert cli.main(["subset", str(small), "-o", str(out),
+                     "--cells", "DFFHQNx1_ASAP7_75t_R,NOSUCHx1_ASAP7_75t_R"]) == 2
+    assert "no cell NOSUCHx1_ASAP7_75t_R" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_class_is_a_named_error(inputs, tmp_path, capsys):
+    small, _ = inputs
+    out = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(small), "-o", str(out), "--class", "delay_sideways",
+                     "--factor", "1.1"]) == 2
+    assert "unknown arc class 'delay_sideways'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cell_in_two_inputs_is_a_named_error(inputs, tmp_path, capsys):
+    small, _ = inputs
+    out = tmp_path / "merged.lib"
+    assert cli.main(["merge", "-o", str(out), "--name", "twice", str(small), str(small)]) == 2
+    assert "cell DFFHQNx1_ASAP7_75t_R is in input 0" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_merge_of_files_needs_an_output(inputs, tmp_path, capsys):
+    small, other = inputs
+    assert cli.main(["merge", "--name", "x", str(small), str(other)]) == 2
+    assert "needs -o OUT" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [
+    ["subset", "{in}", "-o", "{out}", "--cells", "INVx1"],
+    ["merge", "-o", "{out}", "--name", "garbled_merged", "{in}"],
+    ["scale", "{in}", "-o", "{out}", "--class", "delay_fall", "--factor", "1.1"],
+    ["rename-corner", "{in}", "-o", "{out}", "--name", "garbled_renamed"],
+], ids=["subset", "merge", "scale", "rename-corner"])
+def test_garbled_input_is_a_named_error(argv, tmp_path, capsys):
+    out = tmp_path / "out.lib"
+    args = [a.format(**{"in": str(GARBLED), "out": str(out)}) for a in argv]
+    assert cli.main(args) == 2
+    err = capsys.readouterr().err
+    assert f"{GARBLED}:" in err and "unbalanced brace" in err, err
+    assert list(tmp_path.iterdir()) == []

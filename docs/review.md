@@ -20,10 +20,10 @@ here. "Open" names the part not built yet; its row stands on signoff/pending.
 
 ## Second review of the plan (cases 1 to 5)
 
-| case | state |
-|---|---|
-| 1 gates pass a derate wrong by a factor of 2 | open; taken with the next issue |
-| 2 internal NMOS stay fresh | open; taken with the next issue |
-| 3 stacked pull-downs | measured on NAND2xp5: both stacked NMOS get a resistor; the cell_fall derate chosen per arc (S for the stack); held-out and direction checks pass (reports/ageing-DFFHQNx1-tt.md). A stack-level R3/R5 is open |
-| 4 run store key omits the netlist | the key hashes the deck, the text of every file it includes (the cell netlist), included model files, .spiceinit, the OSDI binary and the ngspice version (`spice.run.Runner.key`); tests/test_char.py `test_store_key_covers_included_files` |
-| 5 a left-out arc removes paths silently | a cell with any arc left out is left out whole at every aged level (`build.build_aged`), so `nudge map` cannot use it; the macro part is open |
+| case | state | answered by |
+|---|---|---|
+| 1 gates pass a derate wrong by a factor of 2 | still open, listed (nudge:ageing:change_rule) | the change rule (library change within 25% of ngspice's or 0.5 ps) is measured at every held-out and direction point (`study.change_fails`, tests/test_ageing.py `test_change_rule_just_past_a_quarter`); the derates now follow the measured network I-V (Sm, S50m) and meet it at the largest load, not at slow input slews with small loads |
+| 2 internal NMOS stay fresh | not built yet, listed (nudge:ageing:internal_nmos) | — |
+| 3 stacked pull-downs | fixed | every NMOS of the conducting stack gets its resistor on the output-side terminal (`devices.output_driving_nmos`); R3 and R5 of the output's whole network by DC sweep (`dcsweep.network_job`, tests/test_ageing.py `test_network_deck_follows_the_cell_connectivity`); NAND2xp5's x is 0.336 against 0.302 for one device; held-out and direction checks pass (reports/ageing-DFFHQNx1-tt.md) |
+| 4 run store key omits the netlist | already handled | the key hashes the deck, the text of every file it includes, included model files, .spiceinit, the OSDI binary and the ngspice version (`spice.run.Runner.key`); tests/test_char.py `test_store_key_covers_included_files` |
+| 5 a left-out arc removes paths silently | fixed for the libraries; the macro is not built yet | a cell with any arc left out is left out whole at every aged level (`build.build_aged`), so `nudge map` cannot use it; the macro's check that its netlist uses no missing cell is part of nudge:macro |

@@ -60,6 +60,14 @@ class DeviceFit:
     s50m: dict = field(default_factory=dict)    # level name -> S50m
 
 
+def closed_forms(x: float) -> tuple[float | None, float | None, str | None]:
+    """(S, S50, None), or (None, None, the error) where x lies outside the model's range."""
+    try:
+        return sakurai.sensitivity(x), sakurai.sensitivity_50(x), None
+    except sakurai.RangeError as e:
+        return None, None, str(e)
+
+
 def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outputs: list[str]):
     """Drivers of each output and their R3, R5, x, S and S50 at the corner."""
     head = hdr.project_header(corner)
@@ -78,14 +86,8 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     for out, ds in drivers.items():
         for d in ds:
             r = res[(d.model, d.l, d.nfin)]
-            s = s50 = None
-            err = None
-            try:
-                s, s50 = sakurai.sensitivity(r.x), sakurai.sensitivity_50(r.x)
-            except sakurai.RangeError as e:
-                err = str(e)
             fits.setdefault(out, []).append(DeviceFit(out, d.name, d.terminal, d.node, d.model, d.l,
-                                                      d.nfin, r.r3, r.r5, r.x, s, s50, err))
+                                                      d.nfin, r.r3, r.r5, r.x, *closed_forms(r.x)))
     # The network of each output (a lone device, fingers in parallel, or a series stack) gives the
     # S the output's falling tables take (design review case of stacked pull-downs).
     flat = devices.flatten(netlist_text, cell)
@@ -101,13 +103,7 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     sweeps = {key: r["data"] for key, r in zip(owners, results)}
     for out, ds in drivers.items():
         rn = dcsweep.resistances(f"{cell}/{out} network", sweeps[(out, 0.0)], head.vdd)
-        s = s50 = None
-        err = None
-        try:
-            s, s50 = sakurai.sensitivity(rn.x), sakurai.sensitivity_50(rn.x)
-        except sakurai.RangeError as e:
-            err = str(e)
-        net = DeviceFit(out, "network", "", "", "", 0.0, len(ds), rn.r3, rn.r5, rn.x, s, s50, err)
+        net = DeviceFit(out, "network", "", "", "", 0.0, len(ds), rn.r3, rn.r5, rn.x, *closed_forms(rn.x))
         for level in EMULATION_LEVELS:
             sm, s50m = quasistatic.sensitivities_from_sweeps(sweeps[(out, 0.0)], sweeps[(out, level)],
                                                              head.vdd, level)

@@ -161,8 +161,10 @@ def edge_job(head: Header, arc: EdgeArc, slew: float, load_ff: float, k: int,
         clk_edge="RISE" if rising else "FALL",
         vout_fall=f"{vdd * th['output_threshold_pct_fall'] / 100:.6g}",
         vout_rise=f"{vdd * th['output_threshold_pct_rise'] / 100:.6g}",
-        vslew_lo=f"{vdd * th['slew_lower_threshold_pct_fall'] / 100:.6g}",
-        vslew_hi=f"{vdd * th['slew_upper_threshold_pct_fall'] / 100:.6g}",
+        vslew_lo_fall=f"{vdd * th['slew_lower_threshold_pct_fall'] / 100:.6g}",
+        vslew_hi_fall=f"{vdd * th['slew_upper_threshold_pct_fall'] / 100:.6g}",
+        vslew_lo_rise=f"{vdd * th['slew_lower_threshold_pct_rise'] / 100:.6g}",
+        vslew_hi_rise=f"{vdd * th['slew_upper_threshold_pct_rise'] / 100:.6g}",
     )
     measures = ["v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES]
     return Job(f"{arc.key}{tag} slew={slew:g}ps load={load_ff:g}fF state={k}", deck,
@@ -226,4 +228,3 @@ def point_values(head, arc, points, runner, netlist_name, netlist_text, model_fi
     for job, res, n in zip(jobs, results, owner):
         per.setdefault(n, []).append(arc.measure(head, job, res))
     return [slowest(per[n]) for n in range(len(points))]
-_pwl = pwl   # the old name, until every caller uses pwl

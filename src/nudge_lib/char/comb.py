@@ -33,7 +33,6 @@ TABLES_OF = {
     "combinational_rise": ("cell_rise", "rise_transition"),
     "combinational_fall": ("cell_fall", "fall_transition"),
 }
-RAIL_PCT = 10.0      # the output must be within this share of VDD of its rail before and after an edge
 T0_PS = 10.0         # the related pin's first edge starts here
 
 
@@ -217,18 +216,6 @@ def comb_job(head: Header, arc: CombArc, slew: float, load_ff: float, k: int,
 
 
 def comb_values(head: Header, job: Job, result: dict) -> dict[str, float]:
-    """Table values in ps from one run; the output must be at the right rail around each edge."""
-    m = result["measures"]
-    vdd = head.vdd
-    checks = {"v_before_fall": vdd, "v_after_fall": 0.0, "v_before_rise": 0.0, "v_after_rise": vdd}
-    for name, rail in checks.items():
-        if abs(m[name] - rail) > RAIL_PCT / 100 * vdd:
-            raise SpiceError(f"{job.name}: output at {m[name]:.3f} V where {name} expects {rail:g} V "
-                             f"(not within {RAIL_PCT:g}% of VDD of its rail)", job.deck)
-    ps = 1e12
-    return {
-        "cell_fall": m["cell_fall"] * ps,
-        "cell_rise": m["cell_rise"] * ps,
-        "fall_transition": m["fall_transition"] * ps * head.slew_derate,
-        "rise_transition": m["rise_transition"] * ps * head.slew_derate,
-    }
+    """Table values in ps from one run; the output must be at the right rail around each edge
+    (the same rule and measures as a clock-edge run)."""
+    return edge_values(head, job, result)

@@ -61,16 +61,21 @@ class CellResult:
                 "constraints": self.constraints, "constraint_load": self.constraint_load}
 
 
-def _kit_template_name(iface, arc) -> str:
-    """The lu_table_template the kit's timing group of the arc names for its tables."""
+def _kit_table(iface, arc):
+    """The first table group (cell_rise, ...) of the kit's timing group of the arc."""
     pin = iface.group("pin", arc.pin)
     for t in pin.groups("timing"):
         ttype = t.attr("timing_type", None) or "combinational"
         if arc.related_pin in t.attr("related_pin").split() and ttype == arc.timing_type:
             for g in t.groups():
                 if g.type in arc.tables:
-                    return g.name
-    raise kit.KitError(f"{arc.key}: no table template in the kit's timing group")
+                    return g
+    raise kit.KitError(f"{arc.key}: no table in the kit's timing group")
+
+
+def _kit_template_name(iface, arc) -> str:
+    """The lu_table_template the kit's timing group of the arc names for its tables."""
+    return _kit_table(iface, arc).name
 
 
 def _variables(tpl) -> tuple[str | None, str | None]:
@@ -113,15 +118,8 @@ def _template_index(head, iface, arc):
     index_2 where the table carries them, as NAND2xp5's do, else its template's). No value of the
     kit table is read."""
     _, lib = hdr.cell_library(head.corner, iface.name)
-    pin = iface.group("pin", arc.pin)
-    for t in pin.groups("timing"):
-        ttype = t.attr("timing_type", None) or "combinational"
-        if arc.related_pin in t.attr("related_pin").split() and ttype == arc.timing_type:
-            for g in t.groups():
-                if g.type in arc.tables:
-                    tb = Table.of(g, lib)
-                    return [float(v) for v in tb.index_1], [float(v) for v in tb.index_2]
-    raise kit.KitError(f"{arc.key}: no table in the kit's timing group")
+    tb = Table.of(_kit_table(iface, arc), lib)
+    return [float(v) for v in tb.index_1], [float(v) for v in tb.index_2]
 
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:

@@ -75,7 +75,8 @@ class Result:
     """The round trip of one file. bytes_read counts Liberty text (after gunzip); seconds holds
     parse, write, read_back, compare and sta (all OpenSTA runs); sta_kit and sta_written are
     the Warning and Error lines OpenSTA printed on the kit file and on the written file, with
-    the file name in place of its path."""
+    the file name in place of its path (tcl/read_liberty.tcl); sta_kit_write those of
+    tcl/write_liberty.tcl on the kit file."""
     file: str
     bytes_read: int = 0
     bytes_on_disk: int = 0
@@ -83,6 +84,7 @@ class Result:
     compare_lines: list[str] = field(default_factory=list)
     sta_kit: list[str] = field(default_factory=list)
     sta_written: list[str] = field(default_factory=list)
+    sta_kit_write: list[str] = field(default_factory=list)
     write_liberty_equal: bool = False
     passed: bool = False
     reason: str = ""
@@ -232,6 +234,7 @@ def roundtrip(path, workdir, after_write: Callable[[Path], None] | None = None) 
     sta_written_out = workdir / (name.split(".lib")[0] + ".sta-written.lib")
     kit_write = sta_write(path, sta_kit_out, name)
     written_write = sta_write(out, sta_written_out, name)
+    res.sta_kit_write = kit_write.messages
     res.seconds["sta"] = sum(r.seconds for r in (kit_read, written_read, kit_write, written_write))
     bundles = [run for run in (kit_write, written_write)
                if not run.ok and any(_BUNDLE_ERROR in ln for ln in run.lines)]
@@ -454,14 +457,19 @@ def report(results: list[Result], b: Bench | None, command: str, wall: float) ->
         ]
     if results:
         lines += ["## OpenSTA warnings on kit files", "",
-                  "Every Warning and Error line OpenSTA printed while reading a kit file, as printed "
-                  "(the file name in place of its path).", ""]
-        noisy = [r for r in results if r.sta_kit]
+                  "Every Warning and Error line OpenSTA printed on a kit file, as printed (the file "
+                  "name in place of its path): first those of read_liberty (tcl/read_liberty.tcl), "
+                  "then any more from tcl/write_liberty.tcl (read_liberty and sta::write_liberty).",
+                  ""]
+        noisy = [r for r in results if r.sta_kit or r.sta_kit_write]
         if not noisy:
             lines += ["None.", ""]
         for r in noisy:
-            lines += [f"### {r.name} ({len(r.sta_kit)})", "", "```"]
-            lines += [_public(ln) for ln in r.sta_kit]
+            more = [ln for ln in r.sta_kit_write if ln not in r.sta_kit]
+            lines += [f"### {r.name} ({len(r.sta_kit)} from read_liberty"
+                      + (f", {len(more)} more from sta::write_liberty" if more else "") + ")",
+                      "", "```"]
+            lines += [_public(ln) for ln in r.sta_kit + more]
             lines += ["```", ""]
     return "\n".join(lines)
 

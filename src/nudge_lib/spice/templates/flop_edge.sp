@@ -17,7 +17,7 @@ CLOAD ${pin} 0 ${load_ff}f
 .meas tran v_before_rise FIND v(${pin}) AT=${t_rise}p
 .meas tran v_after_rise FIND v(${pin}) AT=${t_rise_end}p
 .meas tran cell_fall TRIG v(${related_pin}) VAL=${vin_edge} ${clk_edge}=1 TD=${t_fall}p TARG v(${pin}) VAL=${vout_fall} FALL=1 TD=${t_fall}p
-.meas tran fall_transition TRIG v(${pin}) VAL=${vslew_hi} FALL=1 TD=${t_fall}p TARG v(${pin}) VAL=${vslew_lo} FALL=1 TD=${t_fall}p
+.meas tran fall_transition TRIG v(${pin}) VAL=${vslew_hi_fall} FALL=1 TD=${t_fall}p TARG v(${pin}) VAL=${vslew_lo_fall} FALL=1 TD=${t_fall}p
 .meas tran cell_rise TRIG v(${related_pin}) VAL=${vin_edge} ${clk_edge}=1 TD=${t_rise}p TARG v(${pin}) VAL=${vout_rise} RISE=1 TD=${t_rise}p
-.meas tran rise_transition TRIG v(${pin}) VAL=${vslew_lo} RISE=1 TD=${t_rise}p TARG v(${pin}) VAL=${vslew_hi} RISE=1 TD=${t_rise}p
+.meas tran rise_transition TRIG v(${pin}) VAL=${vslew_lo_rise} RISE=1 TD=${t_rise}p TARG v(${pin}) VAL=${vslew_hi_rise} RISE=1 TD=${t_rise}p
 .end

@@ -22,7 +22,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-from nudge_lib.char.arcs import TABLES, ArcError, _edge, half_period, pwl
+from nudge_lib.char.arcs import TABLES, ArcError, _edge, edge_values, half_period, pwl
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import ExpressionError, evaluate, identifiers
 from nudge_lib.spice.run import Job, SpiceError, render

@@ -10,7 +10,7 @@ NUDGE := $(PY) -m nudge_lib.cli
 CI_CELL := DFFHQNx1_ASAP7_75t_R
 CI_CELLS := DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 
-.PHONY: all venv test ci-build lib direction closed-forms signoff libs clean
+.PHONY: all venv test ci-build lib direction closed-forms signoff libs clean roundtrip-all
 all: ci-build
 
 $(PY):
@@ -42,6 +42,11 @@ closed-forms: $(PY)
 signoff:
 	signoff run signoff/ci.toml
 	for level in 5 7.5 10 15 20; do signoff run signoff/ci_aged.toml -D level=$$level || exit 1; done
+
+# Round trip of every kit NLDM file with OpenSTA's second opinion, and the parse benchmark;
+# writes reports/roundtrip.md. One process; it reads 558 MB of Liberty text and takes minutes.
+roundtrip-all: $(PY)
+	$(PY) -m nudge_lib.liberty.roundtrip --all --bench --report reports/roundtrip.md
 
 # Copy the CI sample's written libraries into libs/ (committed; [[rebuilt]] compares them).
 libs:

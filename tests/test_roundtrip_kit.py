@@ -33,6 +33,15 @@ def kit(name: str) -> Path:
     return path
 
 
+# A listed miss (signoff/pending, nudge:roundtrip:write_liberty_bundled): OpenSTA's
+# sta::write_liberty stops with "Error: 1340 ... bundled ports not supported" on the kit file and
+# the written file alike, so the second opinion cannot be had for a file with bundled pins.
+BUNDLED = "asap7sc7p5t_DFFHQNV2X_RVT_TT_nldm_FAKE.lib"
+LISTED_MISS = pytest.mark.xfail(strict=True, reason="listed on signoff/pending as "
+                                "nudge:roundtrip:write_liberty_bundled: OpenSTA cannot write bundled pins")
+SECOND_OPINION = [pytest.param(n, marks=LISTED_MISS) if n == BUNDLED else n for n in SAMPLE]
+
+
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     out = {}
@@ -63,13 +72,13 @@ def test_opensta_prints_the_same_messages(results, name):
     assert r.sta_written == r.sta_kit
 
 
-@pytest.mark.parametrize("name", SAMPLE)
+@pytest.mark.parametrize("name", SECOND_OPINION)
 def test_opensta_write_liberty_gives_the_same_text(results, name):
     r = results[name]
     assert r.write_liberty_equal, r.reason
 
 
-@pytest.mark.parametrize("name", SAMPLE)
+@pytest.mark.parametrize("name", SECOND_OPINION)
 def test_round_trip_passes(results, name):
     r = results[name]
     assert r.passed and r.reason == "" and r.failed == [], r.reason
@@ -117,3 +126,10 @@ def test_changed_value_in_the_written_file_fails(tmp_path):
     assert "compare" in r.failed and "write_liberty" in r.failed
     assert not r.write_liberty_equal
     assert "sta::write_liberty texts differ" in r.reason
+
+
+def test_bundled_file_fails_only_for_the_writer(results):
+    """The listed miss is OpenSTA's writer alone: compare() and the read messages hold."""
+    r = results[BUNDLED]
+    assert r.compare_lines == [] and r.sta_written == r.sta_kit
+    assert not r.write_liberty_equal and "bundled ports not supported" in r.reason

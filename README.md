@@ -39,6 +39,12 @@ Each wrapper checks that its tool is on PATH and stops with a named error if not
     nudge ci                                              the CI sample, merged libraries, nudge map
     nudge merge                                           merge the CI sample's per-cell Liberty
     nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
+    nudge subset IN -o OUT --cells A,B                    the edit operations (architecture section 5);
+    nudge merge -o OUT --name NAME IN [IN ...]            each writes nothing on an error
+    nudge scale IN -o OUT --class delay_fall --factor 1.1
+    nudge rename-corner IN -o OUT --name NAME
+    make roundtrip-all                                    round trip of every kit NLDM file, with
+                                                          OpenSTA's second opinion: reports/roundtrip.md
 
 ## What is built
 
@@ -50,8 +56,10 @@ The CI sample is DFFHQNx1, INVx1 and NAND2xp5 (`_ASAP7_75t_R`) at tt, merged int
   search on the data-to-clock offset; CLK and D capacitance.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
-- Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3): falling tables derated, constraints as written and
-  checked on the emulation netlist at the held-out levels.
+- Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3): falling tables derated by the sensitivities of the
+  output's pull-down network (closed forms of its R3/R5, or the same discharge model on its
+  measured I-V, chosen per table on grid points and judged at held-out levels and points);
+  constraints as written and checked on the emulation netlist at the held-out levels.
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
   library and every aged one, and OpenSTA times it with no warning.
 

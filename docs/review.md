@@ -8,7 +8,7 @@ here. "Open" names the part not built yet; its row stands on signoff/pending.
 | D1 CI run budget | at most 1,000 ngspice runs in CI, counted, printed, failing when over; long-margin reference, seeded brackets | `.ci/run` counts every ngspice process the project starts (`NUDGE_RUN_LOG`, the fault copies included) and fails above 1,000; setup and hold take the long-margin reference from the clock-edge delay run at the same clock slew, seed each search from a solved neighbour (± 8 ps), confirm both ends in its first run, and run the tests of all four searches at one pair of slews in one deck (char/constraints.py); tests/test_constraints.py | met; the count of the CI run is in reports/ageing-DFFHQNx1-tt.md |
 | D2 one cell at one corner a unit | the unit of work ends by writing that cell's Liberty | `nudge char --cell C --corner K` writes build/lib/fresh/K/C.lib; `nudge study ageing` works from that record; `nudge merge` joins the cells | met; unconditioned constraint groups (when variants) open with SDFHx1 and ICGx2 |
 | D3 direction check | library change against ngspice change at 20%, largest load; rising tables still | `nudge study ageing --direction` (`study.direction_check`); tests/test_ageing.py `test_direction_*`; faults derate_rising and resistor_on_pmos in signoff/ci.toml | met |
-| D4 one project header per corner, merge rule | every cell written against the SEQ header; merge tested on SEQ, SIMPLE, INVBUF | `header.project_header` reads the SEQ file; every written cell uses it; interfaces from the one file the platform configuration names (`header.cell_library`); `ops.merge` with tests/test_ops.py (tt and ff, both orders, threshold difference, cell in two inputs) | met at tt; ff and ss libraries open (nudge:corners) |
+| D4 one project header per corner, merge rule | every cell written against the SEQ header; merge tested on SEQ, SIMPLE, INVBUF | `header.project_header` reads the SEQ file; every written cell uses it; interfaces from the one file the platform configuration names (`header.cell_library`); `ops.merge` with tests/test_ops.py (tt and ff, both orders, threshold difference, cell in two inputs); `nudge merge`, tests/test_ops_cli.py | met at tt; ff and ss libraries open (nudge:corners) |
 | D5 pass rules per kind | flip-flop, latch and output-that-must-not-move rules | flip-flop: edge arcs check that the output takes the new value (`arcs.edge_values`); setup and hold by the flip-flop rule (`constraints.judge`: new value and CLK->Q at most 10% above the long-margin value), tests/test_constraints.py | latch and clock-gate rules open with those cells (nudge:cells) |
 | D6 a design mapped onto each library | `nudge map` with Yosys and OpenSTA | `nudge map` (src/nudge_lib/map.py) on the merged fresh library and every aged one in `nudge ci`; tests/test_map.py (no inverter: named error). `abc -liberty` refuses fewer than three combinational cell classes, so the CI sample maps through `abc -g NAND` and a techmap onto its inverter and NAND2 | met |
 | D7 interpolation target 2% or 1 ps | refine until linear interpolation misses by at most 2% or 1 ps, at most 3 splits per axis | `char.grid`, `plan.characterise_edge_arc`; tests/test_char.py `test_refine_*`, `test_miss_bound_*`; the between-point record in reports/ageing-DFFHQNx1-tt.md | met for the edge arc |

@@ -31,7 +31,7 @@ def test_r3_r5_against_operating_points(runner):
     r5_op = head.vdd / m["id5"]
     assert r.r3 == pytest.approx(r3_op, rel=0.01)
     assert r.r5 == pytest.approx(r5_op, rel=0.01)
-    # x and S as reported come from these by the closed form: recompute S by hand from x.
+    # x and S as reported come from these by the closed form: recompute S from x by the formula written out.
     x = r.r3 / r.r5
     assert 0.1 < x < 0.9
     assert sakurai.sensitivity(x) == pytest.approx(

@@ -127,7 +127,7 @@ def test_drain_on_vss_resistor_on_source():
     text = (CASES / "drain_on_vss.sp").read_text(encoding="utf-8")
     _, drivers, r3 = setup("INV_DVSS", "Y", text)
     out = emulation_netlist("INV_DVSS", drivers, r3, 0.2, text)
-    assert out.startswith("* Test netlist written for nudge-lib by hand")
+    assert out.startswith("* Test netlist the project wrote for nudge-lib")
     lines = kit.parse_netlist(out).subckts["INV_DVSS"].lines
     assert lines[0] == "NM0 VSS A N_M0_s_hci VSS nmos_rvt L=2e-08 nfin=3"
     name, a, b, value = lines[1].split()

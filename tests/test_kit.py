@@ -213,7 +213,7 @@ def test_osdi_line(line, out):
 def test_cell_netlist_from_path():
     path = Path(__file__).parent / "cases" / "netlists" / "drain_on_vss.sp"
     text = kit.cell_netlist("INV_DVSS", path)
-    assert text.startswith("* Test netlist written for nudge-lib by hand")
+    assert text.startswith("* Test netlist the project wrote for nudge-lib")
     sub = kit.parse_netlist(text).subckts
     assert list(sub) == ["PART_INV_DVSS%Y", "INV_DVSS"]
     assert sub["INV_DVSS"].lines[0] == "NM0 VSS A N_M0_s VSS nmos_rvt L=2e-08 nfin=3"

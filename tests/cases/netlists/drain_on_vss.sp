@@ -1,4 +1,4 @@
-* Test netlist written for nudge-lib by hand; not taken from the kit.
+* Test netlist the project wrote for nudge-lib; not taken from the kit.
 * Devices use the kit's model names and the kit's line form.
 * INV_DVSS: the NMOS is written with its drain on VSS and its source
 * towards Y, through a part subcircuit of resistors as the kit's PM_ parts are.

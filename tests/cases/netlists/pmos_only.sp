@@ -1,4 +1,4 @@
-* Test netlist written for nudge-lib by hand; not taken from the kit.
+* Test netlist the project wrote for nudge-lib; not taken from the kit.
 * PULLUP_ONLY: only a PMOS touches Y; the NMOS pulls an inner node.
 * PASS_ONLY: Y has a PMOS pull-up and an NMOS pass device whose other side
 * is an inverter output (a PMOS is on it), so no path through NMOS channels

@@ -36,7 +36,7 @@ from typing import Callable
 
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.parse import read
-from nudge_lib.liberty.write import write
+from nudge_lib.liberty.write import atomic_file, write
 
 __all__ = ["Result", "roundtrip", "kit_files", "bench", "main"]
 
@@ -476,17 +476,8 @@ def report(results: list[Result], b: Bench | None, command: str, wall: float) ->
 
 def _write_text(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".", suffix=".tmp")
-    try:
-        with open(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        try:
-            os.unlink(tmp)
-        except FileNotFoundError:
-            pass
-        raise
+    with atomic_file(path) as f:
+        f.write(text.encode("utf-8"))
 
 
 def main(argv: list[str] | None = None) -> int:

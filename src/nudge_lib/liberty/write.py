@@ -8,6 +8,7 @@ a failure never leaves half a file and the old file stays as it was.
 
 from __future__ import annotations
 
+import contextlib
 import gzip
 import os
 import tempfile
@@ -65,13 +66,11 @@ def dumps(lib: Library) -> str:
     return "".join(_lines(lib))
 
 
-def write(lib: Library, path) -> None:
-    """Write the library to path (gzip-compressed when path ends in .gz).
-
-    The text goes to a temporary file in the same folder, which is renamed
-    over path only once it is complete; on any failure the temporary file is
-    removed and an existing file at path is left untouched.
-    """
+@contextlib.contextmanager
+def atomic_file(path):
+    """A binary file that replaces path only once it is complete: it is written under a temporary
+    name in the same folder and renamed over path; on any failure the temporary file is removed
+    and an existing file at path is left untouched. An existing file's mode is kept."""
     path = os.fspath(path)
     folder = os.path.dirname(os.path.abspath(path))
     try:
@@ -83,13 +82,7 @@ def write(lib: Library, path) -> None:
     fd, tmp = tempfile.mkstemp(dir=folder, prefix="." + os.path.basename(path) + ".", suffix=".tmp")
     try:
         with open(fd, "wb") as raw:
-            if path.endswith(".gz"):
-                with gzip.GzipFile(filename="", mode="wb", fileobj=raw, mtime=0) as z:
-                    for chunk in _lines(lib):
-                        z.write(chunk.encode("utf-8", "surrogateescape"))
-            else:
-                for chunk in _lines(lib):
-                    raw.write(chunk.encode("utf-8", "surrogateescape"))
+            yield raw
             raw.flush()
             os.fsync(raw.fileno())
         os.chmod(tmp, mode)
@@ -100,3 +93,16 @@ def write(lib: Library, path) -> None:
         except FileNotFoundError:
             pass
         raise
+
+
+def write(lib: Library, path) -> None:
+    """Write the library to path (gzip-compressed when path ends in .gz), through atomic_file:
+    a failure never leaves half a file, and an existing file at path stays as it was."""
+    with atomic_file(path) as raw:
+        if os.fspath(path).endswith(".gz"):
+            with gzip.GzipFile(filename="", mode="wb", fileobj=raw, mtime=0) as z:
+                for chunk in _lines(lib):
+                    z.write(chunk.encode("utf-8", "surrogateescape"))
+        else:
+            for chunk in _lines(lib):
+                raw.write(chunk.encode("utf-8", "surrogateescape"))

@@ -7,12 +7,19 @@ state of each and the test or run that answers it stand in docs/review.md.
 Case 1: the ageing gates pass a derate wrong by a factor of two
 ---------------------------------------------------------------
 
-Held. At x = 0.30 the closed form gives S = 0.357, a 7.1% rise of fall_transition at 20%. Half of
+Fixed. At x = 0.30 the closed form gives S = 0.357, a 7.1% rise of fall_transition at 20%. Half of
 that sits inside the 5% bound of the held-out and direction checks, so those gates alone do not
 prove the derate. The change rule (library aged-minus-fresh change within 25% of ngspice's, or
-0.5 ps) catches it. Measured on the CI sample it holds at the largest load but not at slow input
-slews with small loads, where the output follows the input ramp and the step-input discharge model
-overstates the change; it is reported and listed, not yet a gate.
+0.5 ps) is now an accuracy gate at every held-out point, at every direction point (every input
+slew at the largest and the smallest load, 20%) and at the largest load at 5% and 10%; a cell that
+misses is left out and listed. The derate no longer scales the whole table value, whose ramp-set
+part carries no R3: it acts on the load-dependent part (k·δ·C·∂T/∂C), or takes the change of the
+paper's discharge on the network's measured I-V family with the switching gate driven by the
+driver waveform, chosen per table on grid points. That second option gives each input of a stack
+its own sweep condition: NAND2xp5 A drives the lower device, whose gate is still rising while the
+output falls. Tests: tests/test_ageing.py (change rule limits, derate form by hand, direction floor,
+read-back) and tests/test_quasistatic.py (ramp model by hand). Run: `nudge ci`, whose change-rule
+tables stand in reports/ageing-DFFHQNx1-tt.md.
 
 Case 3: stacked pull-downs
 --------------------------

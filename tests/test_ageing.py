@@ -46,41 +46,99 @@ def test_sweep_garbled_or_short_is_an_error():
         dcsweep.resistances("M", short, 0.7)
 
 
-def sens_at(x, s50m=0.07):
+def sens_at(x, sm=0.35, s50m=0.07, c_own=0.3):
     return {"x": x, "s": sakurai.sensitivity(x), "s50": sakurai.sensitivity_50(x),
-            "sm": {"20": 0.35}, "s50m": {"20": s50m}}
+            "sm": {"20": sm}, "s50m": {"20": s50m}, "c_own": c_own, "ramp": None}
 
 
-def test_aged_fall_transition_against_hand_value():
-    # x = 0.3: S = 0.3545498 (hand value in test_sakurai). fresh fall_transition 26.04 ps at 20%:
-    # 26.04 × (1 + 0.3545498 × 0.2) = 26.04 × 1.07090996 = 27.8864954 ps.
-    tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]], "cell_rise": [[56.1]],
-              "rise_transition": [[25.5]]}
-    aged = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S50", "fall_transition": "S"})
-    assert aged["fall_transition"][0, 0] == pytest.approx(27.8864954, abs=1e-6)
-    assert aged["cell_fall"][0, 0] == 55.9          # S50 = 0 at x = 0.3
-    assert aged["cell_rise"][0, 0] == 56.1 and aged["rise_transition"][0, 0] == 25.5
-    aged_s = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S", "fall_transition": "Sm"})
-    assert aged_s["cell_fall"][0, 0] == pytest.approx(55.9 * 1.07090996, abs=1e-6)
-    assert aged_s["fall_transition"][0, 0] == pytest.approx(26.04 * 1.07, abs=1e-9)      # Sm 0.35
+LOADS = [0.72, 1.44, 2.88, 5.76]
+SLEWS = [5.0, 20.0, 80.0]
 
 
-def test_aged_cell_fall_s50m_against_hand_value():
-    # t50/tpd of the model at x = 0.3: 0.5 / 0.9295837 = 0.5378752. S50m 0.07 at 20%:
-    # 55.9 + 0.07 × 0.2 × 0.5378752 × 26.04 = 55.9 + 0.1960878 = 56.0960878 ps.
-    tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]]}
-    aged = derate.derate_tables(tables, sens_at(0.3), 0.20, {"cell_fall": "S50m", "fall_transition": "S"})
-    assert aged["cell_fall"][0, 0] == pytest.approx(56.0960878, abs=1e-6)
+def linear_arc():
+    """T = a(slew) + b(slew)·C on every table: four corners all differ."""
+    a = np.array([3.0, 7.0, 19.0])[:, None]
+    b = np.array([2.0, 2.5, 3.5])[:, None]
+    table = (a + b * np.array(LOADS)[None, :]).tolist()
+    return {"index_1": SLEWS, "index_2": LOADS,
+            "tables": {"cell_fall": table, "fall_transition": table, "cell_rise": table,
+                       "rise_transition": table}}, b
 
 
-def test_unknown_option_and_negative_level_are_errors():
-    tables = {"fall_transition": [[26.04]], "cell_fall": [[55.9]]}
-    with pytest.raises(ValueError):
-        derate.derate_tables(tables, sens_at(0.3), 0.2, {"cell_fall": "S70", "fall_transition": "S"})
-    with pytest.raises(ValueError):
-        derate.derate_tables(tables, sens_at(0.3), -0.05, {"cell_fall": "S", "fall_transition": "S"})
-    with pytest.raises(KeyError):          # no measured sensitivity at that level
-        derate.derate_tables(tables, sens_at(0.3), 0.1, {"cell_fall": "S50m", "fall_transition": "S"})
+def test_derate_form_on_a_table_linear_in_load():
+    # change = k·δ·b·C at every point; k = S of x = 0.3 = 0.3545498 (hand value in test_sakurai)
+    arc, b = linear_arc()
+    change = derate.change("fall_transition", arc, sens_at(0.3), 0.2, {"k": "S", "c": "load"})
+    assert np.allclose(change, 0.3545498 * 0.2 * b * np.array(LOADS)[None, :], atol=1e-6)
+    # with the own capacitance: k·δ·b·(C + 0.3 fF)
+    change = derate.change("cell_fall", arc, sens_at(0.3), 0.2, {"k": "S50m", "c": "load+own"})
+    assert np.allclose(change, 0.07 * 0.2 * b * (np.array(LOADS)[None, :] + 0.3), atol=1e-12)
+    aged = derate.derate_tables(arc, sens_at(0.3), 0.2, {"cell_fall": {"k": "S50m", "c": "load"},
+                                                          "fall_transition": {"k": "Sm", "c": "load"}})
+    assert aged["cell_rise"].tolist() == arc["tables"]["cell_rise"]
+    assert aged["rise_transition"].tolist() == arc["tables"]["rise_transition"]
+    # Sm 0.35 at 20%, last slew row, largest load: 0.35 × 0.2 × 3.5 × 5.76 = 1.4112 ps
+    assert aged["fall_transition"][2, 3] - arc["tables"]["fall_transition"][2][3] == pytest.approx(1.4112)
+
+
+def test_derate_form_by_hand_in_the_last_interval():
+    """A table that is not bilinear, corners all differ; one value worked by hand."""
+    table = [[1.0, 2.0, 4.0, 9.0],
+             [2.0, 3.5, 6.5, 14.0],
+             [4.0, 6.0, 11.0, 25.0]]
+    arc = {"index_1": SLEWS, "index_2": LOADS, "tables": {"fall_transition": table}}
+    change = derate.change("fall_transition", arc, sens_at(0.3, sm=0.5), 0.2, {"k": "Sm", "c": "load"})
+    # last column, one-sided: row 1 (14 − 6.5)/(5.76 − 2.88) = 2.6041667; × 5.76 × 0.5 × 0.2 = 1.5 ps
+    # row 2 (25 − 11)/2.88 = 4.8611111; × 5.76 × 0.1 = 2.8 ps
+    # third column, central on uneven steps (numpy's second-order form): row 1
+    # h1 = 1.44, h2 = 2.88: (h1²·14 − h2²·3.5 + (h2² − h1²)·6.5)/(h1·h2·(h1 + h2))
+    #   = (29.0304 − 29.0304 + 40.4352)/17.915904 = 2.2569444; × 2.88 × 0.1 = 0.65 ps
+    # row 2: (2.0736·25 − 8.2944·6 + 6.2208·11)/17.915904 = 70.5024/17.915904 = 3.9351852;
+    #   × 2.88 × 0.1 = 1.1333333 ps
+    assert change[1, 3] == pytest.approx(1.5)
+    assert change[2, 3] == pytest.approx(2.8)
+    assert change[1, 2] == pytest.approx(0.65)
+    assert change[2, 2] == pytest.approx(1.1333333, abs=1e-6)
+    # off the grid in the last interval of both axes, slew 50 ps (t = 0.5), load 4.32 fF (u = 0.5):
+    # bilinear over the four changes: 0.25 × (0.65 + 1.5 + 1.1333333 + 2.8) = 1.5208333 ps
+    from nudge_lib.liberty.table import interp2
+    assert interp2(SLEWS, LOADS, change, 50.0, 4.32) == pytest.approx(1.5208333, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad, match", [
+    ({"index_2": LOADS, "table": [[1.0, float("nan"), 3.0, 4.0]] * 3}, "non-finite"),
+    ({"index_2": LOADS, "table": [[1.0, None, 3.0, 4.0]] * 3}, "non-finite"),
+    ({"index_2": [0.72], "table": [[1.0]] * 3}, "two values"),
+    ({"index_2": [0.72, 1.44, 1.44, 5.76], "table": [[1.0, 2.0, 3.0, 4.0]] * 3}, "does not increase"),
+])
+def test_unusable_tables_are_named_errors(bad, match):
+    arc = {"index_1": SLEWS, "index_2": bad["index_2"], "tables": {"fall_transition": bad["table"]}}
+    with pytest.raises(derate.DerateError, match=match):
+        derate.change("fall_transition", arc, sens_at(0.3), 0.2, {"k": "S", "c": "load"})
+
+
+def test_unknown_option_load_and_level_are_errors():
+    arc, _ = linear_arc()
+    with pytest.raises(derate.DerateError):
+        derate.change("cell_fall", arc, sens_at(0.3), 0.2, {"k": "S70", "c": "load"})
+    with pytest.raises(derate.DerateError):
+        derate.change("cell_fall", arc, sens_at(0.3), 0.2, {"k": "S", "c": "wire"})
+    with pytest.raises(derate.DerateError):
+        derate.change("cell_fall", arc, sens_at(0.3), -0.05, {"k": "S", "c": "load"})
+    with pytest.raises(derate.DerateError):          # no measured sensitivity at that level
+        derate.change("cell_fall", arc, sens_at(0.3), 0.1, {"k": "S50m", "c": "load"})
+    with pytest.raises(derate.DerateError):          # no ramp-model changes
+        derate.change("cell_fall", arc, sens_at(0.3), 0.2, {"k": "ramp", "c": "load"})
+
+
+def test_own_capacitance_by_hand_and_its_errors():
+    # fastest row T = 4·(C + 0.35) over the first interval: 4.28 ps at 0.72 fF, 7.16 ps at 1.44 fF
+    table = [[4.28, 7.16, 12.0, 30.0], [5.0, 8.0, 13.0, 31.0]]
+    assert derate.own_capacitance(LOADS, table) == pytest.approx(0.35)
+    with pytest.raises(derate.DerateError):          # a falling first interval gives none
+        derate.own_capacitance(LOADS, [[7.16, 4.28, 12.0, 30.0]])
+    with pytest.raises(derate.DerateError):          # a line through zero below the first load
+        derate.own_capacitance(LOADS, [[-1.0, 2.0, 12.0, 30.0]])
 
 
 def test_network_deck_follows_the_cell_connectivity():
@@ -100,6 +158,22 @@ def test_network_deck_follows_the_cell_connectivity():
             assert ends.count("out") == 1 and ends.count("0") == 1 and ends.count("n1") == 2
 
 
+def test_family_deck_sweeps_the_related_pin_alone():
+    """NAND2xp5 A->Y: the device A drives takes the swept gate, B's keeps VDD; a side input at 0
+    gets its own source."""
+    from nudge_lib.ageing import devices
+    cell = "NAND2xp5_ASAP7_75t_R"
+    text = kit.cell_netlist(cell)
+    flat = devices.flatten(text, cell)
+    drivers = devices.output_driving_nmos(text, cell, "Y")
+    job = dcsweep.network_job(cell, "Y", flat, drivers, 0.7, 25, "m.pm", swept="A", gates={"B": 0.7})
+    gates = {flat.net(d.gate): ln.split()[2] for ln in job.deck.splitlines() if ln.startswith("N")
+             for d in flat.devices if d.name.lower() == ln.split()[0].lower()}
+    assert gates == {"A": "gs", "B": "g_B"}
+    assert "Vg_B g_B 0 0.7" in job.deck and ".dc VD 0 0.7 0.002 VS 0 0.7 0.01" in job.deck
+    assert job.data_file == "family.txt"
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_row_per_arc_class_in_both_orders(order):
     a = {"kind": "cell_fall", "ratio": 0.4, "err": 1.0}
@@ -111,10 +185,34 @@ def test_worst_row_per_arc_class_in_both_orders(order):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_cell_fall_choice_takes_the_least_worst_ratio_in_both_orders(order):
-    ratios = (1.38, 0.19) if order == 0 else (0.19, 1.38)
-    summary = {"S": {"worst_ratio": ratios[0]}, "S50": {"worst_ratio": ratios[1]}}
+def test_choice_takes_the_least_worst_ratio_in_both_orders(order):
+    # neither holds on every row: the least worst ratio
+    ratios = (1.38, 1.19) if order == 0 else (1.19, 1.38)
+    summary = {"S": {"worst_ratio": ratios[0], "mean_ratio": 0.1}, "S50": {"worst_ratio": ratios[1], "mean_ratio": 0.9}}
     assert study.pick_least(summary, ("S", "S50")) == ("S50" if order == 0 else "S")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choice_among_holding_options_takes_the_least_mean_in_both_orders(order):
+    a = {"worst_ratio": 0.50, "mean_ratio": 0.19}
+    b = {"worst_ratio": 0.51, "mean_ratio": 0.14}
+    c = {"worst_ratio": 1.01, "mean_ratio": 0.01}      # fails a row: never taken while others hold
+    names = ("a", "b", "c") if order == 0 else ("c", "b", "a")
+    summary = {"a": a, "b": b, "c": c}
+    assert study.pick_least(summary, names) == "b"
+
+
+def test_check_points_built_against_the_index():
+    idx1 = [5, 10, 20, 40, 80, 160, 320]
+    idx2 = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    cells = study.direction_points(idx1, idx2)
+    assert {(i, j) for i, j in cells} == {(i, 6) for i in range(7)} | {(i, 0) for i in range(7)}
+    assert study.change_points(idx1, idx2) == [(3, 6)]
+    choice = study.choice_points(idx1, idx2)
+    assert len(choice) == 6 and all(c not in (idx2[0], idx2[-1]) for _, c in choice)
+    assert (320, 1.44) in choice and (5, 23.04) in choice
+    with pytest.raises(ValueError):
+        study.choice_points(idx1[:3], idx2)
 
 
 def test_held_out_points_lie_between_index_values():
@@ -141,49 +239,131 @@ def row(fall=(2.0, 2.4), slew=(20.0, 22.0), rise=(0.0, 0.1), rslew=(0.0, 0.2), b
             "cell_rise": entry(*rise), "rise_transition": entry(*rslew)}
 
 
-EXPECT = {"cell_fall": 0.357, "fall_transition": 0.357}
-ZERO_CELL_FALL = {"cell_fall": 0.0, "fall_transition": 0.357}
-
-
 def test_direction_passes_a_good_row():
-    assert study.direction_fails(row(), EXPECT) == []
+    assert study.direction_fails(row()) == []
 
 
 def test_direction_catches_a_swapped_edge():
     bad = row(fall=(0.0, 2.4), slew=(0.0, 22.0), rise=(2.0, 0.1), rslew=(20.0, 0.2))
-    fails = study.direction_fails(bad, ZERO_CELL_FALL)
+    fails = study.direction_fails(bad)
     assert any("rise_transition" in f and "library changed" in f for f in fails)
-    assert any("fall_transition" in f and "sign" in f for f in fails)
+    assert any("fall_transition" in f and "apart" in f for f in fails)
 
 
-def test_direction_catches_opposite_sign():
-    fails = study.direction_fails(row(slew=(20.0, -1.0)), ZERO_CELL_FALL)
-    assert any("sign" in f for f in fails)
+def test_direction_catches_a_resistor_on_the_pmos():
+    # the falling tables do not move in ngspice, the rising ones do, the library derates falling
+    bad = row(fall=(2.0, 0.02), slew=(20.0, 0.1), rise=(0.0, 2.3), rslew=(0.0, 21.0))
+    fails = study.direction_fails(bad)
+    assert any("cell_fall" in f and "apart" in f for f in fails)
+    assert any("rise_transition" in f and "ngspice moved" in f for f in fails)
 
 
-def test_direction_rising_share_limit():
+@pytest.mark.parametrize("spice, fails", [(-0.4, False), (-0.6, True)])
+def test_direction_sign_floor(spice, fails):
+    # library +0.05 ps; ngspice's falling change of the wrong sign is judged only past 0.5 ps
+    out = study.direction_fails(row(fall=(0.05, spice)))
+    assert any("sign" in f for f in out) is fails
+
+
+def test_direction_rising_share_and_floor():
     # falling change in ngspice 2.4 ps: a quarter is 0.6 ps
-    assert study.direction_fails(row(rise=(0.0, 0.59)), EXPECT) == []
-    assert any("cell_rise" in f for f in study.direction_fails(row(rise=(0.0, 0.61)), EXPECT))
+    assert study.direction_fails(row(rise=(0.0, 0.59))) == []
+    assert any("cell_rise" in f for f in study.direction_fails(row(rise=(0.0, 0.61))))
+    # falling change 0.4 ps: the floor of 0.5 ps holds, not a quarter (0.1 ps)
+    small = row(fall=(0.4, 0.4), rise=(0.0, 0.49))
+    assert not any("cell_rise" in f for f in study.direction_fails(small))
+    small = row(fall=(0.4, 0.4), rise=(0.0, -0.51))
+    assert any("cell_rise" in f for f in study.direction_fails(small))
 
 
-def test_change_rule_just_past_a_quarter():
-    # ngspice change 22 ps: the library's may differ by 5.5 ps
-    assert study.change_fails("fall_transition", 27.4, 22.0, "here") == []
-    assert study.change_fails("fall_transition", 27.6, 22.0, "here") != []
-    # a derate wrong by a factor of 2 (library 11 ps where ngspice moves 22 ps) fails
-    assert study.change_fails("fall_transition", 11.0, 22.0, "here") != []
-    # below the 0.5 ps floor
-    assert study.change_fails("cell_fall", 0.0, 0.49, "here") == []
-    assert study.change_fails("cell_fall", 0.0, 0.51, "here") != []
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_change_rule_limits_both_signs_and_orders(sign):
+    # ngspice change 22 ps: the library's may differ by 5.5 ps, either side
+    for lib, spice, ok in ((27.4, 22.0, True), (27.6, 22.0, False), (16.6, 22.0, True), (16.4, 22.0, False)):
+        assert (study.change_fails("fall_transition", sign * lib, sign * spice, "here") == []) is ok
+    # library and ngspice in the other order: ngspice 27.6 ps allows 6.9 ps
+    assert study.change_fails("fall_transition", sign * 22.0, sign * 27.6, "here") == []
+    assert study.change_fails("fall_transition", sign * 20.6, sign * 27.6, "here") != []
+    # a derate wrong by a factor of 2 fails
+    assert study.change_fails("fall_transition", sign * 11.0, sign * 22.0, "here") != []
+    # the 0.5 ps floor
+    assert study.change_fails("cell_fall", 0.0, sign * 0.49, "here") == []
+    assert study.change_fails("cell_fall", 0.0, sign * 0.51, "here") != []
+    assert study.change_fails("cell_fall", sign * 0.49, 0.0, "here") == []
+    assert study.change_fails("cell_fall", sign * 0.51, 0.0, "here") != []
+
+
+def test_change_rule_refuses_a_missing_change():
+    with pytest.raises(ValueError):
+        study.change_fails("cell_fall", float("nan"), 1.0, "here")
 
 
 def test_size_bound_just_past():
-    # base 100 ps, ngspice change 34 ps: bound max(5% of 134, 2) = 6.7 ps
-    assert study.direction_fails(row(slew=(40.6, 34.0)), EXPECT) == []
-    assert any("beyond" in f for f in study.direction_fails(row(slew=(40.8, 34.0)), EXPECT))
+    # base 100 ps, ngspice change 34 ps: bound max(5% of 134, 2) = 6.7 ps; the change rule allows 8.5
+    assert study.direction_fails(row(slew=(40.6, 34.0))) == []
+    assert any("beyond" in f for f in study.direction_fails(row(slew=(40.8, 34.0))))
 
 
-def test_zero_derate_is_judged_by_size_alone():
-    # S50 = 0: the library keeps cell_fall; ngspice moving 2.4 ps is within 5% and no sign failure
-    assert study.direction_fails(row(fall=(0.0, 2.4)), ZERO_CELL_FALL) == []
+def inv_records():
+    """A fresh and an ageing record of INVx1 at tt, tables linear in load, derated by Sm."""
+    idx1 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    idx2 = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    table = [[3.0 + 0.1 * s + (2.0 + 0.01 * s) * c for c in idx2] for s in idx1]
+    fresh = {"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "caps": {"A": [6.1e-16, 6.0e-16]}, "constraints": [],
+             "arcs": [{"key": ["Y", "A", "combinational"], "template": "delay_template_7x7", "index_1": idx1,
+                       "index_2": idx2, "left_out": None,
+                       "tables": {k: table for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}]}
+    sens = sens_at(0.3) | {"sm": {"5": 0.33, "10": 0.34, "20": 0.35}, "s50m": {"5": 0.07, "10": 0.07, "20": 0.075}}
+    age = {"arcs": [{"key": ["Y", "A", "combinational"], "sens": sens,
+                     "derates": {"cell_fall": {"k": "S50m", "c": "load"}, "fall_transition": {"k": "Sm", "c": "load+own"}}}]}
+    return fresh, age
+
+
+def test_readback_catches_a_wrong_level_and_fresh_tables(tmp_path):
+    from nudge_lib import build
+    from nudge_lib.liberty import parse
+    fresh, age = inv_records()
+    records = {"INVx1_ASAP7_75t_R": (fresh, age)}
+    for level in (0.05, 0.10):
+        build.write_aged_level("tt", "INVx1_ASAP7_75t_R", fresh, age, level, tmp_path / f"{level}.lib")
+    assert build.readback_fails(parse.read(tmp_path / "0.1.lib"), records, 0.10) == []
+    # the 5% file standing in for the 10% one
+    fails = build.readback_fails(parse.read(tmp_path / "0.05.lib"), records, 0.10)
+    assert any("fall_transition" in f for f in fails) and any("cell_fall" in f for f in fails)
+    # a file holding the fresh tables
+    build.write_cell_lib("tt", "INVx1_ASAP7_75t_R", build.fresh_arcs(fresh), {"A": (6.1e-16, 6.0e-16)},
+                         tmp_path / "fresh.lib", "nudge_INVx1_ASAP7_75t_R_tt", "fresh")
+    fails = build.readback_fails(parse.read(tmp_path / "fresh.lib"), records, 0.10)
+    assert len(fails) == 2 and not any("rise" in f for f in fails)
+
+
+def test_unusable_table_writes_no_aged_file(tmp_path):
+    from nudge_lib import build
+    fresh, age = inv_records()
+    fresh["arcs"][0]["tables"]["fall_transition"] = [r[:] for r in fresh["arcs"][0]["tables"]["fall_transition"]]
+    fresh["arcs"][0]["tables"]["fall_transition"][6][6] = float("nan")
+    with pytest.raises(derate.DerateError, match="non-finite"):
+        build.write_aged_level("tt", "INVx1_ASAP7_75t_R", fresh, age, 0.10, tmp_path / "aged.lib")
+    assert not (tmp_path / "aged.lib").exists()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_left_out_cells_must_stand_on_the_list(order):
+    from nudge_lib import cli
+    cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"][::1 if order == 0 else -1]
+    left = {"nudge:cells:INVx1_ASAP7_75t_R": "left out at tt: Y/A/combinational: change rule"}
+    listed = {"nudge:cells:INVx1_ASAP7_75t_R": "left out at tt: Y/A/combinational: change rule, +1.6 ps"}
+    assert cli.listing_mismatch(cells, left, listed) == []
+    assert len(cli.listing_mismatch(cells, left, {})) == 1                  # left out, not listed
+    assert len(cli.listing_mismatch(cells, {}, listed)) == 1                # listed, but written
+    # a row for a cell not built yet does not count as listing it left out
+    assert len(cli.listing_mismatch(cells, left, {"nudge:cells:INVx1_ASAP7_75t_R": "not built yet"})) == 1
+
+
+def test_fresh_cell_with_any_table_missing_is_left_out_whole():
+    from nudge_lib import build
+    rec = {"left_out": {}, "arcs": [{"key": ["QN", "CLK", "rising_edge"], "left_out": None}],
+           "constraints": [{"key": ["D", "CLK", "hold_rising"], "left_out": "search: 16 steps"}]}
+    assert build.fresh_left_out(rec) == {"D/CLK/hold_rising": "search: 16 steps"}
+    rec["constraints"][0]["left_out"] = None
+    assert build.fresh_left_out(rec) == {}

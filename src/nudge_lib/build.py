@@ -13,11 +13,12 @@ import json
 import subprocess
 from pathlib import Path
 
-
+import numpy as np
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.ageing import derate, study
 from nudge_lib.char import constraints, libwrite, plan
+from nudge_lib.liberty import parse
 from nudge_lib.liberty import write as libwriter
 from nudge_lib.liberty.model import Comment
 from nudge_lib.liberty.ops import rename_corner
@@ -61,14 +62,28 @@ def fresh_arcs(record: dict, part: str = "arcs") -> dict:
     return out
 
 
-def write_cell_lib(corner: str, cell: str, arcs: dict, caps: dict, path: Path, name: str, comment: str):
+def cell_lib(corner: str, cell: str, arcs: dict, caps: dict, name: str, comment: str):
     head = hdr.project_header(corner)
-    iface = hdr.cell_interface(corner, cell)
-    group = libwrite.cell_group(iface, head, arcs, caps)
-    lib = libwrite.library(head, name, [group], comment)
+    group = libwrite.cell_group(hdr.cell_interface(corner, cell), head, arcs, caps)
+    return libwrite.library(head, name, [group], comment)
+
+
+def write_cell_lib(corner: str, cell: str, arcs: dict, caps: dict, path: Path, name: str, comment: str):
+    lib = cell_lib(corner, cell, arcs, caps, name, comment)
     path.parent.mkdir(parents=True, exist_ok=True)
     libwriter.write(lib, path)
     return lib
+
+
+def fresh_left_out(record: dict) -> dict[str, str]:
+    """Every table of the cell that missed (a failed run, the between-point target, a search),
+    keyed by arc; any one leaves the whole cell out at that corner (second review, case 5)."""
+    out = dict(record.get("left_out", {}))
+    for part in ("arcs", "constraints"):
+        for a in record.get(part, []):
+            if a["left_out"]:
+                out.setdefault("/".join(a["key"]), a["left_out"])
+    return out
 
 
 def build_fresh(cell: str, corner: str, run: Runner) -> dict:
@@ -76,8 +91,12 @@ def build_fresh(cell: str, corner: str, run: Runner) -> dict:
     res = plan.characterise(cell, corner, run)
     record = res.as_dict()
     record["ngspice_started"] = run.count
+    record["cell_left_out"] = fresh_left_out(record)
     paths["char"].parent.mkdir(parents=True, exist_ok=True)
     paths["char"].write_text(json.dumps(record, indent=1))
+    paths["fresh_lib"].unlink(missing_ok=True)
+    if record["cell_left_out"]:
+        return record
     caps = {k: tuple(v) for k, v in record["caps"].items()}
     write_cell_lib(corner, cell, fresh_arcs(record) | fresh_arcs(record, "constraints"), caps, paths["fresh_lib"],
                    f"nudge_{cell}_{corner}",
@@ -89,7 +108,7 @@ def build_fresh(cell: str, corner: str, run: Runner) -> dict:
 def emulation_netlists(cell: str, drivers, fits, build: Path) -> dict[float, str]:
     base = kit.cell_netlist(cell)
     out = {}
-    for level in study.EMULATION_LEVELS:
+    for level in study.SWEEP_LEVELS:
         text = study.emulation_text(cell, drivers, fits, level, base)
         path = build / "emul" / study.level_name(level) / f"{cell}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -98,8 +117,20 @@ def emulation_netlists(cell: str, drivers, fits, build: Path) -> dict[float, str
     return out
 
 
+def arc_sensitivities(network, fresh_arc: dict) -> tuple[dict, str | None]:
+    """The sensitivities an arc's derate options draw on, and a note where the output's own
+    capacitance cannot be had from its fresh fall_transition."""
+    sens = {"x": network.x, "s": network.s, "s50": network.s50, "sm": network.sm, "s50m": network.s50m,
+            "c_own": None, "ramp": None}
+    try:
+        sens["c_own"] = derate.own_capacitance(fresh_arc["index_2"], fresh_arc["tables"]["fall_transition"])
+        return sens, None
+    except derate.DerateError as e:
+        return sens, str(e)
+
+
 def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False) -> dict:
-    """The ageing study on one cell; writes the aged Liberty of the arcs that passed."""
+    """The ageing study on one cell; writes its aged Liberty only where every gate held."""
     paths = _paths(run.build, corner, cell)
     if not paths["char"].exists():
         raise FileNotFoundError(f"no characterisation record {paths['char']}: run nudge char first")
@@ -115,27 +146,38 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     emul = emulation_netlists(cell, drivers, fits, run.build)
     record = {"cell": cell, "corner": corner, "commit": commit(),
               "fits": {o: [study.as_dict(f) for f in fs] for o, fs in fits.items()}, "arcs": [],
-              "left_out": {}}
+              "review": [], "notes": [], "left_out": {}}
+    if fresh.get("cell_left_out"):
+        record["left_out"]["fresh"] = "left out fresh: " + "; ".join(
+            f"{k}: {v.splitlines()[0]}" for k, v in fresh["cell_left_out"].items())
     for key, arc in arcs.items():
         out = key[0]
         bad = [f for f in fits[out][:1] if f.error]        # the network's x decides
         if bad:
             record["left_out"]["/".join(key)] = bad[0].error
             continue
-        network = fits[out][0]                 # the output's pull-down network (study.fit_devices)
-        sens = {"x": network.x, "s": network.s, "s50": network.s50, "sm": network.sm, "s50m": network.s50m}
-        st = study.ArcStudy(key, out, sens)
+        sens, note = arc_sensitivities(fits[out][0], arc)
+        if note:
+            record["notes"].append(f"{'/'.join(key)}: no own capacitance: {note}")
         edge = edge_arcs[key]
-        # The derate of each falling table is fixed per arc by the choice runs (grid points, 5, 10, 20%).
+        sens["ramp"] = study.fit_ramp(cell, corner, run, fresh_netlist, out, drivers[out],
+                                      fits[out], edge, arc, sens["c_own"])
+        st = study.ArcStudy(key, out, sens)
         st.derates, st.choice = study.choose_derates(head, edge, arc, sens, run, emul)
         if not direction_only:
             st.held_out = study.held_out_check(head, edge, arc, sens, st.derates, run, emul, fresh_netlist)
             st.worst = study.worst_rows(st.held_out)
             for cls, row in st.worst.items():
-                if row["ratio"] > 1.0:
+                if held_out_missed(row):
                     st.missed.append(f"{cls}: {row['err']:+.3f} ps against ngspice {row['spice']:.3f} ps at "
                                      f"{row['point']} (slew {row['slew']:.4g} ps, load {row['load']:.4g} fF), "
                                      f"level {study.level_name(row['level'])}%")
+            st.changes = study.change_check(head, edge, arc, sens, st.derates, run, emul)
+            st.missed += [f"change rule: {f}" for r in st.held_out + st.changes for f in r["change_fail"]]
+            st.missed += [f"{r['kind']} beyond {study.GATE_PCT:g}% or {study.GATE_PS:g} ps at {r['point']}, "
+                          f"level {study.level_name(r['level'])}%" for r in st.changes if held_out_missed(r)]
+            record["review"] += study.review_check(head, cell, edge, arc, sens, st.derates, run, emul,
+                                                   fresh_netlist)
         st.direction, st.direction_fail = study.direction_check(head, edge, arc, sens, st.derates,
                                                                 run, emul[study.DIRECTION_LEVEL])
         st.missed += [f"direction: {f}" for f in st.direction_fail]
@@ -147,7 +189,7 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     if cons and not direction_only:
         record["constraints"] = aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul)
         for row in record["constraints"]:
-            if row["ratio"] > 1.0:
+            if held_out_missed(row):
                 key = "/".join(row["key"])
                 record["left_out"][key] = (record["left_out"].get(key, "") +
                                            f"{row['kind']} {row['err']:+.2f} ps at {row['point']}, level "
@@ -157,31 +199,97 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     paths["age"].write_text(json.dumps(record, indent=1, default=float))
     if direction_only:
         return record
-    # Judge before write: a cell with any arc left out is left out whole at every aged level, so a
-    # mapped design cannot use a cell whose arc is missing (design review case of a left-out arc).
+    # Judge before write: a cell with any miss is left out whole at every aged level, so a mapped
+    # design cannot use a cell whose arc is missing (second review, case 5).
     for level in study.EMULATION_LEVELS:
-        stale = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
-        stale.unlink(missing_ok=True)
+        aged_path(run.build, corner, cell, level).unlink(missing_ok=True)
     if record["left_out"]:
         return record
-    passed = {tuple(a["key"]): a for a in record["arcs"] if not a["missed"]}
-    kept_constraints = {k: v for k, v in cons.items() if "/".join(k) not in record["left_out"]}
-    caps = {k: tuple(v) for k, v in fresh["caps"].items()}
     for level in study.EMULATION_LEVELS:
-        aged = {}
-        for key, a in passed.items():
-            tables = derate.derate_tables(arcs[key]["tables"], a["sens"], level, a["derates"])
-            aged[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
-        aged |= kept_constraints          # constraints are not derated (architecture section 7)
-        path = run.build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
-        name = f"nudge_{cell}_{corner}"
-        comment = (f"{cell} at {corner}, hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation "
-                   f"is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, "
-                   f"not a measured aged device); derived by {GENERATOR}, commit {commit()}; generated file")
-        lib = write_cell_lib(corner, cell, aged, caps, path, name, comment)
-        renamed = rename_corner(lib, f"{name}_hci{study.level_name(level)}")
-        libwriter.write(renamed, path)
+        write_aged_level(corner, cell, fresh, record, level, aged_path(run.build, corner, cell, level))
     return record
+
+
+def write_aged_level(corner: str, cell: str, fresh: dict, age: dict, level: float, path: Path) -> None:
+    """The aged Liberty of one cell at one level, read back before it stands (readback_fails)."""
+    name = f"nudge_{cell}_{corner}"
+    arcs = aged_arcs(fresh, age, level)
+    comment = (f"{cell} at {corner}, hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation "
+               f"is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, "
+               f"not a measured aged device; only the output stage is aged); derived by {GENERATOR}, "
+               f"commit {commit()}; generated file")
+    lib = cell_lib(corner, cell, arcs, {k: tuple(v) for k, v in fresh["caps"].items()}, name, comment)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    libwriter.write(rename_corner(lib, f"{name}_hci{study.level_name(level)}"), path)
+    fails = readback_fails(parse.read(path), {cell: (fresh, age)}, level)
+    if fails:
+        path.unlink()
+        raise ReadbackError(f"{path}: " + "; ".join(fails[:4]))
+
+
+def held_out_missed(row: dict) -> bool:
+    """A row past its bound (ratio = error over the bound)."""
+    return row["ratio"] > 1.0
+
+
+def aged_path(build: Path, corner: str, cell: str, level: float) -> Path:
+    return build / "lib" / "aged" / study.level_name(level) / corner / f"{cell}.lib"
+
+
+def aged_arcs(fresh: dict, age: dict, level: float) -> dict:
+    """Every arc of the cell at a level: the delay arcs derated as judged, constraints as fresh."""
+    arcs = fresh_arcs(fresh)
+    out = {}
+    for a in age["arcs"]:
+        key = tuple(a["key"])
+        tables = derate.derate_tables(arcs[key], a["sens"], level, a["derates"])
+        out[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
+    return out | fresh_arcs(fresh, "constraints")
+
+
+class ReadbackError(RuntimeError):
+    """An aged file whose tables are not the judged derate of the fresh ones."""
+
+
+READBACK_PS = 1e-6      # the writer's rounding of table values (six decimals of a ps)
+
+
+def readback_fails(lib, records: dict, level: float) -> list[str]:
+    """Each table of each cell in an aged library read back: aged minus fresh must equal the judged
+    derate at that level (falling delay tables) or zero (every other table), to the writer's
+    rounding. records: cell -> (fresh characterisation record, ageing record)."""
+    from nudge_lib.liberty.table import Table
+
+    fails = []
+    for cell, (fresh, age) in records.items():
+        group = next((c for c in lib.cells() if c.name == cell), None)
+        if group is None:
+            fails.append(f"{cell}: not in the file")
+            continue
+        want = aged_arcs(fresh, age, level)
+        seen = set()
+        for pin in group.groups("pin"):
+            for t in pin.groups("timing"):
+                key = (pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"))
+                if key not in want:
+                    fails.append(f"{cell}/{'/'.join(key)}: a timing group that was not judged")
+                    continue
+                for table in t.groups():
+                    if table.type not in want[key]["tables"]:
+                        continue
+                    seen.add((key, table.type))
+                    got = Table.of(table, lib).values
+                    expected = np.asarray(want[key]["tables"][table.type], float)
+                    if got.shape != expected.shape:
+                        fails.append(f"{cell}/{'/'.join(key)} {table.type}: shape {got.shape}, judged {expected.shape}")
+                        continue
+                    worst = float(np.max(np.abs(got - expected)))
+                    if worst > READBACK_PS:
+                        fails.append(f"{cell}/{'/'.join(key)} {table.type}: {worst:.4g} ps from the judged "
+                                     f"derate at {study.level_name(level)}%")
+        missing = {(k, kind) for k, a in want.items() for kind in a["tables"]} - seen
+        fails += [f"{cell}/{'/'.join(k)} {kind}: judged but not in the file" for k, kind in sorted(missing)]
+    return fails
 
 
 def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[dict]:
@@ -207,8 +315,8 @@ def merged_path(build: Path, corner: str, level: float | None) -> Path:
 
 def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
     """One CI library per corner and level from the per-cell files, by merge (architecture
-    section 5); a cell whose file is missing at a level (left out) is named in the comment."""
-    from nudge_lib.liberty import parse
+    section 5); a cell whose file is missing at a level (left out) is named in the comment. Each
+    aged library is read back after writing (readback_fails)."""
     from nudge_lib.liberty.ops import merge
 
     written = []
@@ -216,15 +324,16 @@ def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
         folder = build / "lib" / ("fresh" if level is None else f"aged/{study.level_name(level)}") / corner
         present = [c for c in cells if (folder / f"{c}.lib").exists()]
         missing = [c for c in cells if c not in present]
+        path = merged_path(build, corner, level)
+        path.unlink(missing_ok=True)
         if not present:
             continue
         libs = [parse.read(folder / f"{c}.lib") for c in present]
-        path = merged_path(build, corner, level)
         name = path.stem
         what = ("fresh" if level is None else
                 f"hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation is emulated "
                 f"(a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a "
-                f"measured aged device)")
+                f"measured aged device; only the output stage is aged)")
         comment = (f"nudge-lib CI library at {corner}, {what}; cells {', '.join(present)}"
                    + (f"; left out: {', '.join(missing)}" if missing else "")
                    + f"; merged by {GENERATOR}, commit {commit()}; generated file")
@@ -233,5 +342,12 @@ def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
         lib.leading = [lib.leading[0], Comment(" " + comment + " ")]   # the kit licence, then ours
         path.parent.mkdir(parents=True, exist_ok=True)
         libwriter.write(lib, path)
+        if level is not None:
+            records = {c: tuple(json.loads((build / part / corner / f"{c}.json").read_text())
+                                for part in ("char", "age")) for c in present}
+            fails = readback_fails(parse.read(path), records, level)
+            if fails:
+                path.unlink()
+                raise ReadbackError(f"{path}: " + "; ".join(fails[:4]))
         written.append(path)
     return written

@@ -27,7 +27,7 @@ import json
 from pathlib import Path
 
 from nudge_lib import build, kit
-from nudge_lib.ageing import report
+from nudge_lib.ageing import derate, quasistatic, report
 from nudge_lib.liberty import ops
 from nudge_lib.liberty.parse import LibertyError, read
 from nudge_lib.liberty.write import write
@@ -68,7 +68,7 @@ def _summary_aged(rec: dict) -> list[str]:
         state = "missed: " + "; ".join(a["missed"]) if a["missed"] else "passed, written"
         lines.append(f"  {rec['cell']} {'/'.join(a['key'])} {rec['corner']} x={a['sens']['x']:.4f} "
                      f"S={a['sens']['s']:.4f}, derates " +
-                     ", ".join(f"{k} {v}" for k, v in a["derates"].items()) + f": {state}")
+                     ", ".join(f"{k} {v['k']} ({v['c']})" for k, v in a["derates"].items()) + f": {state}")
         for cls, row in sorted(a["worst"].items()):
             lines.append(f"    held-out worst {cls}: {row['err']:+.3f} ps ({100 * row['err'] / row['spice']:+.2f}%) "
                          f"at level {row['level'] * 100:g}%, {row['point']}")
@@ -80,7 +80,7 @@ def cmd_char(args) -> int:
     run = build.runner(args.build, args.jobs)
     rec = build.build_fresh(args.cell, args.corner, run)
     print("\n".join(_summary_fresh(rec)))
-    return 1 if rec["left_out"] or any(a["left_out"] for a in rec["arcs"]) else 0
+    return 1 if rec["cell_left_out"] else 0
 
 
 def cmd_study(args) -> int:
@@ -100,19 +100,54 @@ def cmd_study(args) -> int:
     return 1 if missed else 0
 
 
+def left_out_rows(fresh: dict, aged: dict) -> dict[str, str]:
+    """The rows a left-out cell stands under on signoff/pending: key nudge:cells:CELL, and the
+    measured misses."""
+    why = list(fresh.get("cell_left_out", {}).items()) + list(aged.get("left_out", {}).items())
+    if not why:
+        return {}
+    text = "; ".join(f"{k}: {v.splitlines()[0]}" for k, v in why)
+    return {f"nudge:cells:{fresh['cell']}": f"left out at {fresh['corner']}: {text}"}
+
+
+def pending_rows(path: Path) -> dict[str, str]:
+    """signoff/pending as key -> reason."""
+    rows = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        rows[key] = reason.strip()
+    return rows
+
+
+def listing_mismatch(cells, left_out: dict[str, str], pending: dict[str, str]) -> list[str]:
+    """Design review D8: every left-out cell of the sample stands on the list as left out, and no
+    cell of the sample that was written does."""
+    out = []
+    for cell in cells:
+        key = f"nudge:cells:{cell}"
+        listed = pending.get(key, "").startswith("left out")
+        if key in left_out and not listed:
+            out.append(f"{key} is left out and not listed: {left_out[key]}")
+        if key not in left_out and listed:
+            out.append(f"{key} is listed as left out but was written; remove the row")
+    return out
+
+
 def cmd_ci(args) -> int:
     kit.check_kit(args.kit)
     t0 = time.time()
     run = build.runner(args.build, args.jobs)
     status = 0
     lines = []
+    left_out: dict[str, str] = {}
     for cell in CI_CELLS:
         rec = build.build_fresh(cell, CI_CORNER, run)
         lines += _summary_fresh(rec)
-        status |= 1 if rec["left_out"] or any(a["left_out"] for a in rec["arcs"]) else 0
         aged = build.build_aged(cell, CI_CORNER, run)
         lines += _summary_aged(aged)
-        status |= 1 if aged["left_out"] else 0
+        left_out |= left_out_rows(rec, aged)
     merged = build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build))
     from nudge_lib import map as mapper
     for path in merged:
@@ -126,12 +161,17 @@ def cmd_ci(args) -> int:
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
                "workers": run.workers}
     (Path(args.build) / "ci-summary.json").write_text(json.dumps(summary))
+    (Path(args.build) / "left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
     summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]
     path = Path(args.build) / "reports" / f"ageing-{CI_CELLS[0].split('_')[0]}-{CI_CORNER}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report.ageing_report(Path(args.build), list(CI_CELLS), CI_CORNER, "nudge ci", summary))
     print("nudge ci: what was written and left out")
     print("\n".join(lines))
+    mismatch = listing_mismatch(CI_CELLS, left_out, pending_rows(Path(args.pending)))
+    for m in mismatch:
+        print(f"nudge ci: {m}")
+    status |= 1 if mismatch else 0
     print(f"nudge ci: {run.count} ngspice runs started, {run.reused} results read from the store, "
           f"{summary['seconds']:.0f} s")
     return status
@@ -192,6 +232,7 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--kit", default="asap7")
     ci.add_argument("--build", default="build")
     ci.add_argument("--jobs", type=int, default=None)
+    ci.add_argument("--pending", default="signoff/pending", help="the list of open rows")
     ci.set_defaults(func=cmd_ci)
     mg = sub.add_parser("merge", help="merge Liberty files into one (with no -o: merge the CI "
                                       "sample's per-cell Liberty into one library per level)")
@@ -230,7 +271,8 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         return args.func(args)
-    except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError) as e:
+    except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError, build.ReadbackError,
+            derate.DerateError, quasistatic.RampError) as e:
         print(f"nudge: error: {e}", file=sys.stderr)
         return 2
     except SpiceError as e:

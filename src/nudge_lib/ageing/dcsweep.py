@@ -14,6 +14,8 @@ from nudge_lib.spice.run import Job, render
 
 TRIODE_MAX_V = 0.020     # V, the top of the least-squares fit for R3
 SWEEP_STEP_V = 0.001     # V
+FAMILY_OUT_STEP_V = 0.002    # V, output steps of the ramp model's I-V family
+FAMILY_GATE_STEP_V = 0.01    # V, its gate steps
 
 
 @dataclass
@@ -62,10 +64,15 @@ def resistances(device: str, sweep_text: str, vdd: float) -> Resistances:
 
 
 def network_job(cell: str, output: str, flat, drivers, vdd: float, temp: float, model_file: str,
-                ground: str = "VSS", series: dict[str, float] | None = None, tag: str = "") -> Job:
+                ground: str = "VSS", series: dict[str, float] | None = None, tag: str = "",
+                gates: dict[str, float] | None = None, swept: str | None = None) -> Job:
     """A DC sweep of the output's whole pull-down network (the drivers as connected in the cell):
     gates at VDD, the output net swept from 0 to VDD, the ground net at 0. series: ohms per driver
-    name, a resistor on the driver's chosen terminal, as the emulation netlist has it."""
+    name, a resistor on the driver's chosen terminal, as the emulation netlist has it.
+
+    With `swept` (a port), the devices that port drives take its gate voltage from a second sweep
+    from 0 to VDD (the I-V family of the ramp model, template dc_network_gate.sp); `gates` gives
+    other ports a fixed voltage (a side input at 0 turns its devices off)."""
     out_net, gnd_net = flat.net(output), flat.net(ground)
     names: dict[str, str] = {out_net: "out", gnd_net: "0"}
 
@@ -76,6 +83,20 @@ def network_job(cell: str, output: str, flat, drivers, vdd: float, temp: float, 
         return names[net]
 
     by_name = {d.name.lower(): d for d in flat.devices}
+    ports = {flat.net(p): p for p in flat.ports}
+    fixed: list[str] = []
+
+    def gate_node(n: str) -> str:
+        port = ports.get(flat.net(n))
+        if port is not None and port == swept:
+            return "gs"
+        if port is not None and gates and port in gates:
+            node = f"g_{port}"
+            if not any(f.startswith(f"V{node} ") for f in fixed):
+                fixed.append(f"V{node} {node} 0 {gates[port]:g}")
+            return node
+        return "g"
+
     lines = []
     for drv in drivers:
         d = by_name[drv.name.lower()]
@@ -90,8 +111,14 @@ def network_job(cell: str, output: str, flat, drivers, vdd: float, temp: float, 
             else:
                 lines.append(f"R{moved} {moved} {sn} {ohm!r}")
                 sn = moved
-        lines.append(f"{name} {dn} g {sn} 0 {d.model} l={d.l!r} nfin={d.nfin}")
-    deck = render("dc_network.sp", cell=cell, output=output, ndev=len(lines), vdd=f"{vdd:g}",
-                  temp=f"{temp:g}", model_file=model_file, devices="\n".join(lines),
-                  vstep=f"{SWEEP_STEP_V:g}")
-    return Job(f"dc sweep {cell} {output} pull-down network{tag}", deck, {}, [], data_file="sweep.txt")
+        lines.append(f"{name} {dn} {gate_node(d.gate)} {sn} 0 {d.model} l={d.l!r} nfin={d.nfin}")
+    if swept is None:
+        deck = render("dc_network.sp", cell=cell, output=output, ndev=len(drivers), vdd=f"{vdd:g}",
+                      temp=f"{temp:g}", model_file=model_file, devices="\n".join(lines),
+                      vstep=f"{SWEEP_STEP_V:g}", fixed="\n".join(fixed))
+        return Job(f"dc sweep {cell} {output} pull-down network{tag}", deck, {}, [], data_file="sweep.txt")
+    deck = render("dc_network_gate.sp", cell=cell, output=output, swept=swept, ndev=len(drivers),
+                  vdd=f"{vdd:g}", temp=f"{temp:g}", model_file=model_file, devices="\n".join(lines),
+                  vstep=f"{FAMILY_OUT_STEP_V:g}", gstep=f"{FAMILY_GATE_STEP_V:g}", fixed="\n".join(fixed))
+    return Job(f"dc sweep {cell} {output} pull-down network, {swept} swept{tag}", deck, {}, [],
+               data_file="family.txt")

@@ -24,7 +24,16 @@ def ageing_report(build: Path, cells: list[str], corner: str, command: str,
         "The degradation is an emulation of hot-carrier wear: a series resistor of (ΔR3/R3)·R3 on the",
         "channel terminal of each output-driving NMOS towards the output, after the hot-carrier delay",
         "paper (VLSI Circuit Reliability under AC Hot-carrier Stress), section \"Model for Circuit",
-        "Degradation\". It is not a measured aged device.",
+        "Degradation\". It is not a measured aged device, and only the output stage is aged: the",
+        "resistor on every switching NMOS (second review of the plan, case 2) is not built yet.",
+        "",
+        "The paper's model is a step-input discharge of the load, so the derate acts on the",
+        "load-dependent part of each fresh falling table: change = k·δ·C·∂T/∂C (δ = ΔR3/R3, ∂T/∂C",
+        "from the fresh grid), with k one of the closed-form or measured sensitivities. A second option",
+        "runs the same discharge on the network's measured I-V family with the switching gate driven by",
+        "the library's driver waveform (the ramp model), which gives the change at each grid point",
+        "directly. C is the load alone or the load plus the output's own capacitance. Option and load",
+        "are chosen per table on grid points at 5, 10 and 20%.",
         "",
     ]
     for cell in cells:
@@ -52,8 +61,9 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         "voltage and temperature. R3: least-squares slope of Vds against Id over 0 to 20 mV.",
         "R5 = VDD / Id(Vds = VDD). x = R3/R5; S = x·ln(10x) / (0.9 + x·ln(10x/e)); S50 is the model's",
         "50%-point sensitivity (zero while x <= 0.5). The output's network (its devices as connected in",
-        "the cell: one device, fingers in parallel or a series stack) is swept the same way; its S",
-        "derates the output's falling tables. Each device's own R3 sets its emulation resistor.",
+        "the cell: one device, fingers in parallel or a series stack) is swept the same way; its",
+        "sensitivities are options of the derate of the output's falling tables. Each device's own R3",
+        "sets its emulation resistor.",
         "",
         "| output | device | terminal | nfin | R3 (ohm) | R5 (ohm) | x | S | S50 |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -69,81 +79,7 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
                 out.append(f"| {o} | {f['device']} | {f['terminal']} ({f['node']}) | {f['nfin']} | {f['r3']:.1f} | "
                            f"{f['r5']:.1f} | {f['x']:.4f} | {s} | {s50} |")
     for a in age["arcs"]:
-        key = "/".join(a["key"])
-        out += ["", f"### Arc {key}", ""]
-        if a["choice"]:
-            out += [
-                "#### Derates of the falling tables",
-                "",
-                "Every option of each falling table (ageing/derate.py), measured against direct runs on the",
-                f"emulation netlist at {', '.join(study.level_name(l) + '%' for l in study.CHOICE_LEVELS)} on grid "
-                "points (never the held-out points); the option of least worst error over its 5% or 2 ps "
-                "bound is fixed for this arc. Measured network sensitivities: Sm " +
-                ", ".join(f"{k}% {v:.4f}" for k, v in a["sens"]["sm"].items()) + "; S50m " +
-                ", ".join(f"{k}% {v:.4f}" for k, v in a["sens"]["s50m"].items()) + ".",
-                "",
-                "| table | option | worst error (ps) | worst over bound | fixed |",
-                "|---|---|---|---|---|",
-            ]
-            for kind, opts in a["choice"].items():
-                for opt, c in opts.items():
-                    fixed = "**yes**" if a["derates"].get(kind) == opt else ""
-                    out.append(f"| {kind} | {opt} | {c['worst_err_ps']:+.2f} | {c['worst_ratio']:.2f} | {fixed} |")
-            out.append("")
-        changes = [(r["kind"], r["lib_change"], r["spice_change"], r["change_fail"],
-                    f"{r['point']}, level {study.level_name(r['level'])}%")
-                   for r in a["held_out"] if r["kind"] in ("cell_fall", "fall_transition")]
-        changes += [(k, r[k]["lib_change"], r[k]["spice_change"], r[k].get("change_fail", []),
-                     f"slew {r['slew']:g} ps, largest load, level 20%")
-                    for r in a["direction"] for k in ("cell_fall", "fall_transition") if k in r]
-        if changes:
-            fails = [c for c in changes if c[3]]
-            widest = max(changes, key=lambda c: abs(c[1] - c[2]))
-            out += [f"Change rule of the second review (case 1), measured, not a gate yet: the library's "
-                    f"aged-minus-fresh change within {study.CHANGE_SHARE:g} of ngspice's or {study.CHANGE_FLOOR_PS:g} ps, "
-                    f"at the held-out points and the direction points: {len(changes) - len(fails)} of {len(changes)} "
-                    f"hold. Widest gap {abs(widest[1] - widest[2]):.3f} ps ({widest[0]}, library {widest[1]:+.3f} ps, "
-                    f"ngspice {widest[2]:+.3f} ps, {widest[4]})."]
-            for c in fails[:6]:
-                out.append(f"- misses: {c[0]} at {c[4]}: library {c[1]:+.3f} ps, ngspice {c[2]:+.3f} ps")
-            out.append("")
-        if a["worst"]:
-            out += [
-                "#### Held-out levels and points",
-                "",
-                f"Levels {', '.join(study.level_name(l) + '%' for l in study.HELD_OUT_LEVELS)} at points between "
-                "index values in both axes, in the last interval and at the largest load; used for no choice in "
-                f"the method. Gate: worst error per arc class within {study.GATE_PCT:g}% or {study.GATE_PS:g} ps.",
-                "",
-                "| arc class | worst error (ps) | error | ngspice (ps) | level | point | slew (ps) | load (fF) | result |",
-                "|---|---|---|---|---|---|---|---|---|",
-            ]
-            for cls in ("delay_fall", "transition_fall", "delay_rise", "transition_rise"):
-                r = a["worst"].get(cls)
-                if r:
-                    res = "pass" if r["ratio"] <= 1 else "MISS"
-                    out.append(f"| {cls} | {r['err']:+.3f} | {_pct(r['err'], r['spice'])} | {r['spice']:.2f} | "
-                               f"{study.level_name(r['level'])}% | {r['point']} | {r['slew']:.4g} | {r['load']:.4g} | {res} |")
-        out += [
-            "",
-            "#### Direction check (design review D3)",
-            "",
-            f"At the largest load and {study.level_name(study.DIRECTION_LEVEL)}%: change = aged − fresh, "
-            "library against ngspice on the emulation netlist. Falling tables: same sign where the derate "
-            f"is not zero, aged values within {study.GATE_PCT:g}% or {study.GATE_PS:g} ps. Rising tables: library "
-            f"unchanged, ngspice's change under {study.RISE_SHARE:g} of the falling change.",
-            "",
-            "| slew (ps) | cell_fall lib / ngspice (ps) | fall_transition lib / ngspice (ps) | cell_rise lib / ngspice (ps) | rise_transition lib / ngspice (ps) |",
-            "|---|---|---|---|---|",
-        ]
-        for r in a["direction"]:
-            cells = [f"{r[k]['lib_change']:+.3f} / {r[k]['spice_change']:+.3f}"
-                     for k in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
-            out.append(f"| {r['slew']:g} | " + " | ".join(cells) + " |")
-        out += ["", "Result: " + ("pass" if not a["direction_fail"] else "FAIL: " + "; ".join(a["direction_fail"])),
-                ""]
-        if a["missed"]:
-            out += ["Missed, left out of the aged libraries: " + "; ".join(a["missed"]), ""]
+        out += arc_section(a)
     out += ["### Fresh characterisation", ""]
     for a in fresh["arcs"]:
         m = a["worst_check_miss_ps"]
@@ -177,8 +113,124 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
             out.append(f"| {'/'.join(r['key'])} | {r['kind']} | {study.level_name(r['level'])}% | {r['point']} | "
                        f"{r['slew_d']:.4g} | {r['slew_clk']:.4g} | {r['lib']:.2f} | {r['spice']:.2f} | "
                        f"{r['err']:+.2f} | {res} |")
+    if age.get("review"):
+        out += ["", "### Review points", "",
+                "Points that review draws found, at a level and points the method never used; measured at every "
+                "build and joining no choice. Not a gate: a miss here is listed on signoff/pending.", "",
+                "| table | level | slew (ps) | load (fF) | library (ps) | ngspice (ps) | error (ps) | bound (ps) | "
+                "library change (ps) | ngspice change (ps) | change margin | result |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for r in age["review"]:
+            ok = r["ratio"] <= 1 and not r["change_fail"]
+            out.append(f"| {r['kind']} | {study.level_name(r['level'])}% | {r['slew']:.5g} | {r['load']:.5g} | "
+                       f"{r['lib']:.3f} | {r['spice']:.3f} | {r['err']:+.3f} | {study.bound(r['spice']):.3f} | "
+                       f"{r['lib_change']:+.3f} | {r['spice_change']:+.3f} | "
+                       f"{_margin(r['lib_change'], r['spice_change'])} | {'pass' if ok else 'MISS'} |")
+    for note in age.get("notes", []):
+        out += ["", f"Note: {note}."]
     if age.get("left_out"):
         out += ["", "Left out of the aged libraries (the whole cell): " +
                 "; ".join(f"{k}: {v}" for k, v in age["left_out"].items())]
     out.append("")
+    return out
+
+
+def _margin(lib_change: float, spice_change: float) -> str:
+    """Share of the change rule's allowance used: |library − ngspice| over max(¼·|ngspice|, 0.5 ps)."""
+    return f"{study.change_ratio(lib_change, spice_change):.2f}"
+
+
+def arc_section(a: dict) -> list[str]:
+    key = "/".join(a["key"])
+    sens = a["sens"]
+    out = ["", f"### Arc {key}", ""]
+    if a["choice"]:
+        own = (f"{sens['c_own']:.3f} fF (where the first load interval of the fresh fall_transition at the "
+               f"fastest slew extrapolates to zero)" if sens.get("c_own") is not None else "not available")
+        ramp = ("the ramp model (the network's I-V family with the related pin swept, other inputs at their side "
+                "state) is an option" if sens.get("ramp") else
+                "the ramp model is no option here: the related pin does not drive the output's pull-down "
+                "network directly")
+        out += [
+            "#### Derate of the falling tables",
+            "",
+            "Each option and load of each falling table (ageing/derate.py), measured against direct runs on the "
+            f"emulation netlist at {', '.join(study.level_name(l) + '%' for l in study.CHOICE_LEVELS)} on grid "
+            "points (never the held-out points, never the direction points). A row's ratio is the larger of "
+            "the error over its 5% or 2 ps bound and the change over the change rule's allowance. Among the "
+            "options whose worst ratio is at most 1, the one of least mean ratio is fixed for this arc (where "
+            "none is, the one of least worst ratio). Measured network sensitivities: Sm " +
+            ", ".join(f"{k}% {v:.4f}" for k, v in sens["sm"].items()) + "; S50m " +
+            ", ".join(f"{k}% {v:.4f}" for k, v in sens["s50m"].items()) + f". Own output capacitance: {own}; "
+            f"{ramp}.",
+            "",
+            "| table | option | load | worst error (ps) | worst ratio | mean ratio | fixed |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for kind, opts in a["choice"].items():
+            for label, c in opts.items():
+                option, load = label.split(", ")
+                fixed = "**yes**" if study.option_label(a["derates"][kind]) == label else ""
+                out.append(f"| {kind} | {option} | {load} | {c['worst_err_ps']:+.2f} | {c['worst_ratio']:.2f} | "
+                           f"{c['mean_ratio']:.2f} | {fixed} |")
+        out.append("")
+    if a["worst"]:
+        out += [
+            "#### Held-out levels and points",
+            "",
+            f"Levels {', '.join(study.level_name(l) + '%' for l in study.HELD_OUT_LEVELS)} at points between "
+            "index values in both axes, in the last interval and at the largest load; used for no choice in "
+            f"the method. Gate: worst error per arc class within {study.GATE_PCT:g}% or {study.GATE_PS:g} ps.",
+            "",
+            "| arc class | worst error (ps) | error | ngspice (ps) | level | point | slew (ps) | load (fF) | result |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for cls in ("delay_fall", "transition_fall", "delay_rise", "transition_rise"):
+            r = a["worst"].get(cls)
+            if r:
+                res = "pass" if r["ratio"] <= 1 else "MISS"
+                out.append(f"| {cls} | {r['err']:+.3f} | {_pct(r['err'], r['spice'])} | {r['spice']:.2f} | "
+                           f"{study.level_name(r['level'])}% | {r['point']} | {r['slew']:.4g} | {r['load']:.4g} | {res} |")
+        out.append("")
+    rows = [(r["kind"], r["level"], r["slew"], r["load"], r["point"], r["lib_change"], r["spice_change"])
+            for r in a["held_out"] + a.get("changes", []) if r["kind"] in ("cell_fall", "fall_transition")]
+    rows += [(k, study.DIRECTION_LEVEL, r["slew"], r["load"], "direction", r[k]["lib_change"], r[k]["spice_change"])
+             for r in a["direction"] for k in ("cell_fall", "fall_transition") if k in r]
+    if rows:
+        fails = [r for r in rows if study.change_ratio(r[5], r[6]) > 1]
+        out += [
+            "#### Change rule (second review, case 1)",
+            "",
+            f"Gate: the library's aged-minus-fresh change within {study.CHANGE_SHARE:g} of ngspice's or "
+            f"{study.CHANGE_FLOOR_PS:g} ps, whichever is larger, at every held-out point, every direction point and "
+            f"the largest load at {', '.join(study.level_name(l) + '%' for l in study.CHANGE_LEVELS)}. Margin: the "
+            f"share of that allowance used. {len(rows) - len(fails)} of {len(rows)} points hold.",
+            "",
+            "| table | level | point | slew (ps) | load (fF) | library change (ps) | ngspice change (ps) | margin |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for kind, level, slew, load, point, lc, sc in rows:
+            out.append(f"| {kind} | {study.level_name(level)}% | {point} | {slew:.4g} | {load:.4g} | {lc:+.3f} | "
+                       f"{sc:+.3f} | {_margin(lc, sc)} |")
+        out.append("")
+    out += [
+        "#### Direction check (design review D3)",
+        "",
+        f"At the largest and the smallest load and every input slew, {study.level_name(study.DIRECTION_LEVEL)}%: "
+        "change = aged − fresh, library against ngspice on the emulation netlist. Falling tables: the change "
+        f"rule, the same sign where ngspice's change exceeds {study.SIGN_FLOOR_PS:g} ps, aged values within "
+        f"{study.GATE_PCT:g}% or {study.GATE_PS:g} ps. Rising tables: library unchanged, ngspice's change under "
+        f"{study.RISE_SHARE:g} of the falling change or {study.CHANGE_FLOOR_PS:g} ps.",
+        "",
+        "| slew (ps) | load (fF) | cell_fall lib / ngspice (ps) | fall_transition lib / ngspice (ps) | cell_rise lib / ngspice (ps) | rise_transition lib / ngspice (ps) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for r in a["direction"]:
+        cells = [f"{r[k]['lib_change']:+.3f} / {r[k]['spice_change']:+.3f}"
+                 for k in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
+        out.append(f"| {r['slew']:g} | {r['load']:g} | " + " | ".join(cells) + " |")
+    out += ["", "Result: " + ("pass" if not a["direction_fail"] else "FAIL: " + "; ".join(a["direction_fail"])),
+            ""]
+    if a["missed"]:
+        out += ["Missed, left out of the aged libraries: " + "; ".join(a["missed"]), ""]
     return out

@@ -1,6 +1,6 @@
-"""The ageing study: R3 and R5 by DC sweep, the derate choice, the held-out check and the direction
-check, all against direct ngspice runs on the emulation netlist. Judge before write (D8): the aged
-libraries are written only after the study, without the arcs that missed.
+"""The ageing study: R3 and R5 by DC sweep, the derate choice, the held-out check, the change rule
+and the direction check, all against direct ngspice runs on the emulation netlist. Judge before
+write (D8): the aged libraries are written only after the study, without the cells that missed.
 
 The degradation is an emulation of hot-carrier wear: a series resistor of (ΔR3/R3)·R3 on the
 channel terminal of each output-driving NMOS that is not on VSS.
@@ -22,14 +22,24 @@ from nudge_lib.spice.run import Runner
 
 WRITTEN_LEVELS = (0.05, 0.10, 0.20)
 HELD_OUT_LEVELS = (0.075, 0.15)
+REVIEW_LEVELS = (0.125,)
 EMULATION_LEVELS = (0.05, 0.075, 0.10, 0.15, 0.20)
+SWEEP_LEVELS = (0.05, 0.075, 0.10, 0.125, 0.15, 0.20)
 CHOICE_LEVELS = (0.05, 0.10, 0.20)
+CHANGE_LEVELS = (0.05, 0.10)     # the change rule at the largest load and one slew (revised-plan review, R2)
 DIRECTION_LEVEL = 0.20
 GATE_PCT = 5.0          # held-out and direction bound, percent of the ngspice value
 GATE_PS = 2.0           # the same in ps, where this is the larger
 RISE_SHARE = 0.25       # ngspice's rising change must stay under this share of the falling change
+SIGN_FLOOR_PS = 0.5     # the sign of a falling change is judged only where ngspice's exceeds this
 ARC_CLASS = {"cell_fall": "delay_fall", "fall_transition": "transition_fall",
              "cell_rise": "delay_rise", "rise_transition": "transition_rise"}
+
+# Points that review draws found (joining no choice in the method), measured at every build:
+# (cell, arc key, level, slew ps, load fF).
+REVIEW_POINTS = (
+    ("NAND2xp5_ASAP7_75t_R", ("Y", "A", "combinational"), 0.125, 237.65, 0.6193),
+)
 
 
 def level_name(level: float) -> str:
@@ -94,7 +104,7 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     r3_of = {f.device: f.r3 for fs in fits.values() for f in fs}
     jobs, owners = [], []
     for out, ds in drivers.items():
-        for level in (0.0, *EMULATION_LEVELS):
+        for level in (0.0, *SWEEP_LEVELS):
             series = {d.name: level * r3_of[d.name] for d in ds} if level else None
             jobs.append(dcsweep.network_job(cell, out, flat, ds, head.vdd, head.temp, model_file,
                                             series=series, tag=f" at {level_name(level)}%"))
@@ -104,7 +114,7 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     for out, ds in drivers.items():
         rn = dcsweep.resistances(f"{cell}/{out} network", sweeps[(out, 0.0)], head.vdd)
         net = DeviceFit(out, "network", "", "", "", 0.0, len(ds), rn.r3, rn.r5, rn.x, *closed_forms(rn.x))
-        for level in EMULATION_LEVELS:
+        for level in SWEEP_LEVELS:
             sm, s50m = quasistatic.sensitivities_from_sweeps(sweeps[(out, 0.0)], sweeps[(out, level)],
                                                              head.vdd, level)
             net.sm[level_name(level)] = sm
@@ -116,6 +126,75 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
 def emulation_text(cell: str, drivers, fits, level: float, netlist_text: str) -> str:
     r3 = {f.device: f.r3 for fs in fits.values() for f in fs if f.device != "network"}
     return emulate.emulation_netlist(cell, drivers, r3, level, netlist_text)
+
+
+def ramp_condition(arc, flat, drivers) -> dict | None:
+    """The sweep condition of the ramp model for an arc, or None where it has none: the related
+    pin must drive a device of the output's pull-down network and make the output fall on its
+    rising edge, in the arc's one side state. Other inputs keep their side-state values."""
+    states = getattr(arc, "states", None)
+    if not states or len(states) != 1 or states[0].sense != "negative_unate":
+        return None
+    by_name = {d.name.lower(): d for d in flat.devices}
+    gates = {flat.net(by_name[d.name.lower()].gate) for d in drivers}
+    if flat.net(arc.related_pin) not in gates:
+        return None
+    return {"swept": arc.related_pin, "gates": dict(states[0].values), "waveform": arc.waveform_rise}
+
+
+def ramp_changes(head, idx1, idx2, families: dict, waveform, c_own: float | None) -> dict:
+    """Aged-minus-fresh change of cell_fall and fall_transition (ps) at every grid point and sweep
+    level, by the ramp model, with the load alone and (where c_own is known) with the output's own
+    capacitance added. families: level name ('0' for fresh) -> I-V family."""
+    th = head.thresholds
+    levels = head.driver_times(waveform, idx1[0])[1]
+    rows = np.array([head.driver_times(waveform, s)[0] for s in idx1]) * 1e-12
+    gate_times = np.repeat(rows, len(idx2), axis=0)
+    out: dict = {}
+    for load, c_add in (("load", 0.0), ("load+own", c_own)):
+        if c_add is None:
+            continue
+        loads = (np.tile(np.asarray(idx2, float), len(idx1)) + c_add) * 1e-15
+        times = {}
+        for name, family in families.items():
+            delay, fall = quasistatic.ramp_fall(
+                family, head.vdd, gate_times, levels, loads, th["input_threshold_pct_rise"] / 100,
+                th["output_threshold_pct_fall"] / 100, th["slew_lower_threshold_pct_fall"] / 100,
+                th["slew_upper_threshold_pct_fall"] / 100)
+            times[name] = (delay * 1e12, fall * 1e12 * head.slew_derate)
+        shape = (len(idx1), len(idx2))
+        for name, (delay, fall) in times.items():
+            if name == "0":
+                continue
+            out.setdefault(name, {})[load] = {
+                "cell_fall": (delay - times["0"][0]).reshape(shape).tolist(),
+                "fall_transition": (fall - times["0"][1]).reshape(shape).tolist()}
+    return out
+
+
+def fit_ramp(cell: str, corner: str, runner: Runner, netlist_text: str, output: str, drivers, fits,
+             arc, fresh_arc: dict, c_own: float | None) -> dict | None:
+    """The ramp model's changes of one arc (ramp_changes), with the I-V family of the output's
+    network swept fresh and at every sweep level; None where the arc has no ramp condition."""
+    flat = devices.flatten(netlist_text, cell)
+    condition = ramp_condition(arc, flat, drivers)
+    if condition is None:
+        return None
+    head = hdr.project_header(corner)
+    model_file = str(kit.model_path(corner))
+    r3_of = {f.device: f.r3 for f in fits if f.device != "network"}
+    gates = {port: head.vdd * value for port, value in condition["gates"].items()}
+    jobs = []
+    for level in (0.0, *SWEEP_LEVELS):
+        series = {d.name: level * r3_of[d.name] for d in drivers} if level else None
+        jobs.append(dcsweep.network_job(cell, output, flat, drivers, head.vdd, head.temp, model_file,
+                                        series=series, gates=gates, swept=condition["swept"],
+                                        tag=f" at {level_name(level)}%"))
+    results = runner.run(jobs, progress=f"{cell} {output} I-V families, {condition['swept']} swept")
+    families = {level_name(level): quasistatic.iv_family(r["data"])
+                for level, r in zip((0.0, *SWEEP_LEVELS), results)}
+    return ramp_changes(head, fresh_arc["index_1"], fresh_arc["index_2"], families,
+                        condition["waveform"], c_own)
 
 
 def held_out_points(idx1, idx2) -> list[tuple[float, float, str]]:
@@ -135,21 +214,39 @@ def held_out_points(idx1, idx2) -> list[tuple[float, float, str]]:
 
 
 def choice_points(idx1, idx2) -> list[tuple[float, float]]:
-    """Grid points on which the cell_fall derate is chosen."""
-    return [(idx1[1], idx2[2]), (idx1[3], idx2[4]), (idx1[-2], idx2[-1])]
+    """Grid points on which each falling table's derate is chosen: inside the grid, at fast and slow
+    slews, never on the largest or smallest load (those are the direction check's)."""
+    n1, n2 = len(idx1), len(idx2)
+    if n1 < 4 or n2 < 4:
+        raise ValueError(f"a {n1}x{n2} grid is too small for the derate choice (4x4 or more)")
+    cells = [(1, 2), (n1 // 2, n2 // 2 + 1), (n1 - 2, n2 - 2), (n1 - 1, 1), (n1 - 2, n2 // 2), (0, n2 - 2)]
+    return [(idx1[i], idx2[j]) for i, j in dict.fromkeys(cells)]
+
+
+def direction_points(idx1, idx2) -> list[tuple[int, int]]:
+    """Grid cells (slew row, load column) of the direction check: every input slew at the largest
+    load and at the smallest load."""
+    last = len(idx2) - 1
+    return [(i, j) for j in (last, 0) for i in range(len(idx1))]
+
+
+def change_points(idx1, idx2) -> list[tuple[int, int]]:
+    """Grid cells of the change rule at the written levels below 20%: the largest load, middle slew."""
+    return [(len(idx1) // 2, len(idx2) - 1)]
 
 
 @dataclass
 class ArcStudy:
     key: tuple[str, str, str]
     output: str
-    sens: dict                                           # x, s, s50, sm, s50m of the output's network
-    choice: dict = field(default_factory=dict)          # table kind -> option -> worst ratio and rows
-    derates: dict = field(default_factory=dict)         # table kind -> the option fixed for this arc
+    sens: dict                                           # x, s, s50, sm, s50m, c_own, ramp
+    choice: dict = field(default_factory=dict)          # table kind -> option label -> worst ratio and rows
+    derates: dict = field(default_factory=dict)         # table kind -> {"k": option, "c": load}
     held_out: list[dict] = field(default_factory=list)  # rows: level, point, kind, lib, spice, err
     worst: dict = field(default_factory=dict)           # arc class -> worst row
     direction: list[dict] = field(default_factory=list)
     direction_fail: list[str] = field(default_factory=list)
+    changes: list[dict] = field(default_factory=list)   # change rule at 5% and 10%
     missed: list[str] = field(default_factory=list)
 
 
@@ -158,40 +255,70 @@ def _values(head, arc, points, runner, netlist_text, tag):
     return arcmod.point_values(head, arc, points, runner, NETLIST_NAME, netlist_text, model_file, tag)
 
 
-OPTIONS = {"cell_fall": derate.CELL_FALL_OPTIONS, "fall_transition": derate.FALL_TRANSITION_OPTIONS}
+def option_label(choice: dict) -> str:
+    return f"{choice['k']}, {choice['c']}"
+
+
+def options(kind: str, sens: dict) -> list[dict]:
+    """Every option and load of a falling table that the arc's sensitivities allow."""
+    out = []
+    for k in derate.OPTIONS[kind]:
+        if k == "ramp" and not sens.get("ramp"):
+            continue
+        for c in derate.LOADS:
+            if c == "load+own" and sens.get("c_own") is None:
+                continue
+            out.append({"k": k, "c": c})
+    return out
+
+
+def change_ratio(lib_change: float, spice_change: float) -> float:
+    """|library change − ngspice change| over the change rule's allowance."""
+    return abs(lib_change - spice_change) / max(CHANGE_SHARE * abs(spice_change), CHANGE_FLOOR_PS)
 
 
 def choose_derates(head, arc, fresh, sens, runner, emul) -> tuple[dict, dict]:
-    """Measure every derate option of each falling table against direct runs at 5, 10 and 20% on
-    grid points; the option of least worst error (over its 5% or 2 ps bound) is fixed per table."""
+    """Measure every option and load of each falling table against direct runs at 5, 10 and 20% on
+    grid points, and fix one per table (pick_least). A row's ratio is the larger of its error over
+    the 5% or 2 ps bound and its change over the change rule's allowance."""
     idx1, idx2 = fresh["index_1"], fresh["index_2"]
     pts = choice_points(idx1, idx2)
-    kinds = [k for k in OPTIONS if k in arc.tables]
-    rows = {k: {opt: [] for opt in OPTIONS[k]} for k in kinds}
+    cells = [(list(idx1).index(a), list(idx2).index(b)) for a, b in pts]
+    kinds = [k for k in derate.FALLING if k in arc.tables]
+    rows = {k: {option_label(o): [] for o in options(k, sens)} for k in kinds}
     for level in CHOICE_LEVELS:
         sims = _values(head, arc, pts, runner, emul[level], f" hci{level_name(level)} choice")
         for kind in kinds:
-            for opt in OPTIONS[kind]:
-                choice = {"cell_fall": "S", "fall_transition": "S", kind: opt}
-                aged = derate.derate_tables(fresh["tables"], sens, level, choice)
-                for (x1, x2), sim in zip(pts, sims):
-                    lib = interp2(idx1, idx2, aged[kind], x1, x2)
+            f0 = np.asarray(fresh["tables"][kind], float)
+            for o in options(kind, sens):
+                delta = derate.change(kind, fresh, sens, level, o)
+                for (i, j), sim in zip(cells, sims):
+                    lib = float(f0[i, j] + delta[i, j])
                     err = lib - sim[kind]
-                    rows[kind][opt].append({"level": level, "slew": x1, "load": x2, "lib": lib,
-                                            "spice": sim[kind], "err": err,
-                                            "ratio": abs(err) / bound(sim[kind])})
+                    lib_change, spice_change = float(delta[i, j]), sim[kind] - float(f0[i, j])
+                    rows[kind][option_label(o)].append({
+                        "level": level, "slew": idx1[i], "load": idx2[j], "lib": lib, "spice": sim[kind],
+                        "err": err, "lib_change": lib_change, "spice_change": spice_change,
+                        "ratio": max(abs(err) / bound(sim[kind]), change_ratio(lib_change, spice_change))})
     summary, best = {}, {}
     for kind in kinds:
-        summary[kind] = {opt: {"worst_ratio": max(r["ratio"] for r in rs),
-                               "worst_err_ps": max(rs, key=lambda r: abs(r["err"]))["err"], "rows": rs}
-                         for opt, rs in rows[kind].items()}
-        best[kind] = pick_least(summary[kind], OPTIONS[kind])
+        summary[kind] = {label: {"worst_ratio": max(r["ratio"] for r in rs),
+                                 "mean_ratio": float(np.mean([r["ratio"] for r in rs])),
+                                 "worst_err_ps": max(rs, key=lambda r: abs(r["err"]))["err"], "rows": rs}
+                         for label, rs in rows[kind].items()}
+        label = pick_least(summary[kind], list(rows[kind]))
+        best[kind] = next(o for o in options(kind, sens) if option_label(o) == label)
     return best, summary
 
 
 def pick_least(summary: dict, options) -> str:
-    """The option with the least worst ratio; a tie keeps the first in the options' order."""
-    return min(options, key=lambda o: (summary[o]["worst_ratio"], list(options).index(o)))
+    """Among the options that hold on every choice row (worst ratio at most 1), the one of least
+    mean ratio; where none holds, the one of least worst ratio. A tie keeps the first in order."""
+    order = list(options)
+    holding = [o for o in order if summary[o]["worst_ratio"] <= 1.0]
+    if holding:
+        return min(holding, key=lambda o: (summary[o]["mean_ratio"], order.index(o)))
+    return min(order, key=lambda o: (summary[o]["worst_ratio"], summary[o]["mean_ratio"], order.index(o)))
 
 
 def worst_rows(rows: list[dict]) -> dict[str, dict]:
@@ -210,6 +337,8 @@ CHANGE_FLOOR_PS = 0.5   # ... or within this, where ngspice's change is small (n
 
 def change_fails(kind: str, lib_change: float, spice_change: float, where: str) -> list[str]:
     """Second review, case 1: the library's change against ngspice's change."""
+    if not (np.isfinite(lib_change) and np.isfinite(spice_change)):
+        raise ValueError(f"{kind} at {where}: a change that is not a number")
     allowed = max(CHANGE_SHARE * abs(spice_change), CHANGE_FLOOR_PS)
     if abs(lib_change - spice_change) > allowed:
         return [f"{kind} at {where}: library change {lib_change:+.3f} ps, ngspice change {spice_change:+.3f} ps, "
@@ -217,58 +346,89 @@ def change_fails(kind: str, lib_change: float, spice_change: float, where: str) 
     return []
 
 
+def _table_at(fresh, aged, kind, x1, x2):
+    """Fresh value and aged-minus-fresh change of a table at a point, by the tables' interpolation."""
+    idx1, idx2 = fresh["index_1"], fresh["index_2"]
+    lib0 = interp2(idx1, idx2, np.asarray(fresh["tables"][kind], float), x1, x2)
+    return lib0, interp2(idx1, idx2, aged[kind], x1, x2) - lib0
+
+
 def held_out_check(head, arc, fresh, sens, choice, runner, emul, fresh_netlist) -> list[dict]:
     """Held-out levels and points: aged values against direct runs, and each falling table's
     change against ngspice's change (the fresh value at the point from a fresh run there)."""
-    idx1, idx2 = fresh["index_1"], fresh["index_2"]
-    pts = held_out_points(idx1, idx2)
+    pts = held_out_points(fresh["index_1"], fresh["index_2"])
     base = _values(head, arc, [(a, b) for a, b, _ in pts], runner, fresh_netlist, " fresh held-out")
     rows = []
     for level in HELD_OUT_LEVELS:
-        aged = derate.derate_tables(fresh["tables"], sens, level, choice)
         sims = _values(head, arc, [(a, b) for a, b, _ in pts], runner, emul[level],
                        f" hci{level_name(level)} held-out")
-        for (x1, x2, label), sim, b0 in zip(pts, sims, base):
-            for kind in arc.tables:
-                lib = interp2(idx1, idx2, aged[kind], x1, x2)
-                lib0 = interp2(idx1, idx2, np.asarray(fresh["tables"][kind], float), x1, x2)
-                err = lib - sim[kind]
-                row = {"level": level, "slew": x1, "load": x2, "point": label, "kind": kind,
-                       "lib": lib, "spice": sim[kind], "err": err, "ratio": abs(err) / bound(sim[kind]),
-                       "lib_change": lib - lib0, "spice_change": sim[kind] - b0[kind], "change_fail": []}
-                if kind in derate.FALLING:
-                    row["change_fail"] = change_fails(kind, row["lib_change"], row["spice_change"],
-                                                      f"{label}, level {level_name(level)}%")
-                rows.append(row)
+        rows += judge_points(arc, fresh, sens, choice, level, pts, sims, base)
+    return rows
+
+
+def judge_points(arc, fresh, sens, choice, level, pts, sims, base) -> list[dict]:
+    """Rows of the value bound and the change rule at points (slew, load, label)."""
+    rows = []
+    aged = derate.derate_tables(fresh, sens, level, choice)
+    for (x1, x2, label), sim, b0 in zip(pts, sims, base):
+        for kind in arc.tables:
+            lib0, lib_change = _table_at(fresh, aged, kind, x1, x2)
+            lib = lib0 + lib_change
+            err = lib - sim[kind]
+            row = {"level": level, "slew": x1, "load": x2, "point": label, "kind": kind,
+                   "lib": lib, "spice": sim[kind], "err": err, "ratio": abs(err) / bound(sim[kind]),
+                   "lib_change": lib_change, "spice_change": sim[kind] - b0[kind], "change_fail": []}
+            if kind in derate.FALLING:
+                row["change_fail"] = change_fails(kind, row["lib_change"], row["spice_change"],
+                                                  f"{label}, level {level_name(level)}%")
+            rows.append(row)
+    return rows
+
+
+def change_check(head, arc, fresh, sens, choice, runner, emul) -> list[dict]:
+    """The change rule at 5% and 10% at the largest load and one slew (revised-plan review, R2)."""
+    idx1, idx2 = fresh["index_1"], fresh["index_2"]
+    cells = change_points(idx1, idx2)
+    pts = [(idx1[i], idx2[j], "largest load") for i, j in cells]
+    base = [{k: float(np.asarray(fresh["tables"][k])[i, j]) for k in arc.tables} for i, j in cells]
+    rows = []
+    for level in CHANGE_LEVELS:
+        sims = _values(head, arc, [(a, b) for a, b, _ in pts], runner, emul[level],
+                       f" hci{level_name(level)} change")
+        rows += judge_points(arc, fresh, sens, choice, level, pts, sims, base)
+    return rows
+
+
+def review_check(head, cell, arc, fresh, sens, choice, runner, emul, fresh_netlist) -> list[dict]:
+    """The review points of this arc (REVIEW_POINTS): measured and reported, joining no choice."""
+    key = (arc.pin, arc.related_pin, arc.timing_type)
+    rows = []
+    for rcell, rkey, level, x1, x2 in REVIEW_POINTS:
+        if rcell != cell or tuple(rkey) != key:
+            continue
+        pts = [(x1, x2, "review point")]
+        base = _values(head, arc, [(x1, x2)], runner, fresh_netlist, " fresh review")
+        sims = _values(head, arc, [(x1, x2)], runner, emul[level], f" hci{level_name(level)} review")
+        rows += judge_points(arc, fresh, sens, choice, level, pts, sims, base)
     return rows
 
 
 def direction_check(head, arc, fresh, sens, choice, runner, emul_20) -> tuple[list[dict], list[str]]:
-    """D3: at the largest load and 20%, library change against ngspice change.
-
-    Falling tables: the same sign where the derate is not zero, and the aged values within the 5%
-    or 2 ps bound. Rising tables: the library unchanged, and ngspice's change under a quarter of its
-    falling change. The change rule of the second review (case 1) is measured on each row and
-    reported (change_rows), not judged here: it is not met yet at slow input slews.
-    """
+    """D3: at the largest and the smallest load, every input slew and 20%, the library's change
+    against ngspice's on every table (direction_fails)."""
     idx1, idx2 = fresh["index_1"], fresh["index_2"]
-    j = len(idx2) - 1
-    pts = [(s1, idx2[j]) for s1 in idx1]
-    aged = derate.derate_tables(fresh["tables"], sens, DIRECTION_LEVEL, choice)
+    cells = direction_points(idx1, idx2)
+    pts = [(idx1[i], idx2[j]) for i, j in cells]
+    aged = derate.derate_tables(fresh, sens, DIRECTION_LEVEL, choice)
     sims = _values(head, arc, pts, runner, emul_20, f" hci{level_name(DIRECTION_LEVEL)} direction")
-    expected = {kind: derate.coefficient(sens, kind, choice[kind], DIRECTION_LEVEL)
-                for kind in derate.FALLING if kind in arc.tables}
     rows, fails = [], []
-    for i, ((x1, x2), sim) in enumerate(zip(pts, sims)):
-        row = {"slew": x1, "load": x2}
+    for (i, j), sim in zip(cells, sims):
+        row = {"slew": idx1[i], "load": idx2[j]}
         for kind in arc.tables:
             f0 = float(np.asarray(fresh["tables"][kind])[i, j])
-            row[kind] = {"lib_change": float(aged[kind][i, j]) - f0, "spice_change": sim[kind] - f0,
-                         "lib": float(aged[kind][i, j]), "spice": sim[kind]}
-        fails += direction_fails(row, expected)
-        for kind in derate.FALLING:
-            row[kind]["change_fail"] = change_fails(kind, row[kind]["lib_change"], row[kind]["spice_change"],
-                                                    f"slew {x1:g} ps, load {x2:g} fF, level 20%")
+            lib = float(aged[kind][i, j])
+            row[kind] = {"lib_change": lib - f0, "spice_change": sim[kind] - f0, "lib": lib, "spice": sim[kind]}
+        fails += direction_fails(row)
         rows.append(row)
     return rows, fails
 
@@ -277,9 +437,12 @@ def as_dict(obj):
     return asdict(obj)
 
 
-def direction_fails(row: dict, expected: dict) -> list[str]:
-    """The D3 rules at one point; row holds, per table kind, lib and spice values and changes;
-    expected holds the derate coefficient of each falling table."""
+def direction_fails(row: dict) -> list[str]:
+    """The D3 rules at one point; row holds, per table kind, lib and spice values and changes.
+
+    Falling tables: the change rule; the library's sign where ngspice's change exceeds 0.5 ps; the
+    aged value within 5% or 2 ps. Rising tables: the library unchanged, and ngspice's change under
+    a quarter of the falling change or 0.5 ps, whichever is larger."""
     fails = []
     where = f"slew {row['slew']:g} ps, load {row['load']:g} fF"
     for fall_kind, rise_kind in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
@@ -287,9 +450,8 @@ def direction_fails(row: dict, expected: dict) -> list[str]:
             raise ValueError(f"direction check at {where}: needs {fall_kind} and {rise_kind}; "
                              "arcs with one output edge are not judged yet")
         fa, ri = row[fall_kind], row[rise_kind]
-        # The sign is judged where the derate is not zero (S50 while x <= 0.5 is); a zero derate
-        # is judged by size and by the change rule.
-        if expected[fall_kind] > 0 and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
+        fails += change_fails(fall_kind, fa["lib_change"], fa["spice_change"], f"{where}, level 20%")
+        if abs(fa["spice_change"]) > SIGN_FLOOR_PS and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
             fails.append(f"{fall_kind} at {where}: library change {fa['lib_change']:+.3f} ps, "
                          f"ngspice change {fa['spice_change']:+.3f} ps differ in sign")
         if abs(fa["lib"] - fa["spice"]) > bound(fa["spice"]):
@@ -297,9 +459,11 @@ def direction_fails(row: dict, expected: dict) -> list[str]:
                          f"beyond {GATE_PCT:g}% or {GATE_PS:g} ps")
         if ri["lib_change"] != 0.0:
             fails.append(f"{rise_kind} at {where}: library changed by {ri['lib_change']:+.3f} ps")
-        if abs(ri["spice_change"]) >= RISE_SHARE * abs(fa["spice_change"]):
+        allowed = max(RISE_SHARE * abs(fa["spice_change"]), CHANGE_FLOOR_PS)
+        if abs(ri["spice_change"]) >= allowed:
             fails.append(f"{rise_kind} at {where}: ngspice moved {ri['spice_change']:+.3f} ps, not under "
-                         f"{RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps")
+                         f"{allowed:.3f} ps ({RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps, "
+                         f"or {CHANGE_FLOOR_PS:g} ps)")
     return fails
 
 

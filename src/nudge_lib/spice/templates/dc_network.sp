@@ -4,6 +4,7 @@
 .temp ${temp}
 VD out 0 0
 VG g 0 ${vdd}
+${fixed}
 ${devices}
 .dc VD 0 ${vdd} ${vstep}
 .control

@@ -56,10 +56,20 @@ The CI sample is DFFHQNx1, INVx1 and NAND2xp5 (`_ASAP7_75t_R`) at tt, merged int
   search on the data-to-clock offset; CLK and D capacitance.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
-- Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3): falling tables derated by the sensitivities of the
-  output's pull-down network (closed forms of its R3/R5, or the same discharge model on its
-  measured I-V, chosen per table on grid points and judged at held-out levels and points);
-  constraints as written and checked on the emulation netlist at the held-out levels.
+- Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3), output stage only: each falling table changes by the
+  paper's discharge model acting on its load-dependent part, k·δ·C·∂T/∂C, with k from the closed
+  forms of the output network's R3/R5 or from the same model on its measured I-V; or by the same
+  discharge run on the network's measured I-V family with the switching gate driven by the
+  library's driver waveform (the ramp model, for arcs whose related pin drives the network). C is
+  the load, or the load plus the output's own capacitance. Option and load are chosen per table on
+  grid points at 5, 10 and 20%. Held-out levels (7.5, 15%) and points judge the values (5% or
+  2 ps) and the change (within a quarter of ngspice's change or 0.5 ps); the direction check
+  judges every slew at the largest and smallest load at 20%; the change rule also runs at 5% and
+  10%. Each aged file is read back and must hold exactly the judged change. Constraints are
+  written fresh and checked on the emulation netlist at the held-out levels.
+- A cell with any table that misses (a failed run, the between-point target, a gate) is left out
+  whole at that corner, fresh or aged; `nudge ci` fails unless it stands on signoff/pending as
+  `nudge:cells:CELL` with a reason that starts "left out".
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
   library and every aged one, and OpenSTA times it with no warning.
 

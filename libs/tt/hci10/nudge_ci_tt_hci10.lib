@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.641209, 54.18625, 62.936356, 75.988583, 97.726067, 138.093983, 217.481477", \
-            "50.464273, 56.009183, 64.759804, 77.811984, 99.54976, 139.918283, 219.305877", \
-            "54.087635, 59.633313, 68.38503, 81.439239, 103.178582, 143.547989, 222.936779", \
-            "60.214216, 65.758665, 74.511314, 87.569224, 109.312103, 149.684497, 229.076381", \
-            "69.082688, 74.628855, 83.383261, 96.445522, 118.193744, 158.570908, 237.967786", \
-            "81.512363, 87.042202, 95.791452, 108.860459, 130.618816, 171.008564, 250.412625", \
-            "98.792495, 104.303667, 113.041791, 126.112164, 147.879344, 188.27457, 267.68793" \
+            "48.605251, 54.159634, 62.910584, 75.951835, 97.672844, 138.015347, 217.354945", \
+            "50.42832, 55.982544, 64.734029, 77.775235, 99.496538, 139.839653, 219.179346", \
+            "54.051616, 59.606614, 68.359234, 81.402478, 103.125366, 143.469365, 222.810263", \
+            "60.178107, 65.731874, 74.485462, 87.532462, 109.258907, 149.605901, 228.949908", \
+            "69.046399, 74.601885, 83.35727, 96.408707, 118.14057, 158.492359, 237.84138", \
+            "81.475892, 87.015007, 95.765336, 108.823666, 130.565697, 170.930096, 250.286283", \
+            "98.755609, 104.276022, 113.015394, 126.075301, 147.826295, 188.196171, 267.561716" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.290063, 26.914921, 37.619305, 57.059793, 95.465595, 174.584263, 337.404875", \
-            "20.288564, 26.921124, 37.621435, 57.06001, 95.466443, 174.584057, 337.404979", \
-            "20.307856, 26.939993, 37.630936, 57.069356, 95.469524, 174.585814, 337.405289", \
-            "20.329588, 26.961911, 37.650921, 57.081546, 95.475148, 174.587882, 337.405909", \
-            "20.381241, 27.01559, 37.695616, 57.110567, 95.486252, 174.590984, 337.407253", \
-            "20.398559, 27.031119, 37.720078, 57.128464, 95.505627, 174.605872, 337.417902", \
-            "20.474291, 27.09673, 37.768236, 57.156844, 95.512999, 174.607422, 337.419246" \
+            "19.842188, 26.439239, 37.066505, 56.458795, 94.879419, 174.098568, 337.019324", \
+            "19.840991, 26.445531, 37.068366, 56.458928, 94.880255, 174.098325, 337.019445", \
+            "19.859637, 26.46366, 37.077145, 56.467893, 94.882947, 174.099952, 337.01965", \
+            "19.880663, 26.484847, 37.096305, 56.47927, 94.888061, 174.101781, 337.020155", \
+            "19.930689, 26.536758, 37.138971, 56.50646, 94.897931, 174.104412, 337.02134", \
+            "19.947381, 26.551797, 37.16295, 56.523499, 94.916686, 174.118569, 337.031362", \
+            "20.020299, 26.614624, 37.208551, 56.549855, 94.922835, 174.119813, 337.032648" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.42186, 8.96071, 13.950074, 23.864268, 43.654556, 83.213819, 162.321301", \
-            "8.239839, 10.815439, 15.829623, 25.762227, 45.564316, 85.130029, 164.240901", \
-            "10.964226, 14.342274, 19.608226, 29.567854, 49.387121, 88.964329, 168.081401", \
-            "14.725341, 19.418948, 26.483365, 37.193957, 57.044523, 96.636039, 175.763801", \
-            "19.821574, 26.396863, 36.243739, 50.725506, 72.361939, 111.995928, 191.131777", \
-            "26.535343, 35.781506, 49.627857, 69.838983, 99.189064, 142.698299, 221.898927", \
-            "35.213313, 48.098218, 67.535796, 96.025656, 137.000821, 196.103173, 283.37008" \
+            "6.416571, 8.954788, 13.941234, 23.849278, 43.627045, 83.160454, 162.216832", \
+            "8.225606, 10.802445, 15.816512, 25.744106, 45.5338, 85.074115, 164.134278", \
+            "10.937367, 14.312008, 19.57911, 29.540103, 49.35042, 88.902885, 167.970218", \
+            "14.681697, 19.36556, 26.420992, 37.131915, 56.987252, 96.562006, 175.640616", \
+            "19.753081, 26.311912, 36.13728, 50.598796, 72.233668, 111.879436, 190.982871", \
+            "26.428854, 35.649782, 49.460341, 69.626294, 98.93367, 142.437342, 221.66409", \
+            "35.047656, 47.894479, 67.277589, 95.693447, 136.575886, 195.590397, 282.843695" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.247878, 12.268146, 22.550674, 43.118893, 84.25774, 166.537223, 331.098381", \
-            "8.190414, 12.897079, 22.751837, 43.118552, 84.25774, 166.537223, 331.098381", \
-            "10.846678, 15.122672, 24.310698, 43.78396, 84.259126, 166.537223, 331.098381", \
-            "15.108426, 20.316758, 29.09767, 47.252801, 85.900884, 166.588504, 331.098381", \
-            "21.803909, 28.5143, 39.315218, 57.146598, 93.204033, 170.16368, 331.252947", \
-            "32.199926, 41.240354, 55.298518, 77.363699, 113.288921, 185.146126, 338.707674", \
-            "48.342568, 60.934806, 80.026554, 108.849004, 153.479251, 225.596065, 369.05128" \
+            "7.249198, 12.273496, 22.555143, 43.118937, 84.248409, 166.509135, 331.032683", \
+            "8.15229, 12.876956, 22.746321, 43.118089, 84.248444, 166.509175, 331.032703", \
+            "10.686761, 15.007652, 24.243609, 43.754606, 84.248252, 166.50918, 331.03268", \
+            "14.779944, 19.969991, 28.823252, 47.087811, 85.822008, 166.555398, 331.032554", \
+            "21.229286, 27.849855, 38.594024, 56.548682, 92.840994, 169.984887, 331.175081", \
+            "31.260387, 40.113582, 53.965338, 75.893895, 112.041522, 184.385455, 338.328528", \
+            "46.852158, 59.119012, 77.80456, 106.178827, 150.511099, 223.048883, 367.494456" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.62526, 9.914587, 14.438356, 23.433336, 41.387892, 77.275407, 149.038963", \
-            "8.964526, 11.277253, 15.82179, 24.832871, 42.799762, 78.694275, 150.461563", \
-            "11.004029, 13.683878, 18.476435, 27.514482, 45.496973, 81.404159, 153.179365", \
-            "14.060073, 17.365619, 22.996642, 32.792272, 50.848791, 86.771399, 158.559462", \
-            "18.151675, 22.638483, 29.85214, 41.556825, 61.369337, 97.504591, 169.30393", \
-            "22.996439, 29.360047, 39.379801, 54.685652, 78.650601, 118.534426, 190.817483", \
-            "28.211419, 37.256858, 51.40607, 72.696824, 104.319448, 152.848274, 232.882488" \
+            "7.580186, 9.864822, 14.378631, 23.353487, 41.267768, 77.074272, 148.676281", \
+            "8.881253, 11.185346, 15.722997, 24.71661, 42.643067, 78.457083, 150.062633", \
+            "10.863006, 13.523344, 18.290673, 27.315667, 45.265858, 81.094, 152.707454", \
+            "13.847135, 17.104169, 22.680051, 32.420965, 50.449256, 86.310499, 157.942342", \
+            "17.838828, 22.249742, 29.350745, 40.92596, 60.625238, 96.702789, 168.383588", \
+            "22.520016, 28.783285, 38.639226, 53.702675, 77.392446, 117.043269, 189.210542", \
+            "27.455954, 36.372716, 50.305892, 71.253123, 102.37361, 150.334993, 229.89664" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.925566, 13.636802, 23.096067, 42.032913, 79.910403, 155.665613, 307.177642", \
-            "9.415862, 13.988119, 23.261817, 42.036139, 79.910413, 155.665508, 307.177642", \
-            "11.032177, 15.279634, 24.243416, 42.627219, 80.017293, 155.66519, 307.177748", \
-            "13.94766, 18.644505, 27.368005, 44.935516, 81.397626, 155.989732, 307.177537", \
-            "19.298093, 24.617162, 34.191355, 51.841371, 86.492361, 158.989602, 307.921054", \
-            "28.751733, 35.162484, 46.210281, 65.585539, 100.806893, 169.725705, 314.210015", \
-            "45.120808, 53.075232, 66.705297, 89.476643, 128.507953, 198.833683, 336.254848" \
+            "8.910358, 13.628014, 23.092921, 42.02942, 79.899845, 155.64091, 307.124605", \
+            "9.340612, 13.930897, 23.228176, 42.024054, 79.899928, 155.640786, 307.124904", \
+            "10.807025, 15.082269, 24.093991, 42.536771, 79.981624, 155.640511, 307.124973", \
+            "13.505313, 18.169359, 26.906241, 44.591053, 81.190991, 155.905868, 307.124466", \
+            "18.505656, 23.727336, 33.206784, 50.841555, 85.748232, 158.547751, 307.741936", \
+            "27.39037, 33.608666, 44.417988, 63.569639, 98.743917, 168.175802, 313.295397", \
+            "42.820767, 50.464854, 63.647339, 85.879908, 124.426718, 194.642548, 333.09036" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.440402, 9.784008, 14.348946, 23.369309, 41.338541, 77.233581, 149.001062", \
-            "9.088647, 11.4535, 16.048777, 25.100058, 43.090698, 78.998459, 150.772563", \
-            "11.654932, 14.672082, 19.526212, 28.601349, 46.611702, 82.539395, 154.32536", \
-            "15.060584, 19.157538, 25.63212, 35.690983, 53.715495, 89.639589, 161.439062", \
-            "19.510636, 25.112055, 33.952481, 47.456992, 68.021344, 103.947071, 175.697015", \
-            "25.111794, 32.756479, 44.915812, 63.400914, 91.048699, 132.631905, 204.411493", \
-            "31.834772, 42.254969, 58.833279, 84.319537, 122.2196, 178.199053, 261.845595" \
+            "7.432457, 9.771321, 14.326342, 23.32671, 41.255652, 77.069575, 148.674834", \
+            "9.072622, 11.432452, 16.024523, 25.058978, 43.009464, 78.836595, 150.449626", \
+            "11.63568, 14.645897, 19.474781, 28.54932, 46.532922, 82.380961, 154.005618", \
+            "15.02717, 19.116581, 25.579472, 35.574939, 53.606071, 89.483453, 161.126503", \
+            "19.436388, 25.033788, 33.868684, 47.348498, 67.785729, 103.721739, 175.38587", \
+            "24.942064, 32.585773, 44.74605, 63.225077, 90.82733, 132.166835, 203.953653", \
+            "31.478251, 41.88858, 58.463265, 83.962239, 121.855864, 177.75196, 260.920777" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.899723, 13.628649, 23.097823, 42.031909, 79.910381, 155.665296, 307.177537", \
-            "9.785652, 14.162836, 23.269272, 42.034161, 79.909578, 155.66519, 307.177642", \
-            "12.508467, 16.42729, 24.914114, 42.818952, 79.950915, 155.665508, 307.177431", \
-            "16.582348, 21.559046, 29.892187, 46.620648, 82.028764, 155.895828, 307.177537", \
-            "22.995701, 29.111309, 39.46308, 56.898056, 90.156319, 160.507937, 307.808643", \
-            "33.153329, 41.123953, 54.10961, 75.393065, 110.870606, 177.295701, 317.50323", \
-            "49.274593, 59.870569, 77.043734, 104.057587, 147.321644, 218.764077, 351.608982" \
+            "8.884909, 13.614933, 23.090769, 42.02527, 79.89661, 155.637373, 307.121295", \
+            "9.710269, 14.104363, 23.23025, 42.015599, 79.895844, 155.637306, 307.121627", \
+            "12.264746, 16.222644, 24.757387, 42.715488, 79.907202, 155.637576, 307.121353", \
+            "16.137498, 21.064009, 29.419522, 46.257047, 81.790849, 155.795466, 307.121217", \
+            "22.242274, 28.246295, 38.475853, 55.885322, 89.372415, 159.998164, 307.594225", \
+            "31.914444, 39.681989, 52.410106, 73.418126, 108.780166, 175.668091, 316.447712", \
+            "47.250664, 57.527754, 74.242105, 100.690303, 143.367521, 214.522091, 348.291814" \
           );
         }
       }

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.724359, 54.296548, 63.090522, 76.222417, 98.117289, 138.809438, 218.864178", \
-            "50.547417, 56.119507, 64.913979, 78.045818, 99.940986, 140.633736, 220.688578", \
-            "54.170858, 59.743714, 68.539243, 81.673111, 103.56982, 144.26345, 224.319481", \
-            "60.297528, 65.869156, 74.665609, 87.803147, 109.703364, 150.399966, 230.459086", \
-            "69.166212, 74.739566, 83.537739, 96.679564, 118.585051, 159.28639, 239.350496", \
-            "81.595957, 87.152977, 95.94603, 109.094574, 131.010203, 171.724107, 251.795379", \
-            "98.876399, 104.41471, 113.196567, 126.346396, 148.27076, 188.990119, 269.07069" \
+            "48.648815, 54.240632, 63.036376, 76.145212, 98.005473, 138.644232, 218.598347", \
+            "50.471883, 56.063541, 64.859826, 77.968613, 99.829172, 140.468544, 220.42275", \
+            "54.095184, 59.687622, 68.485049, 81.595882, 103.458019, 144.098268, 224.053686", \
+            "60.221666, 65.812872, 74.611297, 87.725915, 109.591605, 150.234844, 230.193379", \
+            "69.089972, 74.682905, 83.483135, 96.60222, 118.473338, 159.121366, 239.08493", \
+            "81.519336, 87.095842, 95.891165, 109.017277, 130.898605, 171.559255, 251.529947", \
+            "98.798905, 104.356632, 113.14111, 126.268951, 148.159311, 188.825412, 268.805527" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.997819, 27.853765, 38.931538, 59.050147, 98.795617, 180.674094, 349.174199", \
-            "20.996267, 27.860184, 38.933742, 59.050372, 98.796494, 180.67388, 349.174306", \
-            "21.016232, 27.879711, 38.943575, 59.060044, 98.799683, 180.675699, 349.174627", \
-            "21.038723, 27.902394, 38.964257, 59.072659, 98.805503, 180.677839, 349.175269", \
-            "21.092177, 27.957946, 39.010511, 59.102692, 98.816994, 180.681049, 349.17666", \
-            "21.110099, 27.974016, 39.035826, 59.121213, 98.837045, 180.696456, 349.18768", \
-            "21.188473, 28.041915, 39.085664, 59.150583, 98.844674, 180.698061, 349.189071" \
+            "20.073276, 26.871819, 37.790397, 57.809512, 97.585579, 179.671478, 348.378309", \
+            "20.072347, 26.878422, 37.792047, 57.809564, 97.586432, 179.67119, 348.378451", \
+            "20.090978, 26.896423, 37.800388, 57.818449, 97.588817, 179.672738, 348.378555", \
+            "20.112011, 26.917596, 37.819368, 57.829387, 97.593584, 179.674385, 348.378959", \
+            "20.162108, 26.969496, 37.861434, 57.855639, 97.602528, 179.676623, 348.380022", \
+            "20.178737, 26.984556, 37.885752, 57.87239, 97.6213, 179.690523, 348.389748", \
+            "20.251302, 27.046709, 37.930312, 57.897582, 97.626403, 179.691493, 348.39102" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.451562, 9.010985, 14.042488, 24.040972, 43.999848, 83.896296, 163.678158", \
-            "8.273403, 10.868292, 15.922861, 25.938929, 45.909608, 85.812506, 165.597758", \
-            "11.008677, 14.404247, 19.707852, 29.747283, 49.732419, 89.646806, 169.438258", \
-            "14.787256, 19.502207, 26.602609, 37.387601, 57.396549, 97.318727, 177.120658", \
-            "19.910928, 26.513716, 36.404855, 50.959695, 72.743893, 112.693266, 192.489266", \
-            "26.6673, 35.950511, 49.854473, 70.156023, 99.653327, 143.457037, 223.286966", \
-            "35.411423, 48.347931, 67.863748, 96.471725, 137.629786, 197.027676, 284.882469" \
+            "6.44045, 8.99858, 14.023966, 24.009436, 43.941965, 83.784159, 163.458558", \
+            "8.243138, 10.84095, 15.895363, 25.900968, 45.845423, 85.694886, 165.37356", \
+            "10.951453, 14.339814, 19.646528, 29.689057, 49.655441, 89.517885, 169.204245", \
+            "14.694512, 19.388539, 26.469821, 37.256918, 57.276419, 97.163543, 176.861198", \
+            "19.765868, 26.333372, 36.178444, 50.689939, 72.473624, 112.449076, 192.177336", \
+            "26.442285, 35.671739, 49.499244, 69.703868, 99.109683, 142.907092, 222.794473", \
+            "35.061982, 47.917651, 67.317551, 95.767447, 136.72657, 195.936204, 283.773129" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.500697, 12.696082, 23.337284, 44.622962, 87.19681, 172.346358, 342.647722", \
-            "8.476111, 13.346954, 23.545464, 44.622609, 87.19681, 172.346358, 342.647722", \
-            "11.22503, 15.65018, 25.158702, 45.311228, 87.198244, 172.346358, 342.647722", \
-            "15.635436, 21.025445, 30.112652, 48.901068, 88.89727, 172.399428, 342.647722", \
-            "22.56447, 29.508933, 40.686608, 59.13998, 96.455167, 176.099312, 342.80768", \
-            "33.323121, 42.678896, 57.227435, 80.062292, 117.240654, 191.604375, 350.522442", \
-            "50.028848, 63.060328, 82.818032, 112.645864, 158.832899, 233.465284, 381.92449" \
+            "7.503367, 12.707117, 23.346592, 44.62304, 87.177562, 172.288393, 342.512074", \
+            "8.396854, 13.305223, 23.534056, 44.621557, 87.177598, 172.288417, 342.512138", \
+            "10.89452, 15.41174, 25.019688, 45.250531, 87.175996, 172.288442, 342.512209", \
+            "14.956841, 20.308856, 29.544244, 48.559315, 88.734307, 172.331739, 342.512053", \
+            "21.376916, 28.137126, 39.197318, 57.902426, 95.703165, 175.730035, 342.648378", \
+            "31.37971, 40.350276, 54.473494, 77.02569, 114.660819, 190.028847, 349.739233", \
+            "46.948897, 59.315684, 78.22187, 107.134251, 152.701829, 228.197302, 378.700118" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.780162, 10.151251, 14.839185, 24.162811, 42.774724, 79.976957, 154.36998", \
-            "9.127936, 11.520014, 16.225495, 25.562402, 44.186594, 81.395824, 155.79258", \
-            "11.19549, 13.949053, 18.897175, 28.254271, 46.88566, 84.105703, 158.510384", \
-            "14.302133, 17.689192, 23.47161, 33.57212, 52.261434, 89.478575, 163.890477", \
-            "18.486591, 23.06571, 30.445525, 42.456524, 62.870397, 100.26383, 174.647849", \
-            "23.49542, 29.970286, 40.181773, 55.823878, 80.400088, 121.479987, 196.270545", \
-            "28.994483, 38.17797, 52.56373, 74.249676, 106.549682, 156.299, 238.718135" \
+            "7.691034, 10.052648, 14.720498, 24.003476, 42.534088, 79.573504, 153.6412", \
+            "8.962665, 11.338223, 16.029778, 25.331449, 43.874292, 80.920821, 154.992413", \
+            "10.913514, 13.629497, 18.528802, 27.860382, 46.42663, 83.487356, 157.565935", \
+            "13.873546, 17.164809, 22.840074, 32.835169, 51.469858, 88.56306, 162.660033", \
+            "17.855304, 22.282079, 29.438102, 41.196512, 61.392615, 98.675085, 172.819871", \
+            "22.53366, 28.806143, 38.688066, 53.847303, 77.885622, 118.517755, 193.086365", \
+            "27.469361, 36.393093, 50.342935, 71.337131, 102.634599, 151.274297, 232.785495" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.421819, 14.394994, 24.380185, 44.369901, 84.353341, 164.320466, 324.256413", \
-            "9.939375, 14.765844, 24.555151, 44.373306, 84.353352, 164.320354, 324.256413", \
-            "11.645555, 16.129167, 25.591325, 44.99725, 84.466175, 164.32002, 324.256524", \
-            "14.723136, 19.681121, 28.889639, 47.433886, 85.923253, 164.662605, 324.256301", \
-            "20.371048, 25.985852, 36.09236, 54.723699, 91.30125, 167.829265, 325.041157", \
-            "30.350301, 37.117483, 48.779526, 69.232029, 106.411656, 179.162284, 331.679778", \
-            "47.62948, 56.026162, 70.414045, 94.451455, 135.652866, 209.888637, 354.950281" \
+            "9.392559, 14.378267, 24.374257, 44.362849, 84.33203, 164.270538, 324.149347", \
+            "9.790953, 14.653496, 24.489584, 44.349948, 84.332098, 164.270527, 324.149517", \
+            "11.196158, 15.737972, 25.296246, 44.819657, 84.396421, 164.270165, 324.149524", \
+            "13.835951, 18.729853, 27.972445, 46.751939, 85.516492, 164.498398, 324.149142", \
+            "18.77422, 24.19612, 34.118597, 52.729295, 89.825949, 166.958109, 324.689334", \
+            "27.603138, 33.985001, 45.172789, 65.188296, 102.290776, 176.087084, 329.875648", \
+            "42.978327, 50.756051, 64.249997, 87.210648, 127.460171, 201.511374, 348.668177" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.594855, 10.020531, 14.749805, 24.098766, 42.725373, 79.935126, 154.332077", \
-            "9.258476, 11.699293, 16.452612, 25.829554, 44.477515, 81.700003, 156.10358", \
-            "11.872014, 14.957175, 19.958593, 29.344465, 47.999237, 85.240944, 159.656373", \
-            "15.348368, 19.531692, 26.150894, 36.500077, 55.139091, 92.345135, 166.770077", \
-            "19.909723, 25.617277, 34.637356, 48.444448, 69.585992, 106.73266, 181.038982", \
-            "25.687165, 33.470179, 45.854875, 64.709349, 92.97284, 135.708842, 209.921709", \
-            "32.689924, 43.294012, 60.17036, 86.125439, 124.776343, 181.995667, 267.94771" \
+            "7.577841, 9.993927, 14.703153, 24.011768, 42.556966, 79.604286, 153.675302", \
+            "9.222348, 11.654906, 16.401673, 25.744575, 44.311694, 81.371812, 155.450538", \
+            "11.82686, 14.89691, 19.851056, 29.235513, 47.836188, 84.917434, 159.006633", \
+            "15.272556, 19.437954, 26.03028, 36.258547, 54.910328, 92.021928, 166.130564", \
+            "19.7493, 25.444999, 34.448245, 48.197962, 69.084352, 106.262024, 180.39486", \
+            "25.331904, 33.10825, 45.48656, 64.316829, 92.472385, 134.709998, 208.966119", \
+            "31.954516, 42.534382, 59.393642, 85.356314, 123.96953, 180.98721, 265.960659" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.394539, 14.386388, 24.382038, 44.368841, 84.353319, 164.320131, 324.256301", \
-            "10.329725, 14.950276, 24.563021, 44.371219, 84.35247, 164.32002, 324.256413", \
-            "13.203925, 17.34063, 26.299314, 45.199643, 84.396106, 164.320354, 324.256189", \
-            "17.50431, 22.757708, 31.554162, 49.212709, 86.589482, 164.56348, 324.256301", \
-            "24.274239, 30.729869, 41.657188, 60.061532, 95.168921, 169.432018, 324.922496", \
-            "34.996621, 43.410404, 57.11805, 79.584844, 117.0349, 187.153165, 335.156093", \
-            "52.014211, 63.199313, 81.327288, 109.843085, 155.512581, 230.927141, 371.15809" \
+            "9.364917, 14.359305, 24.368729, 44.355392, 84.32551, 164.263747, 324.142736", \
+            "10.177369, 14.832442, 24.485154, 44.335572, 84.324735, 164.263754, 324.142985", \
+            "12.709869, 16.926786, 25.982745, 44.992199, 84.311373, 164.264022, 324.14246", \
+            "16.598889, 21.751514, 30.598778, 48.47771, 86.111689, 164.368036, 324.14273", \
+            "22.741727, 28.969977, 39.650404, 58.015436, 93.58414, 168.407389, 324.503977", \
+            "32.475845, 40.47574, 53.659864, 75.567911, 112.811754, 183.861811, 333.033791", \
+            "47.898797, 58.432311, 75.62716, 102.990489, 147.469505, 222.356765, 364.449881" \
           );
         }
       }

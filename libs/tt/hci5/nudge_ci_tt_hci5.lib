@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file */
 
 library (nudge_ci_tt_hci5) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 883c1ae+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 43a7348; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -205,26 +205,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.602553, 54.134973, 62.864686, 75.879875, 97.54419, 137.761373, 216.838668", \
-            "50.425621, 55.957894, 64.68813, 77.703275, 99.367882, 139.585673, 218.663068", \
-            "54.048946, 59.581988, 68.313337, 81.330512, 102.996697, 143.215376, 222.293969", \
-            "60.175485, 65.707298, 74.439583, 87.460475, 109.130208, 149.35188, 228.43357", \
-            "69.043859, 74.577386, 83.311444, 96.336717, 118.011828, 158.238285, 237.324972", \
-            "81.4735, 86.990704, 95.719589, 108.75162, 130.436863, 170.675912, 249.769791", \
-            "98.753488, 104.252043, 112.969836, 126.003271, 147.697376, 187.941915, 267.045094" \
+            "48.584999, 54.121979, 62.852103, 75.861935, 97.518207, 137.722983, 216.776895", \
+            "50.408068, 55.944889, 64.675546, 77.685335, 99.341899, 139.547286, 218.601296", \
+            "54.031361, 59.568954, 68.300744, 81.312566, 102.970717, 143.176991, 222.232204", \
+            "60.157857, 65.694219, 74.426962, 87.442528, 109.104237, 149.313509, 228.371826", \
+            "69.026143, 74.564219, 83.298756, 96.318745, 117.985868, 158.199937, 237.263261", \
+            "81.455695, 86.977427, 95.706839, 108.733658, 130.41093, 170.637604, 249.708111", \
+            "98.73548, 104.238547, 112.95695, 125.985275, 147.671478, 187.903641, 266.983476" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.952032, 26.46652, 36.99257, 56.109181, 93.875145, 171.675702, 331.783734", \
-            "19.950557, 26.47262, 36.994664, 56.109394, 93.875979, 171.675498, 331.783835", \
-            "19.969528, 26.491174, 37.004007, 56.118585, 93.879008, 171.677227, 331.78414", \
-            "19.990899, 26.512728, 37.023659, 56.130571, 93.884539, 171.67926, 331.78475", \
-            "20.041691, 26.565513, 37.06761, 56.159109, 93.895458, 171.68231, 331.786072", \
-            "20.05872, 26.580783, 37.091664, 56.176707, 93.91451, 171.69695, 331.796544", \
-            "20.13319, 26.6453, 37.13902, 56.204615, 93.921759, 171.698475, 331.797865" \
+            "19.731819, 26.232635, 36.720767, 55.813679, 93.586931, 171.436893, 331.594164", \
+            "19.730493, 26.238778, 36.722729, 55.813851, 93.587759, 171.436672, 331.594274", \
+            "19.749146, 26.256969, 36.731717, 55.822854, 93.590597, 171.438336, 331.594527", \
+            "19.770169, 26.278163, 36.750963, 55.834442, 93.595877, 171.440251, 331.595081", \
+            "19.820162, 26.330078, 36.793916, 55.862079, 93.606189, 171.44307, 331.596324", \
+            "19.836883, 26.345107, 36.817733, 55.879256, 93.624937, 171.457351, 331.606487", \
+            "19.90997, 26.408256, 36.863831, 55.906168, 93.631584, 171.458725, 331.607781" \
           );
         }
       }
@@ -370,26 +370,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.408052, 8.937337, 13.907111, 23.78212, 43.494032, 82.896539, 161.690507", \
-            "8.224234, 10.790868, 15.786277, 25.68008, 45.403792, 84.812749, 163.610107", \
-            "10.943562, 14.313463, 19.56191, 29.484439, 49.226595, 88.647049, 167.450607", \
-            "14.696557, 19.380242, 26.427929, 37.103933, 56.880868, 96.318662, 175.133007", \
-            "19.780034, 26.342539, 36.168838, 50.616633, 72.18437, 111.671739, 190.500688", \
-            "26.473997, 35.702936, 49.522504, 69.691593, 98.973231, 142.345567, 221.253635", \
-            "35.121213, 47.982127, 67.383333, 95.818282, 136.708419, 195.673377, 282.666979" \
+            "6.405469, 8.934445, 13.902803, 23.77481, 43.480619, 82.870501, 161.63946", \
+            "8.217331, 10.784529, 15.779861, 25.671251, 45.388904, 84.78545, 163.558061", \
+            "10.930541, 14.298783, 19.547714, 29.470883, 49.20857, 88.616881, 167.396383", \
+            "14.675368, 19.354352, 26.397678, 37.073692, 56.85285, 96.282404, 175.072984", \
+            "19.746731, 26.301273, 36.117182, 50.555189, 72.12184, 111.614844, 190.427995", \
+            "26.42216, 35.638866, 49.441106, 69.588376, 98.849396, 142.21834, 221.138933", \
+            "35.040503, 47.882924, 67.257711, 95.656834, 136.502179, 195.424741, 282.41047" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.127129, 12.06376, 22.174981, 42.400535, 82.854012, 163.762725, 325.582305", \
-            "8.053962, 12.682215, 22.372793, 42.4002, 82.854012, 163.762725, 325.582305", \
-            "10.665973, 14.87073, 23.905684, 43.054523, 82.855374, 163.762725, 325.582305", \
-            "14.85672, 19.978282, 28.612905, 46.465572, 84.469781, 163.813151, 325.582305", \
-            "21.440657, 28.039254, 38.660229, 56.19454, 91.65126, 167.328765, 325.734296", \
-            "31.663477, 40.553293, 54.377248, 76.074825, 111.401536, 182.061605, 333.064828", \
-            "47.537184, 59.919636, 78.693317, 107.035587, 150.922297, 221.83765, 362.902911" \
+            "7.127784, 12.066388, 22.177204, 42.400575, 82.849407, 163.748856, 325.550015", \
+            "8.03528, 12.672343, 22.370063, 42.399973, 82.849411, 163.748972, 325.549798", \
+            "10.587413, 14.814296, 23.872749, 43.040134, 82.849975, 163.748835, 325.550155", \
+            "14.695262, 19.807816, 28.478209, 46.384542, 84.430968, 163.796855, 325.55007", \
+            "21.158775, 27.712601, 38.306043, 55.900961, 91.473088, 167.240868, 325.69609", \
+            "31.202013, 39.998422, 53.721264, 75.35226, 110.789025, 181.6882, 332.878833", \
+            "46.804759, 59.027577, 77.60171, 105.724564, 149.465191, 220.585381, 362.13833" \
           );
         }
       }
@@ -460,26 +460,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.548851, 9.797846, 14.240637, 23.073505, 40.703802, 75.942799, 146.409306", \
-            "8.883919, 11.157505, 15.622653, 24.473012, 42.115672, 77.361668, 147.831906", \
-            "10.909586, 13.553073, 18.268894, 27.149563, 44.811969, 80.071555, 150.549707", \
-            "13.940672, 17.206009, 22.762353, 32.407592, 50.15197, 85.436017, 155.929805", \
-            "17.98647, 22.427743, 29.559438, 41.113026, 60.628901, 96.143528, 166.667908", \
-            "22.750304, 29.059031, 38.984209, 54.124193, 77.787623, 117.081454, 188.127623", \
-            "27.825153, 36.802497, 50.835026, 71.93084, 103.219329, 151.146117, 230.003909" \
+            "7.526192, 9.772859, 14.210687, 23.033577, 40.643742, 75.842642, 146.229505", \
+            "8.842135, 11.111308, 15.573033, 24.414718, 42.037243, 77.242843, 147.633218", \
+            "10.839097, 13.472647, 18.175643, 27.049708, 44.696065, 79.91627, 150.314527", \
+            "13.83458, 17.075515, 22.603911, 32.221274, 49.951319, 85.204859, 155.620849", \
+            "17.830787, 22.2342, 29.309401, 40.797504, 60.255647, 95.740857, 166.206115", \
+            "22.513265, 28.772051, 38.615596, 53.634216, 77.158562, 116.333579, 187.320653", \
+            "27.449286, 36.362607, 50.287629, 71.212331, 102.249647, 149.889746, 228.506521" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.681475, 13.263871, 22.464451, 40.883424, 77.725064, 151.408569, 298.777144", \
-            "9.158363, 13.605581, 22.625668, 40.886561, 77.725074, 151.408467, 298.777144", \
-            "10.730476, 14.861777, 23.580422, 41.461477, 77.829031, 151.408158, 298.777247", \
-            "13.566228, 18.134627, 26.619562, 43.706648, 79.171616, 151.723824, 298.777041", \
-            "18.770341, 23.943948, 33.256311, 50.423646, 84.127023, 154.641656, 299.500225", \
-            "27.965449, 34.200883, 44.946551, 63.791947, 98.05009, 165.084154, 305.617199", \
-            "43.886873, 51.623764, 64.881083, 87.029693, 124.993599, 193.396106, 327.059165" \
+            "8.673724, 13.259356, 22.462833, 40.881667, 77.719828, 151.396243, 298.75067", \
+            "9.120483, 13.576701, 22.608626, 40.8804, 77.719877, 151.39621, 298.750988", \
+            "10.617854, 14.762669, 23.505251, 41.41578, 77.810975, 151.395859, 298.751035", \
+            "13.345483, 17.897263, 26.387864, 43.533584, 79.067462, 151.681554, 298.75065", \
+            "18.375584, 23.500548, 32.764851, 49.923473, 83.753484, 154.419118, 299.409529", \
+            "27.289147, 33.429141, 44.053593, 62.786092, 97.018399, 164.306284, 305.156779", \
+            "42.743751, 50.326623, 63.361966, 85.23822, 122.957585, 191.301059, 325.471631" \
           );
         }
       }
@@ -517,26 +517,26 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.364214, 9.667337, 14.151212, 23.009487, 40.654452, 75.900976, 146.371405", \
-            "9.004875, 11.332256, 15.849576, 24.740216, 42.406615, 77.665855, 148.142906", \
-            "11.547851, 14.531453, 19.31293, 28.234789, 45.927266, 81.206788, 151.695704", \
-            "14.918627, 18.972977, 25.376222, 35.291878, 53.013271, 88.305011, 158.809405", \
-            "19.313777, 24.862842, 33.614649, 46.969905, 67.249542, 102.57301, 173.061955", \
-            "24.827978, 32.404429, 44.452596, 62.755497, 90.099568, 131.114129, 201.693441", \
-            "31.412947, 41.742434, 58.17373, 83.428731, 120.958423, 176.326278, 258.835574" \
+            "7.360395, 9.661162, 14.140114, 22.988473, 40.613428, 75.820542, 146.210643", \
+            "8.997408, 11.322047, 15.837784, 24.720054, 42.366451, 77.585598, 147.981814", \
+            "11.53909, 14.519398, 19.287856, 28.209448, 45.888621, 81.128523, 151.537199", \
+            "14.903097, 18.954038, 25.351916, 35.235152, 52.959932, 88.228465, 158.65507", \
+            "19.278206, 24.825753, 33.57558, 46.919535, 67.136331, 102.463107, 172.909263", \
+            "24.745537, 32.321634, 44.371461, 62.673045, 89.996359, 130.89076, 201.469991", \
+            "31.236854, 41.562382, 57.993745, 83.257178, 120.787018, 176.117586, 258.391614" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.656339, 13.255941, 22.466158, 40.882447, 77.725043, 151.408261, 298.777041", \
-            "9.518041, 13.77552, 22.632919, 40.884638, 77.724262, 151.408158, 298.777144", \
-            "12.166393, 15.978047, 24.232779, 41.647966, 77.764468, 151.408467, 298.776938", \
-            "16.128865, 20.969463, 29.074714, 45.345696, 79.785494, 151.632488, 298.777041", \
-            "22.36683, 28.315192, 38.383869, 55.342045, 87.690782, 156.118468, 299.390888", \
-            "32.246673, 39.999322, 52.629854, 73.331264, 107.838587, 172.447132, 308.820354", \
-            "47.927063, 58.233267, 74.936791, 101.211887, 143.292786, 212.781457, 341.993404" \
+            "8.648938, 13.249042, 22.462524, 40.879159, 77.718211, 151.394343, 298.748978", \
+            "9.480577, 13.746431, 22.613395, 40.875133, 77.717406, 151.394325, 298.749304", \
+            "12.045573, 15.876366, 24.154839, 41.59632, 77.742282, 151.394581, 298.749054", \
+            "15.908605, 20.72418, 28.839839, 45.16501, 79.6669, 151.581694, 298.749052", \
+            "21.994093, 27.887147, 37.894822, 54.838555, 87.301298, 155.86444, 299.282427", \
+            "31.633207, 39.284789, 51.788707, 72.353638, 106.798781, 171.638271, 308.294446", \
+            "46.922366, 57.073779, 73.550148, 99.543995, 141.332572, 210.672367, 340.344917" \
           );
         }
       }

@@ -10,8 +10,13 @@ NUDGE := $(PY) -m nudge_lib.cli
 CI_CELL := DFFHQNx1_ASAP7_75t_R
 CI_CELLS := DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 
+# CI seeds each setup and hold search at the committed library's value (each confirmed by
+# simulation); `make` searches from scratch.
+SEED := --seed-library libs/tt/fresh/nudge_ci_tt.lib
+
 .PHONY: all venv test ci-build lib direction closed-forms signoff libs clean roundtrip-all
-all: ci-build
+all: $(PY)
+	$(NUDGE) ci
 
 $(PY):
 	$(PYTHON) -m venv $(VENV)
@@ -25,11 +30,11 @@ test: $(PY)
 
 # The CI sample: characterisation, ageing study, aged libraries (build/).
 ci-build: $(PY)
-	$(NUDGE) ci
+	$(NUDGE) ci $(SEED)
 
 # Rewrite the fresh Liberty from stored runs (no ngspice run when the store holds them) and merge.
 lib: $(PY)
-	for cell in $(CI_CELLS); do $(NUDGE) char --cell $$cell --corner tt || exit 1; done
+	for cell in $(CI_CELLS); do $(NUDGE) char --cell $$cell --corner tt $(SEED) || exit 1; done
 	$(NUDGE) merge
 
 # The direction check (design review D3) alone, at 20%.

@@ -113,3 +113,39 @@ def test_store_key_covers_included_files(tmp_path):
     a = runner.key(run.Job("a", deck, {"cell.sp": "R1 a 0 1k\n"}))
     b = runner.key(run.Job("b", deck, {"cell.sp": "R1 a 0 2k\n"}))
     assert a != b
+
+
+def test_pool_size_follows_the_cores_the_process_may_use(monkeypatch, tmp_path):
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {6, 7})
+    assert run.usable_cores() == 2
+    assert run.Runner(tmp_path / "build").workers == 2
+    assert run.Runner(tmp_path / "build", workers=3).workers == 3
+
+
+def test_runs_from_several_threads_share_one_pool(monkeypatch, tmp_path):
+    """Two threads calling run() at once never have more ngspice processes than the pool."""
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    runner = run.Runner(tmp_path / "build", workers=2)
+    lock, live, most = threading.Lock(), [0], [0]
+
+    class Done:
+        returncode, stdout, stderr = 0, "", ""
+
+    def fake(*args, **kwargs):
+        with lock:
+            live[0] += 1
+            most[0] = max(most[0], live[0])
+        time.sleep(0.05)
+        with lock:
+            live[0] -= 1
+        return Done()
+
+    monkeypatch.setattr(run.subprocess, "run", fake)
+    batches = [[run.Job(f"j{t}{k}", f"* deck {t} {k}\n.end\n") for k in range(6)] for t in range(2)]
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(runner.run, batches))
+    assert sum(len(r) for r in results) == 12 and runner.count == 12
+    assert most[0] == 2

@@ -131,3 +131,87 @@ def test_written_setup_and_hold_against_a_second_simulation(written, tmp_path):
     for (arc, kind, _), (short, at) in zip(items, rows):
         assert at, f"{arc.timing_type} {kind}: the written value fails"
         assert not short, f"{arc.timing_type} {kind}: 1 ps short of the written value passes"
+
+
+class _Truth(cs.Searcher):
+    """A searcher whose tests pass where the offset reaches a known constraint value."""
+
+    def __init__(self, truth):
+        self.truth = truth
+        self.runs = 0
+
+    def test_rows(self, items, offsets_per_item, load):
+        self.runs += 1
+        return [[o >= self.truth(arc, kind, point) for o in offs]
+                for (arc, kind, point), offs in zip(items, offsets_per_item)]
+
+
+ITEM = (_Arc, "rise_constraint", (20.0, 80.0))
+
+
+@pytest.mark.parametrize("miss, steps, widened", [(0.0, 1, 0), (0.6, 2, 0), (-0.6, 2, 0), (3.0, 3, 1), (-3.0, 3, 1)])
+def test_a_committed_seed_is_confirmed_or_searched_and_widening_is_counted(miss, steps, widened):
+    seed = 7.25
+    truth = seed - miss
+    values, runs, wide = _Truth(lambda *_: truth).solve([ITEM], [seed], 0.72, half_width=1.0, at_seed=True)
+    assert values[0] >= truth and values[0] - truth <= cs.RESOLUTION
+    assert (runs[0], wide[0]) == (steps, widened)
+
+
+def test_a_seed_that_still_holds_takes_one_run_of_four_tests():
+    seen = []
+
+    class Count(_Truth):
+        def test_rows(self, items, offsets_per_item, load):
+            seen.append(list(offsets_per_item[0]))
+            return super().test_rows(items, offsets_per_item, load)
+
+    values, _, _ = Count(lambda *_: 7.25).solve([ITEM], [7.25], 0.72, half_width=1.0, at_seed=True)
+    assert values == [7.25] and seen == [[6.25, 7.0, 7.25, 8.25]]
+
+
+def test_committed_tables_of_a_written_library():
+    lib = parse.read(ROOT / "libs/tt/fresh/nudge_ci_tt.lib")
+    tables = cs.committed_tables(lib, CELL)
+    assert set(tables) == {("D", "CLK", "hold_rising"), ("D", "CLK", "setup_rising")}
+    hold = tables[("D", "CLK", "hold_rising")]
+    assert set(hold["tables"]) == {"rise_constraint", "fall_constraint"}
+    assert np.array(hold["tables"]["rise_constraint"]).shape == (len(hold["index_1"]), len(hold["index_2"]))
+    assert cs.committed_tables(lib, "INVx1_ASAP7_75t_R") == {}
+    assert cs.committed_tables(lib, "nokit_cell") == {}
+
+
+def test_start_grid_from_a_committed_table():
+    assert cs.start_grid(None) == (cs.GRID, cs.GRID, (0, 0))
+    idx = [5.0, 20.0, 50.0, 80.0, 320.0]
+    assert cs.start_grid({"index_1": idx, "index_2": cs.GRID}) == (idx, cs.GRID, (1, 0))
+    with pytest.raises(cs.SearchError, match="start grid"):
+        cs.start_grid({"index_1": [5.0, 20.0, 320.0], "index_2": cs.GRID})
+
+
+class _ConstraintArc:
+    def __init__(self, timing_type):
+        self.cell, self.pin, self.related_pin, self.timing_type = CELL, "D", "CLK", timing_type
+        self.key = f"{CELL}/D/CLK/{timing_type}"
+        self.tables = ("rise_constraint", "fall_constraint")
+
+
+def test_seeded_tables_keep_the_committed_grid_and_values():
+    """Every point of a committed grid is searched at its value in the first wave; where the
+    between-point probes hold, the grid stays as committed."""
+    arc = _ConstraintArc("setup_rising")
+    idx1, idx2 = [5.0, 20.0, 80.0, 200.0, 320.0], cs.GRID
+
+    def truth(a, kind, point):
+        return 0.05 * point[0] - 0.03 * point[1] + (2.0 if kind == "fall_constraint" else 0.0)
+
+    committed = {("D", "CLK", "setup_rising"): {
+        "index_1": idx1, "index_2": idx2,
+        "tables": {k: [[truth(arc, k, (a, b)) for b in idx2] for a in idx1] for k in arc.tables}}}
+    searcher = _Truth(truth)
+    (rec,) = cs.characterise_constraints([arc], searcher, 0.72, committed)
+    assert rec["seeded"] and rec["index_1"] == idx1 and rec["index_2"] == idx2 and rec["splits"] == [1, 0]
+    assert rec["widened"] == {"rise_constraint": 0, "fall_constraint": 0}
+    for k in arc.tables:
+        assert rec["tables"][k] == committed[("D", "CLK", "setup_rising")]["tables"][k]
+    assert searcher.runs == 2              # one wave of searches, one of probes

@@ -11,9 +11,11 @@ from __future__ import annotations
 
 import json
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.ageing import derate, study
@@ -21,6 +23,7 @@ from nudge_lib.char import constraints, libwrite, plan
 from nudge_lib.liberty import parse
 from nudge_lib.liberty import write as libwriter
 from nudge_lib.liberty.model import Comment
+from nudge_lib.liberty.table import Table
 from nudge_lib.liberty.ops import rename_corner
 from nudge_lib.spice.run import Runner
 
@@ -86,9 +89,12 @@ def fresh_left_out(record: dict) -> dict[str, str]:
     return out
 
 
-def build_fresh(cell: str, corner: str, run: Runner) -> dict:
+def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None = None) -> dict:
+    """The fresh Liberty of one cell; seed_library, a written library holding the cell, seeds its
+    constraint searches (each value confirmed by simulation, constraints.characterise_constraints)."""
     paths = _paths(run.build, corner, cell)
-    res = plan.characterise(cell, corner, run)
+    committed = constraints.committed_tables(parse.read(seed_library), cell) if seed_library else None
+    res = plan.characterise(cell, corner, run, committed=committed)
     record = res.as_dict()
     record["ngspice_started"] = run.count
     record["cell_left_out"] = fresh_left_out(record)
@@ -150,6 +156,43 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     if fresh.get("cell_left_out"):
         record["left_out"]["fresh"] = "left out fresh: " + "; ".join(
             f"{k}: {v.splitlines()[0]}" for k, v in fresh["cell_left_out"].items())
+    cons = fresh_arcs(fresh, "constraints")
+    with ThreadPoolExecutor(1) as side:
+        # the aged setup and hold searches go on beside the delay arcs' study, whose point runs
+        # start as one batch
+        searches = side.submit(aged_constraints, cell, corner, run, iface, edge_arcs, fresh, emul) \
+            if cons and not direction_only else None
+        run.run([job for key in arcs for job in study.study_jobs(head, cell, edge_arcs[key], arcs[key], emul,
+                                                                fresh_netlist, direction_only)],
+                progress=f"{cell} ageing study points")
+        study_arcs(cell, corner, run, head, arcs, edge_arcs, drivers, fits, emul, fresh_netlist, record,
+                   direction_only)
+        record["constraints"] = searches.result() if searches else []
+    for row in record["constraints"]:
+        if held_out_missed(row):
+            key = "/".join(row["key"])
+            record["left_out"][key] = (record["left_out"].get(key, "") +
+                                       f"{row['kind']} {row['err']:+.2f} ps at {row['point']}, level "
+                                       f"{study.level_name(row['level'])}% (gate {study.CONSTRAINT_GATE_PS:g} ps); ")
+    record["ngspice_started"] = run.count
+    paths["age"].parent.mkdir(parents=True, exist_ok=True)
+    paths["age"].write_text(json.dumps(record, indent=1, default=float))
+    if direction_only:
+        return record
+    # Judge before write: a cell with any miss is left out whole at every aged level, so a mapped
+    # design cannot use a cell whose arc is missing (second review, case 5).
+    for level in study.EMULATION_LEVELS:
+        aged_path(run.build, corner, cell, level).unlink(missing_ok=True)
+    if record["left_out"]:
+        return record
+    for level in study.EMULATION_LEVELS:
+        write_aged_level(corner, cell, fresh, record, level, aged_path(run.build, corner, cell, level))
+    return record
+
+
+def study_arcs(cell, corner, run, head, arcs, edge_arcs, drivers, fits, emul, fresh_netlist, record,
+               direction_only) -> None:
+    """The derate choice and every gate of each delay arc of the cell, into the ageing record."""
     for key, arc in arcs.items():
         out = key[0]
         bad = [f for f in fits[out][:1] if f.error]        # the network's x decides
@@ -184,30 +227,6 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
         record["arcs"].append(study.as_dict(st))
         if st.missed:
             record["left_out"]["/".join(key)] = "; ".join(st.missed)
-    cons = fresh_arcs(fresh, "constraints")
-    record["constraints"] = []
-    if cons and not direction_only:
-        record["constraints"] = aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul)
-        for row in record["constraints"]:
-            if held_out_missed(row):
-                key = "/".join(row["key"])
-                record["left_out"][key] = (record["left_out"].get(key, "") +
-                                           f"{row['kind']} {row['err']:+.2f} ps at {row['point']}, level "
-                                           f"{study.level_name(row['level'])}% (gate {study.CONSTRAINT_GATE_PS:g} ps); ")
-    record["ngspice_started"] = run.count
-    paths["age"].parent.mkdir(parents=True, exist_ok=True)
-    paths["age"].write_text(json.dumps(record, indent=1, default=float))
-    if direction_only:
-        return record
-    # Judge before write: a cell with any miss is left out whole at every aged level, so a mapped
-    # design cannot use a cell whose arc is missing (second review, case 5).
-    for level in study.EMULATION_LEVELS:
-        aged_path(run.build, corner, cell, level).unlink(missing_ok=True)
-    if record["left_out"]:
-        return record
-    for level in study.EMULATION_LEVELS:
-        write_aged_level(corner, cell, fresh, record, level, aged_path(run.build, corner, cell, level))
-    return record
 
 
 def write_aged_level(corner: str, cell: str, fresh: dict, age: dict, level: float, path: Path) -> None:
@@ -258,8 +277,6 @@ def readback_fails(lib, records: dict, level: float) -> list[str]:
     """Each table of each cell in an aged library read back: aged minus fresh must equal the judged
     derate at that level (falling delay tables) or zero (every other table), to the writer's
     rounding. records: cell -> (fresh characterisation record, ageing record)."""
-    from nudge_lib.liberty.table import Table
-
     fails = []
     for cell, (fresh, age) in records.items():
         group = next((c for c in lib.cells() if c.name == cell), None)

@@ -20,10 +20,10 @@ nothing on any error:
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
-
-import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nudge_lib import build, kit
@@ -42,7 +42,8 @@ def _common(p):
     p.add_argument("--corner", default="tt")
     p.add_argument("--kit", default="asap7")
     p.add_argument("--build", default="build")
-    p.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: nproc)")
+    p.add_argument("--jobs", type=int, default=None,
+                   help="ngspice workers (default: the cores this process may use)")
 
 
 def _check(args) -> None:
@@ -78,7 +79,7 @@ def _summary_aged(rec: dict) -> list[str]:
 def cmd_char(args) -> int:
     _check(args)
     run = build.runner(args.build, args.jobs)
-    rec = build.build_fresh(args.cell, args.corner, run)
+    rec = build.build_fresh(args.cell, args.corner, run, args.seed_library)
     print("\n".join(_summary_fresh(rec)))
     return 1 if rec["cell_left_out"] else 0
 
@@ -142,11 +143,16 @@ def cmd_ci(args) -> int:
     status = 0
     lines = []
     left_out: dict[str, str] = {}
-    for cell in CI_CELLS:
-        rec = build.build_fresh(cell, CI_CORNER, run)
-        lines += _summary_fresh(rec)
-        aged = build.build_aged(cell, CI_CORNER, run)
-        lines += _summary_aged(aged)
+
+    def unit(cell):
+        rec = build.build_fresh(cell, CI_CORNER, run, args.seed_library)
+        return rec, build.build_aged(cell, CI_CORNER, run)
+
+    # the cells run side by side, sharing the runner's pool
+    with ThreadPoolExecutor(len(CI_CELLS)) as pool:
+        done = list(pool.map(unit, CI_CELLS))
+    for rec, aged in done:
+        lines += _summary_fresh(rec) + _summary_aged(aged)
         left_out |= left_out_rows(rec, aged)
     merged = build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build))
     from nudge_lib import map as mapper
@@ -222,6 +228,8 @@ def main(argv: list[str] | None = None) -> int:
     sub = p.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("char", help="characterise one cell at one corner")
     _common(c)
+    c.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
+                   help="a written library whose setup and hold tables seed the searches")
     c.set_defaults(func=cmd_char)
     s = sub.add_parser("study", help="run a study")
     s.add_argument("what", choices=["ageing"])
@@ -233,6 +241,8 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--build", default="build")
     ci.add_argument("--jobs", type=int, default=None)
     ci.add_argument("--pending", default="signoff/pending", help="the list of open rows")
+    ci.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
+                    help="a written library whose setup and hold tables seed the searches")
     ci.set_defaults(func=cmd_ci)
     mg = sub.add_parser("merge", help="merge Liberty files into one (with no -o: merge the CI "
                                       "sample's per-cell Liberty into one library per level)")

@@ -94,9 +94,14 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         if c["left_out"]:
             out.append(f"- {key}: left out: {c['left_out']}")
             continue
+        start = ("each point searched at the committed library's value ± 1 ps" if c.get("seeded")
+                 else "searched from the start grid")
+        widened = c.get("widened", {})
         out.append(f"- {key}: {len(c['index_1'])}×{len(c['index_2'])} grid ({c['template']} variables; "
-                   f"bench load {fresh['constraint_load']:g} fF), splits {c['splits'][0]} and {c['splits'][1]}, "
-                   f"search steps {', '.join(f'{k} {n}' for k, n in c['steps'].items())}.")
+                   f"bench load {fresh['constraint_load']:g} fF), {start}, splits {c['splits'][0]} and "
+                   f"{c['splits'][1]}, search steps {', '.join(f'{k} {n}' for k, n in c['steps'].items())}"
+                   + (f", brackets widened {', '.join(f'{k} {n}' for k, n in widened.items())}" if widened else "")
+                   + ".")
         for kind, rows in c["tables"].items():
             out.append(f"  - {kind} (ps), D slew rows {', '.join(f'{v:g}' for v in c['index_1'])} ps, "
                        f"CLK slew columns {', '.join(f'{v:g}' for v in c['index_2'])} ps: "

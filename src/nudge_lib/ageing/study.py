@@ -197,6 +197,26 @@ def fit_ramp(cell: str, corner: str, runner: Runner, netlist_text: str, output: 
                         condition["waveform"], c_own)
 
 
+def study_jobs(head, cell, arc, fresh, emul, fresh_netlist, direction_only=False) -> list:
+    """Every point run the study of one arc makes (choice, held-out, change, review and direction),
+    so that they can run as one batch before the study reads them from the run store."""
+    idx1, idx2 = fresh["index_1"], fresh["index_2"]
+    model_file = str(kit.model_path(head.corner))
+    held = [(a, b) for a, b, _ in held_out_points(idx1, idx2)]
+    change = [(idx1[i], idx2[j]) for i, j in change_points(idx1, idx2)]
+    key = (arc.pin, arc.related_pin, arc.timing_type)
+    review = [(level, (x1, x2)) for c, k, level, x1, x2 in REVIEW_POINTS if c == cell and tuple(k) == key]
+    wanted = [(emul[level], choice_points(idx1, idx2)) for level in CHOICE_LEVELS]
+    wanted.append((emul[DIRECTION_LEVEL], [(idx1[i], idx2[j]) for i, j in direction_points(idx1, idx2)]))
+    if not direction_only:
+        wanted.append((fresh_netlist, held + [p for _, p in review]))
+        wanted += [(emul[level], held) for level in HELD_OUT_LEVELS]
+        wanted += [(emul[level], change) for level in CHANGE_LEVELS]
+        wanted += [(emul[level], [p]) for level, p in review]
+    return [arc.job(head, s1, s2, k, NETLIST_NAME, text, model_file, " study")
+            for text, points in wanted for s1, s2 in points for k in range(arc.n_states)]
+
+
 def held_out_points(idx1, idx2) -> list[tuple[float, float, str]]:
     """Points between index values, never used for a choice in the method: both axes between,
     the last interval of both axes, and the largest load."""
@@ -498,7 +518,7 @@ def constraint_held_out(searchers: dict, c_arcs: dict, records: list[dict], load
                     items.append((arc, kind, (x1, x2)))
                     seeds.append(written)
                     meta.append((rec, kind, x1, x2, label, written))
-        values, steps = searcher.solve(items, seeds, load, half_width=CONSTRAINT_SEED_PS)
+        values, steps, _ = searcher.solve(items, seeds, load, half_width=CONSTRAINT_SEED_PS)
         for (rec, kind, x1, x2, label, written), v, n in zip(meta, values, steps):
             err = written - v
             rows.append({"level": level, "key": rec["key"], "kind": kind, "slew_d": x1, "slew_clk": x2,

@@ -28,6 +28,7 @@ from nudge_lib.spice.run import Job, SpiceError, render, template
 
 PUSH_OUT = 0.10           # CLK->Q may be at most 10% above its long-margin value
 SEED_HALF_WIDTH = 8.0     # ps, bracket half-width around a solved neighbour
+COMMITTED_HALF_WIDTH = 1.0   # ps, bracket half-width around a committed table's value
 WIDE = (-120.0, 200.0)    # ps, the bracket of the first point of a table
 FIRST_TESTS = 9           # offsets in the first run of a search (both ends included)
 LATER_TESTS = 8           # offsets inside the fail-pass interval in each later run
@@ -272,21 +273,27 @@ class Searcher:
                 rows[k].append(flag)
         return rows
 
-    def solve(self, items, seeds, load, half_width=SEED_HALF_WIDTH):
+    def solve(self, items, seeds, load, half_width=SEED_HALF_WIDTH, at_seed=False):
         """Constraint values (the passing end) of each item, searched side by side.
 
         items: (arc, kind, (slew_d, slew_clk)); seeds: a value per item or None (the wide bracket).
-        Returns the values and the runs each search took.
+        With at_seed, the first run tests the bracket's ends, the seed and the seed less RESOLUTION
+        only, so a seed that still holds is confirmed in that run. Returns the values, the runs each
+        search took and how often each bracket was widened.
         """
         state = []
         for seed in seeds:
             lo, hi = WIDE if seed is None else (seed - half_width, seed + half_width)
-            state.append({"offsets": list(np.linspace(lo, hi, FIRST_TESTS)), "fail": None, "pass": None,
-                          "steps": 0, "value": None})
+            first = list(np.linspace(lo, hi, FIRST_TESTS))
+            if at_seed and seed is not None:
+                first = [lo, seed - RESOLUTION, seed, hi]
+            state.append({"offsets": first, "fail": None, "pass": None, "steps": 0, "widened": 0,
+                          "value": None})
         while True:
             todo = [k for k, st in enumerate(state) if st["value"] is None]
             if not todo:
-                return [st["value"] for st in state], [st["steps"] for st in state]
+                return ([st["value"] for st in state], [st["steps"] for st in state],
+                        [st["widened"] for st in state])
             rows = self.test_rows([items[k] for k in todo], [state[k]["offsets"] for k in todo], load)
             for k, flags in zip(todo, rows):
                 advance(state[k], flags, items[k])
@@ -317,9 +324,11 @@ def advance(st: dict, flags: list[bool], item) -> None:
     if ok is None:                       # nothing passed above the last fail: move the bracket up
         lo = max(o for o, _ in st["tested"])
         st["offsets"] = list(np.linspace(lo, lo + 2 * width, FIRST_TESTS))
+        st["widened"] = st.get("widened", 0) + 1
     elif fail is None:                   # every test passed: move the bracket down
         hi = min(o for o, _ in st["tested"])
         st["offsets"] = list(np.linspace(hi - 2 * width, hi, FIRST_TESTS))
+        st["widened"] = st.get("widened", 0) + 1
     else:
         st["offsets"] = list(np.linspace(fail, ok, LATER_TESTS + 2)[1:-1])
 
@@ -339,46 +348,115 @@ def _seed(solved: dict, idx1, idx2, i: int, j: int):
 
 def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
     """Fill every missing grid point of every table, in waves: a point is searched once a
-    neighbour is solved (its seed), the first point of a table with the wide bracket.
+    neighbour is solved (its seed), the first point of a table with the wide bracket. Points that
+    a committed table seeds (tables' "committed": point -> value) are searched in the first wave,
+    at that value ± COMMITTED_HALF_WIDTH.
 
-    tables: {(arc, kind): {"index_1", "index_2", "values": {(sd, sc): v}, "steps": int}}."""
+    tables: {(arc, kind): {"index_1", "index_2", "values": {(sd, sc): v}, "steps": int, "widened": int}}."""
     while True:
-        items, seeds, owners = [], [], []
+        items, seeds, owners, at_seed = [], [], [], []
         for (arc, kind), t in tables.items():
             idx1, idx2, vals = t["index_1"], t["index_2"], t["values"]
+            committed = t.get("committed", {})
             missing = [(i, j) for i in range(len(idx1)) for j in range(len(idx2))
                        if (idx1[i], idx2[j]) not in vals]
             if not missing:
                 continue
-            if not vals:
+            wave = [(i, j) for i, j in missing if (idx1[i], idx2[j]) in committed]
+            if not wave and not vals:
                 wave = [min(missing, key=lambda ij: ij[0] + ij[1])]
-            else:
+            elif not wave:
                 wave = [(i, j) for i, j in missing
                         if any((idx1[a], idx2[b]) in vals for a, b in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1))
                                if 0 <= a < len(idx1) and 0 <= b < len(idx2))]
             for i, j in wave:
-                items.append((arc, kind, (idx1[i], idx2[j])))
-                seeds.append(_seed(vals, idx1, idx2, i, j))
+                point = (idx1[i], idx2[j])
+                items.append((arc, kind, point))
+                seeds.append(committed[point] if point in committed else _seed(vals, idx1, idx2, i, j))
+                at_seed.append(point in committed)
                 owners.append((arc, kind))
         if not items:
             return tables
-        values, steps = searcher.solve(items, seeds, load)
-        for (arc, kind, point), v, n, owner in zip(items, values, steps, owners):
+        results = [None] * len(items)
+        for flag, half_width in ((True, COMMITTED_HALF_WIDTH), (False, SEED_HALF_WIDTH)):
+            pick = [k for k, a in enumerate(at_seed) if a is flag]
+            if pick:
+                out = searcher.solve([items[k] for k in pick], [seeds[k] for k in pick], load,
+                                     half_width=half_width, at_seed=flag)
+                for k, v, n, w in zip(pick, *out):
+                    results[k] = (v, n, w)
+        for (arc, kind, point), (v, n, w), owner in zip(items, results, owners):
             tables[owner]["values"][point] = v
             tables[owner]["steps"] += n
+            tables[owner]["widened"] += w
+            tables[owner].get("committed", {}).pop(point, None)
 
 
-def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load: float) -> list[dict]:
+def committed_tables(lib, cell: str) -> dict:
+    """Setup and hold tables of a cell in a written library, keyed (pin, related_pin, timing_type):
+    index_1, index_2 and each kind's values. A cell the library does not hold gives {}."""
+    from nudge_lib.liberty.table import Table
+
+    group = next((c for c in lib.cells() if c.name == cell), None)
+    out: dict = {}
+    if group is None:
+        return out
+    for pin in group.groups("pin"):
+        for t in pin.groups("timing"):
+            ttype = t.attr("timing_type", "")
+            if not (ttype.startswith("setup_") or ttype.startswith("hold_")):
+                continue
+            entry = out.setdefault((pin.name, t.attr("related_pin"), ttype), {"tables": {}})
+            for g in t.groups():
+                if g.type in ("rise_constraint", "fall_constraint"):
+                    tb = Table.of(g, lib)
+                    entry["index_1"], entry["index_2"] = tb.index_1.tolist(), tb.index_2.tolist()
+                    entry["tables"][g.type] = tb.values.tolist()
+    return out
+
+
+def start_grid(committed: dict | None) -> tuple[list[float], list[float], tuple[int, int]]:
+    """The grid a table starts on: GRID, or a committed table's grid with the splits it holds (a
+    committed grid must refine GRID)."""
+    if not committed:
+        return list(GRID), list(GRID), (0, 0)
+    idx1, idx2 = [float(v) for v in committed["index_1"]], [float(v) for v in committed["index_2"]]
+    for idx in (idx1, idx2):
+        if not set(GRID) <= set(idx):
+            raise SearchError(f"a committed constraint index {idx} does not hold the start grid {GRID}")
+    return idx1, idx2, (len(idx1) - len(GRID), len(idx2) - len(GRID))
+
+
+def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load: float,
+                             committed: dict | None = None) -> list[dict]:
     """Constraint tables of every arc and kind, refined until each between-point probe holds
     (interpolated value ± 1 ps), at most three splits per axis. Returns one record per arc:
-    index per kind is shared (both kinds of an arc split together, so one table index serves)."""
+    index per kind is shared (both kinds of an arc split together, so one table index serves).
+
+    committed: tables of a written library (committed_tables); an arc found there starts on its
+    grid, each point searched at the committed value ± COMMITTED_HALF_WIDTH, and its probes decide
+    whether a split is needed."""
     from nudge_lib.char import grid
     from nudge_lib.liberty.table import interp2
 
-    state = {a.key: {"index_1": list(GRID), "index_2": list(GRID), "splits": (0, 0), "left_out": None,
-                     "check": ""} for a in arcs}
-    tables = {(a, k): {"index_1": state[a.key]["index_1"], "index_2": state[a.key]["index_2"],
-                       "values": {}, "steps": 0} for a in arcs for k in a.tables}
+    committed = committed or {}
+    state = {}
+    for a in arcs:
+        seed = committed.get((a.pin, a.related_pin, a.timing_type))
+        idx1, idx2, splits = start_grid(seed)
+        state[a.key] = {"index_1": idx1, "index_2": idx2, "splits": splits, "left_out": None, "check": "",
+                        "seeded": bool(seed)}
+    tables = {}
+    for a in arcs:
+        seed = committed.get((a.pin, a.related_pin, a.timing_type))
+        for k in a.tables:
+            st = state[a.key]
+            tables[(a, k)] = {"index_1": st["index_1"], "index_2": st["index_2"], "values": {}, "steps": 0,
+                              "widened": 0, "committed": {}}
+            if seed:
+                tables[(a, k)]["committed"] = {(s1, s2): float(seed["tables"][k][i][j])
+                                               for i, s1 in enumerate(st["index_1"])
+                                               for j, s2 in enumerate(st["index_2"])}
     while True:
         solve_grids(searcher, tables, load)
         items, vals, owners, checks_of = [], [], [], {}
@@ -424,8 +502,9 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
         st = state[a.key]
         rec = {"key": [a.pin, a.related_pin, a.timing_type], "template": "constraint_template_7x7",
                "index_1": st["index_1"], "index_2": st["index_2"], "splits": list(st["splits"]),
-               "left_out": st["left_out"], "worst_check_error": st["check"],
-               "steps": {k: tables[(a, k)]["steps"] for k in a.tables}, "tables": {}}
+               "left_out": st["left_out"], "worst_check_error": st["check"], "seeded": st["seeded"],
+               "steps": {k: tables[(a, k)]["steps"] for k in a.tables},
+               "widened": {k: tables[(a, k)]["widened"] for k in a.tables}, "tables": {}}
         for k in a.tables:
             vals = tables[(a, k)]["values"]
             rec["tables"][k] = [[vals.get((s1, s2)) for s2 in st["index_2"]] for s1 in st["index_1"]]

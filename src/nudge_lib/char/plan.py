@@ -181,7 +181,9 @@ def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
 
 
 def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | None = None,
-                 tag: str = "", with_caps: bool = True) -> CellResult:
+                 tag: str = "", with_caps: bool = True, committed: dict | None = None) -> CellResult:
+    """committed: the cell's setup and hold tables in a written library
+    (constraints.committed_tables), which seed the constraint searches."""
     head = hdr.project_header(corner)
     iface = hdr.cell_interface(corner, cell)
     ports = kit.cell_ports(cell)
@@ -207,7 +209,8 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             out.constraint_load = ref.index_2[constraints.BENCH_LOAD_INDEX]
             searcher = constraints.Searcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
             try:
-                out.constraints = constraints.characterise_constraints(c_arcs, searcher, out.constraint_load)
+                out.constraints = constraints.characterise_constraints(c_arcs, searcher, out.constraint_load,
+                                                                       committed)
             except (SpiceError, constraints.SearchError) as e:
                 for a in c_arcs:
                     out.left_out["/".join((a.pin, a.related_pin, a.timing_type))] = str(e)

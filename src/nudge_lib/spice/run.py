@@ -39,6 +39,11 @@ class ToolError(RuntimeError):
     """A tool the project needs is not on PATH."""
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (its affinity, as taskset sets it), not the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 def require_tool(name: str) -> str:
     path = shutil.which(name)
     if not path:
@@ -104,12 +109,15 @@ class Runner:
     def __init__(self, build: Path | str = "build", workers: int | None = None, osdi: str | None = None):
         self.build = Path(build)
         self.store = self.build / "runs"
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or usable_cores()
         self.ngspice = require_tool("ngspice")
         self.osdi = osdi
         self.count = 0          # ngspice processes started by this runner
         self.reused = 0         # results read from the store
         self._lock = threading.Lock()
+        # several threads may call run() at once (the cells of a build side by side); the slots
+        # bound the ngspice processes of them all to the pool size
+        self._slots = threading.Semaphore(self.workers)
         self._free: list[int] = list(range(self.workers))
         self.store.mkdir(parents=True, exist_ok=True)
         self._spiceinit = ""
@@ -150,6 +158,7 @@ class Runner:
             with self._lock:
                 self.reused += 1
             return json.loads(stored.read_text())
+        self._slots.acquire()
         with self._lock:
             slot = self._free.pop()
         try:
@@ -200,6 +209,7 @@ class Runner:
         finally:
             with self._lock:
                 self._free.append(slot)
+            self._slots.release()
 
     def run(self, jobs: list[Job], progress: str | None = None) -> list[dict]:
         """Run all jobs in the pool; results in job order. The first failure is raised after all end."""

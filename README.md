@@ -17,6 +17,23 @@ aged Liberty (build/lib/aged/LEVEL/tt/) and the study records (build/char/, buil
 `.ci/run` runs the tests, the CI build and the ageing study, then every signoff run, and prints
 the ngspice run count, its wall time and signoff/pending.
 
+## CI
+
+`.ci/run` installs what it needs, runs `make test`, then `make ci-build` (the CI sample, fresh and
+aged, the ageing study and `nudge map`), then `signoff run` on signoff/ci.toml and on
+signoff/ci_aged.toml at each of the five levels. It prints the cores it may use (the ngspice pool
+is sized to them, not to the machine), the wall time of each step, the number of ngspice runs
+(at most 1,000) and signoff/pending.
+
+CI seeds every setup and hold search at the value of the committed library
+(libs/tt/fresh/nudge_ci_tt.lib) and on its grid: the first run of a search tests the value, the
+value less 0.25 ps and both ends of a ± 1 ps bracket, so a value that still holds is confirmed by
+simulation in that run; a bracket that does not hold is widened and counted in the report. The
+between-point probes of the committed grid decide whether a split is needed. Every value in the CI
+libraries comes from an ngspice run of that CI run. `make` searches from scratch. The cells of the
+sample build side by side on one pool, and the ageing study starts the point runs of each cell as
+one batch.
+
 ## Tools it needs
 
 - Python 3.11 with NumPy, pytest, Hypothesis and Matplotlib (from PyPI, into .venv by `make`).

@@ -34,6 +34,11 @@ libraries comes from an ngspice run of that CI run. `make` searches from scratch
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit c5231dd with an empty
+HOME (two cores): 1337 s wall time in all (tests 49 s, build 1003 s, signoff of signoff/ci.toml
+with its four faults 186 s, each aged level 9 to 16 s) and 740 ngspice runs started by the
+project. CI has 60 minutes, and the budget of the plan is 45 minutes on two cores.
+
 ## Tools it needs
 
 - Python 3.11 with NumPy, pytest, Hypothesis and Matplotlib (from PyPI, into .venv by `make`).

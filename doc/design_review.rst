@@ -1,41 +1,220 @@
-Design review: cases that held for the plan
-===========================================
+Design review
+=============
 
-Cases from the second review of the plan that held when simulated, in the project's words. The
-state of each and the test or run that answers it stand in docs/review.md.
+Every finding of the design reviews of the architecture plan, with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it here. A row that is
+not built yet stands on signoff/pending under the key given. Severity: high where a wrong library
+or a silent loss of checks could land, medium where a budget or a gate could fail, low otherwise.
 
-Case 1: the ageing gates pass a derate wrong by a factor of two
----------------------------------------------------------------
+Architecture plan
+-----------------
 
-Fixed. At x = 0.30 the closed form gives S = 0.357, a 7.1% rise of fall_transition at 20%. Half of
-that sits inside the 5% bound of the held-out and direction checks, so those gates alone do not
-prove the derate. The change rule (library aged-minus-fresh change within 25% of ngspice's, or
-0.5 ps) is now an accuracy gate at every held-out point, at every direction point (every input
-slew at the largest and the smallest load, 20%) and at the largest load at 5% and 10%; a cell that
-misses is left out and listed. The derate no longer scales the whole table value, whose ramp-set
-part carries no R3: it acts on the load-dependent part (k·δ·C·∂T/∂C), or takes the change of the
-paper's discharge on the network's measured I-V family with the switching gate driven by the
-driver waveform, chosen per table on grid points. That second option gives each input of a stack
-its own sweep condition: NAND2xp5 A drives the lower device, whose gate is still rising while the
-output falls. Tests: tests/test_ageing.py (change rule limits, derate form by hand, direction floor,
-read-back) and tests/test_quasistatic.py (ramp model by hand). Run: `nudge ci`, whose change-rule
-tables stand in reports/ageing-DFFHQNx1-tt.md.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
 
-Case 3: stacked pull-downs
---------------------------
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1 CI run budget
+     - DFFHQNx1 alone needs about 2,860 runs from scratch
+     - medium
+     - at most 1,000 ngspice runs, counted and printed; long-margin reference from the delay run;
+       seeded brackets; all tests of one slew pair in one deck; CI seeds each search at the
+       committed value ± 1 ps
+     - `.ci/run` (its run count), tests/test_constraints.py
+   * - D2 one cell at one corner a unit
+     - 43,600 runs a corner for the whole library
+     - medium
+     - `nudge char` ends by writing that cell's Liberty; the study and the merge work from it.
+       Unconditioned ``when`` groups come with SDFHx1 and ICGx2 (nudge:cells)
+     - `nudge ci`, tests/test_cli.py
+   * - D3 direction check
+     - a swapped edge or a PMOS resistor moves a table by less than 5% at 5%
+     - high
+     - every input slew at the largest and the smallest load at 20%: the change rule, the sign
+       where ngspice's change exceeds 0.5 ps, rising tables within a quarter of the falling change
+       or 0.5 ps
+     - tests/test_ageing.py ``test_direction_*``; faults derate_rising and resistor_on_pmos in
+       signoff/ci.toml
+   * - D4 one project header per corner, merge rule
+     - SEQ and SIMPLE files differ in name, max transition and template names
+     - high
+     - one header from each corner's SEQ file; merge rule of architecture section 5
+     - tests/test_ops.py, tests/test_ops_cli.py (tt and ff, both orders)
+   * - D5 pass rules per kind
+     - latch and clock-gate constraints have no clock-to-output push-out
+     - high
+     - flip-flop rule built (new value and CLK->Q within 10%); latch and output-must-not-move
+       rules come with DHLx2, DLLx1 and ICGx2 (nudge:cells)
+     - tests/test_constraints.py
+   * - D6 a design mapped onto each library
+     - DFFHQNx1's ``next_state "!D"`` leaves a ``$_NOT_`` that abc cannot map
+     - high
+     - `nudge map` maps a fixed 4-bit register onto every written library and times it in
+       OpenSTA with no warning
+     - tests/test_map.py, `nudge ci`
+   * - D7 interpolation target 2% or 1 ps
+     - 4.6% carried into the last interval leaves no room for the derate
+     - medium
+     - refinement to 2% or 1 ps between points, at most 3 splits per axis; a cell that misses is
+       left out
+     - tests/test_char.py ``test_refine_*``, ``test_miss_bound_*``
+   * - D8 judge before write
+     - a held-out miss found after writing leaves the arc in
+     - high
+     - the study runs before any aged file is written; a cell with any miss is left out whole and
+       listed; each aged file is read back and must hold the judged change; `nudge ci` fails when a
+       left-out cell is not listed or a listed one was written
+     - tests/test_ageing.py ``test_readback_*``, ``test_left_out_cells_must_stand_on_the_list``
+   * - D9 capacitance fault
+     - ×1000 loads make every run fail instead of a check
+     - medium
+     - the fault scales the pin capacitance where the writer converts it; the build rewrites from
+       stored runs
+     - fault cap_x1000 in signoff/ci.toml
+   * - D10 faults run once
+     - faults in the aged configuration would rebuild five times
+     - low
+     - every fault in signoff/ci.toml, reusing the copied run store
+     - signoff/ci.toml
+   * - D11 the macro's cell set
+     - an open set of combinational cells costs 5,100 runs
+     - medium
+     - six sequential and six combinational cells, the rest ``dont_use``; not built yet
+       (nudge:macro, nudge:cells)
+     - none yet
+   * - D12 aged setup and hold counted
+     - 24 bisections on the emulation netlist cost about 300 runs
+     - medium
+     - each aged search seeded at the written value ± 3 ps, counted in the budget
+     - `nudge ci` (reports/ageing-DFFHQNx1-tt.md)
 
-Held. NAND2xp5's pull-down is a two-device stack; one device's x (0.302) is not the stack's
-(0.336), and the resistor on the lower device degenerates the upper one, so the cell_fall change of
-the stack (about 7% at 20%) is far from the single device's (about 1%). Both devices now get their
-resistor, and R3 and R5 come from a DC sweep of the whole network.
+Second review of the plan
+-------------------------
 
-Case 4: the run store key omits the netlist
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
 
-Held for the plan as written; the project's key already hashed every included file.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1 the ageing gates pass a derate wrong by a factor of two
+     - at x = 0.30 half of a 7.1% change sits inside the 5% bound
+     - high
+     - fixed: the change rule (within a quarter of ngspice's change or 0.5 ps) is an accuracy gate
+       at every held-out point, every direction point and the largest load at 5% and 10%. The
+       derate acts on the load-dependent part of each falling table, or takes the change of the
+       paper's discharge on the network's measured I-V family with the switching gate driven by the
+       driver waveform (NAND2xp5 A drives the lower device of the stack, whose gate is still rising
+       while the output falls)
+     - tests/test_ageing.py (change rule, derate by hand, direction floor), tests/test_quasistatic.py
+       (ramp model by hand); `nudge ci`, reports/ageing-DFFHQNx1-tt.md
+   * - 2 internal NMOS stay fresh
+     - wear of the internal stages and of the capture circuitry is not seen
+     - high
+     - not built yet (nudge:ageing:internal_nmos); libraries and reports say only the output stage
+       is aged
+     - none yet
+   * - 3 stacked pull-downs
+     - NAND2xp5's stack has x = 0.336 against 0.302 for one device
+     - high
+     - every NMOS of the conducting stack gets its resistor; R3 and R5 of the whole network by DC
+       sweep
+     - tests/test_ageing.py ``test_network_deck_follows_the_cell_connectivity``
+   * - 4 the run store key omits the netlist
+     - an edited netlist would reuse stale results
+     - medium
+     - none needed: the key already hashed every included file
+     - tests/test_char.py ``test_store_key_covers_included_files``
+   * - 5 a left-out arc removes its paths from timing
+     - a cell written without its hold arc times a design with no hold check
+     - high
+     - a cell with any table left out is left out whole, fresh and aged; the macro's link check is
+       part of nudge:macro
+     - tests/test_ageing.py ``test_fresh_cell_with_any_table_missing_is_left_out_whole``
 
-Case 5: a left-out arc removes its paths from timing
-----------------------------------------------------
+Review of the revised ageing plan
+---------------------------------
 
-Held: a cell whose required arc is left out could still be mapped. A cell with any arc left out is
-now left out whole at that level.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1 CI run count
+     - 1,264 runs if each grid point and edge were one run
+     - medium
+     - none needed for the present decks (several loads share one deck); the count stays printed
+       and bounded
+     - `.ci/run`
+   * - R2 a level written with fresh tables passes
+     - INVx1 fall_transition moves 3.4% at 10%, inside 5%
+     - high
+     - each aged file is read back and must hold the judged change; the change rule also runs at
+       5% and 10%
+     - tests/test_ageing.py ``test_readback_catches_a_wrong_level_and_fresh_tables``
+   * - R3 smallest-load direction points
+     - a correct derate changes by 0.17 ps there, of either sign in ngspice
+     - medium
+     - the sign is judged only past 0.5 ps; rising bound a quarter of the falling change or 0.5 ps
+     - tests/test_ageing.py ``test_direction_sign_floor``, ``test_direction_rising_share_and_floor``
+   * - R4 stage ageing gives hold the wrong sign
+     - data +0.8 ps and clock +0.3 ps gave +0.5 ps where the emulation moves −0.5 ps
+     - high
+     - part of stage ageing, not built yet (nudge:ageing:internal_nmos)
+     - none yet
+   * - R5 arc and cell leave-out disagree
+     - a hold table left out alone let OpenSTA time with no hold check
+     - high
+     - one rule: any miss leaves the whole cell out at that corner and level
+     - as case 5 above
+
+Review of the register macro plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1 CI time
+     - 59 minutes on two cores at 4a069cd
+     - medium
+     - the pool is sized to the usable cores, searches are seeded at the committed library, the
+       cells build side by side; figure in the README's CI section
+     - `.ci/run` pinned to two cores
+   * - M2 full-swing pin capacitance fails the path gate
+     - playback 15% faster than OpenSTA on the project's library
+     - high
+     - not built yet (nudge:macro); the load point below the smallest input capacitance comes with
+       the cells of the whole library
+     - none yet
+   * - M3 the aged macro gate cannot see the derate
+     - a 20% library holding fresh tables passes a 10% path gate
+     - high
+     - not built yet (nudge:macro)
+     - none yet
+   * - M4 the SDF round trip fails on the kit's tables
+     - hold slack moves 0.12 ps after ``read_sdf``
+     - medium
+     - not built yet (nudge:macro)
+     - none yet
+   * - M5 the ideal clock hides the gated clock
+     - hold slack 33.5 ps ideal against 15.7 ps propagated
+     - high
+     - not built yet (nudge:macro)
+     - none yet

@@ -1,25 +1,9 @@
-# Time the netlist of `nudge map` (design review D6) in OpenSTA.
-#
-#   MAP_LIBERTY="a.lib
-#   b.lib" MAP_NETLIST=netlist.v MAP_TOP=reg4_en MAP_CLOCK=clk MAP_PERIOD=1000 \
-#     sta -no_init -exit tcl/map_sta.tcl
-#
-# OpenSTA's sta takes only the script, so the inputs come from the environment:
-#   MAP_LIBERTY  Liberty files, one a line, read in that order
-#   MAP_NETLIST  the mapped Verilog netlist written by Yosys
-#   MAP_TOP      the top module
-#   MAP_CLOCK    the clock port
-#   MAP_PERIOD   the clock period in the time unit of the first library read
-#                (1000 for 1000 ps when time_unit is "1ps")
-# Inputs other than the clock and all outputs get a delay of 0 against the clock.
-# It prints "map_sta: registers N, data pins with setup and hold paths M", then
-# "map_sta: path_delay max" and "map_sta: path_delay min" before the two reports;
-# the caller reads the slack line after each and treats any line with "Warning" or
-# "Error" as a failure. Exit code: 0 timed, 1 a step failed, 2 an input missing.
+# sta takes no script arguments, so the inputs come from the environment: MAP_LIBERTY (one file
+# a line), MAP_NETLIST, MAP_TOP, MAP_CLOCK and MAP_PERIOD (in the first library's time unit)
 
 foreach var {MAP_LIBERTY MAP_NETLIST MAP_TOP MAP_CLOCK MAP_PERIOD} {
   if {![info exists ::env($var)] || $::env($var) eq ""} {
-    puts "Error: set $var (see the head of map_sta.tcl)"
+    puts "Error: set $var"
     exit 2
   }
 }
@@ -45,9 +29,8 @@ create_clock -name $::env(MAP_CLOCK) -period $::env(MAP_PERIOD) $clock_port
 set_input_delay 0 -clock $::env(MAP_CLOCK) [delete_from_list [all_inputs] $clock_port]
 set_output_delay 0 -clock $::env(MAP_CLOCK) [all_outputs]
 
-# A flip-flop whose Liberty cell has no setup or hold timing group on its data pin leaves
-# that pin out of all_registers -data_pins and out of every report; count both so the
-# caller can tell.
+# A flip-flop cell without setup and hold groups on its data pin leaves that pin out of every
+# report, so the timed pins are counted for the caller to compare with the registers.
 set data_pins [all_registers -data_pins]
 set timed 0
 foreach pin $data_pins {

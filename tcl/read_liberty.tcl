@@ -1,12 +1,4 @@
-# Read one Liberty file with OpenSTA and exit.
-#
-#   LIBERTY_FILE=path/to/cells.lib sta -no_init -exit tcl/read_liberty.tcl
-#
-# OpenSTA's sta takes only the script, no script arguments, so the file comes
-# from the environment variable LIBERTY_FILE. OpenSTA prints its own warnings
-# on stdout as lines starting with "Warning"; callers treat any line with
-# "Warning" or "Error" as a failure. Exit code: 0 read, 1 read failed,
-# 2 no file given.
+# input from the environment: LIBERTY_FILE
 
 if {![info exists ::env(LIBERTY_FILE)] || $::env(LIBERTY_FILE) eq ""} {
   puts "Error: set LIBERTY_FILE to the Liberty file to read"

@@ -367,3 +367,9 @@ def test_fresh_cell_with_any_table_missing_is_left_out_whole():
     assert build.fresh_left_out(rec) == {"D/CLK/hold_rising": "search: 16 steps"}
     rec["constraints"][0]["left_out"] = None
     assert build.fresh_left_out(rec) == {}
+
+
+def test_held_out_gate_just_past_its_bound():
+    from nudge_lib import build
+    assert build.held_out_missed({"ratio": 1.01})
+    assert not build.held_out_missed({"ratio": 0.99})

@@ -149,3 +149,27 @@ def test_runs_from_several_threads_share_one_pool(monkeypatch, tmp_path):
         results = list(pool.map(runner.run, batches))
     assert sum(len(r) for r in results) == 12 and runner.count == 12
     assert most[0] == 2
+
+
+def test_written_capacitance_in_the_header_unit():
+    """caps of 0.5 and 0.6 fF against a 1 fF capacitive_load_unit: rise 0.5, fall 0.6, the larger
+    as capacitance."""
+    from nudge_lib import header as hdr
+    from nudge_lib.char import libwrite
+    head = hdr.project_header("tt")
+    assert head.cap_unit == 1e-15
+    group = libwrite.cell_group(hdr.cell_interface("tt", "INVx1_ASAP7_75t_R"), head, {}, {"A": (0.5e-15, 0.6e-15)})
+    pin = group.group("pin", "A")
+    assert float(pin.attr("rise_capacitance")) == 0.5
+    assert float(pin.attr("fall_capacitance")) == 0.6
+    assert float(pin.attr("capacitance")) == 0.6
+
+
+def test_capacitance_from_the_pin_charge_by_hand():
+    # the source charges the pin by 0.35 fC on the rising edge (its current negative) and takes
+    # 0.35 fC back on the falling edge; over 0.7 V that is 0.5 fF each
+    from nudge_lib import header as hdr
+    from nudge_lib.char import caps
+    rise, fall = caps.cap_values(hdr.project_header("tt"), {"measures": {"q_rise": -0.35e-15, "q_fall": 0.35e-15}})
+    assert abs(rise - 0.5e-15) < 1e-24
+    assert abs(fall - 0.5e-15) < 1e-24

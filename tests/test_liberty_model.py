@@ -189,3 +189,49 @@ def test_compare_ignores_order_and_spelling(lib):
 ])
 def test_bool_equal(a, b, equal):
     assert bool_equal(a, b) is equal
+
+
+CONTINUED = r"""library (continued) {
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20");
+    index_2 ("1, 2, 4");
+  }
+  cell (INVx1) {
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "(!A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_fall (delay_3x3) {
+          values ( \
+            %s \
+          );
+        }
+      }
+    }
+  }
+}
+"""
+ROWS_CONTINUED = '"1.5, 2.5, \\\n  3.5", \\\n  "4, \\\n5, 6", "7, 8, 9\\\n"'
+ROWS_PLAIN = '"1.5, 2.5, 3.5", "4, 5, 6", "7, 8, 9"'
+
+
+def test_continuation_inside_a_quoted_string_is_read_once():
+    from nudge_lib.liberty.ops import scale
+    from nudge_lib.liberty.table import Table
+
+    continued = parse_text(CONTINUED % ROWS_CONTINUED, "continued.lib")
+    plain = parse_text(CONTINUED % ROWS_PLAIN, "plain.lib")
+    fall = lambda lib: lib.cell("INVx1").group("pin", "Y").group("timing").group("cell_fall")
+    assert fall(continued).complex("values").args == ['"1.5, 2.5,   3.5"', '"4, 5, 6"', '"7, 8, 9"']
+
+    table = Table.of(fall(continued), continued)
+    assert table.values.tolist() == Table.of(fall(plain), plain).values.tolist()
+    assert table.values.tolist() == [[1.5, 2.5, 3.5], [4, 5, 6], [7, 8, 9]]
+    assert compare(continued, plain) == []
+    assert compare(scale(continued, "delay_fall", 2.0), scale(plain, "delay_fall", 2.0)) == []
+    assert compare(parse_text(dumps(continued)), plain) == []

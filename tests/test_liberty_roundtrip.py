@@ -2,19 +2,17 @@
 and OpenSTA reads the written file with no warning or error."""
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from nudge_lib.liberty import roundtrip as rt
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.parse import read
 from nudge_lib.liberty.table import Table
 from nudge_lib.liberty.write import dumps, write
 
 KIT = "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
-READ_LIBERTY_TCL = Path(__file__).resolve().parent.parent / "tcl" / "read_liberty.tcl"
 
 
 def kit_path() -> Path:
@@ -30,17 +28,11 @@ def kit():
 
 
 def sta_read(path: Path) -> str:
-    """Run tcl/read_liberty.tcl on path; fail on a non-zero exit or any Warning/Error line."""
-    sta = shutil.which("sta")
-    if sta is None:
-        pytest.fail("OpenSTA 'sta' is not on PATH: the round trip needs it to read the written file")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(READ_LIBERTY_TCL)],
-                         env={**os.environ, "LIBERTY_FILE": str(path)},
-                         capture_output=True, text=True, timeout=300)
-    log = run.stdout + run.stderr
-    bad = [line for line in log.splitlines() if "Warning" in line or "Error" in line]
-    assert run.returncode == 0 and not bad, f"sta exit {run.returncode}:\n{log}"
-    return log
+    """OpenSTA reads path (tcl/read_liberty.tcl); fail on a non-zero exit, a time-out or any
+    Warning/Error line."""
+    run = rt.sta_read(path, str(path))
+    assert run.ok and not run.messages, f"{run.error}: {' / '.join(run.lines[-10:])}"
+    return "\n".join(run.lines)
 
 
 def test_kit_round_trip(kit, tmp_path):
@@ -73,3 +65,20 @@ def test_write_back_one_value(kit, tmp_path):
         f"values differ at [2,3]: {old!r} != 61.0"]
     changed = [(a, b) for a, b in zip(dumps(kit).splitlines(), out.read_text().splitlines()) if a != b]
     assert len(changed) == 1 and "61," in changed[0][1]
+
+
+def test_sta_time_out_is_an_error_naming_its_log(tmp_path, monkeypatch):
+    import re
+    import time
+    fake = tmp_path / "bin" / "sta"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho reading\nsleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(rt, "STA_TIMEOUT_S", 1)
+    t0 = time.monotonic()
+    run = rt.sta_read(tmp_path / "x.lib", "x.lib")
+    assert time.monotonic() - t0 < 20
+    assert not run.ok and "did not finish in 1 s" in run.error
+    log = re.search(r"\(log (\S+)\)", run.error).group(1)
+    assert "reading" in Path(log).read_text()

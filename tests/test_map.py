@@ -1,5 +1,6 @@
 """`nudge map` (design review D6): the 4-bit register with enable onto a Liberty, timed in OpenSTA."""
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from nudge_lib.liberty import ops
 from nudge_lib.liberty.parse import read
 from nudge_lib.liberty.write import write
-from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design
+from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design, tool_env
 from nudge_lib.spice.run import ToolError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -126,3 +127,66 @@ endmodule
     assert err.value.stray == {"$_NOT_": 1, "BUFx2_ASAP7_75t_R": 1}
     assert "cells that are not in the library: BUFx2_ASAP7_75t_R x1" in str(err.value)
     assert "no inverter" not in str(err.value)
+
+
+# yosys 0.69 stalled here with TERM unset or dumb and a TMPDIR of 55 characters
+LONG_TMPDIR_NAME = "a_temporary_folder_with_a_long_name_" + "x" * 20
+BOUND_S = 120
+
+
+def test_tool_environment_is_built_afresh(monkeypatch, tmp_path):
+    monkeypatch.setenv("NUDGE_STRAY", "1")
+    monkeypatch.setenv("TERM", "dumb")
+    monkeypatch.setenv("TMPDIR", str(tmp_path / LONG_TMPDIR_NAME))
+    env = tool_env()
+    assert set(env) == {"PATH", "HOME", "TERM", "TMPDIR", "LC_ALL"}
+    assert env["TERM"] == "xterm" and env["TMPDIR"] == "/tmp"
+    assert env["PATH"] == os.environ["PATH"]
+
+
+@pytest.mark.parametrize("term", [None, "dumb"])
+@pytest.mark.parametrize("library", ["ci", "abc -liberty"])
+def test_maps_without_a_usable_term(request, monkeypatch, tmp_path, term, library):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    long_tmp = tmp_path / LONG_TMPDIR_NAME
+    long_tmp.mkdir()
+    monkeypatch.setenv("TMPDIR", str(long_tmp))
+    if library == "ci":
+        libs, route = [CI_LIB], "abc -g NAND, techmap"
+    else:
+        buffer = {"asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz": ["BUFx2_ASAP7_75t_R"]}
+        libs = _kit_subsets(request.getfixturevalue("kit_libs"), tmp_path, buffer)
+        route = "abc -liberty"
+    res = map_design(libs, DESIGN, TOP, tmp_path / LONG_TMPDIR_NAME / "run", timeout_s=BOUND_S)
+    assert res.route == route
+    assert res.cells["DFFHQNx1_ASAP7_75t_R"] == 4
+    assert res.seconds < BOUND_S
+
+
+@pytest.mark.parametrize("tool", ["yosys", "sta"])
+def test_time_out_is_a_named_error(monkeypatch, tmp_path, tool):
+    # the fake tool records its environment and then sleeps in a child process, which must be
+    # killed with it
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    seen = tmp_path / "env.txt"
+    fake = bin_dir / tool
+    fake.write_text(f"#!/bin/sh\nenv > '{seen}'\nsleep 60\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("NUDGE_STRAY", "1")
+    monkeypatch.delenv("TERM", raising=False)
+    workdir = tmp_path / "run"
+    start = time.monotonic()
+    with pytest.raises(MapError) as err:
+        map_design([CI_LIB], DESIGN, TOP, workdir, timeout_s=3)
+    assert time.monotonic() - start < 30
+    log = workdir / f"{tool}.log"
+    assert f"{tool} did not finish in 3 s" in str(err.value)
+    assert f"(log {log})" in str(err.value) and log.is_file()
+    env = dict(line.split("=", 1) for line in seen.read_text().splitlines() if "=" in line)
+    assert env["TERM"] == "xterm" and "NUDGE_STRAY" not in env
+    assert len(env["TMPDIR"]) < 30

@@ -2,17 +2,18 @@
 round trip (apply, write, read back, compare with the in-memory result), then the operation's
 own promise, and a check that the input compares equal to a copy taken before."""
 
+import math
 import os
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from nudge_lib.liberty import roundtrip as rt
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.model import Group
 from nudge_lib.liberty.ops import OpError, merge, rename_corner, scale, subset
-from nudge_lib.liberty.parse import read
+from nudge_lib.liberty.parse import parse_text, read
 from nudge_lib.liberty.write import dumps, write
 
 NLDM = "platforms/asap7/lib/NLDM"
@@ -28,7 +29,8 @@ FILES = {
 }
 SIMPLE_FF_2025 = "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"
 CELLS = {"SEQ": "DFFHQNx1_ASAP7_75t_R", "SIMPLE": "NAND2xp5_ASAP7_75t_R", "INVBUF": "INVx1_ASAP7_75t_R"}
-READ_LIBERTY_TCL = Path(__file__).resolve().parent.parent / "tcl" / "read_liberty.tcl"
+REPORT_LIB_CELLS_TCL = Path(__file__).resolve().parent / "cases" / "liberty" / "report_lib_cells.tcl"
+FAKERAMS = ("fakeram7_64x21", "fakeram7_256x32")
 
 
 def kit(file: str) -> Path:
@@ -63,16 +65,32 @@ def round_trip(lib, tmp_path, name="out.lib"):
 
 
 def sta_warnings(path: Path) -> list[str]:
-    """Run tcl/read_liberty.tcl on path; the Warning and Error lines of a read that succeeded."""
-    sta = shutil.which("sta")
-    if sta is None:
-        pytest.fail("OpenSTA 'sta' is not on PATH: the merge test needs it to read the written file")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(READ_LIBERTY_TCL)],
-                         env={**os.environ, "LIBERTY_FILE": str(path)},
-                         capture_output=True, text=True, timeout=300)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "read_liberty: " in log, f"sta exit {run.returncode}:\n{log}"
-    return [line for line in log.splitlines() if "Warning" in line or "Error" in line]
+    """OpenSTA reads path (tcl/read_liberty.tcl); the Warning and Error lines of a read that
+    succeeded."""
+    run = rt.sta_read(path, path.name)
+    assert run.ok and any("read_liberty: " in line for line in run.lines), \
+        f"{run.error}: {' / '.join(run.lines[-5:])}"
+    return run.messages
+
+
+def sta_pins(path: Path) -> tuple[list[str], dict[str, int]]:
+    """OpenSTA reads path and runs report_lib_cell on every cell: the Warning and Error lines, and
+    {cell: pin lines of its report}, where a bus and each of its bits count one line each."""
+    run = rt._sta(REPORT_LIB_CELLS_TCL, {"LIBERTY_FILE": str(path)}, {str(path): path.name})
+    assert run.ok, f"{run.error}: {' / '.join(run.lines[-5:])}"
+    pins, cell, listing = {}, None, False
+    for line in run.lines:
+        if line.startswith("Cell "):
+            cell, listing = line.split()[1], False
+            pins[cell] = 0
+        elif line.startswith("File "):
+            listing = cell is not None
+        elif not line.strip():
+            listing = False
+        elif listing:
+            pins[cell] += 1
+    assert pins, f"sta printed no report_lib_cell for {path.name}: {' / '.join(run.lines[-5:])}"
+    return run.messages, pins
 
 
 def header(lib) -> str:
@@ -196,6 +214,122 @@ def test_merge_errors(parts):
         merge([parts["tt"]["SEQ"], parts["ff"]["INVBUF"]], "x")
 
 
+@pytest.fixture(scope="module")
+def fakerams():
+    return [read(kit(f"{name}.lib")) for name in FAKERAMS]
+
+
+@pytest.fixture(scope="module")
+def fakeram_pins():
+    """report_lib_cell pin lines of each kit fakeram file, as OpenSTA reads it."""
+    out = {}
+    for name in FAKERAMS:
+        messages, pins = sta_pins(kit(f"{name}.lib"))
+        assert messages == [] and list(pins) == [name], (messages, pins)
+        out |= pins
+    # clk, we_in, ce_in, and each of rd_out, wd_in and addr_in with its bits
+    assert out == {"fakeram7_64x21": 54, "fakeram7_256x32": 78}
+    return out
+
+
+def bus_types(cell) -> set:
+    return {g.attr("bus_type") for g in cell.walk() if g.attr("bus_type", None) is not None}
+
+
+def test_merge_keeps_the_bus_types_of_every_input(fakerams, fakeram_pins, tmp_path):
+    merged = merge(fakerams, "rams")
+    path = round_trip(merged, tmp_path, "rams.lib")
+    assert {g.name for g in merged.groups("type")} == {
+        f"{name}_{what}" for name in FAKERAMS for what in ("DATA", "ADDRESS")}
+    messages, pins = sta_pins(path)
+    assert messages == []
+    assert pins == fakeram_pins
+
+
+def test_merge_renames_a_bus_type_that_clashes(fakerams, fakeram_pins, tmp_path):
+    # the 256x32 types take the 64x21 names with their own widths, and a copy of the 64x21 cell
+    # under another name brings types of the same name and content
+    small, big = fakerams
+    clash = big.copy()
+    for g in clash.groups("type"):
+        g.args = [g.name.replace("256x32", "64x21")]
+    for g in clash.cell("fakeram7_256x32").walk():
+        if g.attr("bus_type", None) is not None:
+            g.set_attr("bus_type", g.attr("bus_type").replace("256x32", "64x21"))
+    twin = small.copy()
+    twin.cell("fakeram7_64x21").args = ["fakeram7_64x21_twin"]
+
+    merged = merge([small, clash, twin], "rams")
+    assert sorted(g.name for g in merged.groups("type")) == [
+        "fakeram7_64x21_ADDRESS", "fakeram7_64x21_ADDRESS_2", "fakeram7_64x21_DATA",
+        "fakeram7_64x21_DATA_2"]
+    for what in ("DATA", "ADDRESS"):
+        ours = merged.group("type", f"fakeram7_64x21_{what}_2")
+        assert compare(Group("type", [], ours.children),
+                       Group("type", [], big.group("type", f"fakeram7_256x32_{what}").children)) == []
+    assert bus_types(merged.cell("fakeram7_256x32")) == {"fakeram7_64x21_DATA_2",
+                                                         "fakeram7_64x21_ADDRESS_2"}
+    assert bus_types(merged.cell("fakeram7_64x21_twin")) == {"fakeram7_64x21_DATA",
+                                                             "fakeram7_64x21_ADDRESS"}
+
+    path = round_trip(merged, tmp_path, "rams.lib")
+    messages, pins = sta_pins(path)
+    assert messages == []
+    assert pins == fakeram_pins | {"fakeram7_64x21_twin": fakeram_pins["fakeram7_64x21"]}
+
+
+def test_merge_renames_an_input_voltage_that_clashes(parts, tmp_path):
+    invbuf = parts["tt"]["INVBUF"].copy()
+    invbuf.group("input_voltage", "default_VDD_VSS_input").set_attr("vil", 0.1)
+    merged = merge([parts["tt"]["SEQ"], invbuf], "nudge_tt")
+    assert [g.name for g in merged.groups("input_voltage")] == ["default_VDD_VSS_input",
+                                                                "default_VDD_VSS_input_2"]
+    assert merged.group("input_voltage", "default_VDD_VSS_input_2").attr("vil") == "0.1"
+    assert [g.name for g in merged.groups("output_voltage")] == ["default_VDD_VSS_output"]
+
+    def named(cell):
+        return {p.attr("input_voltage") for p in merged.cell(cell).groups("pin")
+                if p.attr("input_voltage", None) is not None}
+    assert named(CELLS["INVBUF"]) == {"default_VDD_VSS_input_2"}
+    assert named(CELLS["SEQ"]) == {"default_VDD_VSS_input"}
+    assert sta_warnings(round_trip(merged, tmp_path)) == []
+
+
+def test_merge_refuses_a_header_group_no_rule_covers(parts):
+    """A wire_load of a later input that input 0 lacks would be dropped: a named error. The same
+    group with the same content in both merges."""
+    from nudge_lib.liberty.parse import parse_text
+    wire = parse_text('library (w) {\n wire_load ("tiny") {\n  resistance : 0.1;\n }\n}\n').groups("wire_load")[0]
+    invbuf = parts["tt"]["INVBUF"].copy()
+    invbuf.children.insert(0, wire.copy())
+    with pytest.raises(OpError, match="wire_load"):
+        merge([parts["tt"]["SEQ"], invbuf], "nudge_tt")
+    seq = parts["tt"]["SEQ"].copy()
+    seq.children.insert(0, wire.copy())
+    assert len(merge([seq, invbuf], "nudge_tt").groups("wire_load")) == 1
+
+
+# Names are written unquoted. OpenSTA reads library (1.0) as a library with an empty name and
+# library (a b) as a, and stops at -a, .a and a+b; the project's reader stops at a:b.
+BAD_NAMES = ["", "a b", "x) { }", "1.0", "12", "1e5", "-a", ".a", "a+b", 'a"b', "a\nb", "a:b"]
+GOOD_NAMES = ["7nm_ff", "a.b-c", "_", "1e", "1.0.0", "nudge_ci_tt_hci7.5"]
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_name_that_liberty_cannot_carry_is_refused(parts, name):
+    with pytest.raises(OpError, match="rename_corner: .* cannot be a library name"):
+        rename_corner(parts["tt"]["SEQ"], name)
+    with pytest.raises(OpError, match="merge: .* cannot be a library name"):
+        merge([parts["tt"]["SEQ"], parts["tt"]["INVBUF"]], name)
+
+
+@pytest.mark.parametrize("name", GOOD_NAMES)
+def test_name_at_the_limit_is_taken(parts, name, tmp_path):
+    renamed = rename_corner(parts["tt"]["SEQ"], name)
+    assert read(round_trip(renamed, tmp_path)).name == name
+    assert merge([parts["tt"]["SEQ"], parts["tt"]["INVBUF"]], name).name == name
+
+
 # --- scale --------------------------------------------------------------------------
 
 def test_scale_delay_fall(parts, tmp_path):
@@ -258,3 +392,71 @@ def test_rename_corner(parts, tmp_path):
         "operating_conditions(PVT_0P7V_25C): only in a",
         "operating_conditions(nudge_tt): only in b",
     ]
+
+
+TINY = """library (tiny) {
+  lu_table_template (delay_1x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5");
+    index_2 ("1, 2");
+  }
+  cell (INVx1) {
+    pin (A) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_1x2) { values ("0, 0"); }
+        cell_fall (delay_1x2) { values ("%s"); }
+      }
+    }
+  }
+}
+"""
+
+
+def tiny(values="0.25, 4"):
+    return parse_text(TINY % values, "tiny.lib")
+
+
+@pytest.mark.parametrize("factor", [0.0, -0.0, -1.0, math.inf, -math.inf, math.nan, "x"])
+def test_scale_refuses_a_factor_that_is_not_finite_and_positive(factor):
+    with pytest.raises(OpError, match="factor"):
+        scale(tiny(), "delay_fall", factor)
+
+
+def fall_values(lib) -> list[float]:
+    return lib.cell("INVx1").group("pin", "Y").group("timing").group("cell_fall") \
+        .complex("values").numbers()
+
+
+def test_scale_refuses_a_product_past_the_float_range():
+    top = sys.float_info.max / 4
+    assert fall_values(scale(tiny(), "delay_fall", top)) == [0.25 * top, sys.float_info.max]
+    with pytest.raises(OpError, match=r"cell\(INVx1\) timing\(A\) cell_fall: 4 x .* overflows"):
+        scale(tiny(), "delay_fall", math.nextafter(top, math.inf))
+    with pytest.raises(OpError, match="overflows"):
+        scale(tiny(), "delay_fall", 1e308)
+
+    # 0.25 x 3 x 5e-324 rounds up to 5e-324, the least float above 0; 0.25 x 2 x 5e-324 to 0
+    least = 3 * 5e-324
+    assert fall_values(scale(tiny(), "delay_fall", least)) == [5e-324, 12 * 5e-324]
+    with pytest.raises(OpError, match="0.25 x .* underflows to 0"):
+        scale(tiny(), "delay_fall", math.nextafter(least, 0))
+
+
+def test_scale_that_changes_nothing_is_refused():
+    with pytest.raises(OpError, match="has no setup table"):
+        scale(tiny(), "setup", 2.0)
+    with pytest.raises(OpError, match="factor 1.0 changes no value of the 1 delay_fall tables"):
+        scale(tiny(), "delay_fall", 1.0)
+    with pytest.raises(OpError, match="changes no value of the 1 delay_rise tables"):
+        scale(tiny(), "delay_rise", 2.0)
+
+
+def test_scale_of_a_garbled_value_is_a_named_error():
+    with pytest.raises(OpError, match="cell_fall: '4x' is not a number"):
+        scale(tiny("0.25, 4x"), "delay_fall", 2.0)

@@ -3,8 +3,9 @@
 Inputs are cut from the kit SEQ_RVT_TT file by the project's model and written into tmp. Each
 subcommand is applied, its output read back and compared with the in-memory result of the
 library function (no difference), and OpenSTA reads the output with no warning. An unknown
-cell, an unknown arc class and a garbled input each exit non-zero with a named error and leave
-no output file."""
+cell, an unknown arc class, a garbled input, a name that Liberty cannot carry and a scale that
+cannot be made or changes nothing each exit non-zero with a named error and leave no output
+file."""
 
 import os
 from pathlib import Path
@@ -135,4 +136,58 @@ def test_garbled_input_is_a_named_error(argv, tmp_path, capsys):
     assert cli.main(args) == 2
     err = capsys.readouterr().err
     assert f"{GARBLED}:" in err and "unbalanced brace" in err, err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_merge_of_two_fakerams_keeps_their_bus_types(tmp_path):
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set: it names the OpenROAD flow folder that holds platforms/asap7")
+    rams = [Path(home) / rt.NLDM / f"{name}.lib" for name in ("fakeram7_64x21", "fakeram7_256x32")]
+    out = tmp_path / "ram.lib"
+    assert cli.main(["merge", "-o", str(out), "--name", "rams", *map(str, rams)]) == 0
+    got = read(out)
+    assert compare(got, ops.merge([read(path) for path in rams], "rams")) == []
+    assert len(got.groups("type")) == 4
+    opensta_reads_cleanly(out, "rams", 2)
+
+
+@pytest.mark.parametrize("name", ["", "a b", "x) { }", "1.0"])
+@pytest.mark.parametrize("command", ["rename-corner", "merge"])
+def test_name_that_liberty_cannot_carry_is_a_named_error(inputs, command, name, tmp_path, capsys):
+    small, other = inputs
+    out = tmp_path / "out.lib"
+    if command == "merge":
+        argv = ["merge", "-o", str(out), "--name", name, str(small), str(other)]
+    else:
+        argv = ["rename-corner", str(small), "-o", str(out), "--name", name]
+    assert cli.main(argv) == 2
+    assert f"{repr(name)} cannot be a library name" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", ["7nm_ff", "a.b-c", "1e"])
+def test_name_at_the_limit_reads_in_opensta(inputs, name, tmp_path):
+    small, _ = inputs
+    out = tmp_path / "renamed.lib"
+    assert cli.main(["rename-corner", str(small), "-o", str(out), "--name", name]) == 0
+    opensta_reads_cleanly(out, name, 3)
+
+
+@pytest.mark.parametrize("arc_class, factor, words", [
+    ("delay_fall", "1e308", "overflows"),
+    ("delay_fall", "-1", "must be a finite number above 0"),
+    ("delay_fall", "0", "must be a finite number above 0"),
+    ("delay_fall", "nan", "must be a finite number above 0"),
+    ("delay_fall", "inf", "must be a finite number above 0"),
+    ("delay_fall", "1", "changes no value"),
+    ("recovery", "2", "has no recovery table"),
+])
+def test_scale_that_cannot_be_made_or_changes_nothing(inputs, arc_class, factor, words, tmp_path,
+                                                      capsys):
+    small, _ = inputs
+    out = tmp_path / "scaled.lib"
+    argv = ["scale", str(small), "-o", str(out), "--class", arc_class, "--factor", factor]
+    assert cli.main(argv) == 2
+    assert words in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []

@@ -29,6 +29,9 @@ def test_fifty_percent_point():
     assert sakurai.sensitivity_50(0.5) == 0.0
     assert sakurai.t50_norm(0.7) == pytest.approx(0.5355306, abs=2e-7)
     assert sakurai.sensitivity_50(0.7) == pytest.approx(0.4398079, abs=2e-7)
+    # just below the 50% threshold of x = 0.5 the 50% point is still in the pentode part
+    assert sakurai.t50_norm(0.45) == 0.5
+    assert sakurai.sensitivity_50(0.45) == 0.0
 
 
 def test_tpd_is_the_sum_of_pentode_and_triode_times():

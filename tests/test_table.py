@@ -116,3 +116,25 @@ def test_new_table_carries_its_index():
     assert t.group.complex("index_2").args == ['"0.5, 1, 3"']
     assert t.interp(5.0, 2.0) == 41
     assert '    "8.5, 14, 36", \\\n' in dumps(t.group)
+
+
+S7 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+C7 = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def g(x1, x2):
+    """Quadratic in the load: not bilinear, so a value taken from the wrong interval differs."""
+    return 3 + 0.02 * x1 + 1.5 * x2 + 0.001 * x1 * x2 + 0.01 * x2 * x2
+
+
+def test_interp_takes_the_interval_around_the_point():
+    from nudge_lib.liberty.table import interp2
+    values = [[g(a, b) for b in C7] for a in S7]
+    # (15, 2.0) in [10, 20] x [1.44, 2.88]: corners 5.395136, 5.609536, 7.631744, 7.860544;
+    # t = 0.5, u = 0.56/1.44 = 0.3888889: 5.502336 + 0.3888889 × 2.243808 = 6.374928
+    assert interp2(S7, C7, values, 15.0, 2.0) == pytest.approx(6.374928, abs=1e-6)
+    # last interval of both axes, (240, 34.56) in [160, 320] x [23.04, 46.08]: the mean of
+    # 49.754816, 56.641216, 103.926464 and 114.499264 = 81.20544
+    assert interp2(S7, C7, values, 240.0, 34.56) == pytest.approx(81.20544, abs=1e-6)
+    # on an index value the grid value comes back
+    assert interp2(S7, C7, values, 20.0, 2.88) == pytest.approx(7.860544, abs=1e-9)

@@ -209,7 +209,8 @@ def cmd_rename_corner(args) -> int:
 
 def cmd_merge(args) -> int:
     if args.inputs or args.output is not None:
-        missing = [what for what, have in (("-o OUT", args.output), ("--name NAME", args.name),
+        missing = [what for what, have in (("-o OUT", args.output),
+                                           ("--name NAME", args.name is not None),
                                            ("input files", args.inputs)) if not have]
         if missing:
             raise ops.OpError(f"merge of files needs {', '.join(missing)} "

@@ -1,42 +1,15 @@
-"""`nudge map` (design review D6): map a fixed small design onto a Liberty and time it in OpenSTA.
-
-Yosys reads the design and the Liberty files (templates/map.ys): ``read_liberty -lib``,
-``synth -top``, ``dfflibmap -liberty``, a combinational mapping step, ``opt_clean``,
-``stat -liberty``, ``write_verilog -noattr -noexpr`` (-noexpr keeps any internal gate left as
-an instance, so the check below sees it). Every instantiated cell must then be a cell of
-those files: an internal ``$_...`` cell or a cell from anywhere else is a MapError naming
-it. OpenSTA (tcl/map_sta.tcl) then reads the files and the netlist, links, puts a 1000 ps
-clock on ``clk`` and input and output delays of 0, and reports the worst max and min path;
-a line with "Warning" or "Error", a non-zero exit, a missing path report or a register whose
-data pin has no setup and hold path (a flip-flop cell without those timing groups) is a
-MapError with OpenSTA's text.
-
-The combinational step depends on what ABC can take (ABC 1.01 in Yosys 0.69):
-
-- ``abc -liberty``: ABC's ``read_lib`` refuses a file with fewer than 3 combinational cell
-  classes ("Library with only 2 cell classes cannot be used") and ``&nf`` stops without a
-  buffer ("ABC failed with status B"), and it checks each file on its own. So this route
-  needs 3 classes or more with a buffer among them; with several files ABC gets one merged
-  copy (liberty.ops.merge) in the work folder.
-- the NAND route: otherwise, when the files hold an inverter and a two-input NAND,
-  ``abc -g NAND`` maps onto Yosys's internal NAND and NOT, and ``techmap`` (rules in
-  templates/map_cells.v) replaces them with those two library cells. This is the route of
-  the CI sample (DFFHQNx1, INVx1, NAND2xp5: 2 classes).
-- neither: no combinational step; what stays unmapped fails the cell check, and the error
-  says whether the files have an inverter.
-
-    map_design(libs, verilog, top, workdir) -> MapResult
-    nudge map LIB [LIB ...] [--merged]
-"""
+"""Map a small design onto Liberty files with Yosys and time the netlist in OpenSTA (`nudge map`)."""
 from __future__ import annotations
 
 import argparse
 import os
 import re
 import shutil
+import signal
 import string
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -54,7 +27,7 @@ from nudge_lib.liberty.write import write
 from nudge_lib.spice.run import ToolError, require_tool
 
 __all__ = ["MapError", "MapResult", "LibrarySet", "check_netlist", "map_design", "netlist_cells",
-           "main", "DESIGN", "TOP", "CLOCK", "PERIOD_PS"]
+           "tool_env", "run_tool", "main", "DESIGN", "TOP", "CLOCK", "PERIOD_PS", "TIMEOUT_S"]
 
 REPO = Path(__file__).resolve().parents[2]
 DESIGN = REPO / "tests" / "cases" / "map" / "reg4_en.v"
@@ -65,6 +38,8 @@ STA_SCRIPT = REPO / "tcl" / "map_sta.tcl"
 ROUTE_LIBERTY = "abc -liberty"
 ROUTE_NAND = "abc -g NAND, techmap"
 ROUTE_NONE = "none"
+TIMEOUT_S = 300.0                       # per Yosys or OpenSTA run
+SHORT_TMP = Path("/tmp")
 
 
 class MapError(RuntimeError):
@@ -92,7 +67,7 @@ class MapResult:
     yosys_warnings: list[str] = field(default_factory=list)
 
 
-# --- the libraries ------------------------------------------------------------------------
+# libraries
 
 @dataclass
 class _Comb:
@@ -177,6 +152,9 @@ class LibrarySet:
         return next(iter(units.values()))
 
     def route(self) -> str:
+        # ABC in Yosys 0.69 refuses a library with fewer than 3 combinational cell classes and
+        # stops without a buffer ("ABC failed with status B"). Smaller sets go through
+        # abc -g NAND, whose NAND and NOT templates/map_cells.v maps onto library cells.
         if len(self.classes) >= 3 and self.buffers:
             return ROUTE_LIBERTY
         if self.inverters and self.nand2:
@@ -195,7 +173,7 @@ class LibrarySet:
                 "with a buffer, the NAND route an inverter and a two-input NAND")
 
 
-# --- the netlist check --------------------------------------------------------------------
+# netlist check
 
 _COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", re.DOTALL)
 _IDENT = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
@@ -251,7 +229,7 @@ def check_netlist(text: str, library_cells: Iterable[str], inverters: Iterable[s
     raise MapError(f"{where}: " + "; ".join(parts), stray)
 
 
-# --- the runs -----------------------------------------------------------------------------
+# tool runs
 
 def _template(name: str) -> string.Template:
     return string.Template(resources.files("nudge_lib").joinpath("templates", name).read_text())
@@ -295,7 +273,47 @@ def _tail(text: str, n: int = 30) -> str:
     return "\n".join(text.strip().splitlines()[-n:])
 
 
-def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path) -> tuple[str, Path, list[str]]:
+def tool_env(tmpdir: Path | str = SHORT_TMP) -> dict[str, str]:
+    """The whole environment of a Yosys or OpenSTA run, built here rather than inherited."""
+    # Yosys 0.69 talks to one yosys-abc process through a pipe, and the exchange stalls for good
+    # when TERM is unset or dumb and TMPDIR is long (55 characters here), so both are set.
+    return {"PATH": os.environ.get("PATH", os.defpath),
+            "HOME": os.environ.get("HOME") or str(tmpdir),
+            "TERM": "xterm",
+            "TMPDIR": str(tmpdir),
+            "LC_ALL": "C"}
+
+
+def run_tool(tool: str, argv: list[str], cwd: Path, env: dict[str, str], log: Path,
+             timeout_s: float, output: Path | None = None) -> tuple[int, str]:
+    """Exit code and stdout plus stderr of one run, written to `output` when given; a run that
+    does not finish in timeout_s is killed and is a MapError naming the tool and its log."""
+    # own process group, so a time-out also kills yosys-abc, which holds the output pipes open
+    with subprocess.Popen(argv, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          text=True, errors="replace", start_new_session=True) as proc:
+        try:
+            out, err = proc.communicate(timeout=timeout_s)
+            timed_out = False
+        except subprocess.TimeoutExpired:
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            out, err = proc.communicate()
+            timed_out = True
+    text = out + err
+    if output is not None:
+        output.write_text(text)
+    if timed_out:
+        with open(log, "a") as f:
+            f.write(f"\n{tool} killed after {timeout_s:g} s\n")
+        raise MapError(f"{tool} did not finish in {timeout_s:g} s and was killed (log {log})"
+                       + (f":\n{_tail(text)}" if text.strip() else ""))
+    return proc.returncode, text
+
+
+def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path,
+               timeout_s: float) -> tuple[str, Path, list[str]]:
     yosys = require_tool("yosys")
     route, comb = _comb_map(libset, workdir)
     netlist = workdir / f"{top}.mapped.v"
@@ -305,18 +323,24 @@ def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path) -> tu
         read_liberty="\n".join(f'read_liberty -lib "{_yosys_path(p)}"' for p in libset.paths),
         verilog=_yosys_path(verilog), top=top, liberty_args=_liberty_args(libset.paths),
         comb_map=comb, netlist=_yosys_path(netlist)))
-    # ABC's temporary folders and Yosys's merged-SCL cache (keyed by path, valid when newer
-    # than the files to the second) stay inside this run's folder.
-    tmp = workdir / "tmp"
-    shutil.rmtree(tmp, ignore_errors=True)
-    tmp.mkdir()
     log = workdir / "yosys.log"
-    proc = subprocess.run([yosys, "-q", "-l", str(log), "-s", str(script)], cwd=workdir,
-                          env={**os.environ, "TMPDIR": str(tmp)}, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    if proc.returncode != 0 or not netlist.is_file():
+    log.unlink(missing_ok=True)
+
+    # ABC's temporary folders and Yosys's merged-SCL cache (keyed by path, trusted when newer
+    # than the files to the second) go to a fresh short folder of this run's own.
+    try:
+        tmp = Path(tempfile.mkdtemp(prefix="nudge-map-", dir=SHORT_TMP))
+    except OSError as exc:
+        raise MapError(f"no temporary folder for yosys under {SHORT_TMP}: {exc}") from None
+    try:
+        code, out = run_tool("yosys", [yosys, "-q", "-l", str(log), "-s", str(script)], workdir,
+                              tool_env(tmp), log, timeout_s)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+
+    if code != 0 or not netlist.is_file():
         note = "" if route != ROUTE_NONE else "\n" + libset.missing_note()
-        raise MapError(f"yosys failed on {verilog.name} with {libset.label()} (exit {proc.returncode}, "
+        raise MapError(f"yosys failed on {verilog.name} with {libset.label()} (exit {code}, "
                        f"route {route}; log {log}):\n{_tail(out)}{note}")
     warnings = [ln.strip() for ln in out.splitlines() if "Warning" in ln]
     return route, netlist, warnings
@@ -334,23 +358,23 @@ def _section(text: str, start: str, end: str) -> str | None:
     return text[i + len(start):j] if i >= 0 and j >= 0 else None
 
 
-def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path) -> tuple[str, str, str]:
+def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path,
+             timeout_s: float) -> tuple[str, str, str]:
     sta = require_tool("sta")
     if not STA_SCRIPT.is_file():
         raise MapError(f"OpenSTA script not found: {STA_SCRIPT}")
     unit_ps = libset.time_unit_ps()
-    env = {**os.environ,
+    env = {**tool_env(),
            "MAP_LIBERTY": "\n".join(str(p) for p in libset.paths),
            "MAP_NETLIST": str(netlist), "MAP_TOP": top, "MAP_CLOCK": CLOCK,
            "MAP_PERIOD": format_number(PERIOD_PS / unit_ps)}
-    proc = subprocess.run([sta, "-no_init", "-exit", str(STA_SCRIPT)], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    (workdir / "sta.log").write_text(out)
-    where = f"OpenSTA on {netlist.name} with {libset.label()}"
+    log = workdir / "sta.log"
+    code, out = run_tool("sta", [sta, "-no_init", "-exit", str(STA_SCRIPT)], workdir, env, log,
+                          timeout_s, output=log)
+    where = f"OpenSTA on {netlist.name} with {libset.label()} (log {log})"
     bad = [ln for ln in out.splitlines() if "Warning" in ln or "Error" in ln]
-    if proc.returncode != 0 or bad:
-        raise MapError(f"{where}: exit {proc.returncode}"
+    if code != 0 or bad:
+        raise MapError(f"{where}: exit {code}"
                        + (", " + str(len(bad)) + " lines with Warning or Error" if bad else "")
                        + f":\n{_tail(out)}")
     m = _REGISTERS.search(out)
@@ -374,9 +398,11 @@ def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path) -> tupl
     return slacks[0], slacks[1], out
 
 
-def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path) -> MapResult:
+def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path,
+               timeout_s: float = TIMEOUT_S) -> MapResult:
     """Map `verilog` (top module `top`) onto the union of `libs` with Yosys, check that every
-    cell is a library cell, time it in OpenSTA; MapError (or ToolError) otherwise."""
+    cell is a library cell, time it in OpenSTA; MapError (or ToolError) otherwise. Each tool
+    run is bounded by timeout_s."""
     t0 = time.perf_counter()
     libs = [Path(p).resolve() for p in libs]
     verilog = Path(verilog).resolve()
@@ -387,14 +413,14 @@ def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path) -> MapR
     require_tool("sta")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    route, netlist, warnings = _run_yosys(libset, verilog, top, workdir)
+    route, netlist, warnings = _run_yosys(libset, verilog, top, workdir, timeout_s)
     where = f"{top} on {libset.label()} (route {route})"
     try:
         cells = check_netlist(netlist.read_text(), libset.cells, [c.name for c in libset.inverters], where)
     except MapError as exc:
         note = "\n" + libset.missing_note() if route == ROUTE_NONE else ""
         raise MapError(f"{exc}{note}", exc.stray) from None
-    setup, hold, report = _run_sta(libset, netlist, top, workdir)
+    setup, hold, report = _run_sta(libset, netlist, top, workdir, timeout_s)
     unit_ps = libset.time_unit_ps()
     return MapResult(libs=libs, top=top, route=route, cells=cells,
                      setup_slack_ps=float(setup) * unit_ps, hold_slack_ps=float(hold) * unit_ps,
@@ -402,7 +428,7 @@ def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path) -> MapR
                      seconds=time.perf_counter() - t0, yosys_warnings=warnings)
 
 
-# --- the command --------------------------------------------------------------------------
+# command
 
 def _line(res: MapResult) -> str:
     cells = ", ".join(f"{c} {n}" for c, n in res.cells.items())

@@ -182,7 +182,7 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
                f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
     deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
-                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", ntests=n, model_file=model_file,
+                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
                   ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
                   tmax=f"{TMAX_PS:g}", tstop=f"{edges[-1] + P:.4f}", measures="\n".join(measures))

@@ -16,7 +16,7 @@ from typing import Iterable
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.model import Attr, Complex, Group, Library, format_number, quote
 
-__all__ = ["OpError", "ARC_CLASSES", "merge", "rename_corner", "scale", "subset"]
+__all__ = ["OpError", "ARC_CLASSES", "check_name", "merge", "rename_corner", "scale", "subset"]
 
 
 class OpError(ValueError):
@@ -35,6 +35,20 @@ def _copy_shell(lib: Library, children: list) -> Library:
     """A deep copy of lib with only the given children."""
     shell = Library(lib.type, list(lib.args), list(children), lib.leading, lib.trailing)
     return shell.copy()
+
+
+_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.\-]*\Z")
+_NUMBER = re.compile(r"[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?\Z")
+
+
+def check_name(operation: str, name: str) -> None:
+    """OpError unless name can stand unquoted as a library or operating_conditions name: a letter,
+    digit or underscore, then letters, digits, '_', '.' or '-', and not a number."""
+    # OpenSTA reads library (1.0) as a library with an empty name, so numbers are refused too
+    if not isinstance(name, str) or not _NAME.match(name) or _NUMBER.match(name):
+        raise OpError(f"{operation}: {name!r} cannot be a library name: a name starts with a "
+                      f"letter, digit or '_', goes on with letters, digits, '_', '.' or '-', "
+                      f"and is not a number")
 
 
 # --- subset -----------------------------------------------------------------------
@@ -145,7 +159,22 @@ def _first_difference(a: Library, b: Library, k: int) -> str | None:
     return None
 
 
-def _same_template(a: Group, b: Group) -> bool:
+_COMPARED_GROUPS = ("operating_conditions", "normalized_driver_waveform")
+
+
+def _unmerged_group(first: Library, lib: Library, k: int) -> str | None:
+    """A library-level group of input k that no merge rule covers and that input 0 does not hold
+    with the same content (scaling_factors, wire_load and the like), as the OpError text."""
+    for g in lib.children:
+        if not isinstance(g, Group) or _is_cell(g) or _is_header_group(g) or g.type in _COMPARED_GROUPS:
+            continue
+        if not any(compare(g, have) == [] for have in first.groups(g.type)):
+            return (f"merge: {g.label()} of input {k} ({lib.name}) is not in input 0 ({first.name}) "
+                    f"with the same content, and no merge rule covers it")
+    return None
+
+
+def _same_content(a: Group, b: Group) -> bool:
     return a.type == b.type and compare(_unnamed(a), _unnamed(b)) == []
 
 
@@ -153,17 +182,37 @@ def _set_name(g: Group, name: str) -> None:
     g.args[0] = quote(name) if g.args[0].startswith('"') else name
 
 
-def _merge_templates(out: Library, lib: Library) -> dict[str, str]:
-    """Add lib's templates to out by content; returns {old name: new name} for lib's templates
-    that had to take another name."""
-    have = {t.name: t for t in out.children if _is_template(t)}
+# header group type: the attribute by which a cell names it
+_REFERENCES = {"type": "bus_type", "input_voltage": "input_voltage", "output_voltage": "output_voltage"}
+
+
+def _is_header_group(c) -> bool:
+    return _is_template(c) or (isinstance(c, Group) and c.type in _REFERENCES)
+
+
+def _insert_header_group(out: Library, group: Group, pick) -> None:
+    """Put group after the last header group that pick accepts, else after the last template or
+    referenced group, else before the first cell."""
+    spots = ([i for i, c in enumerate(out.children) if pick(c)]
+             or [i for i, c in enumerate(out.children) if _is_header_group(c)])
+    if spots:
+        at = spots[-1] + 1
+    else:
+        at = next((i for i, c in enumerate(out.children) if _is_cell(c)), len(out.children))
+    out.children.insert(at, group)
+
+
+def _merge_by_content(out: Library, lib: Library, pick) -> dict[str, str]:
+    """Add lib's header groups that pick accepts to out by content; returns {old name: new name}
+    for those that had to take another name."""
+    have = {t.name: t for t in out.children if pick(t)}
     renames = {}
-    for t in (c for c in lib.children if _is_template(c)):
-        if t.name in have and _same_template(have[t.name], t):
+    for t in (c for c in lib.children if pick(c)):
+        if t.name in have and _same_content(have[t.name], t):
             continue
         if t.name in have:
             k = 2
-            while f"{t.name}_{k}" in have and not _same_template(have[f"{t.name}_{k}"], t):
+            while f"{t.name}_{k}" in have and not _same_content(have[f"{t.name}_{k}"], t):
                 k += 1
             new = f"{t.name}_{k}"
             renames[t.name] = new
@@ -173,37 +222,34 @@ def _merge_templates(out: Library, lib: Library) -> dict[str, str]:
             new = t.name
         added = t.copy()
         _set_name(added, new)
-        last = max((i for i, c in enumerate(out.children) if _is_template(c)), default=None)
-        if last is None:
-            last = next((i for i, c in enumerate(out.children) if _is_cell(c)), len(out.children)) - 1
-        out.children.insert(last + 1, added)
+        _insert_header_group(out, added, pick)
         have[new] = added
     return renames
 
 
-_REFERENCED_GROUPS = ("input_voltage", "output_voltage")
-
-
-def _merge_referenced(out: Library, lib: Library, k: int) -> None:
-    """Add lib's input_voltage and output_voltage groups (pins name them) that out lacks; the
-    same name with other content is an OpError."""
-    for g in (c for c in lib.children if isinstance(c, Group) and c.type in _REFERENCED_GROUPS):
-        have = out.groups(g.type, g.name)
-        if have:
-            if diff := compare(have[0], g):
-                raise OpError(f"merge: {g.label()} differs: {diff[0]} (input 0 ({out.name}) "
-                              f"against input {k} ({lib.name}))")
-            continue
-        last = max((i for i, c in enumerate(out.children)
-                    if _is_template(c) or (isinstance(c, Group) and c.type in _REFERENCED_GROUPS)),
-                   default=-1)
-        out.children.insert(last + 1, g.copy())
+def _merge_referenced(out: Library, lib: Library) -> dict[str, dict[str, str]]:
+    """Add lib's type, input_voltage and output_voltage groups to out by content, each type of
+    group a name space of its own; returns {referring attribute: {old name: new name}}."""
+    renames = {}
+    for kind, attr in _REFERENCES.items():
+        pick = lambda c, kind=kind: isinstance(c, Group) and c.type == kind
+        if found := _merge_by_content(out, lib, pick):
+            renames[attr] = found
+    return renames
 
 
 def _rename_tables(cell: Group, renames: dict[str, str]) -> None:
     for g in cell.walk():
         if g.args and g.name in renames and g.complex("values", None) is not None:
             _set_name(g, renames[g.name])
+
+
+def _rename_references(cell: Group, renames: dict[str, dict[str, str]]) -> None:
+    for g in cell.walk():
+        for attr, names in renames.items():
+            old = g.attr(attr, None)
+            if old is not None and old in names:
+                g.set_attr(attr, names[old])
 
 
 _PIN_DIRECTIONS = ("input", "output", "inout")
@@ -235,13 +281,15 @@ def merge(libs: list[Library], name: str, date: str | None = None, comment: str 
     Templates (lu_table_template, power_lut_template, ...) merge by content: a name with the
     same content is kept once; a name that clashes with other content takes the first free
     NAME_2, NAME_3, ... (or the one that already holds that content), and the tables of the
-    cells from that input are rewritten to it. default_max_transition is the smallest of the
+    cells from that input are rewritten to it. The groups a cell names (type by bus_type,
+    input_voltage and output_voltage by the pin attributes of those names) merge the same way,
+    and the referring attributes are rewritten. default_max_transition is the smallest of the
     inputs; every input, output and inout pin of a cell whose library allowed more, and that
     has no max_transition of its own (or of its bus), gets max_transition equal to its
-    library's default_max_transition. input_voltage and output_voltage groups (pins name
-    them) that the first input lacks are added from the later inputs; the same name with other
-    content is an OpError. A cell in two inputs is an OpError naming the cell.
+    library's default_max_transition. A cell in two inputs is an OpError naming the cell, and so
+    is a name that Liberty cannot carry (check_name).
     """
+    check_name("merge", name)
     libs = list(libs)
     if not libs:
         raise OpError("merge: no input libraries")
@@ -255,6 +303,8 @@ def merge(libs: list[Library], name: str, date: str | None = None, comment: str 
             where[c.name] = k
     for k, lib in enumerate(libs[1:], 1):
         if found := _first_difference(libs[0], lib, k):
+            raise OpError(found)
+        if found := _unmerged_group(libs[0], lib, k):
             raise OpError(found)
 
     dmt = [lib.attr("default_max_transition", None) for lib in libs]
@@ -280,10 +330,11 @@ def merge(libs: list[Library], name: str, date: str | None = None, comment: str 
     for k, lib in enumerate(libs):
         cells = out.cells() if k == 0 else [c.copy() for c in lib.cells()]
         if k > 0:
-            renames = _merge_templates(out, lib)
-            _merge_referenced(out, lib, k)
+            renames = _merge_by_content(out, lib, _is_template)
+            references = _merge_referenced(out, lib)
             for c in cells:
                 _rename_tables(c, renames)
+                _rename_references(c, references)
             added_cells.extend(cells)
         if smallest is not None and float(dmt[k]) > float(dmt[smallest]):
             for c in cells:
@@ -313,12 +364,27 @@ ARC_CLASSES = {
 }
 
 
-def _scale_values(c: Complex, factor: float) -> None:
-    rows = []
+def _scale_values(c: Complex, factor: float, where: str) -> int:
+    """Multiply every value of c by factor in place; returns how many values changed."""
+    rows, changed = [], 0
     for arg in c.values():
-        rows.append(quote(", ".join(format_number(float(v) * factor)
-                                    for v in arg.replace(",", " ").split())))
+        row = []
+        for text in arg.replace(",", " ").split():
+            try:
+                value = float(text)
+            except ValueError:
+                raise OpError(f"scale: {where}: {text!r} is not a number") from None
+            new = value * factor
+            if not math.isfinite(new):
+                raise OpError(f"scale: {where}: {text} x {factor!r} overflows (no Liberty number "
+                              f"holds it)")
+            if new == 0 and value != 0:
+                raise OpError(f"scale: {where}: {text} x {factor!r} underflows to 0")
+            changed += new != value
+            row.append(format_number(new))
+        rows.append(quote(", ".join(row)))
     c.args = rows
+    return changed
 
 
 def scale(lib: Library, arc_class: str, factor: float) -> Library:
@@ -329,22 +395,40 @@ def scale(lib: Library, arc_class: str, factor: float) -> Library:
     min_pulse_width: rise_constraint and fall_constraint in timing groups whose timing_type
     starts with setup_, hold_, recovery_, removal_ or is min_pulse_width (non_seq_setup_* and
     non_seq_hold_* are not included); power: rise_power, fall_power and power in
-    internal_power groups. An unknown class is an OpError."""
+    internal_power groups.
+
+    OpError: an unknown class; a factor that is not a finite number above 0; a value that is
+    not a number, or whose product overflows or underflows to 0; a library with no table of
+    the class; and a scale that changes no value (factor 1, or tables of zeros only), because
+    an edit that changes nothing must not pass for one that did."""
     if arc_class not in ARC_CLASSES:
         raise OpError(f"scale: unknown arc class {arc_class!r}; the classes are {', '.join(ARC_CLASSES)}")
-    factor = float(factor)
-    if not math.isfinite(factor):
-        raise OpError(f"scale: factor {factor!r} is not a finite number")
+    try:
+        factor = float(factor)
+    except (TypeError, ValueError):
+        raise OpError(f"scale: factor {factor!r} is not a number") from None
+    if not math.isfinite(factor) or factor <= 0:
+        raise OpError(f"scale: factor {factor!r} must be a finite number above 0")
     parent_type, prefix, table_types = ARC_CLASSES[arc_class]
     out = lib.copy()
-    for g in out.walk():
-        if g.type != parent_type or not g.attr("timing_type", "").startswith(prefix):
-            continue
-        for t in g.groups():
-            if t.type in table_types:
-                values = t.complex("values", None)
+    tables = changed = 0
+    for top in out.groups():
+        for g in top.walk():
+            if g.type != parent_type or not g.attr("timing_type", "").startswith(prefix):
+                continue
+            for t in g.groups():
+                values = t.complex("values", None) if t.type in table_types else None
                 if values is not None:
-                    _scale_values(values, factor)
+                    tables += 1
+                    where = f"{top.label()} {g.type}({g.attr('related_pin', '')}) {t.type}"
+                    changed += _scale_values(values, factor, where)
+    if not tables:
+        kinds = ", ".join(sorted(table_types))
+        raise OpError(f"scale: {lib.label()} has no {arc_class} table ({kinds} in {parent_type} "
+                      f"groups{' of timing_type ' + prefix + '*' if prefix else ''}); nothing to scale")
+    if not changed:
+        raise OpError(f"scale: factor {factor!r} changes no value of the {tables} {arc_class} "
+                      f"tables of {lib.label()}")
     return out
 
 
@@ -352,7 +436,9 @@ def scale(lib: Library, arc_class: str, factor: float) -> Library:
 
 def rename_corner(lib: Library, name: str) -> Library:
     """Library name, the operating_conditions name and default_operating_conditions change
-    together, to `name`; nothing else changes."""
+    together, to `name`; nothing else changes. A name that Liberty cannot carry is an OpError
+    (check_name)."""
+    check_name("rename_corner", name)
     conds = lib.groups("operating_conditions")
     if len(conds) != 1:
         raise OpError(f"{lib.label()}: rename_corner needs one operating_conditions group, found {len(conds)}")

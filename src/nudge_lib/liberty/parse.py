@@ -4,7 +4,9 @@ recursive-descent parser over the token list.
 Statements: ``name : value ;``, ``name (args) ;``, ``name (args) { ... }``,
 ``define (...) ;`` and ``/* comments */`` (kept as Comment children where they
 stand between statements, dropped inside a statement). A backslash at the end
-of a line is a line continuation; inside a quoted string it is kept as read.
+of a line is a line continuation, inside a quoted string as well; there the
+backslash and the line end are taken out, as OpenSTA does, and the value
+holds the string without them.
 A semicolon may be left out only at a line end followed by another
 statement or a '}', as OpenSTA allows and some kit files need. A bus range
 in brackets (``pin (A[7:0])``) is one word. Any syntax error raises
@@ -53,7 +55,17 @@ _TOKEN = re.compile(r"""
   | (?P<bad>.)
 """, re.VERBOSE | re.DOTALL)
 
+_CONTINUATION = re.compile(r"\\\r?\n")
+
 _EOF = ("eof", "", -1)
+
+
+def _value(tok) -> str:
+    """Text of a word or string token; a string loses its backslash-newline continuations."""
+    text = tok[1]
+    if tok[0] == "str" and "\\" in text:
+        text = _CONTINUATION.sub("", text)
+    return text
 
 
 def _position(text: str, pos: int) -> tuple[int, int]:
@@ -158,7 +170,7 @@ class _Parser:
                 raise self.error(value[2] if value[0] != "eof" else self.end_of(tok),
                                  f"expected a value for {name}, found {self.show(value)}")
             self.end_statement(value)
-            return Attr(name, value[1])
+            return Attr(name, _value(value))
         if tok[1] == "(" and tok[0] == "punct":
             args, close = self.args(tok)
             j = self.peek()
@@ -177,7 +189,9 @@ class _Parser:
         while True:
             tok = self.next()
             kind, text, pos = tok
-            if kind in ("word", "str"):
+            if kind == "str":
+                args.append(_value(tok))
+            elif kind == "word":
                 args.append(text)
             elif kind == "punct" and text == ",":
                 continue

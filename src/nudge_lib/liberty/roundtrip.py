@@ -37,6 +37,7 @@ from typing import Callable
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.parse import read
 from nudge_lib.liberty.write import atomic_file, write
+from nudge_lib.map import MapError, run_tool, tool_env
 
 __all__ = ["Result", "roundtrip", "kit_files", "bench", "main"]
 
@@ -46,6 +47,7 @@ WRITE_TCL = REPO / "tcl" / "write_liberty.tcl"
 NLDM = "platforms/asap7/lib/NLDM"
 BENCH_FILE = "asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz"
 STA_TIMEOUT_S = 900
+STA_LOGS = Path(tempfile.gettempdir()) / "nudge-sta"
 MAKE_COMMAND = "python -m nudge_lib.liberty.roundtrip --all --bench --report reports/roundtrip.md"
 _BUNDLE_ERROR = "bundled ports not supported"
 _DATE_LINE = re.compile(r"^\s*date\s*:", re.IGNORECASE)
@@ -114,25 +116,27 @@ def _text_bytes(path: Path) -> int:
 
 def _sta(script: Path, env: dict[str, str], names: dict[str, str]) -> StaRun:
     """Run sta on a script; in its output each key of names (a path given to sta) is replaced
-    by its value (the file name)."""
+    by its value (the file name). The output also goes to a log in STA_LOGS, kept and named
+    where the run fails or times out."""
     sta = shutil.which("sta")
     if sta is None:
         return StaRun(None, [], 0.0, "OpenSTA 'sta' is not on PATH")
+    STA_LOGS.mkdir(parents=True, exist_ok=True)
+    fd, log = tempfile.mkstemp(prefix=f"{script.stem}-", suffix=".log", dir=STA_LOGS)
+    os.close(fd)
     t0 = time.perf_counter()
     try:
-        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                              env={**os.environ, **env}, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=STA_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        return StaRun(None, [], time.perf_counter() - t0,
-                      f"sta {script.name} did not finish in {STA_TIMEOUT_S} s")
+        code, out = run_tool("sta", [sta, "-no_init", "-no_splash", "-exit", str(script)], STA_LOGS,
+                              {**tool_env(), **env}, Path(log), STA_TIMEOUT_S, output=Path(log))
+    except MapError as e:
+        return StaRun(None, [], time.perf_counter() - t0, str(e).splitlines()[0])
     seconds = time.perf_counter() - t0
-    out = proc.stdout
+    if code == 0:
+        os.unlink(log)
     for path in sorted(names, key=len, reverse=True):
         out = out.replace(path, names[path])
-    error = "" if proc.returncode == 0 else f"sta {script.name} exit {proc.returncode}"
-    return StaRun(proc.returncode, out.splitlines(), seconds, error)
+    error = "" if code == 0 else f"sta {script.name} exit {code} (log {log})"
+    return StaRun(code, out.splitlines(), seconds, error)
 
 
 def sta_read(path: Path, name: str) -> StaRun:

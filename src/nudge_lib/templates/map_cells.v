@@ -1,6 +1,4 @@
-// nudge map, the NAND route: Yosys techmap rules from the internal gates that `abc -g NAND`
-// leaves onto the library's inverter and two-input NAND. Rendered by nudge_lib.map with
-// string.Template; cell and pin names come from the Liberty.
+// the gates of abc -g NAND onto the library's inverter and two-input NAND
 module \$$_NOT_ (input A, output Y);
   ${inv_cell} _TECHMAP_REPLACE_ (.${inv_a}(A), .${inv_y}(Y));
 endmodule

@@ -1,20 +1,19 @@
 * nudge-lib: ${cell} ${related_pin} -> ${pin} (${timing_type}, ${sense}), ${related_pin} slew ${slew_ps} ps, load ${load_ff} fF
-* Side state: ${state}; the other inputs are static. Two copies of the cell, each from its DC
-* operating point: in XFALL the related pin makes the edge (${in_fall}) that makes ${pin} fall, in XRISE
-* the edge (${in_rise}) that makes it rise, both with the library's driver waveform from ${t_edge} ps.
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
 .option klu
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
+* side state ${state}, other inputs static
 ${sources}
+* XFALL makes ${pin} fall and XRISE makes it rise
 XFALL ${ports_fall} ${cell}
 XRISE ${ports_rise} ${cell}
 CLOADFALL out_fall 0 ${load_ff}f
 CLOADRISE out_rise 0 ${load_ff}f
 .tran ${tstep}p ${tstop}p
-* Values before and after each measured edge: the output must be at the right rail.
+* output rails around each edge
 .meas tran v_before_fall FIND v(out_fall) AT=${t_edge}p
 .meas tran v_after_fall FIND v(out_fall) AT=${t_end}p
 .meas tran v_before_rise FIND v(out_rise) AT=${t_edge}p

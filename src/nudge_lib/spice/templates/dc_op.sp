@@ -1,5 +1,4 @@
 * nudge-lib: operating points of ${device} (${model}, l=${l}, nfin=${nfin}) at Vgs = ${vdd} V, ${temp} C
-* A second simulation for R3 and R5: drain currents at two low drain voltages and at VDD.
 .include "${model_file}"
 .temp ${temp}
 VD d 0 ${vd1}

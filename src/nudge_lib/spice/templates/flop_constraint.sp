@@ -1,12 +1,11 @@
 * nudge-lib: ${cell} ${pin} setup and hold against ${related_pin}, ${pin} slew ${slew_d} ps, ${related_pin} slew ${slew_clk} ps
-* ${ntests} tests of the data-to-clock offset, two clock cycles each: the first cycle sets the state,
-* the second is the test edge.
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
 .option klu
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
+* two clock cycles per test, the first sets the state
 ${sources}
 X1 ${ports} ${cell}
 CLOAD ${out} 0 ${load_ff}f

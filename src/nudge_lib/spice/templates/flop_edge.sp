@@ -1,17 +1,16 @@
 * nudge-lib: ${cell} ${related_pin} -> ${pin} (${timing_type}), ${related_pin} slew ${slew_ps} ps, load ${load_ff} fF
-* Three clock edges: the first sets the state; the data captured at the edges at ${t_fall} ps and ${t_rise} ps
-* make ${pin} fall and rise.
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
 .option klu
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
+* three clock edges, the first sets the state
 ${sources}
 X1 ${ports} ${cell}
 CLOAD ${pin} 0 ${load_ff}f
 .tran ${tstep}p ${tstop}p
-* Values before and after each measured edge: the output must take the new value.
+* output values around each edge
 .meas tran v_before_fall FIND v(${pin}) AT=${t_fall}p
 .meas tran v_after_fall FIND v(${pin}) AT=${t_fall_end}p
 .meas tran v_before_rise FIND v(${pin}) AT=${t_rise}p

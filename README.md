@@ -50,7 +50,11 @@ project. CI has 60 minutes, and the budget of the plan is 45 minutes on two core
 - `signoff`, the project's sign-off command. Its last line is the verdict: only `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending.
 
-Each wrapper checks that its tool is on PATH and stops with a named error if not.
+Each wrapper checks that its tool is on PATH and stops with a named error if not. Yosys and
+OpenSTA run with an environment built by the wrapper (TERM=xterm and a short TMPDIR, because the
+abc exchange of Yosys 0.69 stalls when TERM is unset or dumb and TMPDIR is long) and a time-out
+(300 s a run in `nudge map`, 900 s for a Liberty read in the round trip); a time-out is an error
+naming the tool and its log.
 
 ## Commands
 
@@ -58,7 +62,8 @@ Each wrapper checks that its tool is on PATH and stops with a named error if not
     nudge study ageing --cell DFFHQNx1_ASAP7_75t_R         R3/R5, emulation netlists, derate choice,
                                                           held-out and direction checks, aged Liberty
     nudge study ageing --cell ... --direction              the direction check (D3) alone
-    nudge ci                                              the CI sample, merged libraries, nudge map
+    nudge ci [--seed-library LIB]                         the CI sample, merged libraries, nudge map;
+                                                          LIB seeds the setup and hold searches
     nudge merge                                           merge the CI sample's per-cell Liberty
     nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
     nudge subset IN -o OUT --cells A,B                    the edit operations (architecture section 5);
@@ -116,4 +121,4 @@ library's inverter and NAND2 (src/nudge_lib/templates/map_cells.v).
     tests/                   tests; tests/cases (inputs the project writes), tests/faults (planted faults)
     libs/                    the written libraries (generated)
     reports/                 short reports, each naming the command and commit that made it
-    docs/review.md           the design review's findings and the test or run that answers each
+    doc/design_review.rst    the design reviews' findings, their fixes and the test or run covering each

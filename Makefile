@@ -1,5 +1,5 @@
-# nudge-lib. `make` sets up the virtual environment and runs the main job (the CI sample, fresh
-# and aged, with a summary table); `make test` runs the tests.
+# nudge-lib. `make` sets up the virtual environment and runs the main job (the whole written
+# library at tt, fresh and aged, with a summary table); `make test` runs the tests.
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -13,10 +13,14 @@ CI_CELLS := DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 # CI seeds each setup and hold search at the committed library's value (each confirmed by
 # simulation); `make` searches from scratch.
 SEED := --seed-library libs/tt/fresh/nudge_ci_tt.lib
+LEVELS := 5 10 20
 
-.PHONY: all venv test ci-build lib direction closed-forms signoff libs clean roundtrip-all
+.PHONY: all venv test ci-build lib direction closed-forms signoff signoff-all libs clean roundtrip-all
 all: $(PY)
-	$(NUDGE) ci
+	$(NUDGE) lib --corner tt
+	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
+	cp build/lib/all/fresh/tt/nudge_tt.lib libs/tt/fresh/
+	for level in $(LEVELS); do cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib libs/tt/hci$$level/; done
 
 $(PY):
 	$(PYTHON) -m venv $(VENV)
@@ -53,11 +57,28 @@ signoff:
 roundtrip-all: $(PY)
 	$(PY) -m nudge_lib.liberty.roundtrip --all --bench --report reports/roundtrip.md
 
-# Copy the CI sample's written libraries into libs/ (committed; [[rebuilt]] compares them).
+# Signoff of the whole written library, fresh and at each committed level, the fixed design mapped
+# and timed on each of those libraries, and the report of both.
+# signoff empties build/signoff/NAME on each run, so each level's folder is kept under its own name.
+signoff-all: $(PY)
+	set -o pipefail; status=0; \
+	signoff run signoff/seq.toml | tail -n 30 || status=1; \
+	for level in $(LEVELS); do \
+	  signoff run signoff/seq_aged.toml -D level=$$level | tail -n 30 || status=1; \
+	  rm -rf build/signoff/seq_aged-$$level && cp -r build/signoff/seq_aged build/signoff/seq_aged-$$level; \
+	done; \
+	$(NUDGE) map libs/tt/fresh/nudge_tt.lib $(foreach level,$(LEVELS),libs/tt/hci$(level)/nudge_tt_hci$(level).lib) \
+	    --workdir build/map-all > build/map-all.txt || status=1; \
+	$(PY) -m nudge_lib.signoff_report --corner tt --out reports/signoff-tt.md --map build/map-all.txt \
+	    build/signoff/seq $(foreach level,$(LEVELS),build/signoff/seq_aged-$(level)) || status=1; \
+	exit $$status
+
+# Copy the CI sample's libraries, which [[rebuilt]] compares, into libs/ (committed); `make all`
+# copies the whole library's.
 libs:
-	rm -rf libs/tt && mkdir -p libs/tt/fresh libs/tt/hci5 libs/tt/hci10 libs/tt/hci20
-	cp build/lib/ci/fresh/tt/*.lib libs/tt/fresh/
-	for level in 5 10 20; do cp build/lib/ci/$$level/tt/*.lib libs/tt/hci$$level/; done
+	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
+	cp build/lib/ci/fresh/tt/nudge_ci_tt.lib libs/tt/fresh/
+	for level in $(LEVELS); do cp build/lib/ci/$$level/tt/nudge_ci_tt_hci$$level.lib libs/tt/hci$$level/; done
 
 clean:
 	rm -rf build

@@ -28,9 +28,10 @@ Architecture plan
    * - D2 one cell at one corner a unit
      - 43,600 runs a corner for the whole library
      - medium
-     - `nudge char` ends by writing that cell's Liberty; the study and the merge work from it.
-       Unconditioned ``when`` groups come with SDFHx1 and ICGx2 (nudge:cells)
-     - `nudge ci`, tests/test_cli.py
+     - `nudge char` ends by writing that cell's Liberty; the study and the merge work from it. An
+       unconditioned setup or hold group is the worst of its ``when`` groups point by point, on a
+       grid they share, and costs no run
+     - `nudge lib`, tests/test_constraints.py ``test_searches_never_run_the_unconditioned_group``
    * - D3 direction check
      - a swapped edge or a PMOS resistor moves a table by less than 5% at 5%
      - high
@@ -200,9 +201,12 @@ Review of the register macro plan
    * - M2 full-swing pin capacitance fails the path gate
      - playback 15% faster than OpenSTA on the project's library
      - high
-     - not built yet (nudge:macro); the load point below the smallest input capacitance comes with
-       the cells of the whole library
-     - none yet
+     - load point built: delay and slew tables start at 0.36 fF where the kit's template starts
+       above it, and every written input capacitance must lie at or above the first load. The
+       capacitance that times the driver is not built yet (nudge:macro)
+     - tests/test_char.py ``test_first_load_at_the_floor_where_the_kit_starts_above_it``,
+       ``test_input_capacitance_at_or_above_the_first_load``; planted fault ``cap_half``
+       (signoff/ci.toml)
    * - M3 the aged macro gate cannot see the derate
      - a 20% library holding fresh tables passes a 10% path gate
      - high

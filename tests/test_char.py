@@ -173,3 +173,65 @@ def test_capacitance_from_the_pin_charge_by_hand():
     rise, fall = caps.cap_values(hdr.project_header("tt"), {"measures": {"q_rise": -0.35e-15, "q_fall": 0.35e-15}})
     assert abs(rise - 0.5e-15) < 1e-24
     assert abs(fall - 0.5e-15) < 1e-24
+
+
+LOAD_FLOOR_LIB = """library (t) {
+  lu_table_template (d) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10");
+    index_2 ("0.36, 0.72");
+  }
+  cell (X) {
+    pin (A) {
+      direction : input;
+      capacitance : %s;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_fall (d) {
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("cap, fails", [("0.36", False), ("0.3599", True), ("0.5", False)])
+def test_input_capacitance_at_or_above_the_first_load(cap, fails):
+    from nudge_lib import build
+    from nudge_lib.liberty.parse import parse_text
+    assert bool(build.load_floor_fails(parse_text(LOAD_FLOOR_LIB % cap))) is fails
+
+
+def test_first_load_at_the_floor_where_the_kit_starts_above_it():
+    from nudge_lib import header as hdr
+    from nudge_lib import kit
+    from nudge_lib.char import plan
+    head = hdr.project_header("tt")
+    for cell, first in (("INVx1_ASAP7_75t_R", [0.36, 0.72]), ("NAND2xp5_ASAP7_75t_R", [0.36, 0.72])):
+        iface = hdr.cell_interface("tt", cell)
+        arc = plan.plan_arcs(cell, iface, kit.cell_ports(cell))[0]
+        _, loads = plan._template_index(head, iface, arc)
+        assert loads[:2] == first and len(loads) == (8 if cell.startswith("INV") else 7)
+
+
+def test_one_dimensional_table_is_written_as_one_row():
+    from nudge_lib.char import libwrite
+    from nudge_lib.liberty.model import Library
+    from nudge_lib.liberty.parse import parse_text
+    from nudge_lib.liberty.table import Table
+    from nudge_lib.liberty.write import dumps
+    g = libwrite.table_group("rise_constraint", "mpw_constraint_template_7x7", [5, 10, 20], None,
+                             [[19.36, 20.47, 25.14]])
+    assert g.complex("index_2", None) is None
+    lib = Library("library", ["t"])
+    lib.children.append(g)
+    text = dumps(lib)
+    assert text.count('"19.36, 20.47, 25.14"') == 1 and "index_2" not in text
+    t = Table.of(parse_text(text).groups("rise_constraint")[0])
+    assert t.index_2 is None and t.values.ravel().tolist() == [19.36, 20.47, 25.14]

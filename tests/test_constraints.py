@@ -189,17 +189,16 @@ def test_start_grid_from_a_committed_table():
         cs.start_grid({"index_1": [5.0, 20.0, 320.0], "index_2": cs.GRID})
 
 
-class _ConstraintArc:
-    def __init__(self, timing_type):
-        self.cell, self.pin, self.related_pin, self.timing_type = CELL, "D", "CLK", timing_type
-        self.key = f"{CELL}/D/CLK/{timing_type}"
-        self.tables = ("rise_constraint", "fall_constraint")
+def _constraint_arc(timing_type, when=None, side=None, variants=()):
+    """A constraint arc with no clock-edge arc behind it (searches here never run ngspice)."""
+    return cs.ConstraintArc(CELL, "D", "CLK", timing_type, "QN", {0: 1, 1: 0}, None, [], None, None,
+                            when, dict(side or {}), list(variants))
 
 
 def test_seeded_tables_keep_the_committed_grid_and_values():
     """Every point of a committed grid is searched at its value in the first wave; where the
     between-point probes hold, the grid stays as committed."""
-    arc = _ConstraintArc("setup_rising")
+    arc = _constraint_arc("setup_rising")
     idx1, idx2 = [5.0, 20.0, 80.0, 200.0, 320.0], cs.GRID
 
     def truth(a, kind, point):
@@ -215,3 +214,83 @@ def test_seeded_tables_keep_the_committed_grid_and_values():
     for k in arc.tables:
         assert rec["tables"][k] == committed[("D", "CLK", "setup_rising")]["tables"][k]
     assert searcher.runs == 2              # one wave of searches, one of probes
+
+
+SCAN = "SDFHx1_ASAP7_75t_R"
+
+
+def scan_arcs():
+    from nudge_lib.char import plan
+    iface = hdr.cell_interface("tt", SCAN)
+    ports = kit.cell_ports(SCAN)
+    edges = plan.plan_arcs(SCAN, iface, ports)
+    return edges, cs.plan_constraint_arcs(SCAN, iface, ports, edges)
+
+
+def test_scan_flop_side_states_against_its_next_state_by_hand():
+    # next IQN = !(SE ? SI : D) and QN = IQN: QN falls where the selected input is 1
+    edges, _ = scan_arcs()
+    (edge,) = edges
+    falls = {(s["D"], s["SE"], s["SI"]) for s in edge.fall_states}
+    rises = {(s["D"], s["SE"], s["SI"]) for s in edge.rise_states}
+    assert falls == {(1, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 1)}
+    assert rises == {(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 1, 0)}
+    assert cs.captured_states(edge, "D") == [{"SE": 0, "SI": 0}, {"SE": 0, "SI": 1}]
+    assert cs.captured_states(edge, "SE") == [{"D": 0, "SI": 1}, {"D": 1, "SI": 0}]
+    assert cs.captured_states(edge, "SI") == [{"D": 0, "SE": 1}, {"D": 1, "SE": 1}]
+
+
+def test_when_groups_run_only_their_state_and_the_unconditioned_is_derived():
+    _, arcs = scan_arcs()
+    by_key = {a.record_key: a for a in arcs}
+    d = by_key[("D", "CLK", "setup_rising", "(!SE * SI)")]
+    assert d.side == {"SE": 0, "SI": 1} and d.out_of == {0: 1, 1: 0} and not d.variants
+    se = by_key[("SE", "CLK", "hold_rising", "(D * !SI)")]
+    assert se.side == {"D": 1, "SI": 0} and se.out_of == {0: 0, 1: 1}
+    whole = by_key[("SI", "CLK", "setup_rising")]
+    assert whole.side == {} and {v.when for v in whole.variants} == {"(D * SE)", "(!D * SE)"}
+    assert len(arcs) == 18 and sum(1 for a in arcs if not a.variants) == 12
+    # the deck of a when group holds the other inputs at its state, and nothing else
+    head = hdr.project_header("tt")
+    job, _ = cs.constraint_job(head, [(d, "rise_constraint", 5.0)], 20.0, 20.0, 0.72, "cell.sp", "",
+                               str(kit.model_path("tt")))
+    assert "VSE SE 0 0\n" in job.deck and "VSI SI 0 0.7\n" in job.deck and "VD D 0 PWL(" in job.deck
+    with pytest.raises(cs.SearchError, match="state of the other inputs"):
+        cs.constraint_job(head, [(d, "rise_constraint", 5.0),
+                                 (by_key[("D", "CLK", "setup_rising", "(!SE * !SI)")], "rise_constraint", 5.0)],
+                          20.0, 20.0, 0.72, "cell.sp", "", str(kit.model_path("tt")))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unconditioned_constraint_is_the_worst_of_its_variants(order):
+    a = [[1.0, -4.0], [3.5, 2.0]]
+    b = [[2.0, -5.0], [3.0, None]]
+    pair = [a, b] if order == 0 else [b, a]
+    assert cs.worst_of(pair) == [[2.0, -4.0], [3.5, None]]
+
+
+def test_searches_never_run_the_unconditioned_group():
+    seen = []
+
+    class Record(_Truth):
+        def test_rows(self, items, offsets_per_item, load):
+            seen.extend((arc.when, tuple(sorted(arc.side.items()))) for arc, _, _ in items)
+            return super().test_rows(items, offsets_per_item, load)
+
+    v1 = _constraint_arc("setup_rising", "(!SE * SI)", {"SE": 0, "SI": 1})
+    v2 = _constraint_arc("setup_rising", "(!SE * !SI)", {"SE": 0, "SI": 0})
+    whole = _constraint_arc("setup_rising", variants=[v1, v2])
+    shift = {v1.when: 1.0, v2.when: 3.0}
+
+    def truth(arc, kind, point):
+        return 0.05 * point[0] - 0.03 * point[1] + shift[arc.when]
+
+    recs = cs.characterise_constraints([v1, v2, whole], Record(truth), 0.72)
+    assert {w for w, _ in seen} == {v1.when, v2.when}
+    assert set(seen) == {(v1.when, (("SE", 0), ("SI", 1))), (v2.when, (("SE", 0), ("SI", 0)))}
+    rec = {tuple(r["key"]): r for r in recs}
+    grid_of = {k: (r["index_1"], r["index_2"]) for k, r in rec.items()}
+    assert len(set(map(str, grid_of.values()))) == 1
+    worst = rec[("D", "CLK", "setup_rising")]
+    assert worst["tables"]["rise_constraint"] == rec[("D", "CLK", "setup_rising", v2.when)]["tables"]["rise_constraint"]
+    assert worst["worst_of"] == ["D/CLK/setup_rising/(!SE * SI)", "D/CLK/setup_rising/(!SE * !SI)"]

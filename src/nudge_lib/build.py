@@ -19,7 +19,7 @@ import numpy as np
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.ageing import derate, study
-from nudge_lib.char import constraints, libwrite, plan
+from nudge_lib.char import constraints, libwrite, plan, pulse
 from nudge_lib.liberty import parse
 from nudge_lib.liberty import write as libwriter
 from nudge_lib.liberty.model import Comment
@@ -54,15 +54,20 @@ def _paths(build: Path, corner: str, cell: str) -> dict[str, Path]:
 
 
 def fresh_arcs(record: dict, part: str = "arcs") -> dict:
-    """Arcs of a characterisation record (part "arcs": delay arcs; "constraints": setup and hold)
-    that were not left out, keyed for libwrite."""
+    """Arcs of a characterisation record (part "arcs": delay arcs; "constraints": setup and hold;
+    "pulses": min_pulse_width) that were not left out, keyed for libwrite."""
     out = {}
     for a in record.get(part, []):
         if a["left_out"]:
             continue
         out[tuple(a["key"])] = {"template": a["template"], "index_1": a["index_1"],
-                                "index_2": a["index_2"], "tables": a["tables"]}
+                                "index_2": a.get("index_2"), "tables": a["tables"]}
     return out
+
+
+def timing_arcs(record: dict) -> dict:
+    """Every timing group of the fresh cell: delay arcs, setup and hold, min_pulse_width."""
+    return fresh_arcs(record) | fresh_arcs(record, "constraints") | fresh_arcs(record, "pulses")
 
 
 def cell_lib(corner: str, cell: str, arcs: dict, caps: dict, name: str, comment: str):
@@ -82,7 +87,7 @@ def fresh_left_out(record: dict) -> dict[str, str]:
     """Every table of the cell that missed (a failed run, the between-point target, a search),
     keyed by arc; any one leaves the whole cell out at that corner (second review, case 5)."""
     out = dict(record.get("left_out", {}))
-    for part in ("arcs", "constraints"):
+    for part in ("arcs", "constraints", "pulses"):
         for a in record.get(part, []):
             if a["left_out"]:
                 out.setdefault("/".join(a["key"]), a["left_out"])
@@ -93,8 +98,10 @@ def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None =
     """The fresh Liberty of one cell; seed_library, a written library holding the cell, seeds its
     constraint searches (each value confirmed by simulation, constraints.characterise_constraints)."""
     paths = _paths(run.build, corner, cell)
-    committed = constraints.committed_tables(parse.read(seed_library), cell) if seed_library else None
-    res = plan.characterise(cell, corner, run, committed=committed)
+    seeds = parse.read(seed_library) if seed_library else None
+    res = plan.characterise(cell, corner, run,
+                            committed=constraints.committed_tables(seeds, cell) if seeds else None,
+                            committed_pulses=pulse.committed_tables(seeds, cell) if seeds else None)
     record = res.as_dict()
     record["ngspice_started"] = run.count
     record["cell_left_out"] = fresh_left_out(record)
@@ -104,7 +111,7 @@ def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None =
     if record["cell_left_out"]:
         return record
     caps = {k: tuple(v) for k, v in record["caps"].items()}
-    write_cell_lib(corner, cell, fresh_arcs(record) | fresh_arcs(record, "constraints"), caps, paths["fresh_lib"],
+    write_cell_lib(corner, cell, timing_arcs(record), caps, paths["fresh_lib"],
                    f"nudge_{cell}_{corner}",
                    f"{cell} at {corner}, characterised in ngspice by {GENERATOR}, commit {commit()}; "
                    f"generated file")
@@ -263,7 +270,7 @@ def aged_arcs(fresh: dict, age: dict, level: float) -> dict:
         key = tuple(a["key"])
         tables = derate.derate_tables(arcs[key], a["sens"], level, a["derates"])
         out[key] = dict(arcs[key], tables={k: v.tolist() for k, v in tables.items()})
-    return out | fresh_arcs(fresh, "constraints")
+    return out | fresh_arcs(fresh, "constraints") | fresh_arcs(fresh, "pulses")
 
 
 class ReadbackError(RuntimeError):
@@ -287,7 +294,8 @@ def readback_fails(lib, records: dict, level: float) -> list[str]:
         seen = set()
         for pin in group.groups("pin"):
             for t in pin.groups("timing"):
-                key = (pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"))
+                key = libwrite.timing_key(pin.name, t.attr("related_pin"),
+                                          t.attr("timing_type", "combinational"), t.attr("when", None))
                 if key not in want:
                     fails.append(f"{cell}/{'/'.join(key)}: a timing group that was not judged")
                     continue
@@ -297,6 +305,8 @@ def readback_fails(lib, records: dict, level: float) -> list[str]:
                     seen.add((key, table.type))
                     got = Table.of(table, lib).values
                     expected = np.asarray(want[key]["tables"][table.type], float)
+                    if want[key].get("index_2") is None:           # 1-D: one row in the record
+                        got, expected = got.ravel(), expected.ravel()
                     if got.shape != expected.shape:
                         fails.append(f"{cell}/{'/'.join(key)} {table.type}: shape {got.shape}, judged {expected.shape}")
                         continue
@@ -314,7 +324,7 @@ def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[d
     seeded at the written value ± 3 ps, with the aged delay run as the long-margin reference."""
     head = hdr.project_header(corner)
     ports = kit.cell_ports(cell)
-    c_arcs = {(a.pin, a.related_pin, a.timing_type): a
+    c_arcs = {a.record_key: a
               for a in constraints.plan_constraint_arcs(cell, iface, ports, list(edge_arcs.values()))}
     model_file = str(kit.model_path(corner))
     searchers = {level: constraints.Searcher(head, run, plan.NETLIST_NAME, emul[level], model_file,
@@ -324,14 +334,45 @@ def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[d
     return study.constraint_held_out(searchers, c_arcs, records, fresh["constraint_load"])
 
 
-def merged_path(build: Path, corner: str, level: float | None) -> Path:
+class LoadFloorError(RuntimeError):
+    """A written input capacitance below the first load of the library's delay tables."""
+
+
+def load_floor_fails(lib) -> list[str]:
+    """Input pins whose capacitance lies below the largest first load of the library's delay and
+    slew tables, so a stage driving them would be timed by extrapolation (plan.LOAD_FLOOR_FF)."""
+    firsts = [Table.of(g, lib).index_2[0] for cell in lib.cells() for pin in cell.groups("pin")
+              for t in pin.groups("timing") for g in t.groups()
+              if g.type in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    if not firsts:
+        return []
+    floor = max(firsts)
+    fails = []
+    for cell in lib.cells():
+        for pin in cell.groups("pin"):
+            if pin.attr("direction", None) != "input":
+                continue
+            for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                value = pin.attr(attr, None)
+                if value is not None and float(value) < floor:
+                    fails.append(f"{cell.name}/{pin.name} {attr} {float(value):g} below the first load "
+                                 f"{floor:g} of a delay table")
+    return fails
+
+
+# merged libraries: the CI sample (nudge_ci_tt.lib under build/lib/ci) and the whole written
+# library (nudge_tt.lib under build/lib/all)
+SAMPLES = {"ci": ("nudge_ci", "nudge-lib CI library"), "all": ("nudge", "nudge-lib library")}
+
+
+def merged_path(build: Path, corner: str, level: float | None, sample: str = "ci") -> Path:
     tag = "fresh" if level is None else study.level_name(level)
-    name = f"nudge_ci_{corner}" + ("" if level is None else f"_hci{tag}")
-    return build / "lib" / "ci" / tag / corner / f"{name}.lib"
+    name = f"{SAMPLES[sample][0]}_{corner}" + ("" if level is None else f"_hci{tag}")
+    return build / "lib" / sample / tag / corner / f"{name}.lib"
 
 
-def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
-    """One CI library per corner and level from the per-cell files, by merge (architecture
+def merge_ci(cells: list[str], corner: str, build: Path, sample: str = "ci") -> list[Path]:
+    """One library per corner and level from the per-cell files, by merge (architecture
     section 5); a cell whose file is missing at a level (left out) is named in the comment. Each
     aged library is read back after writing (readback_fails)."""
     from nudge_lib.liberty.ops import merge
@@ -341,7 +382,7 @@ def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
         folder = build / "lib" / ("fresh" if level is None else f"aged/{study.level_name(level)}") / corner
         present = [c for c in cells if (folder / f"{c}.lib").exists()]
         missing = [c for c in cells if c not in present]
-        path = merged_path(build, corner, level)
+        path = merged_path(build, corner, level, sample)
         path.unlink(missing_ok=True)
         if not present:
             continue
@@ -351,7 +392,7 @@ def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
                 f"hot-carrier aged at dR3/R3 = {study.level_name(level)}%: the degradation is emulated "
                 f"(a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a "
                 f"measured aged device; only the output stage is aged)")
-        comment = (f"nudge-lib CI library at {corner}, {what}; cells {', '.join(present)}"
+        comment = (f"{SAMPLES[sample][1]} at {corner}, {what}; cells {', '.join(present)}"
                    + (f"; left out: {', '.join(missing)}" if missing else "")
                    + f"; merged by {GENERATOR}, commit {commit()}; generated file")
         lib = merge(libs, name, comment=comment)
@@ -359,6 +400,9 @@ def merge_ci(cells: list[str], corner: str, build: Path) -> list[Path]:
         lib.leading = [lib.leading[0], Comment(" " + comment + " ")]   # the kit licence, then ours
         path.parent.mkdir(parents=True, exist_ok=True)
         libwriter.write(lib, path)
+        if level is None and (fails := load_floor_fails(lib)):
+            path.unlink()
+            raise LoadFloorError(f"{path}: " + "; ".join(fails[:4]))
         if level is not None:
             records = {c: tuple(json.loads((build / part / corner / f"{c}.json").read_text())
                                 for part in ("char", "age")) for c in present}

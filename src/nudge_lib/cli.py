@@ -1,22 +1,4 @@
-"""The `nudge` command.
-
-    nudge char  --cell CELL [--corner tt]           fresh Liberty of one cell at one corner
-    nudge study ageing --cell CELL [--corner tt] [--direction]
-                                                   R3/R5, emulation netlists, derate choice,
-                                                   held-out and direction checks, aged Liberty
-    nudge ci                                       the CI sample: char and study of every cell in it
-    nudge merge                                    one CI library per level from the per-cell files
-    nudge map LIB [LIB ...] [--merged]             map the fixed small design and time it in OpenSTA
-
-Edit operations (architecture section 5); each reads Liberty files and writes one, and writes
-nothing on any error:
-
-    nudge subset IN -o OUT --cells A,B             only the named cells, header unchanged
-    nudge merge -o OUT --name NAME IN [IN ...]     the cells of all inputs in one library
-    nudge scale IN -o OUT --class CLASS --factor F every table of one arc class times F
-    nudge rename-corner IN -o OUT --name NAME      library, operating_conditions and
-                                                   default_operating_conditions renamed
-"""
+"""The `nudge` command: characterisation, the ageing study, the library builds and the Liberty edit operations."""
 from __future__ import annotations
 
 import argparse
@@ -34,6 +16,10 @@ from nudge_lib.liberty.write import write
 from nudge_lib.spice.run import SpiceError, ToolError
 
 CI_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
+# the written library: every cell characterised so far (the rest of the macro's cells stand on
+# signoff/pending)
+LIBRARY_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
+                 "NAND2xp5_ASAP7_75t_R")
 CI_CORNER = "tt"
 
 
@@ -136,7 +122,10 @@ def listing_mismatch(cells, left_out: dict[str, str], pending: dict[str, str]) -
     return out
 
 
-def cmd_ci(args) -> int:
+def build_cells(args, cells, corner: str, sample: str, command: str, report_name: str) -> int:
+    """Fresh and aged Liberty of each cell (one cell at one corner a unit, the cells side by side
+    on one pool), one merged library per level, `nudge map` on each, the ageing report, and the
+    left-out cells against signoff/pending (design review D8)."""
     kit.check_kit(args.kit)
     t0 = time.time()
     run = build.runner(args.build, args.jobs)
@@ -145,16 +134,15 @@ def cmd_ci(args) -> int:
     left_out: dict[str, str] = {}
 
     def unit(cell):
-        rec = build.build_fresh(cell, CI_CORNER, run, args.seed_library)
-        return rec, build.build_aged(cell, CI_CORNER, run)
+        rec = build.build_fresh(cell, corner, run, args.seed_library)
+        return rec, build.build_aged(cell, corner, run)
 
-    # the cells run side by side, sharing the runner's pool
-    with ThreadPoolExecutor(len(CI_CELLS)) as pool:
-        done = list(pool.map(unit, CI_CELLS))
+    with ThreadPoolExecutor(len(cells)) as pool:
+        done = list(pool.map(unit, cells))
     for rec, aged in done:
         lines += _summary_fresh(rec) + _summary_aged(aged)
         left_out |= left_out_rows(rec, aged)
-    merged = build.merge_ci(list(CI_CELLS), CI_CORNER, Path(args.build))
+    merged = build.merge_ci(list(cells), corner, Path(args.build), sample)
     from nudge_lib import map as mapper
     for path in merged:
         try:
@@ -166,21 +154,31 @@ def cmd_ci(args) -> int:
             status |= 1
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
                "workers": run.workers}
-    (Path(args.build) / "ci-summary.json").write_text(json.dumps(summary))
-    (Path(args.build) / "left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
+    (Path(args.build) / f"{sample}-summary.json").write_text(json.dumps(summary))
+    (Path(args.build) / f"{sample}-left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
     summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]
-    path = Path(args.build) / "reports" / f"ageing-{CI_CELLS[0].split('_')[0]}-{CI_CORNER}.md"
+    path = Path(args.build) / "reports" / report_name
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report.ageing_report(Path(args.build), list(CI_CELLS), CI_CORNER, "nudge ci", summary))
-    print("nudge ci: what was written and left out")
+    path.write_text(report.ageing_report(Path(args.build), list(cells), corner, command, summary))
+    print(f"{command}: what was written and left out")
     print("\n".join(lines))
-    mismatch = listing_mismatch(CI_CELLS, left_out, pending_rows(Path(args.pending)))
+    mismatch = listing_mismatch(cells, left_out, pending_rows(Path(args.pending)))
     for m in mismatch:
-        print(f"nudge ci: {m}")
+        print(f"{command}: {m}")
     status |= 1 if mismatch else 0
-    print(f"nudge ci: {run.count} ngspice runs started, {run.reused} results read from the store, "
+    print(f"{command}: {run.count} ngspice runs started, {run.reused} results read from the store, "
           f"{summary['seconds']:.0f} s")
     return status
+
+
+def cmd_ci(args) -> int:
+    return build_cells(args, CI_CELLS, CI_CORNER, "ci", "nudge ci",
+                       f"ageing-{CI_CELLS[0].split('_')[0]}-{CI_CORNER}.md")
+
+
+def cmd_lib(args) -> int:
+    kit.check_corner(args.corner)
+    return build_cells(args, LIBRARY_CELLS, args.corner, "all", "nudge lib", f"ageing-library-{args.corner}.md")
 
 
 def _written(lib, path: str, what: str) -> int:
@@ -245,6 +243,15 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
                     help="a written library whose setup and hold tables seed the searches")
     ci.set_defaults(func=cmd_ci)
+    lb = sub.add_parser("lib", help="the whole written library at one corner")
+    lb.add_argument("--corner", default="tt")
+    lb.add_argument("--kit", default="asap7")
+    lb.add_argument("--build", default="build")
+    lb.add_argument("--jobs", type=int, default=None)
+    lb.add_argument("--pending", default="signoff/pending", help="the list of open rows")
+    lb.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
+                    help="a written library whose constraint tables seed the searches")
+    lb.set_defaults(func=cmd_lib)
     mg = sub.add_parser("merge", help="merge Liberty files into one (with no -o: merge the CI "
                                       "sample's per-cell Liberty into one library per level)")
     mg.add_argument("inputs", nargs="*", metavar="IN", help="Liberty files to merge")
@@ -283,7 +290,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.func(args)
     except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError, build.ReadbackError,
-            derate.DerateError, quasistatic.RampError) as e:
+            build.LoadFloorError, derate.DerateError, quasistatic.RampError) as e:
         print(f"nudge: error: {e}", file=sys.stderr)
         return 2
     except SpiceError as e:

@@ -96,16 +96,35 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
             continue
         start = ("each point searched at the committed library's value ± 1 ps" if c.get("seeded")
                  else "searched from the start grid")
+        if c.get("worst_of"):
+            start = f"the worst of {' and '.join(c['worst_of'])} at each point, no run of its own"
+        elif c.get("side"):
+            start += ", the other inputs at " + ", ".join(f"{p} = {v}" for p, v in sorted(c["side"].items()))
         widened = c.get("widened", {})
         out.append(f"- {key}: {len(c['index_1'])}×{len(c['index_2'])} grid ({c['template']} variables; "
                    f"bench load {fresh['constraint_load']:g} fF), {start}, splits {c['splits'][0]} and "
                    f"{c['splits'][1]}, search steps {', '.join(f'{k} {n}' for k, n in c['steps'].items())}"
+                   + (f" ({max(c['steps'].values()) / (len(c['index_1']) * len(c['index_2'])):.1f} runs a value "
+                      f"at most; goal 7)" if not c.get("worst_of") else "")
                    + (f", brackets widened {', '.join(f'{k} {n}' for k, n in widened.items())}" if widened else "")
                    + ".")
         for kind, rows in c["tables"].items():
             out.append(f"  - {kind} (ps), D slew rows {', '.join(f'{v:g}' for v in c['index_1'])} ps, "
                        f"CLK slew columns {', '.join(f'{v:g}' for v in c['index_2'])} ps: "
                        + "; ".join(", ".join(f"{v:.2f}" for v in r) for r in rows))
+    for c in fresh.get("pulses", []):
+        key = "/".join(c["key"])
+        if c["left_out"]:
+            out.append(f"- {key}: left out: {c['left_out']}")
+            continue
+        start = "each slew searched at the committed library's value ± 1 ps" if c.get("seeded") else \
+            "searched from the template's index"
+        out.append(f"- {key}: {len(c['index_1'])} CLK slews, {start}, splits {c['splits'][0]}, search steps "
+                   f"{', '.join(f'{k} {n}' for k, n in c['steps'].items())}, over the data states "
+                   f"{'; '.join(', '.join(f'{p} = {v}' for p, v in sorted(st.items())) for st in c.get('states', []))}.")
+        for kind, rows in c["tables"].items():
+            out.append(f"  - {kind} (ps), CLK slews {', '.join(f'{v:g}' for v in c['index_1'])} ps: "
+                       + ", ".join(f"{v:.2f}" for v in rows[0]))
     if age.get("constraints"):
         out += ["", "### Aged setup and hold (design review D12)", "",
                 f"Searches on the emulation netlist at {', '.join(study.level_name(l) + '%' for l in study.HELD_OUT_LEVELS)}, "

@@ -510,6 +510,8 @@ def constraint_held_out(searchers: dict, c_arcs: dict, records: list[dict], load
     for level, searcher in searchers.items():
         items, seeds, meta = [], [], []
         for rec in records:
+            if rec.get("worst_of"):
+                continue                     # the worst of its when groups, each searched here
             arc = c_arcs[tuple(rec["key"])]
             for kind in arc.tables:
                 table = np.asarray(rec["tables"][kind], float)

@@ -18,11 +18,15 @@ end is written. A bracket that holds at neither end is moved outward, and counts
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import dataclasses
+import itertools
+from dataclasses import dataclass, field
 
 import numpy as np
 
+from nudge_lib.char import libwrite
 from nudge_lib.char.arcs import EdgeArc, _edge, point_values, pwl
+from nudge_lib.liberty.expr import evaluate
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render, template
 
@@ -35,7 +39,7 @@ LATER_TESTS = 8           # offsets inside the fail-pass interval in each later 
 RESOLUTION = 0.25         # ps
 MAX_STEPS = 16            # runs per search
 PROBE = 1.0               # ps, between-point probes at the interpolated value ± PROBE
-BENCH_LOAD_INDEX = 0      # the bench load: the first load index of the clock-edge arc's table
+BENCH_LOAD_INDEX = 0      # the bench load: the first load of the kit's table of the clock-edge arc
 SETTLE_PS = 250.0
 # Largest time step (ps). Measured on a hold deck (slew 80/5 ps, nine offsets): CLK->QN within
 # 0.6 ps of a 1 ps step everywhere and the same pass and fail at every offset, in half the time;
@@ -61,11 +65,23 @@ class ConstraintArc:
     ports: list[str]
     clk_waveform: str | None
     d_waveform: str | None
+    when: str | None = None
+    side: dict = field(default_factory=dict)      # the other data inputs, held through the test
+    variants: list = field(default_factory=list)  # an unconditioned group: the when groups it is the worst of
     tables = ("rise_constraint", "fall_constraint")
 
     @property
     def key(self) -> str:
-        return f"{self.cell}/{self.pin}/{self.related_pin}/{self.timing_type}"
+        return "/".join((self.cell, *self.record_key))
+
+    @property
+    def record_key(self) -> tuple:
+        return libwrite.timing_key(self.pin, self.related_pin, self.timing_type, self.when)
+
+    @property
+    def family(self) -> tuple:
+        """The groups of one pin and timing_type share one grid (the worst of them is taken point by point)."""
+        return (self.pin, self.related_pin, self.timing_type)
 
     @property
     def is_setup(self) -> bool:
@@ -73,32 +89,71 @@ class ConstraintArc:
 
 
 def plan_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]) -> list[ConstraintArc]:
-    """setup_rising/hold_rising (and falling) groups of a one-data-input flip-flop's input pins."""
+    """setup_* and hold_* groups of a flip-flop's input pins.
+
+    A group under a when is run in the one state of the other data inputs that the when allows
+    and in which the output follows the pin. An unconditioned group is the worst of the when groups
+    of its pin and timing_type where those cover every state in which the pin is captured (design
+    review D2), and is run only where it has no such groups and the pin is captured in one state.
+    """
     out: list[ConstraintArc] = []
     for pin in iface.groups("pin"):
-        for t in pin.groups("timing"):
-            ttype = t.attr("timing_type", "")
-            if not (ttype.startswith("setup_") or ttype.startswith("hold_")):
-                continue
-            if t.attr("when", None):
-                raise SearchError(f"{cell}/{pin.name} {ttype}: constraints under a when are not planned yet")
-            related = t.attr("related_pin")
+        groups = [t for t in pin.groups("timing")
+                  if t.attr("timing_type", "").startswith(("setup_", "hold_"))]
+        for t in sorted(groups, key=lambda t: t.attr("when", None) is None):
+            ttype, when, related = t.attr("timing_type"), t.attr("when", None), t.attr("related_pin")
+            where = f"{cell}/{pin.name} {ttype}" + (f" when {when}" if when else "")
             arcs = [a for a in edge_arcs if a.related_pin == related]
             if len(arcs) != 1:
-                raise SearchError(f"{cell}/{pin.name} {ttype}: needs one clock-edge arc from {related}, "
-                                  f"found {len(arcs)}")
+                raise SearchError(f"{where}: needs one clock-edge arc from {related}, found {len(arcs)}")
             edge = arcs[0]
-            out_of: dict[int, int] = {}
-            for states, value in ((edge.fall_states, 0), (edge.rise_states, 1)):
-                for st in states:
-                    if set(st) != {pin.name}:
-                        raise SearchError(f"{cell}/{pin.name}: side inputs {sorted(st)} are not planned yet")
-                    out_of[st[pin.name]] = value
-            if set(out_of) != {0, 1}:
-                raise SearchError(f"{cell}/{pin.name}: the output does not follow {pin.name}")
+            captured = captured_states(edge, pin.name)
+            if not captured:
+                raise SearchError(f"{where}: the output does not follow {pin.name} in any state")
+            variants = [a for a in out if a.family == (pin.name, related, ttype) and a.when]
+            if when:
+                states = [s for s in captured if evaluate(when, s)]
+                if len(states) != 1:
+                    raise SearchError(f"{where}: the when allows {len(states)} states in which the output "
+                                      f"follows {pin.name}; one is planned")
+            elif variants:
+                covered = [s for s in captured if any(evaluate(v.when, s) for v in variants)]
+                if len(covered) != len(captured):
+                    raise SearchError(f"{where}: its when groups do not cover every state in which "
+                                      f"{pin.name} is captured")
+                states = []
+            else:
+                states = captured
+                if len(states) != 1:
+                    raise SearchError(f"{where}: {len(states)} states of the other inputs capture "
+                                      f"{pin.name} and no when group names them")
+            side = dict(states[0]) if states else {}
+            out_of = ({v: output_after(edge, side | {pin.name: v}) for v in (0, 1)} if states
+                      else dict(variants[0].out_of))
             out.append(ConstraintArc(cell, pin.name, related, ttype, edge.pin, out_of, edge, ports,
                                      iface.group("pin", related).attr("driver_waveform_rise", None),
-                                     pin.attr("driver_waveform_rise", None)))
+                                     pin.attr("driver_waveform_rise", None), when, side,
+                                     variants if not states else []))
+    return out
+
+
+def output_after(edge: EdgeArc, values: dict[str, int]) -> int:
+    """The output after the clock edge with the data inputs at values (from the edge arc's states)."""
+    if values in edge.rise_states:
+        return 1
+    if values in edge.fall_states:
+        return 0
+    raise SearchError(f"{edge.key}: no state of the clock-edge arc holds {values}")
+
+
+def captured_states(edge: EdgeArc, pin: str) -> list[dict[str, int]]:
+    """The states of the other data inputs in which the output follows pin, in a fixed order."""
+    others = sorted({p for s in edge.fall_states + edge.rise_states for p in s} - {pin})
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if output_after(edge, side | {pin: 0}) != output_after(edge, side | {pin: 1}):
+            out.append(side)
     return out
 
 
@@ -125,9 +180,11 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     """One deck that runs every test (arc, kind, offset) at one pair of slews, two clock cycles
     each; returns the job and, per test, what judging it needs. The tests share one clock and one
     data pin: setup and hold, rise_ and fall_constraint may be mixed."""
-    arcs = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:]) for a, _, _ in tests}
-    if len({k[:4] for k in arcs}) != 1 or len({k[4] for k in arcs}) != 1:
-        raise SearchError(f"tests of one deck need one cell, data pin, clock, output and clock edge: {arcs}")
+    arcs = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:], tuple(sorted(a.side.items())))
+            for a, _, _ in tests}
+    if len(arcs) != 1:
+        raise SearchError(f"tests of one deck need one cell, data pin, clock, output, clock edge and "
+                          f"state of the other inputs: {arcs}")
     arc0 = tests[0][0]
     vdd = head.vdd
     rising_clk = arc0.timing_type.endswith("rising")
@@ -181,6 +238,7 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
         infos.append({"i": i, "before": before, "after": after})
     sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
                f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
+    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
     deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
                   slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
@@ -241,9 +299,17 @@ class Searcher:
         self.refs: dict[tuple, dict] = {}
 
     def reference(self, arc: ConstraintArc, slew_clk: float, load: float, after: int) -> float:
-        key = (arc.edge_arc.key, slew_clk, load)
+        """CLK->Q of the clock-edge arc at this clock slew, with the other inputs as in the test."""
+        side = tuple(sorted(arc.side.items()))
+        key = (arc.edge_arc.key, slew_clk, load, side)
         if key not in self.refs:
-            self.refs[key] = point_values(self.head, arc.edge_arc, [(slew_clk, load)], self.runner,
+            edge = arc.edge_arc
+            if arc.side:
+                def held(states):
+                    return [s for s in states if all(s.get(p) == v for p, v in arc.side.items())]
+                edge = dataclasses.replace(edge, fall_states=held(edge.fall_states),
+                                           rise_states=held(edge.rise_states))
+            self.refs[key] = point_values(self.head, edge, [(slew_clk, load)], self.runner,
                                           self.netlist_name, self.netlist_text, self.model_file,
                                           self.tag + " long-margin reference")[0]
         return self.refs[key]["cell_rise" if after else "cell_fall"]
@@ -252,10 +318,10 @@ class Searcher:
         """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)). The tests of
         all items at one pair of slews run in one deck."""
         groups: dict[tuple, list[int]] = {}
-        for k, (_, _, point) in enumerate(items):
-            groups.setdefault((items[k][0].cell, items[k][0].pin, point), []).append(k)
+        for k, (arc, _, point) in enumerate(items):
+            groups.setdefault((arc.cell, arc.pin, point, tuple(sorted(arc.side.items()))), []).append(k)
         jobs, metas = [], []
-        for (_, _, (sd, sc)), members in groups.items():
+        for (_, _, (sd, sc), _), members in groups.items():
             tests, owner = [], []
             for k in members:
                 for off in offsets_per_item[k]:
@@ -406,7 +472,8 @@ def committed_tables(lib, cell: str) -> dict:
             ttype = t.attr("timing_type", "")
             if not (ttype.startswith("setup_") or ttype.startswith("hold_")):
                 continue
-            entry = out.setdefault((pin.name, t.attr("related_pin"), ttype), {"tables": {}})
+            key = libwrite.timing_key(pin.name, t.attr("related_pin"), ttype, t.attr("when", None))
+            entry = out.setdefault(key, {"tables": {}})
             for g in t.groups():
                 if g.type in ("rise_constraint", "fall_constraint"):
                     tb = Table.of(g, lib)
@@ -430,27 +497,32 @@ def start_grid(committed: dict | None) -> tuple[list[float], list[float], tuple[
 def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load: float,
                              committed: dict | None = None) -> list[dict]:
     """Constraint tables of every arc and kind, refined until each between-point probe holds
-    (interpolated value ± 1 ps), at most three splits per axis. Returns one record per arc:
-    index per kind is shared (both kinds of an arc split together, so one table index serves).
+    (interpolated value ± 1 ps), at most three splits per axis. The groups of one pin and
+    timing_type (its when groups and the unconditioned one) share a grid, split together, so the
+    unconditioned group is the worst of the others point by point and costs no run. Returns one
+    record per arc.
 
-    committed: tables of a written library (committed_tables); an arc found there starts on its
+    committed: tables of a written library (committed_tables); a family found there starts on its
     grid, each point searched at the committed value ± COMMITTED_HALF_WIDTH, and its probes decide
     whether a split is needed."""
     from nudge_lib.char import grid
     from nudge_lib.liberty.table import interp2
 
     committed = committed or {}
+    searched = [a for a in arcs if not a.variants]
+    families: dict[tuple, list[ConstraintArc]] = {}
+    for a in arcs:
+        families.setdefault(a.family, []).append(a)
     state = {}
-    for a in arcs:
-        seed = committed.get((a.pin, a.related_pin, a.timing_type))
+    for fam, members in families.items():
+        seed = next((committed[a.record_key] for a in members if a.record_key in committed), None)
         idx1, idx2, splits = start_grid(seed)
-        state[a.key] = {"index_1": idx1, "index_2": idx2, "splits": splits, "left_out": None, "check": "",
-                        "seeded": bool(seed)}
+        state[fam] = {"index_1": idx1, "index_2": idx2, "splits": splits, "left_out": None, "check": "",
+                      "seeded": bool(seed)}
     tables = {}
-    for a in arcs:
-        seed = committed.get((a.pin, a.related_pin, a.timing_type))
+    for a in searched:
+        st, seed = state[a.family], committed.get(a.record_key)
         for k in a.tables:
-            st = state[a.key]
             tables[(a, k)] = {"index_1": st["index_1"], "index_2": st["index_2"], "values": {}, "steps": 0,
                               "widened": 0, "committed": {}}
             if seed:
@@ -460,53 +532,79 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
     while True:
         solve_grids(searcher, tables, load)
         items, vals, owners, checks_of = [], [], [], {}
-        for a in arcs:
-            st = state[a.key]
+        for fam, members in families.items():
+            st = state[fam]
             if st["left_out"] or st.get("done"):
                 continue
             idx1, idx2 = st["index_1"], st["index_2"]
             checks = grid.check_points(idx1, idx2)
-            checks_of[a.key] = checks
-            for k in a.tables:
-                z = np.array([[tables[(a, k)]["values"][(s1, s2)] for s2 in idx2] for s1 in idx1])
-                for n, c in enumerate(checks):
-                    items.append((a, k, (c.x1, c.x2)))
-                    vals.append(float(interp2(idx1, idx2, z, c.x1, c.x2)))
-                    owners.append((a.key, n))
+            checks_of[fam] = checks
+            for a in members:
+                if a.variants:
+                    continue
+                for k in a.tables:
+                    z = np.array([[tables[(a, k)]["values"][(s1, s2)] for s2 in idx2] for s1 in idx1])
+                    for n, c in enumerate(checks):
+                        items.append((a, k, (c.x1, c.x2)))
+                        vals.append(float(interp2(idx1, idx2, z, c.x1, c.x2)))
+                        owners.append((fam, n))
         if not items:
             break
         held = searcher.probe(items, vals, load)
-        misses: dict[str, list[float]] = {key: [-1.0] * len(c) for key, c in checks_of.items()}
-        for (key, n), ok, (a, k, pt), v in zip(owners, held, items, vals):
+        misses: dict[tuple, list[float]] = {fam: [-1.0] * len(c) for fam, c in checks_of.items()}
+        for (fam, n), ok, (a, k, pt), v in zip(owners, held, items, vals):
             if not ok:
-                misses[key][n] = 1.0
-                state[key]["check"] = f"{k} at slews {pt[0]:g}/{pt[1]:g} ps: interpolated {v:.2f} ps does not hold ± {PROBE:g} ps"
-        for a in arcs:
-            st = state[a.key]
-            if a.key not in misses:
+                misses[fam][n] = 1.0
+                state[fam]["check"] = (f"{'/'.join(a.record_key)} {k} at slews {pt[0]:g}/{pt[1]:g} ps: "
+                                       f"interpolated {v:.2f} ps does not hold ± {PROBE:g} ps")
+        for fam, members in families.items():
+            st = state[fam]
+            if fam not in misses:
                 continue
-            if max(misses[a.key]) <= 0:
+            if max(misses[fam]) <= 0:
                 st["done"] = True
                 continue
             try:
-                n1, n2, st["splits"] = grid.refine_step(st["index_1"], st["index_2"], checks_of[a.key],
-                                                        misses[a.key], st["splits"])
+                n1, n2, st["splits"] = grid.refine_step(st["index_1"], st["index_2"], checks_of[fam],
+                                                        misses[fam], st["splits"])
             except grid.SplitLimit as e:
                 st["left_out"] = f"{e}; {st['check']}"
                 continue
             st["index_1"], st["index_2"] = n1, n2
-            for k in a.tables:
-                tables[(a, k)]["index_1"], tables[(a, k)]["index_2"] = n1, n2
+            for a in members:
+                for k in (a.tables if not a.variants else ()):
+                    tables[(a, k)]["index_1"], tables[(a, k)]["index_2"] = n1, n2
     out = []
     for a in arcs:
-        st = state[a.key]
-        rec = {"key": [a.pin, a.related_pin, a.timing_type], "template": "constraint_template_7x7",
+        st = state[a.family]
+        rec = {"key": list(a.record_key), "template": "constraint_template_7x7",
                "index_1": st["index_1"], "index_2": st["index_2"], "splits": list(st["splits"]),
                "left_out": st["left_out"], "worst_check_error": st["check"], "seeded": st["seeded"],
-               "steps": {k: tables[(a, k)]["steps"] for k in a.tables},
-               "widened": {k: tables[(a, k)]["widened"] for k in a.tables}, "tables": {}}
-        for k in a.tables:
-            vals = tables[(a, k)]["values"]
-            rec["tables"][k] = [[vals.get((s1, s2)) for s2 in st["index_2"]] for s1 in st["index_1"]]
+               "side": dict(a.side), "tables": {}}
+        if a.variants:
+            rec["worst_of"] = ["/".join(v.record_key) for v in a.variants]
+            rec["steps"] = {k: 0 for k in a.tables}
+            rec["widened"] = {k: 0 for k in a.tables}
+            for k in a.tables:
+                rec["tables"][k] = worst_of([table_values(tables[(v, k)], st) for v in a.variants])
+        else:
+            rec["steps"] = {k: tables[(a, k)]["steps"] for k in a.tables}
+            rec["widened"] = {k: tables[(a, k)]["widened"] for k in a.tables}
+            for k in a.tables:
+                rec["tables"][k] = table_values(tables[(a, k)], st)
         out.append(rec)
     return out
+
+
+def table_values(table: dict, st: dict) -> list[list[float | None]]:
+    vals = table["values"]
+    return [[vals.get((s1, s2)) for s2 in st["index_2"]] for s1 in st["index_1"]]
+
+
+def worst_of(variants: list[list[list[float | None]]]) -> list[list[float | None]]:
+    """The unconditioned constraint: the largest of its when groups' values at each point (a
+    point missing in any of them stays missing)."""
+    rows = []
+    for cells in zip(*variants):
+        rows.append([None if any(v is None for v in vals) else max(vals) for vals in zip(*cells)])
+    return rows

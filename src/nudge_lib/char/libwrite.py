@@ -20,6 +20,11 @@ TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "
                "fall_constraint")
 
 
+def timing_key(pin: str, related_pin: str, timing_type: str, when: str | None = None) -> tuple:
+    """The key of a timing group: (pin, related_pin, timing_type), with its when where it has one."""
+    return (pin, related_pin, timing_type) + ((when,) if when else ())
+
+
 def cap_to_liberty(farads: float, head: Header) -> float:
     """A capacitance in farads in the header's capacitive_load_unit."""
     return farads / head.cap_unit
@@ -30,9 +35,11 @@ def _row(values) -> str:
 
 
 def table_group(kind: str, template: str, idx1, idx2, values) -> Group:
+    """A table; with idx2 None a 1-D table (min_pulse_width), its values one row."""
     g = Group(kind, [template])
     g.children.append(Complex("index_1", [_row(idx1)]))
-    g.children.append(Complex("index_2", [_row(idx2)]))
+    if idx2 is not None:
+        g.children.append(Complex("index_2", [_row(idx2)]))
     g.children.append(Complex("values", [_row(r) for r in values]))
     return g
 
@@ -64,7 +71,8 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
             out.children.append(Attr("rise_capacitance", format_number(round(rise, 6))))
             out.children.append(Attr("fall_capacitance", format_number(round(fall, 6))))
         for t in pin.groups("timing"):
-            key = (pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"))
+            key = timing_key(pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"),
+                             t.attr("when", None))
             if key not in arcs:
                 continue
             arc = arcs[key]

@@ -16,8 +16,8 @@ from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
-from nudge_lib.char import comb, constraints
-from nudge_lib.char import grid
+from nudge_lib.char import comb, constraints, pulse
+from nudge_lib.char import grid, libwrite
 from nudge_lib.liberty.table import Table, interp2
 from nudge_lib.spice.run import Runner, SpiceError
 
@@ -26,7 +26,7 @@ NETLIST_NAME = "cell.sp"
 
 @dataclass
 class ArcResult:
-    key: tuple[str, str, str]            # (pin, related_pin, timing_type)
+    key: tuple                           # libwrite.timing_key: (pin, related_pin, timing_type[, when])
     template: str
     index_1: list[float]
     index_2: list[float]
@@ -53,12 +53,13 @@ class CellResult:
     caps: dict[str, tuple[float, float]]
     left_out: dict[str, str] = field(default_factory=dict)
     constraints: list[dict] = field(default_factory=list)
+    pulses: list[dict] = field(default_factory=list)
     constraint_load: float | None = None
 
     def as_dict(self) -> dict:
         return {"cell": self.cell, "corner": self.corner, "arcs": [a.as_dict() for a in self.arcs],
                 "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out,
-                "constraints": self.constraints, "constraint_load": self.constraint_load}
+                "constraints": self.constraints, "pulses": self.pulses, "constraint_load": self.constraint_load}
 
 
 def _kit_table(iface, arc):
@@ -113,10 +114,23 @@ def _kit_template(head, iface, arc):
     return lib.group("lu_table_template", _kit_template_name(iface, arc))
 
 
+# The macro's gate inputs are about 0.5 to 0.6 fF, below the 0.72 fF first load of most kit
+# templates, so every such stage would be timed by extrapolation. A first load of 0.36 fF (the x1
+# templates' own first point) is added where the kit's starts above it; build.load_floor_fails
+# holds every written input capacitance at or above it.
+LOAD_FLOOR_FF = 0.36
+
+
 def _template_index(head, iface, arc):
     """The grid the arc starts on: the index of the kit's own table for this arc (its index_1 and
-    index_2 where the table carries them, as NAND2xp5's do, else its template's). No value of the
-    kit table is read."""
+    index_2 where the table carries them, as NAND2xp5's do, else its template's), with
+    LOAD_FLOOR_FF put first where the loads start above it. No value of the kit table is read."""
+    slews, loads = kit_index(head, iface, arc)
+    return slews, ([LOAD_FLOOR_FF] if loads[0] > LOAD_FLOOR_FF else []) + loads
+
+
+def kit_index(head, iface, arc) -> tuple[list[float], list[float]]:
+    """index_1 and index_2 of the kit's own table for the arc (no value of it is read)."""
     _, lib = hdr.cell_library(head.corner, iface.name)
     tb = Table.of(_kit_table(iface, arc), lib)
     return [float(v) for v in tb.index_1], [float(v) for v in tb.index_2]
@@ -135,7 +149,8 @@ def plan_arcs(cell: str, iface, ports: list[str]) -> list:
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
     template = _template_of(head, iface, arc)
     idx1, idx2 = _template_index(head, iface, arc)
-    result = ArcResult((arc.pin, arc.related_pin, arc.timing_type), template, idx1, idx2)
+    result = ArcResult(libwrite.timing_key(arc.pin, arc.related_pin, arc.timing_type, arc.when), template,
+                       idx1, idx2)
     splits = (0, 0)
     while True:
         tables = arcmod.grid_tables(head, arc, idx1, idx2, runner, NETLIST_NAME, netlist_text,
@@ -181,9 +196,10 @@ def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
 
 
 def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | None = None,
-                 tag: str = "", with_caps: bool = True, committed: dict | None = None) -> CellResult:
-    """committed: the cell's setup and hold tables in a written library
-    (constraints.committed_tables), which seed the constraint searches."""
+                 tag: str = "", with_caps: bool = True, committed: dict | None = None,
+                 committed_pulses: dict | None = None) -> CellResult:
+    """committed, committed_pulses: the cell's setup and hold, and min_pulse_width, tables in a
+    written library (constraints.committed_tables, pulse.committed_tables), which seed the searches."""
     head = hdr.project_header(corner)
     iface = hdr.cell_interface(corner, cell)
     ports = kit.cell_ports(cell)
@@ -195,25 +211,36 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
         try:
             out.arcs.append(characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag))
         except SpiceError as e:
-            out.left_out["/".join((arc.pin, arc.related_pin, arc.timing_type))] = str(e)
+            out.left_out["/".join(libwrite.timing_key(arc.pin, arc.related_pin, arc.timing_type, arc.when))] = str(e)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     c_arcs = constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
     if c_arcs:
         done = {tuple(a.key): a for a in out.arcs if not a.left_out}
-        ref = done.get((c_arcs[0].edge_arc.pin, c_arcs[0].related_pin, c_arcs[0].edge_arc.timing_type))
+        edge = c_arcs[0].edge_arc
+        ref = done.get(libwrite.timing_key(edge.pin, edge.related_pin, edge.timing_type, edge.when))
         if ref is None:
             for a in c_arcs:
-                out.left_out["/".join((a.pin, a.related_pin, a.timing_type))] = \
+                out.left_out["/".join(a.record_key)] = \
                     "no clock-edge arc to give the long-margin reference"
         else:
-            out.constraint_load = ref.index_2[constraints.BENCH_LOAD_INDEX]
+            out.constraint_load = kit_index(head, iface, edge)[1][constraints.BENCH_LOAD_INDEX]
             searcher = constraints.Searcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
             try:
                 out.constraints = constraints.characterise_constraints(c_arcs, searcher, out.constraint_load,
                                                                        committed)
             except (SpiceError, constraints.SearchError) as e:
                 for a in c_arcs:
-                    out.left_out["/".join((a.pin, a.related_pin, a.timing_type))] = str(e)
+                    out.left_out["/".join(a.record_key)] = str(e)
+    p_arcs = pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+    if p_arcs:
+        load = kit_index(head, iface, p_arcs[0].edge_arc)[1][constraints.BENCH_LOAD_INDEX]
+        out.constraint_load = out.constraint_load or load
+        searcher = pulse.PulseSearcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
+        try:
+            out.pulses = pulse.characterise_pulses(p_arcs, searcher, load, committed_pulses)
+        except (SpiceError, constraints.SearchError) as e:
+            for a in p_arcs:
+                out.left_out["/".join(a.record_key)] = str(e)
     if with_caps:
         inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
         jobs = []

@@ -2,7 +2,10 @@
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
-.option klu
+* solver settings chosen on SDFHx1, whose operating point or transient failed in 24 of 84 decks with
+* the defaults: gear integration with the tolerances of signoff's own decks, and a 100 Gohm shunt
+* on every node for the storage loops' operating point (DFFHQNx1 CLK->QN moves by 0.02 ps)
+.option klu rshunt=1e11 method=gear chgtol=1e-16 trtol=0.15 abstol=1.17e-09
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
 * three clock edges, the first sets the state

@@ -1,0 +1,506 @@
+"""min_pulse_width of flip-flop clocks by search on the pulse width.
+
+rise_constraint is the least width of a high clock pulse and fall_constraint that of a low one,
+between 50% crossings. A width passes by the setup and hold rule (constraints.judge) against the
+clock-edge arc in the same data state, and a when group takes the largest value over its states.
+"""
+from __future__ import annotations
+
+import dataclasses
+import string
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from nudge_lib.char import constraints, grid, libwrite
+from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, edge_job, edge_values, pwl
+from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, PROBE, SEED_HALF_WIDTH, TMAX_PS,
+                                        SearchError)
+from nudge_lib.header import Header
+from nudge_lib.liberty.expr import evaluate, identifiers
+from nudge_lib.spice.run import Job, render
+
+TIMING_TYPE = "min_pulse_width"
+KINDS = ("rise_constraint", "fall_constraint")
+# Bracket of the first point of a table, which is its middle slew. DFFHQNx1 at tt needs 19 to
+# 100 ps over the slew index and 34 to 43 ps at 40 ps, so 0 to 160 ps holds the first point with
+# room on both sides and takes three runs at 20, 2.2 and 0.25 ps spacing.
+WIDE = (0.0, 160.0)
+GAP_PS = constraints.SETTLE_PS    # between clock edges, end to start
+# A deck ends by 25 ns; more tests go to another deck. At TMAX_PS = 5 ps ngspice's least step is
+# 5e-23 s, and past 29.8 ns an eighth of it is below the resolution of a double at that time. Decks
+# of 44 to 52 ns stopped there on "Timestep too small" at a test that runs clean early in a deck.
+DECK_END_PS = 25000.0
+
+MEASURES = string.Template("""\
+* test ${i}: ${kind}, width ${width} ps, pulse from ${t_pulse} ps
+.meas tran vb_${i} FIND v(${out}) AT=${t_pulse}p
+.meas tran va_${i} FIND v(${out}) AT=${t_end}p
+.meas tran d_${i} TRIG v(${clock}) VAL=${vin} ${clk_edge}=1 TD=${t_pulse}p \
+TARG v(${out}) VAL=${vout} ${out_edge}=1 TD=${t_pulse}p""")
+
+
+class PulseError(SearchError):
+    """A min_pulse_width group that cannot be planned or written."""
+
+
+def state_name(side: dict[str, int]) -> str:
+    return " ".join(f"{p}={v}" for p, v in sorted(side.items()))
+
+
+@dataclass(eq=False)
+class PulseArc:
+    """One min_pulse_width group of a clock pin, both kinds."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    when: str | None
+    template: str
+    edge_arc: EdgeArc                # its CLK->Q is the long-margin reference
+    ports: list[str]
+    waveforms: dict[int, str | None]       # 1: the pin's driver_waveform_rise, 0: its _fall
+    data_waveforms: dict[str, str | None]
+    states: list[PulseState] = field(default_factory=list)
+    tables = KINDS
+
+    @property
+    def record_key(self) -> tuple:
+        return libwrite.timing_key(self.pin, self.related_pin, TIMING_TYPE, self.when)
+
+    @property
+    def key(self) -> str:
+        return "/".join((self.cell, *self.record_key))
+
+    @property
+    def out(self) -> str:
+        return self.edge_arc.pin
+
+
+@dataclass(eq=False)
+class PulseState:
+    """A data state of a pulse arc: the unit one search runs in."""
+
+    arc: PulseArc
+    side: dict[str, int]      # the data inputs through the pulse
+    preset: dict[str, int]    # the data inputs of the earlier cycle, which sets the other output value
+    after: int                # the output value the pulse captures
+
+    @property
+    def key(self) -> str:
+        return f"{self.arc.key} [{state_name(self.side)}]"
+
+    def reference_arc(self) -> EdgeArc:
+        """The clock-edge arc run from the preset state into this one, as in the pulse test."""
+        fall, rise = (self.side, self.preset) if self.after == 0 else (self.preset, self.side)
+        return dataclasses.replace(self.arc.edge_arc, fall_states=[dict(fall)], rise_states=[dict(rise)])
+
+
+def plan_pulse_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]) -> list[PulseArc]:
+    """One arc per min_pulse_width group, run in every data state its when allows.
+
+    The earlier cycle of a test uses the nearest state (fewest inputs changed) in which the clock
+    edge gives the other output value.
+    """
+    ffs = list(iface.groups("ff"))
+    clocks = identifiers(ffs[0].attr("clocked_on")) if len(ffs) == 1 else []
+    out: list[PulseArc] = []
+    for pin in iface.groups("pin"):
+        for t in pin.groups("timing"):
+            if t.attr("timing_type", "") != TIMING_TYPE:
+                continue
+            when, related = t.attr("when", None), t.attr("related_pin")
+            where = f"{cell}/{pin.name} {TIMING_TYPE}" + (f" when {when}" if when else "")
+            if len(ffs) != 1:
+                raise PulseError(f"{where}: the cell needs exactly one ff group, it has {len(ffs)}")
+            if pin.name not in clocks:
+                raise PulseError(f"{where}: {pin.name} is not a clock of the ff "
+                                 f"(clocked_on {ffs[0].attr('clocked_on')})")
+            if related != pin.name:
+                raise PulseError(f"{where}: related_pin {related} is not the pin itself")
+            edges = [a for a in edge_arcs if a.related_pin == pin.name]
+            if len(edges) != 1:
+                raise PulseError(f"{where}: needs one clock-edge arc from {pin.name}, found {len(edges)}")
+            edge = edges[0]
+            kinds = [g for g in t.groups() if g.type in KINDS]
+            if not kinds:
+                raise PulseError(f"{where}: no rise_constraint or fall_constraint table")
+            data = sorted({p for s in edge.fall_states + edge.rise_states for p in s})
+            arc = PulseArc(cell, pin.name, related, when, kinds[0].name, edge, ports,
+                           {1: pin.attr("driver_waveform_rise", None), 0: pin.attr("driver_waveform_fall", None)},
+                           {p: iface.group("pin", p).attr("driver_waveform_rise", None) for p in data})
+            allowed = [s for s in edge.fall_states + edge.rise_states if not when or evaluate(when, s)]
+            if not allowed:
+                raise PulseError(f"{where}: the when allows no state of the data inputs {data}")
+            for side in sorted(allowed, key=lambda s: [s[p] for p in data]):
+                after = constraints.output_after(edge, side)
+                others = edge.fall_states if after else edge.rise_states
+                preset = min(others, key=lambda o: sum(o[p] != side[p] for p in data))
+                arc.states.append(PulseState(arc, dict(side), dict(preset), after))
+            out.append(arc)
+    return out
+
+
+def _threshold_level(head: Header, rising: bool) -> float:
+    """The input threshold as a level of the normalized driver waveform."""
+    th = head.thresholds
+    return th["input_threshold_pct_rise"] / 100 if rising else 1 - th["input_threshold_pct_fall"] / 100
+
+
+def _pulse(first: list[tuple[float, float]], second: list[tuple[float, float]], high: bool):
+    """Both edges of a pulse as one run of points.
+
+    Where the second edge starts before the first ends (a narrow pulse at a slow slew), the lower of
+    the two edges is taken for a high pulse and the higher for a low one, so both threshold times
+    stay where they were placed and the pulse becomes a runt.
+    """
+    times = np.array(sorted({t for t, _ in first + second}))
+    a = np.interp(times, [t for t, _ in first], [v for _, v in first])
+    b = np.interp(times, [t for t, _ in second], [v for _, v in second])
+    pick = np.minimum if high else np.maximum
+    points = []
+    for k, t in enumerate(times):
+        if k and (a[k - 1] - b[k - 1]) * (a[k] - b[k]) < 0:
+            f = (a[k - 1] - b[k - 1]) / ((a[k - 1] - b[k - 1]) - (a[k] - b[k]))
+            points.append((times[k - 1] + f * (t - times[k - 1]), a[k - 1] + f * (a[k] - a[k - 1])))
+        points.append((float(t), float(pick(a[k], b[k]))))
+    # pwl prints four decimals of a ps: drop points that would print at the time of the last one
+    out = [points[0]]
+    for t, v in points[1:]:
+        if round(t, 4) > round(out[-1][0], 4):
+            out.append((t, v))
+    return out
+
+
+def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: float, load_ff: float,
+              netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> tuple[Job, list[dict]]:
+    """One deck of pulse tests (state, kind, width) in one data state at one clock slew; returns the
+    job and, per test, what judging it needs (constraints.judge)."""
+    if len({id(s) for s, _, _ in tests}) != 1:
+        raise SearchError(f"tests of one deck need one data state: {sorted({s.key for s, _, _ in tests})}")
+    state = tests[0][0]
+    arc = state.arc
+    vdd = head.vdd
+    rising = arc.edge_arc.timing_type == "rising_edge"
+    idle = 0 if rising else 1
+    gap = GAP_PS + SETTLE_PS_PER_FF * load_ff
+    th = head.thresholds
+
+    def clock_edge(t0: float, to: int):
+        return _edge(head, arc.waveforms[to], slew, t0, vdd * (1 - to), vdd * to)
+
+    def t_threshold(to: int) -> float:
+        times, levels = head.driver_times(arc.waveforms[to], slew)
+        return float(np.interp(_threshold_level(head, bool(to)), levels, times))
+
+    clock = [(0.0, vdd * idle)]
+    data = {p: [(0.0, vdd * state.preset[p])] for p in sorted(state.side)}
+    level = dict(state.preset)
+    t = 0.0             # end of the last clock edge
+    ready = gap         # the earliest start of the next one
+
+    # data moves in the middle of the gap after a clock edge, and the next edge waits for it
+    def move_data(values: dict[str, int]) -> None:
+        nonlocal ready
+        for p in data:
+            if values[p] != level[p]:
+                points = _edge(head, arc.data_waveforms[p], DATA_SLEW, t + gap / 2, vdd * level[p],
+                               vdd * values[p])
+                data[p] += points
+                level[p] = values[p]
+                ready = max(ready, points[-1][0] + gap / 2)
+
+    def move_clock(to: int) -> None:
+        nonlocal t, ready
+        clock.extend(clock_edge(ready, to))
+        t = clock[-1][0]
+        ready = t + gap
+
+    measures, infos = [], []
+    for i, (st, kind, width) in enumerate(tests):
+        high = kind == "rise_constraint"
+        inner = 1 if high else 0
+        # a pulse at the active level starts with the capture edge, one at the idle level ends with it
+        follows = inner != idle
+        move_data(st.preset)
+        move_clock(1 - idle)
+        if follows:
+            move_clock(idle)
+        move_data(st.side)
+        t_pulse = ready
+        first = clock_edge(t_pulse, inner)
+        t_second = t_pulse + t_threshold(inner) + width - t_threshold(1 - inner)
+        if t_second <= clock[-1][0]:
+            raise SearchError(f"{st.key} {kind}: a width of {width:g} ps puts the pulse's second edge "
+                              f"before the clock's last edge")
+        clock.extend(_pulse(first, clock_edge(t_second, 1 - inner), high))
+        t = clock[-1][0]
+        ready = t + gap
+        t_end = t + gap / 2 - 1
+        if not follows:
+            move_clock(idle)
+        vin = vdd * th["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100
+        vout = vdd * th["output_threshold_pct_rise" if st.after else "output_threshold_pct_fall"] / 100
+        measures.append(MEASURES.substitute(
+            i=i, kind=kind, width=f"{width:.6g}", t_pulse=f"{t_pulse:.4f}", t_end=f"{t_end:.4f}",
+            out=arc.out, clock=arc.pin, vin=f"{vin:.6g}", vout=f"{vout:.6g}",
+            clk_edge="RISE" if rising else "FALL", out_edge="RISE" if st.after else "FALL"))
+        infos.append({"i": i, "before": 1 - st.after, "after": st.after})
+    sources = [f"V{arc.pin} {arc.pin} 0 PWL({pwl(clock)})"]
+    for p, points in data.items():
+        sources.append(f"V{p} {p} 0 PWL({pwl(points)})" if len(points) > 1 else f"V{p} {p} 0 {points[0][1]:g}")
+    deck = render("flop_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
+                  state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{TMAX_PS:g}",
+                  tstop=f"{ready:.4f}", measures="\n".join(measures))
+    n = len(tests)
+    job = Job(f"{arc.cell}/{arc.pin} {TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], {n} tests",
+              deck, {netlist_name: netlist_text}, [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)],
+              optional=[f"d_{i}" for i in range(n)])
+    return job, infos
+
+
+def deck_end(job: Job) -> float:
+    """The simulated end of a pulse deck, ps."""
+    tran = next(line for line in job.deck.splitlines() if line.startswith(".tran "))
+    return float(tran.split()[2].rstrip("p"))
+
+
+class PulseSearcher(constraints.Searcher):
+    """Width searches of many points at once. The tests of one data state and clock slew share
+    decks (as few as DECK_END_PS allows), and the long-margin reference runs go in the same batch.
+    Items are (state, kind, slew)."""
+
+    def reference_key(self, state: PulseState, slew: float, load: float) -> tuple:
+        ref = state.reference_arc()
+        return (ref.key, slew, load, tuple(sorted(ref.fall_states[0].items())),
+                tuple(sorted(ref.rise_states[0].items())))
+
+    def packed(self, tests, slew, load) -> list[list[int]]:
+        """The tests in runs of decks that end by DECK_END_PS, in order."""
+        chunks = [[]]
+        for n in range(len(tests)):
+            trial = chunks[-1] + [n]
+            job, _ = pulse_job(self.head, [tests[k] for k in trial], slew, load, "", "", "")
+            if chunks[-1] and deck_end(job) > DECK_END_PS:
+                chunks.append([n])
+            else:
+                chunks[-1] = trial
+        return chunks
+
+    def test_rows(self, items, widths_per_item, load):
+        groups: dict[tuple, list[int]] = {}
+        for k, (state, _, slew) in enumerate(items):
+            groups.setdefault((id(state), slew), []).append(k)
+        jobs, metas = [], []
+        for members in groups.values():
+            state, _, slew = items[members[0]]
+            tests, owner = [], []
+            for k in members:
+                for width in widths_per_item[k]:
+                    tests.append((state, items[k][1], float(width)))
+                    owner.append(k)
+            for chunk in self.packed(tests, slew, load):
+                job, infos = pulse_job(self.head, [tests[n] for n in chunk], slew, load, self.netlist_name,
+                                       self.netlist_text, self.model_file, self.tag)
+                jobs.append(job)
+                metas.append((state, slew, [owner[n] for n in chunk], infos))
+        references = {}
+        for state, slew, _, _ in metas:
+            key = self.reference_key(state, slew, load)
+            if key not in self.refs and key not in references:
+                references[key] = edge_job(self.head, state.reference_arc(), slew, load, 0, self.netlist_name,
+                                           self.netlist_text, self.model_file, self.tag + " long-margin reference")
+        results = self.runner.run(jobs + list(references.values()),
+                                  progress=f"{self.head.corner} {TIMING_TYPE}{self.tag}: {len(jobs)} runs")
+        for (key, job), res in zip(references.items(), results[len(jobs):]):
+            self.refs[key] = edge_values(self.head, job, res)
+        rows: list[list[bool]] = [[] for _ in items]
+        for job, res, (state, slew, owner, infos) in zip(jobs, results, metas):
+            ref = self.refs[self.reference_key(state, slew, load)]["cell_rise" if state.after else "cell_fall"]
+            for k, flag in zip(owner, constraints.judge(self.head, job, res, infos, [ref] * len(infos))):
+                rows[k].append(flag)
+        return rows
+
+
+def start_index(head: Header, arc: PulseArc, committed: dict | None) -> tuple[list[float], int]:
+    """The slew index a table starts on and the splits it holds: the header template's index, or a
+    committed table's index (which must hold the template's)."""
+    try:
+        tpl = head.template(arc.template)
+    except KeyError as e:
+        raise PulseError(f"{arc.key}: the header has no template {arc.template}") from e
+    if tpl.attr("variable_1", None) != "constrained_pin_transition" or tpl.complex("index_2", None):
+        raise PulseError(f"{arc.key}: template {arc.template} is not a 1-D table on constrained_pin_transition")
+    index = [float(v) for v in tpl.complex("index_1").numbers()]
+    if not committed:
+        return index, 0
+    held = [float(v) for v in committed["index_1"]]
+    if not set(index) <= set(held):
+        raise PulseError(f"{arc.key}: a committed index {held} does not hold the template's {index}")
+    return held, len(held) - len(index)
+
+
+def committed_tables(lib, cell: str) -> dict:
+    """min_pulse_width tables of a cell in a written library, by timing key: index_1 and each kind's
+    values. A cell the library does not hold gives {}."""
+    from nudge_lib.liberty.table import Table
+
+    group = next((c for c in lib.cells() if c.name == cell), None)
+    out: dict = {}
+    if group is None:
+        return out
+    for pin in group.groups("pin"):
+        for t in pin.groups("timing"):
+            if t.attr("timing_type", "") != TIMING_TYPE:
+                continue
+            key = libwrite.timing_key(pin.name, t.attr("related_pin"), TIMING_TYPE, t.attr("when", None))
+            entry = out.setdefault(key, {"tables": {}})
+            for g in t.groups():
+                if g.type in KINDS:
+                    table = Table.of(g, lib)
+                    if table.index_2 is not None:
+                        raise PulseError(f"{cell}/{'/'.join(key)} {g.type}: a 2-D table")
+                    entry["index_1"] = table.index_1.tolist()
+                    entry["tables"][g.type] = table.values[:, 0].tolist()
+    return out
+
+
+def _largest(tables: dict, arc: PulseArc, kind: str, slew: float) -> float:
+    return max(tables[(s, kind)]["values"][slew] for s in arc.states)
+
+
+def _solve(searcher: constraints.Searcher, arcs, grids: dict, tables: dict, load: float) -> None:
+    """Fill every missing point of every table, in waves: a committed point at its value, the first
+    point of a table (the middle slew) with the wide bracket, then the neighbours of solved points."""
+    centre, half = 0.5 * (WIDE[0] + WIDE[1]), 0.5 * (WIDE[1] - WIDE[0])
+    while True:
+        waves = {"committed": [], "wide": [], "near": []}
+        for arc in arcs:
+            index = grids[arc]["index"]
+            if grids[arc]["left_out"]:
+                continue
+            for state in arc.states:
+                for kind in KINDS:
+                    table = tables[(state, kind)]
+                    values, seeds = table["values"], table["committed"]
+                    missing = [k for k, s in enumerate(index) if s not in values]
+                    if not missing:
+                        continue
+                    if any(index[k] in seeds for k in missing):
+                        waves["committed"] += [((state, kind, index[k]), seeds[index[k]])
+                                               for k in missing if index[k] in seeds]
+                    elif not values:
+                        waves["wide"].append(((state, kind, index[len(index) // 2]), centre))
+                    else:
+                        for k in missing:
+                            near = [index[j] for j in (k - 1, k + 1) if 0 <= j < len(index) and index[j] in values]
+                            if near:
+                                waves["near"].append(((state, kind, index[k]), values[near[0]]))
+        if not any(waves.values()):
+            return
+        for name, half_width, at_seed in (("committed", COMMITTED_HALF_WIDTH, True), ("wide", half, False),
+                                          ("near", SEED_HALF_WIDTH, False)):
+            picks = waves[name]
+            if not picks:
+                continue
+            found = searcher.solve([item for item, _ in picks], [seed for _, seed in picks], load,
+                                   half_width=half_width, at_seed=at_seed)
+            for ((state, kind, slew), _), value, steps, widened in zip(picks, *found):
+                table = tables[(state, kind)]
+                table["values"][slew] = value
+                table["steps"] += steps
+                table["widened"] += widened
+                table["committed"].pop(slew, None)
+
+
+def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: float,
+                        committed: dict | None = None) -> list[dict]:
+    """min_pulse_width tables of every arc, refined until each between-point probe holds, at most
+    three splits per table. Returns one record per arc.
+
+    committed: tables of a written library (committed_tables); an arc found there starts on its
+    index, each point searched at the committed value ± COMMITTED_HALF_WIDTH."""
+    committed = committed or {}
+    grids: dict[PulseArc, dict] = {}
+    tables: dict[tuple, dict] = {}
+    for arc in arcs:
+        seed = committed.get(arc.record_key)
+        index, splits = start_index(searcher.head, arc, seed)
+        grids[arc] = {"index": index, "splits": splits, "left_out": None, "check": "", "seeded": bool(seed),
+                      "held": set()}
+        for state in arc.states:
+            for kind in KINDS:
+                seeds = {}
+                if seed and kind in seed["tables"]:
+                    seeds = dict(zip(index, np.ravel(np.asarray(seed["tables"][kind], dtype=float)).tolist()))
+                tables[(state, kind)] = {"values": {}, "steps": 0, "widened": 0, "committed": seeds}
+
+    while True:
+        _solve(searcher, arcs, grids, tables, load)
+
+        # between-point probes: the lower must fail in some state, the upper pass in every state
+        items, widths, owners = [], [], []
+        for arc in arcs:
+            g = grids[arc]
+            if g["left_out"]:
+                continue
+            for a, b in zip(g["index"], g["index"][1:]):
+                if (a, b) in g["held"]:
+                    continue
+                for kind in KINDS:
+                    value = 0.5 * (_largest(tables, arc, kind, a) + _largest(tables, arc, kind, b))
+                    for state in arc.states:
+                        items.append((state, kind, 0.5 * (a + b)))
+                        widths.append([value - PROBE, value + PROBE])
+                        owners.append((arc, (a, b), kind, value))
+        if not items:
+            break
+        rows = searcher.test_rows(items, widths, load)
+        verdicts: dict[tuple, dict] = {}
+        for (arc, interval, kind, value), (state, _, _), (lower, upper) in zip(owners, items, rows):
+            v = verdicts.setdefault((arc, interval, kind), {"value": value, "lower_fails": False, "upper_fails": []})
+            v["lower_fails"] |= not lower
+            if not upper:
+                v["upper_fails"].append(state_name(state.side))
+        misses: dict[PulseArc, dict] = {arc: {} for arc, _, _ in verdicts}
+        for (arc, (a, b), kind), v in verdicts.items():
+            value, m = v["value"], 0.5 * (a + b)
+            texts = misses[arc].setdefault((a, b), [])
+            if v["upper_fails"]:
+                texts.append(f"{kind} at {m:g} ps: interpolated {value:.2f} ps, {value + PROBE:.2f} ps fails "
+                             f"in {', '.join(v['upper_fails'])}")
+            elif not v["lower_fails"]:
+                texts.append(f"{kind} at {m:g} ps: interpolated {value:.2f} ps, {value - PROBE:.2f} ps passes "
+                             f"in every state")
+        for arc, checked in misses.items():
+            g = grids[arc]
+            missed = {ab: "; ".join(texts) for ab, texts in checked.items() if texts}
+            g["held"] |= {ab for ab in checked if ab not in missed}
+            if not missed:
+                continue
+            g["check"] = f"{'/'.join(arc.record_key)} {'; '.join(missed.values())}"
+            if g["splits"] + len(missed) > grid.MAX_SPLITS:
+                g["left_out"] = (f"the interpolation target needs {g['splits'] + len(missed)} splits "
+                                 f"(at most {grid.MAX_SPLITS}); {'; '.join(missed.values())}")
+                continue
+            g["index"] = grid.split(g["index"], {g["index"].index(a) for a, _ in missed})
+            g["splits"] += len(missed)
+
+    out = []
+    for arc in arcs:
+        g = grids[arc]
+        index = g["index"]
+        rec = {"key": list(arc.record_key), "template": arc.template, "index_1": index, "index_2": None,
+               "splits": [g["splits"]], "left_out": g["left_out"], "worst_check_error": g["check"],
+               "seeded": g["seeded"], "states": [dict(s.side) for s in arc.states], "tables": {},
+               "steps": {}, "widened": {}, "by_state": {}}
+        for kind in KINDS:
+            per_state = [[tables[(s, kind)]["values"].get(x) for x in index] for s in arc.states]
+            rec["by_state"][kind] = per_state
+            rec["tables"][kind] = constraints.worst_of([[row] for row in per_state])
+            rec["steps"][kind] = sum(tables[(s, kind)]["steps"] for s in arc.states)
+            rec["widened"][kind] = sum(tables[(s, kind)]["widened"] for s in arc.states)
+        out.append(rec)
+    return out

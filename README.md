@@ -9,11 +9,15 @@ each output-driving NMOS, proved against direct ngspice runs on that emulation n
 
 ## Set-up on a fresh machine
 
-    make          # creates .venv, runs the main job: the CI sample, fresh and aged, with a summary
+    make          # creates .venv, runs the main job: the written library at tt, fresh and aged
     make test     # the tests
 
 `make` writes build/: fresh Liberty (build/lib/fresh/tt/), emulation netlists (build/emul/LEVEL/),
-aged Liberty (build/lib/aged/LEVEL/tt/) and the study records (build/char/, build/age/).
+aged Liberty (build/lib/aged/LEVEL/tt/), the merged libraries (build/lib/all/) and the study
+records (build/char/, build/age/), and copies the merged libraries into libs/tt/. It searches
+every constraint from scratch and takes hours on eight cores. `make signoff-all` judges those
+libraries with signoff, maps and times the fixed design on each, and writes reports/signoff-tt.md;
+`make libs` copies the CI sample's libraries from the last `nudge ci` into libs/tt/.
 `.ci/run` runs the tests, the CI build and the ageing study, then every signoff run, and prints
 the ngspice run count, its wall time and signoff/pending.
 
@@ -25,7 +29,7 @@ signoff/ci_aged.toml at each of the five levels. It prints the cores it may use 
 is sized to them, not to the machine), the wall time of each step, the number of ngspice runs
 (at most 1,000) and signoff/pending.
 
-CI seeds every setup and hold search at the value of the committed library
+CI seeds every setup, hold and min_pulse_width search at the value of the committed library
 (libs/tt/fresh/nudge_ci_tt.lib) and on its grid: the first run of a search tests the value, the
 value less 0.25 ps and both ends of a ± 1 ps bracket, so a value that still holds is confirmed by
 simulation in that run; a bracket that does not hold is widened and counted in the report. The
@@ -62,8 +66,9 @@ naming the tool and its log.
     nudge study ageing --cell DFFHQNx1_ASAP7_75t_R         R3/R5, emulation netlists, derate choice,
                                                           held-out and direction checks, aged Liberty
     nudge study ageing --cell ... --direction              the direction check (D3) alone
+    nudge lib [--corner tt] [--seed-library LIB]          the written library, merged per level, nudge map
     nudge ci [--seed-library LIB]                         the CI sample, merged libraries, nudge map;
-                                                          LIB seeds the setup and hold searches
+                                                          LIB seeds the constraint searches
     nudge merge                                           merge the CI sample's per-cell Liberty
     nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
     nudge subset IN -o OUT --cells A,B                    the edit operations (architecture section 5);
@@ -75,14 +80,22 @@ naming the tool and its log.
 
 ## What is built
 
-The CI sample is DFFHQNx1, INVx1 and NAND2xp5 (`_ASAP7_75t_R`) at tt, merged into one library
-(`nudge merge`, the header rule of architecture section 5):
+The written library at tt (`make`, `nudge lib`) holds DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and
+NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
+(`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
+DFFHQNx1, INVx1 and NAND2xp5.
 
-- DFFHQNx1: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
-  `fall_transition`); D `setup_rising` and `hold_rising` (`rise_constraint`, `fall_constraint`) by
-  search on the data-to-clock offset; CLK and D capacitance.
+- Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
+  `fall_transition`) over every side state its `when` allows, the slowest written; every
+  `setup_rising` and `hold_rising` group (`rise_constraint`, `fall_constraint`) by search on the
+  data-to-clock offset with the other data inputs held at the state its `when` names, and an
+  unconditioned group as the worst of its `when` groups point by point; CLK `min_pulse_width`
+  under each `when` by search on the pulse width; input capacitance.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
+- Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the
+  template starts above it, so a stage that drives a gate input (about 0.4 to 0.6 fF) is timed
+  inside the table; every written input capacitance must lie at or above that load.
 - Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3), output stage only: each falling table changes by the
   paper's discharge model acting on its load-dependent part, k·δ·C·∂T/∂C, with k from the closed
   forms of the output network's R3/R5 or from the same model on its measured I-V; or by the same
@@ -100,9 +113,11 @@ The CI sample is DFFHQNx1, INVx1 and NAND2xp5 (`_ASAP7_75t_R`) at tt, merged int
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
   library and every aged one, and OpenSTA times it with no warning.
 
-Libraries at 5, 10 and 20% are committed in libs/; 7.5 and 15% are built and judged, not
-committed. Everything not built yet stands on signoff/pending. The ageing report is
-reports/ageing-DFFHQNx1-tt.md.
+Libraries at 5, 10 and 20% are committed in libs/tt (nudge_tt*.lib for the written library,
+nudge_ci_tt*.lib for the CI sample); 7.5 and 15% are built and judged, not committed. Everything
+not built yet stands on signoff/pending. The ageing reports are reports/ageing-DFFHQNx1-tt.md
+(the CI sample) and reports/ageing-library-tt.md; `make signoff-all` judges the written library
+with signoff/seq.toml and signoff/seq_aged.toml and writes reports/signoff-tt.md.
 
 Where the plan names a package that is not served, the nearest served one is used; none was
 needed so far. Yosys's `abc -liberty` refuses a library of fewer than three combinational cell

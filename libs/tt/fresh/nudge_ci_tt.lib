@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file */
+/* nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file */
 
 library (nudge_ci_tt) {
-  comment : "nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -177,54 +177,54 @@ library (nudge_ci_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.27897, 54.34921, 62.57965, 76.23908, 100.5199, 147.4623, 240.806", \
-            "51.08105, 56.15136, 64.38165, 78.04101, 102.3216, 149.264, 242.6077", \
-            "54.64194, 59.71258, 67.94301, 81.60225, 105.8824, 152.8246, 246.1682", \
-            "60.63225, 65.7047, 73.93602, 87.59508, 111.8748, 158.817, 252.1612", \
-            "69.24097, 74.31317, 82.54481, 96.20465, 120.4847, 167.4273, 260.7723", \
-            "81.30709, 86.38727, 94.62162, 108.2852, 132.5652, 179.5056, 272.8525", \
-            "97.83694, 102.9213, 111.1562, 124.8264, 149.1101, 196.0554, 289.4034" \
+            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
+            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
+            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
+            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
+            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
+            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
+            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.44587, 25.53287, 38.11733, 62.20195, 110.98, 210.6211, 413.038", \
-            "18.43884, 25.52944, 38.11528, 62.20139, 110.9805, 210.6214, 413.0381", \
-            "18.4475, 25.5323, 38.11665, 62.20177, 110.9799, 210.6213, 413.038", \
-            "18.44796, 25.53502, 38.1198, 62.20509, 110.9829, 210.6225, 413.0384", \
-            "18.44679, 25.53123, 38.11874, 62.20671, 110.987, 210.6252, 413.0391", \
-            "18.46431, 25.55182, 38.1397, 62.22274, 110.9935, 210.626, 413.0364", \
-            "18.48336, 25.57005, 38.16312, 62.24527, 111.0112, 210.6361, 413.0393" \
+            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
+            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
+            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
+            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
+            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
+            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
+            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.56568, 54.08606, 62.79632, 75.77618, 97.3707, 137.4441, 216.2255", \
-            "50.38875, 55.90897, 64.61976, 77.59958, 99.19439, 139.2684, 218.0499", \
-            "54.01204, 59.53303, 68.24495, 81.2268, 102.8232, 142.8981, 221.6808", \
-            "60.13854, 65.6583, 74.37116, 87.35674, 108.9567, 149.0346, 227.8204", \
-            "69.00682, 74.52829, 83.24294, 96.23293, 117.8383, 157.921, 236.7118", \
-            "81.43643, 86.94158, 95.65104, 108.6478, 130.2633, 170.3586, 249.1566", \
-            "98.71628, 104.2028, 112.9012, 125.8994, 147.5238, 187.6246, 266.4319" \
+            "45.19066, 48.57177, 54.09064, 62.79968, 75.779, 97.37181, 137.4449, 216.2282", \
+            "47.01352, 50.3934, 55.91379, 64.62268, 77.60081, 99.19492, 139.2693, 218.052", \
+            "50.63508, 54.01709, 59.53826, 68.24894, 81.22856, 102.8225, 142.8981, 221.683", \
+            "56.76341, 60.14398, 65.66397, 74.37548, 87.3591, 108.9582, 149.0366, 227.8246", \
+            "65.63276, 69.01236, 74.53399, 83.24676, 96.23528, 117.8391, 157.9225, 236.7155", \
+            "78.07904, 81.44899, 86.95368, 95.65906, 108.6543, 130.2688, 170.3656, 249.1659", \
+            "95.37498, 98.72888, 104.2154, 112.9096, 125.9065, 147.5298, 187.6323, 266.4415" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.62506, 26.03279, 36.38634, 55.18967, 92.33673, 168.8623, 326.3465", \
-            "19.62361, 26.03879, 36.3884, 55.18988, 92.33755, 168.8621, 326.3466", \
-            "19.64227, 26.05704, 36.39759, 55.19892, 92.34053, 168.8638, 326.3469", \
-            "19.66329, 26.07824, 36.41692, 55.21071, 92.34597, 168.8658, 326.3475", \
-            "19.71325, 26.13016, 36.46015, 55.23878, 92.35671, 168.8688, 326.3488", \
-            "19.73, 26.14518, 36.48381, 55.25609, 92.37545, 168.8832, 326.3591", \
-            "19.80325, 26.20864, 36.53039, 55.28354, 92.38258, 168.8847, 326.3604" \
+            "15.96532, 19.64058, 26.04111, 36.38006, 55.17486, 92.32782, 168.8587, 326.3507", \
+            "15.97835, 19.64194, 26.04649, 36.37911, 55.17638, 92.3275, 168.8593, 326.3507", \
+            "15.99546, 19.65635, 26.06427, 36.39302, 55.18409, 92.33101, 168.8601, 326.351", \
+            "16.01567, 19.67865, 26.08479, 36.4109, 55.19619, 92.33639, 168.8625, 326.3517", \
+            "16.06827, 19.72808, 26.13741, 36.45386, 55.22337, 92.34681, 168.8655, 326.3528", \
+            "16.07568, 19.74613, 26.15247, 36.47583, 55.2408, 92.3655, 168.8808, 326.3635", \
+            "16.16553, 19.81968, 26.21565, 36.52144, 55.26751, 92.37265, 168.8824, 326.3647" \
           );
         }
       }
@@ -238,9 +238,45 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.46976;
-      rise_capacitance : 0.469731;
-      fall_capacitance : 0.46976;
+      capacitance : 0.469667;
+      rise_capacitance : 0.469667;
+      fall_capacitance : 0.469659;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "36.246914, 36.469136, 37.802469, 42.219136, 52.493827, 71.753086, 86.666667, 99.061728" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "27.234568, 27.679012, 29.012346, 34.567901, 46.567901, 64.345679, 77.283951, 87.753086" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "26.098765, 26.320988, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+          );
+        }
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -250,9 +286,9 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.562876;
-      rise_capacitance : 0.562876;
-      fall_capacitance : 0.548841;
+      capacitance : 0.560979;
+      rise_capacitance : 0.560979;
+      fall_capacitance : 0.548461;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -260,13 +296,13 @@ library (nudge_ci_tt) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.938272, 14.987654", \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.688272, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
             "-18.839506, -15.283951, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -16.987654, -14.320988, -10.395062, -7.654321, -3.333333", \
-            "-27.382716, -23.654321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
+            "-24.938272, -21.209877, -17.237654, -14.570988, -10.645062, -7.654321, -3.333333", \
+            "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -275,11 +311,11 @@ library (nudge_ci_tt) {
           values ( \
             "11.742112, 17.075446, 24.853224, 30.60631, 39.100137, 45.569273, 55.643347", \
             "7.964335, 13.297668, 21.445816, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.742112, 7.964335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
-            "-1.368999, 3.964335, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
-            "-3.591221, 1.075446, 10.951989, 17.939643, 27.914952, 35.124829, 46.310014", \
-            "-6.356653, -1.591221, 8.211248, 15.445816, 25.914952, 33.495199, 44.754458", \
-            "-9.27332, -4.48011, 5.544582, 13.001372, 23.914952, 31.717421, 43.865569" \
+            "2.492112, 7.714335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
+            "-1.035666, 4.075446, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
+            "-3.591221, 1.075446, 10.701989, 17.689643, 27.914952, 35.124829, 46.060014", \
+            "-6.02332, -1.48011, 8.211248, 15.445816, 25.914952, 33.495199, 44.865569", \
+            "-8.27332, -3.98011, 5.544582, 13.001372, 24.026063, 31.939643, 43.865569" \
           );
         }
       }
@@ -290,20 +326,20 @@ library (nudge_ci_tt) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.041152, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.699588", \
-            "13.81893, 9.596708, 5.374486, 2.485597, -1.514403, -4.403292, -9.366255", \
-            "23.102881, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
-            "33.917695, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
-            "41.621399, 35.868313, 28.979424, 25.053498, 19.497942, 15.572016, 9.99177" \
+            "10.263374, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.477366", \
+            "13.81893, 9.596708, 5.374486, 2.485597, -1.292181, -4.403292, -9.366255", \
+            "23.213992, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
+            "34.139917, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
+            "41.621399, 35.868313, 29.201646, 25.053498, 19.609053, 15.683127, 9.99177" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -3.201646, -12.436214, -19.004115, -28.831276, -36.041152, -47.349794", \
-            "6.353909, 0.798354, -8.436214, -15.004115, -24.930041, -32.386831, -43.794239", \
-            "18.403292, 12.353909, 3.316872, -3.423869, -14.411523, -22.707819, -35.251029", \
+            "2.465021, -2.979424, -12.436214, -19.004115, -28.609054, -36.041152, -47.238683", \
+            "6.353909, 0.798354, -8.436214, -15.004115, -24.81893, -32.164609, -43.572017", \
+            "18.403292, 12.353909, 3.316872, -3.673869, -14.411523, -22.707819, -35.251029", \
             "32.72428, 26.378601, 17.045267, 10.18107, -0.880658, -9.572016, -23.843621", \
             "42.699588, 36.452675, 26.72428, 19.711934, 8.699588, -0.139918, -14.658436" \
           );
@@ -341,55 +377,63 @@ library (nudge_ci_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.146911, 10.15931, 16.06168, 27.76943, 51.12419, 97.80042, 191.1347", \
-            "9.0156, 12.04553, 17.97922, 29.71385, 53.08616, 99.7724, 193.112", \
-            "12.1159, 15.81574, 21.83666, 33.61036, 57.01252, 103.7173, 197.0673", \
-            "16.39729, 21.54544, 29.28679, 41.41175, 64.86695, 111.6066, 204.9772", \
-            "22.19477, 29.47332, 40.30703, 56.18417, 80.5542, 127.3764, 220.7917", \
-            "29.8217, 40.13443, 55.48721, 77.77363, 109.9579, 158.8376, 252.394", \
-            "39.94629, 54.14858, 75.82245, 107.437, 152.6778, 217.4942, 315.403" \
+            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
+            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
+            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
+            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
+            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
+            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
+            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
+            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
+            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
           );
         }
         rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "8.922875, 15.24811, 28.02064, 53.57416, 104.6803, 206.8939, 411.324", \
-            "9.78888, 15.72879, 28.11481, 53.57412, 104.6803, 206.894, 411.324", \
-            "12.48661, 17.8364, 29.47063, 53.98869, 104.6802, 206.8943, 411.324", \
-            "17.63487, 23.52423, 34.05514, 57.04539, 105.7759, 206.8942, 411.3239", \
-            "25.15791, 33.00482, 45.31939, 66.56114, 112.2666, 209.383, 411.3239", \
-            "36.2528, 47.13252, 63.66258, 88.91532, 131.6232, 222.7432, 416.6131", \
-            "52.45351, 67.88317, 90.89618, 124.927, 176.1095, 261.7677, 443.7155" \
+            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
+            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
+            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
+            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
+            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
+            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
+            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
+            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
+            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
           );
         }
         cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "6.39488, 8.915042, 13.86613, 23.70376, 43.34091, 82.59389, 161.0888", \
-            "8.20935, 10.76743, 15.74493, 25.60172, 45.25067, 84.5101, 163.0084", \
-            "10.92385, 14.28598, 19.51773, 29.40487, 49.07347, 88.3444, 166.8489", \
-            "14.6691, 19.34332, 26.37505, 37.01806, 56.72476, 96.01592, 174.5313", \
-            "19.74041, 26.29072, 36.09739, 50.51278, 72.01499, 111.3625, 189.8987", \
-            "26.41548, 35.62799, 49.42201, 69.551, 98.76735, 142.0091, 220.6381", \
-            "35.03336, 47.87139, 67.2379, 95.62047, 136.4295, 195.2634, 281.9963" \
+            "5.086808, 6.39488, 8.915042, 13.86613, 23.70376, 33.52468, 43.34091, 62.96859, 82.59389, 161.0888", \
+            "6.649827, 8.20935, 10.76743, 15.74493, 25.60172, 35.43042, 45.25067, 64.88261, 84.5101, 163.0084", \
+            "8.770207, 10.92385, 14.28598, 19.51773, 29.40487, 39.24623, 49.07347, 68.71294, 88.3444, 166.8489", \
+            "11.66353, 14.6691, 19.34332, 26.37505, 37.01806, 46.88485, 56.72476, 76.37751, 96.01592, 174.5313", \
+            "15.51019, 19.74041, 26.29072, 36.09739, 50.51278, 61.95673, 72.01499, 91.70838, 111.3625, 189.8987", \
+            "18.29842, 23.42069, 31.44361, 43.39277, 60.88183, 74.64149, 86.46339, 107.0122, 126.702, 205.269", \
+            "20.53474, 26.41548, 35.62799, 49.42201, 69.551, 85.28658, 98.76735, 121.833, 142.0091, 220.6381", \
+            "24.07987, 31.20831, 42.38287, 59.26019, 83.82113, 102.9922, 119.2775, 147.0162, 170.7919, 251.3541", \
+            "26.8701, 35.03336, 47.87139, 67.2379, 95.62047, 117.6706, 136.4295, 168.1468, 195.2634, 281.9963" \
           );
         }
         fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.01033, 11.86606, 21.81158, 41.70568, 81.49621, 161.079, 320.2467", \
-            "7.921975, 12.47438, 22.00615, 41.70535, 81.49621, 161.079, 320.2467", \
-            "10.49118, 14.62703, 23.51392, 42.34895, 81.49755, 161.079, 320.2467", \
-            "14.61325, 19.65088, 28.144, 45.7041, 83.0855, 161.1286, 320.2467", \
-            "21.08929, 27.57975, 38.02667, 55.27363, 90.14929, 164.5866, 320.3962", \
-            "31.14458, 39.88871, 53.48612, 74.82812, 109.5759, 179.078, 327.6066", \
-            "46.75815, 58.93768, 77.4037, 105.2815, 148.449, 218.2022, 356.9557" \
+            "4.665802, 7.01033, 11.86606, 21.81158, 41.70568, 61.59951, 81.49621, 121.2876, 161.079, 320.2467", \
+            "5.798376, 7.921975, 12.47438, 22.00615, 41.70535, 61.59977, 81.49621, 121.2876, 161.079, 320.2467", \
+            "8.1214, 10.49118, 14.62703, 23.51392, 42.34895, 61.77198, 81.49755, 121.2876, 161.079, 320.2467", \
+            "11.62157, 14.61325, 19.65088, 28.144, 45.7041, 64.15667, 83.0855, 121.7738, 161.1286, 320.2467", \
+            "17.08838, 21.08929, 27.57975, 38.02667, 55.27363, 72.41224, 90.14929, 126.8614, 164.5866, 320.3962", \
+            "21.57895, 26.44685, 34.12132, 46.23316, 65.59527, 82.42259, 99.40948, 134.6114, 171.0327, 322.9367", \
+            "25.54555, 31.14458, 39.88871, 53.48612, 74.82812, 92.88614, 109.5759, 143.7349, 179.078, 327.6066", \
+            "32.6412, 39.38971, 50.04497, 66.17997, 91.00187, 111.6367, 130.1089, 163.8879, 197.7879, 340.7057", \
+            "38.96941, 46.75815, 58.93768, 77.4037, 105.2815, 128.1183, 148.449, 184.7394, 218.2022, 356.9557" \
           );
         }
       }
@@ -401,9 +445,9 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.615263;
-      rise_capacitance : 0.615263;
-      fall_capacitance : 0.615033;
+      capacitance : 0.614993;
+      rise_capacitance : 0.614993;
+      fall_capacitance : 0.614766;
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -548,9 +592,9 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.48897;
-      rise_capacitance : 0.48897;
-      fall_capacitance : 0.480273;
+      capacitance : 0.487937;
+      rise_capacitance : 0.487937;
+      fall_capacitance : 0.480207;
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -559,9 +603,9 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515323;
-      rise_capacitance : 0.515174;
-      fall_capacitance : 0.515323;
+      capacitance : 0.515256;
+      rise_capacitance : 0.51501;
+      fall_capacitance : 0.515256;
     }
   }
 }

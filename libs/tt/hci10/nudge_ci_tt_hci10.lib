@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -177,54 +177,54 @@ library (nudge_ci_tt_hci10) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.27897, 54.34921, 62.57965, 76.23908, 100.5199, 147.4623, 240.806", \
-            "51.08105, 56.15136, 64.38165, 78.04101, 102.3216, 149.264, 242.6077", \
-            "54.64194, 59.71258, 67.94301, 81.60225, 105.8824, 152.8246, 246.1682", \
-            "60.63225, 65.7047, 73.93602, 87.59508, 111.8748, 158.817, 252.1612", \
-            "69.24097, 74.31317, 82.54481, 96.20465, 120.4847, 167.4273, 260.7723", \
-            "81.30709, 86.38727, 94.62162, 108.2852, 132.5652, 179.5056, 272.8525", \
-            "97.83694, 102.9213, 111.1562, 124.8264, 149.1101, 196.0554, 289.4034" \
+            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
+            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
+            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
+            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
+            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
+            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
+            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.44587, 25.53287, 38.11733, 62.20195, 110.98, 210.6211, 413.038", \
-            "18.43884, 25.52944, 38.11528, 62.20139, 110.9805, 210.6214, 413.0381", \
-            "18.4475, 25.5323, 38.11665, 62.20177, 110.9799, 210.6213, 413.038", \
-            "18.44796, 25.53502, 38.1198, 62.20509, 110.9829, 210.6225, 413.0384", \
-            "18.44679, 25.53123, 38.11874, 62.20671, 110.987, 210.6252, 413.0391", \
-            "18.46431, 25.55182, 38.1397, 62.22274, 110.9935, 210.626, 413.0364", \
-            "18.48336, 25.57005, 38.16312, 62.24527, 111.0112, 210.6361, 413.0393" \
+            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
+            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
+            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
+            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
+            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
+            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
+            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.605251, 54.159634, 62.910584, 75.951835, 97.672844, 138.015347, 217.354945", \
-            "50.42832, 55.982544, 64.734029, 77.775235, 99.496538, 139.839653, 219.179346", \
-            "54.051616, 59.606614, 68.359234, 81.402478, 103.125366, 143.469365, 222.810263", \
-            "60.178107, 65.731874, 74.485462, 87.532462, 109.258907, 149.605901, 228.949908", \
-            "69.046399, 74.601885, 83.35727, 96.408707, 118.14057, 158.492359, 237.84138", \
-            "81.475892, 87.015007, 95.765336, 108.823666, 130.565697, 170.930096, 250.286283", \
-            "98.755609, 104.276022, 113.015394, 126.075301, 147.826295, 188.196171, 267.561716" \
+            "45.214897, 48.617272, 54.164197, 62.913931, 75.954646, 97.673937, 138.016149, 217.357672", \
+            "47.037748, 50.438894, 55.987361, 64.736926, 77.776447, 99.497062, 139.84056, 219.181463", \
+            "50.659323, 54.062606, 59.611843, 68.363207, 81.404211, 103.124644, 143.469377, 222.812495", \
+            "56.787643, 60.18948, 65.737543, 74.489765, 87.534802, 109.2604, 149.607911, 228.954139", \
+            "65.656986, 69.057854, 74.607582, 83.361068, 96.41104, 118.141357, 158.493871, 237.845111", \
+            "78.103197, 81.494352, 87.027092, 95.773314, 108.830149, 130.571191, 170.937116, 250.295616", \
+            "95.399021, 98.774045, 104.288612, 113.023751, 126.082386, 147.832289, 188.203892, 267.571343" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.842188, 26.439239, 37.066505, 56.458795, 94.879419, 174.098568, 337.019324", \
-            "19.840991, 26.445531, 37.068366, 56.458928, 94.880255, 174.098325, 337.019445", \
-            "19.859637, 26.46366, 37.077145, 56.467893, 94.882947, 174.099952, 337.01965", \
-            "19.880663, 26.484847, 37.096305, 56.47927, 94.888061, 174.101781, 337.020155", \
-            "19.930689, 26.536758, 37.138971, 56.50646, 94.897931, 174.104412, 337.02134", \
-            "19.947381, 26.551797, 37.16295, 56.523499, 94.916686, 174.118569, 337.031362", \
-            "20.020299, 26.614624, 37.208551, 56.549855, 94.922835, 174.119813, 337.032648" \
+            "16.089858, 19.878925, 26.447069, 37.059469, 56.443666, 94.870836, 174.095296, 337.024053", \
+            "16.102492, 19.879803, 26.452559, 37.058261, 56.445277, 94.870443, 174.095931, 337.024012", \
+            "16.119511, 19.894129, 26.470448, 37.071926, 56.452659, 94.873733, 174.096603, 337.024278", \
+            "16.139791, 19.916503, 26.490857, 37.089621, 56.464422, 94.878775, 174.098849, 337.024863", \
+            "16.192284, 19.965826, 26.543512, 37.131966, 56.4907, 94.888354, 174.101492, 337.025834", \
+            "16.200055, 19.984323, 26.558515, 37.154197, 56.507939, 94.907063, 174.116587, 337.036223", \
+            "16.289352, 20.05702, 26.621028, 37.1988, 56.533574, 94.913266, 174.117932, 337.037395" \
           );
         }
       }
@@ -238,9 +238,45 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.46976;
-      rise_capacitance : 0.469731;
-      fall_capacitance : 0.46976;
+      capacitance : 0.469667;
+      rise_capacitance : 0.469667;
+      fall_capacitance : 0.469659;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "36.246914, 36.469136, 37.802469, 42.219136, 52.493827, 71.753086, 86.666667, 99.061728" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "27.234568, 27.679012, 29.012346, 34.567901, 46.567901, 64.345679, 77.283951, 87.753086" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "26.098765, 26.320988, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+          );
+        }
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -250,9 +286,9 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.562876;
-      rise_capacitance : 0.562876;
-      fall_capacitance : 0.548841;
+      capacitance : 0.560979;
+      rise_capacitance : 0.560979;
+      fall_capacitance : 0.548461;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -260,13 +296,13 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.938272, 14.987654", \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.688272, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
             "-18.839506, -15.283951, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -16.987654, -14.320988, -10.395062, -7.654321, -3.333333", \
-            "-27.382716, -23.654321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
+            "-24.938272, -21.209877, -17.237654, -14.570988, -10.645062, -7.654321, -3.333333", \
+            "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -275,11 +311,11 @@ library (nudge_ci_tt_hci10) {
           values ( \
             "11.742112, 17.075446, 24.853224, 30.60631, 39.100137, 45.569273, 55.643347", \
             "7.964335, 13.297668, 21.445816, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.742112, 7.964335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
-            "-1.368999, 3.964335, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
-            "-3.591221, 1.075446, 10.951989, 17.939643, 27.914952, 35.124829, 46.310014", \
-            "-6.356653, -1.591221, 8.211248, 15.445816, 25.914952, 33.495199, 44.754458", \
-            "-9.27332, -4.48011, 5.544582, 13.001372, 23.914952, 31.717421, 43.865569" \
+            "2.492112, 7.714335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
+            "-1.035666, 4.075446, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
+            "-3.591221, 1.075446, 10.701989, 17.689643, 27.914952, 35.124829, 46.060014", \
+            "-6.02332, -1.48011, 8.211248, 15.445816, 25.914952, 33.495199, 44.865569", \
+            "-8.27332, -3.98011, 5.544582, 13.001372, 24.026063, 31.939643, 43.865569" \
           );
         }
       }
@@ -290,20 +326,20 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.041152, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.699588", \
-            "13.81893, 9.596708, 5.374486, 2.485597, -1.514403, -4.403292, -9.366255", \
-            "23.102881, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
-            "33.917695, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
-            "41.621399, 35.868313, 28.979424, 25.053498, 19.497942, 15.572016, 9.99177" \
+            "10.263374, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.477366", \
+            "13.81893, 9.596708, 5.374486, 2.485597, -1.292181, -4.403292, -9.366255", \
+            "23.213992, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
+            "34.139917, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
+            "41.621399, 35.868313, 29.201646, 25.053498, 19.609053, 15.683127, 9.99177" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -3.201646, -12.436214, -19.004115, -28.831276, -36.041152, -47.349794", \
-            "6.353909, 0.798354, -8.436214, -15.004115, -24.930041, -32.386831, -43.794239", \
-            "18.403292, 12.353909, 3.316872, -3.423869, -14.411523, -22.707819, -35.251029", \
+            "2.465021, -2.979424, -12.436214, -19.004115, -28.609054, -36.041152, -47.238683", \
+            "6.353909, 0.798354, -8.436214, -15.004115, -24.81893, -32.164609, -43.572017", \
+            "18.403292, 12.353909, 3.316872, -3.673869, -14.411523, -22.707819, -35.251029", \
             "32.72428, 26.378601, 17.045267, 10.18107, -0.880658, -9.572016, -23.843621", \
             "42.699588, 36.452675, 26.72428, 19.711934, 8.699588, -0.139918, -14.658436" \
           );
@@ -341,55 +377,63 @@ library (nudge_ci_tt_hci10) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.146911, 10.15931, 16.06168, 27.76943, 51.12419, 97.80042, 191.1347", \
-            "9.0156, 12.04553, 17.97922, 29.71385, 53.08616, 99.7724, 193.112", \
-            "12.1159, 15.81574, 21.83666, 33.61036, 57.01252, 103.7173, 197.0673", \
-            "16.39729, 21.54544, 29.28679, 41.41175, 64.86695, 111.6066, 204.9772", \
-            "22.19477, 29.47332, 40.30703, 56.18417, 80.5542, 127.3764, 220.7917", \
-            "29.8217, 40.13443, 55.48721, 77.77363, 109.9579, 158.8376, 252.394", \
-            "39.94629, 54.14858, 75.82245, 107.437, 152.6778, 217.4942, 315.403" \
+            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
+            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
+            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
+            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
+            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
+            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
+            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
+            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
+            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
           );
         }
         rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "8.922875, 15.24811, 28.02064, 53.57416, 104.6803, 206.8939, 411.324", \
-            "9.78888, 15.72879, 28.11481, 53.57412, 104.6803, 206.894, 411.324", \
-            "12.48661, 17.8364, 29.47063, 53.98869, 104.6802, 206.8943, 411.324", \
-            "17.63487, 23.52423, 34.05514, 57.04539, 105.7759, 206.8942, 411.3239", \
-            "25.15791, 33.00482, 45.31939, 66.56114, 112.2666, 209.383, 411.3239", \
-            "36.2528, 47.13252, 63.66258, 88.91532, 131.6232, 222.7432, 416.6131", \
-            "52.45351, 67.88317, 90.89618, 124.927, 176.1095, 261.7677, 443.7155" \
+            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
+            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
+            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
+            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
+            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
+            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
+            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
+            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
+            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
           );
         }
         cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "6.416571, 8.954788, 13.941234, 23.849278, 43.627045, 83.160454, 162.216832", \
-            "8.225606, 10.802445, 15.816512, 25.744106, 45.5338, 85.074115, 164.134278", \
-            "10.937367, 14.312008, 19.57911, 29.540103, 49.35042, 88.902885, 167.970218", \
-            "14.681697, 19.36556, 26.420992, 37.131915, 56.987252, 96.562006, 175.640616", \
-            "19.753081, 26.311912, 36.13728, 50.598796, 72.233668, 111.879436, 190.982871", \
-            "26.428854, 35.649782, 49.460341, 69.626294, 98.93367, 142.437342, 221.66409", \
-            "35.047656, 47.894479, 67.277589, 95.693447, 136.575886, 195.590397, 282.843695" \
+            "5.099801, 6.417523, 8.955704, 13.942101, 23.850008, 33.7412, 43.627836, 63.39613, 83.161301, 162.217696", \
+            "6.659802, 8.226393, 10.803429, 15.817415, 25.744974, 35.643999, 45.534465, 65.307128, 85.074895, 164.135116", \
+            "8.77904, 10.937949, 14.312729, 19.580123, 29.540988, 39.453471, 49.351244, 69.131603, 88.903975, 167.971", \
+            "11.672125, 14.682165, 19.366077, 26.421675, 37.132966, 47.075828, 56.988111, 76.78315, 96.562944, 175.641272", \
+            "15.519128, 19.753526, 26.312342, 36.13782, 50.59947, 62.10157, 72.234733, 92.081256, 111.880439, 190.983926", \
+            "18.307715, 23.434128, 31.465384, 43.431927, 60.961048, 74.768325, 86.645959, 107.336755, 127.182392, 206.32664", \
+            "20.544341, 26.429229, 35.650077, 49.460754, 69.626965, 85.405269, 98.934264, 122.114793, 142.438408, 221.66524", \
+            "24.089799, 31.222745, 42.405637, 59.299659, 83.894969, 103.103706, 119.430601, 147.263518, 171.149848, 252.305556", \
+            "26.880508, 35.048178, 47.894892, 67.27823, 95.693796, 117.780002, 136.576553, 168.378814, 195.590891, 282.844735" \
           );
         }
         fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.249198, 12.273496, 22.555143, 43.118937, 84.248409, 166.509135, 331.032683", \
-            "8.15229, 12.876956, 22.746321, 43.118089, 84.248444, 166.509175, 331.032703", \
-            "10.686761, 15.007652, 24.243609, 43.754606, 84.248252, 166.50918, 331.03268", \
-            "14.779944, 19.969991, 28.823252, 47.087811, 85.822008, 166.555398, 331.032554", \
-            "21.229286, 27.849855, 38.594024, 56.548682, 92.840994, 169.984887, 331.175081", \
-            "31.260387, 40.113582, 53.965338, 75.893895, 112.041522, 184.385455, 338.328528", \
-            "46.852158, 59.119012, 77.80456, 106.178827, 150.511099, 223.048883, 367.494456" \
+            "4.828439, 7.257885, 12.282126, 22.56378, 43.127503, 63.690807, 84.256996, 125.387365, 166.517725, 331.041273", \
+            "5.946259, 8.161377, 12.885671, 22.754955, 43.126568, 63.691067, 84.257001, 125.387333, 166.517759, 331.04129", \
+            "8.245318, 10.69528, 15.01707, 24.252373, 43.763188, 63.85921, 84.256903, 125.387296, 166.517737, 331.041268", \
+            "11.726023, 14.787426, 19.978222, 28.832723, 47.096601, 66.227467, 85.830607, 125.865127, 166.564258, 331.041138", \
+            "17.173799, 21.23469, 27.857784, 38.602106, 56.557966, 74.421624, 92.849607, 130.919232, 169.993576, 331.184089", \
+            "21.654853, 26.575784, 34.371332, 46.757144, 66.740899, 84.302568, 102.025252, 138.619606, 176.401232, 333.698714", \
+            "25.616464, 31.263763, 40.11837, 53.97176, 75.901908, 94.608099, 112.051131, 147.666418, 184.394178, 338.337304", \
+            "32.704444, 39.498628, 50.247773, 66.617668, 91.978414, 113.208537, 132.318279, 167.553557, 202.930675, 351.358852", \
+            "39.026666, 46.858536, 59.130097, 77.809313, 106.187625, 129.589067, 150.519007, 188.101751, 223.058389, 367.503106" \
           );
         }
       }
@@ -401,9 +445,9 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.615263;
-      rise_capacitance : 0.615263;
-      fall_capacitance : 0.615033;
+      capacitance : 0.614993;
+      rise_capacitance : 0.614993;
+      fall_capacitance : 0.614766;
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -548,9 +592,9 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.48897;
-      rise_capacitance : 0.48897;
-      fall_capacitance : 0.480273;
+      capacitance : 0.487937;
+      rise_capacitance : 0.487937;
+      fall_capacitance : 0.480207;
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -559,9 +603,9 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515323;
-      rise_capacitance : 0.515174;
-      fall_capacitance : 0.515323;
+      capacitance : 0.515256;
+      rise_capacitance : 0.51501;
+      fall_capacitance : 0.515256;
     }
   }
 }

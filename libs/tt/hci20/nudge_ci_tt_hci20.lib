@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -177,54 +177,54 @@ library (nudge_ci_tt_hci20) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.27897, 54.34921, 62.57965, 76.23908, 100.5199, 147.4623, 240.806", \
-            "51.08105, 56.15136, 64.38165, 78.04101, 102.3216, 149.264, 242.6077", \
-            "54.64194, 59.71258, 67.94301, 81.60225, 105.8824, 152.8246, 246.1682", \
-            "60.63225, 65.7047, 73.93602, 87.59508, 111.8748, 158.817, 252.1612", \
-            "69.24097, 74.31317, 82.54481, 96.20465, 120.4847, 167.4273, 260.7723", \
-            "81.30709, 86.38727, 94.62162, 108.2852, 132.5652, 179.5056, 272.8525", \
-            "97.83694, 102.9213, 111.1562, 124.8264, 149.1101, 196.0554, 289.4034" \
+            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
+            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
+            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
+            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
+            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
+            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
+            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.44587, 25.53287, 38.11733, 62.20195, 110.98, 210.6211, 413.038", \
-            "18.43884, 25.52944, 38.11528, 62.20139, 110.9805, 210.6214, 413.0381", \
-            "18.4475, 25.5323, 38.11665, 62.20177, 110.9799, 210.6213, 413.038", \
-            "18.44796, 25.53502, 38.1198, 62.20509, 110.9829, 210.6225, 413.0384", \
-            "18.44679, 25.53123, 38.11874, 62.20671, 110.987, 210.6252, 413.0391", \
-            "18.46431, 25.55182, 38.1397, 62.22274, 110.9935, 210.626, 413.0364", \
-            "18.48336, 25.57005, 38.16312, 62.24527, 111.0112, 210.6361, 413.0393" \
+            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
+            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
+            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
+            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
+            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
+            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
+            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.648815, 54.240632, 63.036376, 76.145212, 98.005473, 138.644232, 218.598347", \
-            "50.471883, 56.063541, 64.859826, 77.968613, 99.829172, 140.468544, 220.42275", \
-            "54.095184, 59.687622, 68.485049, 81.595882, 103.458019, 144.098268, 224.053686", \
-            "60.221666, 65.812872, 74.611297, 87.725915, 109.591605, 150.234844, 230.193379", \
-            "69.089972, 74.682905, 83.483135, 96.60222, 118.473338, 159.121366, 239.08493", \
-            "81.519336, 87.095842, 95.891165, 109.017277, 130.898605, 171.559255, 251.529947", \
-            "98.798905, 104.356632, 113.14111, 126.268951, 148.159311, 188.825412, 268.805527" \
+            "45.241578, 48.667365, 54.245175, 63.039709, 76.148013, 98.006547, 138.645035, 218.601104", \
+            "47.06442, 50.488978, 56.068355, 64.8627, 77.969806, 99.82969, 140.469458, 220.424886", \
+            "50.686012, 54.112715, 59.69285, 68.489003, 81.597585, 103.457273, 144.098293, 224.055952", \
+            "56.81432, 60.23957, 65.81854, 74.61558, 87.728231, 109.59309, 150.236865, 230.197646", \
+            "65.683656, 69.107939, 74.688599, 83.48691, 96.604533, 118.47411, 159.122891, 239.088696", \
+            "78.12979, 81.54429, 87.107912, 95.899095, 109.023742, 130.904092, 171.566296, 251.539316", \
+            "95.425489, 98.823767, 104.369211, 113.149419, 126.276019, 148.165297, 188.833156, 268.815184" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.073276, 26.871819, 37.790397, 57.809512, 97.585579, 179.671478, 348.378309", \
-            "20.072347, 26.878422, 37.792047, 57.809564, 97.586432, 179.67119, 348.378451", \
-            "20.090978, 26.896423, 37.800388, 57.818449, 97.588817, 179.672738, 348.378555", \
-            "20.112011, 26.917596, 37.819368, 57.829387, 97.593584, 179.674385, 348.378959", \
-            "20.162108, 26.969496, 37.861434, 57.855639, 97.602528, 179.676623, 348.380022", \
-            "20.178737, 26.984556, 37.885752, 57.87239, 97.6213, 179.690523, 348.389748", \
-            "20.251302, 27.046709, 37.930312, 57.897582, 97.626403, 179.691493, 348.39102" \
+            "16.222402, 20.132593, 26.879127, 37.782557, 57.794044, 97.577343, 179.668556, 348.3836", \
+            "16.234615, 20.132958, 26.884735, 37.781074, 57.795752, 97.576873, 179.669227, 348.383516", \
+            "16.251537, 20.147195, 26.902739, 37.794479, 57.802785, 97.579928, 179.669763, 348.383747", \
+            "16.271893, 20.169649, 26.923031, 37.811978, 57.81419, 97.584612, 179.671845, 348.384209", \
+            "16.324271, 20.218857, 26.975723, 37.853669, 57.839507, 97.593295, 179.674109, 348.385043", \
+            "16.332425, 20.23783, 26.990666, 37.876177, 57.856543, 97.612024, 179.688986, 348.395099", \
+            "16.421135, 20.309618, 27.052469, 37.919708, 57.881034, 97.61722, 179.690059, 348.396243" \
           );
         }
       }
@@ -238,9 +238,45 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.46976;
-      rise_capacitance : 0.469731;
-      fall_capacitance : 0.46976;
+      capacitance : 0.469667;
+      rise_capacitance : 0.469667;
+      fall_capacitance : 0.469659;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "36.246914, 36.469136, 37.802469, 42.219136, 52.493827, 71.753086, 86.666667, 99.061728" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "27.234568, 27.679012, 29.012346, 34.567901, 46.567901, 64.345679, 77.283951, 87.753086" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "26.098765, 26.320988, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+          );
+        }
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -250,9 +286,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.562876;
-      rise_capacitance : 0.562876;
-      fall_capacitance : 0.548841;
+      capacitance : 0.560979;
+      rise_capacitance : 0.560979;
+      fall_capacitance : 0.548461;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -260,13 +296,13 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.938272, 14.987654", \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.688272, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
             "-18.839506, -15.283951, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -16.987654, -14.320988, -10.395062, -7.654321, -3.333333", \
-            "-27.382716, -23.654321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
+            "-24.938272, -21.209877, -17.237654, -14.570988, -10.645062, -7.654321, -3.333333", \
+            "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -275,11 +311,11 @@ library (nudge_ci_tt_hci20) {
           values ( \
             "11.742112, 17.075446, 24.853224, 30.60631, 39.100137, 45.569273, 55.643347", \
             "7.964335, 13.297668, 21.445816, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.742112, 7.964335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
-            "-1.368999, 3.964335, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
-            "-3.591221, 1.075446, 10.951989, 17.939643, 27.914952, 35.124829, 46.310014", \
-            "-6.356653, -1.591221, 8.211248, 15.445816, 25.914952, 33.495199, 44.754458", \
-            "-9.27332, -4.48011, 5.544582, 13.001372, 23.914952, 31.717421, 43.865569" \
+            "2.492112, 7.714335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
+            "-1.035666, 4.075446, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
+            "-3.591221, 1.075446, 10.701989, 17.689643, 27.914952, 35.124829, 46.060014", \
+            "-6.02332, -1.48011, 8.211248, 15.445816, 25.914952, 33.495199, 44.865569", \
+            "-8.27332, -3.98011, 5.544582, 13.001372, 24.026063, 31.939643, 43.865569" \
           );
         }
       }
@@ -290,20 +326,20 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.041152, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.699588", \
-            "13.81893, 9.596708, 5.374486, 2.485597, -1.514403, -4.403292, -9.366255", \
-            "23.102881, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
-            "33.917695, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
-            "41.621399, 35.868313, 28.979424, 25.053498, 19.497942, 15.572016, 9.99177" \
+            "10.263374, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.477366", \
+            "13.81893, 9.596708, 5.374486, 2.485597, -1.292181, -4.403292, -9.366255", \
+            "23.213992, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
+            "34.139917, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
+            "41.621399, 35.868313, 29.201646, 25.053498, 19.609053, 15.683127, 9.99177" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -3.201646, -12.436214, -19.004115, -28.831276, -36.041152, -47.349794", \
-            "6.353909, 0.798354, -8.436214, -15.004115, -24.930041, -32.386831, -43.794239", \
-            "18.403292, 12.353909, 3.316872, -3.423869, -14.411523, -22.707819, -35.251029", \
+            "2.465021, -2.979424, -12.436214, -19.004115, -28.609054, -36.041152, -47.238683", \
+            "6.353909, 0.798354, -8.436214, -15.004115, -24.81893, -32.164609, -43.572017", \
+            "18.403292, 12.353909, 3.316872, -3.673869, -14.411523, -22.707819, -35.251029", \
             "32.72428, 26.378601, 17.045267, 10.18107, -0.880658, -9.572016, -23.843621", \
             "42.699588, 36.452675, 26.72428, 19.711934, 8.699588, -0.139918, -14.658436" \
           );
@@ -341,55 +377,63 @@ library (nudge_ci_tt_hci20) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.146911, 10.15931, 16.06168, 27.76943, 51.12419, 97.80042, 191.1347", \
-            "9.0156, 12.04553, 17.97922, 29.71385, 53.08616, 99.7724, 193.112", \
-            "12.1159, 15.81574, 21.83666, 33.61036, 57.01252, 103.7173, 197.0673", \
-            "16.39729, 21.54544, 29.28679, 41.41175, 64.86695, 111.6066, 204.9772", \
-            "22.19477, 29.47332, 40.30703, 56.18417, 80.5542, 127.3764, 220.7917", \
-            "29.8217, 40.13443, 55.48721, 77.77363, 109.9579, 158.8376, 252.394", \
-            "39.94629, 54.14858, 75.82245, 107.437, 152.6778, 217.4942, 315.403" \
+            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
+            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
+            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
+            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
+            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
+            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
+            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
+            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
+            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
           );
         }
         rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "8.922875, 15.24811, 28.02064, 53.57416, 104.6803, 206.8939, 411.324", \
-            "9.78888, 15.72879, 28.11481, 53.57412, 104.6803, 206.894, 411.324", \
-            "12.48661, 17.8364, 29.47063, 53.98869, 104.6802, 206.8943, 411.324", \
-            "17.63487, 23.52423, 34.05514, 57.04539, 105.7759, 206.8942, 411.3239", \
-            "25.15791, 33.00482, 45.31939, 66.56114, 112.2666, 209.383, 411.3239", \
-            "36.2528, 47.13252, 63.66258, 88.91532, 131.6232, 222.7432, 416.6131", \
-            "52.45351, 67.88317, 90.89618, 124.927, 176.1095, 261.7677, 443.7155" \
+            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
+            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
+            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
+            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
+            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
+            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
+            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
+            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
+            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
           );
         }
         cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "6.44045, 8.99858, 14.023966, 24.009436, 43.941965, 83.784159, 163.458558", \
-            "8.243138, 10.84095, 15.895363, 25.900968, 45.845423, 85.694886, 165.37356", \
-            "10.951453, 14.339814, 19.646528, 29.689057, 49.655441, 89.517885, 169.204245", \
-            "14.694512, 19.388539, 26.469821, 37.256918, 57.276419, 97.163543, 176.861198", \
-            "19.765868, 26.333372, 36.178444, 50.689939, 72.473624, 112.449076, 192.177336", \
-            "26.442285, 35.671739, 49.499244, 69.703868, 99.109683, 142.907092, 222.794473", \
-            "35.061982, 47.917651, 67.317551, 95.767447, 136.72657, 195.936204, 283.773129" \
+            "5.114048, 6.44245, 9.000493, 14.025839, 24.011254, 33.979881, 43.943642, 63.866715, 83.785968, 163.460376", \
+            "6.670351, 8.244812, 10.843026, 15.897297, 25.902844, 35.879463, 45.847398, 65.774334, 85.696558, 165.375328", \
+            "8.788113, 10.952636, 14.341346, 19.64867, 29.690997, 39.681768, 49.657369, 69.592747, 89.519756, 169.205887", \
+            "11.680833, 14.695446, 19.389659, 26.471282, 37.259099, 47.286133, 57.278355, 77.230178, 97.165566, 176.862792", \
+            "15.528121, 19.766766, 26.334329, 36.179507, 50.691332, 62.25847, 72.475834, 92.491835, 112.451035, 192.179074", \
+            "18.317046, 23.447649, 31.487391, 43.471898, 61.043499, 74.90261, 86.842338, 107.692812, 127.711063, 207.492093", \
+            "20.55397, 26.44304, 35.672336, 49.500084, 69.705162, 85.52937, 99.111068, 122.419698, 142.909401, 222.796472", \
+            "24.099747, 31.237071, 42.428518, 59.339503, 83.970251, 103.2185, 119.589829, 147.525134, 171.534393, 253.352607", \
+            "26.89093, 35.063027, 47.91848, 67.318589, 95.768001, 117.891547, 136.727928, 168.620799, 195.937537, 283.775297" \
           );
         }
         fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.503367, 12.707117, 23.346592, 44.62304, 87.177562, 172.288393, 342.512074", \
-            "8.396854, 13.305223, 23.534056, 44.621557, 87.177598, 172.288417, 342.512138", \
-            "10.89452, 15.41174, 25.019688, 45.250531, 87.175996, 172.288442, 342.512209", \
-            "14.956841, 20.308856, 29.544244, 48.559315, 88.734307, 172.331739, 342.512053", \
-            "21.376916, 28.137126, 39.197318, 57.902426, 95.703165, 175.730035, 342.648378", \
-            "31.37971, 40.350276, 54.473494, 77.02569, 114.660819, 190.028847, 349.739233", \
-            "46.948897, 59.315684, 78.22187, 107.134251, 152.701829, 228.197302, 378.700118" \
+            "5.001357, 7.521279, 12.724937, 23.364353, 44.640738, 65.916572, 87.195293, 129.75074, 172.306128, 342.529793", \
+            "6.103374, 8.415628, 13.32321, 23.551908, 44.639304, 65.916807, 87.195286, 129.750683, 172.306142, 342.529873", \
+            "8.376813, 10.912085, 15.431069, 25.037779, 45.26836, 66.080721, 87.193812, 129.750646, 172.306128, 342.529946", \
+            "11.836512, 14.972177, 20.325771, 29.564009, 48.577412, 68.430833, 88.752166, 130.219643, 172.349579, 342.529874", \
+            "17.265753, 21.389137, 28.15195, 39.213888, 57.922294, 76.556033, 95.721066, 135.23699, 175.747863, 342.665979", \
+            "21.737101, 26.713444, 34.636069, 47.313148, 67.958211, 86.299294, 104.802777, 142.881731, 182.112741, 345.152529", \
+            "25.692138, 31.388551, 40.364203, 54.488295, 77.042132, 96.437682, 114.680942, 151.842546, 190.046939, 349.756987", \
+            "32.769598, 39.611663, 50.467164, 67.08057, 93.014247, 114.878392, 134.666739, 171.447887, 208.390886, 362.692553", \
+            "39.085512, 46.961882, 59.330576, 78.232138, 107.145913, 131.148861, 152.717637, 191.671599, 228.2185, 378.717905" \
           );
         }
       }
@@ -401,9 +445,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.615263;
-      rise_capacitance : 0.615263;
-      fall_capacitance : 0.615033;
+      capacitance : 0.614993;
+      rise_capacitance : 0.614993;
+      fall_capacitance : 0.614766;
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -548,9 +592,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.48897;
-      rise_capacitance : 0.48897;
-      fall_capacitance : 0.480273;
+      capacitance : 0.487937;
+      rise_capacitance : 0.487937;
+      fall_capacitance : 0.480207;
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -559,9 +603,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515323;
-      rise_capacitance : 0.515174;
-      fall_capacitance : 0.515323;
+      capacitance : 0.515256;
+      rise_capacitance : 0.51501;
+      fall_capacitance : 0.515256;
     }
   }
 }

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file */
 
 library (nudge_ci_tt_hci5) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit f65d5d7+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -177,54 +177,54 @@ library (nudge_ci_tt_hci5) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "49.27897, 54.34921, 62.57965, 76.23908, 100.5199, 147.4623, 240.806", \
-            "51.08105, 56.15136, 64.38165, 78.04101, 102.3216, 149.264, 242.6077", \
-            "54.64194, 59.71258, 67.94301, 81.60225, 105.8824, 152.8246, 246.1682", \
-            "60.63225, 65.7047, 73.93602, 87.59508, 111.8748, 158.817, 252.1612", \
-            "69.24097, 74.31317, 82.54481, 96.20465, 120.4847, 167.4273, 260.7723", \
-            "81.30709, 86.38727, 94.62162, 108.2852, 132.5652, 179.5056, 272.8525", \
-            "97.83694, 102.9213, 111.1562, 124.8264, 149.1101, 196.0554, 289.4034" \
+            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
+            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
+            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
+            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
+            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
+            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
+            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.44587, 25.53287, 38.11733, 62.20195, 110.98, 210.6211, 413.038", \
-            "18.43884, 25.52944, 38.11528, 62.20139, 110.9805, 210.6214, 413.0381", \
-            "18.4475, 25.5323, 38.11665, 62.20177, 110.9799, 210.6213, 413.038", \
-            "18.44796, 25.53502, 38.1198, 62.20509, 110.9829, 210.6225, 413.0384", \
-            "18.44679, 25.53123, 38.11874, 62.20671, 110.987, 210.6252, 413.0391", \
-            "18.46431, 25.55182, 38.1397, 62.22274, 110.9935, 210.626, 413.0364", \
-            "18.48336, 25.57005, 38.16312, 62.24527, 111.0112, 210.6361, 413.0393" \
+            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
+            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
+            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
+            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
+            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
+            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
+            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.584999, 54.121979, 62.852103, 75.861935, 97.518207, 137.722983, 216.776895", \
-            "50.408068, 55.944889, 64.675546, 77.685335, 99.341899, 139.547286, 218.601296", \
-            "54.031361, 59.568954, 68.300744, 81.312566, 102.970717, 143.176991, 222.232204", \
-            "60.157857, 65.694219, 74.426962, 87.442528, 109.104237, 149.313509, 228.371826", \
-            "69.026143, 74.564219, 83.298756, 96.318745, 117.985868, 158.199937, 237.263261", \
-            "81.455695, 86.977427, 95.706839, 108.733658, 130.41093, 170.637604, 249.708111", \
-            "98.73548, 104.238547, 112.95695, 125.985275, 147.671478, 187.903641, 266.983476" \
+            "45.202492, 48.593984, 54.12655, 62.855457, 75.86475, 97.519308, 137.723784, 216.779608", \
+            "47.025348, 50.41561, 55.949707, 64.678455, 77.686556, 99.342426, 139.548189, 218.603404", \
+            "50.646915, 54.039311, 59.574183, 68.304725, 81.314313, 102.970007, 143.176997, 222.234419", \
+            "56.77524, 60.166193, 65.699888, 74.431274, 87.444878, 109.105734, 149.315514, 228.376041", \
+            "65.644587, 69.03457, 74.569918, 83.302565, 96.321086, 117.986662, 158.201443, 237.266976", \
+            "78.090833, 81.471136, 86.98952, 95.714839, 108.74015, 130.416427, 170.644614, 249.717427", \
+            "95.386717, 98.750929, 104.251142, 112.965328, 125.992368, 147.677475, 187.911351, 266.993089" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.731819, 26.232635, 36.720767, 55.813679, 93.586931, 171.436893, 331.594164", \
-            "19.730493, 26.238778, 36.722729, 55.813851, 93.587759, 171.436672, 331.594274", \
-            "19.749146, 26.256969, 36.731717, 55.822854, 93.590597, 171.438336, 331.594527", \
-            "19.770169, 26.278163, 36.750963, 55.834442, 93.595877, 171.440251, 331.595081", \
-            "19.820162, 26.330078, 36.793916, 55.862079, 93.606189, 171.44307, 331.596324", \
-            "19.836883, 26.345107, 36.817733, 55.879256, 93.624937, 171.457351, 331.606487", \
-            "19.90997, 26.408256, 36.863831, 55.906168, 93.631584, 171.458725, 331.607781" \
+            "16.026553, 19.757771, 26.240714, 36.714115, 55.798712, 93.578182, 171.433454, 331.598624", \
+            "16.039389, 19.758894, 26.246148, 36.713038, 55.800277, 93.577826, 171.434071, 331.598604", \
+            "16.056454, 19.773262, 26.263981, 36.726828, 55.807826, 93.581228, 171.434808, 331.598887", \
+            "16.076699, 19.795599, 26.284447, 36.744617, 55.81976, 93.586442, 171.437133, 331.599531", \
+            "16.129246, 19.844976, 26.337084, 36.787275, 55.846497, 93.596448, 171.439957, 331.600567", \
+            "16.136833, 19.863246, 26.352116, 36.809373, 55.863833, 93.615147, 171.455156, 331.611114", \
+            "16.226412, 19.936376, 26.414968, 36.854488, 55.890014, 93.621832, 171.456631, 331.612301" \
           );
         }
       }
@@ -238,9 +238,45 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.46976;
-      rise_capacitance : 0.469731;
-      fall_capacitance : 0.46976;
+      capacitance : 0.469667;
+      rise_capacitance : 0.469667;
+      fall_capacitance : 0.469659;
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "D";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "36.246914, 36.469136, 37.802469, 42.219136, 52.493827, 71.753086, 86.666667, 99.061728" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "~D";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "27.234568, 27.679012, 29.012346, 34.567901, 46.567901, 64.345679, 77.283951, 87.753086" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
+          values ( \
+            "26.098765, 26.320988, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+          );
+        }
+      }
     }
     pin (D) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -250,9 +286,9 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.562876;
-      rise_capacitance : 0.562876;
-      fall_capacitance : 0.548841;
+      capacitance : 0.560979;
+      rise_capacitance : 0.560979;
+      fall_capacitance : 0.548461;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -260,13 +296,13 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.938272, 14.987654", \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.688272, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
             "-18.839506, -15.283951, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -16.987654, -14.320988, -10.395062, -7.654321, -3.333333", \
-            "-27.382716, -23.654321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
+            "-24.938272, -21.209877, -17.237654, -14.570988, -10.645062, -7.654321, -3.333333", \
+            "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -275,11 +311,11 @@ library (nudge_ci_tt_hci5) {
           values ( \
             "11.742112, 17.075446, 24.853224, 30.60631, 39.100137, 45.569273, 55.643347", \
             "7.964335, 13.297668, 21.445816, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.742112, 7.964335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
-            "-1.368999, 3.964335, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
-            "-3.591221, 1.075446, 10.951989, 17.939643, 27.914952, 35.124829, 46.310014", \
-            "-6.356653, -1.591221, 8.211248, 15.445816, 25.914952, 33.495199, 44.754458", \
-            "-9.27332, -4.48011, 5.544582, 13.001372, 23.914952, 31.717421, 43.865569" \
+            "2.492112, 7.714335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
+            "-1.035666, 4.075446, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
+            "-3.591221, 1.075446, 10.701989, 17.689643, 27.914952, 35.124829, 46.060014", \
+            "-6.02332, -1.48011, 8.211248, 15.445816, 25.914952, 33.495199, 44.865569", \
+            "-8.27332, -3.98011, 5.544582, 13.001372, 24.026063, 31.939643, 43.865569" \
           );
         }
       }
@@ -290,20 +326,20 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.041152, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.699588", \
-            "13.81893, 9.596708, 5.374486, 2.485597, -1.514403, -4.403292, -9.366255", \
-            "23.102881, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
-            "33.917695, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
-            "41.621399, 35.868313, 28.979424, 25.053498, 19.497942, 15.572016, 9.99177" \
+            "10.263374, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.477366", \
+            "13.81893, 9.596708, 5.374486, 2.485597, -1.292181, -4.403292, -9.366255", \
+            "23.213992, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
+            "34.139917, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
+            "41.621399, 35.868313, 29.201646, 25.053498, 19.609053, 15.683127, 9.99177" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -3.201646, -12.436214, -19.004115, -28.831276, -36.041152, -47.349794", \
-            "6.353909, 0.798354, -8.436214, -15.004115, -24.930041, -32.386831, -43.794239", \
-            "18.403292, 12.353909, 3.316872, -3.423869, -14.411523, -22.707819, -35.251029", \
+            "2.465021, -2.979424, -12.436214, -19.004115, -28.609054, -36.041152, -47.238683", \
+            "6.353909, 0.798354, -8.436214, -15.004115, -24.81893, -32.164609, -43.572017", \
+            "18.403292, 12.353909, 3.316872, -3.673869, -14.411523, -22.707819, -35.251029", \
             "32.72428, 26.378601, 17.045267, 10.18107, -0.880658, -9.572016, -23.843621", \
             "42.699588, 36.452675, 26.72428, 19.711934, 8.699588, -0.139918, -14.658436" \
           );
@@ -341,55 +377,63 @@ library (nudge_ci_tt_hci5) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.146911, 10.15931, 16.06168, 27.76943, 51.12419, 97.80042, 191.1347", \
-            "9.0156, 12.04553, 17.97922, 29.71385, 53.08616, 99.7724, 193.112", \
-            "12.1159, 15.81574, 21.83666, 33.61036, 57.01252, 103.7173, 197.0673", \
-            "16.39729, 21.54544, 29.28679, 41.41175, 64.86695, 111.6066, 204.9772", \
-            "22.19477, 29.47332, 40.30703, 56.18417, 80.5542, 127.3764, 220.7917", \
-            "29.8217, 40.13443, 55.48721, 77.77363, 109.9579, 158.8376, 252.394", \
-            "39.94629, 54.14858, 75.82245, 107.437, 152.6778, 217.4942, 315.403" \
+            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
+            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
+            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
+            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
+            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
+            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
+            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
+            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
+            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
           );
         }
         rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "8.922875, 15.24811, 28.02064, 53.57416, 104.6803, 206.8939, 411.324", \
-            "9.78888, 15.72879, 28.11481, 53.57412, 104.6803, 206.894, 411.324", \
-            "12.48661, 17.8364, 29.47063, 53.98869, 104.6802, 206.8943, 411.324", \
-            "17.63487, 23.52423, 34.05514, 57.04539, 105.7759, 206.8942, 411.3239", \
-            "25.15791, 33.00482, 45.31939, 66.56114, 112.2666, 209.383, 411.3239", \
-            "36.2528, 47.13252, 63.66258, 88.91532, 131.6232, 222.7432, 416.6131", \
-            "52.45351, 67.88317, 90.89618, 124.927, 176.1095, 261.7677, 443.7155" \
+            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
+            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
+            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
+            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
+            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
+            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
+            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
+            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
+            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
           );
         }
         cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "6.405469, 8.934445, 13.902803, 23.77481, 43.480619, 82.870501, 161.63946", \
-            "8.217331, 10.784529, 15.779861, 25.671251, 45.388904, 84.78545, 163.558061", \
-            "10.930541, 14.298783, 19.547714, 29.470883, 49.20857, 88.616881, 167.396383", \
-            "14.675368, 19.354352, 26.397678, 37.073692, 56.85285, 96.282404, 175.072984", \
-            "19.746731, 26.301273, 36.117182, 50.555189, 72.12184, 111.614844, 190.427995", \
-            "26.42216, 35.638866, 49.441106, 69.588376, 98.849396, 142.21834, 221.138933", \
-            "35.040503, 47.882924, 67.257711, 95.656834, 136.502179, 195.424741, 282.41047" \
+            "5.093156, 6.405935, 8.934884, 13.903222, 23.775172, 33.630399, 43.481003, 63.177335, 82.870917, 161.639885", \
+            "6.654747, 8.217712, 10.785008, 15.780314, 25.671674, 35.534707, 45.389234, 65.089889, 84.785825, 163.558478", \
+            "8.774598, 10.930827, 14.299141, 19.548208, 29.471322, 39.34744, 49.209112, 68.917183, 88.617606, 167.396762", \
+            "11.667814, 14.675601, 19.3546, 26.39801, 37.074195, 46.978086, 56.853325, 76.575411, 96.28303, 175.073289", \
+            "15.514652, 19.746953, 26.301487, 36.11745, 50.555504, 62.027744, 72.122344, 91.890414, 111.615259, 190.428288", \
+            "18.303062, 23.427399, 31.454469, 43.41225, 60.921072, 74.704032, 86.55305, 107.17081, 126.936548, 205.785244", \
+            "20.539537, 26.422347, 35.639012, 49.441311, 69.588707, 85.345285, 98.849638, 121.971176, 142.218916, 221.139503", \
+            "24.084831, 31.215522, 42.394239, 59.279878, 83.857875, 103.047557, 119.353324, 147.138204, 170.967742, 251.818645", \
+            "26.875301, 35.040764, 47.88313, 67.258031, 95.657087, 117.725016, 136.502509, 168.261584, 195.424931, 282.410904" \
           );
         }
         fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "7.127784, 12.066388, 22.177204, 42.400575, 82.849407, 163.748856, 325.550015", \
-            "8.03528, 12.672343, 22.370063, 42.399973, 82.849411, 163.748972, 325.549798", \
-            "10.587413, 14.814296, 23.872749, 43.040134, 82.849975, 163.748835, 325.550155", \
-            "14.695262, 19.807816, 28.478209, 46.384542, 84.430968, 163.796855, 325.55007", \
-            "21.158775, 27.712601, 38.306043, 55.900961, 91.473088, 167.240868, 325.69609", \
-            "31.202013, 39.998422, 53.721264, 75.35226, 110.789025, 181.6882, 332.878833", \
-            "46.804759, 59.027577, 77.60171, 105.724564, 149.465191, 220.585381, 362.13833" \
+            "4.745788, 7.13205, 12.07062, 22.18141, 42.40475, 62.627777, 82.853648, 123.303449, 163.75309, 325.554227", \
+            "5.87112, 8.039735, 12.676631, 22.374336, 42.404149, 62.628016, 82.853613, 123.303419, 163.753151, 325.554032", \
+            "8.18242, 10.591623, 14.818924, 23.877042, 43.044297, 62.798272, 82.854252, 123.303381, 163.753056, 325.554402", \
+            "11.672746, 14.698992, 19.811962, 28.482807, 46.388888, 65.174879, 84.435135, 123.785436, 163.801189, 325.554326", \
+            "17.130761, 21.16151, 27.716749, 38.309939, 55.905554, 73.40061, 91.47716, 128.856489, 167.24522, 325.700053", \
+            "21.616332, 26.510203, 34.244935, 46.491086, 66.158966, 83.347059, 100.696258, 136.582393, 173.672475, 328.228223", \
+            "25.57975, 31.203723, 40.002715, 53.725708, 75.35621, 93.733787, 110.793975, 145.668656, 181.692615, 332.882828", \
+            "32.672594, 39.443353, 50.145521, 66.395539, 91.482578, 112.410761, 131.196012, 165.690838, 200.31797, 345.943935", \
+            "38.997834, 46.807963, 59.032117, 77.602664, 105.725218, 128.842223, 149.465719, 186.394413, 220.591849, 362.143014" \
           );
         }
       }
@@ -401,9 +445,9 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.615263;
-      rise_capacitance : 0.615263;
-      fall_capacitance : 0.615033;
+      capacitance : 0.614993;
+      rise_capacitance : 0.614993;
+      fall_capacitance : 0.614766;
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -548,9 +592,9 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.48897;
-      rise_capacitance : 0.48897;
-      fall_capacitance : 0.480273;
+      capacitance : 0.487937;
+      rise_capacitance : 0.487937;
+      fall_capacitance : 0.480207;
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -559,9 +603,9 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515323;
-      rise_capacitance : 0.515174;
-      fall_capacitance : 0.515323;
+      capacitance : 0.515256;
+      rise_capacitance : 0.51501;
+      fall_capacitance : 0.515256;
     }
   }
 }

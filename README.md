@@ -83,10 +83,12 @@ naming the tool and its log.
 
 ## What is built
 
-The written library at tt (`make`, `nudge lib`) holds DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and
+The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and
 NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
-DFFHQNx1, INVx1 and NAND2xp5.
+DFFHQNx1, INVx1 and NAND2xp5, and only its libraries are committed so far: the first `nudge lib`
+build of the whole library, which searches every constraint of SDFHx1 from scratch, has not
+finished (signoff/pending).
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`) over every side state its `when` allows, the slowest written; every
@@ -116,11 +118,12 @@ DFFHQNx1, INVx1 and NAND2xp5.
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
   library and every aged one, and OpenSTA times it with no warning.
 
-Libraries at 5, 10 and 20% are committed in libs/tt (nudge_tt*.lib for the written library,
-nudge_ci_tt*.lib for the CI sample); 7.5 and 15% are built and judged, not committed. Everything
-not built yet stands on signoff/pending. The ageing reports are reports/ageing-DFFHQNx1-tt.md
-(the CI sample) and reports/ageing-library-tt.md; `make signoff-all` judges the written library
-with signoff/seq.toml and signoff/seq_aged.toml and writes reports/signoff-tt.md.
+Libraries at 5, 10 and 20% are committed in libs/tt (nudge_ci_tt*.lib for the CI sample, and
+nudge_tt*.lib for the written library once `make` has written it); 7.5 and 15% are built and
+judged, not committed. Everything not built yet stands on signoff/pending. The ageing report of
+the CI sample is reports/ageing-DFFHQNx1-tt.md; `make` writes build/reports/ageing-library-tt.md,
+and `make signoff-all` judges the written library with signoff/seq.toml and
+signoff/seq_aged.toml and writes reports/signoff-tt.md.
 
 Where the plan names a package that is not served, the nearest served one is used; none was
 needed so far. Yosys's `abc -liberty` refuses a library of fewer than three combinational cell

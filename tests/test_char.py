@@ -235,3 +235,16 @@ def test_one_dimensional_table_is_written_as_one_row():
     assert text.count('"19.36, 20.47, 25.14"') == 1 and "index_2" not in text
     t = Table.of(parse_text(text).groups("rise_constraint")[0])
     assert t.index_2 is None and t.values.ravel().tolist() == [19.36, 20.47, 25.14]
+
+
+def test_bench_load_is_the_first_written_load():
+    # DFFHQNx3's kit table starts at 1.44 fF, so the floor of 0.36 fF goes first and is the bench load
+    from nudge_lib import header as hdr
+    from nudge_lib import kit
+    from nudge_lib.char import plan
+    head = hdr.project_header("tt")
+    for cell in ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"):
+        iface = hdr.cell_interface("tt", cell)
+        edge = plan.plan_arcs(cell, iface, kit.cell_ports(cell))[0]
+        assert plan.kit_index(head, iface, edge)[1][0] == (0.72 if cell.endswith("x1_ASAP7_75t_R") else 1.44)
+        assert plan.bench_load(head, iface, edge) == 0.36

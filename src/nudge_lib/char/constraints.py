@@ -39,7 +39,7 @@ LATER_TESTS = 8           # offsets inside the fail-pass interval in each later 
 RESOLUTION = 0.25         # ps
 MAX_STEPS = 16            # runs per search
 PROBE = 1.0               # ps, between-point probes at the interpolated value ± PROBE
-BENCH_LOAD_INDEX = 0      # the bench load: the first load of the kit's table of the clock-edge arc
+BENCH_LOAD_INDEX = 0      # the bench load: the first load of the written table of the clock-edge arc
 SETTLE_PS = 250.0
 # Largest time step (ps). Measured on a hold deck (slew 80/5 ps, nine offsets): CLK->QN within
 # 0.6 ps of a 1 ps step everywhere and the same pass and fail at every offset, in half the time;

@@ -129,6 +129,13 @@ def _template_index(head, iface, arc):
     return slews, ([LOAD_FLOOR_FF] if loads[0] > LOAD_FLOOR_FF else []) + loads
 
 
+def bench_load(head, iface, edge) -> float:
+    """The load of setup, hold and min_pulse_width runs: the first load of the clock-edge arc's
+    written table. DFFHQNx3's high-pulse width at a 5 ps clock slew is 64.1 ps at the kit's first
+    load of 1.44 fF and 69 ps at 0.36 fF, so a value found at a larger load fails at the smallest."""
+    return _template_index(head, iface, edge)[1][constraints.BENCH_LOAD_INDEX]
+
+
 def kit_index(head, iface, arc) -> tuple[list[float], list[float]]:
     """index_1 and index_2 of the kit's own table for the arc (no value of it is read)."""
     _, lib = hdr.cell_library(head.corner, iface.name)
@@ -223,7 +230,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
                 out.left_out["/".join(a.record_key)] = \
                     "no clock-edge arc to give the long-margin reference"
         else:
-            out.constraint_load = kit_index(head, iface, edge)[1][constraints.BENCH_LOAD_INDEX]
+            out.constraint_load = bench_load(head, iface, edge)
             searcher = constraints.Searcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
             try:
                 out.constraints = constraints.characterise_constraints(c_arcs, searcher, out.constraint_load,
@@ -233,7 +240,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
                     out.left_out["/".join(a.record_key)] = str(e)
     p_arcs = pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
     if p_arcs:
-        load = kit_index(head, iface, p_arcs[0].edge_arc)[1][constraints.BENCH_LOAD_INDEX]
+        load = bench_load(head, iface, p_arcs[0].edge_arc)
         out.constraint_load = out.constraint_load or load
         searcher = pulse.PulseSearcher(head, runner, NETLIST_NAME, netlist_text, str(model_file), tag)
         try:

@@ -95,7 +95,10 @@ finished (signoff/pending).
   `setup_rising` and `hold_rising` group (`rise_constraint`, `fall_constraint`) by search on the
   data-to-clock offset with the other data inputs held at the state its `when` names, and an
   unconditioned group as the worst of its `when` groups point by point; CLK `min_pulse_width`
-  under each `when` by search on the pulse width; input capacitance.
+  under each `when` by search on the pulse width; input capacitance. Setup, hold and pulse runs
+  load the output with the first load of its written delay table, as signoff's own decks do.
+  DFFHQNx3's high pulse at a 5 ps clock slew needs 64.1 ps at 1.44 fF (the kit's first load) and
+  69 ps at 0.36 fF (scratch runs of the project's pulse deck at 8d40121).
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit abfd1bf; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit 8d40121; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit abfd1bf; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -249,7 +249,7 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "36.246914, 36.469136, 37.802469, 42.219136, 52.493827, 71.753086, 86.666667, 99.061728" \
+            "37.858025, 38.080247, 39.358024, 43.385803, 53.049383, 71.503086, 86.416667, 98.811728" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
@@ -267,13 +267,13 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "27.234568, 27.679012, 29.012346, 34.567901, 46.567901, 64.345679, 77.283951, 87.753086" \
+            "28.123457, 28.45679, 29.679013, 34.679012, 46.790123, 64.567901, 77.617284, 88.086419" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.320988, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.098765, 26.432099, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.45679" \
           );
         }
       }
@@ -296,12 +296,12 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.688272, 14.987654", \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.799383, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
-            "-18.839506, -15.283951, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
+            "-18.839506, -15.17284, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -17.237654, -14.570988, -10.645062, -7.654321, -3.333333", \
+            "-24.938272, -21.209877, -17.126543, -14.459877, -10.533951, -7.654321, -3.333333", \
             "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
@@ -309,13 +309,13 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 140, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 24.853224, 30.60631, 39.100137, 45.569273, 55.643347", \
-            "7.964335, 13.297668, 21.445816, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.492112, 7.714335, 16.507545, 22.828532, 31.668038, 38.23594, 48.532236", \
-            "-1.035666, 4.075446, 13.618656, 20.161866, 29.668038, 36.680384, 47.198903", \
-            "-3.591221, 1.075446, 10.701989, 17.689643, 27.914952, 35.124829, 46.060014", \
-            "-6.02332, -1.48011, 8.211248, 15.445816, 25.914952, 33.495199, 44.865569", \
-            "-8.27332, -3.98011, 5.544582, 13.001372, 24.026063, 31.939643, 43.865569" \
+            "11.742112, 17.075446, 24.964335, 30.60631, 39.100137, 45.569273, 55.643347", \
+            "8.075446, 13.408779, 21.556927, 27.272977, 35.914952, 42.482853, 52.754458", \
+            "2.825445, 8.047668, 16.729767, 22.828532, 31.668038, 38.347051, 48.532236", \
+            "-0.702333, 4.408779, 13.729767, 20.272977, 29.668038, 36.680384, 47.198903", \
+            "-3.257888, 1.408779, 11.035322, 18.022976, 28.026063, 35.347051, 46.282236", \
+            "-5.578876, -1.035666, 8.544581, 15.668038, 26.137174, 33.828532, 45.198902", \
+            "-7.717764, -3.424554, 5.989026, 13.445816, 24.359396, 32.272976, 44.087791" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.263374, 6.041152, 1.81893, -0.847737, -4.847737, -7.736626, -12.477366", \
-            "13.81893, 9.596708, 5.374486, 2.485597, -1.292181, -4.403292, -9.366255", \
-            "23.213992, 18.1893, 13.078189, 10.041152, 5.81893, 2.707819, -2.255144", \
-            "34.139917, 28.559671, 22.213992, 18.584362, 13.695473, 10.263374, 5.078189", \
-            "41.621399, 35.868313, 29.201646, 25.053498, 19.609053, 15.683127, 9.99177" \
+            "10.485596, 6.041152, 1.81893, -0.847737, -4.625515, -7.736626, -12.477366", \
+            "14.041152, 9.596708, 5.374486, 2.707819, -1.292181, -4.403292, -9.366255", \
+            "23.547325, 18.411522, 13.078189, 10.041152, 5.81893, 2.707819, -2.032922", \
+            "34.362139, 28.781893, 22.325103, 18.695473, 13.695473, 10.263374, 5.078189", \
+            "41.954732, 36.201646, 29.312757, 25.164609, 19.609053, 15.683127, 9.99177" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.465021, -2.979424, -12.436214, -19.004115, -28.609054, -36.041152, -47.238683", \
-            "6.353909, 0.798354, -8.436214, -15.004115, -24.81893, -32.164609, -43.572017", \
-            "18.403292, 12.353909, 3.316872, -3.673869, -14.411523, -22.707819, -35.251029", \
-            "32.72428, 26.378601, 17.045267, 10.18107, -0.880658, -9.572016, -23.843621", \
-            "42.699588, 36.452675, 26.72428, 19.711934, 8.699588, -0.139918, -14.658436" \
+            "2.798354, -2.757202, -12.102881, -18.781893, -28.609054, -35.930041, -47.016461", \
+            "6.576131, 1.020576, -8.213992, -14.893004, -24.596708, -32.164609, -43.572017", \
+            "18.625514, 12.576131, 3.650205, -3.451647, -14.189301, -22.596708, -35.251029", \
+            "32.72428, 26.600823, 17.267489, 10.292181, -0.658436, -9.460905, -23.621399", \
+            "42.699588, 36.563786, 26.946502, 19.934156, 8.92181, -0.028807, -14.436214" \
           );
         }
       }

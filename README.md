@@ -42,9 +42,9 @@ Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit c5231dd w
 HOME (two cores): 1337 s wall time in all (tests 49 s, build 1003 s, signoff of signoff/ci.toml
 with its four faults 186 s, each aged level 9 to 16 s) and 740 ngspice runs started by the
 project. CI has 60 minutes, and the budget of the plan is 45 minutes on two cores. On a clean
-clone of 26c82d4 (the CI sample with min_pulse_width and the 0.36 fF first load) `.ci/run` started
-846 ngspice runs and took 1389 s on eight cores shared with a `nudge lib` build; it was not timed
-on two cores.
+clone of 57d933b (the CI sample with min_pulse_width, the 0.36 fF first load and constraint runs
+at that load) `.ci/run` started 839 ngspice runs and took 954 s on eight cores, beside a
+three-worker characterisation of another cell; it was not timed on two cores.
 
 ## Tools it needs
 

@@ -23,6 +23,17 @@ LIBRARY_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx1_ASAP7_7
 CI_CORNER = "tt"
 
 
+def _build_args(p):
+    """The options of a build of several cells (nudge ci, nudge lib)."""
+    p.add_argument("--kit", default="asap7")
+    p.add_argument("--build", default="build")
+    p.add_argument("--jobs", type=int, default=None,
+                   help="ngspice workers (default: the cores this process may use)")
+    p.add_argument("--pending", default="signoff/pending", help="the list of open rows")
+    p.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
+                   help="a written library whose setup, hold and min_pulse_width tables seed the searches")
+
+
 def _common(p):
     p.add_argument("--cell", required=True)
     p.add_argument("--corner", default="tt")
@@ -236,21 +247,11 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--direction", action="store_true", help="the direction check (D3) alone")
     s.set_defaults(func=cmd_study)
     ci = sub.add_parser("ci", help="the CI sample")
-    ci.add_argument("--kit", default="asap7")
-    ci.add_argument("--build", default="build")
-    ci.add_argument("--jobs", type=int, default=None)
-    ci.add_argument("--pending", default="signoff/pending", help="the list of open rows")
-    ci.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
-                    help="a written library whose setup and hold tables seed the searches")
+    _build_args(ci)
     ci.set_defaults(func=cmd_ci)
     lb = sub.add_parser("lib", help="the whole written library at one corner")
     lb.add_argument("--corner", default="tt")
-    lb.add_argument("--kit", default="asap7")
-    lb.add_argument("--build", default="build")
-    lb.add_argument("--jobs", type=int, default=None)
-    lb.add_argument("--pending", default="signoff/pending", help="the list of open rows")
-    lb.add_argument("--seed-library", type=Path, default=None, metavar="LIB",
-                    help="a written library whose constraint tables seed the searches")
+    _build_args(lb)
     lb.set_defaults(func=cmd_lib)
     mg = sub.add_parser("merge", help="merge Liberty files into one (with no -o: merge the CI "
                                       "sample's per-cell Liberty into one library per level)")

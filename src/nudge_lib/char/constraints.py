@@ -458,27 +458,32 @@ def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
             tables[owner].get("committed", {}).pop(point, None)
 
 
-def committed_tables(lib, cell: str) -> dict:
-    """Setup and hold tables of a cell in a written library, keyed (pin, related_pin, timing_type):
-    index_1, index_2 and each kind's values. A cell the library does not hold gives {}."""
-    from nudge_lib.liberty.table import Table
-
+def constraint_groups(lib, cell: str, wanted):
+    """(timing key, table group) of every rise_ or fall_constraint table of the cell's timing
+    groups whose timing_type wanted accepts; none where the library does not hold the cell."""
     group = next((c for c in lib.cells() if c.name == cell), None)
-    out: dict = {}
-    if group is None:
-        return out
-    for pin in group.groups("pin"):
+    for pin in (group.groups("pin") if group is not None else []):
         for t in pin.groups("timing"):
             ttype = t.attr("timing_type", "")
-            if not (ttype.startswith("setup_") or ttype.startswith("hold_")):
+            if not wanted(ttype):
                 continue
             key = libwrite.timing_key(pin.name, t.attr("related_pin"), ttype, t.attr("when", None))
-            entry = out.setdefault(key, {"tables": {}})
             for g in t.groups():
                 if g.type in ("rise_constraint", "fall_constraint"):
-                    tb = Table.of(g, lib)
-                    entry["index_1"], entry["index_2"] = tb.index_1.tolist(), tb.index_2.tolist()
-                    entry["tables"][g.type] = tb.values.tolist()
+                    yield key, g
+
+
+def committed_tables(lib, cell: str) -> dict:
+    """Setup and hold tables of a cell in a written library, by timing key: index_1, index_2 and
+    each kind's values. A cell the library does not hold gives {}."""
+    from nudge_lib.liberty.table import Table
+
+    out: dict = {}
+    for key, g in constraint_groups(lib, cell, lambda ttype: ttype.startswith(("setup_", "hold_"))):
+        entry = out.setdefault(key, {"tables": {}})
+        tb = Table.of(g, lib)
+        entry["index_1"], entry["index_2"] = tb.index_1.tolist(), tb.index_2.tolist()
+        entry["tables"][g.type] = tb.values.tolist()
     return out
 
 

@@ -347,23 +347,14 @@ def committed_tables(lib, cell: str) -> dict:
     values. A cell the library does not hold gives {}."""
     from nudge_lib.liberty.table import Table
 
-    group = next((c for c in lib.cells() if c.name == cell), None)
     out: dict = {}
-    if group is None:
-        return out
-    for pin in group.groups("pin"):
-        for t in pin.groups("timing"):
-            if t.attr("timing_type", "") != TIMING_TYPE:
-                continue
-            key = libwrite.timing_key(pin.name, t.attr("related_pin"), TIMING_TYPE, t.attr("when", None))
-            entry = out.setdefault(key, {"tables": {}})
-            for g in t.groups():
-                if g.type in KINDS:
-                    table = Table.of(g, lib)
-                    if table.index_2 is not None:
-                        raise PulseError(f"{cell}/{'/'.join(key)} {g.type}: a 2-D table")
-                    entry["index_1"] = table.index_1.tolist()
-                    entry["tables"][g.type] = table.values[:, 0].tolist()
+    for key, g in constraints.constraint_groups(lib, cell, lambda ttype: ttype == TIMING_TYPE):
+        table = Table.of(g, lib)
+        if table.index_2 is not None:
+            raise PulseError(f"{cell}/{'/'.join(key)} {g.type}: a 2-D table")
+        entry = out.setdefault(key, {"tables": {}})
+        entry["index_1"] = table.index_1.tolist()
+        entry["tables"][g.type] = table.values[:, 0].tolist()
     return out
 
 

@@ -54,12 +54,56 @@ def test_a_bracket_that_never_holds_is_an_error_at_sixteen_steps():
         cs.advance(st, [False] * len(st["offsets"]), (_Arc, "rise_constraint", (5, 5)))
 
 
-def test_a_pass_far_below_a_fail_is_an_error():
+ITEM5 = (_Arc, "rise_constraint", (5, 5))
+
+
+def _conflict():
+    """Packed tests at 0..8 ps pass from 4 ps; then 1 and 2 ps pass: passes 2 ps below the fail at 3."""
     st = _state(0.0, 8.0)
-    cs.advance(st, [o >= 4 for o in st["offsets"]], (_Arc, "rise_constraint", (5, 5)))
+    cs.advance(st, [o >= 4 for o in st["offsets"]], ITEM5)
     st["offsets"] = [1.0, 2.0]
-    with pytest.raises(cs.SearchError):
-        cs.advance(st, [True, True], (_Arc, "rise_constraint", (5, 5)))
+    cs.advance(st, [True, True], ITEM5)
+    return st
+
+
+def test_a_pass_far_below_a_fail_is_measured_again_alone():
+    st = _conflict()
+    assert st["again"] == [1.0, 2.0, 3.0] and st["value"] is None and st["steps"] == 2
+
+
+def test_tests_run_alone_stand_for_the_packed_ones():
+    st = _conflict()
+    cs.measured_again(st, [False, False, False], ITEM5)        # alone, 1 to 3 ps fail: the bracket is 3..4
+    assert "again" not in st and st["steps"] == 3
+    assert (st["fail"], st["pass"]) == (3.0, 4.0)
+    while st["value"] is None:
+        cs.advance(st, [o >= 3.6 for o in st["offsets"]], ITEM5)
+    assert 3.6 <= st["value"] <= 3.6 + cs.RESOLUTION
+
+
+def test_a_conflict_that_stays_when_run_alone_is_an_error():
+    st = _conflict()
+    with pytest.raises(cs.SearchError, match="run alone"):
+        cs.measured_again(st, [True, False, False], ITEM5)
+
+
+def test_a_conflict_within_the_resolution_is_not_measured_again():
+    st = _state(0.0, 8.0)
+    cs.advance(st, [o >= 4 for o in st["offsets"]], ITEM5)
+    st["offsets"] = [3.0 - cs.RESOLUTION]                     # a pass 0.25 ps below the fail at 3 ps
+    cs.advance(st, [True], ITEM5)
+    assert "again" not in st
+    st["offsets"] = [3.0 - cs.RESOLUTION - 0.01]              # just past it
+    cs.advance(st, [True], ITEM5)
+    assert st["again"] == [2.74, 2.75, 3.0]
+
+
+def test_a_conflict_at_the_last_step_is_an_error():
+    st = _conflict()
+    st["steps"] = cs.MAX_STEPS
+    st.pop("again")
+    with pytest.raises(cs.SearchError, match="16"):
+        cs.decide(st, ITEM5)
 
 
 def _result(vb, va, d):
@@ -153,7 +197,7 @@ ITEM = (_Arc, "rise_constraint", (20.0, 80.0))
 def test_a_committed_seed_is_confirmed_or_searched_and_widening_is_counted(miss, steps, widened):
     seed = 7.25
     truth = seed - miss
-    values, runs, wide = _Truth(lambda *_: truth).solve([ITEM], [seed], 0.72, half_width=1.0, at_seed=True)
+    values, runs, wide, _ = _Truth(lambda *_: truth).solve([ITEM], [seed], 0.72, half_width=1.0, at_seed=True)
     assert values[0] >= truth and values[0] - truth <= cs.RESOLUTION
     assert (runs[0], wide[0]) == (steps, widened)
 
@@ -166,7 +210,7 @@ def test_a_seed_that_still_holds_takes_one_run_of_four_tests():
             seen.append(list(offsets_per_item[0]))
             return super().test_rows(items, offsets_per_item, load)
 
-    values, _, _ = Count(lambda *_: 7.25).solve([ITEM], [7.25], 0.72, half_width=1.0, at_seed=True)
+    values, _, _, _ = Count(lambda *_: 7.25).solve([ITEM], [7.25], 0.72, half_width=1.0, at_seed=True)
     assert values == [7.25] and seen == [[6.25, 7.0, 7.25, 8.25]]
 
 
@@ -294,3 +338,43 @@ def test_searches_never_run_the_unconditioned_group():
     worst = rec[("D", "CLK", "setup_rising")]
     assert worst["tables"]["rise_constraint"] == rec[("D", "CLK", "setup_rising", v2.when)]["tables"]["rise_constraint"]
     assert worst["worst_of"] == ["D/CLK/setup_rising/(!SE * SI)", "D/CLK/setup_rising/(!SE * !SI)"]
+
+
+@pytest.mark.parametrize("broken", ["setup_rising", "hold_rising"])
+def test_an_error_leaves_out_its_own_family_only(broken):
+    """A run error at one point of one family (setup or hold, each in turn): that family is left
+    out with the error, the other is written whole."""
+    setup, hold = _constraint_arc("setup_rising"), _constraint_arc("hold_rising")
+
+    class Broken(_Truth):
+        def test_rows(self, items, offsets_per_item, load, fine=False):
+            rows = super().test_rows(items, offsets_per_item, load)
+            return [SpiceError("ngspice exited 1") if arc.timing_type == broken and point == (20.0, 20.0)
+                    else row for (arc, _, point), row in zip(items, rows)]
+
+    recs = cs.characterise_constraints([setup, hold], Broken(lambda a, k, p: 0.05 * p[0] - 0.03 * p[1]), 0.72)
+    by = {r["key"][2]: r for r in recs}
+    other = "hold_rising" if broken == "setup_rising" else "setup_rising"
+    assert "ngspice exited 1" in by[broken]["left_out"] and "(20.0, 20.0)" in by[broken]["left_out"]
+    assert by[other]["left_out"] is None
+    assert all(v is not None for row in by[other]["tables"]["rise_constraint"] for v in row)
+
+
+def test_a_search_conflict_runs_each_test_alone_then_goes_on():
+    """A packed run that passes far below a fail (numerical noise of a shared time step): the
+    tests in that range run alone (fine), and their flags give the value."""
+    calls = []
+
+    class Noisy(_Truth):
+        def test_rows(self, items, offsets_per_item, load, fine=False):
+            calls.append((fine, [list(o) for o in offsets_per_item]))
+            if fine:
+                return [[o >= 3.3 for o in offs] for offs in offsets_per_item]
+            # the packed decks pass a test 2 ps below the constraint
+            return [[o >= 3.3 or abs(o - 1.0) < 1e-9 for o in offs] for offs in offsets_per_item]
+
+    values, steps, _, errors = Noisy(None).solve([ITEM], [2.0], 0.72, half_width=1.0, at_seed=True)
+    assert errors == [None] and 3.3 <= values[0] <= 3.3 + cs.RESOLUTION
+    assert any(fine for fine, _ in calls)
+    fine_offsets = next(o for fine, o in calls if fine)[0]
+    assert fine_offsets[0] == 1.0 and max(fine_offsets) <= 3.3

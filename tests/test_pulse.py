@@ -34,6 +34,8 @@ class RecordedRunner:
         self.jobs += jobs
         return [{"measures": dict(self.reference if "long-margin" in j.name else self.measures)} for j in jobs]
 
+    try_run = run
+
 
 def recorded_rows(measures):
     """Pass flags of the recorded tests: the width found at 20 ps and 0.25 ps less, each kind."""
@@ -71,8 +73,8 @@ def test_a_missing_value_measure_is_an_error_and_a_missing_delay_a_fail():
     measures = {k: v for k, v in case["measures"].items() if k != "d_0"}
     assert recorded_rows(measures)[0][0] == [False, False]
     measures = {k: v for k, v in case["measures"].items() if k != "va_0"}
-    with pytest.raises(SpiceError, match="va_0"):
-        recorded_rows(measures)
+    rows = recorded_rows(measures)[0]
+    assert all(isinstance(r, SpiceError) and "va_0" in str(r) for r in rows)
 
 
 # data states

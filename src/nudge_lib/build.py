@@ -174,7 +174,14 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
                 progress=f"{cell} ageing study points")
         study_arcs(cell, corner, run, head, arcs, edge_arcs, drivers, fits, emul, fresh_netlist, record,
                    direction_only)
-        record["constraints"] = searches.result() if searches else []
+        rows = searches.result() if searches else []
+    record["constraints"] = [row for row in rows if "error" not in row]
+    for row in rows:
+        if "error" in row:
+            key = "/".join(row["key"])
+            record["left_out"][key] = (record["left_out"].get(key, "") +
+                                       f"{row['kind']} search failed at {row['point']}, level "
+                                       f"{study.level_name(row['level'])}%: {row['error'].splitlines()[0]}; ")
     for row in record["constraints"]:
         if held_out_missed(row):
             key = "/".join(row["key"])

@@ -505,7 +505,8 @@ def constraint_held_out_points(idx1, idx2) -> list[tuple[float, float, str]]:
 
 def constraint_held_out(searchers: dict, c_arcs: dict, records: list[dict], load: float) -> list[dict]:
     """Aged setup and hold at the held-out levels: searches on the emulation netlist seeded at the
-    written value ± 3 ps. searchers: level -> Searcher on that level's emulation netlist."""
+    written value ± 3 ps. searchers: level -> Searcher on that level's emulation netlist. A search
+    that ends in an error gives a row with its "error" and no value."""
     rows = []
     for level, searcher in searchers.items():
         items, seeds, meta = [], [], []
@@ -520,8 +521,12 @@ def constraint_held_out(searchers: dict, c_arcs: dict, records: list[dict], load
                     items.append((arc, kind, (x1, x2)))
                     seeds.append(written)
                     meta.append((rec, kind, x1, x2, label, written))
-        values, steps, _ = searcher.solve(items, seeds, load, half_width=CONSTRAINT_SEED_PS)
-        for (rec, kind, x1, x2, label, written), v, n in zip(meta, values, steps):
+        values, steps, _, errors = searcher.solve(items, seeds, load, half_width=CONSTRAINT_SEED_PS)
+        for (rec, kind, x1, x2, label, written), v, n, error in zip(meta, values, steps, errors):
+            if error is not None:
+                rows.append({"level": level, "key": rec["key"], "kind": kind, "slew_d": x1, "slew_clk": x2,
+                             "point": label, "lib": written, "error": error})
+                continue
             err = written - v
             rows.append({"level": level, "key": rec["key"], "kind": kind, "slew_d": x1, "slew_clk": x2,
                          "point": label, "lib": written, "spice": v, "err": err, "runs": n,

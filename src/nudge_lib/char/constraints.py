@@ -15,6 +15,11 @@ from a solved neighbouring point (± 8 ps), or wide for the first point, and bot
 simulated in the first run. Each later run tests eight offsets inside the last fail-pass interval.
 The search stops when that interval is at most 0.25 ps or after 16 runs (an error); the passing
 end is written. A bracket that holds at neither end is moved outward, and counts as a step.
+
+A pass more than 0.25 ps below a fail is measured again: every test between the two runs alone in
+its own deck at a 1 ps largest time step, and those results stand for the packed ones. A pass
+still more than 0.25 ps below a fail after that is an error. An error leaves out the family of its
+item (one pin, clock and timing_type); the other families go on.
 """
 from __future__ import annotations
 
@@ -45,10 +50,20 @@ SETTLE_PS = 250.0
 # 0.6 ps of a 1 ps step everywhere and the same pass and fail at every offset, in half the time;
 # 20 ps passed a test that fails at 1 ps.
 TMAX_PS = 5.0
+# The step of a test measured again alone (the reference step of the measurement above).
+FINE_TMAX_PS = 1.0
 
 
 class SearchError(RuntimeError):
     """A search that cannot give a value: no bracket, a non-monotone pass rule, or 16 steps."""
+
+
+class NotMonotone(SearchError):
+    """A pass more than RESOLUTION below a fail: low is the lowest such pass, high the highest fail."""
+
+    def __init__(self, low: float, high: float):
+        self.low, self.high = low, high
+        super().__init__(f"pass rule not monotone in the offset: passes at {low:.3f} ps, fails at {high:.3f} ps")
 
 
 @dataclass(eq=False)
@@ -176,10 +191,10 @@ def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
 
 def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d: float,
                    slew_clk: float, load_ff: float, netlist_name: str, netlist_text: str,
-                   model_file: str, tag: str = "") -> tuple[Job, list[dict]]:
+                   model_file: str, tag: str = "", tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck that runs every test (arc, kind, offset) at one pair of slews, two clock cycles
     each; returns the job and, per test, what judging it needs. The tests share one clock and one
-    data pin: setup and hold, rise_ and fall_constraint may be mixed."""
+    data pin: setup and hold, rise_ and fall_constraint may be mixed. tmax: the largest time step, ps."""
     arcs = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:], tuple(sorted(a.side.items())))
             for a, _, _ in tests}
     if len(arcs) != 1:
@@ -243,10 +258,11 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
                   slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
                   ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
-                  tmax=f"{TMAX_PS:g}", tstop=f"{edges[-1] + P:.4f}", measures="\n".join(measures))
+                  tmax=f"{tmax:g}", tstop=f"{edges[-1] + P:.4f}", measures="\n".join(measures))
     names_req = [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)]
+    step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
-              f"{n} tests", deck, {netlist_name: netlist_text}, names_req,
+              f"{n} tests{step}", deck, {netlist_name: netlist_text}, names_req,
               optional=[f"d_{i}" for i in range(n)])
     return job, infos
 
@@ -283,8 +299,7 @@ def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | Non
     if fail:
         early = [o for o, p in pairs if p and o < fail[-1]]
         if early and fail[-1] - early[0] > RESOLUTION:
-            raise SearchError(f"pass rule not monotone in the offset: passes at {early[0]:.3f} ps, "
-                              f"fails at {fail[-1]:.3f} ps")
+            raise NotMonotone(early[0], fail[-1])
     ok = [o for o, p in pairs if p and (not fail or o > fail[-1])]
     return (fail[-1] if fail else None), (ok[0] if ok else None)
 
@@ -314,9 +329,11 @@ class Searcher:
                                           self.tag + " long-margin reference")[0]
         return self.refs[key]["cell_rise" if after else "cell_fall"]
 
-    def test_rows(self, items, offsets_per_item, load):
+    def test_rows(self, items, offsets_per_item, load, fine=False):
         """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)). The tests of
-        all items at one pair of slews run in one deck."""
+        all items at one pair of slews run in one deck; with fine, each test runs alone in its own
+        deck at FINE_TMAX_PS. An item whose run, reference run or judgement fails gets that error
+        in place of its flags."""
         groups: dict[tuple, list[int]] = {}
         for k, (arc, _, point) in enumerate(items):
             groups.setdefault((arc.cell, arc.pin, point, tuple(sorted(arc.side.items()))), []).append(k)
@@ -327,16 +344,37 @@ class Searcher:
                 for off in offsets_per_item[k]:
                     tests.append((items[k][0], items[k][1], float(off)))
                     owner.append(k)
-            job, infos = constraint_job(self.head, tests, sd, sc, load, self.netlist_name,
-                                        self.netlist_text, self.model_file, self.tag)
-            jobs.append(job)
-            metas.append((sc, tests, owner, infos))
-        results = self.runner.run(jobs, progress=f"{self.head.corner} constraints{self.tag}: {len(jobs)} runs")
-        rows: list[list[bool]] = [[] for _ in items]
-        for job, res, (sc, tests, owner, infos) in zip(jobs, results, metas):
-            refs = [self.reference(arc, sc, load, info["after"]) for (arc, _, _), info in zip(tests, infos)]
-            for k, flag in zip(owner, judge(self.head, job, res, infos, refs)):
-                rows[k].append(flag)
+            decks = [[n] for n in range(len(tests))] if fine else [list(range(len(tests)))]
+            for deck in decks:
+                job, infos = constraint_job(self.head, [tests[n] for n in deck], sd, sc, load, self.netlist_name,
+                                            self.netlist_text, self.model_file, self.tag,
+                                            FINE_TMAX_PS if fine else TMAX_PS)
+                jobs.append(job)
+                metas.append(((sc, [tests[n] for n in deck]), [owner[n] for n in deck], infos))
+        results = self.runner.try_run(jobs, progress=f"{self.head.corner} constraints{self.tag}"
+                                      f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        return self.flag_rows(len(items), jobs, results, metas,
+                              lambda ctx, infos: [self.reference(arc, ctx[0], load, info["after"])
+                                                  for (arc, _, _), info in zip(ctx[1], infos)])
+
+    def flag_rows(self, n_items, jobs, results, metas, references):
+        """Each item's pass flags in test order, or the first error of a run, reference or judgement
+        of its tests. metas: (context, owner item of each test, infos) per job; references(context,
+        infos) gives the long-margin reference of each test."""
+        rows: list = [[] for _ in range(n_items)]
+        for job, res, (ctx, owner, infos) in zip(jobs, results, metas):
+            try:
+                if isinstance(res, Exception):
+                    raise res
+                flags = judge(self.head, job, res, infos, references(ctx, infos))
+            except (SpiceError, SearchError) as e:
+                for k in owner:
+                    if not isinstance(rows[k], Exception):
+                        rows[k] = e
+                continue
+            for k, flag in zip(owner, flags):
+                if not isinstance(rows[k], Exception):
+                    rows[k].append(flag)
         return rows
 
     def solve(self, items, seeds, load, half_width=SEED_HALF_WIDTH, at_seed=False):
@@ -345,7 +383,9 @@ class Searcher:
         items: (arc, kind, (slew_d, slew_clk)); seeds: a value per item or None (the wide bracket).
         With at_seed, the first run tests the bracket's ends, the seed and the seed less RESOLUTION
         only, so a seed that still holds is confirmed in that run. Returns the values, the runs each
-        search took and how often each bracket was widened.
+        search took, how often each bracket was widened and each search's error (None where it
+        gave a value; its value is then None). Tests that conflict (NotMonotone) are measured
+        again alone (test_rows with fine) before the search goes on.
         """
         state = []
         for seed in seeds:
@@ -354,33 +394,75 @@ class Searcher:
             if at_seed and seed is not None:
                 first = [lo, seed - RESOLUTION, seed, hi]
             state.append({"offsets": first, "fail": None, "pass": None, "steps": 0, "widened": 0,
-                          "value": None})
+                          "value": None, "error": None})
         while True:
-            todo = [k for k, st in enumerate(state) if st["value"] is None]
+            todo = [k for k, st in enumerate(state) if st["value"] is None and st["error"] is None]
             if not todo:
                 return ([st["value"] for st in state], [st["steps"] for st in state],
-                        [st["widened"] for st in state])
-            rows = self.test_rows([items[k] for k in todo], [state[k]["offsets"] for k in todo], load)
-            for k, flags in zip(todo, rows):
-                advance(state[k], flags, items[k])
+                        [st["widened"] for st in state], [st["error"] for st in state])
+            again = [k for k in todo if state[k].get("again")]
+            if again:
+                rows = self.test_rows([items[k] for k in again], [state[k]["again"] for k in again], load,
+                                      fine=True)
+                step = measured_again
+            else:
+                again = todo
+                rows = self.test_rows([items[k] for k in todo], [state[k]["offsets"] for k in todo], load)
+                step = advance
+            for k, flags in zip(again, rows):
+                try:
+                    if isinstance(flags, Exception):
+                        raise flags
+                    step(state[k], flags, items[k])
+                except (SpiceError, SearchError) as e:
+                    arc, kind, point = items[k]
+                    state[k]["error"] = (str(e) if isinstance(e, SearchError) and str(e).startswith(arc.key)
+                                         else f"{arc.key} {kind} at slews {point} ps: {e}")
 
     def probe(self, items, values, load):
         """Between-point check: value + PROBE must pass and value - PROBE must fail.
-        Returns True where the interpolated value holds."""
+        Returns True where the interpolated value holds, False where not, and the error of an
+        item whose run failed."""
         offs = [[v - PROBE, v + PROBE] for v in values]
         rows = self.test_rows(items, offs, load)
-        return [(not r[0]) and r[1] for r in rows]
+        return [r if isinstance(r, Exception) else (not r[0]) and r[1] for r in rows]
 
 
 def advance(st: dict, flags: list[bool], item) -> None:
     """One step of a search: narrow, move or finish the bracket; SearchError past the limits.
     The bracket comes from every offset tested so far at this point."""
-    arc, kind, point = item
     st["steps"] += 1
     st.setdefault("tested", []).extend(zip(st["offsets"], flags))
-    fail, ok = least_passing([o for o, _ in st["tested"]], [f for _, f in st["tested"]])
-    st["fail"], st["pass"] = fail, ok
+    decide(st, item)
+
+
+def measured_again(st: dict, flags: list[bool], item) -> None:
+    """The tests of st["again"], each run alone at FINE_TMAX_PS: their flags stand for the packed
+    ones from now on. Counts as a step."""
+    st["steps"] += 1
+    st.setdefault("alone", {}).update(zip(st.pop("again"), flags))
+    decide(st, item)
+
+
+def decide(st: dict, item) -> None:
+    """Narrow, move or finish the bracket from every test so far (a test run alone stands for the
+    packed one at its offset). A conflict (NotMonotone) among packed tests puts each test in its
+    range in st["again"]; a conflict among tests all run alone is an error."""
+    arc, kind, point = item
     where = f"{arc.key} {kind} at slews {point} ps"
+    alone = st.get("alone", {})
+    tested = [(o, alone.get(o, f)) for o, f in st["tested"]] + [(o, f) for o, f in alone.items()]
+    try:
+        fail, ok = least_passing([o for o, _ in tested], [f for _, f in tested])
+    except NotMonotone as e:
+        again = sorted({o for o, _ in st["tested"] if e.low <= o <= e.high and o not in alone})
+        if not again:
+            raise SearchError(f"{where}: {e}, each test run alone at a {FINE_TMAX_PS:g} ps step") from e
+        if st["steps"] >= MAX_STEPS:
+            raise SearchError(f"{where}: no value after {MAX_STEPS} runs ({e})") from e
+        st["again"] = again
+        return
+    st["fail"], st["pass"] = fail, ok
     if ok is not None and fail is not None and ok - fail <= RESOLUTION:
         st["value"] = ok
         return
@@ -416,7 +498,8 @@ def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
     """Fill every missing grid point of every table, in waves: a point is searched once a
     neighbour is solved (its seed), the first point of a table with the wide bracket. Points that
     a committed table seeds (tables' "committed": point -> value) are searched in the first wave,
-    at that value ± COMMITTED_HALF_WIDTH.
+    at that value ± COMMITTED_HALF_WIDTH. A search that ends in an error puts it in its table's
+    "error", and that table is searched no further.
 
     tables: {(arc, kind): {"index_1", "index_2", "values": {(sd, sc): v}, "steps": int, "widened": int}}."""
     while True:
@@ -427,6 +510,8 @@ def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
             missing = [(i, j) for i in range(len(idx1)) for j in range(len(idx2))
                        if (idx1[i], idx2[j]) not in vals]
             if not missing:
+                continue
+            if t.get("error"):
                 continue
             wave = [(i, j) for i, j in missing if (idx1[i], idx2[j]) in committed]
             if not wave and not vals:
@@ -449,12 +534,15 @@ def solve_grids(searcher: Searcher, tables: dict, load: float) -> dict:
             if pick:
                 out = searcher.solve([items[k] for k in pick], [seeds[k] for k in pick], load,
                                      half_width=half_width, at_seed=flag)
-                for k, v, n, w in zip(pick, *out):
-                    results[k] = (v, n, w)
-        for (arc, kind, point), (v, n, w), owner in zip(items, results, owners):
-            tables[owner]["values"][point] = v
+                for k, v, n, w, err in zip(pick, *out):
+                    results[k] = (v, n, w, err)
+        for (arc, kind, point), (v, n, w, err), owner in zip(items, results, owners):
             tables[owner]["steps"] += n
             tables[owner]["widened"] += w
+            if err is not None:
+                tables[owner]["error"] = tables[owner].get("error") or err
+                continue
+            tables[owner]["values"][point] = v
             tables[owner].get("committed", {}).pop(point, None)
 
 
@@ -505,7 +593,7 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
     (interpolated value ± 1 ps), at most three splits per axis. The groups of one pin and
     timing_type (its when groups and the unconditioned one) share a grid, split together, so the
     unconditioned group is the worst of the others point by point and costs no run. Returns one
-    record per arc.
+    record per arc. A search or probe error leaves out its family (its "left_out") and no other.
 
     committed: tables of a written library (committed_tables); a family found there starts on its
     grid, each point searched at the committed value ± COMMITTED_HALF_WIDTH, and its probes decide
@@ -536,6 +624,9 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
                                                for j, s2 in enumerate(st["index_2"])}
     while True:
         solve_grids(searcher, tables, load)
+        for (a, k), t in tables.items():
+            if t.get("error") and not state[a.family]["left_out"]:
+                state[a.family]["left_out"] = t["error"]
         items, vals, owners, checks_of = [], [], [], {}
         for fam, members in families.items():
             st = state[fam]
@@ -558,13 +649,16 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
         held = searcher.probe(items, vals, load)
         misses: dict[tuple, list[float]] = {fam: [-1.0] * len(c) for fam, c in checks_of.items()}
         for (fam, n), ok, (a, k, pt), v in zip(owners, held, items, vals):
+            if isinstance(ok, Exception):
+                state[fam]["left_out"] = state[fam]["left_out"] or f"{a.key} {k} probe at slews {pt}: {ok}"
+                continue
             if not ok:
                 misses[fam][n] = 1.0
                 state[fam]["check"] = (f"{'/'.join(a.record_key)} {k} at slews {pt[0]:g}/{pt[1]:g} ps: "
                                        f"interpolated {v:.2f} ps does not hold ± {PROBE:g} ps")
         for fam, members in families.items():
             st = state[fam]
-            if fam not in misses:
+            if fam not in misses or st["left_out"]:
                 continue
             if max(misses[fam]) <= 0:
                 st["done"] = True

@@ -18,7 +18,7 @@ from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, PROBE, SEED_HALF_W
                                         SearchError)
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
-from nudge_lib.spice.run import Job, render
+from nudge_lib.spice.run import Job, SpiceError, render
 
 TIMING_TYPE = "min_pulse_width"
 KINDS = ("rise_constraint", "fall_constraint")
@@ -173,9 +173,10 @@ def _pulse(first: list[tuple[float, float]], second: list[tuple[float, float]], 
 
 
 def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: float, load_ff: float,
-              netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> tuple[Job, list[dict]]:
+              netlist_name: str, netlist_text: str, model_file: str, tag: str = "",
+              tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck of pulse tests (state, kind, width) in one data state at one clock slew; returns the
-    job and, per test, what judging it needs (constraints.judge)."""
+    job and, per test, what judging it needs (constraints.judge). tmax: the largest time step, ps."""
     if len({id(s) for s, _, _ in tests}) != 1:
         raise SearchError(f"tests of one deck need one data state: {sorted({s.key for s, _, _ in tests})}")
     state = tests[0][0]
@@ -252,10 +253,11 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
     deck = render("flop_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
                   state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-                  ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{TMAX_PS:g}",
+                  ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
                   tstop=f"{ready:.4f}", measures="\n".join(measures))
     n = len(tests)
-    job = Job(f"{arc.cell}/{arc.pin} {TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], {n} tests",
+    step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
+    job = Job(f"{arc.cell}/{arc.pin} {TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], {n} tests{step}",
               deck, {netlist_name: netlist_text}, [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)],
               optional=[f"d_{i}" for i in range(n)])
     return job, infos
@@ -289,7 +291,9 @@ class PulseSearcher(constraints.Searcher):
                 chunks[-1] = trial
         return chunks
 
-    def test_rows(self, items, widths_per_item, load):
+    def test_rows(self, items, widths_per_item, load, fine=False):
+        """Pass flags of each item's widths, or the error of a run, reference or judgement of its
+        tests; with fine, each test runs alone in its own deck at FINE_TMAX_PS."""
         groups: dict[tuple, list[int]] = {}
         for k, (state, _, slew) in enumerate(items):
             groups.setdefault((id(state), slew), []).append(k)
@@ -301,9 +305,11 @@ class PulseSearcher(constraints.Searcher):
                 for width in widths_per_item[k]:
                     tests.append((state, items[k][1], float(width)))
                     owner.append(k)
-            for chunk in self.packed(tests, slew, load):
+            chunks = [[n] for n in range(len(tests))] if fine else self.packed(tests, slew, load)
+            for chunk in chunks:
                 job, infos = pulse_job(self.head, [tests[n] for n in chunk], slew, load, self.netlist_name,
-                                       self.netlist_text, self.model_file, self.tag)
+                                       self.netlist_text, self.model_file, self.tag,
+                                       constraints.FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
                 metas.append((state, slew, [owner[n] for n in chunk], infos))
         references = {}
@@ -312,16 +318,27 @@ class PulseSearcher(constraints.Searcher):
             if key not in self.refs and key not in references:
                 references[key] = edge_job(self.head, state.reference_arc(), slew, load, 0, self.netlist_name,
                                            self.netlist_text, self.model_file, self.tag + " long-margin reference")
-        results = self.runner.run(jobs + list(references.values()),
-                                  progress=f"{self.head.corner} {TIMING_TYPE}{self.tag}: {len(jobs)} runs")
+        results = self.runner.try_run(jobs + list(references.values()),
+                                      progress=f"{self.head.corner} {TIMING_TYPE}{self.tag}"
+                                      f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        failed_refs = {}
         for (key, job), res in zip(references.items(), results[len(jobs):]):
-            self.refs[key] = edge_values(self.head, job, res)
-        rows: list[list[bool]] = [[] for _ in items]
-        for job, res, (state, slew, owner, infos) in zip(jobs, results, metas):
-            ref = self.refs[self.reference_key(state, slew, load)]["cell_rise" if state.after else "cell_fall"]
-            for k, flag in zip(owner, constraints.judge(self.head, job, res, infos, [ref] * len(infos))):
-                rows[k].append(flag)
-        return rows
+            try:
+                if isinstance(res, Exception):
+                    raise res
+                self.refs[key] = edge_values(self.head, job, res)
+            except SpiceError as e:
+                failed_refs[key] = e
+
+        def refs(ctx, infos):
+            state, slew = ctx
+            key = self.reference_key(state, slew, load)
+            if key in failed_refs:
+                raise failed_refs[key]
+            return [self.refs[key]["cell_rise" if state.after else "cell_fall"]] * len(infos)
+
+        return self.flag_rows(len(items), jobs, results[:len(jobs)],
+                              [((state, slew), owner, infos) for state, slew, owner, infos in metas], refs)
 
 
 def start_index(head: Header, arc: PulseArc, committed: dict | None) -> tuple[list[float], int]:
@@ -398,11 +415,15 @@ def _solve(searcher: constraints.Searcher, arcs, grids: dict, tables: dict, load
                 continue
             found = searcher.solve([item for item, _ in picks], [seed for _, seed in picks], load,
                                    half_width=half_width, at_seed=at_seed)
-            for ((state, kind, slew), _), value, steps, widened in zip(picks, *found):
+            for ((state, kind, slew), _), value, steps, widened, err in zip(picks, *found):
                 table = tables[(state, kind)]
-                table["values"][slew] = value
                 table["steps"] += steps
                 table["widened"] += widened
+                if err is not None:
+                    arc = next(a for a in arcs if state in a.states)
+                    grids[arc]["left_out"] = grids[arc]["left_out"] or err
+                    continue
+                table["values"][slew] = value
                 table["committed"].pop(slew, None)
 
 
@@ -412,7 +433,8 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
     three splits per table. Returns one record per arc.
 
     committed: tables of a written library (committed_tables); an arc found there starts on its
-    index, each point searched at the committed value ± COMMITTED_HALF_WIDTH."""
+    index, each point searched at the committed value ± COMMITTED_HALF_WIDTH. A search or probe
+    error leaves out its arc (its "left_out") and no other."""
     committed = committed or {}
     grids: dict[PulseArc, dict] = {}
     tables: dict[tuple, dict] = {}
@@ -450,7 +472,11 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
             break
         rows = searcher.test_rows(items, widths, load)
         verdicts: dict[tuple, dict] = {}
-        for (arc, interval, kind, value), (state, _, _), (lower, upper) in zip(owners, items, rows):
+        for (arc, interval, kind, value), (state, _, _), row in zip(owners, items, rows):
+            if isinstance(row, Exception):
+                grids[arc]["left_out"] = grids[arc]["left_out"] or f"{arc.key} {kind} probe at {interval}: {row}"
+                continue
+            lower, upper = row
             v = verdicts.setdefault((arc, interval, kind), {"value": value, "lower_fails": False, "upper_fails": []})
             v["lower_fails"] |= not lower
             if not upper:
@@ -467,6 +493,8 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
                              f"in every state")
         for arc, checked in misses.items():
             g = grids[arc]
+            if g["left_out"]:
+                continue
             missed = {ab: "; ".join(texts) for ab, texts in checked.items() if texts}
             g["held"] |= {ab for ab in checked if ab not in missed}
             if not missed:

@@ -232,7 +232,7 @@ class Runner:
             raise errors[0][1]
         return results  # type: ignore[return-value]
 
-    def try_run(self, jobs: list[Job]) -> list[dict | SpiceError]:
+    def try_run(self, jobs: list[Job], progress: str | None = None) -> list[dict | SpiceError]:
         """Like run, but each failed job gives its SpiceError in place of a result."""
         out: list[dict | SpiceError] = [None] * len(jobs)  # type: ignore[list-item]
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
@@ -242,4 +242,8 @@ class Runner:
                     out[i] = fut.result()
                 except SpiceError as e:
                     out[i] = e
+        if progress:
+            failed = sum(isinstance(r, SpiceError) for r in out)
+            print(f"{progress}: {len(jobs) - failed}/{len(jobs)} runs done "
+                  f"({self.count} ngspice started, {self.reused} from store)", flush=True)
         return out

@@ -23,8 +23,14 @@ Architecture plan
      - medium
      - at most 1,000 ngspice runs, counted and printed; long-margin reference from the delay run;
        seeded brackets; all tests of one slew pair in one deck; CI seeds each search at the
-       committed value ± 1 ps
+       committed value ± 1 ps. Tests packed into one deck share its time steps: where a pass lies
+       more than 0.25 ps below a fail, each test of that range runs again alone at a 1 ps step
+       and stands for the packed one, and a conflict that stays is an error that leaves out
+       only its own pin, clock and timing_type (SDFHx1 lost every setup and hold group to one
+       such error in its first build)
      - `.ci/run` (its run count), tests/test_constraints.py
+       ``test_a_search_conflict_runs_each_test_alone_then_goes_on``,
+       ``test_an_error_leaves_out_its_own_family_only``
    * - D2 one cell at one corner a unit
      - 43,600 runs a corner for the whole library
      - medium

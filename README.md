@@ -38,13 +38,11 @@ libraries comes from an ngspice run of that CI run. `make` searches from scratch
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit c5231dd with an empty
-HOME (two cores): 1337 s wall time in all (tests 49 s, build 1003 s, signoff of signoff/ci.toml
-with its four faults 186 s, each aged level 9 to 16 s) and 740 ngspice runs started by the
-project. CI has 60 minutes, and the budget of the plan is 45 minutes on two cores. On a clean
-clone of 57d933b (the CI sample with min_pulse_width, the 0.36 fF first load and constraint runs
-at that load) `.ci/run` started 839 ngspice runs and took 954 s on eight cores, beside a
-three-worker characterisation of another cell; it was not timed on two cores.
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 0b874ce with an empty
+HOME (two cores, while a six-worker library build ran on the other six): 2147 s wall time in all
+(install 43 s, tests 97 s, build 1582 s, signoff of signoff/ci.toml with its five faults 313 s,
+each aged level 22 to 23 s) and 839 ngspice runs started by the project. CI has 60 minutes, and
+the budget of the plan is 45 minutes on two cores.
 
 ## Tools it needs
 

@@ -164,13 +164,14 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
             lines.append(f"  nudge map {path.name}: FAILED: {e}")
             status |= 1
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
-               "workers": run.workers}
+               "workers": run.workers, "seed_library": str(args.seed_library) if args.seed_library else None}
     (Path(args.build) / f"{sample}-summary.json").write_text(json.dumps(summary))
     (Path(args.build) / f"{sample}-left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
     summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]
     path = Path(args.build) / "reports" / report_name
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report.ageing_report(Path(args.build), list(cells), corner, command, summary))
+    path.write_text(report.ageing_report(Path(args.build), list(cells), corner, command, summary,
+                                         "the CI sample" if sample == "ci" else "the written library"))
     print(f"{command}: what was written and left out")
     print("\n".join(lines))
     mismatch = listing_mismatch(cells, left_out, pending_rows(Path(args.pending)))

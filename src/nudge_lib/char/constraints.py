@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from nudge_lib.char import libwrite
-from nudge_lib.char.arcs import EdgeArc, _edge, point_values, pwl
+from nudge_lib.char.arcs import EdgeArc, _edge, point_values, pwl, slowest
 from nudge_lib.liberty.expr import evaluate
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render, template
@@ -313,21 +313,51 @@ class Searcher:
         self.tag = tag
         self.refs: dict[tuple, dict] = {}
 
+    def reference_key(self, arc: ConstraintArc, slew_clk: float, load: float) -> tuple:
+        return (arc.edge_arc.key, slew_clk, load, tuple(sorted(arc.side.items())))
+
+    def reference_arc(self, arc: ConstraintArc) -> EdgeArc:
+        """The clock-edge arc with the other inputs held as in the test."""
+        if not arc.side:
+            return arc.edge_arc
+
+        def held(states):
+            return [s for s in states if all(s.get(p) == v for p, v in arc.side.items())]
+        return dataclasses.replace(arc.edge_arc, fall_states=held(arc.edge_arc.fall_states),
+                                   rise_states=held(arc.edge_arc.rise_states))
+
     def reference(self, arc: ConstraintArc, slew_clk: float, load: float, after: int) -> float:
         """CLK->Q of the clock-edge arc at this clock slew, with the other inputs as in the test."""
-        side = tuple(sorted(arc.side.items()))
-        key = (arc.edge_arc.key, slew_clk, load, side)
+        key = self.reference_key(arc, slew_clk, load)
         if key not in self.refs:
-            edge = arc.edge_arc
-            if arc.side:
-                def held(states):
-                    return [s for s in states if all(s.get(p) == v for p, v in arc.side.items())]
-                edge = dataclasses.replace(edge, fall_states=held(edge.fall_states),
-                                           rise_states=held(edge.rise_states))
-            self.refs[key] = point_values(self.head, edge, [(slew_clk, load)], self.runner,
+            self.refs[key] = point_values(self.head, self.reference_arc(arc), [(slew_clk, load)], self.runner,
                                           self.netlist_name, self.netlist_text, self.model_file,
                                           self.tag + " long-margin reference")[0]
         return self.refs[key]["cell_rise" if after else "cell_fall"]
+
+    def reference_jobs(self, needs, load) -> dict:
+        """The reference runs that needs ((arc, clock slew) pairs) lack: key -> (arc, jobs). They
+        are the runs that reference() would start, so they go in the same batch as the decks."""
+        out = {}
+        for arc, slew_clk in needs:
+            key = self.reference_key(arc, slew_clk, load)
+            if key in self.refs or key in out:
+                continue
+            edge = self.reference_arc(arc)
+            out[key] = (edge, [edge.job(self.head, slew_clk, load, k, self.netlist_name, self.netlist_text,
+                                        self.model_file, self.tag + " long-margin reference")
+                               for k in range(edge.n_states)])
+        return out
+
+    def take_references(self, pending: dict, results: list) -> None:
+        """Store the slowest state of each reference run; a failed one stays out of refs, so
+        reference() runs it again and raises its error for the tests that need it."""
+        at = 0
+        for key, (edge, jobs) in pending.items():
+            got = results[at:at + len(jobs)]
+            at += len(jobs)
+            if not any(isinstance(r, Exception) for r in got):
+                self.refs[key] = slowest([edge.measure(self.head, j, r) for j, r in zip(jobs, got)])
 
     def test_rows(self, items, offsets_per_item, load, fine=False):
         """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)). The tests of
@@ -351,8 +381,12 @@ class Searcher:
                                             FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
                 metas.append(((sc, [tests[n] for n in deck]), [owner[n] for n in deck], infos))
-        results = self.runner.try_run(jobs, progress=f"{self.head.corner} constraints{self.tag}"
+        pending = self.reference_jobs([(items[k][0], items[k][2][1]) for k in range(len(items))], load)
+        ref_jobs = [j for _, js in pending.values() for j in js]
+        results = self.runner.try_run(jobs + ref_jobs, progress=f"{self.head.corner} constraints{self.tag}"
                                       f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        self.take_references(pending, results[len(jobs):])
+        results = results[:len(jobs)]
         return self.flag_rows(len(items), jobs, results, metas,
                               lambda ctx, infos: [self.reference(arc, ctx[0], load, info["after"])
                                                   for (arc, _, _), info in zip(ctx[1], infos)])

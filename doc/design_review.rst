@@ -37,9 +37,9 @@ Architecture plan
      - `nudge char` ends by writing that cell's Liberty; the study and the merge work from it. An
        unconditioned setup or hold group is the worst of its ``when`` groups point by point, on a
        grid they share, and costs no run
-     - `nudge ci` (CI run of 57d933b), tests/test_constraints.py
-       ``test_searches_never_run_the_unconditioned_group``; the first `nudge lib` build of the
-       whole library had not finished (signoff/pending)
+     - `nudge ci` (CI run of 57d933b), `nudge lib` at 8116819 (five cells, every constraint
+       group of SDFHx1 written), tests/test_constraints.py
+       ``test_searches_never_run_the_unconditioned_group``
    * - D3 direction check
      - a swapped edge or a PMOS resistor moves a table by less than 5% at 5%
      - high

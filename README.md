@@ -84,9 +84,18 @@ naming the tool and its log.
 The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and
 NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
-DFFHQNx1, INVx1 and NAND2xp5, and only its libraries are committed so far: the first `nudge lib`
-build of the whole library, which searches every constraint of SDFHx1 from scratch, has not
-finished (signoff/pending).
+DFFHQNx1, INVx1 and NAND2xp5.
+
+The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corner tt --jobs 8
+--seed-library LIB` at commit 8116819, where LIB was a scratch library not in the repository
+(DFFHQNx1 from the committed CI library, and DFFHQNx3 from an earlier build whose constraint runs
+loaded the output with 1.44 fF). The seed only places each search's first bracket, and every
+value was searched and confirmed in ngspice at 0.36 fF. That run started 1013 ngspice runs and
+read 3448 results from the store, which held the runs of two earlier interrupted builds of the
+same decks. `make signoff-all` at the same commit signed off the fresh library and the levels 5,
+10 and 20% (SIGNOFF PASS each, 115 of 115 arcs items) and put setup and hold at 18% from the
+kit's tables at the median (reports/signoff-tt.md). The ageing report of that build is
+reports/ageing-library-tt.md.
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`) over every side state its `when` allows, the slowest written; every
@@ -95,8 +104,8 @@ finished (signoff/pending).
   unconditioned group as the worst of its `when` groups point by point; CLK `min_pulse_width`
   under each `when` by search on the pulse width; input capacitance. Setup, hold and pulse runs
   load the output with the first load of its written delay table, as signoff's own decks do.
-  DFFHQNx3's high pulse at a 5 ps clock slew needs 64.1 ps at 1.44 fF (the kit's first load) and
-  69 ps at 0.36 fF (scratch runs of the project's pulse deck at 8d40121).
+  DFFHQNx3's high pulse at a 5 ps clock slew is 64.1 ps at 1.44 fF (the kit's first load), which
+  signoff failed, and 68.73 ps at 0.36 fF in the committed library, which it passes.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the
@@ -119,12 +128,12 @@ finished (signoff/pending).
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
   library and every aged one, and OpenSTA times it with no warning.
 
-Libraries at 5, 10 and 20% are committed in libs/tt (nudge_ci_tt*.lib for the CI sample, and
-nudge_tt*.lib for the written library once `make` has written it); 7.5 and 15% are built and
-judged, not committed. Everything not built yet stands on signoff/pending. The ageing report of
-the CI sample is reports/ageing-DFFHQNx1-tt.md; `make` writes build/reports/ageing-library-tt.md,
-and `make signoff-all` judges the written library with signoff/seq.toml and
-signoff/seq_aged.toml and writes reports/signoff-tt.md.
+Libraries at 5, 10 and 20% are committed in libs/tt (nudge_ci_tt*.lib for the CI sample and
+nudge_tt*.lib for the written library); 7.5 and 15% are built and judged, not committed.
+Everything not built yet stands on signoff/pending. The ageing report of the CI sample is
+reports/ageing-DFFHQNx1-tt.md and that of the written library reports/ageing-library-tt.md
+(`make` writes it into build/reports/). `make signoff-all` judges the written library with
+signoff/seq.toml and signoff/seq_aged.toml and writes reports/signoff-tt.md.
 
 Where the plan names a package that is not served, the nearest served one is used; none was
 needed so far. Yosys's `abc -liberty` refuses a library of fewer than three combinational cell

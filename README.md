@@ -105,7 +105,8 @@ reports/ageing-library-tt.md.
   under each `when` by search on the pulse width; input capacitance. Setup, hold and pulse runs
   load the output with the first load of its written delay table, as signoff's own decks do.
   DFFHQNx3's high pulse at a 5 ps clock slew is 64.1 ps at 1.44 fF (the kit's first load), which
-  signoff failed, and 68.73 ps at 0.36 fF in the committed library, which it passes.
+  a trial signoff of a four-cell scratch library failed, and 68.73 ps at 0.36 fF in the committed
+  library, which signoff passes.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the

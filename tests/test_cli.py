@@ -1,4 +1,6 @@
 """The nudge command's named errors: a made-up kit, an unknown corner, a missing kit file."""
+from pathlib import Path
+
 from nudge_lib import cli
 
 
@@ -27,3 +29,13 @@ def test_missing_kit_file_is_a_named_error(capsys, monkeypatch, tmp_path):
 def test_study_without_characterisation_is_a_named_error(capsys, tmp_path):
     assert cli.main(["study", "ageing", "--cell", "DFFHQNx1_ASAP7_75t_R", "--build", str(tmp_path)]) == 2
     assert "nudge char" in capsys.readouterr().err
+
+
+def test_a_report_names_a_seed_inside_the_project_by_its_relative_path_only(tmp_path, monkeypatch):
+    from nudge_lib.cli import project_path
+    (tmp_path / "libs").mkdir()
+    monkeypatch.chdir(tmp_path)
+    assert project_path(tmp_path / "libs" / "seed.lib") == "libs/seed.lib"
+    assert project_path(Path("libs/seed.lib")) == "libs/seed.lib"
+    outside = tmp_path.parent / "elsewhere" / "seed.lib"
+    assert project_path(outside) == "seed.lib (a file outside the project)"

@@ -133,6 +133,15 @@ def listing_mismatch(cells, left_out: dict[str, str], pending: dict[str, str]) -
     return out
 
 
+def project_path(path: Path) -> str:
+    """A path as a committed report may name it: inside the project relative to its root, else
+    the file name alone."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return f"{Path(path).name} (a file outside the project)"
+
+
 def build_cells(args, cells, corner: str, sample: str, command: str, report_name: str) -> int:
     """Fresh and aged Liberty of each cell (one cell at one corner a unit, the cells side by side
     on one pool), one merged library per level, `nudge map` on each, the ageing report, and the
@@ -164,7 +173,7 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
             lines.append(f"  nudge map {path.name}: FAILED: {e}")
             status |= 1
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
-               "workers": run.workers, "seed_library": str(args.seed_library) if args.seed_library else None}
+               "workers": run.workers, "seed_library": project_path(args.seed_library) if args.seed_library else None}
     (Path(args.build) / f"{sample}-summary.json").write_text(json.dumps(summary))
     (Path(args.build) / f"{sample}-left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
     summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]

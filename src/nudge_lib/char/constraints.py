@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from nudge_lib.char import libwrite
-from nudge_lib.char.arcs import EdgeArc, _edge, point_values, pwl, slowest
+from nudge_lib.char.arcs import EdgeArc, _edge, pwl, slowest
 from nudge_lib.liberty.expr import evaluate
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render, template
@@ -330,9 +330,10 @@ class Searcher:
         """CLK->Q of the clock-edge arc at this clock slew, with the other inputs as in the test."""
         key = self.reference_key(arc, slew_clk, load)
         if key not in self.refs:
-            self.refs[key] = point_values(self.head, self.reference_arc(arc), [(slew_clk, load)], self.runner,
-                                          self.netlist_name, self.netlist_text, self.model_file,
-                                          self.tag + " long-margin reference")[0]
+            pending = self.reference_jobs([(arc, slew_clk)], load)
+            jobs = [j for _, js in pending.values() for j in js]
+            self.take_references(pending, self.runner.run(jobs, progress=f"{arc.edge_arc.key}{self.tag} "
+                                                                        f"long-margin reference"))
         return self.refs[key]["cell_rise" if after else "cell_fall"]
 
     def reference_jobs(self, needs, load) -> dict:

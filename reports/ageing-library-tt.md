@@ -1170,7 +1170,7 @@ Points that review draws found, at a level and points the method never used; mea
 
 - ngspice runs started by this build: 1013 (3448 results read from the store).
 - wall time of the build: 3081 s on 8 workers.
-- setup, hold and min_pulse_width searches seeded at the values of /work/scratch/seed.lib, each value searched and confirmed in ngspice.
+- setup, hold and min_pulse_width searches seeded at the values of seed.lib (a file outside the project), each value searched and confirmed in ngspice.
 - nudge map nudge_tt.lib: abc -g NAND, techmap route, cells {'DFFHQNx1_ASAP7_75t_R': 4, 'INVx1_ASAP7_75t_R': 5, 'NAND2xp5_ASAP7_75t_R': 12}, setup slack 908.567 ps, hold slack 7.843 ps
 - nudge map nudge_tt_hci5.lib: abc -g NAND, techmap route, cells {'DFFHQNx1_ASAP7_75t_R': 4, 'INVx1_ASAP7_75t_R': 5, 'NAND2xp5_ASAP7_75t_R': 12}, setup slack 908.363 ps, hold slack 7.971 ps
 - nudge map nudge_tt_hci7.5.lib: abc -g NAND, techmap route, cells {'DFFHQNx1_ASAP7_75t_R': 4, 'INVx1_ASAP7_75t_R': 5, 'NAND2xp5_ASAP7_75t_R': 12}, setup slack 908.26 ps, hold slack 8.036 ps

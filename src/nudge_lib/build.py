@@ -332,7 +332,7 @@ def aged_constraints(cell, corner, run, iface, edge_arcs, fresh, emul) -> list[d
     head = hdr.project_header(corner)
     ports = kit.cell_ports(cell)
     c_arcs = {a.record_key: a
-              for a in constraints.plan_constraint_arcs(cell, iface, ports, list(edge_arcs.values()))}
+              for a in plan.plan_constraints(cell, iface, ports, list(edge_arcs.values()))}
     model_file = str(kit.model_path(corner))
     searchers = {level: constraints.Searcher(head, run, plan.NETLIST_NAME, emul[level], model_file,
                                              f" hci{study.level_name(level)} held-out")

@@ -1,8 +1,9 @@
-"""Clock-edge arcs of flip-flops: decks, runs and tables.
+"""Clock-edge arcs of flip-flops and latches: decks, runs and tables.
 
 One deck a grid point and side state: three clock edges with the header's
 normalized_driver_waveform; the first sets the state, the second makes the output fall and the third
-makes it rise. Delays are measured between the header's input and output thresholds, slews between
+makes it rise. A latch's edges are its opening edges, and its data moves while it is closed. Delays
+are measured between the header's input and output thresholds, slews between
 its slew thresholds times slew_derate_from_library. The output must take the new value (within 10%
 of its rail after the edge, at the other rail before it), else the run is an error.
 """
@@ -58,23 +59,42 @@ class ArcError(ValueError):
     """An arc the characteriser cannot plan."""
 
 
+def latch_enable(cell: str, latch) -> tuple[str, int]:
+    """The clock pin of a latch group and the level at which the latch is transparent, read from
+    its enable (DHLx2: CLK, 1; DLLx1: !CLK, 0)."""
+    enable = latch.attr("enable", None)
+    names = identifiers(enable) if enable else []
+    if len(names) != 1:
+        raise ArcError(f"{cell}: latch enable {enable!r} must name exactly one pin")
+    level = evaluate(enable, {names[0]: 1})
+    if evaluate(enable, {names[0]: 0}) == level:
+        raise ArcError(f"{cell}: latch enable {enable!r} does not depend on {names[0]}")
+    return names[0], level
+
+
 def plan_edge_arcs(cell: str, iface, ports: list[str]) -> list[EdgeArc]:
-    """Every rising_edge/falling_edge arc of a cell with an ff group, with its side states.
+    """Every rising_edge/falling_edge arc of a cell with one ff or one latch group, with its side
+    states.
 
     Side states are every assignment of the data inputs that the arc's `when` allows; the next
-    state (ff next_state) decides whether the output falls or rises at the edge.
+    state (ff next_state, latch data_in) decides whether the output falls or rises at the edge.
+    A latch's edge arc is its opening edge, which must be the edge the kit's timing_type names.
     """
-    ffs = list(iface.groups("ff"))
-    if len(ffs) != 1:
-        raise ArcError(f"{cell}: edge arcs need exactly one ff group, found {len(ffs)}")
-    ff = ffs[0]
-    state, state_n = [a.strip() for a in ff.args[0].split(",")] if len(ff.args) == 1 else ff.args
-    next_state = ff.attr("next_state")
-    clocked_on = ff.attr("clocked_on")
-    if ff.attr("clear", None) or ff.attr("preset", None):
-        raise ArcError(f"{cell}: ff with clear or preset is not planned yet")
+    ffs, latches = list(iface.groups("ff")), list(iface.groups("latch"))
+    if len(ffs) + len(latches) != 1:
+        raise ArcError(f"{cell}: edge arcs need exactly one ff or latch group, found {len(ffs)} ff "
+                       f"and {len(latches)} latch")
+    store = (ffs + latches)[0]
+    state, state_n = [a.strip() for a in store.args[0].split(",")] if len(store.args) == 1 else store.args
+    if store.attr("clear", None) or store.attr("preset", None):
+        raise ArcError(f"{cell}: {store.type} with clear or preset is not planned yet")
+    if ffs:
+        next_state, clocks, opening = store.attr("next_state"), identifiers(store.attr("clocked_on")), None
+    else:
+        next_state = store.attr("data_in")
+        clock, level = latch_enable(cell, store)
+        clocks, opening = [clock], "rising_edge" if level else "falling_edge"
     inputs = [p.args[0] for p in iface.groups("pin") if p.attr("direction") == "input"]
-    clocks = identifiers(clocked_on)
     data = [p for p in inputs if p not in clocks]
     arcs: list[EdgeArc] = []
     for pin in iface.groups("pin"):
@@ -85,6 +105,9 @@ def plan_edge_arcs(cell: str, iface, ports: list[str]) -> list[EdgeArc]:
             ttype = t.attr("timing_type")
             if ttype not in ("rising_edge", "falling_edge"):
                 continue
+            if opening and ttype != opening:
+                raise ArcError(f"{cell}/{pin.args[0]}: the kit's {ttype} arc cannot open a latch with "
+                               f"enable {store.attr('enable')!r}, which opens on its {opening}")
             related = t.attr("related_pin")
             when = t.attr("when", None)
             fall, rise = [], []

@@ -154,6 +154,45 @@ def plan_comb_arcs(cell: str, iface, ports: list[str]) -> list[CombArc]:
     return arcs
 
 
+def plan_latch_data_arcs(cell: str, iface, ports: list[str]) -> list[CombArc]:
+    """The data-to-output arcs of a latch while it is transparent: the clock is held at the level
+    its enable makes transparent, so the output follows the data from the DC operating point on."""
+    from nudge_lib.char.arcs import latch_enable
+
+    (latch,) = iface.groups("latch")
+    clock, level = latch_enable(cell, latch)
+    state, state_n = [a.strip() for a in latch.args[0].split(",")] if len(latch.args) == 1 else latch.args
+    arcs: list[CombArc] = []
+    for pin in iface.groups("pin"):
+        if pin.attr("direction") != "output":
+            continue
+        for t in pin.groups("timing"):
+            ttype = t.attr("timing_type", None) or "combinational"
+            if ttype not in COMB_TYPES:
+                continue
+            related = t.attr("related_pin")
+            where = f"{cell}/{pin.name} from {related}"
+            if related == clock or related not in identifiers(latch.attr("data_in")):
+                raise ArcError(f"{where}: a {ttype} arc of a latch must come from its data_in "
+                               f"{latch.attr('data_in')!r}")
+            out = {}
+            for v in (0, 1):
+                nxt = evaluate(latch.attr("data_in"), {related: v})
+                out[v] = evaluate(pin.attr("function"), {state: nxt, state_n: 1 - nxt})
+            if out[0] == out[1]:
+                raise ArcError(f"{where}: the output does not follow {related} while transparent")
+            rel = iface.group("pin", related)
+            arc = CombArc(cell, pin.name, related, ttype, None,
+                          [SideState({clock: level}, "positive_unate" if out[1] else "negative_unate")], ports,
+                          rel.attr("driver_waveform_rise", None), rel.attr("driver_waveform_fall", None),
+                          TABLES_OF[ttype])
+            kit_sense = t.attr("timing_sense", None)
+            if kit_sense is not None and kit_sense != arc.timing_sense:
+                raise ArcError(f"{where}: the kit says {kit_sense}, the latch gives {arc.timing_sense}")
+            arcs.append(arc)
+    return arcs
+
+
 NETS = ("in_fall", "out_fall", "in_rise", "out_rise")
 
 

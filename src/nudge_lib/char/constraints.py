@@ -1,10 +1,16 @@
-"""Setup and hold of flip-flops by search on the data-to-clock offset (design review D1, D5).
+"""Setup and hold of flip-flops and latches by search on the data-to-clock offset (design review
+D1, D5).
 
-Pass rule (flip-flop): at the test edge the output takes the value it must capture, and CLK->Q is
-at most 10% above its long-margin value. The long-margin reference is the delay run of the clock-edge
-arc at the same clock slew and the bench load. The rule names the measures that must exist: the
-output before the test edge (the state set in the first cycle) and after it; a missing one is an
-error. The delay measure is allowed to fail: a failed capture has no output edge.
+Pass rules, one per kind of test (Rule), each with the bench that runs it and the measures that
+must exist (a missing one is an error; a delay measure may fail, since a failed capture has no
+output edge):
+- flip-flop: at the test edge the output takes the value it must capture, and CLK->Q is at most 10%
+  above its long-margin value, the clock-edge arc's delay at the same clock slew and bench load;
+- latch setup: D->Q is at most 10% above the transparent D->Q at the same data slew and bench load,
+  and the output still holds the new value at the end of the closed phase;
+- latch hold: the output stays within 10% of VDD of its rail from the closing edge (or the data
+  edge, where that comes first) to the end of the closed phase, then takes the new value in the
+  next transparent phase.
 
 Offsets: setup is clock 50% minus data 50% (positive: data before the clock); hold is data 50% minus
 clock 50% (positive: data after the clock). Either passes at large offsets; the constraint is the
@@ -26,16 +32,18 @@ from __future__ import annotations
 import dataclasses
 import itertools
 from dataclasses import dataclass, field
+from typing import Callable
 
 import numpy as np
 
 from nudge_lib.char import libwrite
-from nudge_lib.char.arcs import EdgeArc, _edge, pwl, slowest
+from nudge_lib.char.arcs import ArcError, EdgeArc, _edge, latch_enable, pwl, slowest
 from nudge_lib.liberty.expr import evaluate
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render, template
 
-PUSH_OUT = 0.10           # CLK->Q may be at most 10% above its long-margin value
+PUSH_OUT = 0.10           # CLK->Q (latch: D->Q) may be at most 10% above its long-margin value
+RAIL = 0.10               # an output that must not move stays within this share of VDD of its rail
 SEED_HALF_WIDTH = 8.0     # ps, bracket half-width around a solved neighbour
 COMMITTED_HALF_WIDTH = 1.0   # ps, bracket half-width around a committed table's value
 WIDE = (-120.0, 200.0)    # ps, the bracket of the first point of a table
@@ -66,6 +74,20 @@ class NotMonotone(SearchError):
         super().__init__(f"pass rule not monotone in the offset: passes at {low:.3f} ps, fails at {high:.3f} ps")
 
 
+@dataclass(frozen=True)
+class Rule:
+    """A pass rule: the bench whose decks run its tests, the measures every test must have (name
+    stems, suffixed with the test's number), its check of one test, and where its long-margin
+    reference comes from ("clock": the clock-edge arc at the clock slew; "data": the arc's ref_arc
+    at the data slew; None: no reference)."""
+
+    name: str
+    bench: Callable
+    required: tuple[str, ...]
+    check: Callable             # (head, job, measures, info, reference_ps) -> bool
+    reference: str | None
+
+
 @dataclass(eq=False)
 class ConstraintArc:
     """setup_* or hold_* of a data pin against the clock, both kinds (rise_ and fall_constraint)."""
@@ -83,7 +105,13 @@ class ConstraintArc:
     when: str | None = None
     side: dict = field(default_factory=dict)      # the other data inputs, held through the test
     variants: list = field(default_factory=list)  # an unconditioned group: the when groups it is the worst of
+    rule: Rule | None = None    # the pass rule; None is the flip-flop's
+    ref_arc: object = None      # the arc whose delay is the long-margin reference (rule.reference "data")
     tables = ("rise_constraint", "fall_constraint")
+
+    def __post_init__(self):
+        if self.rule is None:
+            self.rule = FLIP_FLOP
 
     @property
     def key(self) -> str:
@@ -149,6 +177,41 @@ def plan_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[Edg
                                      iface.group("pin", related).attr("driver_waveform_rise", None),
                                      pin.attr("driver_waveform_rise", None), when, side,
                                      variants if not states else []))
+    return out
+
+
+def plan_latch_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc],
+                               data_arcs: list) -> list[ConstraintArc]:
+    """setup_* and hold_* groups of a latch's data pin. Their edge is the closing edge, the one
+    its enable leaves; the setup reference is the transparent data-to-output arc."""
+    (latch,) = iface.groups("latch")
+    clock, level = latch_enable(cell, latch)
+    closing = "falling" if level else "rising"
+    out: list[ConstraintArc] = []
+    for pin in iface.groups("pin"):
+        for t in pin.groups("timing"):
+            ttype = t.attr("timing_type", "")
+            if not ttype.startswith(("setup_", "hold_")):
+                continue
+            related, when = t.attr("related_pin"), t.attr("when", None)
+            where = f"{cell}/{pin.name} {ttype}"
+            if related != clock or not ttype.endswith(closing):
+                raise ArcError(f"{where}: a latch with enable {latch.attr('enable')!r} closes on the "
+                               f"{closing} edge of {clock}")
+            if when:
+                raise ArcError(f"{where}: a latch constraint under a when is not planned")
+            data = [a for a in data_arcs if a.related_pin == pin.name]
+            edges = [a for a in edge_arcs if a.related_pin == clock]
+            if len(data) != 1 or len(edges) != 1:
+                raise ArcError(f"{where}: needs one data arc from {pin.name} and one opening-edge arc "
+                               f"from {clock}, found {len(data)} and {len(edges)}")
+            positive = data[0].timing_sense == "positive_unate"
+            out.append(ConstraintArc(cell, pin.name, related, ttype, data[0].pin,
+                                     {0: int(not positive), 1: int(positive)}, edges[0], ports,
+                                     iface.group("pin", related).attr("driver_waveform_rise", None),
+                                     pin.attr("driver_waveform_rise", None),
+                                     rule=LATCH_SETUP if ttype.startswith("setup_") else LATCH_HOLD,
+                                     ref_arc=data[0]))
     return out
 
 
@@ -250,7 +313,7 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
             i=i, what=f"{arc.timing_type} {kind}", offset=f"{off:.6g}", t_edge=f"{t_test:.4f}",
             t_end=f"{t_test + P - 1:.4f}", out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}",
             vout=f"{vout:.6g}", clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
-        infos.append({"i": i, "before": before, "after": after})
+        infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
     sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
                f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
     sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
@@ -267,25 +330,143 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     return job, infos
 
 
-def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list[float]) -> list[bool]:
-    """Pass or fail of each test: the output takes the new value and CLK->Q is within 10% of its
-    reference. A missing measure of the output's value, or a wrong state before the test edge,
-    is an error."""
-    m = result["measures"]
+def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d: float, slew_clk: float,
+              load_ff: float, netlist_name: str, netlist_text: str, model_file: str, tag: str = "",
+              tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
+    """One deck of latch setup and hold tests (arc, kind, offset) at one pair of slews, two clock
+    cycles each: the latch opens with the data at its old value (the state), closes at the test
+    edge, opens again for the next phase and closes. Setup moves the data to its new value before
+    the closing edge, hold after it; the data returns to the next test's old value in the last
+    closed phase."""
+    if len({(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-7:]) for a, _, _ in tests}) != 1:
+        raise SearchError("tests of one latch deck need one cell, data pin, clock, output and closing edge")
+    arc0 = tests[0][0]
     vdd = head.vdd
+    closing_rises = arc0.timing_type.endswith("rising")
+    shut, open_ = (0.0, vdd) if not closing_rises else (vdd, 0.0)      # clock levels: closed, transparent
+    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
+    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
+    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
+    span = max(abs(o) for _, _, o in tests)
+    H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
+    n = len(tests)
+    starts = [H + 4 * H * k for k in range(n)]          # each test's opening edge
+    clk = [(0.0, shut)]
+    for b in starts:
+        for t, v0, v1 in ((b, shut, open_), (b + H, open_, shut), (b + 2 * H, shut, open_),
+                          (b + 3 * H, open_, shut)):
+            clk += _edge(head, arc0.clk_waveform, slew_clk, t, v0, v1)
+    th = head.thresholds
+    first_old = _sense(*tests[0][:2])[0]
+    d = [(0.0, vdd * first_old)]
+    level = first_old
+
+    def move(t_start: float, to: int) -> None:
+        nonlocal level
+        if to != level:
+            d.extend(_edge(head, arc0.d_waveform, slew_d, t_start, vdd * level, vdd * to))
+            level = to
+
+    meas_t = template("latch_test.meas")
+    measures, infos = [], []
+    for i, ((arc, kind, off), b) in enumerate(zip(tests, starts)):
+        old, new, _, _ = _sense(arc, kind)
+        before, after = arc.out_of[old], arc.out_of[new]      # the latch passes the data: setup and hold alike
+        if before == after:
+            raise SearchError(f"{arc.key}: the data does not move {arc.out}")
+        t_test = b + H
+        move(b - H / 2, old)
+        t_move = t_test + t50c + (-off if arc.is_setup else off) - t50d
+        if t_move <= b:
+            raise SearchError(f"{arc.key} {kind}: an offset of {off:g} ps moves the data before the latch opens")
+        move(t_move, new)
+        t_closed = b + 2 * H - 1
+        measures.append(meas_t.substitute(
+            i=i, what=f"{arc.timing_type} {kind}", offset=f"{off:.6g}", t_edge=f"{t_test:.4f}",
+            t_move=f"{t_move:.4f}", t_end=f"{(t_closed if arc.is_setup else b + 3 * H - 1):.4f}",
+            t_from=f"{min(t_test, t_move):.4f}", t_closed=f"{t_closed:.4f}", out=arc.out))
+        if arc.is_setup:
+            vin = vdd * th["input_threshold_pct_rise" if new else "input_threshold_pct_fall"] / 100
+            vout = vdd * th["output_threshold_pct_rise" if after else "output_threshold_pct_fall"] / 100
+            measures.append(f".meas tran d_{i} TRIG v({arc.pin}) VAL={vin:.6g} {'RISE' if new else 'FALL'}=1 "
+                            f"TD={t_move:.4f}p TARG v({arc.out}) VAL={vout:.6g} {'RISE' if after else 'FALL'}=1 "
+                            f"TD={t_move:.4f}p")
+        infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
+    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
+               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
+    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
+    deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
+                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
+                  tmax=f"{tmax:g}", tstop=f"{starts[-1] + 4 * H:.4f}", measures="\n".join(measures))
+    required = sorted({f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required})
+    step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
+    job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} latch constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
+              f"{n} tests{step}", deck, {netlist_name: netlist_text}, required,
+              optional=[f"d_{i}" for i, (a, _, _) in enumerate(tests) if a.is_setup])
+    return job, infos
+
+
+def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list) -> list[bool]:
+    """Pass or fail of each test by its rule (info "rule", the flip-flop's where none is given).
+    A missing measure that the rule requires is an error."""
+    m = result["measures"]
     out = []
     for info, ref in zip(infos, references_ps):
-        i = info["i"]
-        for name in (f"vb_{i}", f"va_{i}"):
-            if name not in m:
-                raise SpiceError(f"{job.name}: measure {name} missing", job.deck)
-        if abs(m[f"vb_{i}"] - vdd * info["before"]) > 0.1 * vdd:
-            raise SpiceError(f"{job.name}: test {i}: the output is at {m[f'vb_{i}']:.3f} V before the test "
-                             f"edge, where the first cycle must have set {vdd * info['before']:g} V", job.deck)
-        took = abs(m[f"va_{i}"] - vdd * info["after"]) <= 0.1 * vdd
-        delay = m.get(f"d_{i}")
-        out.append(bool(took and delay is not None and delay * 1e12 <= (1 + PUSH_OUT) * ref))
+        rule = info.get("rule", FLIP_FLOP)
+        for stem in rule.required:
+            if f"{stem}_{info['i']}" not in m:
+                raise SpiceError(f"{job.name}: measure {stem}_{info['i']} missing ({rule.name} rule)", job.deck)
+        out.append(bool(rule.check(head, job, m, info, ref)))
     return out
+
+
+def _state_set(head: Header, job: Job, m: dict, info: dict, phase: str) -> None:
+    i = info["i"]
+    if abs(m[f"vb_{i}"] - head.vdd * info["before"]) > RAIL * head.vdd:
+        raise SpiceError(f"{job.name}: test {i}: the output is at {m[f'vb_{i}']:.3f} V before the test "
+                         f"edge, where {phase} must have set {head.vdd * info['before']:g} V", job.deck)
+
+
+def _took(head: Header, m: dict, name: str, value: int) -> bool:
+    return abs(m[name] - head.vdd * value) <= RAIL * head.vdd
+
+
+def _pushed_out(m: dict, i: int, ref: float) -> bool:
+    delay = m.get(f"d_{i}")
+    return delay is None or delay * 1e12 > (1 + PUSH_OUT) * ref
+
+
+def flip_flop_check(head, job, m, info, ref) -> bool:
+    """The output takes the captured value and CLK->Q is within 10% of its reference."""
+    i = info["i"]
+    _state_set(head, job, m, info, "the first cycle")
+    return _took(head, m, f"va_{i}", info["after"]) and not _pushed_out(m, i, ref)
+
+
+def latch_setup_check(head, job, m, info, ref) -> bool:
+    """D->Q within 10% of the transparent D->Q, and the new value stored after the close."""
+    i = info["i"]
+    _state_set(head, job, m, info, "the transparent phase")
+    return _took(head, m, f"va_{i}", info["after"]) and not _pushed_out(m, i, ref)
+
+
+def latch_hold_check(head, job, m, info, ref) -> bool:
+    """The output stays within 10% of VDD of its rail through the closed phase, then takes the
+    new value in the next transparent phase."""
+    i = info["i"]
+    _state_set(head, job, m, info, "the transparent phase")
+    if info["before"]:
+        held = m[f"lo_{i}"] >= head.vdd * (1 - RAIL)
+    else:
+        held = m[f"hi_{i}"] <= head.vdd * RAIL
+    return held and _took(head, m, f"va_{i}", info["after"])
+
+
+FLIP_FLOP = Rule("flip_flop", constraint_job, ("vb", "va"), flip_flop_check, "clock")
+LATCH_SETUP = Rule("latch_setup", latch_job, ("vb", "va"), latch_setup_check, "data")
+LATCH_HOLD = Rule("latch_hold", latch_job, ("vb", "va", "hi", "lo"), latch_hold_check, None)
 
 
 def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | None, float | None]:
@@ -313,11 +494,22 @@ class Searcher:
         self.tag = tag
         self.refs: dict[tuple, dict] = {}
 
-    def reference_key(self, arc: ConstraintArc, slew_clk: float, load: float) -> tuple:
-        return (arc.edge_arc.key, slew_clk, load, tuple(sorted(arc.side.items())))
+    def reference_key(self, arc: ConstraintArc, slew: float, load: float) -> tuple:
+        if arc.rule.reference == "data":
+            return (arc.ref_arc.key, "data", slew, load)
+        return (arc.edge_arc.key, slew, load, tuple(sorted(arc.side.items())))
 
-    def reference_arc(self, arc: ConstraintArc) -> EdgeArc:
-        """The clock-edge arc with the other inputs held as in the test."""
+    @staticmethod
+    def reference_slew(arc: ConstraintArc, point: tuple[float, float]) -> float | None:
+        """The slew of the arc's long-margin reference at a (data slew, clock slew) point; None
+        where its rule has no reference."""
+        return {"clock": point[1], "data": point[0], None: None}[arc.rule.reference]
+
+    def reference_arc(self, arc: ConstraintArc):
+        """The arc whose delay is the reference: a latch's transparent D->Q (rule reference
+        "data"), or the clock-edge arc with the other inputs held as in the test."""
+        if arc.rule.reference == "data":
+            return arc.ref_arc
         if not arc.side:
             return arc.edge_arc
 
@@ -326,26 +518,27 @@ class Searcher:
         return dataclasses.replace(arc.edge_arc, fall_states=held(arc.edge_arc.fall_states),
                                    rise_states=held(arc.edge_arc.rise_states))
 
-    def reference(self, arc: ConstraintArc, slew_clk: float, load: float, after: int) -> float:
-        """CLK->Q of the clock-edge arc at this clock slew, with the other inputs as in the test."""
-        key = self.reference_key(arc, slew_clk, load)
+    def reference(self, arc: ConstraintArc, slew: float, load: float, after: int) -> float:
+        """The reference arc's delay to the output edge `after` at this slew (the clock's, or the
+        data's for a latch), with the other inputs as in the test."""
+        key = self.reference_key(arc, slew, load)
         if key not in self.refs:
-            pending = self.reference_jobs([(arc, slew_clk)], load)
+            pending = self.reference_jobs([(arc, slew)], load)
             jobs = [j for _, js in pending.values() for j in js]
-            self.take_references(pending, self.runner.run(jobs, progress=f"{arc.edge_arc.key}{self.tag} "
-                                                                        f"long-margin reference"))
+            self.take_references(pending, self.runner.run(jobs, progress=f"{self.reference_arc(arc).key}"
+                                                                        f"{self.tag} long-margin reference"))
         return self.refs[key]["cell_rise" if after else "cell_fall"]
 
     def reference_jobs(self, needs, load) -> dict:
-        """The reference runs that needs ((arc, clock slew) pairs) lack: key -> (arc, jobs). They
-        are the runs that reference() would start, so they go in the same batch as the decks."""
+        """The reference runs that needs ((arc, reference slew) pairs) lack: key -> (arc, jobs).
+        They are the runs that reference() would start, so they go in the same batch as the decks."""
         out = {}
-        for arc, slew_clk in needs:
-            key = self.reference_key(arc, slew_clk, load)
+        for arc, slew in needs:
+            key = self.reference_key(arc, slew, load)
             if key in self.refs or key in out:
                 continue
             edge = self.reference_arc(arc)
-            out[key] = (edge, [edge.job(self.head, slew_clk, load, k, self.netlist_name, self.netlist_text,
+            out[key] = (edge, [edge.job(self.head, slew, load, k, self.netlist_name, self.netlist_text,
                                         self.model_file, self.tag + " long-margin reference")
                                for k in range(edge.n_states)])
         return out
@@ -367,9 +560,10 @@ class Searcher:
         in place of its flags."""
         groups: dict[tuple, list[int]] = {}
         for k, (arc, _, point) in enumerate(items):
-            groups.setdefault((arc.cell, arc.pin, point, tuple(sorted(arc.side.items()))), []).append(k)
+            groups.setdefault((arc.cell, arc.pin, point, tuple(sorted(arc.side.items())), arc.rule.bench),
+                              []).append(k)
         jobs, metas = [], []
-        for (_, _, (sd, sc), _), members in groups.items():
+        for (_, _, (sd, sc), _, bench), members in groups.items():
             tests, owner = [], []
             for k in members:
                 for off in offsets_per_item[k]:
@@ -377,20 +571,25 @@ class Searcher:
                     owner.append(k)
             decks = [[n] for n in range(len(tests))] if fine else [list(range(len(tests)))]
             for deck in decks:
-                job, infos = constraint_job(self.head, [tests[n] for n in deck], sd, sc, load, self.netlist_name,
-                                            self.netlist_text, self.model_file, self.tag,
-                                            FINE_TMAX_PS if fine else TMAX_PS)
+                job, infos = bench(self.head, [tests[n] for n in deck], sd, sc, load, self.netlist_name,
+                                   self.netlist_text, self.model_file, self.tag,
+                                   FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
-                metas.append(((sc, [tests[n] for n in deck]), [owner[n] for n in deck], infos))
-        pending = self.reference_jobs([(items[k][0], items[k][2][1]) for k in range(len(items))], load)
+                metas.append((((sd, sc), [tests[n] for n in deck]), [owner[n] for n in deck], infos))
+        needs = [(arc, self.reference_slew(arc, point)) for arc, _, point in items if arc.rule.reference]
+        pending = self.reference_jobs(needs, load)
         ref_jobs = [j for _, js in pending.values() for j in js]
         results = self.runner.try_run(jobs + ref_jobs, progress=f"{self.head.corner} constraints{self.tag}"
                                       f"{' measured again' if fine else ''}: {len(jobs)} runs")
         self.take_references(pending, results[len(jobs):])
         results = results[:len(jobs)]
-        return self.flag_rows(len(items), jobs, results, metas,
-                              lambda ctx, infos: [self.reference(arc, ctx[0], load, info["after"])
-                                                  for (arc, _, _), info in zip(ctx[1], infos)])
+
+        def references(ctx, infos):
+            point, tests = ctx
+            return [None if not arc.rule.reference
+                    else self.reference(arc, self.reference_slew(arc, point), load, info["after"])
+                    for (arc, _, _), info in zip(tests, infos)]
+        return self.flag_rows(len(items), jobs, results, metas, references)
 
     def flag_rows(self, n_items, jobs, results, metas, references):
         """Each item's pass flags in test order, or the first error of a run, reference or judgement

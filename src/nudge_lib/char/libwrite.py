@@ -88,8 +88,8 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
             if loads:
                 out.children.insert(1, Attr("max_capacitance", format_number(max(loads))))
         cell.children.append(out)
-    for ff in iface.groups("ff"):
-        cell.children.append(ff.copy())
+    for store in list(iface.groups("ff")) + list(iface.groups("latch")):
+        cell.children.append(store.copy())
     return cell
 
 

@@ -144,13 +144,27 @@ def kit_index(head, iface, arc) -> tuple[list[float], list[float]]:
 
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:
-    """Every delay arc of the cell: clock-edge arcs of a cell with an ff group, combinational arcs
-    of a cell with no ff, latch or statetable."""
+    """Every delay arc of the cell: clock-edge arcs of a cell with an ff group; the opening-edge
+    and transparent data arcs of a latch; combinational arcs of a cell with no ff, latch or
+    statetable."""
     if iface.groups("ff"):
         return arcmod.plan_edge_arcs(cell, iface, ports)
-    if iface.groups("latch") or iface.groups("statetable"):
-        raise arcmod.ArcError(f"{cell}: arcs of latch and statetable cells are not planned yet")
+    if iface.groups("latch"):
+        return arcmod.plan_edge_arcs(cell, iface, ports) + comb.plan_latch_data_arcs(cell, iface, ports)
+    if iface.groups("statetable"):
+        raise arcmod.ArcError(f"{cell}: arcs of statetable cells are not planned yet")
     return comb.plan_comb_arcs(cell, iface, ports)
+
+
+def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
+    """The setup and hold arcs of a flip-flop or latch, from its planned delay arcs."""
+    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
+    if not edge_arcs:
+        return []
+    if iface.groups("latch"):
+        return constraints.plan_latch_constraint_arcs(cell, iface, ports, edge_arcs,
+                                                      [a for a in arcs if isinstance(a, comb.CombArc)])
+    return constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs)
 
 
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
@@ -220,7 +234,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
         except SpiceError as e:
             out.left_out["/".join(libwrite.timing_key(arc.pin, arc.related_pin, arc.timing_type, arc.when))] = str(e)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
-    c_arcs = constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+    c_arcs = plan_constraints(cell, iface, ports, arcs)
     if c_arcs:
         done = {tuple(a.key): a for a in out.arcs if not a.left_out}
         edge = c_arcs[0].edge_arc

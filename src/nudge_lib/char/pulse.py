@@ -1,4 +1,4 @@
-"""min_pulse_width of flip-flop clocks by search on the pulse width.
+"""min_pulse_width of flip-flop and latch clocks by search on the pulse width.
 
 rise_constraint is the least width of a high clock pulse and fall_constraint that of a low one,
 between 50% crossings. A width passes by the setup and hold rule (constraints.judge) against the
@@ -13,7 +13,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from nudge_lib.char import constraints, grid, libwrite
-from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, edge_job, edge_values, pwl
+from nudge_lib.char.arcs import (DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, edge_job, edge_values,
+                                latch_enable, pwl)
 from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, PROBE, SEED_HALF_WIDTH, TMAX_PS,
                                         SearchError)
 from nudge_lib.header import Header
@@ -62,7 +63,7 @@ class PulseArc:
     waveforms: dict[int, str | None]       # 1: the pin's driver_waveform_rise, 0: its _fall
     data_waveforms: dict[str, str | None]
     states: list[PulseState] = field(default_factory=list)
-    tables = KINDS
+    tables: tuple[str, ...] = KINDS       # the kinds the kit's group has (a latch: its transparent pulse)
 
     @property
     def record_key(self) -> tuple:
@@ -102,8 +103,11 @@ def plan_pulse_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]
     The earlier cycle of a test uses the nearest state (fewest inputs changed) in which the clock
     edge gives the other output value.
     """
-    ffs = list(iface.groups("ff"))
-    clocks = identifiers(ffs[0].attr("clocked_on")) if len(ffs) == 1 else []
+    stores = list(iface.groups("ff")) + list(iface.groups("latch"))
+    clocks = []
+    if len(stores) == 1:
+        clocks = (identifiers(stores[0].attr("clocked_on")) if stores[0].type == "ff"
+                  else [latch_enable(cell, stores[0])[0]])
     out: list[PulseArc] = []
     for pin in iface.groups("pin"):
         for t in pin.groups("timing"):
@@ -111,11 +115,10 @@ def plan_pulse_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]
                 continue
             when, related = t.attr("when", None), t.attr("related_pin")
             where = f"{cell}/{pin.name} {TIMING_TYPE}" + (f" when {when}" if when else "")
-            if len(ffs) != 1:
-                raise PulseError(f"{where}: the cell needs exactly one ff group, it has {len(ffs)}")
+            if len(stores) != 1:
+                raise PulseError(f"{where}: the cell needs exactly one ff or latch group, it has {len(stores)}")
             if pin.name not in clocks:
-                raise PulseError(f"{where}: {pin.name} is not a clock of the ff "
-                                 f"(clocked_on {ffs[0].attr('clocked_on')})")
+                raise PulseError(f"{where}: {pin.name} is not a clock of the {stores[0].type}")
             if related != pin.name:
                 raise PulseError(f"{where}: related_pin {related} is not the pin itself")
             edges = [a for a in edge_arcs if a.related_pin == pin.name]
@@ -128,7 +131,8 @@ def plan_pulse_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]
             data = sorted({p for s in edge.fall_states + edge.rise_states for p in s})
             arc = PulseArc(cell, pin.name, related, when, kinds[0].name, edge, ports,
                            {1: pin.attr("driver_waveform_rise", None), 0: pin.attr("driver_waveform_fall", None)},
-                           {p: iface.group("pin", p).attr("driver_waveform_rise", None) for p in data})
+                           {p: iface.group("pin", p).attr("driver_waveform_rise", None) for p in data},
+                           tables=tuple(k for k in KINDS if any(g.type == k for g in kinds)))
             allowed = [s for s in edge.fall_states + edge.rise_states if not when or evaluate(when, s)]
             if not allowed:
                 raise PulseError(f"{where}: the when allows no state of the data inputs {data}")
@@ -390,7 +394,7 @@ def _solve(searcher: constraints.Searcher, arcs, grids: dict, tables: dict, load
             if grids[arc]["left_out"]:
                 continue
             for state in arc.states:
-                for kind in KINDS:
+                for kind in arc.tables:
                     table = tables[(state, kind)]
                     values, seeds = table["values"], table["committed"]
                     missing = [k for k, s in enumerate(index) if s not in values]
@@ -444,7 +448,7 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
         grids[arc] = {"index": index, "splits": splits, "left_out": None, "check": "", "seeded": bool(seed),
                       "held": set()}
         for state in arc.states:
-            for kind in KINDS:
+            for kind in arc.tables:
                 seeds = {}
                 if seed and kind in seed["tables"]:
                     seeds = dict(zip(index, np.ravel(np.asarray(seed["tables"][kind], dtype=float)).tolist()))
@@ -462,7 +466,7 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
             for a, b in zip(g["index"], g["index"][1:]):
                 if (a, b) in g["held"]:
                     continue
-                for kind in KINDS:
+                for kind in arc.tables:
                     value = 0.5 * (_largest(tables, arc, kind, a) + _largest(tables, arc, kind, b))
                     for state in arc.states:
                         items.append((state, kind, 0.5 * (a + b)))
@@ -515,7 +519,7 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
                "splits": [g["splits"]], "left_out": g["left_out"], "worst_check_error": g["check"],
                "seeded": g["seeded"], "states": [dict(s.side) for s in arc.states], "tables": {},
                "steps": {}, "widened": {}, "by_state": {}}
-        for kind in KINDS:
+        for kind in arc.tables:
             per_state = [[tables[(s, kind)]["values"].get(x) for x in index] for s in arc.states]
             rec["by_state"][kind] = per_state
             rec["tables"][kind] = constraints.worst_of([[row] for row in per_state])

@@ -56,9 +56,13 @@ Architecture plan
    * - D5 pass rules per kind
      - latch and clock-gate constraints have no clock-to-output push-out
      - high
-     - flip-flop rule built (new value and CLK->Q within 10%); latch and output-must-not-move
-       rules come with DHLx2, DLLx1 and ICGx2 (nudge:cells)
-     - tests/test_constraints.py
+     - one rule per kind of test, each with its bench and the measures it requires: flip-flop
+       (new value and CLK->Q within 10%), latch setup (D->Q within 10% of the transparent D->Q,
+       new value stored at the end of the closed phase), latch hold (output within 10% of VDD of
+       its rail through the closed phase, new value in the next transparent phase); a latch's
+       opening edge and closing edge come from its enable and must match the kit's timing
+       types; the clock-gate rules come with ICGx2 (nudge:cells:ICGx2_ASAP7_75t_R)
+     - tests/test_constraints.py, tests/test_latch.py
    * - D6 a design mapped onto each library
      - DFFHQNx1's ``next_state "!D"`` leaves a ``$_NOT_`` that abc cannot map
      - high

@@ -377,8 +377,6 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
         t_test = b + H
         move(b - H / 2, old)
         t_move = t_test + t50c + (-off if arc.is_setup else off) - t50d
-        if t_move <= b:
-            raise SearchError(f"{arc.key} {kind}: an offset of {off:g} ps moves the data before the latch opens")
         move(t_move, new)
         t_closed = b + 2 * H - 1
         measures.append(meas_t.substitute(

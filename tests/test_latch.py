@@ -158,3 +158,26 @@ def test_dhlx2_setup_and_hold_pass_wide_and_fail_short_in_ngspice(tmp_path):
     for (arc, _, _), row in zip(items, rows):
         assert not isinstance(row, Exception), row
         assert row == [False, True], f"{arc.timing_type}: {row}"
+
+
+def test_a_written_latch_carries_its_latch_group_and_every_planned_group(tmp_path):
+    from nudge_lib import build
+    from nudge_lib.char import libwrite
+    from nudge_lib.liberty import parse, write
+
+    delay, constraint = planned(LOW)
+    records = {}
+    for a in delay:
+        records[libwrite.timing_key(a.pin, a.related_pin, a.timing_type, a.when)] = {
+            "template": "delay_template_7x7", "index_1": [5.0, 10.0], "index_2": [0.36, 1.44],
+            "tables": {t: [[1.0, 2.0], [3.0, 4.5]] for t in a.tables}}
+    for a in constraint:
+        records[a.record_key] = {"template": "constraint_template_7x7", "index_1": [5.0, 10.0],
+                                 "index_2": [5.0, 10.0], "tables": {t: [[1.0, 2.0], [3.0, 4.5]] for t in a.tables}}
+    lib = build.cell_lib("tt", LOW, records, {"D": (0.5, 0.5), "CLK": (0.6, 0.6)}, "probe", "probe")
+    write.write(lib, tmp_path / "latch.lib")
+    cell = parse.read(tmp_path / "latch.lib").group("cell", LOW)
+    latch = cell.group("latch")
+    assert latch.attr("enable") == "!CLK" and latch.attr("data_in") == "D"
+    types = sorted(t.attr("timing_type") for p in cell.groups("pin") for t in p.groups("timing"))
+    assert types == ["combinational", "falling_edge", "hold_rising", "setup_rising"]

@@ -276,6 +276,30 @@ def test_direction_rising_share_and_floor():
     assert any("cell_rise" in f for f in study.direction_fails(small))
 
 
+def one_edge(row_, edge):
+    """The row of a combinational_rise or combinational_fall arc: one table of each pair."""
+    keep = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    return {k: v for k, v in row_.items() if k in keep or k in ("slew", "load")}
+
+
+def test_direction_of_arcs_with_one_output_edge():
+    # combinational_fall: the falling rules alone, with their sign and change limits
+    assert study.direction_fails(one_edge(row(), "fall")) == []
+    fails = study.direction_fails(one_edge(row(fall=(0.0, 2.4), slew=(0.0, 22.0)), "fall"))
+    assert any("cell_fall" in f for f in fails) and any("fall_transition" in f for f in fails)
+    # combinational_rise: unchanged in the library, and ngspice held to the 0.5 ps floor
+    assert study.direction_fails(one_edge(row(rise=(0.0, 0.49), rslew=(0.0, -0.49)), "rise")) == []
+    fails = study.direction_fails(one_edge(row(rise=(0.0, 0.51), rslew=(0.0, -0.51)), "rise"))
+    assert any("cell_rise" in f for f in fails) and any("rise_transition" in f for f in fails)
+    assert any("library changed" in f for f in study.direction_fails(one_edge(row(rise=(0.3, 0.3)), "rise")))
+
+
+def test_direction_refuses_a_row_with_neither_table_of_a_pair():
+    garbled = {k: v for k, v in row().items() if k not in ("cell_fall", "cell_rise")}
+    with pytest.raises(ValueError, match="cell_fall or cell_rise"):
+        study.direction_fails(garbled)
+
+
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_change_rule_limits_both_signs_and_orders(sign):
     # ngspice change 22 ps: the library's may differ by 5.5 ps, either side

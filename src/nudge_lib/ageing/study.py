@@ -462,28 +462,34 @@ def direction_fails(row: dict) -> list[str]:
 
     Falling tables: the change rule; the library's sign where ngspice's change exceeds 0.5 ps; the
     aged value within 5% or 2 ps. Rising tables: the library unchanged, and ngspice's change under
-    a quarter of the falling change or 0.5 ps, whichever is larger."""
+    a quarter of the falling change or 0.5 ps, whichever is larger. An arc with one output edge
+    (combinational_rise, combinational_fall) has one table of each pair: a rising one is held to
+    the 0.5 ps floor, since no falling change of its own bounds it."""
     fails = []
     where = f"slew {row['slew']:g} ps, load {row['load']:g} fF"
     for fall_kind, rise_kind in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
-        if fall_kind not in row or rise_kind not in row:
-            raise ValueError(f"direction check at {where}: needs {fall_kind} and {rise_kind}; "
-                             "arcs with one output edge are not judged yet")
-        fa, ri = row[fall_kind], row[rise_kind]
-        fails += change_fails(fall_kind, fa["lib_change"], fa["spice_change"], f"{where}, level 20%")
-        if abs(fa["spice_change"]) > SIGN_FLOOR_PS and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
-            fails.append(f"{fall_kind} at {where}: library change {fa['lib_change']:+.3f} ps, "
-                         f"ngspice change {fa['spice_change']:+.3f} ps differ in sign")
-        if abs(fa["lib"] - fa["spice"]) > bound(fa["spice"]):
-            fails.append(f"{fall_kind} at {where}: library {fa['lib']:.3f} ps, ngspice {fa['spice']:.3f} ps "
-                         f"beyond {GATE_PCT:g}% or {GATE_PS:g} ps")
+        if fall_kind not in row and rise_kind not in row:
+            raise ValueError(f"direction check at {where}: needs {fall_kind} or {rise_kind}")
+        fa, ri = row.get(fall_kind), row.get(rise_kind)
+        if fa is not None:
+            fails += change_fails(fall_kind, fa["lib_change"], fa["spice_change"], f"{where}, level 20%")
+            if abs(fa["spice_change"]) > SIGN_FLOOR_PS and np.sign(fa["lib_change"]) != np.sign(fa["spice_change"]):
+                fails.append(f"{fall_kind} at {where}: library change {fa['lib_change']:+.3f} ps, "
+                             f"ngspice change {fa['spice_change']:+.3f} ps differ in sign")
+            if abs(fa["lib"] - fa["spice"]) > bound(fa["spice"]):
+                fails.append(f"{fall_kind} at {where}: library {fa['lib']:.3f} ps, ngspice {fa['spice']:.3f} ps "
+                             f"beyond {GATE_PCT:g}% or {GATE_PS:g} ps")
+        if ri is None:
+            continue
         if ri["lib_change"] != 0.0:
             fails.append(f"{rise_kind} at {where}: library changed by {ri['lib_change']:+.3f} ps")
-        allowed = max(RISE_SHARE * abs(fa["spice_change"]), CHANGE_FLOOR_PS)
+        share = RISE_SHARE * abs(fa["spice_change"]) if fa is not None else 0.0
+        allowed = max(share, CHANGE_FLOOR_PS)
         if abs(ri["spice_change"]) >= allowed:
+            against = (f"{RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps, or "
+                       if fa is not None else "one output edge: ")
             fails.append(f"{rise_kind} at {where}: ngspice moved {ri['spice_change']:+.3f} ps, not under "
-                         f"{allowed:.3f} ps ({RISE_SHARE:g} of the falling change {fa['spice_change']:+.3f} ps, "
-                         f"or {CHANGE_FLOOR_PS:g} ps)")
+                         f"{allowed:.3f} ps ({against}{CHANGE_FLOOR_PS:g} ps)")
     return fails
 
 

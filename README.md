@@ -81,8 +81,8 @@ naming the tool and its log.
 
 ## What is built
 
-The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and
-NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
+The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, DHLx2, DLLx1,
+INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
 DFFHQNx1, INVx1 and NAND2xp5.
 
@@ -107,6 +107,15 @@ reports/ageing-library-tt.md.
   DFFHQNx3's high pulse at a 5 ps clock slew is 64.1 ps at 1.44 fF (the kit's first load), which
   a trial signoff of a four-cell scratch library failed, and 68.73 ps at 0.36 fF in the committed
   library, which signoff passes.
+- Latches: the transparent level is read from the latch group's `enable` (DHLx2 is transparent
+  while CLK is 1, DLLx1 while it is 0), and the kit's opening-edge arc and setup and hold edges
+  must agree with it. The CLK→Q arc (`rising_edge` or `falling_edge`) is run on the opening edge
+  with the data set while the latch is closed. The D→Q `combinational` arc is run with CLK held at
+  the transparent level. Setup and hold are searched on the closing edge under the latch rules:
+  setup passes where D→Q is at most 10% above the transparent D→Q at the same data slew and the
+  new value is still stored at the end of the closed phase; hold passes where Q stays within 10%
+  of VDD of its rail through the closed phase and takes the new value in the next transparent
+  phase. `min_pulse_width` is the transparent pulse only, as in the kit's groups.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the

@@ -181,3 +181,21 @@ def test_a_written_latch_carries_its_latch_group_and_every_planned_group(tmp_pat
     assert latch.attr("enable") == "!CLK" and latch.attr("data_in") == "D"
     types = sorted(t.attr("timing_type") for p in cell.groups("pin") for t in p.groups("timing"))
     assert types == ["combinational", "falling_edge", "hold_rising", "setup_rising"]
+
+
+def test_latch_tests_go_to_decks_that_end_by_25_ns():
+    """35 tests at slews 5/320 ps made one deck of 114 ns, which stopped on "Timestep too small"
+    at 45.6 ns; the tests are split so each deck ends by DECK_END_PS, in order."""
+    head = hdr.project_header("tt")
+    _, constraint = planned(LOW)
+    tests = [(a, kind, off) for a in constraint for kind in a.tables for off in (-50.0, 0.0, 20.0, 60.0)] * 2
+    s = cs.Searcher(head, None, "cell.sp", "", "m")
+    chunks = s.chunked(cs.latch_job, tests, 5.0, 320.0, 0.36, cs.DECK_END_PS)
+    assert len(chunks) > 1 and [n for c in chunks for n in c] == list(range(len(tests)))
+    for chunk in chunks:
+        job, _ = cs.latch_job(head, [tests[n] for n in chunk], 5.0, 320.0, 0.36, "", "", "")
+        assert cs.deck_end(job) <= cs.DECK_END_PS or len(chunk) == 1
+    one, _ = cs.latch_job(head, tests, 5.0, 320.0, 0.36, "", "", "")
+    assert cs.deck_end(one) > cs.DECK_END_PS
+    # flip-flop decks are not split
+    assert s.chunked(cs.constraint_job, tests, 5.0, 320.0, 0.36, None) == [list(range(len(tests)))]

@@ -60,6 +60,11 @@ SETTLE_PS = 250.0
 TMAX_PS = 5.0
 # The step of a test measured again alone (the reference step of the measurement above).
 FINE_TMAX_PS = 1.0
+# A pulse or latch deck ends by 25 ns; more tests go to another deck. At TMAX_PS = 5 ps ngspice's least step is
+# 5e-23 s, and past 29.8 ns an eighth of it is below the resolution of a double at that time. Decks
+# of 44 to 52 ns stopped there on "Timestep too small" at a test that runs clean early in a deck.
+DECK_END_PS = 25000.0
+# Flip-flop decks keep one deck a slew pair: they ran clean at every slew of the written library.
 
 
 class SearchError(RuntimeError):
@@ -86,6 +91,7 @@ class Rule:
     required: tuple[str, ...]
     check: Callable             # (head, job, measures, info, reference_ps) -> bool
     reference: str | None
+    deck_end_ps: float | None = None    # tests go to another deck past this simulated time
 
 
 @dataclass(eq=False)
@@ -406,6 +412,12 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     return job, infos
 
 
+def deck_end(job: Job) -> float:
+    """The simulated end of a deck, ps."""
+    tran = next(line for line in job.deck.splitlines() if line.startswith(".tran "))
+    return float(tran.split()[2].rstrip("p"))
+
+
 def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list) -> list[bool]:
     """Pass or fail of each test by its rule (info "rule", the flip-flop's where none is given).
     A missing measure that the rule requires is an error."""
@@ -463,8 +475,8 @@ def latch_hold_check(head, job, m, info, ref) -> bool:
 
 
 FLIP_FLOP = Rule("flip_flop", constraint_job, ("vb", "va"), flip_flop_check, "clock")
-LATCH_SETUP = Rule("latch_setup", latch_job, ("vb", "va"), latch_setup_check, "data")
-LATCH_HOLD = Rule("latch_hold", latch_job, ("vb", "va", "hi", "lo"), latch_hold_check, None)
+LATCH_SETUP = Rule("latch_setup", latch_job, ("vb", "va"), latch_setup_check, "data", DECK_END_PS)
+LATCH_HOLD = Rule("latch_hold", latch_job, ("vb", "va", "hi", "lo"), latch_hold_check, None, DECK_END_PS)
 
 
 def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | None, float | None]:
@@ -567,7 +579,9 @@ class Searcher:
                 for off in offsets_per_item[k]:
                     tests.append((items[k][0], items[k][1], float(off)))
                     owner.append(k)
-            decks = [[n] for n in range(len(tests))] if fine else [list(range(len(tests)))]
+            end = max((items[k][0].rule.deck_end_ps or 0.0) for k in members) or None
+            decks = ([[n] for n in range(len(tests))] if fine
+                     else self.chunked(bench, tests, sd, sc, load, end))
             for deck in decks:
                 job, infos = bench(self.head, [tests[n] for n in deck], sd, sc, load, self.netlist_name,
                                    self.netlist_text, self.model_file, self.tag,
@@ -588,6 +602,20 @@ class Searcher:
                     else self.reference(arc, self.reference_slew(arc, point), load, info["after"])
                     for (arc, _, _), info in zip(tests, infos)]
         return self.flag_rows(len(items), jobs, results, metas, references)
+
+    def chunked(self, bench, tests, slew_d, slew_clk, load, end) -> list[list[int]]:
+        """The tests in runs of decks that end by `end` (ps), in order; one deck where end is None."""
+        if end is None:
+            return [list(range(len(tests)))]
+        chunks = [[]]
+        for n in range(len(tests)):
+            trial = chunks[-1] + [n]
+            job, _ = bench(self.head, [tests[k] for k in trial], slew_d, slew_clk, load, "", "", "")
+            if chunks[-1] and deck_end(job) > end:
+                chunks.append([n])
+            else:
+                chunks[-1] = trial
+        return chunks
 
     def flag_rows(self, n_items, jobs, results, metas, references):
         """Each item's pass flags in test order, or the first error of a run, reference or judgement

@@ -15,8 +15,8 @@ import numpy as np
 from nudge_lib.char import constraints, grid, libwrite
 from nudge_lib.char.arcs import (DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, edge_job, edge_values,
                                 latch_enable, pwl)
-from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, PROBE, SEED_HALF_WIDTH, TMAX_PS,
-                                        SearchError)
+from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, DECK_END_PS, PROBE, SEED_HALF_WIDTH, TMAX_PS,
+                                        SearchError, deck_end)
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
 from nudge_lib.spice.run import Job, SpiceError, render
@@ -28,10 +28,6 @@ KINDS = ("rise_constraint", "fall_constraint")
 # room on both sides and takes three runs at 20, 2.2 and 0.25 ps spacing.
 WIDE = (0.0, 160.0)
 GAP_PS = constraints.SETTLE_PS    # between clock edges, end to start
-# A deck ends by 25 ns; more tests go to another deck. At TMAX_PS = 5 ps ngspice's least step is
-# 5e-23 s, and past 29.8 ns an eighth of it is below the resolution of a double at that time. Decks
-# of 44 to 52 ns stopped there on "Timestep too small" at a test that runs clean early in a deck.
-DECK_END_PS = 25000.0
 
 MEASURES = string.Template("""\
 * test ${i}: ${kind}, width ${width} ps, pulse from ${t_pulse} ps
@@ -265,12 +261,6 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
               deck, {netlist_name: netlist_text}, [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)],
               optional=[f"d_{i}" for i in range(n)])
     return job, infos
-
-
-def deck_end(job: Job) -> float:
-    """The simulated end of a pulse deck, ps."""
-    tran = next(line for line in job.deck.splitlines() if line.startswith(".tran "))
-    return float(tran.split()[2].rstrip("p"))
 
 
 class PulseSearcher(constraints.Searcher):

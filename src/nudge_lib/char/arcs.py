@@ -222,6 +222,9 @@ def slowest(values_per_state: list[dict[str, float]]) -> dict[str, float]:
         raise ValueError("no side state to pick from")
     out: dict[str, float] = {}
     for delay, slew in (("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")):
+        # an arc of one edge (a clock gate's combinational_fall) has no values of the other
+        if not any(delay in v for v in values_per_state):
+            continue
         worst = max(values_per_state, key=lambda v: v[delay])
         out[delay] = worst[delay]
         out[slew] = worst[slew]

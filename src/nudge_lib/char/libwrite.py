@@ -1,9 +1,10 @@
 """Write a characterised cell as Liberty against the project header.
 
-From the kit cell only the interface is taken: pins, directions, function, ff, area, pg_pin, the
-pins' supply and driver-waveform names, and which timing groups exist with their related_pin,
-timing_type, timing_sense and when. Tables and capacitances come from the project's runs. Timing
-groups not characterised yet are left out and stand on signoff/pending.
+From the kit cell only the interface is taken: pins, directions, function, ff, latch and
+statetable groups, a clock gate's pin flags, state_function and clock_gating_integrated_cell, area,
+pg_pin, the pins' supply and driver-waveform names, and which timing groups exist with their
+related_pin, timing_type, timing_sense and when. Tables and capacitances come from the project's
+runs. Timing groups not characterised yet are left out and stand on signoff/pending.
 """
 from __future__ import annotations
 
@@ -13,8 +14,10 @@ from nudge_lib.liberty.model import Attr, Comment, Complex, Group, Library, form
 PIN_INTERFACE = (
     "direction", "function", "clock", "power_down_function", "related_ground_pin",
     "related_power_pin", "input_signal_level", "input_voltage", "output_voltage",
-    "driver_waveform_rise", "driver_waveform_fall",
+    "driver_waveform_rise", "driver_waveform_fall", "internal_node", "state_function",
+    "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin",
 )
+CELL_INTERFACE = ("area", "clock_gating_integrated_cell")
 TIMING_KEYS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_constraint",
                "fall_constraint")
@@ -54,9 +57,7 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
     """arcs: {(pin, related_pin, timing_type): {"template", "index_1", "index_2", "tables": {kind: 2-D}}}
     caps: {pin: (rise_F, fall_F)}. Only the timing groups named in arcs are written."""
     cell = Group("cell", list(iface.args))
-    for a in iface.children:
-        if isinstance(a, Attr) and a.name == "area":
-            cell.children.append(Attr(a.name, a.value))
+    _copy_attrs(iface, cell, CELL_INTERFACE)
     for pg in iface.groups("pg_pin"):
         cell.children.append(pg.copy())
     for pin in iface.groups("pin"):
@@ -88,7 +89,7 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
             if loads:
                 out.children.insert(1, Attr("max_capacitance", format_number(max(loads))))
         cell.children.append(out)
-    for store in list(iface.groups("ff")) + list(iface.groups("latch")):
+    for store in list(iface.groups("ff")) + list(iface.groups("latch")) + list(iface.groups("statetable")):
         cell.children.append(store.copy())
     return cell
 

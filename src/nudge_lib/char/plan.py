@@ -16,7 +16,7 @@ from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
-from nudge_lib.char import comb, constraints, pulse
+from nudge_lib.char import comb, constraints, gate, pulse
 from nudge_lib.char import grid, libwrite
 from nudge_lib.liberty.table import Table, interp2
 from nudge_lib.spice.run import Runner, SpiceError
@@ -145,19 +145,24 @@ def kit_index(head, iface, arc) -> tuple[list[float], list[float]]:
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:
     """Every delay arc of the cell: clock-edge arcs of a cell with an ff group; the opening-edge
-    and transparent data arcs of a latch; combinational arcs of a cell with no ff, latch or
-    statetable."""
+    and transparent data arcs of a latch; the CLK->GCLK arcs of an integrated clock gate;
+    combinational arcs of a cell with no ff, latch or statetable."""
     if iface.groups("ff"):
         return arcmod.plan_edge_arcs(cell, iface, ports)
     if iface.groups("latch"):
         return arcmod.plan_edge_arcs(cell, iface, ports) + comb.plan_latch_data_arcs(cell, iface, ports)
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_arcs(cell, iface, ports)
     if iface.groups("statetable"):
         raise arcmod.ArcError(f"{cell}: arcs of statetable cells are not planned yet")
     return comb.plan_comb_arcs(cell, iface, ports)
 
 
 def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
-    """The setup and hold arcs of a flip-flop or latch, from its planned delay arcs."""
+    """The setup and hold arcs of a flip-flop, latch or integrated clock gate, from its planned
+    delay arcs."""
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_constraints(cell, iface, ports, arcs)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     if not edge_arcs:
         return []
@@ -208,11 +213,14 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
 
 def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
     """The other inputs while a pin's capacitance is measured: the first side state of a
-    combinational arc from that pin (the output follows the pin, so the Miller charge counts);
-    0 for every other input where no such arc exists (a flip-flop's D and CLK)."""
+    combinational arc from that pin (the output follows the pin, so the Miller charge counts), or
+    the first rise state of a clock gate's CLK->GCLK arc; 0 for every other input where no such
+    arc exists (a flip-flop's D and CLK)."""
     for arc in arcs:
         if isinstance(arc, comb.CombArc) and arc.related_pin == pin and arc.states:
             return dict(arc.states[0].values)
+        if isinstance(arc, gate.GateArc) and arc.related_pin == pin and arc.rise_states:
+            return dict(arc.rise_states[0])
     return {}
 
 
@@ -252,6 +260,8 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             except (SpiceError, constraints.SearchError) as e:
                 for a in c_arcs:
                     out.left_out["/".join(a.record_key)] = str(e)
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        out.left_out.update(gate.unplanned_pulses(cell, iface))
     p_arcs = pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
     if p_arcs:
         load = bench_load(head, iface, p_arcs[0].edge_arc)

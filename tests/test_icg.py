@@ -65,10 +65,10 @@ def test_statetable_reader_errors(rows, match):
         t.next_state({"CLK": 0, "ENA": 1, "SE": 0}, 0)
 
 
-# Each when of the cell, worked by hand: the states it allows and what IQ and GCLK do in them.
-# fall: IQ after the low phase with ENA = 1, IQ after the data move while CLK is high, GCLK
-# before the falling edge, IQ and GCLK after it. rise: IQ after the low phase, GCLK before and
-# after the rising edge. None where GCLK does not move with that edge.
+# Each when of the cell's timing groups, worked by hand: the states it allows and what IQ and
+# GCLK do in them. fall: IQ after the low phase with ENA = 1, IQ after the data move while CLK
+# is high, GCLK before the falling edge, IQ and GCLK after it. rise: IQ after the low phase,
+# GCLK before and after the rising edge, or None where GCLK does not rise.
 BY_HAND = {
     COMBO: {
         (0, 1): {"fall": (1, 1, 1, 1, 0), "rise": (1, 0, 1)},

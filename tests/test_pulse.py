@@ -1,4 +1,5 @@
 """min_pulse_width of flip-flop clocks."""
+import hashlib
 import json
 from pathlib import Path
 
@@ -247,6 +248,37 @@ def test_long_runs_of_tests_are_packed_into_decks_that_end_by_25_ns():
     for c in chunks:
         job, _ = pulse.pulse_job(head, [tests[n] for n in c], 320.0, 0.72, "cell.sp", "", "models")
         assert pulse.deck_end(job) <= pulse.DECK_END_PS
+
+
+# Stored runs are keyed by the deck text, so the decks of flip-flop and latch pulses and their
+# references must stay as they were built at commit 838a495 (sha256 of deck, measures and optional
+# measures).
+STORED_DECKS = {
+    CELL: ["2073c52a5038ddf77ea5f0744b740e15b3f58b77fbacb69501fda6426dbb492b",
+           "ab7a5e92b5f26dda12d4a991eb4adea62e5305e5f94daff31cde8f1f9ea53f70"],
+    "DHLx2_ASAP7_75t_R": ["921c19988732b2b403968909634ad56dd1841518be661192f1f61976b7a2c66d",
+                          "32894760bf0972d1b8125dc8f66e10b4e354cfda1e542605674c9508795848a4"],
+}
+
+
+class Capture:
+    def __init__(self):
+        self.jobs = []
+
+    def try_run(self, jobs, progress=None):
+        self.jobs += jobs
+        return [SpiceError("not run") for _ in jobs]
+
+
+@pytest.mark.parametrize("cell", list(STORED_DECKS))
+def test_flop_and_latch_pulse_decks_are_unchanged(cell):
+    arc = plan(cell)[0]
+    runner = Capture()
+    searcher = pulse.PulseSearcher(hdr.project_header("tt"), runner, "cell.sp", "", "models")
+    searcher.test_rows([(arc.states[0], kind, 20.0) for kind in arc.tables], [[30.0, 40.0]] * len(arc.tables), 0.72)
+    digests = [hashlib.sha256("\0".join([j.deck, " ".join(j.measures), " ".join(j.optional)]).encode()).hexdigest()
+               for j in runner.jobs]
+    assert digests == STORED_DECKS[cell]
 
 
 # ngspice

@@ -3,6 +3,7 @@
 rise_constraint is the least width of a high clock pulse and fall_constraint that of a low one,
 between 50% crossings. A width passes by the setup and hold rule (constraints.judge) against the
 clock-edge arc in the same data state, and a when group takes the largest value over its states.
+A state may bring its own bench, pass rules and reference arc, as a clock gate's states do.
 """
 from __future__ import annotations
 
@@ -13,8 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from nudge_lib.char import constraints, grid, libwrite
-from nudge_lib.char.arcs import (DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, edge_job, edge_values,
-                                latch_enable, pwl)
+from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, latch_enable, pwl
 from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, PROBE, SEED_HALF_WIDTH, TMAX_PS,
                                         SearchError)
 from nudge_lib.header import Header
@@ -58,7 +58,7 @@ class PulseArc:
     related_pin: str
     when: str | None
     template: str
-    edge_arc: EdgeArc                # its CLK->Q is the long-margin reference
+    edge_arc: EdgeArc                # clock to output; the states' long-margin references are run from it
     ports: list[str]
     waveforms: dict[int, str | None]       # 1: the pin's driver_waveform_rise, 0: its _fall
     data_waveforms: dict[str, str | None]
@@ -91,8 +91,18 @@ class PulseState:
     def key(self) -> str:
         return f"{self.arc.key} [{state_name(self.side)}]"
 
-    def reference_arc(self) -> EdgeArc:
-        """The clock-edge arc run from the preset state into this one, as in the pulse test."""
+    @property
+    def bench(self):
+        """The deck builder of this state's tests (pulse_job's arguments and return)."""
+        return pulse_job
+
+    def reference_table(self) -> str:
+        """The delay of the reference arc that a test's output edge is held against."""
+        return "cell_rise" if self.after else "cell_fall"
+
+    def reference_arc(self) -> EdgeArc | None:
+        """The clock-edge arc run from the preset state into this one, as in the pulse test (None
+        where the state's tests need no reference)."""
         fall, rise = (self.side, self.preset) if self.after == 0 else (self.preset, self.side)
         return dataclasses.replace(self.arc.edge_arc, fall_states=[dict(fall)], rise_states=[dict(rise)])
 
@@ -286,9 +296,10 @@ class PulseSearcher(constraints.Searcher):
     def packed(self, tests, slew, load) -> list[list[int]]:
         """The tests in runs of decks that end by DECK_END_PS, in order."""
         chunks = [[]]
+        bench = tests[0][0].bench
         for n in range(len(tests)):
             trial = chunks[-1] + [n]
-            job, _ = pulse_job(self.head, [tests[k] for k in trial], slew, load, "", "", "")
+            job, _ = bench(self.head, [tests[k] for k in trial], slew, load, "", "", "")
             if chunks[-1] and deck_end(job) > DECK_END_PS:
                 chunks.append([n])
             else:
@@ -311,17 +322,21 @@ class PulseSearcher(constraints.Searcher):
                     owner.append(k)
             chunks = [[n] for n in range(len(tests))] if fine else self.packed(tests, slew, load)
             for chunk in chunks:
-                job, infos = pulse_job(self.head, [tests[n] for n in chunk], slew, load, self.netlist_name,
-                                       self.netlist_text, self.model_file, self.tag,
-                                       constraints.FINE_TMAX_PS if fine else TMAX_PS)
+                job, infos = state.bench(self.head, [tests[n] for n in chunk], slew, load, self.netlist_name,
+                                         self.netlist_text, self.model_file, self.tag,
+                                         constraints.FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
                 metas.append((state, slew, [owner[n] for n in chunk], infos))
-        references = {}
+        references, measured_by = {}, {}
         for state, slew, _, _ in metas:
+            ref = state.reference_arc()
+            if ref is None:
+                continue
             key = self.reference_key(state, slew, load)
             if key not in self.refs and key not in references:
-                references[key] = edge_job(self.head, state.reference_arc(), slew, load, 0, self.netlist_name,
-                                           self.netlist_text, self.model_file, self.tag + " long-margin reference")
+                references[key] = ref.job(self.head, slew, load, 0, self.netlist_name, self.netlist_text,
+                                          self.model_file, self.tag + " long-margin reference")
+                measured_by[key] = ref
         results = self.runner.try_run(jobs + list(references.values()),
                                       progress=f"{self.head.corner} {TIMING_TYPE}{self.tag}"
                                       f"{' measured again' if fine else ''}: {len(jobs)} runs")
@@ -330,16 +345,18 @@ class PulseSearcher(constraints.Searcher):
             try:
                 if isinstance(res, Exception):
                     raise res
-                self.refs[key] = edge_values(self.head, job, res)
+                self.refs[key] = measured_by[key].measure(self.head, job, res)
             except SpiceError as e:
                 failed_refs[key] = e
 
         def refs(ctx, infos):
             state, slew = ctx
+            if state.reference_arc() is None:
+                return [None] * len(infos)
             key = self.reference_key(state, slew, load)
             if key in failed_refs:
                 raise failed_refs[key]
-            return [self.refs[key]["cell_rise" if state.after else "cell_fall"]] * len(infos)
+            return [self.refs[key][state.reference_table()]] * len(infos)
 
         return self.flag_rows(len(items), jobs, results[:len(jobs)],
                               [((state, slew), owner, infos) for state, slew, owner, infos in metas], refs)

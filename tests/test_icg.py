@@ -1,12 +1,12 @@
-"""ICGx2: the statetable, the planned CLK->GCLK arcs and constraints, the clock-gate pass rules,
-the written cell, and a few ngspice points printed beside the kit's tables."""
+"""ICGx2: the statetable, the planned CLK->GCLK arcs, constraints and pulses, the clock-gate pass
+rules, the written cell, and a few ngspice points printed beside the kit's tables."""
 import pytest
 
 from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import constraints as cs
-from nudge_lib.char import gate, libwrite, plan
+from nudge_lib.char import gate, libwrite, plan, pulse
 from nudge_lib.liberty import parse
 from nudge_lib.liberty import roundtrip as rt
 from nudge_lib.liberty.model import Attr, Group
@@ -179,10 +179,77 @@ def test_each_kind_takes_its_rule_in_one_deck(planned):
     assert "VSE SE 0 0" in job.deck
 
 
-def test_min_pulse_width_groups_are_left_out_with_a_reason(iface):
-    left = gate.unplanned_pulses(CELL, iface)
-    assert set(left) == {f"CLK/CLK/min_pulse_width/{COMBO}", f"CLK/CLK/min_pulse_width/{NONE}"}
-    assert all("GCLK returns to 0" in why for why in left.values())
+@pytest.fixture(scope="module")
+def pulses(iface, planned):
+    arcs, _ = planned
+    return {a.when: a for a in plan.plan_pulses(CELL, iface, kit.cell_ports(CELL), arcs)}
+
+
+def test_planned_pulse_states(iface, pulses):
+    groups = {t.attr("when") for t in iface.group("pin", "CLK").groups("timing")
+              if t.attr("timing_type", "") == "min_pulse_width"}
+    assert set(pulses) == groups == {COMBO, NONE}
+    combo, none = pulses[COMBO], pulses[NONE]
+    assert combo.tables == ("rise_constraint", "fall_constraint") and none.tables == ("fall_constraint",)
+    assert combo.record_key == ("CLK", "CLK", "min_pulse_width", COMBO) and combo.out == "GCLK"
+
+    # (ENA, SE) -> (ENA, SE) of the low phase that sets IQ = 1, and IQ = ENA | SE after the pulse
+    by_hand = {COMBO: {(0, 1): ((1, 1), 1), (1, 0): ((1, 0), 1), (1, 1): ((1, 1), 1)},
+               NONE: {(0, 0): ((1, 0), 0)}}
+
+    def pair(values):
+        return values["ENA"], values["SE"]
+
+    for when, arc in pulses.items():
+        assert {pair(s.side): (pair(s.preset), s.after) for s in arc.states} == by_hand[when]
+        for s in arc.states:
+            assert s.bench is gate.gate_pulse_job
+            ref = s.reference_arc()
+            if s.after:
+                assert ref.when is None and ref.rise_states == ref.fall_states == [s.side]
+            else:
+                assert ref is None
+    assert gate.pulse_rule(combo.states[0], "rise_constraint") is gate.GATE_HIGH_PULSE
+    assert gate.pulse_rule(combo.states[0], "fall_constraint") is gate.GATE_LOW_PULSE
+    assert gate.pulse_rule(none.states[0], "fall_constraint") is gate.GATE_DISABLED_LOW_PULSE
+    with pytest.raises(pulse.PulseError, match="high pulse"):
+        gate.pulse_rule(none.states[0], "rise_constraint")
+
+
+def _source(job, name):
+    line = next(ln for ln in job.deck.splitlines() if ln.startswith(f"V{name} "))
+    words = line.split("PWL(")[1].rstrip(")").split()
+    return [(float(words[k].rstrip("p")), float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+def _crossings(points, level, rising):
+    out = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            out.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return out
+
+
+def test_disabled_pulse_deck_sets_iq_in_an_earlier_phase_and_ends_enabled(pulses):
+    head = hdr.project_header("tt")
+    job, (info,) = gate.gate_pulse_job(head, [(pulses[NONE].states[0], "fall_constraint", 30.0)], 20.0, 0.36,
+                                       "cell.sp", "", "models")
+    assert ".ic " not in job.deck.lower() and "uic" not in job.deck.lower()
+    assert job.measures == ["vb_0", "bottom_0", "up_0"] and "va_0" in job.optional
+    half = head.vdd / 2
+    clk, ena = _source(job, "CLK"), _source(job, "ENA")
+    t_pulse = float(job.deck.split("pulse from ")[1].split()[0])
+    t_next = info["t_next"] * 1e12
+    falls, rises = _crossings(clk, half, False), _crossings(clk, half, True)
+    ena_falls, ena_rises = _crossings(ena, half, False), _crossings(ena, half, True)
+
+    # ENA starts asserted, drops while CLK is high before the pulse and is asserted again after it
+    assert ena[0][1] == head.vdd and len(ena_falls) == 1 and len(ena_rises) == 1
+    assert max(t for t in rises if t < t_pulse) < ena_falls[0] < t_pulse
+    low = [t for t in falls if t > t_pulse][0]
+    assert [t for t in rises if t > low][0] - low == pytest.approx(30.0, abs=1e-3)
+    # the closing cycle: a rising CLK edge with ENA asserted after the window of the test
+    assert t_next < ena_rises[0] < rises[-1]
 
 
 # pass rules on recorded measures
@@ -207,6 +274,32 @@ def _enabled(**changes):
 def _disabled(**changes):
     m = {"vb": 0.0, "hi": 0.069, "va": VDD} | changes
     return _judge(gate.GATE_DISABLE, 0, 1, **m)
+
+
+def _judge_pulse(rule, measures, ref=REF):
+    head = hdr.project_header("tt")
+    info = [{"i": 0, "rule": rule, "t_next": T_NEXT}]
+    m = {f"{k}_0": v for k, v in measures.items() if v is not None}
+    return cs.judge(head, Job("recorded", "* deck", {}, []), {"measures": m}, info, [ref])[0]
+
+
+def _high_pulse(**changes):
+    return _judge_pulse(gate.GATE_HIGH_PULSE, {"vb": 0.0, "top": VDD, "d": 21.9e-12, "va": 0.0} | changes)
+
+
+def _low_pulse(**changes):
+    return _judge_pulse(gate.GATE_LOW_PULSE, {"vb": VDD, "bottom": 0.0, "d": 21.9e-12, "va": VDD} | changes)
+
+
+def _disabled_low_pulse(**changes):
+    return _judge_pulse(gate.GATE_DISABLED_LOW_PULSE, {"vb": VDD, "bottom": 0.0, "up": 2.5e-9} | changes)
+
+
+def _old_rule(before, after, **measures):
+    """The flip-flop pulse rule, which judges GCLK only at the pulse start and after the pulse."""
+    m = {f"{k}_0": v for k, v in measures.items()}
+    info = {"i": 0, "before": before, "after": after}
+    return cs.flip_flop_check(hdr.project_header("tt"), Job("recorded", "* deck", {}, []), m, info, REF)
 
 
 def test_enable_rule_push_out_limit():
@@ -239,9 +332,58 @@ def test_gclk_high_at_the_test_edge_is_an_error():
         _disabled(vb=0.08)
 
 
+def test_high_pulse_rule_limits():
+    assert _high_pulse(top=0.631) is True
+    assert _high_pulse(top=0.629) is False
+    assert _high_pulse(d=22.1e-12) is False
+    assert _high_pulse(d=None) is False
+    assert _high_pulse(va=0.071) is False
+
+
+def test_low_pulse_rule_limits():
+    assert _low_pulse(bottom=0.069) is True
+    assert _low_pulse(bottom=0.071) is False
+    assert _low_pulse(d=22.1e-12) is False
+    assert _low_pulse(va=0.629) is False
+
+
+def test_disabled_low_pulse_rule_limits():
+    assert _disabled_low_pulse(bottom=0.069) is True
+    assert _disabled_low_pulse(bottom=0.071) is False
+    assert _disabled_low_pulse(up=T_NEXT + 1e-12) is True
+    assert _disabled_low_pulse(up=T_NEXT - 1e-12) is False
+
+
+def test_runts_that_the_flip_flop_rule_passes_fail():
+    high = {"vb": 0.0, "top": 0.5, "d": 21.0e-12, "va": 0.0}
+    assert _old_rule(0, 0, **{k: high[k] for k in ("vb", "d", "va")}) is True
+    assert _high_pulse(**high) is False
+    low = {"vb": VDD, "bottom": 0.2, "d": 21.0e-12, "va": VDD}
+    assert _old_rule(1, 1, **{k: low[k] for k in ("vb", "d", "va")}) is True
+    assert _low_pulse(**low) is False
+    # GCLK glitches up in the high phase after the pulse and is back at 0 by the sample
+    assert _old_rule(1, 0, vb=VDD, d=15.0e-12, va=0.0) is True
+    assert _disabled_low_pulse(up=T_FALL + 0.1e-9) is False
+
+
+@pytest.mark.parametrize("check, missing", [(_high_pulse, "vb"), (_high_pulse, "top"), (_high_pulse, "va"),
+                                            (_low_pulse, "bottom"), (_low_pulse, "va"),
+                                            (_disabled_low_pulse, "bottom"), (_disabled_low_pulse, "up")])
+def test_a_missing_pulse_measure_is_an_error(check, missing):
+    with pytest.raises(SpiceError, match=f"{missing}_0"):
+        check(**{missing: None})
+
+
+def test_gclk_not_set_before_the_pulse_is_an_error_and_a_missing_reference_too():
+    with pytest.raises(SpiceError, match="earlier phase"):
+        _low_pulse(vb=0.3)
+    with pytest.raises(cs.SearchError, match="reference"):
+        _judge_pulse(gate.GATE_HIGH_PULSE, {"vb": 0.0, "top": VDD, "d": 21.9e-12, "va": 0.0}, ref=None)
+
+
 # written cell
 
-def test_written_icg_group_parses_and_opensta_reads_it(planned, iface, tmp_path):
+def test_written_icg_group_parses_and_opensta_reads_it(planned, pulses, iface, tmp_path):
     arcs, c_arcs = planned
     head = hdr.project_header("tt")
     grid, loads = [5.0, 20.0, 80.0, 320.0], [0.36, 1.44, 5.76]
@@ -253,6 +395,9 @@ def test_written_icg_group_parses_and_opensta_reads_it(planned, iface, tmp_path)
     for a in c_arcs:
         tables[a.record_key] = {"template": "constraint_template_7x7", "index_1": grid, "index_2": grid,
                                 "tables": {k: [[5 + x / 20 - y / 40 for y in grid] for x in grid] for k in a.tables}}
+    for a in pulses.values():
+        tables[a.record_key] = {"template": a.template, "index_1": grid, "index_2": None,
+                                "tables": {k: [[15 + x / 2 for x in grid]] for k in a.tables}}
     caps = {p: (0.5e-15, 0.55e-15) for p in ("CLK", "ENA", "SE")}
     path = tmp_path / "icg.lib"
     cell = libwrite.cell_group(iface, head, tables, caps)
@@ -269,12 +414,15 @@ def test_written_icg_group_parses_and_opensta_reads_it(planned, iface, tmp_path)
     assert flags == {"IQ": [], "GCLK": ["clock_gate_out_pin"], "CLK": ["clock_gate_clock_pin"],
                      "ENA": ["clock_gate_enable_pin"], "SE": ["clock_gate_test_pin"]}
     assert len(cell.group("pin", "GCLK").groups("timing")) == 3
+    widths = {(t.attr("when"), tuple(g.type for g in t.groups())) for t in cell.group("pin", "CLK").groups("timing")}
+    assert widths == {(COMBO, ("rise_constraint", "fall_constraint")), (NONE, ("fall_constraint",))}
 
     run = rt.sta_read(path, "icg.lib")
     assert run.ok and not run.messages, f"{run.error}: {' / '.join(run.lines[-10:])}"
 
 
-# ngspice: two CLK->GCLK runs and one setup and hold search (at most eight runs in all)
+# ngspice: two CLK->GCLK runs, one setup and hold search and two pulse decks with their reference
+# (at most eleven runs in all)
 
 def _runner(tmp_path) -> Runner:
     return Runner(tmp_path / "build", workers=2, osdi=str(kit.osdi_path()))
@@ -325,3 +473,28 @@ def test_enable_setup_and_hold_search_at_one_point(planned, iface, tmp_path):
           f"({runner.count} ngspice runs, steps {steps})")
     for (a, k, _), v in zip(items, values):
         print(f"  {a.timing_type} {k}: {v:.2f} ps, kit {gate.kit_point(lib, CELL, a.record_key, k, *point):.2f} ps")
+
+
+def test_a_wide_pulse_passes_and_a_narrow_one_fails_for_each_when(iface, pulses, tmp_path):
+    """At a 20 ps clock slew the search put the high pulse at 17.5 ps, the enabled low pulse at
+    19.1 ps and the disabled low pulse at 22.4 ps."""
+    head = hdr.project_header("tt")
+    runner = _runner(tmp_path)
+    searcher = pulse.PulseSearcher(head, runner, plan.NETLIST_NAME, kit.cell_netlist(CELL), str(kit.model_path("tt")))
+    combo, none = pulses[COMBO], pulses[NONE]
+    enabled = next(s for s in combo.states if s.side == {"ENA": 1, "SE": 0})
+    load = plan.bench_load(head, iface, combo.edge_arc)
+    slew, widths = 20.0, [10.0, 40.0]
+    items = [(enabled, "rise_constraint", slew), (enabled, "fall_constraint", slew),
+             (none.states[0], "fall_constraint", slew)]
+    rows = searcher.test_rows(items, [widths] * len(items), load)
+    assert rows == [[False, True]] * 3
+    assert runner.count == 3            # a deck for each when and the enabled state's reference
+
+    _, lib = hdr.cell_library("tt", CELL)
+    print(f"\nCLK min_pulse_width at {slew:g} ps, bench load {load:g} fF: {widths[0]:g} ps fails and "
+          f"{widths[1]:g} ps passes; the kit's value")
+    for state, kind, _ in items:
+        arc = state.arc
+        print(f"  {arc.when} {kind} [{pulse.state_name(state.side)}]: "
+              f"kit {gate.kit_point(lib, CELL, arc.record_key, kind, slew):.2f} ps")

@@ -1,5 +1,5 @@
-"""Integrated clock gates (clock_gating_integrated_cell): the statetable, CLK->GCLK arcs, and setup
-and hold of the enable and test pins.
+"""Integrated clock gates (clock_gating_integrated_cell): the statetable, CLK->GCLK arcs, setup
+and hold of the enable and test pins, and min_pulse_width of the clock.
 
 The gate is a latch that is transparent while CLK is low and an AND of CLK with its state IQ
 (GCLK = CLK & IQ for latch_posedge_precontrol). Every run sets IQ in an earlier phase of the clock,
@@ -13,11 +13,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from nudge_lib.char import constraints, libwrite
-from nudge_lib.char.arcs import DATA_SLEW, TABLES, ArcError, _edge, half_period, pwl
+from nudge_lib.char import constraints, libwrite, pulse
+from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, TABLES, ArcError, _edge, half_period, pwl
 from nudge_lib.char.comb import TABLES_OF
-from nudge_lib.char.constraints import (RAIL, ConstraintArc, Rule, SearchError, TMAX_PS, _sense, _t50,
-                                        _took)
+from nudge_lib.char.constraints import (RAIL, ConstraintArc, Rule, SearchError, TMAX_PS, _pushed_out, _sense,
+                                        _t50, _took)
+from nudge_lib.char.pulse import KINDS, PulseArc, PulseError, PulseState, state_name
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
 from nudge_lib.liberty.model import unquote
@@ -469,6 +470,15 @@ def rule_of(after: int) -> Rule:
     return GATE_ENABLE if after else GATE_DISABLE
 
 
+def full_arc(gate: Gate, arcs: list) -> GateArc:
+    """The unconditioned CLK->GCLK arc with both edges, from which the long-margin references are run."""
+    full = [a for a in arcs if isinstance(a, GateArc) and a.when is None and a.rise_states and a.fall_states]
+    if len(full) != 1:
+        raise SearchError(f"{gate.cell}: needs one unconditioned {gate.clock}->{gate.out} arc with both edges, "
+                          f"found {len(full)}")
+    return full[0]
+
+
 def plan_gate_constraints(cell: str, iface, ports: list[str], arcs: list) -> list[ConstraintArc]:
     """setup_rising and hold_rising groups of the gate's data inputs.
 
@@ -477,11 +487,7 @@ def plan_gate_constraints(cell: str, iface, ports: list[str], arcs: list) -> lis
     its pin and timing_type where those cover every state in which the pin is captured, and is run
     only where it has no such groups and the pin is captured in one state (as for flip-flops)."""
     gate = read_gate(cell, iface)
-    full = [a for a in arcs if isinstance(a, GateArc) and a.when is None and a.rise_states and a.fall_states]
-    if len(full) != 1:
-        raise SearchError(f"{cell}: needs one unconditioned {gate.clock}->{gate.out} arc with both edges, "
-                          f"found {len(full)}")
-    edge = full[0]
+    edge = full_arc(gate, arcs)
     out: list[ConstraintArc] = []
     for pin in iface.groups("pin"):
         groups = [t for t in pin.groups("timing") if t.attr("timing_type", "").startswith(("setup_", "hold_"))]
@@ -554,17 +560,229 @@ def kit_point(lib, cell: str, key: tuple, kind: str, x1: float, x2: float | None
     raise KeyError(f"{cell}: no {kind} table under {key}")
 
 
-def unplanned_pulses(cell: str, iface) -> dict[str, str]:
-    """The min_pulse_width groups of a clock gate by timing key, each with the reason it is left
-    out. The pulse bench judges the output value some time after the pulse, but GCLK returns to
-    its idle value after every pulse, so a runt would pass."""
-    out = {}
+# min_pulse_width
+
+@dataclass(eq=False)
+class GatePulseState(PulseState):
+    """A state of a clock gate's pulse group. after is IQ once the pulse has passed: 1 where the
+    state enables the gate, 0 where the low pulse must take the disable."""
+
+    reference: GateArc | None = None       # CLK->GCLK in this state; None where GCLK must stay low
+
+    @property
+    def bench(self):
+        return gate_pulse_job
+
+    def reference_table(self) -> str:
+        return "cell_rise"
+
+    def reference_arc(self) -> GateArc | None:
+        return self.reference
+
+
+def plan_gate_pulses(cell: str, iface, ports: list[str], arcs: list) -> list[PulseArc]:
+    """The clock's min_pulse_width groups, each run in every state its when allows. An enabled
+    state takes the high and the low pulse, a disabled state only the low pulse, in which the
+    latch must take the disable."""
+    gate = read_gate(cell, iface)
+    full = full_arc(gate, arcs)
+    out: list[PulseArc] = []
     for pin in iface.groups("pin"):
         for t in pin.groups("timing"):
-            if t.attr("timing_type", "") == "min_pulse_width":
-                key = libwrite.timing_key(pin.name, t.attr("related_pin"), "min_pulse_width", t.attr("when", None))
-                out["/".join(key)] = (f"{cell}: min_pulse_width of a clock gate is not characterised (the pulse "
-                                      f"bench judges the output after the pulse, and GCLK returns to 0 after every "
-                                      f"high pulse)")
+            if t.attr("timing_type", "") != pulse.TIMING_TYPE:
+                continue
+            when, related = t.attr("when", None), t.attr("related_pin")
+            where = f"{cell}/{pin.name} {pulse.TIMING_TYPE}" + (f" when {when}" if when else "")
+            if pin.name != gate.clock or related != gate.clock:
+                raise PulseError(f"{where}: a clock gate's pulse group belongs to {gate.clock}, related to itself")
+            if when and not set(identifiers(when)) <= set(gate.data):
+                raise PulseError(f"{where}: the when may name only {', '.join(gate.data)}")
+            kinds = [g for g in t.groups() if g.type in KINDS]
+            if not kinds:
+                raise PulseError(f"{where}: no rise_constraint or fall_constraint table")
+            arc = PulseArc(cell, pin.name, related, when, kinds[0].name, full, ports,
+                           {1: pin.attr("driver_waveform_rise", None), 0: pin.attr("driver_waveform_fall", None)},
+                           {p: iface.group("pin", p).attr("driver_waveform_rise", None) for p in gate.data},
+                           tables=tuple(k for k in KINDS if any(g.type == k for g in kinds)))
+            for side in gate.assignments(when):
+                preset = preset_of(side, gate.enable)
+                if gate.table.settled({gate.clock: 0} | preset) != 1:
+                    raise PulseError(f"{where}: the low phase with {state_name(preset)} does not enable the gate")
+                enabled = gate.table.settled({gate.clock: 0} | side)
+                if gate.fall_sequence(side) != (1, 0):
+                    raise PulseError(f"{where}: {gate.out} does not fall with the clock in {state_name(side)}")
+                reference = None
+                if enabled:
+                    if side not in full.rise_states or side not in full.fall_states:
+                        raise PulseError(f"{where}: the arc {full.key} has no state {state_name(side)}")
+                    reference = dataclasses.replace(full, rise_states=[dict(side)], fall_states=[dict(side)])
+                elif "rise_constraint" in arc.tables:
+                    raise PulseError(f"{where}: a high pulse leaves {gate.out} at 0 in {state_name(side)}, "
+                                     f"so no rise_constraint can be measured there")
+                arc.states.append(GatePulseState(arc, dict(side), preset, enabled, reference))
+            if not arc.states:
+                raise PulseError(f"{where}: the when allows no state of {', '.join(gate.data)}")
+            out.append(arc)
     return out
 
+
+def _gclk_before(head: Header, job: Job, m: dict, info: dict, level: int) -> None:
+    i = info["i"]
+    if abs(m[f"vb_{i}"] - head.vdd * level) > RAIL * head.vdd:
+        raise SpiceError(f"{job.name}: test {i}: the output is at {m[f'vb_{i}']:.3f} V at the pulse, where the "
+                         f"earlier phase must have set {head.vdd * level:g} V", job.deck)
+
+
+def _reference(job: Job, info: dict, ref: float | None) -> float:
+    if ref is None:
+        raise SearchError(f"{job.name}: test {info['i']}: the {info['rule'].name} rule needs a long-margin reference")
+    return ref
+
+
+def high_pulse_check(head, job, m, info, ref) -> bool:
+    """GCLK reaches within 10% of VDD of VDD inside the pulse with CLK->GCLK at most 10% above its
+    long-margin value, and is back at 0 after it. The height is judged inside the pulse because
+    a runt ends at 0 like a full pulse."""
+    i = info["i"]
+    _gclk_before(head, job, m, info, 0)
+    return (m[f"top_{i}"] >= (1 - RAIL) * head.vdd and not _pushed_out(m, i, _reference(job, info, ref))
+            and _took(head, m, f"va_{i}", 0))
+
+
+def low_pulse_check(head, job, m, info, ref) -> bool:
+    """GCLK reaches within 10% of VDD of 0 inside the pulse, then rises again with CLK->GCLK at
+    most 10% above its long-margin value. The depth is judged inside the pulse because a shallow
+    dip ends at VDD like a full pulse."""
+    i = info["i"]
+    _gclk_before(head, job, m, info, 1)
+    return (m[f"bottom_{i}"] <= RAIL * head.vdd and not _pushed_out(m, i, _reference(job, info, ref))
+            and _took(head, m, f"va_{i}", 1))
+
+
+def disabled_low_pulse_check(head, job, m, info, ref) -> bool:
+    """GCLK reaches within 10% of VDD of 0 inside the pulse and does not rise above that again
+    before the clock falls after the next high phase. The first rise through 10% of VDD is
+    judged, not the level at one time, because a latch that half takes the disable lets GCLK
+    glitch and settle back to 0 before any later sample."""
+    i = info["i"]
+    _gclk_before(head, job, m, info, 1)
+    return m[f"bottom_{i}"] <= RAIL * head.vdd and m[f"up_{i}"] >= info["t_next"]
+
+
+def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: float, load_ff: float,
+                   netlist_name: str, netlist_text: str, model_file: str, tag: str = "",
+                   tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
+    """One deck of clock-gate pulse tests (state, kind, width) in one state at one clock slew.
+
+    CLK idles low and a warm-up cycle in the preset comes first. Each test starts with a low phase
+    in the preset (the enable asserted), which sets IQ = 1, and a rising clock edge. A high pulse
+    follows one more low phase with the data inputs at the state; a low pulse follows in the high
+    phase, after the data inputs moved to the state. A last cycle in the preset ends the deck, so
+    the rise of GCLK that closes a disabled test's window exists for the last test too."""
+    if len({id(s) for s, _, _ in tests}) != 1:
+        raise SearchError(f"tests of one deck need one state: {sorted({s.key for s, _, _ in tests})}")
+    state = tests[0][0]
+    arc = state.arc
+    vdd = head.vdd
+    gap = pulse.GAP_PS + SETTLE_PS_PER_FF * load_ff
+    th = head.thresholds
+
+    def clock_edge(t0: float, to: int):
+        return _edge(head, arc.waveforms[to], slew, t0, vdd * (1 - to), vdd * to)
+
+    def t_threshold(to: int) -> float:
+        times, levels = head.driver_times(arc.waveforms[to], slew)
+        return float(np.interp(pulse._threshold_level(head, bool(to)), levels, times))
+
+    clock = [(0.0, 0.0)]
+    data = {p: [(0.0, vdd * state.preset[p])] for p in sorted(state.side)}
+    level = dict(state.preset)
+    t = 0.0
+    ready = gap
+
+    def move_data(values: dict[str, int]) -> None:
+        nonlocal ready
+        for p in data:
+            if values[p] != level[p]:
+                points = _edge(head, arc.data_waveforms[p], DATA_SLEW, t + gap / 2, vdd * level[p],
+                               vdd * values[p])
+                data[p] += points
+                level[p] = values[p]
+                ready = max(ready, points[-1][0] + gap / 2)
+
+    def move_clock(to: int) -> None:
+        nonlocal t, ready
+        clock.extend(clock_edge(ready, to))
+        t = clock[-1][0]
+        ready = t + gap
+
+    # warm-up
+    move_clock(1)
+    move_clock(0)
+
+    meas_t = template("gate_pulse.meas")
+    measures, infos = [], []
+    for i, (st, kind, width) in enumerate(tests):
+        rule = pulse_rule(st, kind)
+        high = kind == "rise_constraint"
+        move_data(st.preset)
+        move_clock(1)
+        if high:
+            move_clock(0)
+        move_data(st.side)
+        t_pulse = ready
+        inner = int(high)
+        first = clock_edge(t_pulse, inner)
+        t_second = t_pulse + t_threshold(inner) + width - t_threshold(1 - inner)
+        if t_second <= clock[-1][0]:
+            raise SearchError(f"{st.key} {kind}: a width of {width:g} ps puts the pulse's second edge "
+                              f"before the clock's last edge")
+        clock.extend(pulse._pulse(first, clock_edge(t_second, 1 - inner), high))
+        t = clock[-1][0]
+        ready = t + gap
+        t_end = t + gap / 2 - 1
+        t_next = ready
+        if not high:
+            move_clock(0)
+        measures.append(meas_t.substitute(
+            i=i, what=f"{kind} ({rule.name})", width=f"{width:.6g}", t_pulse=f"{t_pulse:.4f}",
+            t_end=f"{t_end:.4f}", out=arc.out, clock=arc.pin,
+            vin=f"{vdd * th['input_threshold_pct_rise'] / 100:.6g}",
+            vout=f"{vdd * th['output_threshold_pct_rise'] / 100:.6g}", v_low=f"{vdd * RAIL:.6g}").rstrip())
+        infos.append({"i": i, "rule": rule, "t_next": t_next * 1e-12})
+
+    # closing cycle
+    move_data(state.preset)
+    move_clock(1)
+    move_clock(0)
+
+    sources = [f"V{arc.pin} {arc.pin} 0 PWL({pwl(clock)})"]
+    for p, points in data.items():
+        sources.append(f"V{p} {p} 0 PWL({pwl(points)})" if len(points) > 1 else f"V{p} {p} 0 {points[0][1]:g}")
+    deck = render("gate_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
+                  state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
+                  tstop=f"{ready:.4f}", measures="\n".join(measures))
+    n = len(tests)
+    required = [f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required]
+    optional = [f"{stem}_{i}" for i in range(n) for stem in PULSE_MEASURES if f"{stem}_{i}" not in required]
+    step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
+    job = Job(f"{arc.cell}/{arc.pin} {pulse.TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], "
+              f"{n} tests{step}", deck, {netlist_name: netlist_text}, required, optional=optional)
+    return job, infos
+
+
+GATE_HIGH_PULSE = Rule("clock_gate_high_pulse", gate_pulse_job, ("vb", "top", "va"), high_pulse_check, "clock")
+GATE_LOW_PULSE = Rule("clock_gate_low_pulse", gate_pulse_job, ("vb", "bottom", "va"), low_pulse_check, "clock")
+GATE_DISABLED_LOW_PULSE = Rule("clock_gate_disabled_low_pulse", gate_pulse_job, ("vb", "bottom", "up"),
+                               disabled_low_pulse_check, None)
+PULSE_MEASURES = ("vb", "top", "bottom", "d", "up", "va")
+
+
+def pulse_rule(state: PulseState, kind: str) -> Rule:
+    if kind == "rise_constraint":
+        if not state.after:
+            raise PulseError(f"{state.key}: a high pulse is not measured with the gate disabled")
+        return GATE_HIGH_PULSE
+    return GATE_LOW_PULSE if state.after else GATE_DISABLED_LOW_PULSE

@@ -172,6 +172,15 @@ def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
     return constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs)
 
 
+def plan_pulses(cell: str, iface, ports: list[str], arcs: list) -> list:
+    """The min_pulse_width groups of a flip-flop, latch or integrated clock gate, from its planned
+    delay arcs."""
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_pulses(cell, iface, ports, arcs)
+    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
+    return pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+
+
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
     template = _template_of(head, iface, arc)
     idx1, idx2 = _template_index(head, iface, arc)
@@ -241,7 +250,6 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             out.arcs.append(characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag))
         except SpiceError as e:
             out.left_out["/".join(libwrite.timing_key(arc.pin, arc.related_pin, arc.timing_type, arc.when))] = str(e)
-    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     c_arcs = plan_constraints(cell, iface, ports, arcs)
     if c_arcs:
         done = {tuple(a.key): a for a in out.arcs if not a.left_out}
@@ -260,9 +268,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             except (SpiceError, constraints.SearchError) as e:
                 for a in c_arcs:
                     out.left_out["/".join(a.record_key)] = str(e)
-    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
-        out.left_out.update(gate.unplanned_pulses(cell, iface))
-    p_arcs = pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+    p_arcs = plan_pulses(cell, iface, ports, arcs)
     if p_arcs:
         load = bench_load(head, iface, p_arcs[0].edge_arc)
         out.constraint_load = out.constraint_load or load

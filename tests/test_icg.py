@@ -200,8 +200,12 @@ def test_planned_pulse_states(iface, pulses):
     def pair(values):
         return values["ENA"], values["SE"]
 
+    # the enabled low pulse runs again from IQ = 0: the low phase before it has ENA = SE = 0
+    taken_by_hand = {(0, 1): (0, 0), (1, 0): (0, 0), (1, 1): (0, 0)}
     for when, arc in pulses.items():
-        assert {pair(s.side): (pair(s.preset), s.after) for s in arc.states} == by_hand[when]
+        assert {pair(s.side): (pair(s.preset), s.after) for s in arc.states if not s.taken} == by_hand[when]
+        taken = {pair(s.side): pair(s.preset) for s in arc.states if s.taken}
+        assert taken == (taken_by_hand if when == COMBO else {})
         for s in arc.states:
             assert s.bench is gate.gate_pulse_job
             ref = s.reference_arc()
@@ -212,6 +216,10 @@ def test_planned_pulse_states(iface, pulses):
     assert gate.pulse_rule(combo.states[0], "rise_constraint") is gate.GATE_HIGH_PULSE
     assert gate.pulse_rule(combo.states[0], "fall_constraint") is gate.GATE_LOW_PULSE
     assert gate.pulse_rule(none.states[0], "fall_constraint") is gate.GATE_DISABLED_LOW_PULSE
+    from_zero = next(s for s in combo.states if s.taken)
+    assert gate.pulse_rule(from_zero, "fall_constraint") is gate.GATE_TAKEN_LOW_PULSE
+    assert gate.pulse_rule(from_zero, "rise_constraint") is gate.GATE_HIGH_PULSE
+    assert "IQ=0 before" in from_zero.key
     with pytest.raises(pulse.PulseError, match="high pulse"):
         gate.pulse_rule(none.states[0], "rise_constraint")
 
@@ -291,6 +299,20 @@ def _low_pulse(**changes):
     return _judge_pulse(gate.GATE_LOW_PULSE, {"vb": VDD, "bottom": 0.0, "d": 21.9e-12, "va": VDD} | changes)
 
 
+def _taken_low_pulse(**changes):
+    return _judge_pulse(gate.GATE_TAKEN_LOW_PULSE, {"vb": 0.0, "d": 21.9e-12, "va": VDD} | changes)
+
+
+def test_low_pulse_from_iq_zero_rule_limits():
+    assert _taken_low_pulse() is True
+    assert _taken_low_pulse(d=22.1e-12) is False
+    assert _taken_low_pulse(d=None) is False               # GCLK never rose after the pulse
+    assert _taken_low_pulse(va=0.629) is False
+    assert _taken_low_pulse(va=0.631) is True
+    with pytest.raises(SpiceError, match="earlier phase"):
+        _taken_low_pulse(vb=0.3)
+
+
 def _disabled_low_pulse(**changes):
     return _judge_pulse(gate.GATE_DISABLED_LOW_PULSE, {"vb": VDD, "bottom": 0.0, "up": 2.5e-9} | changes)
 
@@ -368,7 +390,8 @@ def test_runts_that_the_flip_flop_rule_passes_fail():
 
 @pytest.mark.parametrize("check, missing", [(_high_pulse, "vb"), (_high_pulse, "top"), (_high_pulse, "va"),
                                             (_low_pulse, "bottom"), (_low_pulse, "va"),
-                                            (_disabled_low_pulse, "bottom"), (_disabled_low_pulse, "up")])
+                                            (_disabled_low_pulse, "bottom"), (_disabled_low_pulse, "up"),
+                                            (_taken_low_pulse, "vb"), (_taken_low_pulse, "va")])
 def test_a_missing_pulse_measure_is_an_error(check, missing):
     with pytest.raises(SpiceError, match=f"{missing}_0"):
         check(**{missing: None})
@@ -477,19 +500,21 @@ def test_enable_setup_and_hold_search_at_one_point(planned, iface, tmp_path):
 
 def test_a_wide_pulse_passes_and_a_narrow_one_fails_for_each_when(iface, pulses, tmp_path):
     """At a 20 ps clock slew the search put the high pulse at 17.5 ps, the enabled low pulse at
-    19.1 ps and the disabled low pulse at 22.4 ps."""
+    19.1 ps from IQ = 1 and the disabled low pulse at 22.4 ps; from IQ = 0 the enabled low pulse
+    needed about 36 ps."""
     head = hdr.project_header("tt")
     runner = _runner(tmp_path)
     searcher = pulse.PulseSearcher(head, runner, plan.NETLIST_NAME, kit.cell_netlist(CELL), str(kit.model_path("tt")))
     combo, none = pulses[COMBO], pulses[NONE]
-    enabled = next(s for s in combo.states if s.side == {"ENA": 1, "SE": 0})
+    enabled = next(s for s in combo.states if s.side == {"ENA": 1, "SE": 0} and not s.taken)
+    from_zero = next(s for s in combo.states if s.side == {"ENA": 1, "SE": 0} and s.taken)
     load = plan.bench_load(head, iface, combo.edge_arc)
     slew, widths = 20.0, [10.0, 40.0]
     items = [(enabled, "rise_constraint", slew), (enabled, "fall_constraint", slew),
-             (none.states[0], "fall_constraint", slew)]
-    rows = searcher.test_rows(items, [widths] * len(items), load)
-    assert rows == [[False, True]] * 3
-    assert runner.count == 3            # a deck for each when and the enabled state's reference
+             (none.states[0], "fall_constraint", slew), (from_zero, "fall_constraint", slew)]
+    rows = searcher.test_rows(items, [widths] * 3 + [[20.0, 60.0]], load)
+    assert rows == [[False, True]] * 4
+    assert runner.count == 4            # a deck for each state and the enabled state's reference
 
     _, lib = hdr.cell_library("tt", CELL)
     print(f"\nCLK min_pulse_width at {slew:g} ps, bench load {load:g} fF: {widths[0]:g} ps fails and "

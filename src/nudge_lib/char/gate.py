@@ -568,6 +568,11 @@ class GatePulseState(PulseState):
     state enables the gate, 0 where the low pulse must take the disable."""
 
     reference: GateArc | None = None       # CLK->GCLK in this state; None where GCLK must stay low
+    taken: bool = False                    # IQ = 0 before: the low pulse must let the latch take the enable
+
+    @property
+    def key(self) -> str:
+        return f"{self.arc.key} [{state_name(self.side)}{', IQ=0 before' if self.taken else ''}]"
 
     @property
     def bench(self):
@@ -620,10 +625,25 @@ def plan_gate_pulses(cell: str, iface, ports: list[str], arcs: list) -> list[Pul
                     raise PulseError(f"{where}: a high pulse leaves {gate.out} at 0 in {state_name(side)}, "
                                      f"so no rise_constraint can be measured there")
                 arc.states.append(GatePulseState(arc, dict(side), preset, enabled, reference))
+                # an enabled low pulse also runs from IQ = 0, where the latch must take the enable
+                # inside the pulse: at a 20 ps clock slew the pulse from IQ = 1 passed at 19 ps and
+                # the one from IQ = 0 needed about 36 ps
+                if enabled and "fall_constraint" in arc.tables:
+                    arc.states.append(GatePulseState(arc, dict(side), disabling(gate, side), enabled, reference,
+                                                     taken=True))
             if not arc.states:
                 raise PulseError(f"{where}: the when allows no state of {', '.join(gate.data)}")
             out.append(arc)
     return out
+
+
+def disabling(gate: Gate, side: dict[str, int]) -> dict[str, int]:
+    """The data inputs nearest to side (fewest changed) with which a low phase sets IQ = 0."""
+    found = [values for values in gate.assignments()
+             if gate.table.settled({gate.clock: 0} | values) == 0]
+    if not found:
+        raise PulseError(f"{gate.cell}: no state of {', '.join(gate.data)} disables the gate")
+    return dict(min(found, key=lambda v: sum(v[p] != side[p] for p in gate.data)))
 
 
 def _gclk_before(head: Header, job: Job, m: dict, info: dict, level: int) -> None:
@@ -657,6 +677,14 @@ def low_pulse_check(head, job, m, info, ref) -> bool:
     _gclk_before(head, job, m, info, 1)
     return (m[f"bottom_{i}"] <= RAIL * head.vdd and not _pushed_out(m, i, _reference(job, info, ref))
             and _took(head, m, f"va_{i}", 1))
+
+
+def taken_low_pulse_check(head, job, m, info, ref) -> bool:
+    """From IQ = 0 (GCLK low before the pulse), the latch takes the enable inside the pulse: GCLK
+    rises with the clock after it, with CLK->GCLK at most 10% above its long-margin value."""
+    i = info["i"]
+    _gclk_before(head, job, m, info, 0)
+    return not _pushed_out(m, i, _reference(job, info, ref)) and _took(head, m, f"va_{i}", 1)
 
 
 def disabled_low_pulse_check(head, job, m, info, ref) -> bool:
@@ -775,6 +803,8 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
 
 GATE_HIGH_PULSE = Rule("clock_gate_high_pulse", gate_pulse_job, ("vb", "top", "va"), high_pulse_check, "clock")
 GATE_LOW_PULSE = Rule("clock_gate_low_pulse", gate_pulse_job, ("vb", "bottom", "va"), low_pulse_check, "clock")
+GATE_TAKEN_LOW_PULSE = Rule("clock_gate_taken_low_pulse", gate_pulse_job, ("vb", "va"), taken_low_pulse_check,
+                            "clock")
 GATE_DISABLED_LOW_PULSE = Rule("clock_gate_disabled_low_pulse", gate_pulse_job, ("vb", "bottom", "up"),
                                disabled_low_pulse_check, None)
 PULSE_MEASURES = ("vb", "top", "bottom", "d", "up", "va")
@@ -785,4 +815,6 @@ def pulse_rule(state: PulseState, kind: str) -> Rule:
         if not state.after:
             raise PulseError(f"{state.key}: a high pulse is not measured with the gate disabled")
         return GATE_HIGH_PULSE
-    return GATE_LOW_PULSE if state.after else GATE_DISABLED_LOW_PULSE
+    if not state.after:
+        return GATE_DISABLED_LOW_PULSE
+    return GATE_TAKEN_LOW_PULSE if getattr(state, "taken", False) else GATE_LOW_PULSE

@@ -16,7 +16,7 @@ from nudge_lib import header as hdr
 from nudge_lib import kit
 from nudge_lib.char import arcs as arcmod
 from nudge_lib.char import caps as capmod
-from nudge_lib.char import comb, constraints, pulse
+from nudge_lib.char import comb, constraints, gate, pulse
 from nudge_lib.char import grid, libwrite
 from nudge_lib.liberty.table import Table, interp2
 from nudge_lib.spice.run import Runner, SpiceError
@@ -145,19 +145,24 @@ def kit_index(head, iface, arc) -> tuple[list[float], list[float]]:
 
 def plan_arcs(cell: str, iface, ports: list[str]) -> list:
     """Every delay arc of the cell: clock-edge arcs of a cell with an ff group; the opening-edge
-    and transparent data arcs of a latch; combinational arcs of a cell with no ff, latch or
-    statetable."""
+    and transparent data arcs of a latch; the CLK->GCLK arcs of an integrated clock gate;
+    combinational arcs of a cell with no ff, latch or statetable."""
     if iface.groups("ff"):
         return arcmod.plan_edge_arcs(cell, iface, ports)
     if iface.groups("latch"):
         return arcmod.plan_edge_arcs(cell, iface, ports) + comb.plan_latch_data_arcs(cell, iface, ports)
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_arcs(cell, iface, ports)
     if iface.groups("statetable"):
         raise arcmod.ArcError(f"{cell}: arcs of statetable cells are not planned yet")
     return comb.plan_comb_arcs(cell, iface, ports)
 
 
 def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
-    """The setup and hold arcs of a flip-flop or latch, from its planned delay arcs."""
+    """The setup and hold arcs of a flip-flop, latch or integrated clock gate, from its planned
+    delay arcs."""
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_constraints(cell, iface, ports, arcs)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     if not edge_arcs:
         return []
@@ -165,6 +170,15 @@ def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
         return constraints.plan_latch_constraint_arcs(cell, iface, ports, edge_arcs,
                                                       [a for a in arcs if isinstance(a, comb.CombArc)])
     return constraints.plan_constraint_arcs(cell, iface, ports, edge_arcs)
+
+
+def plan_pulses(cell: str, iface, ports: list[str], arcs: list) -> list:
+    """The min_pulse_width groups of a flip-flop, latch or integrated clock gate, from its planned
+    delay arcs."""
+    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+        return gate.plan_gate_pulses(cell, iface, ports, arcs)
+    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
+    return pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
 
 
 def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag="") -> ArcResult:
@@ -208,11 +222,14 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
 
 def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
     """The other inputs while a pin's capacitance is measured: the first side state of a
-    combinational arc from that pin (the output follows the pin, so the Miller charge counts);
-    0 for every other input where no such arc exists (a flip-flop's D and CLK)."""
+    combinational arc from that pin (the output follows the pin, so the Miller charge counts), or
+    the first rise state of a clock gate's CLK->GCLK arc; 0 for every other input where no such
+    arc exists (a flip-flop's D and CLK)."""
     for arc in arcs:
         if isinstance(arc, comb.CombArc) and arc.related_pin == pin and arc.states:
             return dict(arc.states[0].values)
+        if isinstance(arc, gate.GateArc) and arc.related_pin == pin and arc.rise_states:
+            return dict(arc.rise_states[0])
     return {}
 
 
@@ -233,7 +250,6 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             out.arcs.append(characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, tag))
         except SpiceError as e:
             out.left_out["/".join(libwrite.timing_key(arc.pin, arc.related_pin, arc.timing_type, arc.when))] = str(e)
-    edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     c_arcs = plan_constraints(cell, iface, ports, arcs)
     if c_arcs:
         done = {tuple(a.key): a for a in out.arcs if not a.left_out}
@@ -252,7 +268,7 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             except (SpiceError, constraints.SearchError) as e:
                 for a in c_arcs:
                     out.left_out["/".join(a.record_key)] = str(e)
-    p_arcs = pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []
+    p_arcs = plan_pulses(cell, iface, ports, arcs)
     if p_arcs:
         load = bench_load(head, iface, p_arcs[0].edge_arc)
         out.constraint_load = out.constraint_load or load

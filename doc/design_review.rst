@@ -61,8 +61,11 @@ Architecture plan
        new value stored at the end of the closed phase), latch hold (output within 10% of VDD of
        its rail through the closed phase, new value in the next transparent phase); a latch's
        opening edge and closing edge come from its enable and must match the kit's timing
-       types; the clock-gate rules come with ICGx2 (nudge:cells:ICGx2_ASAP7_75t_R)
-     - tests/test_constraints.py, tests/test_latch.py
+       types; clock-gate enable (GCLK follows CLK through the next high phase, CLK->GCLK within
+       10%) and disable (GCLK within 10% of VDD of ground through the high phase, then the right
+       value), with IQ set in an earlier phase by the kit cell's statetable; clock-gate pulses
+       judged inside the pulse
+     - tests/test_constraints.py, tests/test_latch.py, tests/test_icg.py
    * - D6 a design mapped onto each library
      - DFFHQNx1's ``next_state "!D"`` leaves a ``$_NOT_`` that abc cannot map
      - high

@@ -82,7 +82,7 @@ naming the tool and its log.
 ## What is built
 
 The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, DHLx2, DLLx1,
-INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
+ICGx2, INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
 DFFHQNx1, INVx1 and NAND2xp5.
 
@@ -116,6 +116,19 @@ reports/ageing-library-tt.md.
   new value is still stored at the end of the closed phase; hold passes where Q stays within 10%
   of VDD of its rail through the closed phase and takes the new value in the next transparent
   phase. `min_pulse_width` is the transparent pulse only, as in the kit's groups.
+- Clock gate ICGx2 (`latch_posedge_precontrol`): the next state IQ is read from the kit cell's
+  `statetable`. Every run sets IQ in an earlier phase of the clock (ENA = 1 while CLK is low),
+  then moves the side inputs to the `when` values while CLK is high, so the CLK→GCLK
+  `combinational_fall` arc under `(!ENA * !SE)` still sees a GCLK edge. The CLK→GCLK arcs are
+  run in every state their `when` allows and the slowest is written. ENA and SE `setup_rising`
+  and `hold_rising` under `!SE` and `!ENA` are searched with two rules: where the captured value
+  enables the gate (setup rise, hold fall), GCLK must follow CLK through the next high phase with
+  CLK→GCLK at most 10% above its long-margin value; where it disables the gate (setup fall, hold
+  rise), GCLK must stay within 10% of VDD of ground through the high phase and take the right
+  value in the next one. The unconditioned groups are the worst of those. CLK `min_pulse_width`
+  judges GCLK inside the pulse (its highest or lowest level), because a runt ends at the same rail
+  as a full pulse. The enabled low pulse is also run from IQ = 0, where the latch must take the
+  enable inside the pulse, and the larger width is written.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the

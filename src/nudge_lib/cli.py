@@ -19,7 +19,7 @@ CI_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 # the written library: every cell characterised so far (the rest of the macro's cells stand on
 # signoff/pending)
 LIBRARY_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R",
-                 "DLLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
+                 "DLLx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 CI_CORNER = "tt"
 
 

@@ -82,7 +82,7 @@ naming the tool and its log.
 ## What is built
 
 The written library at tt (`make`, `nudge lib`) is DFFHQNx1, DFFHQNx3, SDFHx1, DHLx2, DLLx1,
-ICGx2, INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
+INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged into one library per level
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
 DFFHQNx1, INVx1 and NAND2xp5.
 
@@ -116,7 +116,8 @@ reports/ageing-library-tt.md.
   new value is still stored at the end of the closed phase; hold passes where Q stays within 10%
   of VDD of its rail through the closed phase and takes the new value in the next transparent
   phase. `min_pulse_width` is the transparent pulse only, as in the kit's groups.
-- Clock gate ICGx2 (`latch_posedge_precontrol`): the next state IQ is read from the kit cell's
+- Clock gate ICGx2 (`latch_posedge_precontrol`), characterised by `nudge char` but not yet in
+  the written library (signoff/pending): the next state IQ is read from the kit cell's
   `statetable`. Every run sets IQ in an earlier phase of the clock (ENA = 1 while CLK is low),
   then moves the side inputs to the `when` values while CLK is high, so the CLK→GCLK
   `combinational_fall` arc under `(!ENA * !SE)` still sees a GCLK edge. The CLK→GCLK arcs are

@@ -397,3 +397,12 @@ def test_held_out_gate_just_past_its_bound():
     from nudge_lib import build
     assert build.held_out_missed({"ratio": 1.01})
     assert not build.held_out_missed({"ratio": 0.99})
+
+
+def test_a_left_out_reason_in_the_report_is_its_first_line():
+    from nudge_lib.ageing import report
+    failed = "X/D/CLK latch constraints slew 50/320 ps, 3 tests: ngspice exited 1\n--- deck ---\n.include \"m.pm\""
+    assert report.reason_line(failed) == ("X/D/CLK latch constraints slew 50/320 ps, 3 tests: ngspice exited 1 "
+                                          "(deck and log tail in the build's characterisation record)")
+    assert report.reason_line("refinement needs 6 splits") == "refinement needs 6 splits"
+    assert report.reason_line("") == ""

@@ -7,6 +7,13 @@ from pathlib import Path
 from nudge_lib.ageing import study
 
 
+def reason_line(text: str) -> str:
+    """The first line of a left-out reason; a failed run's deck and log tail stay in the build's
+    records, out of the committed report."""
+    first = text.splitlines()[0] if text else ""
+    return first + (" (deck and log tail in the build's characterisation record)" if "\n" in text else "")
+
+
 def _pct(err: float, ref: float) -> str:
     return f"{100 * err / ref:+.2f}%"
 
@@ -95,7 +102,7 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
     for c in fresh.get("constraints", []):
         key = "/".join(c["key"])
         if c["left_out"]:
-            out.append(f"- {key}: left out: {c['left_out']}")
+            out.append(f"- {key}: left out: {reason_line(c['left_out'])}")
             continue
         start = ("each point searched at the committed library's value ± 1 ps" if c.get("seeded")
                  else "searched from the start grid")
@@ -118,7 +125,7 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
     for c in fresh.get("pulses", []):
         key = "/".join(c["key"])
         if c["left_out"]:
-            out.append(f"- {key}: left out: {c['left_out']}")
+            out.append(f"- {key}: left out: {reason_line(c['left_out'])}")
             continue
         start = "each slew searched at the committed library's value ± 1 ps" if c.get("seeded") else \
             "searched from the template's index"
@@ -157,7 +164,7 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         out += ["", f"Note: {note}."]
     if age.get("left_out"):
         out += ["", "Left out of the aged libraries (the whole cell): " +
-                "; ".join(f"{k}: {v}" for k, v in age["left_out"].items())]
+                "; ".join(f"{k}: {reason_line(v)}" for k, v in age["left_out"].items())]
     out.append("")
     return out
 

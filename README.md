@@ -87,14 +87,17 @@ INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged int
 DFFHQNx1, INVx1 and NAND2xp5.
 
 The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corner tt --jobs 8
---seed-library LIB` at commit 8116819, where LIB was a scratch library not in the repository
-(DFFHQNx1 from the committed CI library, and DFFHQNx3 from an earlier build whose constraint runs
-loaded the output with 1.44 fF). The seed only places each search's first bracket, and every
-value was searched and confirmed in ngspice at 0.36 fF. That run started 1013 ngspice runs and
-read 3448 results from the store, which held the runs of two earlier interrupted builds of the
-same decks. `make signoff-all` at the same commit signed off the fresh library and the levels 5,
-10 and 20% (SIGNOFF PASS each, 115 of 115 arcs items) and put setup and hold at 18% from the
-kit's tables at the median (reports/signoff-tt.md). The ageing report of that build is
+--seed-library libs/tt/fresh/nudge_tt.lib` at commit 95e0add, seeded by the library committed
+before it (DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and NAND2xp5). The seed only places each search's
+first bracket, and every value was searched and confirmed in ngspice at 0.36 fF. DHLx2 and
+DLLx1 had no seed and were searched from the wide bracket. That run started 1 ngspice run and
+read 6331 results from the store, which held the runs of four earlier builds of the same decks
+that were stopped or changed (the last of them, at d3c1320, started 387 runs). DLLx1 is left
+out: its hold table needs more than three splits per axis and one setup deck stopped on
+"Timestep too small" (signoff/pending). `make signoff-all` at commit a7bbf76 signed off the fresh
+library and the levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the
+constraints at 17.3% from the kit's tables at the median, hold at 23.3%, setup at 9.5% and
+min_pulse_width at 19.7% (reports/signoff-tt.md). The ageing report of that build is
 reports/ageing-library-tt.md.
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
@@ -115,7 +118,8 @@ reports/ageing-library-tt.md.
   setup passes where D→Q is at most 10% above the transparent D→Q at the same data slew and the
   new value is still stored at the end of the closed phase; hold passes where Q stays within 10%
   of VDD of its rail through the closed phase and takes the new value in the next transparent
-  phase. `min_pulse_width` is the transparent pulse only, as in the kit's groups.
+  phase. `min_pulse_width` is the transparent pulse only, as in the kit's groups. DLLx1 is
+  characterised by the same code but left out of the written library (signoff/pending).
 - Clock gate ICGx2 (`latch_posedge_precontrol`), characterised by `nudge char` but not yet in
   the written library (signoff/pending): the next state IQ is read from the kit cell's
   `statetable`. Every run sets IQ in an earlier phase of the clock (ENA = 1 while CLK is low),

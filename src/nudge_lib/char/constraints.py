@@ -160,22 +160,7 @@ def plan_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[Edg
             if not captured:
                 raise SearchError(f"{where}: the output does not follow {pin.name} in any state")
             variants = [a for a in out if a.family == (pin.name, related, ttype) and a.when]
-            if when:
-                states = [s for s in captured if evaluate(when, s)]
-                if len(states) != 1:
-                    raise SearchError(f"{where}: the when allows {len(states)} states in which the output "
-                                      f"follows {pin.name}; one is planned")
-            elif variants:
-                covered = [s for s in captured if any(evaluate(v.when, s) for v in variants)]
-                if len(covered) != len(captured):
-                    raise SearchError(f"{where}: its when groups do not cover every state in which "
-                                      f"{pin.name} is captured")
-                states = []
-            else:
-                states = captured
-                if len(states) != 1:
-                    raise SearchError(f"{where}: {len(states)} states of the other inputs capture "
-                                      f"{pin.name} and no when group names them")
+            states = planned_states(where, pin.name, captured, when, variants, "the output")
             side = dict(states[0]) if states else {}
             out_of = ({v: output_after(edge, side | {pin.name: v}) for v in (0, 1)} if states
                       else dict(variants[0].out_of))
@@ -221,6 +206,29 @@ def plan_latch_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: li
     return out
 
 
+def planned_states(where: str, pin: str, captured: list[dict], when: str | None, variants: list,
+                   output: str) -> list[dict]:
+    """The state a group is run in, as a one-element list, or [] for an unconditioned group that
+    is the worst of its when groups (variants). captured: the states of the other inputs in which
+    the output follows pin."""
+    if when:
+        states = [s for s in captured if evaluate(when, s)]
+        if len(states) != 1:
+            raise SearchError(f"{where}: the when allows {len(states)} states in which {output} "
+                              f"follows {pin}; one is planned")
+        return states
+    if variants:
+        covered = [s for s in captured if any(evaluate(v.when, s) for v in variants)]
+        if len(covered) != len(captured):
+            raise SearchError(f"{where}: its when groups do not cover every state in which "
+                              f"{pin} is captured")
+        return []
+    if len(captured) != 1:
+        raise SearchError(f"{where}: {len(captured)} states of the other inputs capture "
+                          f"{pin} and no when group names them")
+    return captured
+
+
 def output_after(edge: EdgeArc, values: dict[str, int]) -> int:
     """The output after the clock edge with the data inputs at values (from the edge arc's states)."""
     if values in edge.rise_states:
@@ -256,6 +264,22 @@ def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
     if before == after:
         raise SearchError(f"{arc.key}: the test edge does not move {arc.out}")
     return old, new, before, after
+
+
+def constraint_deck(head: Header, arc0: ConstraintArc, clk: list, data: list, slew_d: float, slew_clk: float,
+                    load_ff: float, netlist_name: str, model_file: str, tmax: float, tstop: float,
+                    measures: list[str]) -> str:
+    """The deck text of a setup and hold bench: the clock and data sources, the other inputs held
+    at the arc's state, the cell and its load."""
+    vdd = head.vdd
+    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
+               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(data)})"]
+    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
+    return render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
+                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
+                  tmax=f"{tmax:g}", tstop=f"{tstop:.4f}", measures="\n".join(measures))
 
 
 def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d: float,
@@ -320,14 +344,8 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
             t_end=f"{t_test + P - 1:.4f}", out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}",
             vout=f"{vout:.6g}", clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
         infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
-    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
-               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
-    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
-    deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
-                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
-                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
-                  tmax=f"{tmax:g}", tstop=f"{edges[-1] + P:.4f}", measures="\n".join(measures))
+    deck = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
+                           edges[-1] + P, measures)
     names_req = [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)]
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
@@ -396,14 +414,8 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
                             f"TD={t_move:.4f}p TARG v({arc.out}) VAL={vout:.6g} {'RISE' if after else 'FALL'}=1 "
                             f"TD={t_move:.4f}p")
         infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
-    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
-               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
-    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
-    deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
-                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
-                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
-                  tmax=f"{tmax:g}", tstop=f"{starts[-1] + 4 * H:.4f}", measures="\n".join(measures))
+    deck = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
+                           starts[-1] + 4 * H, measures)
     required = sorted({f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required})
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} latch constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "

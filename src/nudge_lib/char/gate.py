@@ -412,14 +412,8 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
             vout_fall=f"{vdd * th['output_threshold_pct_fall'] / 100:.6g}", v_high=f"{vdd * (1 - RAIL):.6g}").rstrip())
         infos.append({"i": i, "after": after, "next": arc.out_of[new], "rule": rule_of(after),
                       "t_fall": (b + H) * 1e-12, "t_next": (b + 2 * H) * 1e-12})
-    sources = [f"V{arc0.related_pin} {arc0.related_pin} 0 PWL({pwl(clk)})",
-               f"V{arc0.pin} {arc0.pin} 0 PWL({pwl(d)})"]
-    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in sorted(arc0.side.items())]
-    deck = render("flop_constraint.sp", cell=arc0.cell, pin=arc0.pin, related_pin=arc0.related_pin,
-                  slew_d=f"{slew_d:g}", slew_clk=f"{slew_clk:g}", model_file=model_file,
-                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-                  ports=" ".join(arc0.ports), out=arc0.out, load_ff=f"{load_ff:g}", tstep="1",
-                  tmax=f"{tmax:g}", tstop=f"{starts[-1] + 4 * H:.4f}", measures="\n".join(measures))
+    deck = constraints.constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file,
+                                       tmax, starts[-1] + 4 * H, measures)
     required = sorted({f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required})
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} gate constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
@@ -507,22 +501,7 @@ def plan_gate_constraints(cell: str, iface, ports: list[str], arcs: list) -> lis
             if not captured:
                 raise SearchError(f"{where}: {gate.out} does not follow {pin.name} in any state")
             variants = [a for a in out if a.family == (pin.name, related, ttype) and a.when]
-            if when:
-                states = [s for s in captured if evaluate(when, s)]
-                if len(states) != 1:
-                    raise SearchError(f"{where}: the when allows {len(states)} states in which {gate.out} "
-                                      f"follows {pin.name}; one is planned")
-            elif variants:
-                covered = [s for s in captured if any(evaluate(v.when, s) for v in variants)]
-                if len(covered) != len(captured):
-                    raise SearchError(f"{where}: its when groups do not cover every state in which "
-                                      f"{pin.name} is captured")
-                states = []
-            else:
-                states = captured
-                if len(states) != 1:
-                    raise SearchError(f"{where}: {len(states)} states of the other inputs capture "
-                                      f"{pin.name} and no when group names them")
+            states = constraints.planned_states(where, pin.name, captured, when, variants, gate.out)
             side = dict(states[0]) if states else dict(variants[0].side)
             out_of = {v: gate.captured(side | {pin.name: v}) for v in (0, 1)}
             enabled = side | {pin.name: next(v for v in (0, 1) if out_of[v])}

@@ -38,11 +38,12 @@ libraries comes from an ngspice run of that CI run. `make` searches from scratch
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 0b874ce with an empty
-HOME (two cores, while a six-worker library build ran on the other six): 2147 s wall time in all
-(install 43 s, tests 97 s, build 1582 s, signoff of signoff/ci.toml with its five faults 313 s,
-each aged level 22 to 23 s) and 839 ngspice runs started by the project. CI has 60 minutes, and
-the budget of the plan is 45 minutes on two cores.
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6cb3d88 with an empty
+HOME (two cores, while a second CI run of the same commit used the other six): 2649 s wall time
+in all (install 50 s, tests 296 s, build 1900 s, signoff of signoff/ci.toml with its five faults
+291 s, each aged level 21 to 24 s) and 854 ngspice runs started by the project. About 210 s of
+the tests are one clock-gate setup and hold search at a single point. CI has 60 minutes, and the
+budget of the plan is 45 minutes on two cores.
 
 ## Tools it needs
 
@@ -91,8 +92,9 @@ The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corn
 before it (DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and NAND2xp5). The seed only places each search's
 first bracket, and every value was searched and confirmed in ngspice at 0.36 fF. DHLx2 and
 DLLx1 had no seed and were searched from the wide bracket. That run started 1 ngspice run and
-read 6331 results from the store, which held the runs of four earlier builds of the same decks
-that were stopped or changed (the last of them, at d3c1320, started 387 runs). DLLx1 is left
+read 6331 results from the store, which held the runs of four earlier builds of the same cells:
+three were stopped for a code change, and the fourth, at d3c1320, ran to the end and started 387
+runs before the ageing report's left-out lines were shortened. DLLx1 is left
 out: its hold table needs more than three splits per axis and one setup deck stopped on
 "Timestep too small" (signoff/pending). `make signoff-all` at commit a7bbf76 signed off the fresh
 library and the levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the

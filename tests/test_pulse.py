@@ -8,7 +8,7 @@ import pytest
 
 from nudge_lib import header as hdr
 from nudge_lib import kit
-from nudge_lib.char import arcs, grid, pulse
+from nudge_lib.char import arcs, constraints, grid, pulse
 from nudge_lib.spice.run import Runner, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,7 +247,7 @@ def test_long_runs_of_tests_are_packed_into_decks_that_end_by_25_ns():
     assert sorted(n for c in chunks for n in c) == list(range(18)) and len(chunks) > 1
     for c in chunks:
         job, _ = pulse.pulse_job(head, [tests[n] for n in c], 320.0, 0.72, "cell.sp", "", "models")
-        assert pulse.deck_end(job) <= pulse.DECK_END_PS
+        assert constraints.deck_end(job) <= pulse.DECK_END_PS
 
 
 # Stored runs are keyed by the deck text, so the decks of flip-flop and latch pulses and their

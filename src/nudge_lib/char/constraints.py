@@ -430,6 +430,19 @@ def deck_end(job: Job) -> float:
     return float(tran.split()[2].rstrip("p"))
 
 
+def chunked_by_end(n: int, end: float, deck_of) -> list[list[int]]:
+    """Tests 0..n-1 in runs of decks that end by `end` (ps), in order; deck_of(indices) builds the
+    deck of those tests. A single test whose deck ends later keeps a deck of its own."""
+    chunks = [[]]
+    for k in range(n):
+        trial = chunks[-1] + [k]
+        if chunks[-1] and deck_end(deck_of(trial)) > end:
+            chunks.append([k])
+        else:
+            chunks[-1] = trial
+    return chunks
+
+
 def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list) -> list[bool]:
     """Pass or fail of each test by its rule (info "rule", the flip-flop's where none is given).
     A missing measure that the rule requires is an error."""
@@ -619,15 +632,8 @@ class Searcher:
         """The tests in runs of decks that end by `end` (ps), in order; one deck where end is None."""
         if end is None:
             return [list(range(len(tests)))]
-        chunks = [[]]
-        for n in range(len(tests)):
-            trial = chunks[-1] + [n]
-            job, _ = bench(self.head, [tests[k] for k in trial], slew_d, slew_clk, load, "", "", "")
-            if chunks[-1] and deck_end(job) > end:
-                chunks.append([n])
-            else:
-                chunks[-1] = trial
-        return chunks
+        return chunked_by_end(len(tests), end, lambda picked: bench(
+            self.head, [tests[k] for k in picked], slew_d, slew_clk, load, "", "", "")[0])
 
     def flag_rows(self, n_items, jobs, results, metas, references):
         """Each item's pass flags in test order, or the first error of a run, reference or judgement

@@ -140,6 +140,11 @@ class Gate:
                 yield values
 
 
+def is_clock_gate(iface) -> bool:
+    """An integrated clock gate: a statetable cell with clock_gating_integrated_cell."""
+    return bool(iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None))
+
+
 def read_gate(cell: str, iface) -> Gate:
     """The gate's pins from its clock_gate_*_pin flags and its statetable."""
     kind = iface.attr("clock_gating_integrated_cell", None)

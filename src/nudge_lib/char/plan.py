@@ -151,7 +151,7 @@ def plan_arcs(cell: str, iface, ports: list[str]) -> list:
         return arcmod.plan_edge_arcs(cell, iface, ports)
     if iface.groups("latch"):
         return arcmod.plan_edge_arcs(cell, iface, ports) + comb.plan_latch_data_arcs(cell, iface, ports)
-    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+    if gate.is_clock_gate(iface):
         return gate.plan_gate_arcs(cell, iface, ports)
     if iface.groups("statetable"):
         raise arcmod.ArcError(f"{cell}: arcs of statetable cells are not planned yet")
@@ -161,7 +161,7 @@ def plan_arcs(cell: str, iface, ports: list[str]) -> list:
 def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
     """The setup and hold arcs of a flip-flop, latch or integrated clock gate, from its planned
     delay arcs."""
-    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+    if gate.is_clock_gate(iface):
         return gate.plan_gate_constraints(cell, iface, ports, arcs)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     if not edge_arcs:
@@ -175,7 +175,7 @@ def plan_constraints(cell: str, iface, ports: list[str], arcs: list) -> list:
 def plan_pulses(cell: str, iface, ports: list[str], arcs: list) -> list:
     """The min_pulse_width groups of a flip-flop, latch or integrated clock gate, from its planned
     delay arcs."""
-    if iface.groups("statetable") and iface.attr("clock_gating_integrated_cell", None):
+    if gate.is_clock_gate(iface):
         return gate.plan_gate_pulses(cell, iface, ports, arcs)
     edge_arcs = [a for a in arcs if isinstance(a, arcmod.EdgeArc)]
     return pulse.plan_pulse_arcs(cell, iface, ports, edge_arcs) if edge_arcs else []

@@ -16,7 +16,7 @@ import numpy as np
 from nudge_lib.char import constraints, grid, libwrite
 from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, EdgeArc, _edge, latch_enable, pwl
 from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, DECK_END_PS, PROBE, SEED_HALF_WIDTH, TMAX_PS,
-                                        SearchError, deck_end)
+                                        SearchError)
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
 from nudge_lib.spice.run import Job, SpiceError, render
@@ -285,16 +285,9 @@ class PulseSearcher(constraints.Searcher):
 
     def packed(self, tests, slew, load) -> list[list[int]]:
         """The tests in runs of decks that end by DECK_END_PS, in order."""
-        chunks = [[]]
         bench = tests[0][0].bench
-        for n in range(len(tests)):
-            trial = chunks[-1] + [n]
-            job, _ = bench(self.head, [tests[k] for k in trial], slew, load, "", "", "")
-            if chunks[-1] and deck_end(job) > DECK_END_PS:
-                chunks.append([n])
-            else:
-                chunks[-1] = trial
-        return chunks
+        return constraints.chunked_by_end(len(tests), DECK_END_PS, lambda picked: bench(
+            self.head, [tests[k] for k in picked], slew, load, "", "", "")[0])
 
     def test_rows(self, items, widths_per_item, load, fine=False):
         """Pass flags of each item's widths, or the error of a run, reference or judgement of its

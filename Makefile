@@ -1,5 +1,7 @@
-# nudge-lib. `make` sets up the virtual environment and runs the main job (the whole written
-# library at tt, fresh and aged, with a summary table); `make test` runs the tests.
+# nudge-lib. `make` sets up the virtual environment and runs the main job: the whole written
+# library, fresh and aged, into build/, each constraint search seeded at the committed library's
+# value; `make all` searches from scratch and `make libs` copies that build into libs/.
+# `make test` runs the tests.
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -10,17 +12,19 @@ NUDGE := $(PY) -m nudge_lib.cli
 CI_CELL := DFFHQNx1_ASAP7_75t_R
 CI_CELLS := DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 
-# CI seeds each setup and hold search at the committed library's value (each confirmed by
-# simulation); `make` searches from scratch.
+# CI and `make` seed each setup, hold and min_pulse_width search at the committed library's value
+# (each confirmed by simulation); `make all` searches from scratch.
 SEED := --seed-library libs/tt/fresh/nudge_ci_tt.lib
+LIBRARY_SEED := --seed-library libs/tt/fresh/nudge_tt.lib
 LEVELS := 5 10 20
 
-.PHONY: all venv test ci-build lib direction closed-forms signoff signoff-all libs clean roundtrip-all
+.DEFAULT_GOAL := main
+.PHONY: main all venv test ci-build lib direction closed-forms signoff signoff-all libs clean roundtrip-all
+main: $(PY)
+	$(NUDGE) lib --corner tt $(LIBRARY_SEED)
+
 all: $(PY)
 	$(NUDGE) lib --corner tt
-	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
-	cp build/lib/all/fresh/tt/nudge_tt.lib libs/tt/fresh/
-	for level in $(LEVELS); do cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib libs/tt/hci$$level/; done
 
 $(PY):
 	$(PYTHON) -m venv $(VENV)
@@ -73,12 +77,20 @@ signoff-all: $(PY)
 	    build/signoff/seq $(foreach level,$(LEVELS),build/signoff/seq_aged-$(level)) || status=1; \
 	exit $$status
 
-# Copy the CI sample's libraries, which [[rebuilt]] compares, into libs/ (committed); `make all`
-# copies the whole library's.
-libs:
+# Copy a finished `make all` build into libs/ (committed): the whole library, and the CI sample's
+# libraries, which [[rebuilt]] compares, merged from the same per-cell files. A seeded build is
+# refused, so a committed grid never comes from an earlier one.
+libs: $(PY)
+	$(PY) -c 'import json, sys; s = json.load(open("build/all-summary.json")); \
+	  sys.exit(0 if s["seed_library"] is None and s["status"] == 0 else "make libs: the last build in build/ was seeded or failed; run make all")' \
+	  || exit 1
+	$(NUDGE) merge
 	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
-	cp build/lib/ci/fresh/tt/nudge_ci_tt.lib libs/tt/fresh/
-	for level in $(LEVELS); do cp build/lib/ci/$$level/tt/nudge_ci_tt_hci$$level.lib libs/tt/hci$$level/; done
+	cp build/lib/all/fresh/tt/nudge_tt.lib build/lib/ci/fresh/tt/nudge_ci_tt.lib libs/tt/fresh/
+	for level in $(LEVELS); do \
+	  cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib build/lib/ci/$$level/tt/nudge_ci_tt_hci$$level.lib \
+	    libs/tt/hci$$level/ || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -131,19 +131,22 @@ def test_runs_from_several_threads_share_one_pool(monkeypatch, tmp_path):
     runner = run.Runner(tmp_path / "build", workers=2)
     lock, live, most = threading.Lock(), [0], [0]
 
-    class Done:
-        returncode, stdout, stderr = 0, "", ""
+    class Fake:
+        returncode = 0
 
-    def fake(*args, **kwargs):
-        with lock:
-            live[0] += 1
-            most[0] = max(most[0], live[0])
-        time.sleep(0.05)
-        with lock:
-            live[0] -= 1
-        return Done()
+        def __init__(self, *args, **kwargs):
+            self.pid = -1
 
-    monkeypatch.setattr(run.subprocess, "run", fake)
+        def communicate(self):
+            with lock:
+                live[0] += 1
+                most[0] = max(most[0], live[0])
+            time.sleep(0.05)
+            with lock:
+                live[0] -= 1
+            return "", ""
+
+    monkeypatch.setattr(run.subprocess, "Popen", Fake)
     batches = [[run.Job(f"j{t}{k}", f"* deck {t} {k}\n.end\n") for k in range(6)] for t in range(2)]
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(runner.run, batches))

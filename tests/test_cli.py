@@ -39,3 +39,14 @@ def test_a_report_names_a_seed_inside_the_project_by_its_relative_path_only(tmp_
     assert project_path(Path("libs/seed.lib")) == "libs/seed.lib"
     outside = tmp_path.parent / "elsewhere" / "seed.lib"
     assert project_path(outside) == "seed.lib (a file outside the project)"
+
+
+def test_a_seed_from_other_operating_conditions_is_refused(capsys, tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    text = (root / "libs" / "tt" / "fresh" / "nudge_ci_tt.lib").read_text()
+    seed = tmp_path / "seed.lib"
+    seed.write_text(text.replace("    voltage : 0.7;", "    voltage : 0.77;", 1))
+    build = tmp_path / "b"
+    assert cli.main(["char", "--cell", "INVx1_ASAP7_75t_R", "--build", str(build), "--seed-library", str(seed)]) == 2
+    assert "0.77 V" in capsys.readouterr().err
+    assert not (build / "ngspice-runs.txt").exists()

@@ -225,23 +225,16 @@ def test_committed_tables_of_a_written_library():
     assert cs.committed_tables(lib, "nokit_cell") == {}
 
 
-def test_start_grid_from_a_committed_table():
-    assert cs.start_grid(None) == (cs.GRID, cs.GRID, (0, 0))
-    idx = [5.0, 20.0, 50.0, 80.0, 320.0]
-    assert cs.start_grid({"index_1": idx, "index_2": cs.GRID}) == (idx, cs.GRID, (1, 0))
-    with pytest.raises(cs.SearchError, match="start grid"):
-        cs.start_grid({"index_1": [5.0, 20.0, 320.0], "index_2": cs.GRID})
-
-
 def _constraint_arc(timing_type, when=None, side=None, variants=()):
     """A constraint arc with no clock-edge arc behind it (searches here never run ngspice)."""
     return cs.ConstraintArc(CELL, "D", "CLK", timing_type, "QN", {0: 1, 1: 0}, None, [], None, None,
                             when, dict(side or {}), list(variants))
 
 
-def test_seeded_tables_keep_the_committed_grid_and_values():
-    """Every point of a committed grid is searched at its value in the first wave; where the
-    between-point probes hold, the grid stays as committed."""
+def test_a_seed_places_first_brackets_and_never_the_grid():
+    """A committed split that the probes do not call for is dropped: the seeded build starts on
+    GRID, searches each point at its committed value and ends on the grid a fresh build chooses
+    (review of the corners revision, C6)."""
     arc = _constraint_arc("setup_rising")
     idx1, idx2 = [5.0, 20.0, 80.0, 200.0, 320.0], cs.GRID
 
@@ -253,11 +246,30 @@ def test_seeded_tables_keep_the_committed_grid_and_values():
         "tables": {k: [[truth(arc, k, (a, b)) for b in idx2] for a in idx1] for k in arc.tables}}}
     searcher = _Truth(truth)
     (rec,) = cs.characterise_constraints([arc], searcher, 0.72, committed)
-    assert rec["seeded"] and rec["index_1"] == idx1 and rec["index_2"] == idx2 and rec["splits"] == [1, 0]
+    assert rec["seeded"] and rec["index_1"] == cs.GRID and rec["index_2"] == cs.GRID
+    assert rec["splits"] == [0, 0] and rec["widened"] == {"rise_constraint": 0, "fall_constraint": 0}
+    for k in arc.tables:
+        assert rec["tables"][k] == [[truth(arc, k, (a, b)) for b in cs.GRID] for a in cs.GRID]
+    assert searcher.runs == 2              # one wave of searches, one of probes
+
+
+def test_a_split_the_probes_call_for_is_seeded_where_the_committed_table_holds_it():
+    arc = _constraint_arc("setup_rising")
+    idx1 = [5.0, 20.0, 50.0, 80.0, 320.0]
+
+    def truth(a, kind, point):
+        return 0.3 * min(point[0], 50.0) - 0.03 * point[1]     # a knee at 50 ps between 20 and 80
+
+    committed = {("D", "CLK", "setup_rising"): {
+        "index_1": idx1, "index_2": idx1,
+        "tables": {k: [[truth(arc, k, (a, b)) for b in idx1] for a in idx1] for k in arc.tables}}}
+    searcher = _Truth(truth)
+    (rec,) = cs.characterise_constraints([arc], searcher, 0.72, committed)
+    # the diagonal probe of the knee's cell splits both axes
+    assert rec["index_1"] == idx1 and rec["index_2"] == idx1 and rec["splits"] == [1, 1]
     assert rec["widened"] == {"rise_constraint": 0, "fall_constraint": 0}
     for k in arc.tables:
         assert rec["tables"][k] == committed[("D", "CLK", "setup_rising")]["tables"][k]
-    assert searcher.runs == 2              # one wave of searches, one of probes
 
 
 SCAN = "SDFHx1_ASAP7_75t_R"

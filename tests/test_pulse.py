@@ -210,6 +210,20 @@ def test_a_committed_table_is_confirmed_in_one_run_per_point():
     assert searcher.seen[0][0] == [v - 1, v - 0.25, v, v + 1]
 
 
+
+def test_a_committed_split_is_not_inherited():
+    """A split in the committed index that the probes do not call for is dropped, and the points
+    it shares with the template's index are still confirmed at their values (C6)."""
+    truth = dips([], 0)
+    held = INDEX[:5] + [120.0] + INDEX[5:]
+    committed = {("CLK", "CLK", "min_pulse_width", "D"): {
+        "index_1": held, "tables": {k: [truth(None, k, x) for x in held] for k in pulse.KINDS}}}
+    searcher = Truth(truth)
+    (rec,) = pulse.characterise_pulses([one_state_arc()], searcher, 0.72, committed)
+    assert rec["index_1"] == INDEX and rec["splits"] == [0]
+    assert rec["widened"] == {"rise_constraint": 0, "fall_constraint": 0} and searcher.runs == 2
+
+
 # deck
 
 def crossings(points, level):

@@ -94,11 +94,31 @@ def fresh_left_out(record: dict) -> dict[str, str]:
     return out
 
 
+class SeedError(ValueError):
+    """A seed library that cannot seed this corner."""
+
+
+def read_seed(path: Path, corner: str):
+    """A written library to seed the searches at a corner; refused where its operating conditions
+    are not the corner's, because every bracket would then start on another corner's values."""
+    lib = parse.read(path)
+    head = hdr.project_header(corner)
+    try:
+        cond = lib.group("operating_conditions", lib.attr("default_operating_conditions"))
+        seed = (float(cond.attr("voltage")), float(cond.attr("temperature")))
+    except (KeyError, TypeError, ValueError) as e:
+        raise SeedError(f"{path}: no default operating conditions to compare with corner {corner}: {e}") from e
+    if seed != (head.vdd, head.temp):
+        raise SeedError(f"{path}: operating conditions {seed[0]:g} V, {seed[1]:g} C are not corner {corner}'s "
+                        f"({head.vdd:g} V, {head.temp:g} C); a seed must come from the same corner")
+    return lib
+
+
 def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None = None) -> dict:
     """The fresh Liberty of one cell; seed_library, a written library holding the cell, seeds its
     constraint searches (each value confirmed by simulation, constraints.characterise_constraints)."""
     paths = _paths(run.build, corner, cell)
-    seeds = parse.read(seed_library) if seed_library else None
+    seeds = read_seed(seed_library, corner) if seed_library else None
     res = plan.characterise(cell, corner, run,
                             committed=constraints.committed_tables(seeds, cell) if seeds else None,
                             committed_pulses=pulse.committed_tables(seeds, cell) if seeds else None)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,8 @@ from nudge_lib.ageing import derate, quasistatic, report
 from nudge_lib.liberty import ops
 from nudge_lib.liberty.parse import LibertyError, read
 from nudge_lib.liberty.write import write
-from nudge_lib.spice.run import SpiceError, ToolError
+from nudge_lib.spice import run as spice_run
+from nudge_lib.spice.run import SpiceError, Stopped, ToolError
 
 CI_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 # the written library: every cell characterised so far (the rest of the macro's cells stand on
@@ -147,7 +149,11 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
     on one pool), one merged library per level, `nudge map` on each, the ageing report, and the
     left-out cells against signoff/pending (design review D8)."""
     kit.check_kit(args.kit)
+    if args.seed_library:
+        build.read_seed(args.seed_library, corner)
     t0 = time.time()
+    # a stopped or failed build leaves no summary, so `make libs` finds only a finished one
+    (Path(args.build) / f"{sample}-summary.json").unlink(missing_ok=True)
     run = build.runner(args.build, args.jobs)
     status = 0
     lines = []
@@ -174,7 +180,6 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
             status |= 1
     summary = {"ngspice_started": run.count, "reused": run.reused, "seconds": time.time() - t0,
                "workers": run.workers, "seed_library": project_path(args.seed_library) if args.seed_library else None}
-    (Path(args.build) / f"{sample}-summary.json").write_text(json.dumps(summary))
     (Path(args.build) / f"{sample}-left-out.txt").write_text("".join(f"{k}  {v}\n" for k, v in left_out.items()))
     summary["map"] = [ln.strip() for ln in lines if ln.strip().startswith("nudge map")]
     path = Path(args.build) / "reports" / report_name
@@ -187,6 +192,7 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
     for m in mismatch:
         print(f"{command}: {m}")
     status |= 1 if mismatch else 0
+    (Path(args.build) / f"{sample}-summary.json").write_text(json.dumps(summary | {"status": status}))
     print(f"{command}: {run.count} ngspice runs started, {run.reused} results read from the store, "
           f"{summary['seconds']:.0f} s")
     return status
@@ -298,15 +304,28 @@ def main(argv: list[str] | None = None) -> int:
         from nudge_lib import map as mapper
         return mapper.main(argv[1:])
     args = p.parse_args(argv)
+    replaced = {}
+    if args.func in (cmd_char, cmd_study, cmd_ci, cmd_lib):
+        replaced = spice_run.install_stop_handlers()
+        store = Path(args.build) / "runs"
+        before = sum(1 for _ in store.glob("*.json")) if store.is_dir() else 0
     try:
         return args.func(args)
+    except Stopped as e:
+        after = sum(1 for _ in store.glob("*.json")) if store.is_dir() else 0
+        print(f"nudge {args.cmd}: {e}: {after} results stored in {store} ({after - before} by this run); "
+              f"the same command resumes from the store", file=sys.stderr)
+        return 128 + (e.signum or 2)
     except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError, build.ReadbackError,
-            build.LoadFloorError, derate.DerateError, quasistatic.RampError) as e:
+            build.LoadFloorError, build.SeedError, derate.DerateError, quasistatic.RampError) as e:
         print(f"nudge: error: {e}", file=sys.stderr)
         return 2
     except SpiceError as e:
         print(f"nudge: ngspice run failed: {e}", file=sys.stderr)
         return 3
+    finally:
+        for sig, handler in replaced.items():
+            signal.signal(sig, handler)
 
 
 if __name__ == "__main__":

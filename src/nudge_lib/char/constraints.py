@@ -853,18 +853,6 @@ def committed_tables(lib, cell: str) -> dict:
     return out
 
 
-def start_grid(committed: dict | None) -> tuple[list[float], list[float], tuple[int, int]]:
-    """The grid a table starts on: GRID, or a committed table's grid with the splits it holds (a
-    committed grid must refine GRID)."""
-    if not committed:
-        return list(GRID), list(GRID), (0, 0)
-    idx1, idx2 = [float(v) for v in committed["index_1"]], [float(v) for v in committed["index_2"]]
-    for idx in (idx1, idx2):
-        if not set(GRID) <= set(idx):
-            raise SearchError(f"a committed constraint index {idx} does not hold the start grid {GRID}")
-    return idx1, idx2, (len(idx1) - len(GRID), len(idx2) - len(GRID))
-
-
 def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load: float,
                              committed: dict | None = None) -> list[dict]:
     """Constraint tables of every arc and kind, refined until each between-point probe holds
@@ -873,9 +861,10 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
     unconditioned group is the worst of the others point by point and costs no run. Returns one
     record per arc. A search or probe error leaves out its family (its "left_out") and no other.
 
-    committed: tables of a written library (committed_tables); a family found there starts on its
-    grid, each point searched at the committed value ± COMMITTED_HALF_WIDTH, and its probes decide
-    whether a split is needed."""
+    committed: tables of a written library (committed_tables). They place only the first bracket
+    of a point they hold (its value ± COMMITTED_HALF_WIDTH): every family starts on GRID and its
+    probes decide the splits afresh, so a seeded build never inherits a grid from an earlier one
+    (review of the corners revision, C6)."""
     from nudge_lib.char import grid
     from nudge_lib.liberty.table import interp2
 
@@ -886,10 +875,9 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
         families.setdefault(a.family, []).append(a)
     state = {}
     for fam, members in families.items():
-        seed = next((committed[a.record_key] for a in members if a.record_key in committed), None)
-        idx1, idx2, splits = start_grid(seed)
-        state[fam] = {"index_1": idx1, "index_2": idx2, "splits": splits, "left_out": None, "check": "",
-                      "seeded": bool(seed)}
+        seeded = any(a.record_key in committed for a in members)
+        state[fam] = {"index_1": list(GRID), "index_2": list(GRID), "splits": (0, 0), "left_out": None,
+                      "check": "", "seeded": seeded}
     tables = {}
     for a in searched:
         st, seed = state[a.family], committed.get(a.record_key)
@@ -898,8 +886,8 @@ def characterise_constraints(arcs: list[ConstraintArc], searcher: Searcher, load
                               "widened": 0, "committed": {}}
             if seed:
                 tables[(a, k)]["committed"] = {(s1, s2): float(seed["tables"][k][i][j])
-                                               for i, s1 in enumerate(st["index_1"])
-                                               for j, s2 in enumerate(st["index_2"])}
+                                               for i, s1 in enumerate(seed["index_1"])
+                                               for j, s2 in enumerate(seed["index_2"])}
     while True:
         solve_grids(searcher, tables, load)
         for (a, k), t in tables.items():

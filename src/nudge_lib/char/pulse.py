@@ -345,22 +345,15 @@ class PulseSearcher(constraints.Searcher):
                               [((state, slew), owner, infos) for state, slew, owner, infos in metas], refs)
 
 
-def start_index(head: Header, arc: PulseArc, committed: dict | None) -> tuple[list[float], int]:
-    """The slew index a table starts on and the splits it holds: the header template's index, or a
-    committed table's index (which must hold the template's)."""
+def start_index(head: Header, arc: PulseArc) -> list[float]:
+    """The slew index every table starts on: the header template's."""
     try:
         tpl = head.template(arc.template)
     except KeyError as e:
         raise PulseError(f"{arc.key}: the header has no template {arc.template}") from e
     if tpl.attr("variable_1", None) != "constrained_pin_transition" or tpl.complex("index_2", None):
         raise PulseError(f"{arc.key}: template {arc.template} is not a 1-D table on constrained_pin_transition")
-    index = [float(v) for v in tpl.complex("index_1").numbers()]
-    if not committed:
-        return index, 0
-    held = [float(v) for v in committed["index_1"]]
-    if not set(index) <= set(held):
-        raise PulseError(f"{arc.key}: a committed index {held} does not hold the template's {index}")
-    return held, len(held) - len(index)
+    return [float(v) for v in tpl.complex("index_1").numbers()]
 
 
 def committed_tables(lib, cell: str) -> dict:
@@ -436,22 +429,24 @@ def characterise_pulses(arcs: list[PulseArc], searcher: PulseSearcher, load: flo
     """min_pulse_width tables of every arc, refined until each between-point probe holds, at most
     three splits per table. Returns one record per arc.
 
-    committed: tables of a written library (committed_tables); an arc found there starts on its
-    index, each point searched at the committed value ± COMMITTED_HALF_WIDTH. A search or probe
-    error leaves out its arc (its "left_out") and no other."""
+    committed: tables of a written library (committed_tables). They place only the first bracket
+    of a point they hold (its value ± COMMITTED_HALF_WIDTH): every arc starts on the template's
+    index and its probes decide the splits afresh (review of the corners revision, C6). A search
+    or probe error leaves out its arc (its "left_out") and no other."""
     committed = committed or {}
     grids: dict[PulseArc, dict] = {}
     tables: dict[tuple, dict] = {}
     for arc in arcs:
         seed = committed.get(arc.record_key)
-        index, splits = start_index(searcher.head, arc, seed)
-        grids[arc] = {"index": index, "splits": splits, "left_out": None, "check": "", "seeded": bool(seed),
+        index = start_index(searcher.head, arc)
+        grids[arc] = {"index": index, "splits": 0, "left_out": None, "check": "", "seeded": bool(seed),
                       "held": set()}
         for state in arc.states:
             for kind in arc.tables:
                 seeds = {}
                 if seed and kind in seed["tables"]:
-                    seeds = dict(zip(index, np.ravel(np.asarray(seed["tables"][kind], dtype=float)).tolist()))
+                    held = [float(v) for v in seed["index_1"]]
+                    seeds = dict(zip(held, np.ravel(np.asarray(seed["tables"][kind], dtype=float)).tolist()))
                 tables[(state, kind)] = {"values": {}, "steps": 0, "widened": 0, "committed": seeds}
 
     while True:

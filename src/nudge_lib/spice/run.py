@@ -5,6 +5,11 @@ thread. A result is stored under the hash of everything the run reads: the deck,
 file it includes, the .spiceinit, the OSDI binary and the ngspice version. A rerun of the same
 deck reads the store and starts no ngspice. A failed run or a missing measure is a SpiceError that
 carries the deck and the tail of the log; nothing gets a default.
+
+A build stops on SIGINT or SIGTERM (install_stop_handlers): the stop flag is set first, then every
+running ngspice, each started in a session of its own so that a terminal's Ctrl-C never reaches it,
+is killed by its process id. Queued runs are dropped, and a run that ends while the flag is set
+raises Stopped and leaves no record, so the same command run again resumes from the store.
 """
 from __future__ import annotations
 
@@ -13,10 +18,12 @@ import json
 import os
 import re
 import shutil
+import signal
 import string
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
@@ -24,6 +31,7 @@ from pathlib import Path
 MEAS_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 # Step and count limits, never seconds: a deck that runs away hits ngspice's own step limit.
 TAIL_LINES = 30
+PROGRESS_EVERY = 10     # finished runs between progress lines
 
 
 class SpiceError(RuntimeError):
@@ -37,6 +45,47 @@ class SpiceError(RuntimeError):
 
 class ToolError(RuntimeError):
     """A tool the project needs is not on PATH."""
+
+
+class Stopped(RuntimeError):
+    """The build was stopped by a signal; the run that raised it left no record."""
+
+    def __init__(self, signum: int | None):
+        self.signum = signum
+        name = signal.Signals(signum).name if signum else "a stop request"
+        super().__init__(f"stopped by {name}")
+
+
+# one stop flag and one table of running ngspice processes for the whole command
+_stop = threading.Event()
+_stop_signal: list[int] = []
+_running: dict[int, subprocess.Popen] = {}
+
+
+def request_stop(signum: int | None = None, frame=None) -> None:
+    """Set the stop flag, then kill every running ngspice by its id. Safe as a signal handler: it
+    takes no lock, so it cannot wait on a worker that holds one."""
+    if signum and not _stop_signal:
+        _stop_signal.append(signum)
+    _stop.set()
+    for proc in list(_running.values()):
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
+def stop_requested() -> bool:
+    return _stop.is_set()
+
+
+def _stopped() -> Stopped:
+    return Stopped(_stop_signal[0] if _stop_signal else None)
+
+
+def install_stop_handlers() -> dict:
+    """request_stop on SIGINT and SIGTERM; returns the handlers it replaced."""
+    return {sig: signal.signal(sig, request_stop) for sig in (signal.SIGINT, signal.SIGTERM)}
 
 
 def usable_cores() -> int:
@@ -114,6 +163,10 @@ class Runner:
         self.osdi = osdi
         self.count = 0          # ngspice processes started by this runner
         self.reused = 0         # results read from the store
+        self.finished = 0       # ngspice processes that ended with a result or an error
+        self.seconds = 0.0      # their wall time, summed
+        self.started = time.monotonic()
+        self._since_line = 0
         self._lock = threading.Lock()
         # several threads may call run() at once (the cells of a build side by side); the slots
         # bound the ngspice processes of them all to the pool size
@@ -151,17 +204,22 @@ class Runner:
         runs of builds in signoff's fault copies count too)."""
         return Path(os.environ.get("NUDGE_RUN_LOG") or self.build / "ngspice-runs.txt")
 
-    def _run_one(self, job: Job) -> dict:
+    def _run_one(self, job: Job) -> tuple[dict, bool]:
+        """The result of one job and whether it came from the store."""
+        if _stop.is_set():
+            raise _stopped()
         key = self.key(job)
         stored = self.store / f"{key}.json"
         if stored.exists():
             with self._lock:
                 self.reused += 1
-            return json.loads(stored.read_text())
+            return json.loads(stored.read_text()), True
         self._slots.acquire()
         with self._lock:
             slot = self._free.pop()
         try:
+            if _stop.is_set():
+                raise _stopped()
             folder = self.build / "work" / f"w{slot}"
             if folder.exists():
                 shutil.rmtree(folder)
@@ -175,9 +233,24 @@ class Runner:
                 self.count += 1
                 with open(self._count_file(), "a") as f:
                     f.write(f"{key} {job.name}\n")
-            proc = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, env=env,
-                                  capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            log = proc.stdout + proc.stderr
+            started = time.monotonic()
+            # a session of its own: a terminal's Ctrl-C reaches the build, never ngspice directly
+            proc = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=env, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL,
+                                    start_new_session=True)
+            _running[proc.pid] = proc
+            try:
+                if _stop.is_set():
+                    request_stop()
+                stdout, stderr = proc.communicate()
+            finally:
+                _running.pop(proc.pid, None)
+            if _stop.is_set():
+                raise _stopped()
+            with self._lock:
+                self.seconds += time.monotonic() - started
+                self.finished += 1
+            log = stdout + stderr
             (folder / "ngspice.log").write_text(log)
             tail = "\n".join(log.splitlines()[-TAIL_LINES:])
             if proc.returncode != 0:
@@ -202,48 +275,80 @@ class Runner:
                 if not path.exists():
                     raise SpiceError(f"{job.name}: no data file {job.data_file}", job.deck, tail)
                 result["data"] = path.read_text()
-            tmp = stored.with_suffix(".tmp")
+            tmp = stored.with_suffix(f".{slot}.tmp")
             tmp.write_text(json.dumps(result))
             tmp.replace(stored)
-            return result
+            return result, False
         finally:
             with self._lock:
                 self._free.append(slot)
             self._slots.release()
 
-    def run(self, jobs: list[Job], progress: str | None = None) -> list[dict]:
-        """Run all jobs in the pool; results in job order. The first failure is raised after all end."""
-        if not jobs:
-            return []
-        results: list[dict | None] = [None] * len(jobs)
+    def stored_results(self) -> int:
+        return sum(1 for _ in self.store.glob("*.json"))
+
+    def _tick(self) -> bool:
+        """Count a finished ngspice run; true on every PROGRESS_EVERY-th of the whole command."""
+        with self._lock:
+            self._since_line += 1
+            if self._since_line < PROGRESS_EVERY:
+                return False
+            self._since_line = 0
+            return True
+
+    def _progress_line(self, group: str, done: int, total: int, from_store: int) -> str:
+        elapsed = time.monotonic() - self.started
+        line = f"{group}: {done}/{total} runs done, {from_store} from the store; {elapsed:.0f} s elapsed"
+        if done < total and self.finished:
+            mean = self.seconds / self.finished
+            line += f", about {mean * -(-(total - done) // self.workers):.0f} s left in this group"
+        return line + f" ({self.count} ngspice started in all)"
+
+    def _gather(self, jobs: list[Job], progress: str | None, keep: bool) -> list:
+        """Run all jobs in the pool, results in job order. keep: a SpiceError takes its job's place;
+        else the first error is raised once all have ended. Stopped is raised at once."""
+        results: list = [None] * len(jobs)
         errors: list[tuple[int, Exception]] = []
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+        group = progress or jobs[0].name
+        done = from_store = 0
+        pool = ThreadPoolExecutor(max_workers=self.workers)
+        try:
             futures = {pool.submit(self._run_one, j): i for i, j in enumerate(jobs)}
-            for fut, i in futures.items():
+            for fut in as_completed(futures):
+                i = futures[fut]
+                done += 1
                 try:
-                    results[i] = fut.result()
+                    results[i], reused = fut.result()
+                    from_store += reused
+                    due = not reused and self._tick()
+                except Stopped:
+                    raise
+                except SpiceError as e:
+                    due = self._tick()
+                    if keep:
+                        results[i] = e
+                    else:
+                        errors.append((i, e))
                 except Exception as e:  # collected, raised below with the first one
                     errors.append((i, e))
-        if progress:
-            print(f"{progress}: {len(jobs) - len(errors)}/{len(jobs)} runs done "
-                  f"({self.count} ngspice started, {self.reused} from store)", flush=True)
+                    due = self._tick()
+                if due or (done == len(jobs) and progress):
+                    print(self._progress_line(group, done, len(jobs), from_store), flush=True)
+        except Stopped:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+        pool.shutdown(wait=True)
+        if _stop.is_set():
+            raise _stopped()
         if errors:
             errors.sort(key=lambda t: t[0])
             raise errors[0][1]
-        return results  # type: ignore[return-value]
+        return results
+
+    def run(self, jobs: list[Job], progress: str | None = None) -> list[dict]:
+        """Run all jobs in the pool; results in job order. The first failure is raised after all end."""
+        return self._gather(jobs, progress, keep=False) if jobs else []
 
     def try_run(self, jobs: list[Job], progress: str | None = None) -> list[dict | SpiceError]:
         """Like run, but each failed job gives its SpiceError in place of a result."""
-        out: list[dict | SpiceError] = [None] * len(jobs)  # type: ignore[list-item]
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {pool.submit(self._run_one, j): i for i, j in enumerate(jobs)}
-            for fut, i in futures.items():
-                try:
-                    out[i] = fut.result()
-                except SpiceError as e:
-                    out[i] = e
-        if progress:
-            failed = sum(isinstance(r, SpiceError) for r in out)
-            print(f"{progress}: {len(jobs) - failed}/{len(jobs)} runs done "
-                  f"({self.count} ngspice started, {self.reused} from store)", flush=True)
-        return out
+        return self._gather(jobs, progress, keep=True) if jobs else []

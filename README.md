@@ -9,17 +9,35 @@ each output-driving NMOS, proved against direct ngspice runs on that emulation n
 
 ## Set-up on a fresh machine
 
-    make          # creates .venv, runs the main job: the written library at tt, fresh and aged
+    make          # creates .venv, runs the main job: the written library at tt, fresh and aged, into build/
     make test     # the tests
 
-`make` writes build/: fresh Liberty (build/lib/fresh/tt/), emulation netlists (build/emul/LEVEL/),
-aged Liberty (build/lib/aged/LEVEL/tt/), the merged libraries (build/lib/all/) and the study
-records (build/char/, build/age/), and copies the merged libraries into libs/tt/. It searches
-every constraint from scratch and takes hours on eight cores. `make signoff-all` judges those
-libraries with signoff, maps and times the fixed design on each, and writes reports/signoff-tt.md;
-`make libs` copies the CI sample's libraries from the last `nudge ci` into libs/tt/.
-`.ci/run` runs the tests, the CI build and the ageing study, then every signoff run, and prints
-the ngspice run count, its wall time and signoff/pending.
+`make` builds the whole written library into build/ and never writes libs/. Each setup, hold and
+min_pulse_width search starts with a bracket of ± 1 ps around the committed library's value
+(libs/tt/fresh/nudge_tt.lib) and is confirmed by simulation, as in CI. The seed places only that
+first bracket: every table starts on the template's grid (delay tables with their low load
+point) and its between-point probes decide the splits again, so a build never inherits a grid
+from an earlier one. A seed library whose operating conditions are not the corner's is refused.
+build/ then holds the fresh Liberty (build/lib/fresh/tt/), the emulation netlists
+(build/emul/LEVEL/), the aged Liberty (build/lib/aged/LEVEL/tt/), the merged libraries
+(build/lib/all/), the study records (build/char/, build/age/), the ageing report
+(build/reports/) and the run store (build/runs/). It ends with a table of what was written and
+what was left out. MAKE_TIME
+
+`make all` searches every constraint from scratch, as the committed library was made, and
+`make libs` then copies that build into libs/tt/ (the whole library, and the CI sample's
+libraries merged from the same per-cell files); it refuses a build that was seeded or failed.
+`make signoff-all` judges the committed libraries with signoff, maps and times the fixed design
+on each, and writes reports/signoff-tt.md.
+
+The command is `.venv/bin/nudge` (or `make` targets, which call it); it is not put on PATH.
+Every build prints a progress line at least every ten finished ngspice runs: the group, runs done
+of its total, results read from the store, the time since the start and an estimate of the time
+left in the group from the mean run time so far. Ctrl-C (SIGINT) or SIGTERM stops a build: the
+queued runs are dropped, the running ngspice processes are killed (each runs in a session of its
+own, so the terminal's Ctrl-C reaches only nudge), nothing of an unfinished run is stored or
+recorded, and nudge exits with status 130 (143 for SIGTERM), saying how many results the store
+holds. The same command run again resumes: every result in build/runs/ is read, not run.
 
 ## CI
 
@@ -30,11 +48,12 @@ is sized to them, not to the machine), the wall time of each step, the number of
 (at most 1,000) and signoff/pending.
 
 CI seeds every setup, hold and min_pulse_width search at the value of the committed library
-(libs/tt/fresh/nudge_ci_tt.lib) and on its grid: the first run of a search tests the value, the
-value less 0.25 ps and both ends of a ± 1 ps bracket, so a value that still holds is confirmed by
-simulation in that run; a bracket that does not hold is widened and counted in the report. The
-between-point probes of the committed grid decide whether a split is needed. Every value in the CI
-libraries comes from an ngspice run of that CI run. `make` searches from scratch. The cells of the
+(libs/tt/fresh/nudge_ci_tt.lib): the first run of a search tests the value, the value less
+0.25 ps and both ends of a ± 1 ps bracket, so a value that still holds is confirmed by simulation
+in that run; a bracket that does not hold is widened and counted in the report. Every table
+starts on the template's grid, and the between-point probes decide each split again; a split
+point that the committed table holds is seeded at its value. Every value in the CI libraries
+comes from an ngspice run of that CI run. The cells of the
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 

@@ -237,3 +237,70 @@ Review of the register macro plan
      - high
      - not built yet (nudge:macro)
      - none yet
+
+Review of the corners, main-job and interoperability revision
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1 the ff and ss CI sample breaks the run budget
+     - INVx1 and NAND2xp5 at two more corners add at least 308 runs to 839
+     - medium
+     - not built yet (nudge:corners:ff, nudge:corners:ss)
+     - none yet
+   * - C2 ``nudge map`` fails on every ff and ss CI library
+     - a library without a flip-flop cannot map the register design
+     - medium
+     - not built yet (nudge:corners:ff, nudge:corners:ss)
+     - none yet
+   * - C3 a tt seed at ff or ss
+     - the kit's DFFHQNx1 constraints move 3.4 to 4.0 ps at the median from tt to ff
+     - high
+     - a seed library whose default operating conditions differ from the corner's in voltage or
+       temperature is refused before any run. Each corner naming its own seed is not built yet
+       (nudge:corners:ff, nudge:corners:ss)
+     - tests/test_cli.py ``test_a_seed_from_other_operating_conditions_is_refused``
+   * - C4 signoff judges every cell of a configuration at every corner
+     - DFFHQNx1 absent at ff and ss in signoff/ci.toml
+     - medium
+     - not built yet (nudge:corners:ff, nudge:corners:ss)
+     - none yet
+   * - C5 a clean stop is recorded as a failed run
+     - Ctrl-C reaches ngspice, which exits 130; the cell is left out and a pending row written
+     - high
+     - each ngspice runs in a session of its own; SIGINT and SIGTERM set a stop flag, drop the
+       queued runs and kill the running ones by id; a run that ends while the flag is set raises
+       ``Stopped``, which no search catches, so nothing is stored or recorded; nudge exits 130
+       (143) with the count of stored results, and the same command resumes
+     - tests/test_stop.py ``test_a_build_stopped_by_ctrl_c_resumes_with_only_the_runs_it_lacks``
+       (INVx1 at tt, Ctrl-C to the process group after 14 started runs; failed on the code
+       before the fix with a KeyboardInterrupt traceback)
+   * - C6 a seeded build inherits its grid
+     - the seeded search started on the committed grid with its splits and could only add more
+     - medium
+     - every constraint and pulse table starts on the template's grid; a seed places only the
+       first bracket of a point the committed table holds, split points included; ``make libs``
+       takes only a finished unseeded build
+     - tests/test_constraints.py ``test_a_seed_places_first_brackets_and_never_the_grid``,
+       ``test_a_split_the_probes_call_for_is_seeded_where_the_committed_table_holds_it``;
+       tests/test_pulse.py ``test_a_committed_split_is_not_inherited`` (the first and the last
+       failed on the code before the fix)
+   * - C7 CI never runs the sequential decks at ff or ss
+     - a corner slip in a constraint, pulse or edge deck shows only in ``make signoff-all``
+     - medium
+     - not built yet (nudge:corners:ff, nudge:corners:ss)
+     - none yet
+   * - Main job progress (issue 17, item 7)
+     - ``make`` showed nothing for ten minutes while 122 runs finished
+     - low
+     - a progress line every ten finished ngspice runs of the command (group, done of total,
+       results from the store, elapsed time, time left in the group from the mean run time)
+     - tests/test_stop.py ``test_a_progress_line_comes_within_the_first_ten_runs_of_a_group``
+       (failed on the code before the fix)

@@ -8,8 +8,9 @@ import pytest
 from nudge_lib.liberty import ops
 from nudge_lib.liberty.parse import read
 from nudge_lib.liberty.write import write
-from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design, tool_env
+from nudge_lib.map import DESIGN, TOP, MapError, check_netlist, main, map_design
 from nudge_lib.spice.run import ToolError
+from nudge_lib.tools import tool_env
 
 REPO = Path(__file__).resolve().parents[1]
 CI_LIB = REPO / "libs" / "tt" / "fresh" / "nudge_ci_tt.lib"     # the committed CI library

@@ -2,14 +2,9 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
-import shutil
-import signal
 import string
-import subprocess
 import sys
-import tempfile
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -19,15 +14,16 @@ from typing import Iterable
 
 import numpy as np
 
+from nudge_lib import tools
 from nudge_lib.header import HeaderError, unit_scale
 from nudge_lib.liberty import expr, ops
 from nudge_lib.liberty.model import Group, Library, format_number
 from nudge_lib.liberty.parse import LibertyError, read
 from nudge_lib.liberty.write import write
-from nudge_lib.spice.run import ToolError, require_tool
+from nudge_lib.tools import ToolError, ToolRunError, tail
 
 __all__ = ["MapError", "MapResult", "LibrarySet", "check_netlist", "map_design", "netlist_cells",
-           "tool_env", "run_tool", "main", "DESIGN", "TOP", "CLOCK", "PERIOD_PS", "TIMEOUT_S"]
+           "main", "DESIGN", "TOP", "CLOCK", "PERIOD_PS", "TIMEOUT_S"]
 
 REPO = Path(__file__).resolve().parents[2]
 DESIGN = REPO / "tests" / "cases" / "map" / "reg4_en.v"
@@ -39,7 +35,6 @@ ROUTE_LIBERTY = "abc -liberty"
 ROUTE_NAND = "abc -g NAND, techmap"
 ROUTE_NONE = "none"
 TIMEOUT_S = 300.0                       # per Yosys or OpenSTA run
-SHORT_TMP = Path("/tmp")
 
 
 class MapError(RuntimeError):
@@ -269,52 +264,8 @@ def _comb_map(libset: LibrarySet, workdir: Path) -> tuple[str, str]:
     return route, "# no combinational step: " + libset.missing_note()
 
 
-def _tail(text: str, n: int = 30) -> str:
-    return "\n".join(text.strip().splitlines()[-n:])
-
-
-def tool_env(tmpdir: Path | str = SHORT_TMP) -> dict[str, str]:
-    """The whole environment of a Yosys or OpenSTA run, built here rather than inherited."""
-    # Yosys 0.69 talks to one yosys-abc process through a pipe, and the exchange stalls for good
-    # when TERM is unset or dumb and TMPDIR is long (55 characters here), so both are set.
-    return {"PATH": os.environ.get("PATH", os.defpath),
-            "HOME": os.environ.get("HOME") or str(tmpdir),
-            "TERM": "xterm",
-            "TMPDIR": str(tmpdir),
-            "LC_ALL": "C"}
-
-
-def run_tool(tool: str, argv: list[str], cwd: Path, env: dict[str, str], log: Path,
-             timeout_s: float, output: Path | None = None) -> tuple[int, str]:
-    """Exit code and stdout plus stderr of one run, written to `output` when given; a run that
-    does not finish in timeout_s is killed and is a MapError naming the tool and its log."""
-    # own process group, so a time-out also kills yosys-abc, which holds the output pipes open
-    with subprocess.Popen(argv, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          text=True, errors="replace", start_new_session=True) as proc:
-        try:
-            out, err = proc.communicate(timeout=timeout_s)
-            timed_out = False
-        except subprocess.TimeoutExpired:
-            try:
-                os.killpg(proc.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            out, err = proc.communicate()
-            timed_out = True
-    text = out + err
-    if output is not None:
-        output.write_text(text)
-    if timed_out:
-        with open(log, "a") as f:
-            f.write(f"\n{tool} killed after {timeout_s:g} s\n")
-        raise MapError(f"{tool} did not finish in {timeout_s:g} s and was killed (log {log})"
-                       + (f":\n{_tail(text)}" if text.strip() else ""))
-    return proc.returncode, text
-
-
 def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path,
                timeout_s: float) -> tuple[str, Path, list[str]]:
-    yosys = require_tool("yosys")
     route, comb = _comb_map(libset, workdir)
     netlist = workdir / f"{top}.mapped.v"
     netlist.unlink(missing_ok=True)
@@ -325,23 +276,15 @@ def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path,
         comb_map=comb, netlist=_yosys_path(netlist)))
     log = workdir / "yosys.log"
     log.unlink(missing_ok=True)
-
-    # ABC's temporary folders and Yosys's merged-SCL cache (keyed by path, trusted when newer
-    # than the files to the second) go to a fresh short folder of this run's own.
     try:
-        tmp = Path(tempfile.mkdtemp(prefix="nudge-map-", dir=SHORT_TMP))
-    except OSError as exc:
-        raise MapError(f"no temporary folder for yosys under {SHORT_TMP}: {exc}") from None
-    try:
-        code, out = run_tool("yosys", [yosys, "-q", "-l", str(log), "-s", str(script)], workdir,
-                              tool_env(tmp), log, timeout_s)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
+        code, out = tools.yosys(script, workdir, log, timeout_s)
+    except ToolRunError as exc:
+        raise MapError(str(exc)) from None
 
     if code != 0 or not netlist.is_file():
         note = "" if route != ROUTE_NONE else "\n" + libset.missing_note()
         raise MapError(f"yosys failed on {verilog.name} with {libset.label()} (exit {code}, "
-                       f"route {route}; log {log}):\n{_tail(out)}{note}")
+                       f"route {route}; log {log}):\n{tail(out)}{note}")
     warnings = [ln.strip() for ln in out.splitlines() if "Warning" in ln]
     return route, netlist, warnings
 
@@ -360,26 +303,26 @@ def _section(text: str, start: str, end: str) -> str | None:
 
 def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path,
              timeout_s: float) -> tuple[str, str, str]:
-    sta = require_tool("sta")
     if not STA_SCRIPT.is_file():
         raise MapError(f"OpenSTA script not found: {STA_SCRIPT}")
     unit_ps = libset.time_unit_ps()
-    env = {**tool_env(),
-           "MAP_LIBERTY": "\n".join(str(p) for p in libset.paths),
-           "MAP_NETLIST": str(netlist), "MAP_TOP": top, "MAP_CLOCK": CLOCK,
-           "MAP_PERIOD": format_number(PERIOD_PS / unit_ps)}
+    variables = {"MAP_LIBERTY": "\n".join(str(p) for p in libset.paths),
+                 "MAP_NETLIST": str(netlist), "MAP_TOP": top, "MAP_CLOCK": CLOCK,
+                 "MAP_PERIOD": format_number(PERIOD_PS / unit_ps)}
     log = workdir / "sta.log"
-    code, out = run_tool("sta", [sta, "-no_init", "-exit", str(STA_SCRIPT)], workdir, env, log,
-                          timeout_s, output=log)
+    try:
+        code, out = tools.sta(STA_SCRIPT, workdir, variables, log, timeout_s)
+    except ToolRunError as exc:
+        raise MapError(str(exc)) from None
     where = f"OpenSTA on {netlist.name} with {libset.label()} (log {log})"
     bad = [ln for ln in out.splitlines() if "Warning" in ln or "Error" in ln]
     if code != 0 or bad:
         raise MapError(f"{where}: exit {code}"
                        + (", " + str(len(bad)) + " lines with Warning or Error" if bad else "")
-                       + f":\n{_tail(out)}")
+                       + f":\n{tail(out)}")
     m = _REGISTERS.search(out)
     if not m:
-        raise MapError(f"{where}: no register count in the output:\n{_tail(out)}")
+        raise MapError(f"{where}: no register count in the output:\n{tail(out)}")
     registers, timed = int(m.group(1)), int(m.group(2))
     if timed < registers:
         untimed = re.findall(r"^map_sta: untimed (.*)$", out, re.MULTILINE)
@@ -393,7 +336,7 @@ def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path,
         sec = _section(out, start, end)
         m = _SLACK.search(sec or "")
         if not m:
-            raise MapError(f"{where}: no path report after '{start}':\n{_tail(out)}")
+            raise MapError(f"{where}: no path report after '{start}':\n{tail(out)}")
         slacks.append(m.group(1))
     return slacks[0], slacks[1], out
 
@@ -409,8 +352,7 @@ def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path,
     if not verilog.is_file():
         raise MapError(f"design not found: {verilog}")
     libset = LibrarySet(libs)
-    require_tool("yosys")
-    require_tool("sta")
+    tools.require("yosys", "sta")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     route, netlist, warnings = _run_yosys(libset, verilog, top, workdir, timeout_s)

@@ -37,7 +37,7 @@ from typing import Callable
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.parse import read
 from nudge_lib.liberty.write import atomic_file, write
-from nudge_lib.map import MapError, run_tool, tool_env
+from nudge_lib import tools
 
 __all__ = ["Result", "roundtrip", "kit_files", "bench", "main"]
 
@@ -118,17 +118,17 @@ def _sta(script: Path, env: dict[str, str], names: dict[str, str]) -> StaRun:
     """Run sta on a script; in its output each key of names (a path given to sta) is replaced
     by its value (the file name). The output also goes to a log in STA_LOGS, kept and named
     where the run fails or times out."""
-    sta = shutil.which("sta")
-    if sta is None:
+    try:
+        tools.require("sta")
+    except tools.ToolError:
         return StaRun(None, [], 0.0, "OpenSTA 'sta' is not on PATH")
     STA_LOGS.mkdir(parents=True, exist_ok=True)
     fd, log = tempfile.mkstemp(prefix=f"{script.stem}-", suffix=".log", dir=STA_LOGS)
     os.close(fd)
     t0 = time.perf_counter()
     try:
-        code, out = run_tool("sta", [sta, "-no_init", "-no_splash", "-exit", str(script)], STA_LOGS,
-                              {**tool_env(), **env}, Path(log), STA_TIMEOUT_S, output=Path(log))
-    except MapError as e:
+        code, out = tools.sta(script, STA_LOGS, env, Path(log), STA_TIMEOUT_S, splash=False)
+    except tools.ToolRunError as e:
         return StaRun(None, [], time.perf_counter() - t0, str(e).splitlines()[0])
     seconds = time.perf_counter() - t0
     if code == 0:
@@ -500,7 +500,9 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     command = _public("python -m nudge_lib.liberty.roundtrip " + " ".join(argv)).strip()
 
-    if shutil.which("sta") is None:
+    try:
+        tools.require("sta")
+    except tools.ToolError:
         print("roundtrip: error: OpenSTA 'sta' is not on PATH", file=sys.stderr)
         return 2
     try:

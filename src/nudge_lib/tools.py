@@ -3,7 +3,9 @@ bound on its wall time; a run past its bound is killed and is an error naming th
 from __future__ import annotations
 
 import contextlib
+import gzip
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -13,10 +15,12 @@ from typing import Iterator
 
 from nudge_lib.spice.run import ToolError, require_tool
 
-__all__ = ["ToolError", "ToolRunError", "SHORT_TMP", "require", "run_tool", "sta", "tail", "tool_env",
-           "yosys"]
+__all__ = ["ToolError", "ToolRunError", "SHORT_TMP", "abc_read_lib", "require", "run_tool", "sta",
+           "tail", "tool_env", "yosys"]
 
 SHORT_TMP = Path("/tmp")
+ABC_PARSED = "Parsing finished successfully"
+_ABC_FAILED = re.compile(r"Assertion|failed|Cannot open|error", re.IGNORECASE)
 
 
 class ToolRunError(RuntimeError):
@@ -102,3 +106,36 @@ def sta(script: Path, cwd: Path, variables: dict[str, str], log: Path, timeout_s
     exe = require_tool("sta")
     argv = [exe, "-no_init"] + ([] if splash else ["-no_splash"]) + ["-exit", str(script)]
     return run_tool("sta", argv, cwd, {**tool_env(), **variables}, log, timeout_s, output=log)
+
+
+def abc_read_lib(path: Path, log: Path, timeout_s: float) -> str:
+    """ABC's own Liberty reader (`yosys-abc -c "read_lib -w FILE"`, the reader behind Yosys's
+    `abc -liberty`) on one file; its output, or a ToolRunError naming the file and the log.
+
+    A pass is exit 0 with ABC's parse message and no line of an assertion, a failure or a file
+    that does not open; ABC exits 0 on a file it cannot open or read. "Library with only N cell
+    classes cannot be used" is no failure of the read."""
+    exe = require_tool("yosys-abc")
+    path = Path(path).resolve()
+    if '"' in str(path):
+        raise ToolRunError(f"a path with a double quote cannot go into an ABC command: {path}")
+    with _scratch("abc") as tmp:
+        plain = path
+        if path.name.endswith(".gz"):
+            # ABC reads no gzip
+            plain = tmp / path.name.removesuffix(".gz")
+            try:
+                with gzip.open(path, "rb") as src, open(plain, "wb") as dst:
+                    shutil.copyfileobj(src, dst)
+            except (OSError, EOFError) as exc:
+                raise ToolRunError(f"{path} does not gunzip for ABC: {exc}") from None
+        code, out = run_tool("yosys-abc", [exe, "-c", f'read_lib -w "{plain}"'], tmp, tool_env(tmp),
+                             log, timeout_s, output=log)
+    # the file's own path is taken out first, so that a folder named like an error is not one
+    bad = [line for line in out.replace(str(plain), "FILE").splitlines() if _ABC_FAILED.search(line)]
+    if code != 0 or bad or ABC_PARSED not in out:
+        why = (f"exit {code}" if code >= 0 else f"killed by signal {-code}") \
+            + ("" if ABC_PARSED in out else f", no '{ABC_PARSED}'")
+        raise ToolRunError(f"ABC cannot read {path} (yosys-abc read_lib: {why}; log {log})"
+                           + (f":\n{tail(out)}" if out.strip() else ""))
+    return out

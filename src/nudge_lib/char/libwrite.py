@@ -10,6 +10,7 @@ from __future__ import annotations
 
 from nudge_lib.header import Header
 from nudge_lib.liberty.model import Attr, Comment, Complex, Group, Library, format_number, quote
+from nudge_lib.liberty.ops import fit_templates
 
 PIN_INTERFACE = (
     "direction", "function", "clock", "power_down_function", "related_ground_pin",
@@ -95,7 +96,9 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
 
 
 def library(head: Header, name: str, cells: list[Group], comment: str | None = None) -> Library:
-    """The project header with its cells; the kit's licence comment stays at the top."""
+    """The project header with its cells; the kit's licence comment stays at the top. A table on a
+    grid of other lengths than its kit template's names a template of its own shape, added to the
+    header (ops.fit_templates), because ABC's Liberty reader stops on any other."""
     lib = head.library.copy()
     lib.args = [name]
     # The kit's own tool comment, date and revision describe the kit file, not this one.
@@ -107,4 +110,4 @@ def library(head: Header, name: str, cells: list[Group], comment: str | None = N
         lib.leading.append(Comment(" " + comment + " "))
     for c in cells:
         lib.children.append(c)
-    return lib
+    return fit_templates(lib)

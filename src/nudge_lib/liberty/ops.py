@@ -6,6 +6,8 @@
 - ``scale(lib, arc_class, factor)``: the tables of one arc class, each value times the factor.
 - ``rename_corner(lib, name)``: library name, operating_conditions name and
   default_operating_conditions together.
+- ``fit_templates(lib)``: a template of its own shape for each table whose index differs in
+  length from its template's.
 """
 from __future__ import annotations
 
@@ -16,7 +18,8 @@ from typing import Iterable
 from nudge_lib.liberty.compare import compare
 from nudge_lib.liberty.model import Attr, Complex, Group, Library, format_number, quote
 
-__all__ = ["OpError", "ARC_CLASSES", "check_name", "merge", "rename_corner", "scale", "subset"]
+__all__ = ["OpError", "ARC_CLASSES", "check_name", "fit_templates", "fitted_name", "merge", "misfit_tables",
+           "rename_corner", "scale", "subset"]
 
 
 class OpError(ValueError):
@@ -448,4 +451,88 @@ def rename_corner(lib: Library, name: str) -> Library:
     out.args = [name]
     out.group("operating_conditions").args = [name]
     out.set_attr("default_operating_conditions", name)
+    return out
+
+
+# --- fit_templates ----------------------------------------------------------------
+
+_AXES = (1, 2, 3)
+
+
+def _lengths(g: Group) -> tuple[int | None, ...]:
+    """The length of index_1, index_2 and index_3 of a group, None where it has none."""
+    return tuple(None if (c := g.complex(f"index_{k}", None)) is None else len(c.numbers())
+                 for k in _AXES)
+
+
+def _templated_tables(lib: Library):
+    """(cell, table, template) for each table of a cell that names a template of lib."""
+    templates = {g.name: g for g in lib.children if _is_template(g)}
+    for cell in lib.cells():
+        for g in cell.walk():
+            if g.args and g.name in templates and g.complex("values", None) is not None:
+                yield cell, g, templates[g.name]
+
+
+def _shape(table: Group, template: Group) -> tuple[int, ...]:
+    """The table's index lengths, each index it does not carry taken from the template."""
+    lengths = [n if n is not None else m for n, m in zip(_lengths(table), _lengths(template))]
+    return tuple(n for n in lengths if n is not None)
+
+
+def _fits(table: Group, template: Group) -> bool:
+    return all(n is None or n == m for n, m in zip(_lengths(table), _lengths(template)))
+
+
+def fitted_name(template: str, shape: tuple[int, ...]) -> str:
+    """The name of a template of that shape made from the named one (delay_template_7x7 with a
+    9x10 table gives delay_template_7x7_9x10, mpw_constraint_template_7x7 with 8 points
+    mpw_constraint_template_7x7_8)."""
+    return f"{template}_{'x'.join(str(n) for n in shape)}"
+
+
+def misfit_tables(lib: Library) -> list[str]:
+    """Each table of a cell whose own index differs in length from its template's index, as text.
+    ABC's Liberty reader stops on an assertion at the first such table of a combinational cell."""
+    out = []
+    for cell, table, template in _templated_tables(lib):
+        if not _fits(table, template):
+            theirs = "x".join(str(n) for n in _lengths(template) if n is not None) or "no index"
+            out.append(f"{cell.name}: {table.type} ({template.name}) is "
+                       f"{'x'.join(str(n) for n in _shape(table, template))} against {theirs}")
+    return out
+
+
+def fit_templates(lib: Library) -> Library:
+    """Each table whose own index differs in length from its template's names a template of its
+    own shape (fitted_name), with the variables of the template it named and the index of the
+    first table of that shape; nothing else changes, and the templates already there stay as
+    they are. Each new template is placed after the one it is made from. A template of the new
+    name already in lib with another shape or other variables is an OpError."""
+    out = lib.copy()
+    anchors: dict[str, Group] = {}
+    made: dict[str, Group] = {}
+    for cell, table, template in list(_templated_tables(out)):
+        if _fits(table, template):
+            continue
+        name = fitted_name(template.name, _shape(table, template))
+        fitted = made.get(name) or next((g for g in out.children if _is_template(g) and g.name == name), None)
+        if fitted is None:
+            fitted = template.copy()
+            _set_name(fitted, name)
+            for k in _AXES:
+                if (own := table.complex(f"index_{k}", None)) is not None:
+                    fitted.set_complex(f"index_{k}", own.args)
+            anchor = anchors.get(template.name, template)
+            at = next(i for i, c in enumerate(out.children) if c is anchor)
+            out.children.insert(at + 1, fitted)
+            anchors[template.name] = fitted
+        elif (fitted.type != template.type or not _fits(table, fitted)
+              or _shape(table, fitted) != _shape(table, template)
+              or any(fitted.attr(f"variable_{k}", None) != template.attr(f"variable_{k}", None) for k in _AXES)):
+            raise OpError(f"{lib.label()}: {cell.name} {table.type} needs a template {name} of "
+                          f"{template.name}'s variables and its own shape, and {lib.label()} "
+                          f"holds another of that name")
+        made[name] = fitted
+        _set_name(table, name)
     return out

@@ -14,6 +14,7 @@ from nudge_lib.tools import tool_env
 
 REPO = Path(__file__).resolve().parents[1]
 CI_LIB = REPO / "libs" / "tt" / "fresh" / "nudge_ci_tt.lib"     # the committed CI library
+CASE = REPO / "tests" / "cases" / "liberty" / "index_longer_than_template.lib"
 KIT_CELLS = [  # kit file in $FLOW_HOME/platforms/asap7/lib/NLDM, the cells kept from it
     ("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", ["DFFHQNx1_ASAP7_75t_R"]),
     ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz", ["INVx1_ASAP7_75t_R"]),
@@ -21,18 +22,31 @@ KIT_CELLS = [  # kit file in $FLOW_HOME/platforms/asap7/lib/NLDM, the cells kept
 ]
 
 
+def ci_library():
+    """The committed CI library with a template of its own shape for each table on a split grid,
+    as the writer now puts them; a copy of the committed file once it is written so."""
+    return ops.fit_templates(read(CI_LIB))
+
+
+@pytest.fixture
+def ci_lib(tmp_path):
+    path = tmp_path / "nudge_ci_tt.lib"
+    write(ci_library(), path)
+    return path
+
+
 @pytest.fixture
 def dff_lib(tmp_path):
-    """DFFHQNx1 alone, a subset of the committed CI library written by the project's own model."""
+    """DFFHQNx1 alone, a subset of the CI library written by the project's own model."""
     path = tmp_path / "dff_only.lib"
-    write(ops.subset(read(CI_LIB), ["DFFHQNx1_ASAP7_75t_R"]), path)
+    write(ops.subset(ci_library(), ["DFFHQNx1_ASAP7_75t_R"]), path)
     return path
 
 
 @pytest.fixture
 def dff_without_constraints(tmp_path):
     """DFFHQNx1 alone with its setup_rising and hold_rising groups removed (a case made here)."""
-    lib = ops.subset(read(CI_LIB), ["DFFHQNx1_ASAP7_75t_R"])
+    lib = ops.subset(ci_library(), ["DFFHQNx1_ASAP7_75t_R"])
     d = lib.cell("DFFHQNx1_ASAP7_75t_R").group("pin", "D")
     for t in list(d.groups("timing")):
         d.remove(t)
@@ -46,6 +60,33 @@ def test_the_committed_ci_library_maps_and_times(tmp_path):
     assert res.cells["DFFHQNx1_ASAP7_75t_R"] == 4
     assert set(res.cells) <= {"DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}
     assert 0 < res.setup_slack_ps < 1000
+
+
+def test_the_ci_library_maps_through_the_nand_route(ci_lib, tmp_path):
+    # three cells in two classes: ABC reads the file but would not map onto it
+    res = map_design([ci_lib], DESIGN, TOP, tmp_path / "run")
+    assert res.route == "abc -g NAND, techmap"
+    assert res.cells["DFFHQNx1_ASAP7_75t_R"] == 4 and 0 < res.setup_slack_ps < 1000
+    log = (tmp_path / "run" / "yosys-abc.nudge_ci_tt.log").read_text()
+    assert "Library with only 2 cell classes cannot be used" in log
+
+
+def test_a_library_abc_cannot_read_fails_with_its_name(ci_lib, tmp_path, capsys):
+    # one table of INVx1 put back on the kit's 7x7 template with its 9x10 grid
+    lib = read(ci_lib)
+    rise = lib.cell("INVx1_ASAP7_75t_R").group("pin", "Y").group("timing").group("cell_rise")
+    assert rise.name == "delay_template_7x7_9x10"
+    rise.args = ["delay_template_7x7"]
+    bad = tmp_path / "bad" / "nudge_ci_tt.lib"
+    bad.parent.mkdir()
+    write(lib, bad)
+    assert main([str(bad), "--workdir", str(tmp_path / "run")]) == 1
+    err = capsys.readouterr().err
+    log = tmp_path / "run" / "nudge_ci_tt" / "yosys-abc.nudge_ci_tt.log"
+    assert f"ABC cannot read {bad} " in err and f"log {log}" in err
+    assert "Assertion" in log.read_text()
+    with pytest.raises(MapError, match="ABC cannot read .*index_longer_than_template.lib"):
+        map_design([CASE], DESIGN, TOP, tmp_path / "case")
 
 
 @pytest.fixture(scope="module")
@@ -156,7 +197,7 @@ def test_maps_without_a_usable_term(request, monkeypatch, tmp_path, term, librar
     long_tmp.mkdir()
     monkeypatch.setenv("TMPDIR", str(long_tmp))
     if library == "ci":
-        libs, route = [CI_LIB], "abc -g NAND, techmap"
+        libs, route = [request.getfixturevalue("ci_lib")], "abc -g NAND, techmap"
     else:
         buffer = {"asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz": ["BUFx2_ASAP7_75t_R"]}
         libs = _kit_subsets(request.getfixturevalue("kit_libs"), tmp_path, buffer)
@@ -167,8 +208,8 @@ def test_maps_without_a_usable_term(request, monkeypatch, tmp_path, term, librar
     assert res.seconds < BOUND_S
 
 
-@pytest.mark.parametrize("tool", ["yosys", "sta"])
-def test_time_out_is_a_named_error(monkeypatch, tmp_path, tool):
+@pytest.mark.parametrize("tool", ["yosys-abc", "yosys", "sta"])
+def test_time_out_is_a_named_error(monkeypatch, ci_lib, tmp_path, tool):
     # the fake tool records its environment and then sleeps in a child process, which must be
     # killed with it
     bin_dir = tmp_path / "bin"
@@ -183,9 +224,9 @@ def test_time_out_is_a_named_error(monkeypatch, tmp_path, tool):
     workdir = tmp_path / "run"
     start = time.monotonic()
     with pytest.raises(MapError) as err:
-        map_design([CI_LIB], DESIGN, TOP, workdir, timeout_s=3)
+        map_design([ci_lib], DESIGN, TOP, workdir, timeout_s=3)
     assert time.monotonic() - start < 30
-    log = workdir / f"{tool}.log"
+    log = workdir / ("yosys-abc.nudge_ci_tt.log" if tool == "yosys-abc" else f"{tool}.log")
     assert f"{tool} did not finish in 3 s" in str(err.value)
     assert f"(log {log})" in str(err.value) and log.is_file()
     env = dict(line.split("=", 1) for line in seen.read_text().splitlines() if "=" in line)

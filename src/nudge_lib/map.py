@@ -34,7 +34,7 @@ STA_SCRIPT = REPO / "tcl" / "map_sta.tcl"
 ROUTE_LIBERTY = "abc -liberty"
 ROUTE_NAND = "abc -g NAND, techmap"
 ROUTE_NONE = "none"
-TIMEOUT_S = 300.0                       # per Yosys or OpenSTA run
+TIMEOUT_S = 300.0                       # per Yosys, yosys-abc or OpenSTA run
 
 
 class MapError(RuntimeError):
@@ -264,6 +264,17 @@ def _comb_map(libset: LibrarySet, workdir: Path) -> tuple[str, str]:
     return route, "# no combinational step: " + libset.missing_note()
 
 
+def _abc_reads(libset: LibrarySet, workdir: Path, timeout_s: float) -> None:
+    """ABC's Liberty reader on each file, as Yosys users' abc -liberty and dfflibmap flows meet it,
+    whichever route this run takes."""
+    for path in libset.paths:
+        log = workdir / f"yosys-abc.{path.name.removesuffix('.gz').removesuffix('.lib')}.log"
+        try:
+            tools.abc_read_lib(path, log, timeout_s)
+        except ToolRunError as exc:
+            raise MapError(str(exc)) from None
+
+
 def _run_yosys(libset: LibrarySet, verilog: Path, top: str, workdir: Path,
                timeout_s: float) -> tuple[str, Path, list[str]]:
     route, comb = _comb_map(libset, workdir)
@@ -343,18 +354,19 @@ def _run_sta(libset: LibrarySet, netlist: Path, top: str, workdir: Path,
 
 def map_design(libs: list[Path], verilog: Path, top: str, workdir: Path,
                timeout_s: float = TIMEOUT_S) -> MapResult:
-    """Map `verilog` (top module `top`) onto the union of `libs` with Yosys, check that every
-    cell is a library cell, time it in OpenSTA; MapError (or ToolError) otherwise. Each tool
-    run is bounded by timeout_s."""
+    """Read each of `libs` with ABC's Liberty reader, map `verilog` (top module `top`) onto their
+    union with Yosys, check that every cell is a library cell, time it in OpenSTA; MapError (or
+    ToolError) otherwise. Each tool run is bounded by timeout_s."""
     t0 = time.perf_counter()
     libs = [Path(p).resolve() for p in libs]
     verilog = Path(verilog).resolve()
     if not verilog.is_file():
         raise MapError(f"design not found: {verilog}")
     libset = LibrarySet(libs)
-    tools.require("yosys", "sta")
+    tools.require("yosys", "sta", "yosys-abc")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    _abc_reads(libset, workdir, timeout_s)
     route, netlist, warnings = _run_yosys(libset, verilog, top, workdir, timeout_s)
     where = f"{top} on {libset.label()} (route {route})"
     try:

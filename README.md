@@ -56,11 +56,11 @@ budget of the plan is 45 minutes on two cores.
 - `signoff`, the project's sign-off command. Its last line is the verdict: only `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending.
 
-Each wrapper checks that its tool is on PATH and stops with a named error if not. Yosys and
-OpenSTA run with an environment built by the wrapper (TERM=xterm and a short TMPDIR, because the
-abc exchange of Yosys 0.69 stalls when TERM is unset or dumb and TMPDIR is long) and a time-out
-(300 s a run in `nudge map`, 900 s for a Liberty read in the round trip); a time-out is an error
-naming the tool and its log.
+Each wrapper checks that its tool is on PATH and stops with a named error if not. Yosys,
+yosys-abc and OpenSTA run from one module (src/nudge_lib/tools.py) with an environment built
+there (TERM=xterm and a short TMPDIR, because the abc exchange of Yosys 0.69 stalls when TERM is
+unset or dumb and TMPDIR is long) and a time-out (300 s a run in `nudge map`, 900 s for a Liberty
+read in the round trip); a time-out is an error naming the tool and its log.
 
 ## Commands
 
@@ -141,6 +141,16 @@ reports/ageing-library-tt.md.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the
   template starts above it, so a stage that drives a gate input (about 0.4 to 0.6 fF) is timed
   inside the table; every written input capacitance must lie at or above that load.
+- A table whose index differs in length from its kit template's (the first load, a split
+  interval) names a template of its own shape, added to the header after the kit's and named
+  after it and the table's sizes: a 9x10 table under `delay_template_7x7` names
+  `delay_template_7x7_9x10`, an 8-point `min_pulse_width` table
+  `mpw_constraint_template_7x7_8`. The new template has the kit template's variables and the
+  index of the first table of that shape; the kit's templates are written unchanged. ABC's
+  Liberty reader, which Yosys's `abc -liberty` and `dfflibmap` flows use, stops on an assertion
+  (`sclLiberty.c`) at any table whose index is longer or shorter than its template's. Merging
+  keeps a template once where two cells bring the same one and renames the second where they
+  differ (`delay_template_7x7_9x10_2`).
 - Aged at 5, 7.5, 10, 15 and 20% (ΔR3/R3), output stage only: each falling table changes by the
   paper's discharge model acting on its load-dependent part, k·δ·C·∂T/∂C, with k from the closed
   forms of the output network's R3/R5 or from the same model on its measured I-V; or by the same
@@ -156,10 +166,17 @@ reports/ageing-library-tt.md.
   whole at that corner, fresh or aged; `nudge ci` fails unless it stands on signoff/pending as
   `nudge:cells:CELL` with a reason that starts "left out".
 - `nudge map` maps a 4-bit register with enable (tests/cases/map/reg4_en.v) onto the merged fresh
-  library and every aged one, and OpenSTA times it with no warning.
+  library and every aged one, and OpenSTA times it with no warning. Each library is first read
+  with ABC's Liberty reader (`yosys-abc -c "read_lib -w FILE"`), whatever route the mapping then
+  takes; a file it cannot read fails the run, named with its log.
 
 Libraries at 5, 10 and 20% are committed in libs/tt (nudge_ci_tt*.lib for the CI sample and
 nudge_tt*.lib for the written library); 7.5 and 15% are built and judged, not committed.
+Each level must be read in an OpenSTA session of its own, because OpenSTA links a cell held by
+two libraries of one session to the library read first and times it with the tables of the one
+read last, without a warning. With nudge_tt.lib read before nudge_tt_hci20.lib, `report_dcalc`
+on INVx1 named nudge_tt and printed the 20% fall delay (19.649 ps at 20 ps and 2.88 fF, against
+19.518 ps fresh).
 Everything not built yet stands on signoff/pending. The ageing report of the CI sample is
 reports/ageing-DFFHQNx1-tt.md and that of the written library reports/ageing-library-tt.md
 (`make` writes it into build/reports/). `make signoff-all` judges the written library with
@@ -175,6 +192,7 @@ library's inverter and NAND2 (src/nudge_lib/templates/map_cells.v).
     src/nudge_lib/liberty/   Liberty object model: parse, write, Table, compare, edit operations
     src/nudge_lib/kit.py     kit paths, netlists per cell (ready for OSDI)
     src/nudge_lib/header.py  the project header of a corner, read from the kit's SEQ file
+    src/nudge_lib/tools.py   Yosys, yosys-abc and OpenSTA runs, each with its environment and time-out
     src/nudge_lib/spice/     ngspice runner and deck templates
     src/nudge_lib/char/      characterisation: arcs, capacitance, grids, Liberty writing
     src/nudge_lib/ageing/    output-driving NMOS, DC sweeps, closed forms, derate, emulation, study

@@ -143,6 +143,47 @@ def test_one_deck_holds_mixed_tests_with_their_own_senses():
     assert "FALL=1 TD" in job.deck.split("test 0:")[1].split("test 1:")[0]
 
 
+class _Canned:
+    """Gives canned results of decks and reference runs, batch by batch; the reference run at a
+    clock slew of 80 ps leaves the output off its rail."""
+
+    def __init__(self, vdd):
+        self.vdd, self.batches = vdd, []
+
+    def try_run(self, jobs, progress=None):
+        self.batches.append([j.name for j in jobs])
+        out = []
+        for job in jobs:
+            if "long-margin reference" in job.name:
+                fell = 0.5 * self.vdd if "slew=80ps" in job.name else 0.0
+                m = {"v_before_fall": self.vdd, "v_after_fall": fell, "v_before_rise": 0.0,
+                     "v_after_rise": self.vdd, "cell_fall": 30e-12, "cell_rise": 25e-12,
+                     "fall_transition": 10e-12, "rise_transition": 10e-12}
+            else:
+                m = {name: self.vdd if name.startswith("vb") else 0.0 for name in job.measures}
+                m |= {name: 31e-12 for name in job.optional}
+            out.append({"name": job.name, "measures": m})
+        return out
+
+
+def test_a_failed_reference_fails_only_its_own_tests_and_runs_again_in_the_next_batch():
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", CELL)
+    ports = kit.cell_ports(CELL)
+    c_arcs = cs.plan_constraint_arcs(CELL, iface, ports, arcs.plan_edge_arcs(CELL, iface, ports))
+    setup = next(a for a in c_arcs if a.is_setup)
+    runner = _Canned(head.vdd)
+    searcher = cs.Searcher(head, runner, "cell.sp", "", "m")
+    items = [(setup, "rise_constraint", (20.0, 20.0)), (setup, "rise_constraint", (20.0, 80.0))]
+    rows = searcher.test_rows(items, [[5.0]] * 2, 0.72)
+    assert rows[0] == [True]                        # CLK->QN 31 ps against a 30 ps reference
+    assert isinstance(rows[1], SpiceError) and "v_after_fall" in str(rows[1])
+    (batch,) = runner.batches
+    assert [n.split(" slew=")[1].split()[0] for n in batch if "long-margin" in n] == ["20ps", "80ps"]
+    searcher.test_rows(items, [[5.0]] * 2, 0.72)
+    assert [n.split(" slew=")[1].split()[0] for n in runner.batches[1] if "long-margin" in n] == ["80ps"]
+
+
 @pytest.fixture(scope="module")
 def written():
     """The committed CI library's setup and hold tables of DFFHQNx1 (the written values)."""

@@ -136,6 +136,22 @@ class ConstraintArc:
     def is_setup(self) -> bool:
         return self.timing_type.startswith("setup")
 
+    def reference_arc(self):
+        """The arc whose delay is the long-margin reference: a latch's transparent D->Q (rule
+        reference "data"), or the clock-edge arc with the other inputs held as in the test; None
+        where the rule has no reference."""
+        if self.rule.reference is None:
+            return None
+        if self.rule.reference == "data":
+            return self.ref_arc
+        if not self.side:
+            return self.edge_arc
+
+        def held(states):
+            return [s for s in states if all(s.get(p) == v for p, v in self.side.items())]
+        return dataclasses.replace(self.edge_arc, fall_states=held(self.edge_arc.fall_states),
+                                   rise_states=held(self.edge_arc.rise_states))
+
 
 def plan_constraint_arcs(cell: str, iface, ports: list[str], edge_arcs: list[EdgeArc]) -> list[ConstraintArc]:
     """setup_* and hold_* groups of a flip-flop's input pins.
@@ -520,6 +536,13 @@ def least_passing(offsets: list[float], passed: list[bool]) -> tuple[float | Non
     return (fail[-1] if fail else None), (ok[0] if ok else None)
 
 
+def reference_key(ref, slew: float, load: float) -> tuple:
+    """A long-margin reference run is known by its arc, the states it is run in (a latch's data
+    arc lists side states, a clock-edge arc its fall and rise states), its slew and its load."""
+    groups = ([s.values for s in ref.states],) if hasattr(ref, "states") else (ref.fall_states, ref.rise_states)
+    return (ref.key, slew, load, tuple(tuple(tuple(sorted(s.items())) for s in g) for g in groups))
+
+
 class Searcher:
     """Runs searches of many points at once: one ngspice run per point and step."""
 
@@ -529,64 +552,44 @@ class Searcher:
         self.tag = tag
         self.refs: dict[tuple, dict] = {}
 
-    def reference_key(self, arc: ConstraintArc, slew: float, load: float) -> tuple:
-        if arc.rule.reference == "data":
-            return (arc.ref_arc.key, "data", slew, load)
-        return (arc.edge_arc.key, slew, load, tuple(sorted(arc.side.items())))
-
     @staticmethod
     def reference_slew(arc: ConstraintArc, point: tuple[float, float]) -> float | None:
         """The slew of the arc's long-margin reference at a (data slew, clock slew) point; None
         where its rule has no reference."""
         return {"clock": point[1], "data": point[0], None: None}[arc.rule.reference]
 
-    def reference_arc(self, arc: ConstraintArc):
-        """The arc whose delay is the reference: a latch's transparent D->Q (rule reference
-        "data"), or the clock-edge arc with the other inputs held as in the test."""
-        if arc.rule.reference == "data":
-            return arc.ref_arc
-        if not arc.side:
-            return arc.edge_arc
-
-        def held(states):
-            return [s for s in states if all(s.get(p) == v for p, v in arc.side.items())]
-        return dataclasses.replace(arc.edge_arc, fall_states=held(arc.edge_arc.fall_states),
-                                   rise_states=held(arc.edge_arc.rise_states))
-
-    def reference(self, arc: ConstraintArc, slew: float, load: float, after: int) -> float:
-        """The reference arc's delay to the output edge `after` at this slew (the clock's, or the
-        data's for a latch), with the other inputs as in the test."""
-        key = self.reference_key(arc, slew, load)
-        if key not in self.refs:
-            pending = self.reference_jobs([(arc, slew)], load)
-            jobs = [j for _, js in pending.values() for j in js]
-            self.take_references(pending, self.runner.run(jobs, progress=f"{self.reference_arc(arc).key}"
-                                                                        f"{self.tag} long-margin reference"))
-        return self.refs[key]["cell_rise" if after else "cell_fall"]
-
-    def reference_jobs(self, needs, load) -> dict:
-        """The reference runs that needs ((arc, reference slew) pairs) lack: key -> (arc, jobs).
-        They are the runs that reference() would start, so they go in the same batch as the decks."""
-        out = {}
-        for arc, slew in needs:
-            key = self.reference_key(arc, slew, load)
-            if key in self.refs or key in out:
+    def run_with_references(self, jobs, needs, load, progress):
+        """Run the decks and, in the same batch, every long-margin reference run that needs
+        ((reference arc, slew) pairs) lacks. Returns the decks' results and a lookup (reference
+        arc, slew, table) -> delay in ps of the arc's slowest state. A reference run that failed
+        raises its error at the lookup and is run again by the next batch that needs it."""
+        pending = {}
+        for ref, slew in needs:
+            key = reference_key(ref, slew, load)
+            if key in self.refs or key in pending:
                 continue
-            edge = self.reference_arc(arc)
-            out[key] = (edge, [edge.job(self.head, slew, load, k, self.netlist_name, self.netlist_text,
-                                        self.model_file, self.tag + " long-margin reference")
-                               for k in range(edge.n_states)])
-        return out
+            pending[key] = (ref, [ref.job(self.head, slew, load, k, self.netlist_name, self.netlist_text,
+                                          self.model_file, self.tag + " long-margin reference")
+                                  for k in range(ref.n_states)])
+        results = self.runner.try_run(jobs + [j for _, js in pending.values() for j in js], progress=progress)
+        failed, at = {}, len(jobs)
+        for key, (ref, ref_jobs) in pending.items():
+            got = results[at:at + len(ref_jobs)]
+            at += len(ref_jobs)
+            try:
+                for res in got:
+                    if isinstance(res, Exception):
+                        raise res
+                self.refs[key] = slowest([ref.measure(self.head, j, res) for j, res in zip(ref_jobs, got)])
+            except SpiceError as e:
+                failed[key] = e
 
-    def take_references(self, pending: dict, results: list) -> None:
-        """Store the slowest state of each reference run; a failed one stays out of refs, so
-        reference() runs it again and raises its error for the tests that need it."""
-        at = 0
-        for key, (edge, jobs) in pending.items():
-            got = results[at:at + len(jobs)]
-            at += len(jobs)
-            if not any(isinstance(r, Exception) for r in got):
-                self.refs[key] = slowest([edge.measure(self.head, j, r) for j, r in zip(jobs, got)])
+        def delay(ref, slew: float, table: str) -> float:
+            key = reference_key(ref, slew, load)
+            if key in failed:
+                raise failed[key]
+            return self.refs[key][table]
+        return results[:len(jobs)], delay
 
     def test_rows(self, items, offsets_per_item, load, fine=False):
         """Pass flags of each item's offsets; items are (arc, kind, (slew_d, slew_clk)). The tests of
@@ -613,18 +616,16 @@ class Searcher:
                                    FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
                 metas.append((((sd, sc), [tests[n] for n in deck]), [owner[n] for n in deck], infos))
-        needs = [(arc, self.reference_slew(arc, point)) for arc, _, point in items if arc.rule.reference]
-        pending = self.reference_jobs(needs, load)
-        ref_jobs = [j for _, js in pending.values() for j in js]
-        results = self.runner.try_run(jobs + ref_jobs, progress=f"{self.head.corner} constraints{self.tag}"
-                                      f"{' measured again' if fine else ''}: {len(jobs)} runs")
-        self.take_references(pending, results[len(jobs):])
-        results = results[:len(jobs)]
+        needs = [(arc.reference_arc(), self.reference_slew(arc, point)) for arc, _, point in items
+                 if arc.rule.reference]
+        results, delay = self.run_with_references(jobs, needs, load, f"{self.head.corner} constraints{self.tag}"
+                                                  f"{' measured again' if fine else ''}: {len(jobs)} runs")
 
         def references(ctx, infos):
             point, tests = ctx
             return [None if not arc.rule.reference
-                    else self.reference(arc, self.reference_slew(arc, point), load, info["after"])
+                    else delay(arc.reference_arc(), self.reference_slew(arc, point),
+                               "cell_rise" if info["after"] else "cell_fall")
                     for (arc, _, _), info in zip(tests, infos)]
         return self.flag_rows(len(items), jobs, results, metas, references)
 

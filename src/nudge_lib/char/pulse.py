@@ -19,7 +19,7 @@ from nudge_lib.char.constraints import (COMMITTED_HALF_WIDTH, DECK_END_PS, PROBE
                                         SearchError)
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
-from nudge_lib.spice.run import Job, SpiceError, render
+from nudge_lib.spice.run import Job, render
 
 TIMING_TYPE = "min_pulse_width"
 KINDS = ("rise_constraint", "fall_constraint")
@@ -278,11 +278,6 @@ class PulseSearcher(constraints.Searcher):
     decks (as few as DECK_END_PS allows), and the long-margin reference runs go in the same batch.
     Items are (state, kind, slew)."""
 
-    def reference_key(self, state: PulseState, slew: float, load: float) -> tuple:
-        ref = state.reference_arc()
-        return (ref.key, slew, load, tuple(sorted(ref.fall_states[0].items())),
-                tuple(sorted(ref.rise_states[0].items())))
-
     def packed(self, tests, slew, load) -> list[list[int]]:
         """The tests in runs of decks that end by DECK_END_PS, in order."""
         bench = tests[0][0].bench
@@ -310,38 +305,16 @@ class PulseSearcher(constraints.Searcher):
                                          constraints.FINE_TMAX_PS if fine else TMAX_PS)
                 jobs.append(job)
                 metas.append((state, slew, [owner[n] for n in chunk], infos))
-        references, measured_by = {}, {}
-        for state, slew, _, _ in metas:
-            ref = state.reference_arc()
-            if ref is None:
-                continue
-            key = self.reference_key(state, slew, load)
-            if key not in self.refs and key not in references:
-                references[key] = ref.job(self.head, slew, load, 0, self.netlist_name, self.netlist_text,
-                                          self.model_file, self.tag + " long-margin reference")
-                measured_by[key] = ref
-        results = self.runner.try_run(jobs + list(references.values()),
-                                      progress=f"{self.head.corner} {TIMING_TYPE}{self.tag}"
-                                      f"{' measured again' if fine else ''}: {len(jobs)} runs")
-        failed_refs = {}
-        for (key, job), res in zip(references.items(), results[len(jobs):]):
-            try:
-                if isinstance(res, Exception):
-                    raise res
-                self.refs[key] = measured_by[key].measure(self.head, job, res)
-            except SpiceError as e:
-                failed_refs[key] = e
+        needs = [(state.reference_arc(), slew) for state, slew, _, _ in metas if state.reference_arc() is not None]
+        results, delay = self.run_with_references(jobs, needs, load, f"{self.head.corner} {TIMING_TYPE}{self.tag}"
+                                                  f"{' measured again' if fine else ''}: {len(jobs)} runs")
 
         def refs(ctx, infos):
             state, slew = ctx
-            if state.reference_arc() is None:
-                return [None] * len(infos)
-            key = self.reference_key(state, slew, load)
-            if key in failed_refs:
-                raise failed_refs[key]
-            return [self.refs[key][state.reference_table()]] * len(infos)
+            ref = state.reference_arc()
+            return [None if ref is None else delay(ref, slew, state.reference_table())] * len(infos)
 
-        return self.flag_rows(len(items), jobs, results[:len(jobs)],
+        return self.flag_rows(len(items), jobs, results,
                               [((state, slew), owner, infos) for state, slew, owner, infos in metas], refs)
 
 

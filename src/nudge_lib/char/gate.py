@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from nudge_lib.char import constraints, libwrite, pulse
-from nudge_lib.char.arcs import DATA_SLEW, SETTLE_PS_PER_FF, TABLES, ArcError, _edge, half_period, pwl
+from nudge_lib.char.arcs import DATA_SLEW, TABLES, ArcError, _edge, half_period, pwl
 from nudge_lib.char.comb import TABLES_OF
 from nudge_lib.char.constraints import (RAIL, ConstraintArc, Rule, SearchError, TMAX_PS, _pushed_out, _sense,
                                         _t50, _took)
@@ -691,71 +691,29 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
     follows one more low phase with the data inputs at the state; a low pulse follows in the high
     phase, after the data inputs moved to the state. A last cycle in the preset ends the deck, so
     the rise of GCLK that closes a disabled test's window exists for the last test too."""
-    if len({id(s) for s, _, _ in tests}) != 1:
-        raise SearchError(f"tests of one deck need one state: {sorted({s.key for s, _, _ in tests})}")
-    state = tests[0][0]
+    state = pulse.deck_state(tests)
     arc = state.arc
-    vdd = head.vdd
-    gap = pulse.GAP_PS + SETTLE_PS_PER_FF * load_ff
-    th = head.thresholds
-
-    def clock_edge(t0: float, to: int):
-        return _edge(head, arc.waveforms[to], slew, t0, vdd * (1 - to), vdd * to)
-
-    def t_threshold(to: int) -> float:
-        times, levels = head.driver_times(arc.waveforms[to], slew)
-        return float(np.interp(pulse._threshold_level(head, bool(to)), levels, times))
-
-    clock = [(0.0, 0.0)]
-    data = {p: [(0.0, vdd * state.preset[p])] for p in sorted(state.side)}
-    level = dict(state.preset)
-    t = 0.0
-    ready = gap
-
-    def move_data(values: dict[str, int]) -> None:
-        nonlocal ready
-        for p in data:
-            if values[p] != level[p]:
-                points = _edge(head, arc.data_waveforms[p], DATA_SLEW, t + gap / 2, vdd * level[p],
-                               vdd * values[p])
-                data[p] += points
-                level[p] = values[p]
-                ready = max(ready, points[-1][0] + gap / 2)
-
-    def move_clock(to: int) -> None:
-        nonlocal t, ready
-        clock.extend(clock_edge(ready, to))
-        t = clock[-1][0]
-        ready = t + gap
+    vdd, th = head.vdd, head.thresholds
+    train = pulse.ClockTrain(head, state, slew, load_ff, 0)
 
     # warm-up
-    move_clock(1)
-    move_clock(0)
+    train.move_clock(1)
+    train.move_clock(0)
 
     meas_t = template("gate_pulse.meas")
     measures, infos = [], []
     for i, (st, kind, width) in enumerate(tests):
         rule = pulse_rule(st, kind)
         high = kind == "rise_constraint"
-        move_data(st.preset)
-        move_clock(1)
+        train.move_data(st.preset)
+        train.move_clock(1)
         if high:
-            move_clock(0)
-        move_data(st.side)
-        t_pulse = ready
-        inner = int(high)
-        first = clock_edge(t_pulse, inner)
-        t_second = t_pulse + t_threshold(inner) + width - t_threshold(1 - inner)
-        if t_second <= clock[-1][0]:
-            raise SearchError(f"{st.key} {kind}: a width of {width:g} ps puts the pulse's second edge "
-                              f"before the clock's last edge")
-        clock.extend(pulse._pulse(first, clock_edge(t_second, 1 - inner), high))
-        t = clock[-1][0]
-        ready = t + gap
-        t_end = t + gap / 2 - 1
-        t_next = ready
+            train.move_clock(0)
+        train.move_data(st.side)
+        t_pulse, t_end = train.pulse(st, kind, width)
+        t_next = train.ready
         if not high:
-            move_clock(0)
+            train.move_clock(0)
         measures.append(meas_t.substitute(
             i=i, what=f"{kind} ({rule.name})", width=f"{width:.6g}", t_pulse=f"{t_pulse:.4f}",
             t_end=f"{t_end:.4f}", out=arc.out, clock=arc.pin,
@@ -764,18 +722,15 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
         infos.append({"i": i, "rule": rule, "t_next": t_next * 1e-12})
 
     # closing cycle
-    move_data(state.preset)
-    move_clock(1)
-    move_clock(0)
+    train.move_data(state.preset)
+    train.move_clock(1)
+    train.move_clock(0)
 
-    sources = [f"V{arc.pin} {arc.pin} 0 PWL({pwl(clock)})"]
-    for p, points in data.items():
-        sources.append(f"V{p} {p} 0 PWL({pwl(points)})" if len(points) > 1 else f"V{p} {p} 0 {points[0][1]:g}")
     deck = render("gate_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
                   state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
-                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources=train.sources(),
                   ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
-                  tstop=f"{ready:.4f}", measures="\n".join(measures))
+                  tstop=f"{train.ready:.4f}", measures="\n".join(measures))
     n = len(tests)
     required = [f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required]
     optional = [f"{stem}_{i}" for i in range(n) for stem in PULSE_MEASURES if f"{stem}_{i}" not in required]

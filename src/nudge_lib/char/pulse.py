@@ -182,74 +182,97 @@ def _pulse(first: list[tuple[float, float]], second: list[tuple[float, float]], 
     return out
 
 
+def deck_state(tests: list[tuple[PulseState, str, float]]) -> PulseState:
+    """The one data state of a deck's tests."""
+    if len({id(s) for s, _, _ in tests}) != 1:
+        raise SearchError(f"tests of one deck need one data state: {sorted({s.key for s, _, _ in tests})}")
+    return tests[0][0]
+
+
+class ClockTrain:
+    """The clock and data sources of a deck of pulse tests in one data state, built edge by edge.
+    Every clock edge starts a gap after the last one ends, and data moves in the middle of the
+    gap after a clock edge, so the next edge waits for it."""
+
+    def __init__(self, head: Header, state: PulseState, slew: float, load_ff: float, idle: int):
+        self.state, self.arc = state, state.arc
+        self.head, self.slew, self.vdd = head, slew, head.vdd
+        self.gap = GAP_PS + SETTLE_PS_PER_FF * load_ff
+        self.clock = [(0.0, self.vdd * idle)]
+        self.data = {p: [(0.0, self.vdd * self.state.preset[p])] for p in sorted(self.state.side)}
+        self.level = dict(self.state.preset)
+        self.t = 0.0                # end of the last clock edge
+        self.ready = self.gap       # the earliest start of the next one
+
+    def clock_edge(self, t0: float, to: int):
+        return _edge(self.head, self.arc.waveforms[to], self.slew, t0, self.vdd * (1 - to), self.vdd * to)
+
+    def t_threshold(self, to: int) -> float:
+        times, levels = self.head.driver_times(self.arc.waveforms[to], self.slew)
+        return float(np.interp(_threshold_level(self.head, bool(to)), levels, times))
+
+    def move_data(self, values: dict[str, int]) -> None:
+        for p in self.data:
+            if values[p] != self.level[p]:
+                points = _edge(self.head, self.arc.data_waveforms[p], DATA_SLEW, self.t + self.gap / 2,
+                               self.vdd * self.level[p], self.vdd * values[p])
+                self.data[p] += points
+                self.level[p] = values[p]
+                self.ready = max(self.ready, points[-1][0] + self.gap / 2)
+
+    def move_clock(self, to: int) -> None:
+        self.clock.extend(self.clock_edge(self.ready, to))
+        self.t = self.clock[-1][0]
+        self.ready = self.t + self.gap
+
+    def pulse(self, state: PulseState, kind: str, width: float) -> tuple[float, float]:
+        """Place a pulse of the kind and width (between its threshold crossings) at the next
+        start; returns its start and the time its result is read, ps."""
+        high = kind == "rise_constraint"
+        inner = int(high)
+        t_pulse = self.ready
+        first = self.clock_edge(t_pulse, inner)
+        t_second = t_pulse + self.t_threshold(inner) + width - self.t_threshold(1 - inner)
+        if t_second <= self.clock[-1][0]:
+            raise SearchError(f"{state.key} {kind}: a width of {width:g} ps puts the pulse's second edge "
+                              f"before the clock's last edge")
+        self.clock.extend(_pulse(first, self.clock_edge(t_second, 1 - inner), high))
+        self.t = self.clock[-1][0]
+        self.ready = self.t + self.gap
+        return t_pulse, self.t + self.gap / 2 - 1
+
+    def sources(self) -> str:
+        lines = [f"V{self.arc.pin} {self.arc.pin} 0 PWL({pwl(self.clock)})"]
+        for p, points in self.data.items():
+            lines.append(f"V{p} {p} 0 PWL({pwl(points)})" if len(points) > 1 else f"V{p} {p} 0 {points[0][1]:g}")
+        return "\n".join(lines)
+
+
 def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: float, load_ff: float,
               netlist_name: str, netlist_text: str, model_file: str, tag: str = "",
               tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck of pulse tests (state, kind, width) in one data state at one clock slew; returns the
     job and, per test, what judging it needs (constraints.judge). tmax: the largest time step, ps."""
-    if len({id(s) for s, _, _ in tests}) != 1:
-        raise SearchError(f"tests of one deck need one data state: {sorted({s.key for s, _, _ in tests})}")
-    state = tests[0][0]
+    state = deck_state(tests)
     arc = state.arc
-    vdd = head.vdd
     rising = arc.edge_arc.timing_type == "rising_edge"
     idle = 0 if rising else 1
-    gap = GAP_PS + SETTLE_PS_PER_FF * load_ff
-    th = head.thresholds
-
-    def clock_edge(t0: float, to: int):
-        return _edge(head, arc.waveforms[to], slew, t0, vdd * (1 - to), vdd * to)
-
-    def t_threshold(to: int) -> float:
-        times, levels = head.driver_times(arc.waveforms[to], slew)
-        return float(np.interp(_threshold_level(head, bool(to)), levels, times))
-
-    clock = [(0.0, vdd * idle)]
-    data = {p: [(0.0, vdd * state.preset[p])] for p in sorted(state.side)}
-    level = dict(state.preset)
-    t = 0.0             # end of the last clock edge
-    ready = gap         # the earliest start of the next one
-
-    # data moves in the middle of the gap after a clock edge, and the next edge waits for it
-    def move_data(values: dict[str, int]) -> None:
-        nonlocal ready
-        for p in data:
-            if values[p] != level[p]:
-                points = _edge(head, arc.data_waveforms[p], DATA_SLEW, t + gap / 2, vdd * level[p],
-                               vdd * values[p])
-                data[p] += points
-                level[p] = values[p]
-                ready = max(ready, points[-1][0] + gap / 2)
-
-    def move_clock(to: int) -> None:
-        nonlocal t, ready
-        clock.extend(clock_edge(ready, to))
-        t = clock[-1][0]
-        ready = t + gap
+    train = ClockTrain(head, state, slew, load_ff, idle)
+    vdd, th = head.vdd, head.thresholds
 
     measures, infos = [], []
     for i, (st, kind, width) in enumerate(tests):
-        high = kind == "rise_constraint"
-        inner = 1 if high else 0
+        inner = 1 if kind == "rise_constraint" else 0
         # a pulse at the active level starts with the capture edge, one at the idle level ends with it
         follows = inner != idle
-        move_data(st.preset)
-        move_clock(1 - idle)
+        train.move_data(st.preset)
+        train.move_clock(1 - idle)
         if follows:
-            move_clock(idle)
-        move_data(st.side)
-        t_pulse = ready
-        first = clock_edge(t_pulse, inner)
-        t_second = t_pulse + t_threshold(inner) + width - t_threshold(1 - inner)
-        if t_second <= clock[-1][0]:
-            raise SearchError(f"{st.key} {kind}: a width of {width:g} ps puts the pulse's second edge "
-                              f"before the clock's last edge")
-        clock.extend(_pulse(first, clock_edge(t_second, 1 - inner), high))
-        t = clock[-1][0]
-        ready = t + gap
-        t_end = t + gap / 2 - 1
+            train.move_clock(idle)
+        train.move_data(st.side)
+        t_pulse, t_end = train.pulse(st, kind, width)
         if not follows:
-            move_clock(idle)
+            train.move_clock(idle)
         vin = vdd * th["input_threshold_pct_rise" if rising else "input_threshold_pct_fall"] / 100
         vout = vdd * th["output_threshold_pct_rise" if st.after else "output_threshold_pct_fall"] / 100
         measures.append(MEASURES.substitute(
@@ -257,14 +280,11 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
             out=arc.out, clock=arc.pin, vin=f"{vin:.6g}", vout=f"{vout:.6g}",
             clk_edge="RISE" if rising else "FALL", out_edge="RISE" if st.after else "FALL"))
         infos.append({"i": i, "before": 1 - st.after, "after": st.after})
-    sources = [f"V{arc.pin} {arc.pin} 0 PWL({pwl(clock)})"]
-    for p, points in data.items():
-        sources.append(f"V{p} {p} 0 PWL({pwl(points)})" if len(points) > 1 else f"V{p} {p} 0 {points[0][1]:g}")
     deck = render("flop_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
                   state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
-                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+                  netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources=train.sources(),
                   ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
-                  tstop=f"{ready:.4f}", measures="\n".join(measures))
+                  tstop=f"{train.ready:.4f}", measures="\n".join(measures))
     n = len(tests)
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc.cell}/{arc.pin} {TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], {n} tests{step}",

@@ -1,4 +1,5 @@
 """Setup and hold search: the pass rule, its limits, and a second simulation of written values."""
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -278,6 +279,18 @@ def _constraint_arc(timing_type, when=None, side=None, variants=()):
     """A constraint arc with no clock-edge arc behind it (searches here never run ngspice)."""
     return cs.ConstraintArc(CELL, "D", "CLK", timing_type, "QN", {0: 1, 1: 0}, None, [], None, None,
                             when, dict(side or {}), list(variants))
+
+
+def test_one_deck_takes_tests_of_one_clock_edge_and_one_state_only():
+    setup, hold = _constraint_arc("setup_rising"), _constraint_arc("hold_rising")
+    assert cs.deck_arc([(setup, "rise_constraint", 1.0), (hold, "fall_constraint", 2.0)]) is setup
+    assert cs.deck_arc([(hold, "fall_constraint", 2.0), (setup, "rise_constraint", 1.0)]) is hold
+    for other in (_constraint_arc("hold_falling"), _constraint_arc("setup_rising", side={"SE": 0}),
+                  dataclasses.replace(setup, pin="SI")):
+        for tests in ([(setup, "rise_constraint", 1.0), (other, "rise_constraint", 1.0)],
+                      [(other, "rise_constraint", 1.0), (setup, "rise_constraint", 1.0)]):
+            with pytest.raises(cs.SearchError, match="one cell, data pin, clock, output, clock edge"):
+                cs.deck_arc(tests)
 
 
 def test_seeded_tables_keep_the_committed_grid_and_values():

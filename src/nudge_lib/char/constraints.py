@@ -298,18 +298,24 @@ def constraint_deck(head: Header, arc0: ConstraintArc, clk: list, data: list, sl
                   tmax=f"{tmax:g}", tstop=f"{tstop:.4f}", measures="\n".join(measures))
 
 
+def deck_arc(tests: list[tuple[ConstraintArc, str, float]]) -> ConstraintArc:
+    """The first arc of a deck's tests, which must share one cell, data pin, clock, output, clock
+    edge and state of the other inputs."""
+    shared = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type.rsplit("_", 1)[-1],
+               tuple(sorted(a.side.items()))) for a, _, _ in tests}
+    if len(shared) != 1:
+        raise SearchError(f"tests of one deck need one cell, data pin, clock, output, clock edge and "
+                          f"state of the other inputs: {shared}")
+    return tests[0][0]
+
+
 def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d: float,
                    slew_clk: float, load_ff: float, netlist_name: str, netlist_text: str,
                    model_file: str, tag: str = "", tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck that runs every test (arc, kind, offset) at one pair of slews, two clock cycles
     each; returns the job and, per test, what judging it needs. The tests share one clock and one
     data pin: setup and hold, rise_ and fall_constraint may be mixed. tmax: the largest time step, ps."""
-    arcs = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:], tuple(sorted(a.side.items())))
-            for a, _, _ in tests}
-    if len(arcs) != 1:
-        raise SearchError(f"tests of one deck need one cell, data pin, clock, output, clock edge and "
-                          f"state of the other inputs: {arcs}")
-    arc0 = tests[0][0]
+    arc0 = deck_arc(tests)
     vdd = head.vdd
     rising_clk = arc0.timing_type.endswith("rising")
     c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
@@ -378,9 +384,7 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     edge, opens again for the next phase and closes. Setup moves the data to its new value before
     the closing edge, hold after it; the data returns to the next test's old value in the last
     closed phase."""
-    if len({(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-7:]) for a, _, _ in tests}) != 1:
-        raise SearchError("tests of one latch deck need one cell, data pin, clock, output and closing edge")
-    arc0 = tests[0][0]
+    arc0 = deck_arc(tests)
     vdd = head.vdd
     closing_rises = arc0.timing_type.endswith("rising")
     shut, open_ = (0.0, vdd) if not closing_rises else (vdd, 0.0)      # clock levels: closed, transparent

@@ -367,12 +367,7 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     A warm-up cycle with the gate enabled comes first. Each test then takes two clock cycles: the
     pin holds its old value through the low phase before the test edge and moves to its new value
     at the offset, and the next cycle checks that the gate took the new value."""
-    keys = {(a.cell, a.pin, a.related_pin, a.out, a.timing_type[-6:], tuple(sorted(a.side.items())))
-            for a, _, _ in tests}
-    if len(keys) != 1:
-        raise SearchError(f"tests of one gate deck need one cell, pin, clock, output, clock edge and state "
-                          f"of the other inputs: {keys}")
-    arc0 = tests[0][0]
+    arc0 = constraints.deck_arc(tests)
     if not arc0.timing_type.endswith("_rising"):
         raise SearchError(f"{arc0.key}: a clock gate transparent while the clock is low closes on its rising edge")
     vdd = head.vdd

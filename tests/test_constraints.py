@@ -1,4 +1,5 @@
 """Setup and hold search: the pass rule, its limits, and a second simulation of written values."""
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -143,6 +144,47 @@ def test_one_deck_holds_mixed_tests_with_their_own_senses():
     assert "FALL=1 TD" in job.deck.split("test 0:")[1].split("test 1:")[0]
 
 
+class _Canned:
+    """Gives canned results of decks and reference runs, batch by batch; the reference run at a
+    clock slew of 80 ps leaves the output off its rail."""
+
+    def __init__(self, vdd):
+        self.vdd, self.batches = vdd, []
+
+    def try_run(self, jobs, progress=None):
+        self.batches.append([j.name for j in jobs])
+        out = []
+        for job in jobs:
+            if "long-margin reference" in job.name:
+                fell = 0.5 * self.vdd if "slew=80ps" in job.name else 0.0
+                m = {"v_before_fall": self.vdd, "v_after_fall": fell, "v_before_rise": 0.0,
+                     "v_after_rise": self.vdd, "cell_fall": 30e-12, "cell_rise": 25e-12,
+                     "fall_transition": 10e-12, "rise_transition": 10e-12}
+            else:
+                m = {name: self.vdd if name.startswith("vb") else 0.0 for name in job.measures}
+                m |= {name: 31e-12 for name in job.optional}
+            out.append({"name": job.name, "measures": m})
+        return out
+
+
+def test_a_failed_reference_fails_only_its_own_tests_and_runs_again_in_the_next_batch():
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", CELL)
+    ports = kit.cell_ports(CELL)
+    c_arcs = cs.plan_constraint_arcs(CELL, iface, ports, arcs.plan_edge_arcs(CELL, iface, ports))
+    setup = next(a for a in c_arcs if a.is_setup)
+    runner = _Canned(head.vdd)
+    searcher = cs.Searcher(head, runner, "cell.sp", "", "m")
+    items = [(setup, "rise_constraint", (20.0, 20.0)), (setup, "rise_constraint", (20.0, 80.0))]
+    rows = searcher.test_rows(items, [[5.0]] * 2, 0.72)
+    assert rows[0] == [True]                        # CLK->QN 31 ps against a 30 ps reference
+    assert isinstance(rows[1], SpiceError) and "v_after_fall" in str(rows[1])
+    (batch,) = runner.batches
+    assert [n.split(" slew=")[1].split()[0] for n in batch if "long-margin" in n] == ["20ps", "80ps"]
+    searcher.test_rows(items, [[5.0]] * 2, 0.72)
+    assert [n.split(" slew=")[1].split()[0] for n in runner.batches[1] if "long-margin" in n] == ["80ps"]
+
+
 @pytest.fixture(scope="module")
 def written():
     """The committed CI library's setup and hold tables of DFFHQNx1 (the written values)."""
@@ -229,6 +271,18 @@ def _constraint_arc(timing_type, when=None, side=None, variants=()):
     """A constraint arc with no clock-edge arc behind it (searches here never run ngspice)."""
     return cs.ConstraintArc(CELL, "D", "CLK", timing_type, "QN", {0: 1, 1: 0}, None, [], None, None,
                             when, dict(side or {}), list(variants))
+
+
+def test_one_deck_takes_tests_of_one_clock_edge_and_one_state_only():
+    setup, hold = _constraint_arc("setup_rising"), _constraint_arc("hold_rising")
+    assert cs.deck_arc([(setup, "rise_constraint", 1.0), (hold, "fall_constraint", 2.0)]) is setup
+    assert cs.deck_arc([(hold, "fall_constraint", 2.0), (setup, "rise_constraint", 1.0)]) is hold
+    for other in (_constraint_arc("hold_falling"), _constraint_arc("setup_rising", side={"SE": 0}),
+                  dataclasses.replace(setup, pin="SI")):
+        for tests in ([(setup, "rise_constraint", 1.0), (other, "rise_constraint", 1.0)],
+                      [(other, "rise_constraint", 1.0), (setup, "rise_constraint", 1.0)]):
+            with pytest.raises(cs.SearchError, match="one cell, data pin, clock, output, clock edge"):
+                cs.deck_arc(tests)
 
 
 def test_a_seed_places_first_brackets_and_never_the_grid():

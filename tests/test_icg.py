@@ -483,9 +483,14 @@ def test_enable_setup_and_hold_search_at_one_point(planned, iface, tmp_path):
     load = plan.bench_load(head, iface, c_arcs[0].edge_arc)
     point = (20.0, 20.0)
     items = [(a, k, point) for a in c_arcs if a.pin == "ENA" and a.when for k in a.tables]
-    values, steps, _, errors = searcher.solve(items, [None] * len(items), load)
+    # seeded at the values this search gave from the wide bracket (the ICGx2 row of
+    # signoff/pending), so each is confirmed by simulation in one deck beside its reference run
+    seeds = {("setup_rising", "rise_constraint"): 44.55, ("setup_rising", "fall_constraint"): 34.51,
+             ("hold_rising", "rise_constraint"): -36.60, ("hold_rising", "fall_constraint"): -25.73}
+    values, steps, _, errors = searcher.solve(items, [seeds[(a.timing_type, k)] for a, k, _ in items], load,
+                                              half_width=cs.COMMITTED_HALF_WIDTH, at_seed=True)
     assert errors == [None] * 4, errors
-    assert runner.count <= 6
+    assert runner.count <= 3
     got = {(a.timing_type, k): v for (a, k, _), v in zip(items, values)}
     # one ENA transition cannot be both captured and missed at the same offset
     for kind in ("rise_constraint", "fall_constraint"):

@@ -191,3 +191,56 @@ def test_scale_that_cannot_be_made_or_changes_nothing(inputs, arc_class, factor,
     assert cli.main(argv) == 2
     assert words in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+# --- an output that is an input --------------------------------------------------
+
+EDITS = {
+    "subset": ["subset", "{in}", "-o", "{out}", "--cells", "DFFHQNx1_ASAP7_75t_R"],
+    "merge": ["merge", "-o", "{out}", "--name", "merged", "{other}", "{in}"],
+    "scale": ["scale", "{in}", "-o", "{out}", "--class", "delay_fall", "--factor", "1.1"],
+    "rename-corner": ["rename-corner", "{in}", "-o", "{out}", "--name", "renamed"],
+}
+
+
+def edit_argv(command: str, source, out, other="") -> list[str]:
+    return [a.format(**{"in": str(source), "out": str(out), "other": str(other)})
+            for a in EDITS[command]]
+
+
+def same_file_spellings(folder: Path, lib: Path):
+    """(input as given, output as given, the file both resolve to) for each way of naming the
+    input file as the output; lib is a file in folder, which is the working folder."""
+    (folder / "sub").mkdir()
+    (folder / "link.lib").symlink_to(lib.name)
+    (folder / "hard.lib").hardlink_to(lib)
+    return {
+        "same path": (lib, lib),
+        "relative": (lib, Path("sub") / ".." / lib.name),
+        "input through a link": (folder / "link.lib", lib),
+        "output a link to the input": (lib, folder / "link.lib"),
+        "hard link": (lib, folder / "hard.lib"),
+    }
+
+
+SPELLINGS = ["same path", "relative", "input through a link", "output a link to the input",
+             "hard link"]
+
+
+@pytest.mark.parametrize("spelling", SPELLINGS)
+@pytest.mark.parametrize("command", list(EDITS))
+def test_output_that_is_an_input_is_refused(inputs, command, spelling, tmp_path, monkeypatch,
+                                            capsys):
+    small, other = inputs
+    lib = tmp_path / "A.lib"
+    lib.write_bytes(small.read_bytes())
+    monkeypatch.chdir(tmp_path)
+    source, out = same_file_spellings(tmp_path, lib)[spelling]
+    before = {p.name: (p.is_symlink(), p.read_bytes()) for p in tmp_path.iterdir() if p.is_file()}
+
+    assert cli.main(edit_argv(command, source, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"output {out} " in err and f"input {source} " in err and str(lib) in err, err
+    after = {p.name: (p.is_symlink(), p.read_bytes()) for p in tmp_path.iterdir() if p.is_file()}
+    assert after == before
+    assert lib.read_bytes() == small.read_bytes()

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -202,6 +203,21 @@ def cmd_lib(args) -> int:
     return build_cells(args, LIBRARY_CELLS, args.corner, "all", "nudge lib", f"ageing-library-{args.corner}.md")
 
 
+def refuse_output_over_input(command: str, output, inputs) -> None:
+    """OpError when the output names one of the inputs: the same path, another spelling of it,
+    a symbolic link either way, or a hard link."""
+    for source in inputs:
+        same = os.path.realpath(output) == os.path.realpath(source)
+        if not same:
+            try:
+                same = os.path.samefile(output, source)
+            except OSError:
+                same = False
+        if same:
+            raise ops.OpError(f"{command}: the output {output} is the input {source} "
+                              f"(both are {os.path.realpath(source)}); nothing written")
+
+
 def _written(lib, path: str, what: str) -> int:
     write(lib, path)
     print(f"nudge {what}: wrote {path} ({len(lib.cells())} cells)")
@@ -209,6 +225,7 @@ def _written(lib, path: str, what: str) -> int:
 
 
 def cmd_subset(args) -> int:
+    refuse_output_over_input("subset", args.output, [args.input])
     cells = [c.strip() for c in args.cells.split(",") if c.strip()]
     if not cells:
         raise ops.OpError("subset: --cells names no cell")
@@ -216,6 +233,7 @@ def cmd_subset(args) -> int:
 
 
 def cmd_scale(args) -> int:
+    refuse_output_over_input("scale", args.output, [args.input])
     if args.arc_class not in ops.ARC_CLASSES:
         raise ops.OpError(f"scale: unknown arc class {args.arc_class!r}; the classes are "
                           f"{', '.join(ops.ARC_CLASSES)}")
@@ -223,6 +241,7 @@ def cmd_scale(args) -> int:
 
 
 def cmd_rename_corner(args) -> int:
+    refuse_output_over_input("rename-corner", args.output, [args.input])
     return _written(ops.rename_corner(read(args.input), args.name), args.output, "rename-corner")
 
 
@@ -234,6 +253,7 @@ def cmd_merge(args) -> int:
         if missing:
             raise ops.OpError(f"merge of files needs {', '.join(missing)} "
                               f"(nudge merge -o OUT --name NAME IN [IN ...])")
+        refuse_output_over_input("merge", args.output, args.inputs)
         libs = [read(path) for path in args.inputs]
         merged = ops.merge(libs, args.name, date=args.date, comment=args.comment)
         return _written(merged, args.output, "merge")

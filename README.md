@@ -74,9 +74,9 @@ naming the tool and its log.
     nudge merge                                           merge the CI sample's per-cell Liberty
     nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
     nudge subset IN -o OUT --cells A,B                    the edit operations (architecture section 5);
-    nudge merge -o OUT --name NAME IN [IN ...]            each writes nothing on an error
-    nudge scale IN -o OUT --class delay_fall --factor 1.1
-    nudge rename-corner IN -o OUT --name NAME
+    nudge merge -o OUT --name NAME IN [IN ...]            each writes nothing on an error, and an
+    nudge rename-corner IN -o OUT --name NAME             OUT that is one of its inputs (by any path
+    nudge scale IN -o OUT --class delay_fall --factor 1.1 or link) is an error
     make roundtrip-all                                    round trip of every kit NLDM file, with
                                                           OpenSTA's second opinion: reports/roundtrip.md
 

@@ -2,9 +2,12 @@
 
 import gzip
 import os
+import re
 from pathlib import Path
 
 import pytest
+from hypothesis import given, settings
+from hypothesis import strategies as st
 
 from nudge_lib.liberty import write as write_mod
 from nudge_lib.liberty.compare import bool_equal, compare
@@ -111,6 +114,9 @@ def test_semicolon_may_be_left_out_at_a_line_end():
     ("unterminated_string.lib", 7, 14, "unterminated string"),
     ("missing_semicolon.lib", 5, 19, "missing ';'"),
     ("empty.lib", 1, 1, "empty file"),
+    ("values_not_a_number.lib", 22, 14, "values entry '1x4' is not a number"),
+    ("values_garbage.lib", 19, 20, "values entry 'garbage' is not a number"),
+    ("template_index_not_a_number.lib", 8, 15, "index_2 entry '0.x72' is not a number"),
 ])
 def test_garbled_input_raises_with_line_and_column(name, line, column, words):
     path = str(CASES / name)
@@ -235,3 +241,106 @@ def test_continuation_inside_a_quoted_string_is_read_once():
     assert compare(continued, plain) == []
     assert compare(scale(continued, "delay_fall", 2.0), scale(plain, "delay_fall", 2.0)) == []
     assert compare(parse_text(dumps(continued)), plain) == []
+
+
+NUMBERS = r"""library (numbers) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 (%(template)s);
+    index_2 ("1, 2");
+  }
+  cell (INVx1) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_fall (delay_2x2) {
+          index_2 (%(index)s);
+          values ( \
+            "1, 2", \
+            %(values)s \
+          );
+        }
+      }
+    }
+  }
+}
+"""
+PLAIN = {"template": '"5, 10"', "index": '"1, 2"', "values": '"3, 4"'}
+
+
+@pytest.mark.parametrize("entry", ["garbage", "0.x72", "1x4", "nan", "inf", "-inf", "1_0",
+                                   "0x1p3", "+5", "1.2.3", "1e", "e5", ".", "-", "--1", "1d3",
+                                   "1e+", "5,6x"])
+@pytest.mark.parametrize("where", ["template", "index", "values"])
+def test_table_entry_that_is_not_a_number_is_a_syntax_error(where, entry):
+    bad = entry.split(",")[-1]
+    text = NUMBERS % {**PLAIN, where: f'"7, {entry}"'}
+    at = text.index(f'"7, {entry}"') + len(f'"7, {entry}"') - len(bad) - 1
+    line, column = text.count("\n", 0, at) + 1, at - text.rfind("\n", 0, at)
+    name = {"template": "index_1", "index": "index_2", "values": "values"}[where]
+    with pytest.raises(LibertySyntaxError) as err:
+        parse_text(text, "numbers.lib")
+    e = err.value
+    assert (e.line, e.column) == (line, column), str(e)
+    assert f"{name} entry {bad!r} is not a number" in str(e)
+
+
+def test_bad_entry_on_a_continued_line_is_placed_on_that_line():
+    rows = '"1, 2, \\\n    3, 4x", "5, 6"'
+    text = NUMBERS % {**PLAIN, "values": rows}
+    at = text.index("4x")
+    with pytest.raises(LibertySyntaxError) as err:
+        parse_text(text, "numbers.lib")
+    assert (err.value.line, err.value.column) == (text.count("\n", 0, at) + 1, 8)
+
+
+def test_unquoted_entry_that_is_not_a_number_is_a_syntax_error():
+    text = NUMBERS % {**PLAIN, "values": "3, 4, garbage"}
+    at = text.index("garbage")
+    with pytest.raises(LibertySyntaxError, match="values entry 'garbage' is not a number") as err:
+        parse_text(text, "numbers.lib")
+    assert err.value.line == text.count("\n", 0, at) + 1
+
+
+def test_index_3_is_checked_too():
+    text = NUMBERS.replace('index_2 (%(index)s);', 'index_2 (%(index)s);\n          index_3 ("1, 2q");')
+    with pytest.raises(LibertySyntaxError, match="index_3 entry '2q' is not a number"):
+        parse_text(text % PLAIN, "numbers.lib")
+
+
+@pytest.mark.parametrize("entries, numbers", [
+    ('"1e-3, -0.5"', [1e-3, -0.5]),
+    ('".5, 5."', [0.5, 5.0]),
+    ('"-.5, -5."', [-0.5, -5.0]),
+    ('"1E3, 1e+1"', [1000.0, 10.0]),
+    ('"-0, 7"', [0.0, 7.0]),
+    ('"8.54711e-05, -7.27931e-05"', [8.54711e-05, -7.27931e-05]),
+    ('"1,,2"', [1.0, 2.0]),
+    ('"1 2"', [1.0, 2.0]),
+    ('"1, 2, "', [1.0, 2.0]),
+    ('"1, \\\n 2"', [1.0, 2.0]),
+    ("3, 4", [3.0, 4.0]),
+])
+def test_numbers_in_liberty_forms_are_read(entries, numbers):
+    lib = parse_text(NUMBERS % {**PLAIN, "values": entries}, "numbers.lib")
+    fall = lib.cell("INVx1").group("pin", "Y").group("timing").group("cell_fall")
+    assert fall.complex("values").numbers() == [1.0, 2.0] + numbers
+
+
+REFERENCE_NUMBER = re.compile(r"-?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+@settings(max_examples=400, deadline=None)
+@given(st.lists(st.sampled_from(["1", "0", "-", "+", ".", "e", "E", "x", ",", " ", "\\\n"]),
+                max_size=10))
+def test_table_check_agrees_with_a_plain_number_pattern(parts):
+    row = "".join(parts)
+    text = NUMBERS % {**PLAIN, "values": f'"{row}"'}
+    entries = [e for e in re.split(r"(?:[\s,]|\\\n)+", row) if e]
+    bad = [e for e in entries if not REFERENCE_NUMBER.fullmatch(e)]
+    if not bad:
+        parse_text(text, "numbers.lib")
+        return
+    with pytest.raises(LibertySyntaxError, match=f"values entry {re.escape(repr(bad[0]))} is not"):
+        parse_text(text, "numbers.lib")

@@ -458,5 +458,9 @@ def test_scale_that_changes_nothing_is_refused():
 
 
 def test_scale_of_a_garbled_value_is_a_named_error():
+    # the reader refuses such a value, so it is planted after the read
+    lib = tiny()
+    lib.cell("INVx1").group("pin", "Y").group("timing").group("cell_fall") \
+        .set_complex("values", ['"0.25, 4x"'])
     with pytest.raises(OpError, match="cell_fall: '4x' is not a number"):
-        scale(tiny("0.25, 4x"), "delay_fall", 2.0)
+        scale(lib, "delay_fall", 2.0)

@@ -24,6 +24,18 @@ SMALL = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"]
 OTHER = ["DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
 GARBLED = Path(__file__).resolve().parent / "cases" / "liberty" / "unbalanced_brace.lib"
 
+EDITS = {
+    "subset": ["subset", "{in}", "-o", "{out}", "--cells", "DFFHQNx1_ASAP7_75t_R"],
+    "merge": ["merge", "-o", "{out}", "--name", "merged", "{other}", "{in}"],
+    "scale": ["scale", "{in}", "-o", "{out}", "--class", "delay_fall", "--factor", "1.1"],
+    "rename-corner": ["rename-corner", "{in}", "-o", "{out}", "--name", "renamed"],
+}
+
+
+def edit_argv(command: str, source, out, other="") -> list[str]:
+    return [a.format(**{"in": str(source), "out": str(out), "other": str(other)})
+            for a in EDITS[command]]
+
 
 @pytest.fixture(scope="module")
 def inputs(tmp_path_factory):
@@ -139,6 +151,22 @@ def test_garbled_input_is_a_named_error(argv, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
+@pytest.mark.parametrize("case, line, column, entry", [
+    ("values_garbage.lib", 19, 20, "values entry 'garbage'"),
+    ("template_index_not_a_number.lib", 8, 15, "index_2 entry '0.x72'"),
+])
+@pytest.mark.parametrize("command", list(EDITS))
+def test_table_entry_that_is_not_a_number_is_a_named_error(inputs, command, case, line, column,
+                                                            entry, tmp_path, capsys):
+    _, other = inputs
+    source = GARBLED.parent / case
+    out = tmp_path / "out.lib"
+    assert cli.main(edit_argv(command, source, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"{source}:{line}:{column}: {entry} is not a number" in err, err
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_merge_of_two_fakerams_keeps_their_bus_types(tmp_path):
     home = os.environ.get("FLOW_HOME")
     if not home:
@@ -193,24 +221,9 @@ def test_scale_that_cannot_be_made_or_changes_nothing(inputs, arc_class, factor,
     assert list(tmp_path.iterdir()) == []
 
 
-# --- an output that is an input --------------------------------------------------
-
-EDITS = {
-    "subset": ["subset", "{in}", "-o", "{out}", "--cells", "DFFHQNx1_ASAP7_75t_R"],
-    "merge": ["merge", "-o", "{out}", "--name", "merged", "{other}", "{in}"],
-    "scale": ["scale", "{in}", "-o", "{out}", "--class", "delay_fall", "--factor", "1.1"],
-    "rename-corner": ["rename-corner", "{in}", "-o", "{out}", "--name", "renamed"],
-}
-
-
-def edit_argv(command: str, source, out, other="") -> list[str]:
-    return [a.format(**{"in": str(source), "out": str(out), "other": str(other)})
-            for a in EDITS[command]]
-
-
 def same_file_spellings(folder: Path, lib: Path):
-    """(input as given, output as given, the file both resolve to) for each way of naming the
-    input file as the output; lib is a file in folder, which is the working folder."""
+    """{spelling: (input as given, output as given)}, each naming lib (a file in folder, the
+    working folder) on both sides."""
     (folder / "sub").mkdir()
     (folder / "link.lib").symlink_to(lib.name)
     (folder / "hard.lib").hardlink_to(lib)

@@ -9,7 +9,9 @@ backslash and the line end are taken out, as OpenSTA does, and the value
 holds the string without them.
 A semicolon may be left out only at a line end followed by another
 statement or a '}', as OpenSTA allows and some kit files need. A bus range
-in brackets (``pin (A[7:0])``) is one word. Any syntax error raises
+in brackets (``pin (A[7:0])``) is one word. Every entry of index_1, index_2,
+index_3 and values, in any group, must be a decimal number (``1e-3``, ``-.5``,
+``5.``); anything else is a syntax error at that entry. Any syntax error raises
 LibertySyntaxError with file, line and column (both 1-based); nothing is
 returned.
 """
@@ -56,6 +58,17 @@ _TOKEN = re.compile(r"""
 """, re.VERBOSE | re.DOTALL)
 
 _CONTINUATION = re.compile(r"\\\r?\n")
+
+# table lists hold decimal numbers only. OpenSTA warns on a leading '+' and takes nan and inf
+# without a word, so all three are refused here. The quantifiers are possessive because this
+# match runs on every row of every table and backtracking would only find the same failure.
+_TABLE_LISTS = frozenset({"index_1", "index_2", "index_3", "values"})
+_NUMBER = r"-?+(?:[0-9]++\.?+[0-9]*+|\.[0-9]++)(?:[eE][-+]?+[0-9]++)?+"
+_NUMBER_LIST = re.compile(rf'"?[\s,]*+(?:{_NUMBER}(?:[\s,]++{_NUMBER})*+[\s,]*+)?+"?')
+_GAP = r"(?:[\s,]|\\\r?\n)"
+_CONTINUED_NUMBER_LIST = re.compile(rf'"?{_GAP}*+(?:{_NUMBER}(?:{_GAP}++{_NUMBER})*+{_GAP}*+)?+"?')
+_ONE_NUMBER = re.compile(_NUMBER)
+_ENTRY = re.compile(r'(?:[^\s,"\\]|\\(?!\r?\n))+')
 
 _EOF = ("eof", "", -1)
 
@@ -172,7 +185,7 @@ class _Parser:
             self.end_statement(value)
             return Attr(name, _value(value))
         if tok[1] == "(" and tok[0] == "punct":
-            args, close = self.args(tok)
+            args, close = self.args(tok, name)
             j = self.peek()
             if self.toks[j][:2] == ("punct", "{"):
                 self.i = j + 1
@@ -184,11 +197,22 @@ class _Parser:
         raise self.error(tok[2] if tok[0] != "eof" else self.end_of(name_tok),
                          f"expected ':' or '(' after {name!r}, found {self.show(tok)}")
 
-    def args(self, open_tok) -> tuple[list[str], tuple]:
+    def not_a_number(self, name: str, tok) -> LibertySyntaxError:
+        """The error at the first entry of a table list token that is not a number."""
+        for m in _ENTRY.finditer(tok[1]):
+            if not _ONE_NUMBER.fullmatch(m.group()):
+                return self.error(tok[2] + m.start(), f"{name} entry {m.group()!r} is not a number")
+        return self.error(tok[2], f"{name} entry {tok[1][:40]!r} is not a list of numbers")
+
+    def args(self, open_tok, name: str = "") -> tuple[list[str], tuple]:
+        numbers = name in _TABLE_LISTS
         args: list[str] = []
         while True:
             tok = self.next()
             kind, text, pos = tok
+            if (numbers and kind in ("str", "word") and not _NUMBER_LIST.fullmatch(text)
+                    and not _CONTINUED_NUMBER_LIST.fullmatch(text)):
+                raise self.not_a_number(name, tok)
             if kind == "str":
                 args.append(_value(tok))
             elif kind == "word":

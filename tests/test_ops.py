@@ -433,19 +433,43 @@ def fall_values(lib) -> list[float]:
         .complex("values").numbers()
 
 
-def test_scale_refuses_a_product_past_the_float_range():
-    top = sys.float_info.max / 4
-    assert fall_values(scale(tiny(), "delay_fall", top)) == [0.25 * top, sys.float_info.max]
-    with pytest.raises(OpError, match=r"cell\(INVx1\) timing\(A\) cell_fall: 4 x .* overflows"):
-        scale(tiny(), "delay_fall", math.nextafter(top, math.inf))
-    with pytest.raises(OpError, match="overflows"):
-        scale(tiny(), "delay_fall", 1e308)
+FLOAT32_MAX = 3.4028235e38
+FLOAT32_MIN_NORMAL = 1.1754944e-38
+FALL = r"cell\(INVx1\) pin\(Y\) timing\(related_pin A\) cell_fall"
 
-    # 0.25 x 3 x 5e-324 rounds up to 5e-324, the least float above 0; 0.25 x 2 x 5e-324 to 0
-    least = 3 * 5e-324
-    assert fall_values(scale(tiny(), "delay_fall", least)) == [5e-324, 12 * 5e-324]
-    with pytest.raises(OpError, match="0.25 x .* underflows to 0"):
-        scale(tiny(), "delay_fall", math.nextafter(least, 0))
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
+def test_scale_keeps_values_inside_the_32_bit_float_range(sign):
+    values = f"{0.25 * sign}, {4 * sign}"
+    top = FLOAT32_MAX / 4
+    assert fall_values(scale(tiny(values), "delay_fall", top)) == [sign * 0.25 * top, sign * FLOAT32_MAX]
+    with pytest.raises(OpError, match=FALL + rf": {4 * sign} x .* is outside the 32-bit float range"):
+        scale(tiny(values), "delay_fall", math.nextafter(top, math.inf))
+
+    least = 4 * FLOAT32_MIN_NORMAL
+    assert fall_values(scale(tiny(values), "delay_fall", least)) == [sign * FLOAT32_MIN_NORMAL,
+                                                                    sign * 16 * FLOAT32_MIN_NORMAL]
+    with pytest.raises(OpError, match=FALL + rf": {0.25 * sign} x .* is outside the 32-bit float range"):
+        scale(tiny(values), "delay_fall", math.nextafter(least, 0))
+
+
+@pytest.mark.parametrize("factor", [1e38, 1e-300, 1e308, 5e-324], ids=str)
+def test_scale_far_outside_the_32_bit_float_range_is_refused(factor):
+    with pytest.raises(OpError, match=FALL + ": .* is outside the 32-bit float range"):
+        scale(tiny(), "delay_fall", factor)
+
+
+def test_scale_keeps_a_zero_however_small_the_factor():
+    assert fall_values(scale(tiny("0, 4"), "delay_fall", 1e-30)) == [0, 4e-30]
+    with pytest.raises(OpError, match=FALL + ": 4 x "):
+        scale(tiny("0, 4"), "delay_fall", 1e-39)
+
+
+def test_scale_error_names_pin_and_timing_group_of_a_sequential_table(seq_tt):
+    lib = subset(seq_tt, ["DFFHQNx1_ASAP7_75t_R"])
+    with pytest.raises(OpError, match=r"cell\(DFFHQNx1_ASAP7_75t_R\) pin\(D\) timing\(related_pin CLK, "
+                                      r"timing_type (setup|hold)_rising\) (rise|fall)_constraint: "):
+        scale(lib, "setup", 1e-300)
 
 
 def test_scale_that_changes_nothing_is_refused():

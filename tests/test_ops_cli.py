@@ -7,6 +7,7 @@ cell, an unknown arc class, a garbled input, a name that Liberty cannot carry an
 cannot be made or changes nothing each exit non-zero with a named error and leave no output
 file."""
 
+import math
 import os
 from pathlib import Path
 
@@ -202,8 +203,34 @@ def test_name_at_the_limit_reads_in_opensta(inputs, name, tmp_path):
     opensta_reads_cleanly(out, name, 3)
 
 
+def cell_fall_values(lib) -> list[float]:
+    return [abs(v) for g in lib.walk() if g.type == "cell_fall" for v in g.complex("values").numbers()]
+
+
+@pytest.mark.parametrize("limit", ["largest at 3.4028235e38", "least at 1.1754944e-38"])
+def test_scale_to_the_32_bit_float_limit_reads_in_opensta(inputs, limit, tmp_path):
+    small, _ = inputs
+    values = cell_fall_values(read(small))
+    if limit.startswith("largest"):
+        factor = ops.FLOAT32_MAX / max(values)
+        while max(values) * factor > ops.FLOAT32_MAX:
+            factor = math.nextafter(factor, 0)
+    else:
+        factor = ops.FLOAT32_MIN_NORMAL / min(v for v in values if v)
+        while min(v for v in values if v) * factor < ops.FLOAT32_MIN_NORMAL:
+            factor = math.nextafter(factor, math.inf)
+    out = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(small), "-o", str(out), "--class", "delay_fall",
+                     "--factor", repr(factor)]) == 0
+    scaled = cell_fall_values(read(out))
+    assert max(scaled) <= ops.FLOAT32_MAX and min(v for v in scaled if v) >= ops.FLOAT32_MIN_NORMAL
+    opensta_reads_cleanly(out, read(out).name, 3)
+
+
 @pytest.mark.parametrize("arc_class, factor, words", [
-    ("delay_fall", "1e308", "overflows"),
+    ("delay_fall", "1e308", "is outside the 32-bit float range"),
+    ("delay_fall", "1e37", "is outside the 32-bit float range"),
+    ("delay_fall", "1e-300", "is outside the 32-bit float range"),
     ("delay_fall", "-1", "must be a finite number above 0"),
     ("delay_fall", "0", "must be a finite number above 0"),
     ("delay_fall", "nan", "must be a finite number above 0"),

@@ -364,6 +364,11 @@ ARC_CLASSES = {
 }
 
 
+# OpenSTA reads tables into 32-bit floats and warns on a value it cannot hold
+FLOAT32_MAX = 3.4028235e38
+FLOAT32_MIN_NORMAL = 1.1754944e-38
+
+
 def _scale_values(c: Complex, factor: float, where: str) -> int:
     """Multiply every value of c by factor in place; returns how many values changed."""
     rows, changed = [], 0
@@ -375,16 +380,27 @@ def _scale_values(c: Complex, factor: float, where: str) -> int:
             except ValueError:
                 raise OpError(f"scale: {where}: {text!r} is not a number") from None
             new = value * factor
-            if not math.isfinite(new):
-                raise OpError(f"scale: {where}: {text} x {factor!r} overflows (no Liberty number "
-                              f"holds it)")
-            if new == 0 and value != 0:
-                raise OpError(f"scale: {where}: {text} x {factor!r} underflows to 0")
+            if abs(new) > FLOAT32_MAX or (value != 0 and abs(new) < FLOAT32_MIN_NORMAL):
+                raise OpError(f"scale: {where}: {text} x {factor!r} = {new!r} is outside the "
+                              f"32-bit float range that OpenSTA reads tables into (a magnitude "
+                              f"from {FLOAT32_MIN_NORMAL!r} to {FLOAT32_MAX!r}, or 0)")
             changed += new != value
             row.append(format_number(new))
         rows.append(quote(", ".join(row)))
     c.args = rows
     return changed
+
+
+def _with_pins(group: Group, pins: tuple = ()):
+    """(group, labels of the pin, bus and bundle groups around it) for group and every group below."""
+    yield group, pins
+    for c in group.groups():
+        yield from _with_pins(c, pins + (c.label(),) if c.type in ("pin", "bus", "bundle") else pins)
+
+
+def _arc_label(g: Group) -> str:
+    keys = [f"{k} {g.attr(k)}" for k in ("related_pin", "timing_type", "when") if g.attr(k, None) is not None]
+    return f"{g.type}({', '.join(keys)})"
 
 
 def scale(lib: Library, arc_class: str, factor: float) -> Library:
@@ -398,9 +414,11 @@ def scale(lib: Library, arc_class: str, factor: float) -> Library:
     internal_power groups.
 
     OpError: an unknown class; a factor that is not a finite number above 0; a value that is
-    not a number, or whose product overflows or underflows to 0; a library with no table of
-    the class; and a scale that changes no value (factor 1, or tables of zeros only), because
-    an edit that changes nothing must not pass for one that did."""
+    not a number, or whose product lies outside the range of a 32-bit float (a magnitude above
+    FLOAT32_MAX, or a nonzero one below FLOAT32_MIN_NORMAL), naming cell, pin, timing group and
+    table; a library with no table of the class; and a scale that changes no value (factor 1,
+    or tables of zeros only), because an edit that changes nothing must not pass for one that
+    did."""
     if arc_class not in ARC_CLASSES:
         raise OpError(f"scale: unknown arc class {arc_class!r}; the classes are {', '.join(ARC_CLASSES)}")
     try:
@@ -413,14 +431,14 @@ def scale(lib: Library, arc_class: str, factor: float) -> Library:
     out = lib.copy()
     tables = changed = 0
     for top in out.groups():
-        for g in top.walk():
+        for g, pins in _with_pins(top):
             if g.type != parent_type or not g.attr("timing_type", "").startswith(prefix):
                 continue
             for t in g.groups():
                 values = t.complex("values", None) if t.type in table_types else None
                 if values is not None:
                     tables += 1
-                    where = f"{top.label()} {g.type}({g.attr('related_pin', '')}) {t.type}"
+                    where = " ".join([top.label(), *pins, _arc_label(g), t.type])
                     changed += _scale_values(values, factor, where)
     if not tables:
         kinds = ", ".join(sorted(table_types))

@@ -160,6 +160,17 @@ def test_write_failure_leaves_old_file(lib, tmp_path, monkeypatch):
     assert os.listdir(tmp_path) == ["small.lib"]
 
 
+@pytest.mark.parametrize("name", ["small.lib", "small.lib.gz"])
+@pytest.mark.parametrize("folder", ["missing", "a_file"])
+def test_write_into_a_folder_that_does_not_exist_names_the_folder(lib, name, folder, tmp_path):
+    (tmp_path / "a_file").write_text("not a folder\n")
+    path = tmp_path / folder / name
+    with pytest.raises(FileNotFoundError) as err:
+        write(lib, path)
+    assert str(err.value) == f"cannot write {path}: no folder {path.parent}"
+    assert os.listdir(tmp_path) == ["a_file"]
+
+
 def test_compare_finds_planted_differences(lib):
     b = lib.copy()
     y = b.cell("AND2x1").group("pin", "Y")

@@ -284,3 +284,17 @@ def test_output_that_is_an_input_is_refused(inputs, command, spelling, tmp_path,
     after = {p.name: (p.is_symlink(), p.read_bytes()) for p in tmp_path.iterdir() if p.is_file()}
     assert after == before
     assert lib.read_bytes() == small.read_bytes()
+
+
+@pytest.mark.parametrize("folder", ["missing", "missing/deeper", "a_file"])
+@pytest.mark.parametrize("suffix", [".lib", ".lib.gz"])
+@pytest.mark.parametrize("command", list(EDITS))
+def test_output_in_a_folder_that_does_not_exist_names_the_folder(inputs, command, suffix, folder,
+                                                                  tmp_path, capsys):
+    small, other = inputs
+    (tmp_path / "a_file").write_text("not a folder\n")
+    out = tmp_path / folder / ("out" + suffix)
+    assert cli.main(edit_argv(command, small, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"no folder {out.parent}" in err and ".tmp" not in err, err
+    assert [p.name for p in tmp_path.iterdir()] == ["a_file"]

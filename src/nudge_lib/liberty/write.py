@@ -70,9 +70,13 @@ def dumps(lib: Library) -> str:
 def atomic_file(path):
     """A binary file that replaces path only once it is complete: it is written under a temporary
     name in the same folder and renamed over path; on any failure the temporary file is removed
-    and an existing file at path is left untouched. An existing file's mode is kept."""
+    and an existing file at path is left untouched. An existing file's mode is kept. A folder
+    that does not exist is a FileNotFoundError naming it."""
     path = os.fspath(path)
     folder = os.path.dirname(os.path.abspath(path))
+    # checked here, because mkstemp's own error names the temporary file instead of the folder
+    if not os.path.isdir(folder):
+        raise FileNotFoundError(f"cannot write {path}: no folder {folder}")
     try:
         mode = os.stat(path).st_mode & 0o7777
     except FileNotFoundError:

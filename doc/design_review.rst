@@ -237,3 +237,65 @@ Review of the register macro plan
      - high
      - not built yet (nudge:macro)
      - none yet
+
+Findings from running the code
+------------------------------
+
+Each failing case below was seen by running the landed code. The tests named hold cases that
+failed on that code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - An edit's output over its input (issue 17, item 3)
+     - ``nudge subset A.lib -o A.lib --cells X`` replaced a 33-cell file with a 1-cell one and
+       exited 0, and so did the same through a symbolic link and merge, scale and rename-corner
+     - high
+     - subset, merge, scale and rename-corner refuse an output that resolves to any of their
+       inputs (the same path, another spelling of it, a symbolic link either way, a hard link)
+       with an error naming the output, the input and the file both resolve to. Nothing is read
+       or written, so the input stays byte for byte as it was
+     - tests/test_ops_cli.py ``test_output_that_is_an_input_is_refused`` (each command with each
+       of the five spellings)
+   * - A table entry that is not a number (issue 17, item 4)
+     - ``nudge subset`` wrote ``values ( garbage`` and a template ``index_2 ("0.x72, ...")``
+       through and exited 0, and OpenSTA then warned ``0.x72 is not a float``
+     - high
+     - the reader refuses an ``index_1``, ``index_2``, ``index_3`` or ``values`` entry in any
+       group that is not a decimal number, as a syntax error at the file, line and column of the
+       entry itself, continued lines included. A leading ``+`` (on which OpenSTA warns), ``nan``
+       and ``inf`` are refused too. Every kit NLDM file (106) still reads. The check is one
+       regular-expression match a table row, and its cost is on signoff/pending
+       (nudge:roundtrip:bench)
+     - tests/test_liberty_model.py ``test_garbled_input_raises_with_line_and_column``,
+       ``test_table_entry_that_is_not_a_number_is_a_syntax_error``,
+       ``test_bad_entry_on_a_continued_line_is_placed_on_that_line``,
+       ``test_table_check_agrees_with_a_plain_number_pattern``; tests/test_ops_cli.py
+       ``test_table_entry_that_is_not_a_number_is_a_named_error``
+   * - A scaled value outside the 32-bit float range (issue 17, item 5)
+     - ``nudge scale --factor 1e37`` wrote 5.23e+38 and ``--factor 1e-300`` wrote 5.2e-299, each
+       with exit 0, and OpenSTA, which reads tables into 32-bit floats, warned on every such value
+     - high
+     - a scaled value of magnitude above 3.4028235e38, or nonzero and below 1.1754944e-38, is an
+       error naming the cell, pin, timing group and table, and nothing is written
+     - tests/test_ops.py ``test_scale_keeps_values_inside_the_32_bit_float_range`` (just inside
+       and just past each limit, positive and negative values),
+       ``test_scale_far_outside_the_32_bit_float_range_is_refused``; tests/test_ops_cli.py
+       ``test_scale_that_cannot_be_made_or_changes_nothing``,
+       ``test_scale_to_the_32_bit_float_limit_reads_in_opensta`` (each limit reached, and OpenSTA
+       reads the file with no warning)
+   * - An output folder that does not exist (issue 17, item 6)
+     - the error named the writer's hidden temporary file, and a path through a plain file ended
+       in a traceback
+     - low
+     - the writer names the output and its folder (``cannot write OUT: no folder DIR``) for
+       ``.lib`` and ``.lib.gz``, the command exits 2, and nothing is written
+     - tests/test_liberty_model.py
+       ``test_write_into_a_folder_that_does_not_exist_names_the_folder``; tests/test_ops_cli.py
+       ``test_output_in_a_folder_that_does_not_exist_names_the_folder``

@@ -48,25 +48,30 @@ class LibertySyntaxError(LibertyReadError):
         self.filename, self.line, self.column, self.reason = filename, line, column, message
 
 
+# a table row as the kit and the writer spell it ("0.72, 1.44") is told apart from other
+# strings while the text is tokenized, because matching every row again afterwards added about
+# a tenth to the parse time
+_PLAIN_NUMBER = r"-?+[0-9]++\.?+[0-9]*+(?:[eE][-+]?+[0-9]++)?+"
+
 _TOKEN = re.compile(r"""
     (?P<ws>(?:\s+|\\[ \t]*\r?\n)+)
   | (?P<comment>/\*.*?\*/)
+  | (?P<numbers>"%s(?:,[ ]%s)*+")
   | (?P<str>"[^"\\\n]*(?:(?:\\\r\n|\\.)[^"\\\n]*)*")
   | (?P<punct>[{}():;,])
   | (?P<word>(?:[^\s{}():;,"\\/\[]+|\[[^\]\s"]*\]|\[|/(?!\*)|\\(?![ \t]*\r?\n))+)
   | (?P<bad>.)
-""", re.VERBOSE | re.DOTALL)
+""" % (_PLAIN_NUMBER, _PLAIN_NUMBER), re.VERBOSE | re.DOTALL)
 
 _CONTINUATION = re.compile(r"\\\r?\n")
 
 # table lists hold decimal numbers only. OpenSTA warns on a leading '+' and takes nan and inf
-# without a word, so all three are refused here. The quantifiers are possessive because this
-# match runs on every row of every table and backtracking would only find the same failure.
+# without a word, so all three are refused here. Rows the tokenizer took as numbers are not
+# matched again.
 _TABLE_LISTS = frozenset({"index_1", "index_2", "index_3", "values"})
 _NUMBER = r"-?+(?:[0-9]++\.?+[0-9]*+|\.[0-9]++)(?:[eE][-+]?+[0-9]++)?+"
-_NUMBER_LIST = re.compile(rf'"?[\s,]*+(?:{_NUMBER}(?:[\s,]++{_NUMBER})*+[\s,]*+)?+"?')
 _GAP = r"(?:[\s,]|\\\r?\n)"
-_CONTINUED_NUMBER_LIST = re.compile(rf'"?{_GAP}*+(?:{_NUMBER}(?:{_GAP}++{_NUMBER})*+{_GAP}*+)?+"?')
+_NUMBER_LIST = re.compile(rf'"?{_GAP}*+(?:{_NUMBER}(?:{_GAP}++{_NUMBER})*+{_GAP}*+)?+"?')
 _ONE_NUMBER = re.compile(_NUMBER)
 _ENTRY = re.compile(r'(?:[^\s,"\\]|\\(?!\r?\n))+')
 
@@ -179,7 +184,7 @@ class _Parser:
         tok = self.next()
         if tok[1] == ":" and tok[0] == "punct":
             value = self.next()
-            if value[0] not in ("word", "str"):
+            if value[0] not in ("word", "str", "numbers"):
                 raise self.error(value[2] if value[0] != "eof" else self.end_of(tok),
                                  f"expected a value for {name}, found {self.show(value)}")
             self.end_statement(value)
@@ -210,8 +215,10 @@ class _Parser:
         while True:
             tok = self.next()
             kind, text, pos = tok
-            if (numbers and kind in ("str", "word") and not _NUMBER_LIST.fullmatch(text)
-                    and not _CONTINUED_NUMBER_LIST.fullmatch(text)):
+            if kind == "numbers":
+                args.append(text)
+                continue
+            if numbers and kind in ("str", "word") and not _NUMBER_LIST.fullmatch(text):
                 raise self.not_a_number(name, tok)
             if kind == "str":
                 args.append(_value(tok))

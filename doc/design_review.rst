@@ -270,9 +270,10 @@ failed on that code before the fix.
      - the reader refuses an ``index_1``, ``index_2``, ``index_3`` or ``values`` entry in any
        group that is not a decimal number, as a syntax error at the file, line and column of the
        entry itself, continued lines included. A leading ``+`` (on which OpenSTA warns), ``nan``
-       and ``inf`` are refused too. Every kit NLDM file (106) still reads. The check is one
-       regular-expression match a table row, and its cost is on signoff/pending
-       (nudge:roundtrip:bench)
+       and ``inf`` are refused too. Every kit NLDM file (106) still reads, into the same tree as
+       before. A row spelled as plain numbers is recognised while the text is tokenized, and any
+       other row of a table list takes one more match. The read time of AO_RVT_TT before and
+       after stands on signoff/pending (nudge:roundtrip:bench)
      - tests/test_liberty_model.py ``test_garbled_input_raises_with_line_and_column``,
        ``test_table_entry_that_is_not_a_number_is_a_syntax_error``,
        ``test_bad_entry_on_a_continued_line_is_placed_on_that_line``,

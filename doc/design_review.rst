@@ -297,10 +297,107 @@ Review of the corners, main-job and interoperability revision
      - medium
      - not built yet (nudge:corners:ff, nudge:corners:ss)
      - none yet
-   * - Main job progress (issue 17, item 7)
-     - ``make`` showed nothing for ten minutes while 122 runs finished
+
+Findings from running the code
+------------------------------
+
+Each failing case below was seen by running the landed code. The tests named hold cases that
+failed on that code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - An edit's output over its input (issue 17, item 3)
+     - ``nudge subset A.lib -o A.lib --cells X`` replaced a 33-cell file with a 1-cell one and
+       exited 0, and so did the same through a symbolic link and merge, scale and rename-corner
+     - high
+     - subset, merge, scale and rename-corner refuse an output that resolves to any of their
+       inputs (the same path, another spelling of it, a symbolic link either way, a hard link)
+       with an error naming the output, the input and the file both resolve to. Nothing is read
+       or written, so the input stays byte for byte as it was
+     - tests/test_ops_cli.py ``test_output_that_is_an_input_is_refused`` (each command with each
+       of the five spellings)
+   * - A table entry that is not a number (issue 17, item 4)
+     - ``nudge subset`` wrote ``values ( garbage`` and a template ``index_2 ("0.x72, ...")``
+       through and exited 0, and OpenSTA then warned ``0.x72 is not a float``
+     - high
+     - the reader refuses an ``index_1``, ``index_2``, ``index_3`` or ``values`` entry in any
+       group that is not a decimal number, as a syntax error at the file, line and column of the
+       entry itself, continued lines included. A leading ``+`` (on which OpenSTA warns), ``nan``
+       and ``inf`` are refused too. Every kit NLDM file (106) still reads, into the same tree as
+       before. A row spelled as plain numbers is recognised while the text is tokenized, and any
+       other row of a table list takes one more match. The read time of AO_RVT_TT before and
+       after stands on signoff/pending (nudge:roundtrip:bench)
+     - tests/test_liberty_model.py ``test_garbled_input_raises_with_line_and_column``,
+       ``test_table_entry_that_is_not_a_number_is_a_syntax_error``,
+       ``test_bad_entry_on_a_continued_line_is_placed_on_that_line``,
+       ``test_table_check_agrees_with_a_plain_number_pattern``; tests/test_ops_cli.py
+       ``test_table_entry_that_is_not_a_number_is_a_named_error``
+   * - A scaled value outside the 32-bit float range (issue 17, item 5)
+     - ``nudge scale --factor 1e37`` wrote 5.23e+38 and ``--factor 1e-300`` wrote 5.2e-299, each
+       with exit 0, and OpenSTA, which reads tables into 32-bit floats, warned on every such value
+     - high
+     - a scaled value of magnitude above 3.4028235e38, or nonzero and below 1.1754944e-38, is an
+       error naming the cell, pin, timing group and table, and nothing is written
+     - tests/test_ops.py ``test_scale_keeps_values_inside_the_32_bit_float_range`` (just inside
+       and just past each limit, positive and negative values),
+       ``test_scale_far_outside_the_32_bit_float_range_is_refused``; tests/test_ops_cli.py
+       ``test_scale_that_cannot_be_made_or_changes_nothing``,
+       ``test_scale_to_the_32_bit_float_limit_reads_in_opensta`` (each limit reached, and OpenSTA
+       reads the file with no warning)
+   * - An output folder that does not exist (issue 17, item 6)
+     - the error named the writer's hidden temporary file, and a path through a plain file ended
+       in a traceback
      - low
-     - a progress line every ten finished ngspice runs of the command (group, done of total,
-       results from the store, elapsed time, time left in the group from the mean run time)
-     - tests/test_stop.py ``test_a_progress_line_comes_within_the_first_ten_runs_of_a_group``
-       (failed on the code before the fix)
+     - the writer names the output and its folder (``cannot write OUT: no folder DIR``) for
+       ``.lib`` and ``.lib.gz``, the command exits 2, and nothing is written
+     - tests/test_liberty_model.py
+       ``test_write_into_a_folder_that_does_not_exist_names_the_folder``; tests/test_ops_cli.py
+       ``test_output_in_a_folder_that_does_not_exist_names_the_folder``
+   * - ABC cannot read a written library (issue 17, item 1)
+     - ``yosys-abc -c "read_lib -w libs/tt/fresh/nudge_tt.lib"`` stopped on an assertion in
+       sclLiberty.c (a table's index longer than its template's), and so did every file in libs/
+     - high
+     - each table whose index differs in length from its template's names a template of its own
+       shape, named after the kit's template and its sizes (``delay_template_7x7_9x10``), written
+       into the header beside the kit's; ``nudge map`` reads each library with ``yosys-abc
+       read_lib`` first and fails naming the file, and keeps its ``abc -g NAND`` route for a
+       library of fewer than three cell classes
+     - tests/test_templates.py ``test_abc_reads_every_committed_library`` and the libwrite and
+       merge cases beside it; tests/test_map.py (a library ABC cannot read fails ``nudge map``
+       naming the file)
+   * - A cell in two libraries of one OpenSTA session (issue 17, item 2)
+     - reading nudge_tt.lib and then nudge_tt_hci20.lib, ``report_dcalc`` named nudge_tt and
+       printed the 20% numbers, with no warning
+     - medium
+     - OpenSTA's behaviour, not the project's: README's section on the aged libraries says that
+       each level is read in a session of its own, and ``nudge map`` times each library alone
+     - none (a documented use)
+   * - The main job as a user runs it (issue 17, item 7)
+     - ``make`` searched from scratch for hours, showed nothing for ten minutes while 122 runs
+       finished, did not stop on Ctrl-C, overwrote libs/, and README did not say where ``nudge``
+       is
+     - medium
+     - ``make`` builds seeded into build/, ``make all`` from scratch and ``make libs`` copies
+       only a finished unseeded build; a progress line every ten finished ngspice runs (group,
+       done of total, results from the store, elapsed time, time left in the group from the mean
+       run time); the clean stop of C5; README names ``.venv/bin/nudge``
+     - tests/test_stop.py ``test_a_progress_line_comes_within_the_first_ten_runs_of_a_group`` and
+       ``test_a_build_stopped_by_ctrl_c_resumes_with_only_the_runs_it_lacks`` (both failed on the
+       code before the fix)
+   * - The round trip imports ``nudge map`` (issue 17, item 8)
+     - liberty/roundtrip.py took its Yosys and OpenSTA runners from map.py, the one import up
+       the layers; the setup and hold searcher and the pulse searcher each batched their own
+       long-margin reference runs
+     - low
+     - every Yosys, OpenSTA and yosys-abc call is in nudge_lib/tools.py with its environment and
+       bound; one ``Searcher.run_with_references`` serves both searchers, with deck text
+       unchanged (the jobs of DFFHQNx1, DHLx2 and ICGx2 searches hashed equal before and after)
+     - tests/test_tools.py (no module under liberty/ imports map);
+       tests/test_constraints.py, tests/test_pulse.py

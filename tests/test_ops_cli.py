@@ -7,6 +7,7 @@ cell, an unknown arc class, a garbled input, a name that Liberty cannot carry an
 cannot be made or changes nothing each exit non-zero with a named error and leave no output
 file."""
 
+import math
 import os
 from pathlib import Path
 
@@ -23,6 +24,18 @@ SEQ_TT = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 SMALL = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"]
 OTHER = ["DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
 GARBLED = Path(__file__).resolve().parent / "cases" / "liberty" / "unbalanced_brace.lib"
+
+EDITS = {
+    "subset": ["subset", "{in}", "-o", "{out}", "--cells", "DFFHQNx1_ASAP7_75t_R"],
+    "merge": ["merge", "-o", "{out}", "--name", "merged", "{other}", "{in}"],
+    "scale": ["scale", "{in}", "-o", "{out}", "--class", "delay_fall", "--factor", "1.1"],
+    "rename-corner": ["rename-corner", "{in}", "-o", "{out}", "--name", "renamed"],
+}
+
+
+def edit_argv(command: str, source, out, other="") -> list[str]:
+    return [a.format(**{"in": str(source), "out": str(out), "other": str(other)})
+            for a in EDITS[command]]
 
 
 @pytest.fixture(scope="module")
@@ -139,6 +152,22 @@ def test_garbled_input_is_a_named_error(argv, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
+@pytest.mark.parametrize("case, line, column, entry", [
+    ("values_garbage.lib", 19, 20, "values entry 'garbage'"),
+    ("template_index_not_a_number.lib", 8, 15, "index_2 entry '0.x72'"),
+])
+@pytest.mark.parametrize("command", list(EDITS))
+def test_table_entry_that_is_not_a_number_is_a_named_error(inputs, command, case, line, column,
+                                                            entry, tmp_path, capsys):
+    _, other = inputs
+    source = GARBLED.parent / case
+    out = tmp_path / "out.lib"
+    assert cli.main(edit_argv(command, source, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"{source}:{line}:{column}: {entry} is not a number" in err, err
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_merge_of_two_fakerams_keeps_their_bus_types(tmp_path):
     home = os.environ.get("FLOW_HOME")
     if not home:
@@ -174,8 +203,34 @@ def test_name_at_the_limit_reads_in_opensta(inputs, name, tmp_path):
     opensta_reads_cleanly(out, name, 3)
 
 
+def cell_fall_values(lib) -> list[float]:
+    return [abs(v) for g in lib.walk() if g.type == "cell_fall" for v in g.complex("values").numbers()]
+
+
+@pytest.mark.parametrize("limit", ["largest at 3.4028235e38", "least at 1.1754944e-38"])
+def test_scale_to_the_32_bit_float_limit_reads_in_opensta(inputs, limit, tmp_path):
+    small, _ = inputs
+    values = cell_fall_values(read(small))
+    if limit.startswith("largest"):
+        factor = ops.FLOAT32_MAX / max(values)
+        while max(values) * factor > ops.FLOAT32_MAX:
+            factor = math.nextafter(factor, 0)
+    else:
+        factor = ops.FLOAT32_MIN_NORMAL / min(v for v in values if v)
+        while min(v for v in values if v) * factor < ops.FLOAT32_MIN_NORMAL:
+            factor = math.nextafter(factor, math.inf)
+    out = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(small), "-o", str(out), "--class", "delay_fall",
+                     "--factor", repr(factor)]) == 0
+    scaled = cell_fall_values(read(out))
+    assert max(scaled) <= ops.FLOAT32_MAX and min(v for v in scaled if v) >= ops.FLOAT32_MIN_NORMAL
+    opensta_reads_cleanly(out, read(out).name, 3)
+
+
 @pytest.mark.parametrize("arc_class, factor, words", [
-    ("delay_fall", "1e308", "overflows"),
+    ("delay_fall", "1e308", "is outside the 32-bit float range"),
+    ("delay_fall", "1e37", "is outside the 32-bit float range"),
+    ("delay_fall", "1e-300", "is outside the 32-bit float range"),
     ("delay_fall", "-1", "must be a finite number above 0"),
     ("delay_fall", "0", "must be a finite number above 0"),
     ("delay_fall", "nan", "must be a finite number above 0"),
@@ -191,3 +246,55 @@ def test_scale_that_cannot_be_made_or_changes_nothing(inputs, arc_class, factor,
     assert cli.main(argv) == 2
     assert words in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def same_file_spellings(folder: Path, lib: Path):
+    """{spelling: (input as given, output as given)}, each naming lib (a file in folder, the
+    working folder) on both sides."""
+    (folder / "sub").mkdir()
+    (folder / "link.lib").symlink_to(lib.name)
+    (folder / "hard.lib").hardlink_to(lib)
+    return {
+        "same path": (lib, lib),
+        "relative": (lib, Path("sub") / ".." / lib.name),
+        "input through a link": (folder / "link.lib", lib),
+        "output a link to the input": (lib, folder / "link.lib"),
+        "hard link": (lib, folder / "hard.lib"),
+    }
+
+
+SPELLINGS = ["same path", "relative", "input through a link", "output a link to the input",
+             "hard link"]
+
+
+@pytest.mark.parametrize("spelling", SPELLINGS)
+@pytest.mark.parametrize("command", list(EDITS))
+def test_output_that_is_an_input_is_refused(inputs, command, spelling, tmp_path, monkeypatch,
+                                            capsys):
+    small, other = inputs
+    lib = tmp_path / "A.lib"
+    lib.write_bytes(small.read_bytes())
+    monkeypatch.chdir(tmp_path)
+    source, out = same_file_spellings(tmp_path, lib)[spelling]
+    before = {p.name: (p.is_symlink(), p.read_bytes()) for p in tmp_path.iterdir() if p.is_file()}
+
+    assert cli.main(edit_argv(command, source, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"output {out} " in err and f"input {source} " in err and str(lib) in err, err
+    after = {p.name: (p.is_symlink(), p.read_bytes()) for p in tmp_path.iterdir() if p.is_file()}
+    assert after == before
+    assert lib.read_bytes() == small.read_bytes()
+
+
+@pytest.mark.parametrize("folder", ["missing", "missing/deeper", "a_file"])
+@pytest.mark.parametrize("suffix", [".lib", ".lib.gz"])
+@pytest.mark.parametrize("command", list(EDITS))
+def test_output_in_a_folder_that_does_not_exist_names_the_folder(inputs, command, suffix, folder,
+                                                                  tmp_path, capsys):
+    small, other = inputs
+    (tmp_path / "a_file").write_text("not a folder\n")
+    out = tmp_path / folder / ("out" + suffix)
+    assert cli.main(edit_argv(command, small, out, other)) == 2
+    err = capsys.readouterr().err
+    assert f"no folder {out.parent}" in err and ".tmp" not in err, err
+    assert [p.name for p in tmp_path.iterdir()] == ["a_file"]

@@ -37,7 +37,6 @@ PLATFORM_CORNERS = {"tt": "TC", "ff": "BC", "ss": "WC"}
 PRIMARY_VT = "RVT"          # config.mk: VT_LIST defaults to RVT; the project is R-flavour only
 
 
-# ---------------------------------------------------------------------------
 # names
 
 
@@ -58,7 +57,6 @@ def check_corner(corner: str) -> str:
         ) from None
 
 
-# ---------------------------------------------------------------------------
 # paths
 
 
@@ -185,7 +183,6 @@ def platform_lib_files(corner: str) -> list[Path]:
     return out
 
 
-# ---------------------------------------------------------------------------
 # netlist parsing
 
 
@@ -305,7 +302,6 @@ def licence_header(path: str | os.PathLike | None = None) -> tuple[str, ...]:
     return read_netlist(path).header
 
 
-# ---------------------------------------------------------------------------
 # OSDI-ready cell text
 
 

@@ -70,7 +70,7 @@ def _bool_canon(text: str):
     return ("bool", used, _truth_table(p[0], used).tobytes() if used != names else tt.tobytes())
 
 
-# --- comparison ------------------------------------------------------------------
+# comparison
 
 def _float(text: str):
     try:

@@ -298,3 +298,14 @@ def test_output_in_a_folder_that_does_not_exist_names_the_folder(inputs, command
     err = capsys.readouterr().err
     assert f"no folder {out.parent}" in err and ".tmp" not in err, err
     assert [p.name for p in tmp_path.iterdir()] == ["a_file"]
+
+
+@pytest.mark.parametrize("command", list(EDITS))
+def test_output_that_is_a_folder_is_a_named_error(inputs, command, tmp_path, capsys):
+    small, other = inputs
+    out = tmp_path / "taken"
+    out.mkdir()
+    assert cli.main(edit_argv(command, small, out, other)) == 2
+    err = capsys.readouterr().err
+    assert str(out) in err and "Traceback" not in err, err
+    assert list(out.iterdir()) == [] and sorted(p.name for p in tmp_path.iterdir()) == ["taken"]

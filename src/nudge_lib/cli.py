@@ -336,7 +336,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"nudge {args.cmd}: {e}: {after} results stored in {store} ({after - before} by this run); "
               f"the same command resumes from the store", file=sys.stderr)
         return 128 + (e.signum or 2)
-    except (kit.KitError, ToolError, LibertyError, ops.OpError, FileNotFoundError, build.ReadbackError,
+    except (kit.KitError, ToolError, LibertyError, ops.OpError, OSError, build.ReadbackError,
             build.LoadFloorError, build.SeedError, derate.DerateError, quasistatic.RampError) as e:
         print(f"nudge: error: {e}", file=sys.stderr)
         return 2

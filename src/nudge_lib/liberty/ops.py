@@ -54,7 +54,7 @@ def check_name(operation: str, name: str) -> None:
                       f"and is not a number")
 
 
-# --- subset -----------------------------------------------------------------------
+# subset
 
 def subset(lib: Library, cells: Iterable[str]) -> Library:
     """Only the named cells, in library order; every non-cell child of the library unchanged.
@@ -68,7 +68,7 @@ def subset(lib: Library, cells: Iterable[str]) -> Library:
     return _copy_shell(lib, [c for c in lib.children if not _is_cell(c) or c.name in keep])
 
 
-# --- merge ------------------------------------------------------------------------
+# merge
 
 _THRESHOLD = re.compile(r"(input|output)_threshold_pct_(rise|fall)\Z"
                         r"|slew_(lower|upper)_threshold_pct_(rise|fall)\Z")
@@ -347,7 +347,7 @@ def merge(libs: list[Library], name: str, date: str | None = None, comment: str 
     return out
 
 
-# --- scale ------------------------------------------------------------------------
+# scale
 
 _CONSTRAINT = frozenset({"rise_constraint", "fall_constraint"})
 _ANY = ""
@@ -453,7 +453,7 @@ def scale(lib: Library, arc_class: str, factor: float) -> Library:
     return out
 
 
-# --- rename_corner ----------------------------------------------------------------
+# rename_corner
 
 def rename_corner(lib: Library, name: str) -> Library:
     """Library name, the operating_conditions name and default_operating_conditions change
@@ -472,7 +472,7 @@ def rename_corner(lib: Library, name: str) -> Library:
     return out
 
 
-# --- fit_templates ----------------------------------------------------------------
+# fit_templates
 
 _AXES = (1, 2, 3)
 

@@ -278,7 +278,7 @@ def kit_files(flow_home: str | None = None) -> list[Path]:
                   if p.is_file() and (p.name.endswith(".lib") or p.name.endswith(".lib.gz")))
 
 
-# --- benchmark --------------------------------------------------------------------
+# benchmark
 
 @dataclass
 class Bench:
@@ -335,7 +335,7 @@ def bench(path, workdir, repeat: int = 3) -> Bench:
     return b
 
 
-# --- report -----------------------------------------------------------------------
+# report
 
 def _commit() -> str:
     try:

@@ -355,3 +355,17 @@ def test_table_check_agrees_with_a_plain_number_pattern(parts):
         return
     with pytest.raises(LibertySyntaxError, match=f"values entry {re.escape(repr(bad[0]))} is not"):
         parse_text(text, "numbers.lib")
+
+
+# Listed misses (signoff/pending, nudge:liberty:read_checks): the reader checks that each table
+# entry is a number, not that OpenSTA can hold it or that a row has its index's length.
+@pytest.mark.xfail(strict=True, reason="listed miss: a table value past the 32-bit float range is read")
+def test_a_table_value_past_the_32_bit_float_range_is_refused_at_read():
+    with pytest.raises(LibertySyntaxError):
+        parse_text(NUMBERS % {**PLAIN, "values": '"3, 5.23e+38"'}, "numbers.lib")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a values row longer than its index is read")
+def test_a_values_row_longer_than_its_index_is_refused_at_read():
+    with pytest.raises(LibertySyntaxError):
+        parse_text(NUMBERS % {**PLAIN, "values": '"3, 4, 5"'}, "numbers.lib")

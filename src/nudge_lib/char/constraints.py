@@ -622,8 +622,9 @@ class Searcher:
                 metas.append((((sd, sc), [tests[n] for n in deck]), [owner[n] for n in deck], infos))
         needs = [(arc.reference_arc(), self.reference_slew(arc, point)) for arc, _, point in items
                  if arc.rule.reference]
-        results, delay = self.run_with_references(jobs, needs, load, f"{self.head.corner} constraints{self.tag}"
-                                                  f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        group = (f"{items[0][0].cell} {self.head.corner} constraints{self.tag}"
+                 f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        results, delay = self.run_with_references(jobs, needs, load, group)
 
         def references(ctx, infos):
             point, tests = ctx

@@ -326,8 +326,9 @@ class PulseSearcher(constraints.Searcher):
                 jobs.append(job)
                 metas.append((state, slew, [owner[n] for n in chunk], infos))
         needs = [(state.reference_arc(), slew) for state, slew, _, _ in metas if state.reference_arc() is not None]
-        results, delay = self.run_with_references(jobs, needs, load, f"{self.head.corner} {TIMING_TYPE}{self.tag}"
-                                                  f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        group = (f"{items[0][0].arc.cell} {self.head.corner} {TIMING_TYPE}{self.tag}"
+                 f"{' measured again' if fine else ''}: {len(jobs)} runs")
+        results, delay = self.run_with_references(jobs, needs, load, group)
 
         def refs(ctx, infos):
             state, slew = ctx

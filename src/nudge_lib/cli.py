@@ -172,6 +172,9 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
     merged = build.merge_ci(list(cells), corner, Path(args.build), sample)
     from nudge_lib import map as mapper
     for path in merged:
+        # no ngspice runs here, so a stop asked for during the maps is taken between them
+        if spice_run.stop_requested():
+            raise spice_run.stopped()
         try:
             res = mapper.map_design([path], mapper.DESIGN, "reg4_en", Path(args.build) / "map" / path.stem)
             lines.append(f"  nudge map {path.name}: {res.route} route, cells {res.cells}, setup slack "

@@ -79,7 +79,8 @@ def stop_requested() -> bool:
     return _stop.is_set()
 
 
-def _stopped() -> Stopped:
+def stopped() -> Stopped:
+    """The Stopped error of the signal that set the flag."""
     return Stopped(_stop_signal[0] if _stop_signal else None)
 
 
@@ -207,7 +208,7 @@ class Runner:
     def _run_one(self, job: Job) -> tuple[dict, bool]:
         """The result of one job and whether it came from the store."""
         if _stop.is_set():
-            raise _stopped()
+            raise stopped()
         key = self.key(job)
         stored = self.store / f"{key}.json"
         if stored.exists():
@@ -219,7 +220,7 @@ class Runner:
             slot = self._free.pop()
         try:
             if _stop.is_set():
-                raise _stopped()
+                raise stopped()
             folder = self.build / "work" / f"w{slot}"
             if folder.exists():
                 shutil.rmtree(folder)
@@ -246,7 +247,7 @@ class Runner:
             finally:
                 _running.pop(proc.pid, None)
             if _stop.is_set():
-                raise _stopped()
+                raise stopped()
             with self._lock:
                 self.seconds += time.monotonic() - started
                 self.finished += 1
@@ -339,7 +340,7 @@ class Runner:
             raise
         pool.shutdown(wait=True)
         if _stop.is_set():
-            raise _stopped()
+            raise stopped()
         if errors:
             errors.sort(key=lambda t: t[0])
             raise errors[0][1]

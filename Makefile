@@ -19,7 +19,7 @@ LIBRARY_SEED := --seed-library libs/tt/fresh/nudge_tt.lib
 LEVELS := 5 10 20
 
 .DEFAULT_GOAL := main
-.PHONY: main all venv test ci-build lib direction closed-forms signoff signoff-all libs clean roundtrip-all
+.PHONY: main all venv test ci-build lib direction closed-forms signoff signoff-all libs ci-libs clean roundtrip-all
 main: $(PY)
 	$(NUDGE) lib --corner tt $(LIBRARY_SEED)
 
@@ -77,20 +77,24 @@ signoff-all: $(PY)
 	    build/signoff/seq $(foreach level,$(LEVELS),build/signoff/seq_aged-$(level)) || status=1; \
 	exit $$status
 
-# Copy a finished `make all` build into libs/ (committed): the whole library, and the CI sample's
-# libraries, which [[rebuilt]] compares, merged from the same per-cell files. A seeded build is
-# refused, so a committed grid never comes from an earlier one.
+# Copy a finished `make all` build of the whole library into libs/ (committed). A seeded or
+# failed build is refused, so a committed grid never comes from an earlier one.
 libs: $(PY)
 	$(PY) -c 'import json, sys; s = json.load(open("build/all-summary.json")); \
 	  sys.exit(0 if s["seed_library"] is None and s["status"] == 0 else "make libs: the last build in build/ was seeded or failed; run make all")' \
 	  || exit 1
-	$(NUDGE) merge
 	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
-	cp build/lib/all/fresh/tt/nudge_tt.lib build/lib/ci/fresh/tt/nudge_ci_tt.lib libs/tt/fresh/
-	for level in $(LEVELS); do \
-	  cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib build/lib/ci/$$level/tt/nudge_ci_tt_hci$$level.lib \
-	    libs/tt/hci$$level/ || exit 1; \
-	done
+	cp build/lib/all/fresh/tt/nudge_tt.lib libs/tt/fresh/
+	for level in $(LEVELS); do cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib libs/tt/hci$$level/ || exit 1; done
+
+# Copy the CI sample's libraries of a finished `nudge ci` (make ci-build) into libs/, which
+# [[rebuilt]] compares. They come from the seeded CI build until a from-scratch search and a
+# seeded one agree to within 1% (signoff/pending, nudge:libs:ci_sample_seeded).
+ci-libs: $(PY)
+	$(PY) -c 'import json, sys; s = json.load(open("build/ci-summary.json")); \
+	  sys.exit(0 if s["status"] == 0 else "make ci-libs: the last nudge ci in build/ failed")' || exit 1
+	cp build/lib/ci/fresh/tt/nudge_ci_tt.lib libs/tt/fresh/
+	for level in $(LEVELS); do cp build/lib/ci/$$level/tt/nudge_ci_tt_hci$$level.lib libs/tt/hci$$level/ || exit 1; done
 
 clean:
 	rm -rf build

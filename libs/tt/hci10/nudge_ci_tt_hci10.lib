@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit abfd1bf; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a806a78; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit abfd1bf; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a806a78; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -74,15 +74,37 @@ library (nudge_ci_tt_hci10) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_7x7_6x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 20, 80, 200, 260, 320");
+    index_2 ("5, 20, 50, 80, 140, 200, 320");
+  }
+  lu_table_template (constraint_template_7x7_5x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 20, 80, 200, 320");
+    index_2 ("5, 20, 50, 80, 140, 200, 320");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (delay_template_7x7_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (mpw_constraint_template_7x7_8) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
   }
   power_lut_template (passive_power_template_7x1) {
     variable_1 : input_transition_time;
@@ -99,6 +121,12 @@ library (nudge_ci_tt_hci10) {
     variable_2 : normalized_voltage;
     index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
     index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  lu_table_template (delay_template_7x7_9x10) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -175,7 +203,7 @@ library (nudge_ci_tt_hci10) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_template_7x7) {
+        cell_rise (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -188,7 +216,7 @@ library (nudge_ci_tt_hci10) {
             "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
           );
         }
-        rise_transition (delay_template_7x7) {
+        rise_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -201,7 +229,7 @@ library (nudge_ci_tt_hci10) {
             "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
           );
         }
-        cell_fall (delay_template_7x7) {
+        cell_fall (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -214,7 +242,7 @@ library (nudge_ci_tt_hci10) {
             "95.399021, 98.774045, 104.288612, 113.023751, 126.082386, 147.832289, 188.203892, 267.571343" \
           );
         }
-        fall_transition (delay_template_7x7) {
+        fall_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -246,13 +274,13 @@ library (nudge_ci_tt_hci10) {
         sdf_cond : "D";
         timing_type : min_pulse_width;
         when : "D";
-        rise_constraint (mpw_constraint_template_7x7) {
+        rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
             "37.858025, 38.080247, 39.358024, 43.385803, 53.049383, 71.503086, 86.416667, 98.811728" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
+        fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
             "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
@@ -264,13 +292,13 @@ library (nudge_ci_tt_hci10) {
         sdf_cond : "~D";
         timing_type : min_pulse_width;
         when : "!D";
-        rise_constraint (mpw_constraint_template_7x7) {
+        rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
             "28.123457, 28.45679, 29.679013, 34.679012, 46.790123, 64.567901, 77.617284, 88.086419" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
+        fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
             "26.098765, 26.432099, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.45679" \
@@ -292,27 +320,25 @@ library (nudge_ci_tt_hci10) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 20, 80, 140, 200, 260, 320");
+        rise_constraint (constraint_template_7x7_6x7) {
+          index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
             "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.799383, 14.987654", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
-            "-18.839506, -15.17284, -11.283951, -8.839506, -5.283951, -2.617284, 1.654321", \
             "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
             "-24.938272, -21.209877, -17.126543, -14.459877, -10.533951, -7.654321, -3.333333", \
             "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 20, 80, 140, 200, 260, 320");
+        fall_constraint (constraint_template_7x7_6x7) {
+          index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
             "11.742112, 17.075446, 24.964335, 30.60631, 39.100137, 45.569273, 55.643347", \
             "8.075446, 13.408779, 21.556927, 27.272977, 35.914952, 42.482853, 52.754458", \
             "2.825445, 8.047668, 16.729767, 22.828532, 31.668038, 38.347051, 48.532236", \
-            "-0.702333, 4.408779, 13.729767, 20.272977, 29.668038, 36.680384, 47.198903", \
             "-3.257888, 1.408779, 11.035322, 18.022976, 28.026063, 35.347051, 46.282236", \
             "-5.578876, -1.035666, 8.544581, 15.668038, 26.137174, 33.828532, 45.198902", \
             "-7.717764, -3.424554, 5.989026, 13.445816, 24.359396, 32.272976, 44.087791" \
@@ -322,7 +348,7 @@ library (nudge_ci_tt_hci10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
@@ -333,7 +359,7 @@ library (nudge_ci_tt_hci10) {
             "41.954732, 36.201646, 29.312757, 25.164609, 19.609053, 15.683127, 9.99177" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
@@ -376,7 +402,7 @@ library (nudge_ci_tt_hci10) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
+        cell_rise (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
@@ -391,7 +417,7 @@ library (nudge_ci_tt_hci10) {
             "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
           );
         }
-        rise_transition (delay_template_7x7) {
+        rise_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
@@ -406,7 +432,7 @@ library (nudge_ci_tt_hci10) {
             "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
           );
         }
-        cell_fall (delay_template_7x7) {
+        cell_fall (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
@@ -421,7 +447,7 @@ library (nudge_ci_tt_hci10) {
             "26.880508, 35.048178, 47.894892, 67.27823, 95.693796, 117.780002, 136.576553, 168.378814, 195.590891, 282.844735" \
           );
         }
-        fall_transition (delay_template_7x7) {
+        fall_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \

@@ -24,9 +24,11 @@ build/ then holds the fresh Liberty (build/lib/fresh/tt/), the emulation netlist
 (build/reports/) and the run store (build/runs/). It ends with a table of what was written and
 what was left out. MAKE_TIME
 
-`make all` searches every constraint from scratch, as the committed library was made, and
-`make libs` then copies that build into libs/tt/ (the whole library, and the CI sample's
-libraries merged from the same per-cell files); it refuses a build that was seeded or failed.
+`make all` searches every constraint from scratch, and `make libs` then copies that build's
+merged libraries into libs/tt/; it refuses a build that was seeded or failed. `make ci-libs`
+copies the CI sample's libraries of the last `nudge ci` (`make ci-build`), which is seeded, so
+that CI's rebuild reproduces them: a from-scratch search and a seeded one still differ by up to
+0.23 ps on DFFHQNx1 (signoff/pending, nudge:libs:ci_sample_seeded).
 `make signoff-all` judges the committed libraries with signoff, maps and times the fixed design
 on each, and writes reports/signoff-tt.md.
 

@@ -287,7 +287,9 @@ Review of the corners, main-job and interoperability revision
      - medium
      - every constraint and pulse table starts on the template's grid; a seed places only the
        first bracket of a point the committed table holds, split points included; ``make libs``
-       takes only a finished unseeded build
+       takes only a finished unseeded build. The CI sample's libraries still come from the seeded
+       CI build (``make ci-libs``), because a from-scratch search and a seeded one differ by up to
+       0.23 ps on DFFHQNx1 (nudge:libs:ci_sample_seeded)
      - tests/test_constraints.py ``test_a_seed_places_first_brackets_and_never_the_grid``,
        ``test_a_split_the_probes_call_for_is_seeded_where_the_committed_table_holds_it``;
        tests/test_pulse.py ``test_a_committed_split_is_not_inherited`` (the first and the last

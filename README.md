@@ -22,7 +22,9 @@ build/ then holds the fresh Liberty (build/lib/fresh/tt/), the emulation netlist
 (build/emul/LEVEL/), the aged Liberty (build/lib/aged/LEVEL/tt/), the merged libraries
 (build/lib/all/), the study records (build/char/, build/age/), the ageing report
 (build/reports/) and the run store (build/runs/). It ends with a table of what was written and
-what was left out. MAKE_TIME
+what was left out. The time of `make` from an empty store on this machine has not been measured
+yet (signoff/pending, nudge:main_job:make_time); the unseeded build behind the committed library
+took three hours on eight cores (What is built).
 
 `make all` searches every constraint from scratch, and `make libs` then copies that build's
 merged libraries into libs/tt/; it refuses a build that was seeded or failed. `make ci-libs`
@@ -108,19 +110,15 @@ INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged int
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
 DFFHQNx1, INVx1 and NAND2xp5.
 
-The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corner tt --jobs 8
---seed-library libs/tt/fresh/nudge_tt.lib` at commit 95e0add, seeded by the library committed
-before it (DFFHQNx1, DFFHQNx3, SDFHx1, INVx1 and NAND2xp5). The seed only places each search's
-first bracket, and every value was searched and confirmed in ngspice at 0.36 fF. DHLx2 and
-DLLx1 had no seed and were searched from the wide bracket. That run started 1 ngspice run and
-read 6331 results from the store, which held the runs of four earlier builds of the same cells:
-three were stopped for a code change, and the fourth, at d3c1320, ran to the end and started 387
-runs before the ageing report's left-out lines were shortened. DLLx1 is left
-out: its hold table needs more than three splits per axis and one setup deck stopped on
-"Timestep too small" (signoff/pending). `make signoff-all` at commit a7bbf76 signed off the fresh
-library and the levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the
-constraints at 17.3% from the kit's tables at the median, hold at 23.3%, setup at 9.5% and
-min_pulse_width at 19.7% (reports/signoff-tt.md). The ageing report of that build is
+The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corner tt --jobs 8`
+at commit a741b9c with no seed (`make all`, then `make libs`): every setup, hold and
+min_pulse_width search started from the wide bracket on the template's grid. That run took
+10905 s, started 2070 ngspice runs and read 5716 results from the store, which held the runs of
+earlier builds of the same cells, among them the first 228 runs of this build, started at
+9780409 and stopped for a code change that left deck text as it was. Its last 25 minutes ran on
+six of the eight cores, beside a CI run on the other two. DLLx1 is left out: its hold table needs
+more than three splits per axis and one setup deck stopped on "Timestep too small"
+(signoff/pending). SIGNOFF_FIGURES The ageing report of that build is
 reports/ageing-library-tt.md.
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,

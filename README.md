@@ -118,7 +118,10 @@ earlier builds of the same cells, among them the first 228 runs of this build, s
 9780409 and stopped for a code change that left deck text as it was. Its last 25 minutes ran on
 six of the eight cores, beside a CI run on the other two. DLLx1 is left out: its hold table needs
 more than three splits per axis and one setup deck stopped on "Timestep too small"
-(signoff/pending). SIGNOFF_FIGURES The ageing report of that build is
+(signoff/pending). `make signoff-all` at commit bbfb8e0 signed off the fresh library and the
+levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the constraints at
+17.4% from the kit's tables at the median, hold at 23.3%, setup at 9.6% and min_pulse_width at
+19.7% (reports/signoff-tt.md). The ageing report of that build is
 reports/ageing-library-tt.md.
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,

@@ -61,12 +61,12 @@ comes from an ngspice run of that CI run. The cells of the
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6cb3d88 with an empty
-HOME (two cores, while a second CI run of the same commit used the other six): 2649 s wall time
-in all (install 50 s, tests 296 s, build 1900 s, signoff of signoff/ci.toml with its five faults
-291 s, each aged level 21 to 24 s) and 854 ngspice runs started by the project. About 210 s of
-the tests are one clock-gate setup and hold search at a single point. CI has 60 minutes, and the
-budget of the plan is 45 minutes on two cores.
+Measured with `taskset -c 6,7 bash .ci/run` on a clean clone of commit 22ee833 with an empty
+HOME (two cores, while a library build and then its signoff used the other six): 2191 s wall time in all
+(install 39 s, tests 202 s, build 1573 s, signoff of signoff/ci.toml with its five faults 272 s,
+each aged level 20 to 22 s) and 866 ngspice runs started by the project. That run failed one
+test, the ABC read of the whole library committed before bbfb8e0; every signoff run passed.
+CI has 60 minutes, and the budget of the plan is 45 minutes on two cores.
 
 ## Tools it needs
 

@@ -178,6 +178,27 @@ def test_capacitance_from_the_pin_charge_by_hand():
     assert abs(fall - 0.5e-15) < 1e-24
 
 
+@pytest.mark.parametrize("cell", ["DFFHQNx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R"])
+def test_rise_and_fall_capacitance_of_a_data_pin_agree(cell, tmp_path):
+    """D of a flip-flop or latch with its clock held has no state dependence: its rise and fall
+    capacitance agree within 0.5% (one ngspice run). Measured on the first rise after the DC
+    operating point, rise came out 2.3% above fall."""
+    from nudge_lib import header as hdr
+    from nudge_lib import kit
+    from nudge_lib.char import caps, plan
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", cell)
+    ports = kit.cell_ports(cell)
+    inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
+    side = plan.cap_side_state(plan.plan_arcs(cell, iface, ports), "D")
+    job = caps.cap_job(head, cell, ports, "D", inputs, side, iface.group("pin", "D").attr("driver_waveform_rise", None),
+                       "cell.sp", kit.cell_netlist(cell), str(kit.model_path("tt")))
+    (result,) = run.Runner(tmp_path / "build", osdi=str(kit.osdi_path())).run([job])
+    rise, fall = caps.cap_values(head, result)
+    assert 0.3e-15 < fall < 1e-15
+    assert abs(rise - fall) <= 0.005 * fall, (rise, fall)
+
+
 LOAD_FLOOR_LIB = """library (t) {
   lu_table_template (d) {
     variable_1 : input_net_transition;

@@ -129,6 +129,35 @@ def test_judge_push_out_limit_and_missing_measures():
         cs.judge(head, job, _result(0.2, 0.0, 40e-12), info, ref)
 
 
+@pytest.mark.parametrize("va_w, d_w, outcome", [(0.0, 54.9e-12, [True]), (0.0, 55.1e-12, "warm-up"),
+                                               (0.5, 40e-12, "warm-up"), (None, 40e-12, "va_w")])
+def test_a_warm_up_that_fails_or_lacks_a_measure_is_an_error(va_w, d_w, outcome):
+    head = hdr.project_header("tt")
+    job = Job("probe", "* deck", {}, [])
+    warm = {"i": "w", "before": 1, "after": 0}
+    info = [{"i": 0, "before": 1, "after": 0, "warm_up": warm}]
+    result = _result(0.7, 0.0, 40e-12)
+    result["measures"] |= {"vb_w": 0.7, "d_w": d_w} | ({} if va_w is None else {"va_w": va_w})
+    if isinstance(outcome, list):
+        assert cs.judge(head, job, result, info, [50.0]) == outcome
+    else:
+        with pytest.raises((cs.SearchError, SpiceError), match=outcome):
+            cs.judge(head, job, result, info, [50.0])
+
+
+def test_every_deck_starts_with_its_first_test_at_half_a_phase():
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", CELL)
+    ports = kit.cell_ports(CELL)
+    c_arcs = cs.plan_constraint_arcs(CELL, iface, ports, arcs.plan_edge_arcs(CELL, iface, ports))
+    for arc in c_arcs:
+        job, infos = cs.constraint_job(head, [(arc, "fall_constraint", 3.0)], 20, 20, 0.72, "cell.sp", "", "m")
+        warm = job.deck.split("* test w: ")[1].split("\n")[0]
+        assert warm.startswith(f"{arc.timing_type} fall_constraint, offset ")
+        assert float(warm.split("offset ")[1].split()[0]) > 100.0
+        assert infos[0]["warm_up"]["i"] == "w" and {"vb_w", "va_w"} <= set(job.measures)
+
+
 def test_one_deck_holds_mixed_tests_with_their_own_senses():
     head = hdr.project_header("tt")
     iface = hdr.cell_interface("tt", CELL)
@@ -217,6 +246,26 @@ def test_written_setup_and_hold_against_a_second_simulation(written, tmp_path):
     for (arc, kind, _), (short, at) in zip(items, rows):
         assert at, f"{arc.timing_type} {kind}: the written value fails"
         assert not short, f"{arc.timing_type} {kind}: 1 ps short of the written value passes"
+
+
+def test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone(written, tmp_path):
+    """Setup rise at 0.25 ps above the written value at (20 ps, 20 ps): three tests of one offset in
+    one deck and the same test alone (two ngspice runs). Without the warm-up test the first of
+    a deck was 1.05 ps slower, alone as well."""
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", CELL)
+    ports = kit.cell_ports(CELL)
+    c_arcs = cs.plan_constraint_arcs(CELL, iface, ports, arcs.plan_edge_arcs(CELL, iface, ports))
+    setup = next(a for a in c_arcs if a.timing_type == "setup_rising")
+    offset = written[("setup_rising", "rise_constraint")].interp(20.0, 20.0) + 0.25
+    tests = [(setup, "rise_constraint", offset)] * 3
+    netlist, model = kit.cell_netlist(CELL), str(kit.model_path("tt"))
+    packed, _ = cs.constraint_job(head, tests, 20.0, 20.0, 0.72, "cell.sp", netlist, model)
+    alone, _ = cs.constraint_job(head, tests[:1], 20.0, 20.0, 0.72, "cell.sp", netlist, model,
+                                 tmax=cs.FINE_TMAX_PS)
+    got, one = Runner(tmp_path / "build", osdi=str(kit.osdi_path())).run([packed, alone])
+    delays = [got["measures"][f"d_{i}"] * 1e12 for i in range(3)] + [one["measures"]["d_0"] * 1e12]
+    assert max(delays) - min(delays) <= 0.01, delays
 
 
 class _Truth(cs.Searcher):

@@ -243,21 +243,23 @@ def test_disabled_pulse_deck_sets_iq_in_an_earlier_phase_and_ends_enabled(pulses
     job, (info,) = gate.gate_pulse_job(head, [(pulses[NONE].states[0], "fall_constraint", 30.0)], 20.0, 0.36,
                                        "cell.sp", "", "models")
     assert ".ic " not in job.deck.lower() and "uic" not in job.deck.lower()
-    assert job.measures == ["vb_0", "bottom_0", "up_0"] and "va_0" in job.optional
+    assert job.measures == ["vb_w", "bottom_w", "up_w", "vb_0", "bottom_0", "up_0"] and "va_0" in job.optional
     half = head.vdd / 2
     clk, ena = _source(job, "CLK"), _source(job, "ENA")
-    t_pulse = float(job.deck.split("pulse from ")[1].split()[0])
+    t_pulse = float(job.deck.split("test 0:")[1].split("pulse from ")[1].split()[0])
     t_next = info["t_next"] * 1e12
     falls, rises = _crossings(clk, half, False), _crossings(clk, half, True)
     ena_falls, ena_rises = _crossings(ena, half, False), _crossings(ena, half, True)
 
-    # ENA starts asserted, drops while CLK is high before the pulse and is asserted again after it
-    assert ena[0][1] == head.vdd and len(ena_falls) == 1 and len(ena_rises) == 1
-    assert max(t for t in rises if t < t_pulse) < ena_falls[0] < t_pulse
+    # ENA starts asserted, drops while CLK is high before each pulse (the warm-up's and the test's)
+    # and is asserted again after it
+    assert ena[0][1] == head.vdd and len(ena_falls) == 2 and len(ena_rises) == 2
+    assert ena_rises[0] < ena_falls[1]
+    assert max(t for t in rises if t < t_pulse) < ena_falls[1] < t_pulse
     low = [t for t in falls if t > t_pulse][0]
     assert [t for t in rises if t > low][0] - low == pytest.approx(30.0, abs=1e-3)
     # the closing cycle: a rising CLK edge with ENA asserted after the window of the test
-    assert t_next < ena_rises[0] < rises[-1]
+    assert t_next < ena_rises[1] < rises[-1]
 
 
 # pass rules on recorded measures

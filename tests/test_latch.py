@@ -140,8 +140,8 @@ def test_dllx1_bench_opens_low_and_moves_the_data_on_each_side_of_the_closing_ed
     first_move = next(t for (t, v), (_, w) in zip(data, data[1:]) if w != v)
     assert first_fall < first_move < closing                           # setup: before the close
     assert [(i["before"], i["after"]) for i in infos] == [(0, 1), (1, 0)]
-    assert {"vb_0", "va_0", "vb_1", "va_1", "hi_1", "lo_1"} <= set(job.measures)
-    assert job.optional == ["d_0"]
+    assert {"vb_w", "va_w", "vb_0", "va_0", "vb_1", "va_1", "hi_1", "lo_1"} <= set(job.measures)
+    assert job.optional == ["d_w", "d_0"]
     assert "d_1" not in job.deck
 
 

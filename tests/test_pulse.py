@@ -51,7 +51,7 @@ def recorded_rows(measures):
         widths.setdefault(test["kind"], []).append(test["width_ps"])
     items = [(state, kind, case["slew_ps"]) for kind in widths]
     rows = searcher.test_rows(items, list(widths.values()), case["load_ff"])
-    assert len(runner.jobs) == 2 and runner.jobs[0].measures == [f"v{x}_{i}" for x in "ba" for i in range(4)]
+    assert len(runner.jobs) == 2 and runner.jobs[0].measures == [f"v{x}_{i}" for x in "ba" for i in ["w", 0, 1, 2, 3]]
     return rows, case
 
 
@@ -247,7 +247,7 @@ def test_the_pulse_is_its_width_wide_at_half_supply_even_as_a_runt(kind, width):
     head = hdr.project_header("tt")
     (arc, _) = plan(CELL)
     job, _ = pulse.pulse_job(head, [(arc.states[0], kind, width)], 320.0, 0.72, "cell.sp", "", "models")
-    t_pulse = float(job.deck.split("pulse from ")[1].split()[0])
+    t_pulse = float(job.deck.split("test 0:")[1].split("pulse from ")[1].split()[0])
     cross = [t for t in crossings(clock_points(job), head.vdd / 2) if t > t_pulse]
     assert cross[1] - cross[0] == pytest.approx(width, abs=1e-3)
     assert ("RISE=1 TD" in job.deck) and "TARG v(QN) VAL=0.35 FALL=1" in job.deck
@@ -265,12 +265,12 @@ def test_long_runs_of_tests_are_packed_into_decks_that_end_by_25_ns():
 
 
 # Stored runs are keyed by the deck text, so the decks of flip-flop and latch pulses and their
-# references must stay as they were built at commit 838a495 (sha256 of deck, measures and optional
-# measures).
+# references must stay as they were built when the warm-up test came in (sha256 of deck, measures
+# and optional measures).
 STORED_DECKS = {
-    CELL: ["2073c52a5038ddf77ea5f0744b740e15b3f58b77fbacb69501fda6426dbb492b",
+    CELL: ["a1f1b91082fdc4d7b8747b7da2d126439857e56780bb692b1ffef5704e369e41",
            "ab7a5e92b5f26dda12d4a991eb4adea62e5305e5f94daff31cde8f1f9ea53f70"],
-    "DHLx2_ASAP7_75t_R": ["921c19988732b2b403968909634ad56dd1841518be661192f1f61976b7a2c66d",
+    "DHLx2_ASAP7_75t_R": ["e0133c0435bf21e321f356d511c5fdf5b2a0b0432b54746e46dd0ad1e30e766e",
                           "32894760bf0972d1b8125dc8f66e10b4e354cfda1e542605674c9508795848a4"],
 }
 

@@ -1,8 +1,11 @@
 """Input pin capacitance: the charge into the pin over a full swing, rise and fall, over VDD.
 
 The pin is driven with the header's normalized_driver_waveform at CAP_SLEW; every other input
-holds a side state (0 unless given). The charge is integrated over a window long enough for the
-cell's internal nodes to settle. Results are in farads; the Liberty writer converts them.
+holds a side state (0 unless given). A warm-up rise and fall come first and the second rise and
+fall are measured, because the first edge after the DC operating point carries extra charge
+(DFFHQNx3 D 0.012 fF, 2.2%, on its first rise only). The charge is integrated over a window long
+enough for the cell's internal nodes to settle. Results are in farads; the Liberty writer
+converts them.
 """
 from __future__ import annotations
 
@@ -19,9 +22,11 @@ def cap_job(head: Header, cell: str, ports: list[str], pin: str, inputs: list[st
             model_file: str) -> Job:
     vdd = head.vdd
     times, levels = head.driver_times(waveform, CAP_SLEW)
-    r0, f0 = 50.0, 50.0 + WINDOW
-    pts = [(0.0, 0.0)] + [(r0 + t, vdd * lv) for t, lv in zip(times, levels)]
-    pts += [(f0 + t, vdd * (1 - lv)) for t, lv in zip(times, levels)]
+    r0, f0 = 50.0 + 2 * WINDOW, 50.0 + 3 * WINDOW
+    pts = [(0.0, 0.0)]
+    for start in (50.0, r0):
+        pts += [(start + t, vdd * lv) for t, lv in zip(times, levels)]
+        pts += [(start + WINDOW + t, vdd * (1 - lv)) for t, lv in zip(times, levels)]
     sources = [f"VPIN {pin} 0 PWL({pwl(pts)})"]
     for other in inputs:
         if other != pin:

@@ -22,6 +22,11 @@ simulated in the first run. Each later run tests eight offsets inside the last f
 The search stops when that interval is at most 0.25 ps or after 16 runs (an error); the passing
 end is written. A bracket that holds at neither end is moved outward, and counts as a step.
 
+Every deck starts with a warm-up test: the deck's first test with the data edge half a phase from
+the clock edge, judged by the same rule, where a fail is an error. The first cycles after the DC
+operating point leave internal nodes elsewhere than later ones (DFFHQNx1 CLK->QN 1 ps slower in a
+deck's first test), so each test runs after the same history, a test run alone included.
+
 A pass more than 0.25 ps below a fail is measured again: every test between the two runs alone in
 its own deck at a 1 ps largest time step, and those results stand for the packed ones. A pass
 still more than 0.25 ps below a fail after that is an error. An error leaves out the family of its
@@ -282,6 +287,18 @@ def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
     return old, new, before, after
 
 
+def warm_up_test(test: tuple, lead: float, t50c: float, t50d: float) -> tuple:
+    """The warm-up test of a deck whose first test is `test` (arc, kind, offset): the same arc and
+    kind with the data edge starting `lead` ps before the clock edge (setup) or after it (hold)."""
+    arc, kind, _ = test
+    return arc, kind, (lead + t50c - t50d) if arc.is_setup else (lead - t50c + t50d)
+
+
+def labelled(tests: list, warm: tuple) -> list[tuple]:
+    """(label, test) of a deck: the warm-up as "w", then the tests by number."""
+    return [("w", warm)] + list(enumerate(tests))
+
+
 def constraint_deck(head: Header, arc0: ConstraintArc, clk: list, data: list, slew_d: float, slew_clk: float,
                     load_ff: float, netlist_name: str, model_file: str, tmax: float, tstop: float,
                     measures: list[str]) -> str:
@@ -313,8 +330,9 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
                    slew_clk: float, load_ff: float, netlist_name: str, netlist_text: str,
                    model_file: str, tag: str = "", tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck that runs every test (arc, kind, offset) at one pair of slews, two clock cycles
-    each; returns the job and, per test, what judging it needs. The tests share one clock and one
-    data pin: setup and hold, rise_ and fall_constraint may be mixed. tmax: the largest time step, ps."""
+    each, after a warm-up test; returns the job and, per test, what judging it needs. The tests
+    share one clock and one data pin: setup and hold, rise_ and fall_constraint may be mixed.
+    tmax: the largest time step, ps."""
     arc0 = deck_arc(tests)
     vdd = head.vdd
     rising_clk = arc0.timing_type.endswith("rising")
@@ -327,7 +345,8 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
     P = 2 * H
     n = len(tests)
-    edges = [H + c * P for c in range(2 * n)]           # clock edge starts; cycle 2i sets, 2i+1 tests
+    deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
+    edges = [H + c * P for c in range(2 * (n + 1))]     # clock edge starts; cycle 2i sets, 2i+1 tests
     clk = [(0.0, c0)]
     for t in edges:
         clk += _edge(head, arc0.clk_waveform, slew_clk, t, c0, c1)
@@ -349,9 +368,9 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     vin = vdd * th["input_threshold_pct_rise" if rising_clk else "input_threshold_pct_fall"] / 100
     meas_t = template("constraint_test.meas")
     measures, infos = [], []
-    for i, (arc, kind, off) in enumerate(tests):
+    for at, (i, (arc, kind, off)) in enumerate(deck):
         old, new, before, after = _sense(arc, kind)
-        t_set, t_test = edges[2 * i], edges[2 * i + 1]
+        t_set, t_test = edges[2 * at], edges[2 * at + 1]
         if arc.is_setup:
             move(t_set - H / 2, old)
             move(t_test + t50c - off - t50d, new)
@@ -366,13 +385,14 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
             t_end=f"{t_test + P - 1:.4f}", out=arc.out, related_pin=arc.related_pin, vin=f"{vin:.6g}",
             vout=f"{vout:.6g}", clk_edge="RISE" if rising_clk else "FALL", out_edge="RISE" if after else "FALL"))
         infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
-    deck = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
+    infos = with_warm_up(infos)
+    text = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
                            edges[-1] + P, measures)
-    names_req = [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)]
+    names_req = [f"{stem}_{i}" for stem in ("vb", "va") for i, _ in deck]
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
-              f"{n} tests{step}", deck, {netlist_name: netlist_text}, names_req,
-              optional=[f"d_{i}" for i in range(n)])
+              f"{n} tests{step}", text, {netlist_name: netlist_text}, names_req,
+              optional=[f"d_{i}" for i, _ in deck])
     return job, infos
 
 
@@ -383,7 +403,7 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     cycles each: the latch opens with the data at its old value (the state), closes at the test
     edge, opens again for the next phase and closes. Setup moves the data to its new value before
     the closing edge, hold after it; the data returns to the next test's old value in the last
-    closed phase."""
+    closed phase. A warm-up test comes first."""
     arc0 = deck_arc(tests)
     vdd = head.vdd
     closing_rises = arc0.timing_type.endswith("rising")
@@ -394,7 +414,8 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     span = max(abs(o) for _, _, o in tests)
     H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
     n = len(tests)
-    starts = [H + 4 * H * k for k in range(n)]          # each test's opening edge
+    deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
+    starts = [H + 4 * H * k for k in range(n + 1)]      # each test's opening edge
     clk = [(0.0, shut)]
     for b in starts:
         for t, v0, v1 in ((b, shut, open_), (b + H, open_, shut), (b + 2 * H, shut, open_),
@@ -413,7 +434,7 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
 
     meas_t = template("latch_test.meas")
     measures, infos = [], []
-    for i, ((arc, kind, off), b) in enumerate(zip(tests, starts)):
+    for (i, (arc, kind, off)), b in zip(deck, starts):
         old, new, _, _ = _sense(arc, kind)
         before, after = arc.out_of[old], arc.out_of[new]      # the latch passes the data: setup and hold alike
         if before == after:
@@ -434,13 +455,14 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
                             f"TD={t_move:.4f}p TARG v({arc.out}) VAL={vout:.6g} {'RISE' if after else 'FALL'}=1 "
                             f"TD={t_move:.4f}p")
         infos.append({"i": i, "before": before, "after": after, "rule": arc.rule})
-    deck = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
+    text = constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file, tmax,
                            starts[-1] + 4 * H, measures)
     required = sorted({f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required})
+    infos = with_warm_up(infos)
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} latch constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
-              f"{n} tests{step}", deck, {netlist_name: netlist_text}, required,
-              optional=[f"d_{i}" for i, (a, _, _) in enumerate(tests) if a.is_setup])
+              f"{n} tests{step}", text, {netlist_name: netlist_text}, required,
+              optional=[f"d_{i}" for i, (a, _, _) in deck if a.is_setup])
     return job, infos
 
 
@@ -463,17 +485,30 @@ def chunked_by_end(n: int, end: float, deck_of) -> list[list[int]]:
     return chunks
 
 
+def with_warm_up(infos: list[dict]) -> list[dict]:
+    """The infos of a deck's tests, the warm-up's (first) carried by the first test as "warm_up"."""
+    warm, first, *rest = infos
+    return [dict(first, warm_up=warm)] + rest
+
+
 def judge(head: Header, job: Job, result: dict, infos: list[dict], references_ps: list) -> list[bool]:
     """Pass or fail of each test by its rule (info "rule", the flip-flop's where none is given).
-    A missing measure that the rule requires is an error."""
+    A missing measure that the rule requires is an error, and so is a warm-up test that fails
+    (judged against its test's reference)."""
     m = result["measures"]
-    out = []
-    for info, ref in zip(infos, references_ps):
+
+    def passes(info, ref) -> bool:
         rule = info.get("rule", FLIP_FLOP)
         for stem in rule.required:
             if f"{stem}_{info['i']}" not in m:
                 raise SpiceError(f"{job.name}: measure {stem}_{info['i']} missing ({rule.name} rule)", job.deck)
-        out.append(bool(rule.check(head, job, m, info, ref)))
+        return bool(rule.check(head, job, m, info, ref))
+
+    out = []
+    for info, ref in zip(infos, references_ps):
+        if "warm_up" in info and not passes(info["warm_up"], ref):
+            raise SearchError(f"{job.name}: the warm-up test fails")
+        out.append(passes(info, ref))
     return out
 
 

@@ -364,9 +364,11 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
              tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck of clock-gate setup and hold tests (arc, kind, offset) at one pair of slews.
 
-    A warm-up cycle with the gate enabled comes first. Each test then takes two clock cycles: the
-    pin holds its old value through the low phase before the test edge and moves to its new value
-    at the offset, and the next cycle checks that the gate took the new value."""
+    A warm-up cycle with the gate enabled comes first, then a warm-up test at long margin (the data
+    edge half a low phase before the test edge, or a quarter of a high phase after it). Each test
+    takes two clock cycles: the pin holds its old value through the low phase before the test edge
+    and moves to its new value at the offset, and the next cycle checks that the gate took the new
+    value."""
     arc0 = constraints.deck_arc(tests)
     if not arc0.timing_type.endswith("_rising"):
         raise SearchError(f"{arc0.key}: a clock gate transparent while the clock is low closes on its rising edge")
@@ -377,8 +379,10 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     span = max(abs(o) for _, _, o in tests)
     H = 2 * (td + span) + tc + constraints.SETTLE_PS + 15.0 * load_ff
     n = len(tests)
+    deck = constraints.labelled(tests, constraints.warm_up_test(tests[0], H / 2 if arc0.is_setup else H / 4,
+                                                                t50c, t50d))
     warm = H
-    starts = [warm + 2 * H + 4 * H * k for k in range(n)]      # each test edge; the check edge is 2 H later
+    starts = [warm + 2 * H + 4 * H * k for k in range(n + 1)]  # each test edge; the check edge is 2 H later
     clk = [(0.0, 0.0)]
     for t in [warm] + [t for b in starts for t in (b, b + 2 * H)]:
         clk += _edge(head, arc0.clk_waveform, slew_clk, t, 0.0, vdd)
@@ -397,7 +401,7 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     th = head.thresholds
     meas_t = template("gate_test.meas")
     measures, infos = [], []
-    for i, ((arc, kind, off), b) in enumerate(zip(tests, starts)):
+    for (i, (arc, kind, off)), b in zip(deck, starts):
         old, new, _, after = _sense(arc, kind)
         move(b - 1.5 * H, old)
         t_move = b + t50c + (-off if arc.is_setup else off) - t50d
@@ -412,13 +416,14 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
             vout_fall=f"{vdd * th['output_threshold_pct_fall'] / 100:.6g}", v_high=f"{vdd * (1 - RAIL):.6g}").rstrip())
         infos.append({"i": i, "after": after, "next": arc.out_of[new], "rule": rule_of(after),
                       "t_fall": (b + H) * 1e-12, "t_next": (b + 2 * H) * 1e-12})
-    deck = constraints.constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file,
+    text = constraints.constraint_deck(head, arc0, clk, d, slew_d, slew_clk, load_ff, netlist_name, model_file,
                                        tmax, starts[-1] + 4 * H, measures)
     required = sorted({f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required})
+    infos = constraints.with_warm_up(infos)
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc0.cell}/{arc0.pin}/{arc0.related_pin} gate constraints{tag} slew {slew_d:g}/{slew_clk:g} ps, "
-              f"{n} tests{step}", deck, {netlist_name: netlist_text}, required,
-              optional=[f"{stem}_{i}" for i in range(n) for stem in ("d", "dip", "drop")])
+              f"{n} tests{step}", text, {netlist_name: netlist_text}, required,
+              optional=[f"{stem}_{i}" for i, _ in deck for stem in ("d", "dip", "drop")])
     return job, infos
 
 
@@ -685,7 +690,9 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
     in the preset (the enable asserted), which sets IQ = 1, and a rising clock edge. A high pulse
     follows one more low phase with the data inputs at the state; a low pulse follows in the high
     phase, after the data inputs moved to the state. A last cycle in the preset ends the deck, so
-    the rise of GCLK that closes a disabled test's window exists for the last test too."""
+    the rise of GCLK that closes a disabled test's window exists for the last test too. The first
+    test is a warm-up: the first test's state and kind with a pulse as wide as the gap between
+    edges."""
     state = pulse.deck_state(tests)
     arc = state.arc
     vdd, th = head.vdd, head.thresholds
@@ -696,8 +703,10 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
     train.move_clock(0)
 
     meas_t = template("gate_pulse.meas")
+    first, kind0, _ = tests[0]
+    deck = constraints.labelled(tests, (first, kind0, train.gap))
     measures, infos = [], []
-    for i, (st, kind, width) in enumerate(tests):
+    for i, (st, kind, width) in deck:
         rule = pulse_rule(st, kind)
         high = kind == "rise_constraint"
         train.move_data(st.preset)
@@ -721,17 +730,18 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
     train.move_clock(1)
     train.move_clock(0)
 
-    deck = render("gate_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
+    text = render("gate_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
                   state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources=train.sources(),
                   ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
                   tstop=f"{train.ready:.4f}", measures="\n".join(measures))
     n = len(tests)
     required = [f"{stem}_{info['i']}" for info in infos for stem in info["rule"].required]
-    optional = [f"{stem}_{i}" for i in range(n) for stem in PULSE_MEASURES if f"{stem}_{i}" not in required]
+    optional = [f"{stem}_{i}" for i, _ in deck for stem in PULSE_MEASURES if f"{stem}_{i}" not in required]
+    infos = constraints.with_warm_up(infos)
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc.cell}/{arc.pin} {pulse.TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], "
-              f"{n} tests{step}", deck, {netlist_name: netlist_text}, required, optional=optional)
+              f"{n} tests{step}", text, {netlist_name: netlist_text}, required, optional=optional)
     return job, infos
 
 

@@ -251,8 +251,10 @@ class ClockTrain:
 def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: float, load_ff: float,
               netlist_name: str, netlist_text: str, model_file: str, tag: str = "",
               tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
-    """One deck of pulse tests (state, kind, width) in one data state at one clock slew; returns the
-    job and, per test, what judging it needs (constraints.judge). tmax: the largest time step, ps."""
+    """One deck of pulse tests (state, kind, width) in one data state at one clock slew, after a
+    warm-up test (the first test's state and kind, a pulse as wide as the gap between edges);
+    returns the job and, per test, what judging it needs (constraints.judge). tmax: the largest
+    time step, ps."""
     state = deck_state(tests)
     arc = state.arc
     rising = arc.edge_arc.timing_type == "rising_edge"
@@ -260,8 +262,10 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
     train = ClockTrain(head, state, slew, load_ff, idle)
     vdd, th = head.vdd, head.thresholds
 
+    first, kind0, _ = tests[0]
+    deck = constraints.labelled(tests, (first, kind0, train.gap))
     measures, infos = [], []
-    for i, (st, kind, width) in enumerate(tests):
+    for i, (st, kind, width) in deck:
         inner = 1 if kind == "rise_constraint" else 0
         # a pulse at the active level starts with the capture edge, one at the idle level ends with it
         follows = inner != idle
@@ -280,7 +284,8 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
             out=arc.out, clock=arc.pin, vin=f"{vin:.6g}", vout=f"{vout:.6g}",
             clk_edge="RISE" if rising else "FALL", out_edge="RISE" if st.after else "FALL"))
         infos.append({"i": i, "before": 1 - st.after, "after": st.after})
-    deck = render("flop_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
+    infos = constraints.with_warm_up(infos)
+    text = render("flop_pulse.sp", cell=arc.cell, pin=arc.pin, slew_clk=f"{slew:g}",
                   state=state_name(state.side), load_ff=f"{load_ff:g}", model_file=model_file,
                   netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources=train.sources(),
                   ports=" ".join(arc.ports), out=arc.out, tstep="1", tmax=f"{tmax:g}",
@@ -288,8 +293,8 @@ def pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], slew: fl
     n = len(tests)
     step = "" if tmax == TMAX_PS else f", {tmax:g} ps step"
     job = Job(f"{arc.cell}/{arc.pin} {TIMING_TYPE}{tag} slew {slew:g} ps [{state_name(state.side)}], {n} tests{step}",
-              deck, {netlist_name: netlist_text}, [f"vb_{i}" for i in range(n)] + [f"va_{i}" for i in range(n)],
-              optional=[f"d_{i}" for i in range(n)])
+              text, {netlist_name: netlist_text}, [f"{stem}_{i}" for stem in ("vb", "va") for i, _ in deck],
+              optional=[f"d_{i}" for i, _ in deck])
     return job, infos
 
 

@@ -1,4 +1,4 @@
-* nudge-lib: input capacitance of ${cell} pin ${pin}: charge into the pin over a full swing, rise and fall
+* nudge-lib: input capacitance of ${cell} pin ${pin}: charge into the pin over a full swing, rise and fall after a warm-up rise and fall
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}

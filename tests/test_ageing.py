@@ -213,6 +213,10 @@ def test_check_points_built_against_the_index():
     assert (320, 1.44) in choice and (5, 23.04) in choice
     with pytest.raises(ValueError):
         study.choice_points(idx1[:3], idx2)
+    with pytest.raises(ValueError, match="5x5"):          # on 4x4 a choice point would sit on the largest load
+        study.choice_points(idx1[:4], idx2[:4])
+    five = study.choice_points(idx1[:5], idx2[:5])
+    assert all(c not in (idx2[0], idx2[4]) for _, c in five)
 
 
 def test_held_out_points_lie_between_index_values():

@@ -161,3 +161,15 @@ def test_readback_fails_an_aged_file_without_its_fall_transition(tmp_path):
     timing.remove(timing.group("fall_transition"))
     assert build.readback_fails(lib, {INV: (fresh, age)}, 0.10) == [
         f"{INV}/Y/A/combinational fall_transition: judged but not in the file"]
+
+
+def test_readback_fails_an_aged_file_with_a_table_that_was_not_judged(tmp_path):
+    fresh, age = inv_records()
+    build.write_aged_level("tt", INV, fresh, age, 0.10, tmp_path / "aged.lib")
+    lib = parse.read(tmp_path / "aged.lib")
+    timing = lib.cell(INV).group("pin", "Y").group("timing")
+    extra = timing.group("fall_transition").copy()
+    extra.type = "ocv_sigma_fall_transition"
+    timing.children.append(extra)
+    assert build.readback_fails(lib, {INV: (fresh, age)}, 0.10) == [
+        f"{INV}/Y/A/combinational ocv_sigma_fall_transition: a table that was not judged"]

@@ -328,6 +328,7 @@ def readback_fails(lib, records: dict, level: float) -> list[str]:
                     continue
                 for table in t.groups():
                     if table.type not in want[key]["tables"]:
+                        fails.append(f"{cell}/{'/'.join(key)} {table.type}: a table that was not judged")
                         continue
                     seen.add((key, table.type))
                     got = Table.of(table, lib).values

@@ -237,8 +237,8 @@ def choice_points(idx1, idx2) -> list[tuple[float, float]]:
     """Grid points on which each falling table's derate is chosen: inside the grid, at fast and slow
     slews, never on the largest or smallest load (those are the direction check's)."""
     n1, n2 = len(idx1), len(idx2)
-    if n1 < 4 or n2 < 4:
-        raise ValueError(f"a {n1}x{n2} grid is too small for the derate choice (4x4 or more)")
+    if n1 < 5 or n2 < 5:
+        raise ValueError(f"a {n1}x{n2} grid is too small for the derate choice (5x5 or more)")
     cells = [(1, 2), (n1 // 2, n2 // 2 + 1), (n1 - 2, n2 - 2), (n1 - 1, 1), (n1 - 2, n2 // 2), (0, n2 - 2)]
     return [(idx1[i], idx2[j]) for i, j in dict.fromkeys(cells)]
 

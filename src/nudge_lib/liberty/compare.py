@@ -22,7 +22,7 @@ import numpy as np
 from .expr import ExpressionError, _BoolParser, _names, _truth_table
 from .model import Attr, Complex, Define, Group, unquote
 
-__all__ = ["compare", "bool_equal", "BOOLEAN_ATTRS", "GROUP_KEYS"]
+__all__ = ["compare", "moved_values", "bool_equal", "BOOLEAN_ATTRS", "GROUP_KEYS"]
 
 BOOLEAN_ATTRS = frozenset({
     "function", "next_state", "clocked_on", "clocked_on_also", "when", "enable", "enable_also",
@@ -216,3 +216,42 @@ def compare(a: Group, b: Group, rel_tol: float = 0.0, abs_tol: float = 0.0) -> l
         out.append(f"{a.type}: {a.label()} != {b.label()}")
     _compare_group(a, b, "", out, (rel_tol, abs_tol))
     return out
+
+
+def moved_values(old: Group, new: Group, step: float) -> dict[str, list[int]]:
+    """Per table type, [values that moved by more than step, values] of every table of `new`
+    whose cell, pin, timing group and type `old` also holds. Where the indexes differ, each
+    point of the new table is held against the old table interpolated there."""
+    from .table import Table
+
+    counts: dict[str, list[int]] = {}
+    old_cells = {c.name: c for c in old.groups("cell")}
+    for cell in new.groups("cell"):
+        if cell.name not in old_cells:
+            continue
+        old_pins = {p.name: p for p in old_cells[cell.name].groups("pin")}
+        for pin in cell.groups("pin"):
+            if pin.name not in old_pins:
+                continue
+            old_timing = {k: g for k, (_, g) in _keyed(old_pins[pin.name].groups("timing"), _group_key).items()}
+            for key, (_, timing) in _keyed(pin.groups("timing"), _group_key).items():
+                if key not in old_timing:
+                    continue
+                before = {g.type: g for g in old_timing[key].groups() if _is_table(g)}
+                for group in timing.groups():
+                    if not _is_table(group) or group.type not in before:
+                        continue
+                    a, b = Table.of(before[group.type], old), Table.of(group, new)
+                    if (a.index_1 is not None and a.index_1.shape == b.index_1.shape
+                            and np.array_equal(a.index_1, b.index_1)
+                            and (a.index_2 is None) == (b.index_2 is None)
+                            and (a.index_2 is None or np.array_equal(a.index_2, b.index_2))):
+                        was = a.values
+                    elif b.index_2 is None:
+                        was = np.array([a.interp(x) for x in b.index_1]).reshape(b.values.shape)
+                    else:
+                        was = np.array([[a.interp(x1, x2) for x2 in b.index_2] for x1 in b.index_1])
+                    tally = counts.setdefault(group.type, [0, 0])
+                    tally[0] += int(np.sum(np.abs(b.values - was) > step))
+                    tally[1] += b.values.size
+    return counts

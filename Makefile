@@ -1,6 +1,6 @@
 # nudge-lib. `make` sets up the virtual environment and runs the main job: the whole written
 # library, fresh and aged, into build/, each constraint search seeded at the committed library's
-# value; `make all` searches from scratch and `make libs` copies that build into libs/.
+# value; `make all` searches from scratch and `make libs` copies either build into libs/.
 # `make test` runs the tests.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -77,11 +77,11 @@ signoff-all: $(PY)
 	    build/signoff/seq $(foreach level,$(LEVELS),build/signoff/seq_aged-$(level)) || status=1; \
 	exit $$status
 
-# Copy a finished `make all` build of the whole library into libs/ (committed). A seeded or
-# failed build is refused, so a committed grid never comes from an earlier one.
+# Copy a finished build of the whole library (`make` or `make all`) into libs/ (committed). A
+# failed build is refused. The merged libraries' comment says how the searches started.
 libs: $(PY)
 	$(PY) -c 'import json, sys; s = json.load(open("build/all-summary.json")); \
-	  sys.exit(0 if s["seed_library"] is None and s["status"] == 0 else "make libs: the last build in build/ was seeded or failed; run make all")' \
+	  sys.exit(0 if s["status"] == 0 else "make libs: the last build in build/ failed")' \
 	  || exit 1
 	mkdir -p $(foreach level,fresh $(addprefix hci,$(LEVELS)),libs/tt/$(level))
 	cp build/lib/all/fresh/tt/nudge_tt.lib libs/tt/fresh/

@@ -165,9 +165,10 @@ def test_merge_ci_writes_a_library_abc_reads(head, tmp_path):
     folder = tmp_path / "build" / "lib" / "fresh" / "tt"
     _nand_split_a(head, folder / f"{NAND}.lib")
     _inv_split(head, folder / f"{INV}.lib", extra_slews=(60.0, 240.0))
-    written = build.merge_ci([INV, NAND], "tt", tmp_path / "build")
+    written = build.merge_ci([INV, NAND], "tt", tmp_path / "build", searches="searches named here")
     assert [p.name for p in written] == ["nudge_ci_tt.lib"]
     lib = read(written[0])
+    assert "; searches named here; merged by" in lib.attr("comment")
     assert ops.misfit_tables(lib) == []
     abc_read(written[0])
     assert sta_messages(written[0]) == []

@@ -399,10 +399,11 @@ def merged_path(build: Path, corner: str, level: float | None, sample: str = "ci
     return build / "lib" / sample / tag / corner / f"{name}.lib"
 
 
-def merge_ci(cells: list[str], corner: str, build: Path, sample: str = "ci") -> list[Path]:
+def merge_ci(cells: list[str], corner: str, build: Path, sample: str = "ci", searches: str | None = None) -> list[Path]:
     """One library per corner and level from the per-cell files, by merge (architecture
-    section 5); a cell whose file is missing at a level (left out) is named in the comment. Each
-    aged library is read back after writing (readback_fails)."""
+    section 5); a cell whose file is missing at a level (left out) is named in the comment, and
+    so is how the constraint searches started where `searches` says it. Each aged library is
+    read back after writing (readback_fails)."""
     from nudge_lib.liberty.ops import merge
 
     written = []
@@ -422,6 +423,7 @@ def merge_ci(cells: list[str], corner: str, build: Path, sample: str = "ci") -> 
                 f"measured aged device; only the output stage is aged)")
         comment = (f"{SAMPLES[sample][1]} at {corner}, {what}; cells {', '.join(present)}"
                    + (f"; left out: {', '.join(missing)}" if missing else "")
+                   + (f"; {searches}" if searches else "")
                    + f"; merged by {GENERATOR}, commit {commit()}; generated file")
         lib = merge(libs, name, comment=comment)
         lib = rename_corner(lib, name)

@@ -169,7 +169,9 @@ def build_cells(args, cells, corner: str, sample: str, command: str, report_name
     for rec, aged in done:
         lines += _summary_fresh(rec) + _summary_aged(aged)
         left_out |= left_out_rows(rec, aged)
-    merged = build.merge_ci(list(cells), corner, Path(args.build), sample)
+    searches = (f"constraint searches seeded at {Path(args.seed_library).name}, each value confirmed by simulation"
+                if args.seed_library else "constraint searches from the wide bracket")
+    merged = build.merge_ci(list(cells), corner, Path(args.build), sample, searches)
     from nudge_lib import map as mapper
     for path in merged:
         # no ngspice runs here, so a stop asked for during the maps is taken between them

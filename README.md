@@ -160,6 +160,16 @@ reports/ageing-library-tt.md.
   enable inside the pulse, and the larger width is written.
 - INVx1 A→Y and NAND2xp5 A→Y, B→Y: combinational arcs over every sensitising side state; input
   capacitance.
+- Every setup, hold and pulse deck starts with a warm-up test: the deck's first test with the
+  data edge half a phase from the clock edge, or a pulse as wide as the gap between clock edges,
+  judged by the same rule (a fail is an error). A test measured again alone gets the same
+  warm-up. Without it the first test of a deck ran from the DC operating point, where DFFHQNx1's
+  CLK→QN came out 1.05 ps slower than in the tests after it; with it the first, a later and a
+  lone test agree within 0.01 ps (tests/test_constraints.py).
+- Input capacitance is the charge into the pin over a full swing over VDD, rise and fall, with
+  the other inputs at the pin's side state. A warm-up rise and fall come first, because the first
+  rise after the DC operating point takes extra charge (2.3% on DFFHQNx1 D); rise and fall of
+  every input of the written cells then agree within 0.22%.
 - Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the
   template starts above it, so a stage that drives a gate input (about 0.4 to 0.6 fF) is timed
   inside the table; every written input capacitance must lie at or above that load.

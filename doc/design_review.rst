@@ -403,3 +403,88 @@ failed on that code before the fix.
        unchanged (the jobs of DFFHQNx1, DHLx2 and ICGx2 searches hashed equal before and after)
      - tests/test_tools.py (no module under liberty/ imports map);
        tests/test_constraints.py, tests/test_pulse.py
+   * - Circuit history of a constraint deck (issue 18, item 1)
+     - the first test of a deck started from the DC operating point: DFFHQNx1 setup
+       rise_constraint at 0.25 ps above the written value at 20/20 ps gave CLK→QN 59.534 ps
+       first and 58.482 ps in the next two tests of the deck, and 59.534 ps again alone
+     - high
+     - every constraint and pulse deck (flip-flop, latch, clock gate) starts with a warm-up
+       test: the deck's first test with the data edge half a phase from the clock edge (a clock
+       gate's hold a quarter of the high phase after it), or a pulse as wide as the gap between
+       edges, judged by the same rule, where a fail is an error. A test measured again alone has
+       its own warm-up. With it the same case gave 58.482 ps first, later and alone
+     - tests/test_constraints.py
+       ``test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone`` (failed on
+       the code before the fix by 1.05 ps), ``test_a_warm_up_that_fails_or_lacks_a_measure_is_an_error``,
+       ``test_every_deck_starts_with_its_first_test_at_half_a_phase``
+   * - First edge of the capacitance deck (issue 18, item 2)
+     - the first rise after the DC operating point carried extra charge: DFFHQNx1 D 0.5610 fF
+       rise against 0.5485 fF fall, DHLx2 D 0.5524 against 0.5393, NAND2xp5 A 0.4879 against
+       0.4802
+     - medium
+     - a warm-up rise and fall come first and the second rise and fall are measured; every input
+       of the written cells then has rise and fall within 0.22% (SDFHx1 SI the largest)
+     - tests/test_char.py ``test_rise_and_fall_capacitance_of_a_data_pin_agree`` (DFFHQNx1 and
+       DHLx2 D within 0.5%; both failed on the code before the fix)
+   * - Capture check tolerance (issue 18, mutant 1)
+     - the rail tolerance of ``_took`` and of the state check moved from 0.1·VDD to 0.5·VDD
+       passed every test
+     - medium
+     - a test that a value 0.06 V off the rail passes and 0.1 V off fails after the edge, and is
+       an error before it, on both rails
+     - tests/test_decisions.py ``test_a_capture_a_tenth_of_a_volt_off_its_rail_fails``
+   * - Committed seed bracket (issue 18, mutant 2)
+     - the committed seed's ± 1 ps bracket moved to ± 8 ps passed every test
+     - low
+     - a test that the first offsets of a committed point are exactly v − 1, v − 0.25, v and
+       v + 1 ps
+     - tests/test_decisions.py ``test_a_committed_point_is_searched_one_ps_either_side``
+   * - Largest state of a when group (issue 18, mutant 3)
+     - ``_largest`` read as the least state left the table out, and the when-group test did not
+       look
+     - medium
+     - a when group of two states in both orders, asserting nothing is left out
+     - tests/test_decisions.py ``test_a_when_group_of_two_states_leaves_nothing_out``
+   * - Change rule in the derate choice (issue 18, mutant 4)
+     - the change rule dropped from the choice's ratio passed every test
+     - high
+     - an option within 5% whose change is twice ngspice's has a worst ratio above 1 and is not
+       chosen
+     - tests/test_decisions.py ``test_an_option_with_twice_the_change_is_not_chosen``
+   * - Smallest load of the direction check (issue 18, mutant 5)
+     - the fresh value taken at the largest load for both load ends passed every test
+     - medium
+     - direction_check on stubbed values: at the smallest load the library change equals the
+       derate there
+     - tests/test_decisions.py ``test_direction_change_at_the_smallest_load_is_the_derate_there``
+   * - Rising tables unchanged (issue 18, mutant 6)
+     - "library changed" only where the change exceeds 1.0 ps survived at cd9dfe0; at 669edf4
+       ``test_direction_of_arcs_with_one_output_edge`` (its 0.3 ps case) catches it
+     - medium
+     - a rising table moved by 0.01 ps is named
+     - tests/test_decisions.py ``test_a_rising_table_moved_by_a_hundredth_of_a_ps_is_named``
+   * - Sign of an aged constraint miss (issue 18, mutant 7)
+     - ``abs`` dropped from the held-out ratio of aged setup and hold hid every miss below the
+       search, the unsafe side
+     - high
+     - an aged value 4 ps above and one 4 ps below the search are both missed
+     - tests/test_decisions.py ``test_aged_setup_four_ps_either_side_of_the_search_is_missed``
+   * - A pulse table left out alone (issue 18, mutant 8)
+     - fresh_left_out without the min_pulse_width rows passed every test
+     - high
+     - a record whose only left-out row is a pulse gives a left-out cell
+     - tests/test_decisions.py ``test_a_pulse_left_out_alone_leaves_the_cell_out``
+   * - Read-back of an aged file (issue 18, mutant 9)
+     - the "judged but not in the file" check removed passed every test; a table that was not
+       judged was skipped without a word
+     - high
+     - a 10% file without its fall_transition fails the read-back, and so does a file with a
+       table type that was not judged (now named)
+     - tests/test_decisions.py ``test_readback_fails_an_aged_file_without_its_fall_transition``,
+       ``test_readback_fails_an_aged_file_with_a_table_that_was_not_judged``
+   * - Derate choice points on a 4×4 grid (found while writing the tests of issue 18)
+     - choice_points accepted 4×4, where its cell (2, 3) lies on the largest load, which its
+       rule keeps for the direction check
+     - low
+     - a grid under 5×5 is refused; every delay table of the committed library is 7×7 or larger
+     - tests/test_ageing.py ``test_check_points_built_against_the_index``

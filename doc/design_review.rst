@@ -304,7 +304,9 @@ Findings from running the code
 ------------------------------
 
 Each failing case below was seen by running the landed code. The tests named hold cases that
-failed on that code before the fix.
+failed on that code before the fix. A mutant row names a one-line change of the decision code
+that every test passed; its test was run on a copy with that change applied, failed there, and
+passes on the code as it is.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
 """Ageing: R3 and R5 against a second simulation, the derate against hand values, the worst picks
-in both orders, the direction rules and their limits."""
+in both orders, the direction rules, the review points and their limits."""
+import json
 import math
 
 import numpy as np
@@ -406,3 +407,166 @@ def test_a_left_out_reason_in_the_report_is_its_first_line():
                                           "(deck and log tail in the build's characterisation record)")
     assert report.reason_line("refinement needs 6 splits") == "refinement needs 6 splits"
     assert report.reason_line("") == ""
+
+
+DFF3 = "DFFHQNx3_ASAP7_75t_R"
+DFF3_ARC = ("QN", "CLK", "rising_edge")
+DFF3_SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+DFF3_LOADS = [0.36, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
+
+
+def test_review_levels_are_never_written_or_judged():
+    assert {p[2] for p in study.REVIEW_POINTS} <= set(study.REVIEW_LEVELS)
+    judged = {*study.EMULATION_LEVELS, *study.HELD_OUT_LEVELS, *study.CHOICE_LEVELS, *study.CHANGE_LEVELS,
+              study.DIRECTION_LEVEL}
+    assert not judged & set(study.REVIEW_LEVELS)
+    assert max(judged) == 0.20 and 0.25 in study.REVIEW_LEVELS
+
+
+def test_sweep_levels_follow_the_cells_review_points(monkeypatch):
+    assert study.sweep_levels(DFF3) == (0.05, 0.075, 0.10, 0.15, 0.20, 0.25)
+    assert study.sweep_levels("NAND2xp5_ASAP7_75t_R") == (0.05, 0.075, 0.10, 0.125, 0.15, 0.20)
+    assert study.sweep_levels("INVx1_ASAP7_75t_R") == study.EMULATION_LEVELS
+    points = (("X", ("Y", "A", "combinational"), 0.25, 10.0, 1.0),
+              ("X", ("Y", "A", "combinational"), 0.125, 20.0, 2.0))
+    for order in (points, points[::-1]):
+        monkeypatch.setattr(study, "REVIEW_POINTS", order)
+        assert study.sweep_levels("X") == (0.05, 0.075, 0.10, 0.125, 0.15, 0.20, 0.25)
+    monkeypatch.setattr(study, "REVIEW_POINTS", (("X", ("Y", "A", "combinational"), 0.30, 10.0, 1.0),))
+    with pytest.raises(ValueError, match="30%"):
+        study.sweep_levels("X")
+
+
+def dff3_fresh():
+    """DFFHQNx3 QN/CLK tables, each linear in slew and load."""
+    def table(a, b, c):
+        return [[a + b * s + c * load for load in DFF3_LOADS] for s in DFF3_SLEWS]
+    return {"template": "delay_template_7x7_7x8", "index_1": DFF3_SLEWS, "index_2": DFF3_LOADS,
+            "tables": {"cell_rise": table(58.0, 0.15, 1.6), "cell_fall": table(65.0, 0.16, 1.5),
+                       "rise_transition": table(19.0, 0.0, 2.9), "fall_transition": table(24.0, 0.0, 2.3)}}
+
+
+def dff3_setup(build_dir):
+    """DFFHQNx3 with made-up fits in place of the DC sweeps, and its emulation netlists."""
+    from nudge_lib import build
+    from nudge_lib.ageing import devices
+    netlist = kit.cell_netlist(DFF3)
+    drivers = {"QN": devices.output_driving_nmos(netlist, DFF3, "QN")}
+    levels = study.sweep_levels(DFF3)
+    network = study.DeviceFit("QN", "network", "", "", "", 0.0, 3, 653.9, 2168.6, 0.3015, 0.3574, 0.0,
+                              sm={study.level_name(v): 0.33 + 0.1 * v for v in levels},
+                              s50m={study.level_name(v): 0.07 for v in levels})
+    fits = {"QN": [network] + [study.DeviceFit("QN", d.name, d.terminal, d.node, d.model, d.l, d.nfin, 1961.8,
+                                               6505.9, 0.3015, 0.3574, 0.0) for d in drivers["QN"]]}
+    return netlist, drivers, fits, build.emulation_netlists(DFF3, drivers, fits, build_dir)
+
+
+class EmulatedRunner:
+    """Answers each edge deck with the fresh tables at its point plus the derate (Sm, load) at the
+    level of its netlist, so every gate holds; at the levels in `off` ngspice's fall_transition
+    change is `share` of the library's. Runs no ngspice."""
+
+    def __init__(self, fresh, sens, levels, off=(), share=1.0):
+        self.fresh, self.sens, self.levels, self.off, self.share = fresh, sens, levels, off, share
+        self.choice = {"cell_fall": {"k": "S50m", "c": "load"}, "fall_transition": {"k": "Sm", "c": "load"}}
+        self.asked = []
+
+    def run(self, jobs, progress=None):
+        import re
+
+        from nudge_lib.char.plan import NETLIST_NAME
+        from nudge_lib.liberty.table import interp2
+        out = []
+        for job in jobs:
+            m = re.search(r"slew=(\S+)ps load=(\S+)fF", job.name)
+            slew, load = float(m[1]), float(m[2])
+            level = self.levels[job.files[NETLIST_NAME]]
+            self.asked.append((level, slew, load))
+            aged = derate.derate_tables(self.fresh, self.sens, level, self.choice)
+            values = {k: float(interp2(self.fresh["index_1"], self.fresh["index_2"], v, slew, load))
+                      for k, v in aged.items()}
+            if level in self.off:
+                f0 = float(interp2(self.fresh["index_1"], self.fresh["index_2"],
+                                   np.asarray(self.fresh["tables"]["fall_transition"]), slew, load))
+                values["fall_transition"] = f0 + self.share * (values["fall_transition"] - f0)
+            out.append({"name": job.name, "measures": {"v_before_fall": 0.7, "v_after_fall": 0.0,
+                                                       "v_before_rise": 0.0, "v_after_rise": 0.7}
+                        | {k: v * 1e-12 for k, v in values.items()}})
+        return out
+
+
+def test_review_point_at_25_gets_its_netlist_and_a_miss_leaves_no_cell_out(tmp_path):
+    from nudge_lib import build, cli
+    from nudge_lib.ageing import report
+    from nudge_lib.char import plan
+    netlist, drivers, fits, emul = dff3_setup(tmp_path)
+    assert 0.25 in emul and 0.125 not in emul
+    text = (tmp_path / "emul" / "25" / f"{DFF3}.sp").read_text()
+    resistors = [ln.split() for ln in text.splitlines() if ln.startswith("Rhci_")]
+    assert text == emul[0.25] and [float(r[3]) for r in resistors] == [0.25 * 1961.8] * 3
+
+    head = hdr.project_header("tt")
+    iface = hdr.cell_interface("tt", DFF3)
+    edge_arcs = {(a.pin, a.related_pin, a.timing_type): a for a in plan.plan_arcs(DFF3, iface, kit.cell_ports(DFF3))}
+    fresh = dff3_fresh()
+    jobs = study.study_jobs(head, DFF3, edge_arcs[DFF3_ARC], fresh, emul, netlist)
+    assert sum(job.files[plan.NETLIST_NAME] == emul[0.25] for job in jobs) == 1
+
+    sens, _ = build.arc_sensitivities(fits["QN"][0], fresh)
+    levels = {netlist: 0.0} | {text: level for level, text in emul.items()}
+    run = EmulatedRunner(fresh, sens, levels, off=(0.25,), share=0.5)
+    record = {"cell": DFF3, "corner": "tt", "fits": {"QN": [study.as_dict(f) for f in fits["QN"]]}, "arcs": [],
+              "review": [], "notes": [], "left_out": {}}
+    build.study_arcs(DFF3, "tt", run, head, {DFF3_ARC: fresh}, edge_arcs, drivers, fits, emul, netlist, record,
+                     False)
+    assert (0.25, 68.745, 9.9631) in run.asked and (0.0, 68.745, 9.9631) in run.asked
+    rows = record["review"]
+    assert {(r["arc"], r["level"], r["slew"], r["load"]) for r in rows} == {("QN/CLK/rising_edge", 0.25, 68.745, 9.9631)}
+    assert [r["kind"] for r in rows if r["change_fail"]] == ["fall_transition"]
+    assert record["arcs"][0]["missed"] == [] and record["left_out"] == {}
+    assert cli.left_out_rows({"cell": DFF3, "corner": "tt"}, record) == {}
+
+    # the ageing report lists the row as a miss, with the note on that table
+    for part in ("age", "char"):
+        (tmp_path / part / "tt").mkdir(parents=True)
+    (tmp_path / "age" / "tt" / f"{DFF3}.json").write_text(json.dumps(record, default=float))
+    char = {"arcs": [{"key": list(DFF3_ARC), "index_1": DFF3_SLEWS, "index_2": DFF3_LOADS, "splits": [0, 0],
+                      "worst_check_miss_ps": -0.7, "worst_check_error": "fall_transition at 5 ps, 4.32 fF"}],
+            "caps": {"CLK": [4.7e-16, 4.7e-16]}}
+    (tmp_path / "char" / "tt" / f"{DFF3}.json").write_text(json.dumps(char))
+    lines = report.cell_section(tmp_path, DFF3, "tt")
+    review = [ln for ln in lines if ln.startswith("| QN/CLK/rising_edge |")]
+    assert len(review) == 4
+    missed = [ln for ln in review if "MISS" in ln]
+    assert len(missed) == 1 and "| fall_transition | 25% |" in missed[0] and missed[0].endswith("| MISS: change rule |")
+    assert sum(ln.startswith("Note on QN/CLK/rising_edge fall_transition:") for ln in lines) == 1
+
+
+def review_row(lib0=50.0, spice0=50.0, lib_change=1.0, spice_change=1.0, ratio=0.5, change_fail=()):
+    return {"lib": lib0 + lib_change, "spice": spice0 + spice_change, "lib_change": lib_change,
+            "spice_change": spice_change, "ratio": ratio, "change_fail": list(change_fail)}
+
+
+def test_review_misses_just_past_each_limit():
+    from nudge_lib.ageing import report
+    assert report.review_misses(review_row()) == []
+    assert report.review_misses(review_row(ratio=1.001)) == ["bound"]
+    assert report.review_misses(review_row(ratio=1.0)) == []
+    assert report.review_misses(review_row(change_fail=["apart"])) == ["change rule"]
+    # fresh target: 2% of the run, or 1 ps where that is larger, in both directions
+    assert report.review_misses(review_row(lib0=102.01, spice0=100.0)) == ["fresh target"]
+    assert report.review_misses(review_row(lib0=97.99, spice0=100.0)) == ["fresh target"]
+    assert report.review_misses(review_row(lib0=101.99, spice0=100.0)) == []
+    assert report.review_misses(review_row(lib0=20.0, spice0=21.01)) == ["fresh target"]
+    assert report.review_misses(review_row(lib0=20.0, spice0=20.99)) == []
+    assert report.fresh_error(review_row(lib0=20.0, spice0=21.767)) == pytest.approx(-1.767)
+
+
+def test_review_row_garbled_is_an_error():
+    from nudge_lib.ageing import report
+    with pytest.raises(ValueError, match="not a number"):
+        report.review_misses(review_row(spice_change=float("nan")))
+    bad = review_row()
+    del bad["ratio"]
+    with pytest.raises(KeyError):
+        report.review_misses(bad)

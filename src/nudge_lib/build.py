@@ -141,7 +141,7 @@ def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None =
 def emulation_netlists(cell: str, drivers, fits, build: Path) -> dict[float, str]:
     base = kit.cell_netlist(cell)
     out = {}
-    for level in study.SWEEP_LEVELS:
+    for level in study.sweep_levels(cell):
         text = study.emulation_text(cell, drivers, fits, level, base)
         path = build / "emul" / study.level_name(level) / f"{cell}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)

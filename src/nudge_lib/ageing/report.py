@@ -2,9 +2,37 @@
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 from nudge_lib.ageing import study
+from nudge_lib.char import grid
+
+# measured explanations of review points, keyed by cell, arc and table
+REVIEW_NOTES = {
+    ("DFFHQNx3_ASAP7_75t_R", "QN/CLK/rising_edge", "fall_transition"): (
+        "measured at commit 669edf4 on this arc alone, with the fresh tables of the committed written "
+        "library: the study's functions in ngspice (network sweeps to 25%, the derate choice, every review "
+        "level), runs of the arc's deck at 68.745 ps and nine loads with the gate of NM11 to NM13 recorded, "
+        "and the I-V family of the network with that gate swept. The fixed option (Sm, load) gives 1.39 to "
+        "1.41 times ngspice's change at every level from 5 to 25% (+1.681 against +1.195 ps at 20%, +2.133 "
+        "against +1.511 ps at 25%), and 0.98 times at 92.16 fF (+14.457 against +14.681 ps at 20%). Sm is the"
+        " change of a step-input discharge with that gate at VDD, applied to the load term C·∂T/∂C of the "
+        "fresh table. The gate is an internal net that rises 10 to 90% in 95 to 133 ps and is still rising "
+        "while the output falls: at 9.9631 fF it stands at 0.64, 0.74 and 0.80 of VDD as the output crosses "
+        "90, 50 and 10%, and at 92.16 fF at 0.86, 0.97 and 0.98. At 0.74 of VDD the network's triode "
+        "resistance is 940 ohm against the 653.9 ohm fitted at VDD, so the same series resistor is a smaller "
+        "share of it, and the step sensitivity of the measured I-V at 0.64 to 0.80 of VDD is 0.05 to 0.17 "
+        "against 0.35. The same discharge on the I-V family, driven by the recorded gate waveform with the "
+        "load alone, gives a fall time of 50.95 ps (ngspice 52.37 ps) and changes of +1.061 and +1.343 ps at "
+        "20 and 25%. The own capacitance of 5.567 fF comes from the table's first load interval, where the "
+        "output falls before the gate is up (4.06 ps/fF there, 2.24 ps/fF in the last interval), and is not a"
+        " capacitance of the output, so the load+own options run 2.2 times high here. The ramp option, which "
+        "drives the network with a rising gate, is no option here because the related pin does not drive the "
+        "network. The change rule's 0.5 ps floor hides the excess up to 20%, and the worst choice row of (Sm,"
+        " load) was 11.52 fF at 20% (+1.892 against +1.420 ps, 0.94 of the allowance)."
+    ),
+}
 
 
 def reason_line(text: str) -> str:
@@ -149,17 +177,25 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
                        f"{r['err']:+.2f} | {res} |")
     if age.get("review"):
         out += ["", "### Review points", "",
-                "Points that review draws found, at a level and points the method never used; measured at every "
-                "build and joining no choice. Not a gate: a miss here is listed on signoff/pending.", "",
-                "| table | level | slew (ps) | load (fF) | library (ps) | ngspice (ps) | error (ps) | bound (ps) | "
-                "library change (ps) | ngspice change (ps) | change margin | result |",
-                "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                "Points that review draws found, at levels and points the method never used; measured at every "
+                "build and joining no choice. A review level above 20% is measured only: it is not judged and "
+                "has no aged file. Not a gate: a miss here is listed on signoff/pending. The fresh column is the "
+                "fresh table at the point less a fresh run there, against the between-point target of "
+                f"{grid.SPLIT_PCT:g}% or {grid.SPLIT_PS:g} ps.", "",
+                "| arc | table | level | slew (ps) | load (fF) | fresh table − run (ps) | library (ps) | ngspice (ps) | "
+                "error (ps) | bound (ps) | library change (ps) | ngspice change (ps) | change margin | result |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in age["review"]:
-            ok = r["ratio"] <= 1 and not r["change_fail"]
-            out.append(f"| {r['kind']} | {study.level_name(r['level'])}% | {r['slew']:.5g} | {r['load']:.5g} | "
-                       f"{r['lib']:.3f} | {r['spice']:.3f} | {r['err']:+.3f} | {study.bound(r['spice']):.3f} | "
-                       f"{r['lib_change']:+.3f} | {r['spice_change']:+.3f} | "
-                       f"{_margin(r['lib_change'], r['spice_change'])} | {'pass' if ok else 'MISS'} |")
+            missed = review_misses(r)
+            out.append(f"| {r['arc']} | {r['kind']} | {study.level_name(r['level'])}% | {r['slew']:.5g} | "
+                       f"{r['load']:.5g} | {fresh_error(r):+.3f} | {r['lib']:.3f} | {r['spice']:.3f} | {r['err']:+.3f} | "
+                       f"{study.bound(r['spice']):.3f} | {r['lib_change']:+.3f} | {r['spice_change']:+.3f} | "
+                       f"{_margin(r['lib_change'], r['spice_change'])} | "
+                       f"{'MISS: ' + ', '.join(missed) if missed else 'pass'} |")
+        seen = dict.fromkeys((cell, r["arc"], r["kind"]) for r in age["review"])
+        for key in seen:
+            if key in REVIEW_NOTES:
+                out += ["", f"Note on {key[1]} {key[2]}: {REVIEW_NOTES[key]}"]
     for note in age.get("notes", []):
         out += ["", f"Note: {note}."]
     if age.get("left_out"):
@@ -167,6 +203,27 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
                 "; ".join(f"{k}: {reason_line(v)}" for k, v in age["left_out"].items())]
     out.append("")
     return out
+
+
+def fresh_error(row: dict) -> float:
+    """The fresh table at a review point less the fresh run there (ps)."""
+    return (row["lib"] - row["lib_change"]) - (row["spice"] - row["spice_change"])
+
+
+def review_misses(row: dict) -> list[str]:
+    """What a review row misses: the aged value's bound, the change rule, the fresh table's
+    between-point target."""
+    values = [row[k] for k in ("lib", "spice", "lib_change", "spice_change", "ratio")]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"review row {row.get('arc', '')} {row.get('kind', '')}: a value that is not a number")
+    missed = []
+    if row["ratio"] > 1:
+        missed.append("bound")
+    if row["change_fail"]:
+        missed.append("change rule")
+    if grid.miss(row["lib"] - row["lib_change"], row["spice"] - row["spice_change"]) > 0:
+        missed.append("fresh target")
+    return missed
 
 
 def _margin(lib_change: float, spice_change: float) -> str:

@@ -22,9 +22,8 @@ from nudge_lib.spice.run import Runner
 
 WRITTEN_LEVELS = (0.05, 0.10, 0.20)
 HELD_OUT_LEVELS = (0.075, 0.15)
-REVIEW_LEVELS = (0.125,)
+REVIEW_LEVELS = (0.125, 0.25)
 EMULATION_LEVELS = (0.05, 0.075, 0.10, 0.15, 0.20)
-SWEEP_LEVELS = (0.05, 0.075, 0.10, 0.125, 0.15, 0.20)
 CHOICE_LEVELS = (0.05, 0.10, 0.20)
 CHANGE_LEVELS = (0.05, 0.10)     # the change rule at the largest load and one slew (revised-plan review, R2)
 DIRECTION_LEVEL = 0.20
@@ -39,7 +38,20 @@ ARC_CLASS = {"cell_fall": "delay_fall", "fall_transition": "transition_fall",
 # (cell, arc key, level, slew ps, load fF).
 REVIEW_POINTS = (
     ("NAND2xp5_ASAP7_75t_R", ("Y", "A", "combinational"), 0.125, 237.65, 0.6193),
+    ("NAND2xp5_ASAP7_75t_R", ("Y", "A", "combinational"), 0.125, 122.776, 4.6625),
+    ("DFFHQNx3_ASAP7_75t_R", ("QN", "CLK", "rising_edge"), 0.25, 68.745, 9.9631),
 )
+
+
+def sweep_levels(cell: str) -> tuple[float, ...]:
+    """Levels a cell is emulated and swept at: the emulation levels and the levels of its review
+    points. A review level gets no aged file and joins no gate."""
+    review = {level for c, _, level, _, _ in REVIEW_POINTS if c == cell}
+    unknown = review - set(REVIEW_LEVELS)
+    if unknown:
+        raise ValueError(f"{cell}: review point at {', '.join(level_name(l) + '%' for l in sorted(unknown))}, "
+                         f"not a review level")
+    return tuple(sorted(set(EMULATION_LEVELS) | review))
 
 
 def level_name(level: float) -> str:
@@ -104,7 +116,7 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     r3_of = {f.device: f.r3 for fs in fits.values() for f in fs}
     jobs, owners = [], []
     for out, ds in drivers.items():
-        for level in (0.0, *SWEEP_LEVELS):
+        for level in (0.0, *sweep_levels(cell)):
             series = {d.name: level * r3_of[d.name] for d in ds} if level else None
             jobs.append(dcsweep.network_job(cell, out, flat, ds, head.vdd, head.temp, model_file,
                                             series=series, tag=f" at {level_name(level)}%"))
@@ -114,7 +126,7 @@ def fit_devices(cell: str, corner: str, runner: Runner, netlist_text: str, outpu
     for out, ds in drivers.items():
         rn = dcsweep.resistances(f"{cell}/{out} network", sweeps[(out, 0.0)], head.vdd)
         net = DeviceFit(out, "network", "", "", "", 0.0, len(ds), rn.r3, rn.r5, rn.x, *closed_forms(rn.x))
-        for level in SWEEP_LEVELS:
+        for level in sweep_levels(cell):
             sm, s50m = quasistatic.sensitivities_from_sweeps(sweeps[(out, 0.0)], sweeps[(out, level)],
                                                              head.vdd, level)
             net.sm[level_name(level)] = sm
@@ -184,15 +196,16 @@ def fit_ramp(cell: str, corner: str, runner: Runner, netlist_text: str, output: 
     model_file = str(kit.model_path(corner))
     r3_of = {f.device: f.r3 for f in fits if f.device != "network"}
     gates = {port: head.vdd * value for port, value in condition["gates"].items()}
+    levels = (0.0, *sweep_levels(cell))
     jobs = []
-    for level in (0.0, *SWEEP_LEVELS):
+    for level in levels:
         series = {d.name: level * r3_of[d.name] for d in drivers} if level else None
         jobs.append(dcsweep.network_job(cell, output, flat, drivers, head.vdd, head.temp, model_file,
                                         series=series, gates=gates, swept=condition["swept"],
                                         tag=f" at {level_name(level)}%"))
     results = runner.run(jobs, progress=f"{cell} {output} I-V families, {condition['swept']} swept")
     families = {level_name(level): quasistatic.iv_family(r["data"])
-                for level, r in zip((0.0, *SWEEP_LEVELS), results)}
+                for level, r in zip(levels, results)}
     return ramp_changes(head, fresh_arc["index_1"], fresh_arc["index_2"], families,
                         condition["waveform"], c_own)
 
@@ -429,7 +442,7 @@ def review_check(head, cell, arc, fresh, sens, choice, runner, emul, fresh_netli
         pts = [(x1, x2, "review point")]
         base = _values(head, arc, [(x1, x2)], runner, fresh_netlist, " fresh review")
         sims = _values(head, arc, [(x1, x2)], runner, emul[level], f" hci{level_name(level)} review")
-        rows += judge_points(arc, fresh, sens, choice, level, pts, sims, base)
+        rows += [dict(row, arc="/".join(key)) for row in judge_points(arc, fresh, sens, choice, level, pts, sims, base)]
     return rows
 
 

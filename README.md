@@ -184,6 +184,12 @@ reports/ageing-library-tt.md.
   judges every slew at the largest and smallest load at 20%; the change rule also runs at 5% and
   10%. Each aged file is read back and must hold exactly the judged change. Constraints are
   written fresh and checked on the emulation netlist at the held-out levels.
+- Review points are points that review draws found, each a cell, arc, level and point: NAND2xp5
+  A→Y at 12.5% and DFFHQNx3 CLK→QN at 25%. Every build measures them against ngspice on an
+  emulation netlist at their own level, which only the cells with such a point get, and the
+  ageing report lists them with a note where a miss has been explained. They join no choice and
+  no gate, and a miss stands on signoff/pending. Levels above 20% are not judged, and no aged
+  file is written for them.
 - A cell with any table that misses (a failed run, the between-point target, a gate) is left out
   whole at that corner, fresh or aged; `nudge ci` fails unless it stands on signoff/pending as
   `nudge:cells:CELL` with a reason that starts "left out".

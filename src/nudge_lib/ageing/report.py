@@ -30,7 +30,12 @@ REVIEW_NOTES = {
         " capacitance of the output, so the load+own options run 2.2 times high here. The ramp option, which "
         "drives the network with a rising gate, is no option here because the related pin does not drive the "
         "network. The change rule's 0.5 ps floor hides the excess up to 20%, and the worst choice row of (Sm,"
-        " load) was 11.52 fF at 20% (+1.892 against +1.420 ps, 0.94 of the allowance)."
+        " load) was 11.52 fF at 20% (+1.892 against +1.420 ps, 0.94 of the allowance). An added option, "
+        "k·δ·C times the slope of the table's last load interval, met the change rule at this point at every "
+        "level from 5 to 25% (0.94 of the allowance at 25%) and kept every held-out and direction result of "
+        "the written cells in a run of the whole study with it at the same commit, but it still gives 1.31 "
+        "times ngspice's change here and passes at 20 and 25% only through the 0.5 ps floor, so the method "
+        "was not switched to it."
     ),
 }
 

@@ -445,8 +445,8 @@ passes on the code as it is.
      - ``_largest`` read as the least state left the table out, and the when-group test did not
        look
      - medium
-     - a when group of two states in both orders, asserting nothing is left out
-     - tests/test_decisions.py ``test_a_when_group_of_two_states_leaves_nothing_out``
+     - the when-group test (two states, both orders) asserts that nothing is left out
+     - tests/test_pulse.py ``test_a_when_group_takes_the_largest_of_its_states``
    * - Change rule in the derate choice (issue 18, mutant 4)
      - the change rule dropped from the choice's ratio passed every test
      - high

@@ -7,12 +7,10 @@ from nudge_lib import build
 from nudge_lib import header as hdr
 from nudge_lib.ageing import derate, study
 from nudge_lib.char import constraints as cs
-from nudge_lib.char import pulse
 from nudge_lib.liberty import parse
 from nudge_lib.spice.run import Job, SpiceError
 
 from test_ageing import inv_records, row, sens_at
-from test_pulse import INDEX, Truth, one_state_arc
 
 INV = "INVx1_ASAP7_75t_R"
 
@@ -56,21 +54,6 @@ def test_a_committed_point_is_searched_one_ps_either_side():
     cs.solve_grids(Record(), {(_Arc, "rise_constraint"): table}, 0.72)
     assert seen[0] == [6.25, 7.0, 7.25, 8.25]
     assert table["values"] == {(20.0, 80.0): 7.25}
-
-
-# min_pulse_width
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_a_when_group_of_two_states_leaves_nothing_out(order):
-    sides = [{"D": 1}, {"D": 0}]
-    arc = one_state_arc(sides if order == 0 else sides[::-1])
-
-    def truth(state, kind, slew):
-        return 30 + 0.4 * slew if state.side["D"] else 38 + 0.2 * slew
-
-    (rec,) = pulse.characterise_pulses([arc], Truth(truth), 0.72)
-    assert rec["left_out"] is None and rec["worst_check_error"] == ""
-    assert rec["index_1"] == INDEX
 
 
 # ageing study

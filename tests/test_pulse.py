@@ -164,6 +164,7 @@ def test_a_when_group_takes_the_largest_of_its_states(order):
         return 30 + 0.4 * slew if state.side["D"] else 38 + 0.2 * slew
 
     (rec,) = pulse.characterise_pulses([arc], Truth(truth), 0.72)
+    assert rec["left_out"] is None and rec["worst_check_error"] == ""
     assert rec["index_1"] == INDEX and rec["index_2"] is None and rec["splits"] == [0]
     for kind in pulse.KINDS:
         (row,) = rec["tables"][kind]

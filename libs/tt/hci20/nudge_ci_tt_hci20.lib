@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a806a78; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit bd62c05; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; merged by nudge-lib (nudge char / nudge study ageing), commit a806a78; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit bd62c05; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -266,9 +266,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469667;
-      rise_capacitance : 0.469667;
-      fall_capacitance : 0.469659;
+      capacitance : 0.469676;
+      rise_capacitance : 0.469676;
+      fall_capacitance : 0.469661;
       timing () {
         related_pin : "CLK";
         sdf_cond : "D";
@@ -314,9 +314,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.560979;
-      rise_capacitance : 0.560979;
-      fall_capacitance : 0.548461;
+      capacitance : 0.548696;
+      rise_capacitance : 0.548696;
+      fall_capacitance : 0.548451;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -471,9 +471,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.614993;
-      rise_capacitance : 0.614993;
-      fall_capacitance : 0.614766;
+      capacitance : 0.614991;
+      rise_capacitance : 0.614991;
+      fall_capacitance : 0.614754;
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -618,9 +618,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.487937;
-      rise_capacitance : 0.487937;
-      fall_capacitance : 0.480207;
+      capacitance : 0.480194;
+      rise_capacitance : 0.47987;
+      fall_capacitance : 0.480194;
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -629,9 +629,9 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515256;
-      rise_capacitance : 0.51501;
-      fall_capacitance : 0.515256;
+      capacitance : 0.515246;
+      rise_capacitance : 0.515004;
+      fall_capacitance : 0.515246;
     }
   }
 }

@@ -88,8 +88,7 @@ libs: $(PY)
 	for level in $(LEVELS); do cp build/lib/all/$$level/tt/nudge_tt_hci$$level.lib libs/tt/hci$$level/ || exit 1; done
 
 # Copy the CI sample's libraries of a finished `nudge ci` (make ci-build) into libs/, which
-# [[rebuilt]] compares. They come from the seeded CI build until a from-scratch search and a
-# seeded one agree to within 1% (signoff/pending, nudge:libs:ci_sample_seeded).
+# [[rebuilt]] compares with CI's own seeded rebuild.
 ci-libs: $(PY)
 	$(PY) -c 'import json, sys; s = json.load(open("build/ci-summary.json")); \
 	  sys.exit(0 if s["status"] == 0 else "make ci-libs: the last nudge ci in build/ failed")' || exit 1

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit bd62c05; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit bd62c05; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -277,7 +277,7 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "37.858025, 38.080247, 39.358024, 43.385803, 53.049383, 71.503086, 86.416667, 98.811728" \
+            "37.901235, 38.123457, 39.45679, 43.45679, 52.987654, 71.45679, 86.419753, 98.765432" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
@@ -295,13 +295,13 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "28.123457, 28.45679, 29.679013, 34.679012, 46.790123, 64.567901, 77.617284, 88.086419" \
+            "28.148148, 28.592593, 29.703704, 34.814815, 46.716049, 64.592593, 77.580247, 88.049383" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.432099, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.45679" \
+            "26.098765, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
           );
         }
       }
@@ -324,24 +324,24 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.799383, 14.987654", \
-            "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.876543", \
-            "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.209877", \
-            "-22.17284, -18.395062, -14.395062, -11.839506, -8.145061, -5.283951, -1.234568", \
-            "-24.938272, -21.209877, -17.126543, -14.459877, -10.533951, -7.654321, -3.333333", \
-            "-27.382716, -23.54321, -19.432099, -16.765432, -12.765432, -9.876543, -5.555556" \
+            "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.716049, 14.938272", \
+            "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.82716", \
+            "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.160494", \
+            "-22.17284, -18.395062, -14.395062, -11.950617, -8.17284, -5.283951, -1.283951", \
+            "-24.938272, -21.111111, -17.111111, -14.37037, -10.617284, -7.703704, -3.382716", \
+            "-27.382716, -23.555556, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
           );
         }
         fall_constraint (constraint_template_7x7_6x7) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 24.964335, 30.60631, 39.100137, 45.569273, 55.643347", \
-            "8.075446, 13.408779, 21.556927, 27.272977, 35.914952, 42.482853, 52.754458", \
-            "2.825445, 8.047668, 16.729767, 22.828532, 31.668038, 38.347051, 48.532236", \
-            "-3.257888, 1.408779, 11.035322, 18.022976, 28.026063, 35.347051, 46.282236", \
-            "-5.578876, -1.035666, 8.544581, 15.668038, 26.137174, 33.828532, 45.198902", \
-            "-7.717764, -3.424554, 5.989026, 13.445816, 24.359396, 32.272976, 44.087791" \
+            "11.742112, 17.075446, 25.075446, 30.60631, 39.050754, 45.51989, 55.495199", \
+            "8.186557, 13.51989, 21.51989, 27.272977, 35.865569, 42.482853, 52.828532", \
+            "2.853224, 8.075446, 16.705075, 22.828532, 31.668038, 38.334705, 48.60631", \
+            "-3.146776, 1.51989, 11.14952, 18.161866, 27.989026, 35.445816, 46.384088", \
+            "-5.492455, -1.081961, 8.655693, 15.668038, 26.211248, 33.865569, 45.272977", \
+            "-7.714678, -3.443073, 5.989026, 13.445816, 24.359396, 32.310014, 44.161866" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.485596, 6.041152, 1.81893, -0.847737, -4.625515, -7.736626, -12.477366", \
-            "14.041152, 9.596708, 5.374486, 2.707819, -1.292181, -4.403292, -9.366255", \
-            "23.547325, 18.411522, 13.078189, 10.041152, 5.81893, 2.707819, -2.032922", \
-            "34.362139, 28.781893, 22.325103, 18.695473, 13.695473, 10.263374, 5.078189", \
-            "41.954732, 36.201646, 29.312757, 25.164609, 19.609053, 15.683127, 9.99177" \
+            "10.315501, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
+            "14.093278, 9.648834, 5.426612, 2.537723, -1.462277, -4.573388, -9.264746", \
+            "23.525377, 18.340192, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
+            "34.340192, 28.759945, 22.364883, 18.636488, 13.747599, 10.315501, 5.179698", \
+            "41.895748, 36.11797, 29.229081, 25.155007, 19.821674, 15.673525, 9.994513" \
           );
         }
         fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -2.757202, -12.102881, -18.781893, -28.609054, -35.930041, -47.016461", \
-            "6.576131, 1.020576, -8.213992, -14.893004, -24.596708, -32.164609, -43.572017", \
-            "18.625514, 12.576131, 3.650205, -3.451647, -14.189301, -22.596708, -35.251029", \
-            "32.72428, 26.600823, 17.267489, 10.292181, -0.658436, -9.460905, -23.621399", \
-            "42.699588, 36.563786, 26.946502, 19.934156, 8.92181, -0.028807, -14.436214" \
+            "2.798354, -2.757202, -12.226338, -18.90535, -28.633745, -35.942387, -47.201646", \
+            "6.576132, 1.020576, -8.213992, -14.90535, -24.781893, -32.238683, -43.646091", \
+            "18.625514, 12.576132, 3.440329, -3.497942, -14.312757, -22.609053, -35.102881", \
+            "32.748971, 26.600823, 17.218107, 10.279835, -0.683128, -9.522634, -23.596708", \
+            "42.674897, 36.477366, 26.897119, 19.909465, 8.897119, -0.041152, -14.510288" \
           );
         }
       }

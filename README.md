@@ -23,14 +23,14 @@ build/ then holds the fresh Liberty (build/lib/fresh/tt/), the emulation netlist
 (build/lib/all/), the study records (build/char/, build/age/), the ageing report
 (build/reports/) and the run store (build/runs/). It ends with a table of what was written and
 what was left out. The time of `make` from an empty store on this machine has not been measured
-yet (signoff/pending, nudge:main_job:make_time); the unseeded build behind the committed library
-took three hours on eight cores (What is built).
+yet (signoff/pending, nudge:main_job:make_time); the seeded build behind the committed library
+took 5936 s on six cores with a store that held its delay runs (What is built).
 
-`make all` searches every constraint from scratch, and `make libs` then copies that build's
-merged libraries into libs/tt/; it refuses a build that was seeded or failed. `make ci-libs`
-copies the CI sample's libraries of the last `nudge ci` (`make ci-build`), which is seeded, so
-that CI's rebuild reproduces them: a from-scratch search and a seeded one still differ by up to
-0.23 ps on DFFHQNx1 (signoff/pending, nudge:libs:ci_sample_seeded).
+`make all` searches every constraint from scratch. `make libs` copies the merged libraries of
+the last finished build of the whole library, seeded or not, into libs/tt/, and refuses a failed
+one; each merged library's comment says how its searches started. `make ci-libs` copies the CI
+sample's libraries of the last `nudge ci` (`make ci-build`), which CI's seeded rebuild must
+reproduce to within 1% ([[rebuilt]]).
 `make signoff-all` judges the committed libraries with signoff, maps and times the fixed design
 on each, and writes reports/signoff-tt.md.
 
@@ -52,9 +52,15 @@ is sized to them, not to the machine), the wall time of each step, the number of
 (at most 1,000) and signoff/pending.
 
 CI seeds every setup, hold and min_pulse_width search at the value of the committed library
-(libs/tt/fresh/nudge_ci_tt.lib): the first run of a search tests the value, the value less
-0.25 ps and both ends of a ± 1 ps bracket, so a value that still holds is confirmed by simulation
-in that run; a bracket that does not hold is widened and counted in the report. Every table
+(libs/tt/fresh/nudge_ci_tt.lib), which was itself built seeded at the whole library's values
+(`nudge ci --seed-library libs/tt/fresh/nudge_tt.lib` at f1c581c) and holds the same tables for
+its three cells but one DFFHQNx1 min_pulse_width value, 0.11 ps apart. The first run of a
+search tests the value, the value less 0.25 ps and both ends of a ± 1 ps bracket, so a value
+that still holds is confirmed by simulation in that run; a bracket that does not hold is widened
+and counted in the report. A seeded search thus keeps any value that passes while 0.25 ps less
+fails, and a search from scratch may end anywhere in that step: DFFHQNx1 searched from scratch
+at d881586 differs from the whole library's in 10 of its 168 constraint values, by at most
+0.21 ps. Every table
 starts on the template's grid, and the between-point probes decide each split again; a split
 point that the committed table holds is seeded at its value. Every value in the CI libraries
 comes from an ngspice run of that CI run. The cells of the
@@ -110,17 +116,22 @@ INVx1 and NAND2xp5 (`_ASAP7_75t_R`), each characterised as a unit and merged int
 (`nudge merge`, the header rule of architecture section 5). The CI sample (`nudge ci`) is
 DFFHQNx1, INVx1 and NAND2xp5.
 
-The committed library (libs/tt/*/nudge_tt*.lib) was written by `nudge lib --corner tt --jobs 8`
-at commit a741b9c with no seed (`make all`, then `make libs`): every setup, hold and
-min_pulse_width search started from the wide bracket on the template's grid. That run took
-10905 s, started 2070 ngspice runs and read 5716 results from the store, which held the runs of
-earlier builds of the same cells, among them the first 228 runs of this build, started at
-9780409 and stopped for a code change that left deck text as it was. Its last 25 minutes ran on
-six of the eight cores, beside a CI run on the other two. DLLx1 is left out: its hold table needs
-more than three splits per axis and one setup deck stopped on "Timestep too small"
-(signoff/pending). `make signoff-all` at commit bbfb8e0 signed off the fresh library and the
+The committed library (libs/tt/*/nudge_tt*.lib) comes from `nudge lib --corner tt --jobs 6
+--seed-library libs/tt/fresh/nudge_tt.lib` (`make`, then `make libs`), seeded at the library
+that an unseeded build at commit a741b9c had written. The searches ran at commit d881586, the
+first with the warm-up test: 5936 s, 2000 ngspice runs started and 3274 results read from a
+store that held the delay and slew runs of earlier builds, whose deck text had not changed, beside other
+builds that kept all eight cores of the machine busy. A second run at 8b15f21 read all but
+7 results from the store and wrote the files. Against the library before it, 28 constraint
+values moved by more than the 0.25 ps resolution (rise_constraint 9 of 1107, fall_constraint
+19 of 1091; 27 setup values, one min_pulse_width value and no hold value; the largest 1.28 ps in
+DHLx2's setup_falling table, which lost one split), and no delay or slew value moved. The rise
+capacitance of D fell by 1.0 to 2.3% on the flip-flops and the latch (DHLx2 D 0.5524 to
+0.5396 fF), that of NAND2xp5 A by 1.7% and of SDFHx1 SE by 0.7%, and SDFHx1 SI rose by 0.7%. DLLx1 is left
+out: its setup, hold and pulse decks at a 320 ps clock slew stop on "Timestep too small"
+(signoff/pending). `make signoff-all` at commit f1c581c signed off the fresh library and the
 levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the constraints at
-17.4% from the kit's tables at the median, hold at 23.3%, setup at 9.6% and min_pulse_width at
+17.4% from the kit's tables at the median, hold at 23.2%, setup at 9.3% and min_pulse_width at
 19.7% (reports/signoff-tt.md). The ageing report of that build is
 reports/ageing-library-tt.md.
 

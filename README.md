@@ -59,7 +59,7 @@ search tests the value, the value less 0.25 ps and both ends of a ± 1 ps bracke
 that still holds is confirmed by simulation in that run; a bracket that does not hold is widened
 and counted in the report. A seeded search thus keeps any value that passes while 0.25 ps less
 fails, and a search from scratch may end anywhere in that step: DFFHQNx1 searched from scratch
-at d881586 differs from the whole library's in 10 of its 168 constraint values, by at most
+at d881586 differs from the whole library's in 10 of its 186 constraint values, by at most
 0.21 ps. Every table
 starts on the template's grid, and the between-point probes decide each split again; a split
 point that the committed table holds is seeded at its value. Every value in the CI libraries

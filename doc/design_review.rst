@@ -389,7 +389,8 @@ passes on the code as it is.
        is
      - medium
      - ``make`` builds seeded into build/, ``make all`` from scratch and ``make libs`` copies
-       only a finished unseeded build; a progress line every ten finished ngspice runs (group,
+       only a finished unseeded build (since issue 18 any finished build, its merged comment
+       saying how the searches started); a progress line every ten finished ngspice runs (group,
        done of total, results from the store, elapsed time, time left in the group from the mean
        run time); the clean stop of C5; README names ``.venv/bin/nudge``
      - tests/test_stop.py ``test_a_progress_line_comes_within_the_first_ten_runs_of_a_group`` and
@@ -414,7 +415,10 @@ passes on the code as it is.
        test: the deck's first test with the data edge half a phase from the clock edge (a clock
        gate's hold a quarter of the high phase after it), or a pulse as wide as the gap between
        edges, judged by the same rule, where a fail is an error. A test measured again alone has
-       its own warm-up. With it the same case gave 58.482 ps first, later and alone
+       its own warm-up. With it the same case gave 58.482 ps first, later and alone. The
+       committed libraries were rebuilt with it: 28 of 2198 constraint values of the written
+       library moved by more than 0.25 ps (27 setup, one min_pulse_width), none of the CI
+       sample's
      - tests/test_constraints.py
        ``test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone`` (failed on
        the code before the fix by 1.05 ps), ``test_a_warm_up_that_fails_or_lacks_a_measure_is_an_error``,
@@ -490,3 +494,31 @@ passes on the code as it is.
      - low
      - a grid under 5×5 is refused; every delay table of the committed library is 7×7 or larger
      - tests/test_ageing.py ``test_check_points_built_against_the_index``
+   * - The review draw's points (issue 18, review draw)
+     - a draw at 12.5% and 25% found NAND2xp5 Y/A cell_rise at 122.776 ps and 4.6625 fF 1.767 ps
+       below a run in the fresh table (0.21 ps past the between-point target), and DFFHQNx3
+       QN/CLK fall_transition at 68.745 ps and 9.9631 fF changing 1.40 times ngspice's change at
+       10, 15, 20 and 25% alike
+     - medium
+     - both points are review points, measured at every build on an emulation netlist at their
+       own level (25% only for DFFHQNx3) and reported, joining no choice and no gate; each miss
+       stands on signoff/pending (nudge:ageing:review:…) with its figures. The ageing report
+       explains the DFFHQNx3 excess: the output stage's gate is an internal net still rising
+       while the output falls, so the step-input sensitivity Sm overstates the change at small
+       loads (1.41 times at 9.96 fF, 0.98 times at 92.16 fF). A form on the last load interval's
+       slope met the change rule there at every level but was not taken (see the report)
+     - tests/test_ageing.py (review levels, the 25% netlist, a review miss leaves no cell out);
+       the build's review rows in reports/ageing-library-tt.md and reports/ageing-DFFHQNx1-tt.md
+   * - Seeded and from-scratch searches of the CI sample (signoff/pending,
+       nudge:libs:ci_sample_seeded, until issue 18)
+     - DFFHQNx1 searched from scratch at a741b9c and seeded by nudge ci at a806a78 differed in 4 of
+       its 12 constraint tables by up to 0.23 ps, so the CI sample's libraries could not come
+       from the from-scratch build that make libs then required
+     - low
+     - with the warm-up test, DFFHQNx1 searched from scratch at d881586 differs from the seeded
+       whole library in 10 of 186 values by at most 0.21 ps, inside the 0.25 ps step that a
+       seeded search keeps. make libs copies any finished build and the merged comment says how
+       the searches started; the CI sample's libraries are seeded at the whole library's values
+       and equal them but one value 0.11 ps apart; the row is retired
+     - the comparison named (build/lib/fresh/tt of each run, by liberty.compare.moved_values);
+       [[rebuilt]] in every CI run

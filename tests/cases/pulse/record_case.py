@@ -37,7 +37,7 @@ def main(build: Path) -> None:
     ref = state.reference_arc()
     (ref_job,) = [ref.job(head, SLEW, LOAD, k, "cell.sp", netlist, model) for k in range(ref.n_states)]
     result, ref_result = runner.run([job, ref_job])
-    case = {"cell": CELL, "corner": "tt", "state": state.side, "slew_ps": SLEW, "load_ff": LOAD,
+    case = {"generator": "tests/cases/pulse/record_case.py", "cell": CELL, "corner": "tt", "state": state.side, "slew_ps": SLEW, "load_ff": LOAD,
             "reference_ps": ref.measure(head, ref_job, ref_result)[state.reference_table()],
             "reference_measures": ref_result["measures"],
             "tests": [{"kind": kind, "width_ps": width} for _, kind, width in tests],

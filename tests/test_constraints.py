@@ -248,21 +248,20 @@ def test_written_setup_and_hold_against_a_second_simulation(written, tmp_path):
         assert not short, f"{arc.timing_type} {kind}: 1 ps short of the written value passes"
 
 
-def test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone(written, tmp_path):
-    """Setup rise at 0.25 ps above the written value at (20 ps, 20 ps): three tests of one offset in
-    one deck and the same test alone (two ngspice runs). Without the warm-up test the first of
-    a deck was 1.05 ps slower, alone as well."""
+def test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone(tmp_path):
+    """Setup rise at 9.847 ps and (20 ps, 20 ps), 0.25 ps above the value the CI library held at
+    a806a78: three tests of one offset in one deck and the same test alone, at the same time step
+    (two ngspice runs). Without the warm-up test the first of a deck was 1.05 ps slower, alone as
+    well."""
     head = hdr.project_header("tt")
     iface = hdr.cell_interface("tt", CELL)
     ports = kit.cell_ports(CELL)
     c_arcs = cs.plan_constraint_arcs(CELL, iface, ports, arcs.plan_edge_arcs(CELL, iface, ports))
     setup = next(a for a in c_arcs if a.timing_type == "setup_rising")
-    offset = written[("setup_rising", "rise_constraint")].interp(20.0, 20.0) + 0.25
-    tests = [(setup, "rise_constraint", offset)] * 3
+    tests = [(setup, "rise_constraint", 9.847)] * 3
     netlist, model = kit.cell_netlist(CELL), str(kit.model_path("tt"))
     packed, _ = cs.constraint_job(head, tests, 20.0, 20.0, 0.72, "cell.sp", netlist, model)
-    alone, _ = cs.constraint_job(head, tests[:1], 20.0, 20.0, 0.72, "cell.sp", netlist, model,
-                                 tmax=cs.FINE_TMAX_PS)
+    alone, _ = cs.constraint_job(head, tests[:1], 20.0, 20.0, 0.72, "cell.sp", netlist, model)
     got, one = Runner(tmp_path / "build", osdi=str(kit.osdi_path())).run([packed, alone])
     delays = [got["measures"][f"d_{i}"] * 1e12 for i in range(3)] + [one["measures"]["d_0"] * 1e12]
     assert max(delays) - min(delays) <= 0.01, delays

@@ -43,7 +43,7 @@ from typing import Callable
 import numpy as np
 
 from nudge_lib.char import libwrite
-from nudge_lib.char.arcs import ArcError, EdgeArc, _edge, latch_enable, pwl, slowest
+from nudge_lib.char.arcs import SETTLE_PS_PER_FF, ArcError, EdgeArc, _edge, latch_enable, pwl, slowest
 from nudge_lib.liberty.expr import evaluate
 from nudge_lib.header import Header
 from nudge_lib.spice.run import Job, SpiceError, render, template
@@ -288,6 +288,18 @@ def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
     return old, new, before, after
 
 
+def deck_times(head: Header, arc0: ConstraintArc, tests: list, slew_d: float, slew_clk: float,
+               load_ff: float) -> tuple[float, float, float, float, float]:
+    """(clock edge length, data edge length, clock 50% time, data 50% time, half period) of a
+    setup and hold deck, ps. Half a period holds the data edge and the largest offset on each
+    side of the clock edge, the clock edge itself and the settling."""
+    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
+    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
+    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
+    span = max(abs(o) for _, _, o in tests)
+    return tc, td, t50c, t50d, 2 * (td + span) + tc + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
+
+
 def warm_up_test(test: tuple, lead: float, t50c: float, t50d: float) -> tuple:
     """The warm-up test of a deck whose first test is `test` (arc, kind, offset): the same arc and
     kind with the data edge starting `lead` ps before the clock edge (setup) or after it (hold)."""
@@ -338,12 +350,7 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     vdd = head.vdd
     rising_clk = arc0.timing_type.endswith("rising")
     c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
-    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
-    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
-    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
-    span = max(abs(o) for _, _, o in tests)
-    # Half a period: the data edge and the offset fit in each half, with the clock edge and settling.
-    H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
+    _, _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     P = 2 * H
     n = len(tests)
     deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
@@ -409,11 +416,7 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     vdd = head.vdd
     closing_rises = arc0.timing_type.endswith("rising")
     shut, open_ = (0.0, vdd) if not closing_rises else (vdd, 0.0)      # clock levels: closed, transparent
-    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
-    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
-    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
-    span = max(abs(o) for _, _, o in tests)
-    H = 2 * (td + span) + tc + SETTLE_PS + 15.0 * load_ff
+    _, _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     n = len(tests)
     deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
     starts = [H + 4 * H * k for k in range(n + 1)]      # each test's opening edge

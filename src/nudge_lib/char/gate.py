@@ -16,8 +16,7 @@ import numpy as np
 from nudge_lib.char import constraints, libwrite, pulse
 from nudge_lib.char.arcs import DATA_SLEW, TABLES, ArcError, _edge, half_period, pwl
 from nudge_lib.char.comb import TABLES_OF
-from nudge_lib.char.constraints import (RAIL, ConstraintArc, Rule, SearchError, TMAX_PS, _pushed_out, _sense,
-                                        _t50, _took)
+from nudge_lib.char.constraints import RAIL, ConstraintArc, Rule, SearchError, TMAX_PS, _pushed_out, _sense, _took
 from nudge_lib.char.pulse import KINDS, PulseArc, PulseError, PulseState, state_name
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import evaluate, identifiers
@@ -373,11 +372,7 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     if not arc0.timing_type.endswith("_rising"):
         raise SearchError(f"{arc0.key}: a clock gate transparent while the clock is low closes on its rising edge")
     vdd = head.vdd
-    tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
-    td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
-    t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
-    span = max(abs(o) for _, _, o in tests)
-    H = 2 * (td + span) + tc + constraints.SETTLE_PS + 15.0 * load_ff
+    tc, _, t50c, t50d, H = constraints.deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     n = len(tests)
     deck = constraints.labelled(tests, constraints.warm_up_test(tests[0], H / 2 if arc0.is_setup else H / 4,
                                                                 t50c, t50d))

@@ -422,7 +422,9 @@ passes on the code as it is.
      - tests/test_constraints.py
        ``test_a_test_gives_the_same_clock_to_q_first_in_its_deck_later_and_alone`` (failed on
        the code before the fix by 1.05 ps), ``test_a_warm_up_that_fails_or_lacks_a_measure_is_an_error``,
-       ``test_every_deck_starts_with_its_first_test_at_half_a_phase``
+       ``test_every_deck_starts_with_its_first_test_at_half_a_phase``; tests/test_pulse.py
+       ``test_a_pulse_gives_the_same_clock_to_q_first_in_its_deck_and_later`` (failed on the code
+       before the fix by 0.125 ps)
    * - First edge of the capacitance deck (issue 18, item 2)
      - the first rise after the DC operating point carried extra charge: DFFHQNx1 D 0.5610 fF
        rise against 0.5485 fF fall, DHLx2 D 0.5524 against 0.5393, NAND2xp5 A 0.4879 against

@@ -307,3 +307,14 @@ def test_one_deck_passes_a_wide_pulse_and_fails_a_narrow_one(tmp_path):
     rows = searcher.test_rows([(arc.states[0], "rise_constraint", 20.0)], [[34.0, 42.0]], 0.72)
     assert rows == [[False, True]]
     assert runner.count == 2            # the pulse deck and its long-margin reference
+
+
+def test_a_pulse_gives_the_same_clock_to_q_first_in_its_deck_and_later(tmp_path):
+    """Three low pulses of 25.4 ps at a 20 ps clock slew in one deck (one ngspice run). Without the
+    warm-up test the first came out 0.125 ps slower than the next two."""
+    (arc, _) = plan(CELL)
+    job, _ = pulse.pulse_job(hdr.project_header("tt"), [(arc.states[0], "fall_constraint", 25.4)] * 3, 20.0, 0.72,
+                             "cell.sp", kit.cell_netlist(CELL), str(kit.model_path("tt")))
+    (result,) = Runner(tmp_path / "build", osdi=str(kit.osdi_path())).run([job])
+    delays = [result["measures"][f"d_{i}"] * 1e12 for i in range(3)]
+    assert max(delays) - min(delays) <= 0.01, delays

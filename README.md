@@ -67,11 +67,12 @@ comes from an ngspice run of that CI run. The cells of the
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
-Measured with `taskset -c 6,7 bash .ci/run` on a clean clone of commit 22ee833 with an empty
-HOME (two cores, while a library build and then its signoff used the other six): 2191 s wall time in all
-(install 39 s, tests 202 s, build 1573 s, signoff of signoff/ci.toml with its five faults 272 s,
-each aged level 20 to 22 s) and 866 ngspice runs started by the project. That run failed one
-test, the ABC read of the whole library committed before bbfb8e0; every signoff run passed.
+Measured with `taskset -c 6,7 bash .ci/run` on a clean clone of commit 1f3e168 with an empty
+HOME (two cores, while the other six ran little): 2107 s wall time in all (install 46 s, tests
+204 s, build 1520 s, signoff of signoff/ci.toml with its five faults 253 s, each aged level 13 to
+19 s) and 870 ngspice runs started by the project. That run failed one test, the circuit-history
+test, whose offset then came from the committed library and sat 0.012 ps off at a finer time
+step for the lone test; it now uses a fixed offset and one time step. Every signoff run passed.
 CI has 60 minutes, and the budget of the plan is 45 minutes on two cores.
 
 ## Tools it needs

@@ -289,15 +289,15 @@ def _sense(arc: ConstraintArc, kind: str) -> tuple[int, int, int, int]:
 
 
 def deck_times(head: Header, arc0: ConstraintArc, tests: list, slew_d: float, slew_clk: float,
-               load_ff: float) -> tuple[float, float, float, float, float]:
-    """(clock edge length, data edge length, clock 50% time, data 50% time, half period) of a
-    setup and hold deck, ps. Half a period holds the data edge and the largest offset on each
-    side of the clock edge, the clock edge itself and the settling."""
+               load_ff: float) -> tuple[float, float, float, float]:
+    """(clock edge length, clock 50% time, data 50% time, half period) of a setup and hold deck,
+    ps. Half a period holds the data edge and the largest offset on each side of the clock edge,
+    the clock edge itself and the settling."""
     tc = float(head.driver_times(arc0.clk_waveform, slew_clk)[0][-1])
     td = float(head.driver_times(arc0.d_waveform, slew_d)[0][-1])
     t50c, t50d = _t50(head, arc0.clk_waveform, slew_clk), _t50(head, arc0.d_waveform, slew_d)
     span = max(abs(o) for _, _, o in tests)
-    return tc, td, t50c, t50d, 2 * (td + span) + tc + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
+    return tc, t50c, t50d, 2 * (td + span) + tc + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
 
 
 def warm_up_test(test: tuple, lead: float, t50c: float, t50d: float) -> tuple:
@@ -350,7 +350,7 @@ def constraint_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], 
     vdd = head.vdd
     rising_clk = arc0.timing_type.endswith("rising")
     c0, c1 = (0.0, vdd) if rising_clk else (vdd, 0.0)
-    _, _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
+    _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     P = 2 * H
     n = len(tests)
     deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
@@ -416,7 +416,7 @@ def latch_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_
     vdd = head.vdd
     closing_rises = arc0.timing_type.endswith("rising")
     shut, open_ = (0.0, vdd) if not closing_rises else (vdd, 0.0)      # clock levels: closed, transparent
-    _, _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
+    _, t50c, t50d, H = deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     n = len(tests)
     deck = labelled(tests, warm_up_test(tests[0], H / 2, t50c, t50d))
     starts = [H + 4 * H * k for k in range(n + 1)]      # each test's opening edge

@@ -372,7 +372,7 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     if not arc0.timing_type.endswith("_rising"):
         raise SearchError(f"{arc0.key}: a clock gate transparent while the clock is low closes on its rising edge")
     vdd = head.vdd
-    tc, _, t50c, t50d, H = constraints.deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
+    tc, t50c, t50d, H = constraints.deck_times(head, arc0, tests, slew_d, slew_clk, load_ff)
     n = len(tests)
     deck = constraints.labelled(tests, constraints.warm_up_test(tests[0], H / 2 if arc0.is_setup else H / 4,
                                                                 t50c, t50d))

@@ -242,10 +242,7 @@ def moved_values(old: Group, new: Group, step: float) -> dict[str, list[int]]:
                     if not _is_table(group) or group.type not in before:
                         continue
                     a, b = Table.of(before[group.type], old), Table.of(group, new)
-                    if (a.index_1 is not None and a.index_1.shape == b.index_1.shape
-                            and np.array_equal(a.index_1, b.index_1)
-                            and (a.index_2 is None) == (b.index_2 is None)
-                            and (a.index_2 is None or np.array_equal(a.index_2, b.index_2))):
+                    if all(np.array_equal(x, y) for x, y in ((a.index_1, b.index_1), (a.index_2, b.index_2))):
                         was = a.values
                     elif b.index_2 is None:
                         was = np.array([a.interp(x) for x in b.index_1]).reshape(b.values.shape)

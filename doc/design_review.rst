@@ -412,7 +412,7 @@ passes on the code as it is.
        first and 58.482 ps in the next two tests of the deck, and 59.534 ps again alone
      - high
      - every constraint and pulse deck (flip-flop, latch, clock gate) starts with a warm-up
-       test: the deck's first test with the data edge half a phase from the clock edge (a clock
+       test, which replaces the clock gate decks' earlier unjudged warm-up cycle: the deck's first test with the data edge half a phase from the clock edge (a clock
        gate's hold a quarter of the high phase after it), or a pulse as wide as the gap between
        edges, judged by the same rule, where a fail is an error. A test measured again alone has
        its own warm-up. With it the same case gave 58.482 ps first, later and alone. The

@@ -363,9 +363,8 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
              tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck of clock-gate setup and hold tests (arc, kind, offset) at one pair of slews.
 
-    A warm-up cycle with the gate enabled comes first, then a warm-up test at long margin (the data
-    edge half a low phase before the test edge, or a quarter of a high phase after it). Each test
-    takes two clock cycles: the pin holds its old value through the low phase before the test edge
+    A warm-up test at long margin comes first (the data edge half a low phase before the test edge,
+    or a quarter of a high phase after it). Each test takes two clock cycles: the pin holds its old value through the low phase before the test edge
     and moves to its new value at the offset, and the next cycle checks that the gate took the new
     value."""
     arc0 = constraints.deck_arc(tests)
@@ -376,10 +375,9 @@ def gate_job(head: Header, tests: list[tuple[ConstraintArc, str, float]], slew_d
     n = len(tests)
     deck = constraints.labelled(tests, constraints.warm_up_test(tests[0], H / 2 if arc0.is_setup else H / 4,
                                                                 t50c, t50d))
-    warm = H
-    starts = [warm + 2 * H + 4 * H * k for k in range(n + 1)]  # each test edge; the check edge is 2 H later
+    starts = [2 * H + 4 * H * k for k in range(n + 1)]      # each test edge; the check edge is 2 H later
     clk = [(0.0, 0.0)]
-    for t in [warm] + [t for b in starts for t in (b, b + 2 * H)]:
+    for t in [t for b in starts for t in (b, b + 2 * H)]:
         clk += _edge(head, arc0.clk_waveform, slew_clk, t, 0.0, vdd)
         clk += _edge(head, arc0.clk_waveform, slew_clk, t + H, vdd, 0.0)
 
@@ -681,22 +679,16 @@ def gate_pulse_job(head: Header, tests: list[tuple[PulseState, str, float]], sle
                    tmax: float = TMAX_PS) -> tuple[Job, list[dict]]:
     """One deck of clock-gate pulse tests (state, kind, width) in one state at one clock slew.
 
-    CLK idles low and a warm-up cycle in the preset comes first. Each test starts with a low phase
-    in the preset (the enable asserted), which sets IQ = 1, and a rising clock edge. A high pulse
-    follows one more low phase with the data inputs at the state; a low pulse follows in the high
-    phase, after the data inputs moved to the state. A last cycle in the preset ends the deck, so
-    the rise of GCLK that closes a disabled test's window exists for the last test too. The first
-    test is a warm-up: the first test's state and kind with a pulse as wide as the gap between
-    edges."""
+    CLK idles low. The first test is a warm-up: the first test's state and kind with a pulse as
+    wide as the gap between edges. Each test starts with a low phase in the preset (the enable
+    asserted), which sets IQ = 1, and a rising clock edge. A high pulse follows one more low phase
+    with the data inputs at the state; a low pulse follows in the high phase, after the data inputs
+    moved to the state. A last cycle in the preset ends the deck, so the rise of GCLK that closes a
+    disabled test's window exists for the last test too."""
     state = pulse.deck_state(tests)
     arc = state.arc
     vdd, th = head.vdd, head.thresholds
     train = pulse.ClockTrain(head, state, slew, load_ff, 0)
-
-    # warm-up
-    train.move_clock(1)
-    train.move_clock(0)
-
     meas_t = template("gate_pulse.meas")
     first, kind0, _ = tests[0]
     deck = constraints.labelled(tests, (first, kind0, train.gap))

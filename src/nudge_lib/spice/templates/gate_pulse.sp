@@ -6,7 +6,7 @@
 .option klu rshunt=1e11 method=gear chgtol=1e-16 trtol=0.15 abstol=1.17e-09
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
-* a warm-up cycle; per test a low phase with the enable asserted sets IQ = 1, then the data
+* a warm-up test first; per test a low phase with the enable asserted sets IQ = 1, then the data
 * inputs move to the state and the pulse follows; a last enabled cycle closes the deck
 ${sources}
 X1 ${ports} ${cell}

@@ -19,9 +19,10 @@ least passing offset.
 Search: each ngspice run tests several offsets, one test of two clock cycles each. A bracket is seeded
 from a solved neighbouring point (± 8 ps), or wide for the first point, and both its ends are
 simulated in the first run. A point that a committed table holds is seeded at its value v instead,
-and its first run tests v - 1, v - 0.25, v and v + 1 ps. Each later run tests eight offsets inside the last fail-pass interval.
-The search stops when that interval is at most 0.25 ps or after 16 runs (an error); the passing
-end is written. A bracket that holds at neither end is moved outward, and counts as a step.
+and its first run tests v - 1, v - 0.25, v and v + 1 ps. Each later run tests eight offsets inside
+the last fail-pass interval. The search stops when that interval is at most 0.25 ps or after 16
+runs (an error); the passing end is written. A bracket that holds at neither end is moved
+outward, and counts as a step.
 
 Every deck starts with a warm-up test: the deck's first test with the data edge half a phase from
 the clock edge, judged by the same rule, where a fail is an error. The first cycles after the DC

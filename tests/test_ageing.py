@@ -338,7 +338,8 @@ def inv_records():
     idx1 = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
     idx2 = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
     table = [[3.0 + 0.1 * s + (2.0 + 0.01 * s) * c for c in idx2] for s in idx1]
-    fresh = {"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "caps": {"A": [6.1e-16, 6.0e-16]}, "constraints": [],
+    caps = {"A": {"states": [{"side": {}, "full": [6.1e-16, 6.0e-16], "window": [4.3e-16, 4.4e-16]}]}}
+    fresh = {"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "caps": caps, "constraints": [],
              "arcs": [{"key": ["Y", "A", "combinational"], "template": "delay_template_7x7", "index_1": idx1,
                        "index_2": idx2, "left_out": None,
                        "tables": {k: table for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}]}
@@ -360,7 +361,7 @@ def test_readback_catches_a_wrong_level_and_fresh_tables(tmp_path):
     fails = build.readback_fails(parse.read(tmp_path / "0.05.lib"), records, 0.10)
     assert any("fall_transition" in f for f in fails) and any("cell_fall" in f for f in fails)
     # a file holding the fresh tables
-    build.write_cell_lib("tt", "INVx1_ASAP7_75t_R", build.fresh_arcs(fresh), {"A": (6.1e-16, 6.0e-16)},
+    build.write_cell_lib("tt", "INVx1_ASAP7_75t_R", build.fresh_arcs(fresh), fresh["caps"],
                          tmp_path / "fresh.lib", "nudge_INVx1_ASAP7_75t_R_tt", "fresh")
     fails = build.readback_fails(parse.read(tmp_path / "fresh.lib"), records, 0.10)
     assert len(fails) == 2 and not any("rise" in f for f in fails)
@@ -536,7 +537,8 @@ def test_review_point_at_25_gets_its_netlist_and_a_miss_leaves_no_cell_out(tmp_p
     (tmp_path / "age" / "tt" / f"{DFF3}.json").write_text(json.dumps(record, default=float))
     char = {"arcs": [{"key": list(DFF3_ARC), "index_1": DFF3_SLEWS, "index_2": DFF3_LOADS, "splits": [0, 0],
                       "worst_check_miss_ps": -0.7, "worst_check_error": "fall_transition at 5 ps, 4.32 fF"}],
-            "caps": {"CLK": [4.7e-16, 4.7e-16]}}
+            "caps": {"CLK": {"states": [{"side": {"D": 0}, "full": [4.7e-16, 4.7e-16],
+                                                  "window": [3.3e-16, 3.3e-16]}]}}}
     (tmp_path / "char" / "tt" / f"{DFF3}.json").write_text(json.dumps(char))
     lines = report.cell_section(tmp_path, DFF3, "tt")
     review = [ln for ln in lines if ln.startswith("| QN/CLK/rising_edge |")]

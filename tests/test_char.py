@@ -154,49 +154,175 @@ def test_runs_from_several_threads_share_one_pool(monkeypatch, tmp_path):
     assert most[0] == 2
 
 
+def _pin_record(*states):
+    """A capacitance record: each state (side, window rise, window fall, full rise, full fall), fF."""
+    return {"states": [{"side": side, "window": [wr * 1e-15, wf * 1e-15], "full": [fr * 1e-15, ff * 1e-15],
+                        "delay": [10e-12, 9e-12]} for side, wr, wf, fr, ff in states]}
+
+
 def test_written_capacitance_in_the_header_unit():
-    """caps of 0.5 and 0.6 fF against a 1 fF capacitive_load_unit: rise 0.5, fall 0.6, the larger
-    as capacitance."""
+    """A window rise of 0.5 fF and fall of 0.6 fF against a 1 fF capacitive_load_unit: rise 0.5,
+    fall 0.6, the larger as capacitance, and each range from the one state."""
     from nudge_lib import header as hdr
     from nudge_lib.char import libwrite
     head = hdr.project_header("tt")
     assert head.cap_unit == 1e-15
-    group = libwrite.cell_group(hdr.cell_interface("tt", "INVx1_ASAP7_75t_R"), head, {}, {"A": (0.5e-15, 0.6e-15)})
+    group = libwrite.cell_group(hdr.cell_interface("tt", "INVx1_ASAP7_75t_R"), head, {},
+                                {"A": _pin_record(({}, 0.5, 0.6, 0.7, 0.7))})
     pin = group.group("pin", "A")
     assert float(pin.attr("rise_capacitance")) == 0.5
     assert float(pin.attr("fall_capacitance")) == 0.6
     assert float(pin.attr("capacitance")) == 0.6
+    assert pin.complex("rise_capacitance_range").numbers() == [0.5, 0.5]
+    assert pin.complex("fall_capacitance_range").numbers() == [0.6, 0.6]
 
 
-def test_capacitance_from_the_pin_charge_by_hand():
-    # the source charges the pin by 0.35 fC on the rising edge (its current negative) and takes
-    # 0.35 fC back on the falling edge; over 0.7 V that is 0.5 fF each
+@pytest.mark.parametrize("order", [1, -1])
+def test_side_state_walk_writes_the_largest_and_the_range(order):
+    """B of a NAND2 in two side states: A = 1 takes more charge on rise, A = 0 on fall; each edge
+    writes its own largest, whichever state comes first."""
+    from nudge_lib.char import caps
+    states = [({"A": 0}, 0.31, 0.35, 0.29, 0.30), ({"A": 1}, 0.32, 0.24, 0.51, 0.52)][::order]
+    cap = caps.written(_pin_record(*states))
+    assert (cap.rise, cap.fall) == pytest.approx((0.32e-15, 0.35e-15), abs=1e-27)
+    assert cap.rise_range == pytest.approx((0.31e-15, 0.32e-15), abs=1e-27)
+    assert cap.fall_range == pytest.approx((0.24e-15, 0.35e-15), abs=1e-27)
+    assert cap.rise_state == {"A": 1} and cap.fall_state == {"A": 0}
+    full = caps.written(_pin_record(*states), "full")
+    assert (full.rise, full.fall) == pytest.approx((0.51e-15, 0.52e-15), abs=1e-27)
+
+
+@pytest.mark.parametrize("record", [{}, {"states": []}, {"states": [{"side": {}, "window": [1e-16]}]},
+                                    {"states": [{"side": {}, "window": ["x", 1e-16]}]},
+                                    {"states": [{"side": {}, "window": [0.0, 1e-16]}]}])
+def test_a_missing_or_garbled_capacitance_record_fails(record):
+    from nudge_lib.char import caps
+    with pytest.raises(caps.CapError):
+        caps.written(record)
+    with pytest.raises(caps.CapError):
+        caps.written({"states": [{"side": {}, "window": [1e-16, 1e-16]}]}, "half")
+
+
+def _cap_measures(**change):
+    """Recorded charges of one pin, by hand: the ideal source gives 0.35 fC each way (0.5 fF over
+    0.7 V); the driver's rise window runs from 1000 to 1010 ps while the pin goes from -0.01 V to
+    0.35 V with 0.162 fC (0.45 fF), its fall window from 1400 to 1409 ps, 0.71 V to 0.35 V with
+    -0.144 fC (0.4 fF)."""
+    m = {"q_rise": -0.35e-15, "q_fall": 0.35e-15,
+         "t_rise_from": 1000e-12, "t_rise_to": 1010e-12, "v_rise_from": -0.01, "v_rise_to": 0.35,
+         "q_window_rise": 0.162e-15,
+         "t_fall_from": 1400e-12, "t_fall_to": 1409e-12, "v_fall_from": 0.71, "v_fall_to": 0.35,
+         "q_window_fall": -0.144e-15}
+    m.update(change)
+    return {"name": "X/A capacitance", "measures": m}
+
+
+def test_capacitance_from_recorded_charges_by_hand():
     from nudge_lib import header as hdr
     from nudge_lib.char import caps
-    rise, fall = caps.cap_values(hdr.project_header("tt"), {"measures": {"q_rise": -0.35e-15, "q_fall": 0.35e-15}})
-    assert abs(rise - 0.5e-15) < 1e-24
-    assert abs(fall - 0.5e-15) < 1e-24
+    values = caps.cap_values(hdr.project_header("tt"), _cap_measures())
+    assert values["full"] == pytest.approx((0.5e-15, 0.5e-15), abs=1e-24)
+    assert values["window"] == pytest.approx((0.45e-15, 0.4e-15), abs=1e-24)
+    assert values["delay"] == pytest.approx((10e-12, 9e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("change", [{"t_rise_to": 990e-12}, {"v_fall_to": 0.705}, {"q_window_rise": -0.162e-15},
+                                    {"q_fall": -0.35e-15}])
+def test_a_garbled_capacitance_measure_fails(change):
+    """A window that ends before it starts, one with no voltage change, or a charge of the wrong
+    sign on either basis."""
+    from nudge_lib import header as hdr
+    from nudge_lib.char import caps
+    with pytest.raises(caps.CapError):
+        caps.cap_values(hdr.project_header("tt"), _cap_measures(**change))
+
+
+def test_capacitance_deck_times_the_window_at_the_delay_thresholds():
+    """The rise window opens where the driver's input falls through 50% of VDD and closes where
+    the pin rises through 50%; the fall window the other way round."""
+    from nudge_lib import header as hdr
+    from nudge_lib import kit
+    from nudge_lib.char import caps
+    head = hdr.project_header("tt")
+    cell = "NAND2xp5_ASAP7_75t_R"
+    job = caps.cap_job(head, cell, kit.cell_ports(cell), "B", ["A", "B"], {"A": 1}, None, "cell.sp", "",
+                       "models")
+    deck = job.deck
+    assert "meas tran t_rise_from WHEN v(driver_in)=0.35 FALL=1" in deck
+    assert "meas tran t_rise_to WHEN v(pin_window)=0.35 RISE=1" in deck
+    assert "meas tran t_fall_from WHEN v(driver_in)=0.35 RISE=1" in deck
+    assert "meas tran t_fall_to WHEN v(pin_window)=0.35 FALL=1" in deck
+    assert "q_window_rise INTEG i(VPROBE) FROM=$&t_rise_from TO=$&t_rise_to" in deck
+    assert "VA A 0 0.7" in deck and "X2 VSS VDD A pin_window Y_window NAND2xp5_ASAP7_75t_R" in deck
+    assert caps.DRIVER_NETLIST in job.files
+
+
+def test_side_states_cover_every_combination_of_the_other_inputs():
+    from nudge_lib.char import caps
+    states = caps.side_states("SI", ["CLK", "SE", "D", "SI"])
+    assert len(states) == 8 and len({tuple(sorted(s.items())) for s in states}) == 8
+    assert all(set(s) == {"CLK", "SE", "D"} for s in states)
+    assert caps.side_states("A", ["A"]) == [{}]
+
+
+@pytest.mark.parametrize("lumped, misses", [(10.1009, 1), (10.099, 0), (9.899, 1), (9.901, 0)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_delay_matched_run_just_past_one_percent(edge, lumped, misses):
+    from nudge_lib.char import caps
+    cap = caps.PinCap(0.4e-15, 0.4e-15, (0.4e-15, 0.4e-15), (0.4e-15, 0.4e-15), {}, {}, (10e-12, 10e-12))
+    m = {"delay_rise": 10e-12, "delay_fall": 10e-12}
+    m[f"delay_{edge}"] = lumped * 1e-12
+    found = caps.match_misses(cap, {"measures": m})
+    assert len(found) == misses and all(f.startswith(edge) for f in found)
+
+
+def test_delay_matched_run_without_delays_fails():
+    from nudge_lib.char import caps
+    cap = caps.PinCap(0.4e-15, 0.4e-15, (0.4e-15, 0.4e-15), (0.4e-15, 0.4e-15), {}, {})
+    with pytest.raises(caps.CapError):
+        caps.match_misses(cap, {"measures": {"delay_rise": 1e-11, "delay_fall": 1e-11}})
 
 
 @pytest.mark.parametrize("cell", ["DFFHQNx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R"])
 def test_rise_and_fall_capacitance_of_a_data_pin_agree(cell, tmp_path):
-    """D of a flip-flop or latch with its clock held has no state dependence: its rise and fall
-    capacitance agree within 0.5% (one ngspice run). Measured on the first rise after the DC
-    operating point, rise came out 2.3% above fall."""
+    """D of a flip-flop or latch with its clock held has no state dependence: its full-swing rise
+    and fall capacitance agree within 0.5% (one ngspice run). Measured on the first rise after the
+    DC operating point, rise came out 2.3% above fall."""
     from nudge_lib import header as hdr
     from nudge_lib import kit
-    from nudge_lib.char import caps, plan
+    from nudge_lib.char import caps
     head = hdr.project_header("tt")
     iface = hdr.cell_interface("tt", cell)
     ports = kit.cell_ports(cell)
     inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
-    side = plan.cap_side_state(plan.plan_arcs(cell, iface, ports), "D")
-    job = caps.cap_job(head, cell, ports, "D", inputs, side, iface.group("pin", "D").attr("driver_waveform_rise", None),
+    job = caps.cap_job(head, cell, ports, "D", inputs, {"CLK": 0},
+                       iface.group("pin", "D").attr("driver_waveform_rise", None),
                        "cell.sp", kit.cell_netlist(cell), str(kit.model_path("tt")))
     (result,) = run.Runner(tmp_path / "build", osdi=str(kit.osdi_path())).run([job])
-    rise, fall = caps.cap_values(head, result)
+    rise, fall = caps.cap_values(head, result)["full"]
     assert 0.3e-15 < fall < 1e-15
     assert abs(rise - fall) <= 0.005 * fall, (rise, fall)
+
+
+def test_window_capacitance_gives_the_driver_its_delay(tmp_path):
+    """INVx1 A and DFFHQNx1 CLK: the window charge, as a lumped load, gives the INVx1 driver the
+    same delay as the pin itself within 1% (a second simulation, two runs a pin); the window is
+    0.66 to 0.75 of the full-swing charge there."""
+    from nudge_lib import header as hdr
+    from nudge_lib import kit
+    from nudge_lib.char import caps
+    head = hdr.project_header("tt")
+    runner = run.Runner(tmp_path / "build", osdi=str(kit.osdi_path()))
+    for cell, pin, side in (("INVx1_ASAP7_75t_R", "A", {}), ("DFFHQNx1_ASAP7_75t_R", "CLK", {"D": 1})):
+        job = caps.cap_job(head, cell, kit.cell_ports(cell), pin, [pin, *side], side, None, "cell.sp",
+                           kit.cell_netlist(cell), str(kit.model_path("tt")))
+        record = caps.pin_record([side], runner.run([job]), head)
+        cap = caps.written(record)
+        full = caps.written(record, "full")
+        assert 0.66 < cap.rise / full.rise < 0.75 and 0.66 < cap.fall / full.fall < 0.75
+        (matched,) = runner.run([caps.match_job(head, cell, pin, cap, str(kit.model_path("tt")))])
+        assert caps.match_misses(cap, matched) == []
+        assert caps.match_misses(cap, matched, pct=0.2) == []
 
 
 LOAD_FLOOR_LIB = """library (t) {
@@ -204,7 +330,7 @@ LOAD_FLOOR_LIB = """library (t) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10");
-    index_2 ("0.36, 0.72");
+    index_2 ("0.18, 0.72");
   }
   cell (X) {
     pin (A) {
@@ -225,7 +351,7 @@ LOAD_FLOOR_LIB = """library (t) {
 """
 
 
-@pytest.mark.parametrize("cap, fails", [("0.36", False), ("0.3599", True), ("0.5", False)])
+@pytest.mark.parametrize("cap, fails", [("0.18", False), ("0.1799", True), ("0.5", False)])
 def test_input_capacitance_at_or_above_the_first_load(cap, fails):
     from nudge_lib import build
     from nudge_lib.liberty.parse import parse_text
@@ -237,11 +363,12 @@ def test_first_load_at_the_floor_where_the_kit_starts_above_it():
     from nudge_lib import kit
     from nudge_lib.char import plan
     head = hdr.project_header("tt")
-    for cell, first in (("INVx1_ASAP7_75t_R", [0.36, 0.72]), ("NAND2xp5_ASAP7_75t_R", [0.36, 0.72])):
+    # NAND2xp5's own table starts at 0.36 fF and keeps it, INVx1's template starts at 0.72 fF
+    for cell, first in (("INVx1_ASAP7_75t_R", [0.18, 0.72]), ("NAND2xp5_ASAP7_75t_R", [0.18, 0.36])):
         iface = hdr.cell_interface("tt", cell)
         arc = plan.plan_arcs(cell, iface, kit.cell_ports(cell))[0]
         _, loads = plan._template_index(head, iface, arc)
-        assert loads[:2] == first and len(loads) == (8 if cell.startswith("INV") else 7)
+        assert loads[:2] == first and len(loads) == 8
 
 
 def test_one_dimensional_table_is_written_as_one_row():
@@ -262,7 +389,7 @@ def test_one_dimensional_table_is_written_as_one_row():
 
 
 def test_bench_load_is_the_first_written_load():
-    # DFFHQNx3's kit table starts at 1.44 fF, so the floor of 0.36 fF goes first and is the bench load
+    # DFFHQNx3's kit table starts at 1.44 fF, so the floor of 0.18 fF goes first and is the bench load
     from nudge_lib import header as hdr
     from nudge_lib import kit
     from nudge_lib.char import plan
@@ -271,4 +398,4 @@ def test_bench_load_is_the_first_written_load():
         iface = hdr.cell_interface("tt", cell)
         edge = plan.plan_arcs(cell, iface, kit.cell_ports(cell))[0]
         assert plan.kit_index(head, iface, edge)[1][0] == (0.72 if cell.endswith("x1_ASAP7_75t_R") else 1.44)
-        assert plan.bench_load(head, iface, edge) == 0.36
+        assert plan.bench_load(head, iface, edge) == 0.18

@@ -423,7 +423,8 @@ def test_written_icg_group_parses_and_opensta_reads_it(planned, pulses, iface, t
     for a in pulses.values():
         tables[a.record_key] = {"template": a.template, "index_1": grid, "index_2": None,
                                 "tables": {k: [[15 + x / 2 for x in grid]] for k in a.tables}}
-    caps = {p: (0.5e-15, 0.55e-15) for p in ("CLK", "ENA", "SE")}
+    caps = {p: {"states": [{"side": {}, "full": [0.7e-15, 0.75e-15], "window": [0.5e-15, 0.55e-15]}]}
+            for p in ("CLK", "ENA", "SE")}
     path = tmp_path / "icg.lib"
     cell = libwrite.cell_group(iface, head, tables, caps)
     write(libwrite.library(head, "icg_written", [cell], "written ICGx2"), path)

@@ -130,8 +130,7 @@ def build_fresh(cell: str, corner: str, run: Runner, seed_library: Path | None =
     paths["fresh_lib"].unlink(missing_ok=True)
     if record["cell_left_out"]:
         return record
-    caps = {k: tuple(v) for k, v in record["caps"].items()}
-    write_cell_lib(corner, cell, timing_arcs(record), caps, paths["fresh_lib"],
+    write_cell_lib(corner, cell, timing_arcs(record), record["caps"], paths["fresh_lib"],
                    f"nudge_{cell}_{corner}",
                    f"{cell} at {corner}, characterised in ngspice by {GENERATOR}, commit {commit()}; "
                    f"generated file")
@@ -271,7 +270,7 @@ def write_aged_level(corner: str, cell: str, fresh: dict, age: dict, level: floa
                f"is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, "
                f"not a measured aged device; only the output stage is aged); derived by {GENERATOR}, "
                f"commit {commit()}; generated file")
-    lib = cell_lib(corner, cell, arcs, {k: tuple(v) for k, v in fresh["caps"].items()}, name, comment)
+    lib = cell_lib(corner, cell, arcs, fresh["caps"], name, comment)
     path.parent.mkdir(parents=True, exist_ok=True)
     libwriter.write(rename_corner(lib, f"{name}_hci{study.level_name(level)}"), path)
     fails = readback_fails(parse.read(path), {cell: (fresh, age)}, level)

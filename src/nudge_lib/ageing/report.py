@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from nudge_lib.ageing import study
-from nudge_lib.char import grid
+from nudge_lib.char import caps, grid
 
 # measured explanations of review points, keyed by cell, arc and table
 REVIEW_NOTES = {
@@ -130,8 +130,8 @@ def cell_section(build: Path, cell: str, corner: str) -> list[str]:
         out.append(f"- {'/'.join(a['key'])}: {len(a['index_1'])}×{len(a['index_2'])} grid, splits "
                    f"{a['splits'][0]} and {a['splits'][1]}; the between-point check nearest the 2% or 1 ps "
                    f"target is {where}: {a['worst_check_error']}.")
-    for pin, (r, f) in fresh["caps"].items():
-        out.append(f"- {pin} capacitance: rise {r * 1e15:.4f} fF, fall {f * 1e15:.4f} fF.")
+    for pin, record in fresh["caps"].items():
+        out.append(caps.summary(pin, record))
     for c in fresh.get("constraints", []):
         key = "/".join(c["key"])
         if c["left_out"]:

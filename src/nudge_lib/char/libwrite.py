@@ -8,6 +8,7 @@ runs. Timing groups not characterised yet are left out and stand on signoff/pend
 """
 from __future__ import annotations
 
+from nudge_lib.char import caps as capmod
 from nudge_lib.header import Header
 from nudge_lib.liberty.model import Attr, Comment, Complex, Group, Library, format_number, quote
 from nudge_lib.liberty.ops import fit_templates
@@ -34,6 +35,10 @@ def cap_to_liberty(farads: float, head: Header) -> float:
     return farads / head.cap_unit
 
 
+def _cap(value: float) -> str:
+    return format_number(round(value, 6))
+
+
 def _row(values) -> str:
     return quote(", ".join(format_number(round(float(v), 6)) for v in values))
 
@@ -56,7 +61,8 @@ def _copy_attrs(src: Group, dst: Group, names) -> None:
 
 def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
     """arcs: {(pin, related_pin, timing_type): {"template", "index_1", "index_2", "tables": {kind: 2-D}}}
-    caps: {pin: (rise_F, fall_F)}. Only the timing groups named in arcs are written."""
+    caps: {pin: {"states": [...]}} (caps.pin_record). Only the timing groups named in arcs are
+    written."""
     cell = Group("cell", list(iface.args))
     _copy_attrs(iface, cell, CELL_INTERFACE)
     for pg in iface.groups("pg_pin"):
@@ -68,10 +74,14 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
         if direction == "input":
             if pin.name not in caps:
                 raise KeyError(f"{iface.name}/{pin.name}: no measured capacitance")
-            rise, fall = (cap_to_liberty(c, head) for c in caps[pin.name])
-            out.children.append(Attr("capacitance", format_number(round(max(rise, fall), 6))))
-            out.children.append(Attr("rise_capacitance", format_number(round(rise, 6))))
-            out.children.append(Attr("fall_capacitance", format_number(round(fall, 6))))
+            cap = capmod.written(caps[pin.name])
+            rise, fall = (cap_to_liberty(c, head) for c in (cap.rise, cap.fall))
+            ranges = [[cap_to_liberty(c, head) for c in r] for r in (cap.rise_range, cap.fall_range)]
+            out.children.append(Attr("capacitance", _cap(max(rise, fall))))
+            out.children.append(Attr("rise_capacitance", _cap(rise)))
+            out.children.append(Complex("rise_capacitance_range", [_cap(c) for c in ranges[0]]))
+            out.children.append(Attr("fall_capacitance", _cap(fall)))
+            out.children.append(Complex("fall_capacitance_range", [_cap(c) for c in ranges[1]]))
         for t in pin.groups("timing"):
             key = timing_key(pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"),
                              t.attr("when", None))

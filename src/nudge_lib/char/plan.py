@@ -50,7 +50,7 @@ class CellResult:
     cell: str
     corner: str
     arcs: list[ArcResult]
-    caps: dict[str, tuple[float, float]]
+    caps: dict[str, dict]
     left_out: dict[str, str] = field(default_factory=dict)
     constraints: list[dict] = field(default_factory=list)
     pulses: list[dict] = field(default_factory=list)
@@ -58,7 +58,7 @@ class CellResult:
 
     def as_dict(self) -> dict:
         return {"cell": self.cell, "corner": self.corner, "arcs": [a.as_dict() for a in self.arcs],
-                "caps": {k: list(v) for k, v in self.caps.items()}, "left_out": self.left_out,
+                "caps": self.caps, "left_out": self.left_out,
                 "constraints": self.constraints, "pulses": self.pulses, "constraint_load": self.constraint_load}
 
 
@@ -114,11 +114,12 @@ def _kit_template(head, iface, arc):
     return lib.group("lu_table_template", _kit_template_name(iface, arc))
 
 
-# The macro's gate inputs are about 0.5 to 0.6 fF, below the 0.72 fF first load of most kit
-# templates, so every such stage would be timed by extrapolation. A first load of 0.36 fF (the x1
-# templates' own first point) is added where the kit's starts above it; build.load_floor_fails
-# holds every written input capacitance at or above it.
-LOAD_FLOOR_FF = 0.36
+# A gate input loads its driver with the charge it takes while the driver crosses its delay
+# threshold: 0.33 fF on a flip-flop's or latch's CLK, 0.24 fF on NOR2xp33 B (INVx1 driver at
+# 20 ps, tt), below the 0.72 fF first load of the kit templates. A first load of 0.18 fF is put
+# where the kit's starts above it, so no such stage is timed by extrapolation;
+# build.load_floor_fails holds every written input capacitance at or above it.
+LOAD_FLOOR_FF = 0.18
 
 
 def _template_index(head, iface, arc):
@@ -220,17 +221,31 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
             return result
 
 
-def cap_side_state(arcs: list, pin: str) -> dict[str, int]:
-    """The other inputs while a pin's capacitance is measured: the first side state of a
-    combinational arc from that pin (the output follows the pin, so the Miller charge counts), or
-    the first rise state of a clock gate's CLK->GCLK arc; 0 for every other input where no such
-    arc exists (a flip-flop's D and CLK)."""
-    for arc in arcs:
-        if isinstance(arc, comb.CombArc) and arc.related_pin == pin and arc.states:
-            return dict(arc.states[0].values)
-        if isinstance(arc, gate.GateArc) and arc.related_pin == pin and arc.rise_states:
-            return dict(arc.rise_states[0])
-    return {}
+def characterise_caps(head, cell: str, iface, ports: list[str], runner: Runner, netlist_text: str,
+                       model_file: str) -> dict[str, dict]:
+    """Every input pin in every side state of the other inputs, and the delay-matched run of the
+    written value of each pin; a pin whose written value misses its delay-matched run is a
+    CapError naming it."""
+    inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
+    jobs, owners = [], []
+    for pin in inputs:
+        waveform = iface.group("pin", pin).attr("driver_waveform_rise", None)
+        for side in capmod.side_states(pin, inputs):
+            jobs.append(capmod.cap_job(head, cell, ports, pin, inputs, side, waveform, NETLIST_NAME,
+                                       netlist_text, model_file))
+            owners.append((pin, side))
+    results = runner.run(jobs, progress=f"{cell} capacitance")
+    caps = {pin: capmod.pin_record([s for p, s in owners if p == pin],
+                                   [r for (p, _), r in zip(owners, results) if p == pin], head)
+            for pin in inputs}
+    written = {pin: capmod.written(caps[pin]) for pin in inputs}
+    checks = runner.run([capmod.match_job(head, cell, pin, written[pin], model_file) for pin in inputs],
+                        progress=f"{cell} capacitance, delay-matched")
+    misses = [f"{pin} {m}" for pin, res in zip(inputs, checks) for m in capmod.match_misses(written[pin], res)]
+    if misses:
+        raise capmod.CapError(f"{cell}: the written capacitance does not give the driver's delay into the "
+                              f"pin within {capmod.MATCH_PCT:g}%: " + "; ".join(misses))
+    return caps
 
 
 def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | None = None,
@@ -279,13 +294,8 @@ def characterise(cell: str, corner: str, runner: Runner, netlist_text: str | Non
             for a in p_arcs:
                 out.left_out["/".join(a.record_key)] = str(e)
     if with_caps:
-        inputs = [p.name for p in iface.groups("pin") if p.attr("direction") == "input"]
-        jobs = []
-        for pin in inputs:
-            p = iface.group("pin", pin)
-            jobs.append(capmod.cap_job(head, cell, ports, pin, inputs, cap_side_state(arcs, pin),
-                                       p.attr("driver_waveform_rise", None), NETLIST_NAME, netlist_text,
-                                       model_file))
-        for pin, res in zip(inputs, runner.run(jobs, progress=f"{cell} capacitance")):
-            out.caps[pin] = capmod.cap_values(head, res)
+        try:
+            out.caps = characterise_caps(head, cell, iface, ports, runner, netlist_text, str(model_file))
+        except (SpiceError, capmod.CapError) as e:
+            out.left_out["capacitance"] = str(e)
     return out

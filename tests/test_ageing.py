@@ -576,3 +576,20 @@ def test_review_row_garbled_is_an_error():
     del bad["ratio"]
     with pytest.raises(KeyError):
         report.review_misses(bad)
+
+
+def test_a_cell_with_every_delay_arc_left_out_is_left_out_aged_without_a_sweep(tmp_path):
+    """DFFHQNx1 whose one clock-edge arc failed fresh: the ageing step writes a left-out record and
+    no aged Liberty, and starts no ngspice run (it had raised on an empty output network)."""
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    (tmp_path / "char" / "tt").mkdir(parents=True)
+    fresh = {"cell": cell, "corner": "tt", "caps": {}, "constraints": [], "pulses": [],
+             "arcs": [{"key": ["QN", "CLK", "rising_edge"], "left_out": "ngspice exited 1\nTimestep too small"}],
+             "cell_left_out": {"QN/CLK/rising_edge": "ngspice exited 1\nTimestep too small"}}
+    (tmp_path / "char" / "tt" / f"{cell}.json").write_text(json.dumps(fresh))
+    from nudge_lib import build
+    runner = Runner(tmp_path, workers=1)
+    record = build.build_aged(cell, "tt", runner)
+    assert runner.count == 0 and record["arcs"] == []
+    assert record["left_out"] == {"fresh": "left out fresh: QN/CLK/rising_edge: ngspice exited 1"}
+    assert not list(tmp_path.glob("lib/aged/*/tt/*.lib"))

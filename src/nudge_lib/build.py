@@ -172,6 +172,17 @@ def build_aged(cell: str, corner: str, run: Runner, direction_only: bool = False
     edge_arcs = {(a.pin, a.related_pin, a.timing_type): a
                  for a in plan.plan_arcs(cell, iface, kit.cell_ports(cell))}
     arcs = fresh_arcs(fresh)
+    if not arcs:
+        # every delay arc was left out fresh, so there is no output network to sweep
+        record = {"cell": cell, "corner": corner, "commit": commit(), "fits": {}, "arcs": [], "review": [],
+                  "notes": [], "constraints": [], "ngspice_started": run.count,
+                  "left_out": {"fresh": "left out fresh: " + "; ".join(
+                      f"{k}: {v.splitlines()[0]}" for k, v in fresh.get("cell_left_out", {}).items())}}
+        paths["age"].parent.mkdir(parents=True, exist_ok=True)
+        paths["age"].write_text(json.dumps(record, indent=1))
+        for level in study.EMULATION_LEVELS:
+            aged_path(run.build, corner, cell, level).unlink(missing_ok=True)
+        return record
     outputs = sorted({k[0] for k in arcs})
     fresh_netlist = kit.cell_netlist(cell)
     drivers, fits = study.fit_devices(cell, corner, run, fresh_netlist, outputs)

@@ -22,6 +22,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DATA_SLEW = 10.0       # ps, the slew of the data inputs (they switch far from the clock edges)
 SETTLE_PS = 300.0      # ps added to each half period beyond the clock edge itself
 SETTLE_PS_PER_FF = 15.0
+EDGE_TMAX_PS = 5.0     # largest time step of a clock-edge deck, that of the constraint decks
 
 
 @dataclass
@@ -177,7 +178,7 @@ def edge_job(head: Header, arc: EdgeArc, slew: float, load_ff: float, k: int,
         cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
         slew_ps=f"{slew:g}", load_ff=f"{load_ff:g}", model_file=model_file, netlist=netlist_name,
         temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-        ports=" ".join(arc.ports), tstep="0.5", tstop=f"{edges[2] + H:.6g}",
+        ports=" ".join(arc.ports), tstep="0.5", tstop=f"{edges[2] + H:.6g}", tmax=f"{EDGE_TMAX_PS:g}",
         t_fall=f"{edges[1]:.6g}", t_fall_end=f"{edges[1] + H - 1:.6g}",
         t_rise=f"{edges[2]:.6g}", t_rise_end=f"{edges[2] + H - 1:.6g}",
         vin_edge=f"{vdd * (th['input_threshold_pct_rise'] if rising else th['input_threshold_pct_fall']) / 100:.6g}",

@@ -97,3 +97,43 @@ def test_kit_template_maps_to_the_header_template_by_variables():
                                                                  "total_output_net_capacitance")
     with pytest.raises(kit.KitError, match="other_template_nokit"):
         plan.header_template(head, lib.group("lu_table_template", "other_template_nokit"))
+
+
+def _nand_arc():
+    cell = "NAND2xp5_ASAP7_75t_R"
+    iface = header.cell_interface("tt", cell)
+    return next(a for a in plan.plan_arcs(cell, iface, kit.cell_ports(cell)) if a.related_pin == "B")
+
+
+def test_a_row_deck_holds_one_pair_of_copies_a_load_with_its_own_measures():
+    arc = _nand_arc()
+    job = arc.row_job(header.project_header("tt"), 20.0, [0.18, 5.76, 23.04], 0, "cell.sp", "", "models")
+    assert job.deck.count("NAND2xp5_ASAP7_75t_R\n") == 6
+    assert "CLOADFALL2 out_fall_2 0 23.04f" in job.deck and "VA A 0 0.7" in job.deck
+    assert len(job.measures) == 3 * 8 and "cell_rise_1" in job.measures
+    # a measure of one load missing is an error, not a value of another load
+    measures = {m: 1e-11 for m in job.measures}
+    measures |= {f"v_before_fall_{i}": 0.7 for i in range(3)} | {f"v_after_rise_{i}": 0.7 for i in range(3)}
+    measures |= {f"v_after_fall_{i}": 0.0 for i in range(3)} | {f"v_before_rise_{i}": 0.0 for i in range(3)}
+    values = arc.measure_row(header.project_header("tt"), job, {"measures": measures}, 3)
+    assert [v["cell_fall"] for v in values] == pytest.approx([10.0] * 3)
+    del measures["cell_fall_2"]
+    with pytest.raises(KeyError):
+        arc.measure_row(header.project_header("tt"), job, {"measures": measures}, 3)
+
+
+def test_a_row_deck_gives_the_values_of_one_deck_a_point(tmp_path):
+    """NAND2xp5 B->Y at 80 ps and two loads: one row deck against two point decks (three runs)."""
+    from nudge_lib.char import arcs
+    from nudge_lib.spice.run import Runner
+    arc = _nand_arc()
+    head = header.project_header("tt")
+    runner = Runner(tmp_path, workers=2, osdi=str(kit.osdi_path()))
+    points = [(80.0, 0.18), (80.0, 11.52)]
+    netlist, model = kit.cell_netlist(arc.cell), str(kit.model_path("tt"))
+    rows = arcs.point_values(head, arc, points, runner, "cell.sp", netlist, model, rows=True)
+    alone = arcs.point_values(head, arc, points, runner, "cell.sp", netlist, model)
+    assert runner.count == 3
+    for row, one in zip(rows, alone):
+        for kind in arc.tables:
+            assert abs(row[kind] - one[kind]) < 0.01, (kind, row[kind], one[kind])

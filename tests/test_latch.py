@@ -174,7 +174,8 @@ def test_a_written_latch_carries_its_latch_group_and_every_planned_group(tmp_pat
     for a in constraint:
         records[a.record_key] = {"template": "constraint_template_7x7", "index_1": [5.0, 10.0],
                                  "index_2": [5.0, 10.0], "tables": {t: [[1.0, 2.0], [3.0, 4.5]] for t in a.tables}}
-    lib = build.cell_lib("tt", LOW, records, {"D": (0.5, 0.5), "CLK": (0.6, 0.6)}, "probe", "probe")
+    caps = {pin: {"states": [{"side": {}, "full": [c, c], "window": [c, c]}]} for pin, c in (("D", 0.5), ("CLK", 0.6))}
+    lib = build.cell_lib("tt", LOW, records, caps, "probe", "probe")
     write.write(lib, tmp_path / "latch.lib")
     cell = parse.read(tmp_path / "latch.lib").group("cell", LOW)
     latch = cell.group("latch")

@@ -267,12 +267,12 @@ def test_long_runs_of_tests_are_packed_into_decks_that_end_by_25_ns():
 
 # Stored runs are keyed by the deck text, so the decks of flip-flop and latch pulses and their
 # references must stay as they were built when the warm-up test came in (sha256 of deck, measures
-# and optional measures).
+# and optional measures); the references since the clock-edge decks took a 5 ps largest step.
 STORED_DECKS = {
     CELL: ["a1f1b91082fdc4d7b8747b7da2d126439857e56780bb692b1ffef5704e369e41",
-           "ab7a5e92b5f26dda12d4a991eb4adea62e5305e5f94daff31cde8f1f9ea53f70"],
+           "cdfe00b6042b687073673d3dc5a2d98c2ec8b81833f94b0ffdb5e70fa5a10c41"],
     "DHLx2_ASAP7_75t_R": ["e0133c0435bf21e321f356d511c5fdf5b2a0b0432b54746e46dd0ad1e30e766e",
-                          "32894760bf0972d1b8125dc8f66e10b4e354cfda1e542605674c9508795848a4"],
+                          "839d092fe3c9c3a8b2b21e11a5af5b8e01606c4b45d3a2e3392f579b7ba3eeb1"],
 }
 
 

@@ -53,7 +53,8 @@ def test_a_build_stopped_by_ctrl_c_resumes_with_only_the_runs_it_lacks(tmp_path)
     assert proc.returncode == 130, err
     assert "Traceback" not in err and "KeyboardInterrupt" not in err
     assert re.search(r"stopped by SIGINT: \d+ results stored in .* by this run\); the same command resumes", err)
-    assert re.search(r": 10/\d+ runs done", out)
+    # a line in the middle of a group comes from the line every ten finished runs
+    assert any(int(m.group(1)) < int(m.group(2)) for m in re.finditer(r": (\d+)/(\d+) runs done", out)), out
     # nothing of the cell was written, and no ngspice of the first run is left
     assert not (build / "char" / "tt" / f"{CELL}.json").exists()
     assert not (build / "lib" / "fresh" / "tt" / f"{CELL}.lib").exists()

@@ -69,7 +69,8 @@ def _arc(slews, loads) -> dict:
             "tables": {kind: values.tolist() for kind, values in tables.items()}}
 
 
-CAPS = {"A": (0.8e-15, 0.8e-15), "B": (0.85e-15, 0.85e-15)}   # above every first load
+# above every first load
+CAPS = {pin: {"states": [{"side": {}, "full": [c, c], "window": [c, c]}]} for pin, c in (("A", 0.8e-15), ("B", 0.85e-15))}
 
 
 def _write_cell(head, cell: str, arcs: dict, path: Path) -> Path:

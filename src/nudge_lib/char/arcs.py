@@ -236,22 +236,39 @@ def grid_tables(head, arc, idx1, idx2, runner, netlist_name, netlist_text, model
     """Run every grid point and side state; tables of the slowest side state."""
     points = [(s, c) for s in idx1 for c in idx2]
     vals = point_values(head, arc, points, runner, netlist_name, netlist_text, model_file,
-                        f"{tag} grid {len(idx1)}x{len(idx2)}")
+                        f"{tag} grid {len(idx1)}x{len(idx2)}", rows=True)
     return {t: np.array([v[t] for v in vals]).reshape(len(idx1), len(idx2)) for t in arc.tables}
 
 
-def point_values(head, arc, points, runner, netlist_name, netlist_text, model_file, tag=""):
+def point_values(head, arc, points, runner, netlist_name, netlist_text, model_file, tag="", rows=False):
     """Simulated values (slowest side state) at (slew, load) points.
 
-    `arc` is any arc with the protocol of EdgeArc: tables, n_states, job(...), measure(...).
+    `arc` is any arc with the protocol of EdgeArc: tables, n_states, job(...), measure(...). With
+    rows, an arc that also has row_job and measure_row runs the points of each slew in one deck a
+    side state.
     """
     jobs, owner = [], []
-    for n, (s, c) in enumerate(points):
-        for k in range(arc.n_states):
-            jobs.append(arc.job(head, s, c, k, netlist_name, netlist_text, model_file, tag))
-            owner.append(n)
+    if rows and hasattr(arc, "row_job"):
+        by_slew: dict[float, list[int]] = {}
+        for n, (s, c) in enumerate(points):
+            by_slew.setdefault(s, []).append(n)
+        for s, members in by_slew.items():
+            loads = sorted({points[n][1] for n in members})
+            for k in range(arc.n_states):
+                jobs.append(arc.row_job(head, s, loads, k, netlist_name, netlist_text, model_file, tag))
+                owner.append([(n, loads.index(points[n][1])) for n in members])
+    else:
+        for n, (s, c) in enumerate(points):
+            for k in range(arc.n_states):
+                jobs.append(arc.job(head, s, c, k, netlist_name, netlist_text, model_file, tag))
+                owner.append(None)
     results = runner.run(jobs, progress=f"{arc.key}{tag} {len(points)} points")
     per: dict[int, list] = {}
-    for job, res, n in zip(jobs, results, owner):
-        per.setdefault(n, []).append(arc.measure(head, job, res))
+    for n, (job, res, members) in enumerate(zip(jobs, results, owner)):
+        if members is None:
+            per.setdefault(n // arc.n_states, []).append(arc.measure(head, job, res))
+            continue
+        values = arc.measure_row(head, job, res, 1 + max(i for _, i in members))
+        for point, i in members:
+            per.setdefault(point, []).append(values[i])
     return [slowest(per[n]) for n in range(len(points))]

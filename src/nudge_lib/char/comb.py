@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 from nudge_lib.char.arcs import TABLES, ArcError, _edge, edge_values, half_period, pwl
 from nudge_lib.header import Header
 from nudge_lib.liberty.expr import ExpressionError, evaluate, identifiers
-from nudge_lib.spice.run import Job, SpiceError, render
+from nudge_lib.spice.run import Job, SpiceError, render, template
 
 COMB_TYPES = ("combinational", "combinational_rise", "combinational_fall")
 TABLES_OF = {
@@ -77,6 +77,12 @@ class CombArc:
 
     def measure(self, head, job, result):
         return comb_values(head, job, result)
+
+    def row_job(self, head, slew, loads, k, netlist_name, netlist_text, model_file, tag=""):
+        return comb_row_job(head, self, slew, loads, k, netlist_name, netlist_text, model_file, tag)
+
+    def measure_row(self, head, job, result, count):
+        return comb_row_values(head, job, result, count)
 
 
 def side_states(function: str, related: str, others: list[str], when: str | None = None) -> list[SideState]:
@@ -252,6 +258,68 @@ def comb_job(head: Header, arc: CombArc, slew: float, load_ff: float, k: int,
     measures = ["v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES]
     return Job(f"{arc.key}{tag} slew={slew:g}ps load={load_ff:g}fF state={k}", deck,
                {netlist_name: netlist_text}, measures)
+
+
+def comb_row_job(head: Header, arc: CombArc, slew: float, loads: list[float], k: int,
+                 netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> Job:
+    """One deck for every load of a grid row at one slew and the k-th side state: a pair of
+    copies a load (as in comb_job), all driven by the same related-pin sources. One process a row
+    saves the start-up and the netlist parse of each point (architecture section 9)."""
+    vdd = head.vdd
+    state = arc.states[k]
+    H = max(max(half_period(head, arc.waveform_rise, slew, c), half_period(head, arc.waveform_fall, slew, c))
+            for c in loads)
+    negative = state.sense == "negative_unate"
+    in_fall, in_rise = ("RISE", "FALL") if negative else ("FALL", "RISE")
+
+    def related(direction: str) -> list[tuple[float, float]]:
+        if direction == "RISE":
+            return [(0.0, 0.0)] + _edge(head, arc.waveform_rise, slew, T0_PS, 0.0, vdd)
+        return [(0.0, vdd)] + _edge(head, arc.waveform_fall, slew, T0_PS, vdd, 0.0)
+
+    sources = [f"VINFALL in_fall 0 PWL({pwl(related(in_fall))})",
+               f"VINRISE in_rise 0 PWL({pwl(related(in_rise))})"]
+    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in state.values.items()]
+    th = head.thresholds
+
+    def volts(name: str) -> str:
+        return f"{vdd * th[name] / 100:.6g}"
+
+    block = template("comb_row.meas")
+    loads_block = "\n".join(block.substitute(
+        i=i, load_ff=f"{c:g}", pin=arc.pin, cell=arc.cell,
+        ports_fall=_instance_ports(arc, "in_fall", f"out_fall_{i}"),
+        ports_rise=_instance_ports(arc, "in_rise", f"out_rise_{i}"),
+        t_edge=f"{T0_PS:.6g}", t_end=f"{T0_PS + H - 1:.6g}", in_fall=in_fall, in_rise=in_rise,
+        vin_fall=volts(f"input_threshold_pct_{in_fall.lower()}"),
+        vin_rise=volts(f"input_threshold_pct_{in_rise.lower()}"),
+        vout_fall=volts("output_threshold_pct_fall"), vout_rise=volts("output_threshold_pct_rise"),
+        vslew_lo_fall=volts("slew_lower_threshold_pct_fall"), vslew_hi_fall=volts("slew_upper_threshold_pct_fall"),
+        vslew_lo_rise=volts("slew_lower_threshold_pct_rise"), vslew_hi_rise=volts("slew_upper_threshold_pct_rise"),
+    ).rstrip("\n") for i, c in enumerate(loads))
+    deck = render(
+        "comb_row.sp",
+        cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
+        sense=state.sense, state=", ".join(f"{p}={v}" for p, v in state.values.items()) or "none",
+        slew_ps=f"{slew:g}", loads=", ".join(f"{c:g}" for c in loads), model_file=model_file,
+        netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+        tstep="0.5", tstop=f"{T0_PS + H:.6g}", loads_block=loads_block)
+    measures = [f"{m}_{i}" for i in range(len(loads))
+                for m in ("v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES)]
+    return Job(f"{arc.key}{tag} slew={slew:g}ps loads={','.join(f'{c:g}' for c in loads)}fF state={k}", deck,
+               {netlist_name: netlist_text}, measures)
+
+
+def comb_row_values(head: Header, job: Job, result: dict, count: int) -> list[dict[str, float]]:
+    """Table values of each load of a row deck, in load order, by the rule of comb_values."""
+    m = result["measures"]
+    out = []
+    for i in range(count):
+        mine = {name[: -len(f"_{i}")]: v for name, v in m.items() if name.endswith(f"_{i}")
+                and name[: -len(f"_{i}")] in ("v_before_fall", "v_after_fall", "v_before_rise",
+                                              "v_after_rise", *TABLES)}
+        out.append(edge_values(head, job, {"measures": mine}))
+    return out
 
 
 def comb_values(head: Header, job: Job, result: dict) -> dict[str, float]:

@@ -193,7 +193,7 @@ def characterise_edge_arc(head, iface, arc, runner, netlist_text, model_file, ta
                                     model_file, tag)
         checks = grid.check_points(idx1, idx2)
         sims = arcmod.point_values(head, arc, [(c.x1, c.x2) for c in checks], runner, NETLIST_NAME,
-                                   netlist_text, model_file, tag + " checks")
+                                   netlist_text, model_file, tag + " checks", rows=True)
         misses = []
         worst, worst_text = -np.inf, ""
         for c, sim in zip(checks, sims):

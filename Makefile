@@ -19,7 +19,7 @@ LIBRARY_SEED := --seed-library libs/tt/fresh/nudge_tt.lib
 LEVELS := 5 10 20
 
 .DEFAULT_GOAL := main
-.PHONY: main all venv test ci-build lib direction closed-forms signoff signoff-all libs ci-libs clean roundtrip-all
+.PHONY: main all venv test ci-build paths paths-all study-caps lib direction closed-forms signoff signoff-all libs ci-libs clean roundtrip-all
 main: $(PY)
 	$(NUDGE) lib --corner tt $(LIBRARY_SEED)
 
@@ -39,6 +39,26 @@ test: $(PY)
 # The CI sample: characterisation, ageing study, aged libraries (build/).
 ci-build: $(PY)
 	$(NUDGE) ci $(SEED)
+
+# The two worst register-to-register paths of each gated design (the fixed design of nudge map and
+# a 4-bit counter), played back in ngspice on the CI sample's libraries of `make ci-build`, fresh
+# and at 20%, against OpenSTA.
+paths: $(PY)
+	$(NUDGE) paths --fresh build/lib/ci/fresh/tt/nudge_ci_tt.lib \
+	    --aged 20=build/lib/ci/20/tt/nudge_ci_tt_hci20.lib --emul 20=build/emul/20 \
+	    --corner tt --build build --workdir build/paths --report build/reports/paths-ci-tt.md
+
+# The same on the committed whole library, with the emulation netlists of the last `make`.
+paths-all: $(PY)
+	$(NUDGE) paths --fresh libs/tt/fresh/nudge_tt.lib \
+	    --aged 20=libs/tt/hci20/nudge_tt_hci20.lib --emul 20=build/emul/20 \
+	    --corner tt --build build --workdir build/paths-all --report reports/paths-tt.md
+
+# The choice of the written input capacitance on a chain of the CI sample's cells, from the records
+# of the last build.
+study-caps: $(PY)
+	$(NUDGE) study capacitance --library libs/tt/fresh/nudge_ci_tt.lib --records build/char/tt \
+	    --corner tt --build build --workdir build/capacitance --report reports/capacitance-tt.md
 
 # Rewrite the fresh Liberty from stored runs (no ngspice run when the store holds them) and merge.
 lib: $(PY)

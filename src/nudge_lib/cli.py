@@ -86,8 +86,20 @@ def cmd_char(args) -> int:
 
 def cmd_study(args) -> int:
     _check(args)
-    if args.what != "ageing":
-        print(f"nudge: unknown study {args.what}", file=sys.stderr)
+    if args.what == "capacitance":
+        from nudge_lib.macro import capstudy, playback
+        from nudge_lib.map import MapError
+        missing = [o for o in ("library", "records") if getattr(args, o) is None]
+        if missing:
+            print(f"nudge study capacitance: give --{' and --'.join(missing)}", file=sys.stderr)
+            return 2
+        try:
+            return capstudy.run_command(args)
+        except (capstudy.StudyError, playback.PathError, MapError) as e:
+            print(f"nudge study capacitance: error: {e}", file=sys.stderr)
+            return 2
+    if args.cell is None:
+        print("nudge study ageing: give --cell", file=sys.stderr)
         return 2
     run = build.runner(args.build, args.jobs)
     rec = build.build_aged(args.cell, args.corner, run, direction_only=args.direction)
@@ -274,6 +286,27 @@ def cmd_merge(args) -> int:
     return 0
 
 
+def cmd_paths(args) -> int:
+    from nudge_lib import map as mapper
+    from nudge_lib.header import HeaderError
+    from nudge_lib.macro import playback
+
+    # the stop handlers of main cover the builds only, so this command installs its own
+    replaced = spice_run.install_stop_handlers()
+    try:
+        return playback.run_command(args)
+    except Stopped as e:
+        print(f"nudge paths: {e}; the same command resumes from the store in {Path(args.build) / 'runs'}",
+              file=sys.stderr)
+        return 128 + (e.signum or 2)
+    except (playback.PathError, mapper.MapError, HeaderError) as e:
+        print(f"nudge paths: error: {e}", file=sys.stderr)
+        return 2
+    finally:
+        for sig, handler in replaced.items():
+            signal.signal(sig, handler)
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="nudge", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -283,9 +316,18 @@ def main(argv: list[str] | None = None) -> int:
                    help="a written library whose setup and hold tables seed the searches")
     c.set_defaults(func=cmd_char)
     s = sub.add_parser("study", help="run a study")
-    s.add_argument("what", choices=["ageing"])
-    _common(s)
+    s.add_argument("what", choices=["ageing", "capacitance"])
+    s.add_argument("--cell", help="the cell (ageing)")
+    s.add_argument("--corner", default="tt")
+    s.add_argument("--kit", default="asap7")
+    s.add_argument("--build", default="build")
+    s.add_argument("--jobs", type=int, default=None,
+                   help="ngspice workers (default: the cores this process may use)")
     s.add_argument("--direction", action="store_true", help="the direction check (D3) alone")
+    s.add_argument("--library", type=Path, help="the fresh library written on the window basis (capacitance)")
+    s.add_argument("--records", type=Path, help="its cells' characterisation records, CELL.json (capacitance)")
+    s.add_argument("--workdir", type=Path, default=Path("build") / "capacitance")
+    s.add_argument("--report", type=Path, default=Path("build") / "reports" / "capacitance-tt.md")
     s.set_defaults(func=cmd_study)
     ci = sub.add_parser("ci", help="the CI sample")
     _build_args(ci)
@@ -321,6 +363,23 @@ def main(argv: list[str] | None = None) -> int:
     rc.add_argument("-o", "--output", metavar="OUT", required=True)
     rc.add_argument("--name", required=True)
     rc.set_defaults(func=cmd_rename_corner)
+    pt = sub.add_parser("paths", help="play back the worst register-to-register paths of the mapped "
+                                      "design in ngspice, fresh and aged, against OpenSTA")
+    pt.add_argument("--fresh", type=Path, required=True, metavar="LIB", help="the fresh library")
+    pt.add_argument("--aged", action="append", default=[], metavar="LEVEL=LIB", help="an aged library")
+    pt.add_argument("--emul", action="append", default=[], metavar="LEVEL=DIR",
+                    help="the emulation netlists of that level (DIR/CELL.sp)")
+    pt.add_argument("--corner", default="tt")
+    pt.add_argument("--build", default="build", help="the run store's build folder, of this process alone")
+    pt.add_argument("--workdir", type=Path, default=Path("build") / "paths")
+    pt.add_argument("--report", type=Path, required=True, metavar="FILE")
+    pt.add_argument("--design", type=Path, action="append", metavar="V",
+                    help="a Verilog design, once per design (default: the fixed design of nudge map and "
+                         "the counter tests/cases/paths/count4.v)")
+    pt.add_argument("--top", action="append", metavar="TOP", help="its top module, once per --design")
+    pt.add_argument("--jobs", type=int, default=None,
+                    help="ngspice workers (default: the cores this process may use)")
+    pt.set_defaults(func=cmd_paths)
     m = sub.add_parser("map", help="map the fixed small design onto Liberty files (nudge_lib.map)",
                        add_help=False)
     m.set_defaults(func=None)

@@ -46,7 +46,8 @@ holds. The same command run again resumes: every result in build/runs/ is read, 
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `make ci-build` (the CI sample, fresh and
-aged, the ageing study and `nudge map`), then `signoff run` on signoff/ci.toml and on
+aged, the ageing study and `nudge map`), `make paths` (the path playback and its gates), then
+`signoff run` on signoff/ci.toml and on
 signoff/ci_aged.toml at each of the five levels. It prints the cores it may use (the ngspice pool
 is sized to them, not to the machine), the wall time of each step, the number of ngspice runs
 (at most 1,000) and signoff/pending.
@@ -103,6 +104,9 @@ read in the round trip); a time-out is an error naming the tool and its log.
                                                           LIB seeds the constraint searches
     nudge merge                                           merge the CI sample's per-cell Liberty
     nudge map LIB [LIB ...] [--merged]                    map the fixed design, time it in OpenSTA
+    nudge paths --fresh LIB --aged 20=LIB --emul 20=DIR --report FILE
+                                                          path playback of the gated designs and its gates
+    nudge study capacitance --library LIB --records DIR   the choice of the written input capacitance
     nudge subset IN -o OUT --cells A,B                    the edit operations (architecture section 5);
     nudge merge -o OUT --name NAME IN [IN ...]            each writes nothing on an error, and an
     nudge rename-corner IN -o OUT --name NAME             OUT that is one of its inputs (by any path
@@ -144,8 +148,8 @@ reports/ageing-library-tt.md.
   under each `when` by search on the pulse width; input capacitance. Setup, hold and pulse runs
   load the output with the first load of its written delay table, as signoff's own decks do.
   DFFHQNx3's high pulse at a 5 ps clock slew is 64.1 ps at 1.44 fF (the kit's first load), which
-  a trial signoff of a four-cell scratch library failed, and 68.73 ps at 0.36 fF in the committed
-  library, which signoff passes.
+  a trial signoff of a four-cell scratch library failed, and 68.73 ps at 0.36 fF, which signoff
+  passed before the first load moved to 0.18 fF.
 - Latches: the transparent level is read from the latch group's `enable` (DHLx2 is transparent
   while CLK is 1, DLLx1 while it is 0), and the kit's opening-edge arc and setup and hold edges
   must agree with it. The CLK→Q arc (`rising_edge` or `falling_edge`) is run on the opening edge
@@ -178,13 +182,31 @@ reports/ageing-library-tt.md.
   warm-up. Without it the first test of a deck ran from the DC operating point, where DFFHQNx1's
   CLK→QN came out 1.05 ps slower than in the tests after it; with it the first, a later and a
   lone test agree within 0.01 ps (tests/test_constraints.py).
-- Input capacitance is the charge into the pin over a full swing over VDD, rise and fall, with
-  the other inputs at the pin's side state. A warm-up rise and fall come first, because the first
-  rise after the DC operating point takes extra charge (2.3% on DFFHQNx1 D); rise and fall of
-  every input of the written cells then agree within 0.22%.
-- Delay and slew tables start on the kit template's index with a first load of 0.36 fF where the
-  template starts above it, so a stage that drives a gate input (about 0.4 to 0.6 fF) is timed
-  inside the table; every written input capacitance must lie at or above that load.
+- Input capacitance is the capacitance that times the driving stage. Each input is measured in
+  every side state of the other inputs, and the largest is written as `rise_capacitance` and
+  `fall_capacitance` (`capacitance` the larger of the two), with `rise_capacitance_range` and
+  `fall_capacitance_range` over the states. In each state a written INVx1 drives the pin with
+  the header's driver waveform at 20 ps on its own input, and the charge into the pin while the
+  INVx1 moves from its input's to its output's delay threshold, over the pin's voltage change in
+  that window, is the value. A lumped capacitor of that value gives the INVx1 the same delay to
+  0.001 fF, and every build checks each pin that way: an INVx1 into a lumped load of the written
+  rise and fall value must give the delay it gives into the pin within 1%, else the cell is left
+  out. The same deck measures the charge over a full swing from an ideal source (over VDD),
+  which the window charge is 0.66 to 0.8 of on most pins; both are kept in the build's records.
+  A warm-up rise and fall come first, because the first rise after the DC operating point takes
+  extra charge (2.3% on DFFHQNx1 D).
+- The choice between the two was made on paths that are not the gate's: `nudge study
+  capacitance` writes the CI library on each basis from the same records, maps two chains of
+  eight INVx1 and NAND2xp5 stages between flip-flops (tests/cases/paths/chain8.v) and plays
+  their paths back (reports/capacitance-tt.md). signoff compares the written capacitance with the
+  charge over a full swing within a factor of 1.35, which the clock pins of the flip-flops and
+  the latch (0.33 against 0.47 fF) and INVx1 A (0.44 against 0.61 fF) miss; those items stand on
+  signoff/pending with a reason that starts 'tool:', and the delay-matched run of each pin stands
+  in for the comparison.
+- Delay and slew tables start on the kit template's index with a first load of 0.18 fF where the
+  template starts above it, so a stage that drives a gate input (0.33 fF on a clock pin, 0.24 fF
+  on NOR2xp33 B) is timed inside the table; every written input capacitance must lie at or above
+  that load.
 - A table whose index differs in length from its kit template's (the first load, a split
   interval) names a template of its own shape, added to the header after the kit's and named
   after it and the table's sizes: a 9x10 table under `delay_template_7x7` names
@@ -237,6 +259,39 @@ needed so far. Yosys's `abc -liberty` refuses a library of fewer than three comb
 classes, so on the CI sample `nudge map` maps through `abc -g NAND` and a techmap onto the
 library's inverter and NAND2 (src/nudge_lib/templates/map_cells.v).
 
+## Path playback
+
+`nudge paths` maps each gated design once onto the fresh library, times the same netlist in
+OpenSTA against the fresh library and each aged one (each in a session of its own), and plays the
+two worst setup paths of each library back in ngspice at transistor level. The gated designs are
+the fixed design of `nudge map` (tests/cases/map/reg4_en.v) and a 4-bit counter
+(tests/cases/paths/count4.v), whose eleven-stage paths can tell a library written with the
+full-swing pin charge: with it the counter's paths come out 13.2% and 10.8% slow, the fixed
+design's four-stage ones 8.9%. A path is chosen where its launch and capture are rising
+edge-triggered flip-flops whose clock pins sit on the clock port's net; latch and gated-clock paths
+are not played back.
+
+Each path is one deck (src/nudge_lib/spice/templates/path_playback.sp). Every cell on the path is
+its transistor subcircuit (the kit netlist fresh, the emulation netlist of the level aged), every
+gate on a path net is a real load with its other inputs in a sensitising state, the launching
+flip-flop's state is set two clock edges earlier, and the capturing flip-flop is an instance of
+its own whose output must take the new value after the capture edge. The clock is ideal, with the
+header's driver waveform at 20 ps, and OpenSTA is given the same clock slew
+(`set_clock_transition`). The deck stops 200 ps after the capture edge.
+
+| gate | limit |
+|---|---|
+| arrival at the capturing pin, per path and level | OpenSTA within 10% of ngspice |
+| aged change (aged minus fresh arrival), per path | within a quarter of ngspice's change or 0.5 ps, whichever is larger |
+
+Both are accuracy gates: `nudge paths` exits non-zero and prints `path gate failed` when one
+misses, and CI runs them on the CI libraries fresh and at 20% (`make paths`, eight decks).
+`make paths-all` runs them on the committed whole library and writes reports/paths-tt.md. A
+one-stage path (a flip-flop into one INVx1 into a flip-flop, tests/test_paths.py) checks the
+decks against the library's own tables: the CLK->QN stage, driven by the library's waveform,
+agrees within 2%, while the INVx1 stage, driven by the flip-flop's own output, runs 13% faster
+than its table and stands on signoff/pending as a listed miss.
+
 ## Layout
 
     src/nudge_lib/liberty/   Liberty object model: parse, write, Table, compare, edit operations
@@ -246,6 +301,7 @@ library's inverter and NAND2 (src/nudge_lib/templates/map_cells.v).
     src/nudge_lib/spice/     ngspice runner and deck templates
     src/nudge_lib/char/      characterisation: arcs, capacitance, grids, Liberty writing
     src/nudge_lib/ageing/    output-driving NMOS, DC sweeps, closed forms, derate, emulation, study
+    src/nudge_lib/macro/     path playback and its gates, the choice of the written capacitance
     signoff/                 signoff configurations, locked limits, pending
     tests/                   tests; tests/cases (inputs the project writes), tests/faults (planted faults)
     libs/                    the written libraries (generated)

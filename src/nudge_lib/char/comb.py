@@ -210,18 +210,13 @@ def _instance_ports(arc: CombArc, related_net: str, out_net: str) -> str:
     return " ".join(nets.get(p, p) for p in arc.ports)
 
 
-def comb_job(head: Header, arc: CombArc, slew: float, load_ff: float, k: int,
-             netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> Job:
-    """The deck for one grid point and the k-th side state.
-
-    Two copies of the cell share the static side inputs: one sees the related pin's edge that makes
-    the output fall, the other the edge that makes it rise. Both start from the DC operating point,
-    so neither edge is measured on a tail that has not settled.
-    """
+def _stimulus(head: Header, arc: CombArc, slew: float, k: int, loads: list[float]) -> tuple:
+    """The related pin's sources, the side inputs and the measure values of the k-th side state,
+    for a deck whose longest load is the largest of `loads`."""
     vdd = head.vdd
     state = arc.states[k]
-    H = max(half_period(head, arc.waveform_rise, slew, load_ff),
-            half_period(head, arc.waveform_fall, slew, load_ff))
+    H = max(max(half_period(head, arc.waveform_rise, slew, c), half_period(head, arc.waveform_fall, slew, c))
+            for c in loads)
     negative = state.sense == "negative_unate"
     # A negative_unate state: the rising input makes the output fall; positive_unate: rise.
     in_fall, in_rise = ("RISE", "FALL") if negative else ("FALL", "RISE")
@@ -239,22 +234,33 @@ def comb_job(head: Header, arc: CombArc, slew: float, load_ff: float, k: int,
     def volts(name: str) -> str:
         return f"{vdd * th[name] / 100:.6g}"
 
-    deck = render(
-        "comb_arc.sp",
-        cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
-        sense=state.sense, state=", ".join(f"{p}={v}" for p, v in state.values.items()) or "none",
-        slew_ps=f"{slew:g}", load_ff=f"{load_ff:g}", model_file=model_file, netlist=netlist_name,
-        temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-        ports_fall=_instance_ports(arc, "in_fall", "out_fall"),
-        ports_rise=_instance_ports(arc, "in_rise", "out_rise"),
-        tstep="0.5", tstop=f"{T0_PS + H:.6g}", t_edge=f"{T0_PS:.6g}", t_end=f"{T0_PS + H - 1:.6g}",
-        in_fall=in_fall, in_rise=in_rise,
+    values = dict(
+        t_edge=f"{T0_PS:.6g}", t_end=f"{T0_PS + H - 1:.6g}", in_fall=in_fall, in_rise=in_rise,
         vin_fall=volts(f"input_threshold_pct_{in_fall.lower()}"),
         vin_rise=volts(f"input_threshold_pct_{in_rise.lower()}"),
         vout_fall=volts("output_threshold_pct_fall"), vout_rise=volts("output_threshold_pct_rise"),
         vslew_lo_fall=volts("slew_lower_threshold_pct_fall"), vslew_hi_fall=volts("slew_upper_threshold_pct_fall"),
-        vslew_lo_rise=volts("slew_lower_threshold_pct_rise"), vslew_hi_rise=volts("slew_upper_threshold_pct_rise"),
-    )
+        vslew_lo_rise=volts("slew_lower_threshold_pct_rise"), vslew_hi_rise=volts("slew_upper_threshold_pct_rise"))
+    head_values = dict(
+        cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
+        sense=state.sense, state=", ".join(f"{p}={v}" for p, v in state.values.items()) or "none",
+        slew_ps=f"{slew:g}", temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
+        tstep="0.5", tstop=f"{T0_PS + H:.6g}")
+    return values, head_values
+
+
+def comb_job(head: Header, arc: CombArc, slew: float, load_ff: float, k: int,
+             netlist_name: str, netlist_text: str, model_file: str, tag: str = "") -> Job:
+    """The deck for one grid point and the k-th side state.
+
+    Two copies of the cell share the static side inputs: one sees the related pin's edge that makes
+    the output fall, the other the edge that makes it rise. Both start from the DC operating point,
+    so neither edge is measured on a tail that has not settled.
+    """
+    values, head_values = _stimulus(head, arc, slew, k, [load_ff])
+    deck = render("comb_arc.sp", **head_values, **values, load_ff=f"{load_ff:g}", model_file=model_file,
+                  netlist=netlist_name, ports_fall=_instance_ports(arc, "in_fall", "out_fall"),
+                  ports_rise=_instance_ports(arc, "in_rise", "out_rise"))
     measures = ["v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES]
     return Job(f"{arc.key}{tag} slew={slew:g}ps load={load_ff:g}fF state={k}", deck,
                {netlist_name: netlist_text}, measures)
@@ -265,45 +271,14 @@ def comb_row_job(head: Header, arc: CombArc, slew: float, loads: list[float], k:
     """One deck for every load of a grid row at one slew and the k-th side state: a pair of
     copies a load (as in comb_job), all driven by the same related-pin sources. One process a row
     saves the start-up and the netlist parse of each point (architecture section 9)."""
-    vdd = head.vdd
-    state = arc.states[k]
-    H = max(max(half_period(head, arc.waveform_rise, slew, c), half_period(head, arc.waveform_fall, slew, c))
-            for c in loads)
-    negative = state.sense == "negative_unate"
-    in_fall, in_rise = ("RISE", "FALL") if negative else ("FALL", "RISE")
-
-    def related(direction: str) -> list[tuple[float, float]]:
-        if direction == "RISE":
-            return [(0.0, 0.0)] + _edge(head, arc.waveform_rise, slew, T0_PS, 0.0, vdd)
-        return [(0.0, vdd)] + _edge(head, arc.waveform_fall, slew, T0_PS, vdd, 0.0)
-
-    sources = [f"VINFALL in_fall 0 PWL({pwl(related(in_fall))})",
-               f"VINRISE in_rise 0 PWL({pwl(related(in_rise))})"]
-    sources += [f"V{p} {p} 0 {vdd * v:g}" for p, v in state.values.items()]
-    th = head.thresholds
-
-    def volts(name: str) -> str:
-        return f"{vdd * th[name] / 100:.6g}"
-
+    values, head_values = _stimulus(head, arc, slew, k, loads)
     block = template("comb_row.meas")
     loads_block = "\n".join(block.substitute(
-        i=i, load_ff=f"{c:g}", pin=arc.pin, cell=arc.cell,
+        **values, i=i, load_ff=f"{c:g}", pin=arc.pin, cell=arc.cell,
         ports_fall=_instance_ports(arc, "in_fall", f"out_fall_{i}"),
-        ports_rise=_instance_ports(arc, "in_rise", f"out_rise_{i}"),
-        t_edge=f"{T0_PS:.6g}", t_end=f"{T0_PS + H - 1:.6g}", in_fall=in_fall, in_rise=in_rise,
-        vin_fall=volts(f"input_threshold_pct_{in_fall.lower()}"),
-        vin_rise=volts(f"input_threshold_pct_{in_rise.lower()}"),
-        vout_fall=volts("output_threshold_pct_fall"), vout_rise=volts("output_threshold_pct_rise"),
-        vslew_lo_fall=volts("slew_lower_threshold_pct_fall"), vslew_hi_fall=volts("slew_upper_threshold_pct_fall"),
-        vslew_lo_rise=volts("slew_lower_threshold_pct_rise"), vslew_hi_rise=volts("slew_upper_threshold_pct_rise"),
-    ).rstrip("\n") for i, c in enumerate(loads))
-    deck = render(
-        "comb_row.sp",
-        cell=arc.cell, pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
-        sense=state.sense, state=", ".join(f"{p}={v}" for p, v in state.values.items()) or "none",
-        slew_ps=f"{slew:g}", loads=", ".join(f"{c:g}" for c in loads), model_file=model_file,
-        netlist=netlist_name, temp=f"{head.temp:g}", vdd=f"{vdd:g}", sources="\n".join(sources),
-        tstep="0.5", tstop=f"{T0_PS + H:.6g}", loads_block=loads_block)
+        ports_rise=_instance_ports(arc, "in_rise", f"out_rise_{i}")).rstrip("\n") for i, c in enumerate(loads))
+    deck = render("comb_row.sp", **head_values, loads=", ".join(f"{c:g}" for c in loads), model_file=model_file,
+                  netlist=netlist_name, loads_block=loads_block)
     measures = [f"{m}_{i}" for i in range(len(loads))
                 for m in ("v_before_fall", "v_after_fall", "v_before_rise", "v_after_rise", *TABLES)]
     return Job(f"{arc.key}{tag} slew={slew:g}ps loads={','.join(f'{c:g}' for c in loads)}fF state={k}", deck,

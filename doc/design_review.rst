@@ -211,22 +211,39 @@ Review of the register macro plan
      - 59 minutes on two cores at 4a069cd
      - medium
      - the pool is sized to the usable cores, searches are seeded at the committed library, the
-       cells build side by side; figure in the README's CI section
-     - `.ci/run` pinned to two cores
+       cells build side by side; the grid and between-point runs of a combinational arc run one
+       deck a slew row (a pair of copies a load), which keeps the CI count within 1,000 with the
+       0.18 fF first load; the path decks stop 200 ps after the capture edge and CI plays back
+       eight (two paths of two designs, fresh and at 20%) on the CI libraries, whose emulation
+       netlists the CI build writes anyway. Figures in the README's CI section
+     - `.ci/run` pinned to two cores; tests/test_comb.py
+       ``test_a_row_deck_gives_the_values_of_one_deck_a_point``
    * - M2 full-swing pin capacitance fails the path gate
      - playback 15% faster than OpenSTA on the project's library
      - high
-     - load point built: delay and slew tables start at 0.36 fF where the kit's template starts
-       above it, and every written input capacitance must lie at or above the first load. The
-       capacitance that times the driver is not built yet (nudge:macro)
-     - tests/test_char.py ``test_first_load_at_the_floor_where_the_kit_starts_above_it``,
-       ``test_input_capacitance_at_or_above_the_first_load``; planted fault ``cap_half``
-       (signoff/ci.toml)
+     - the written capacitance is the charge that times the driver: the charge into the pin while
+       an INVx1 driver crosses its delay thresholds, over the pin's voltage change, in every side
+       state of the other inputs, the largest written with its ranges. Chosen against the
+       full-swing charge on two chains of the written cells (window -1.5% worst, full-swing
+       +11.5%, reports/capacitance-tt.md). Each pin's written value is checked by a
+       delay-matched run (within 1%), which stands in where signoff's full-swing comparison
+       misses its factor of 1.35 (signoff/pending, rows starting 'tool:'). Delay and slew tables
+       start at 0.18 fF where the kit's template starts above it, below every written input
+       capacitance
+     - tests/test_char.py ``test_capacitance_from_recorded_charges_by_hand``,
+       ``test_side_state_walk_writes_the_largest_and_the_range``,
+       ``test_window_capacitance_gives_the_driver_its_delay``,
+       ``test_input_capacitance_at_or_above_the_first_load``; tests/test_capstudy.py; planted
+       faults ``cap_half`` and ``cap_full_swing`` (signoff/ci.toml), the second caught by the
+       path gate on the counter (+13.2%) and not by the fixed design's four-stage paths alone
+       (+8.9%, inside 10%)
    * - M3 the aged macro gate cannot see the derate
      - a 20% library holding fresh tables passes a 10% path gate
      - high
-     - not built yet (nudge:macro)
-     - none yet
+     - `nudge paths` maps each gated design once, on the fresh library, times that netlist against
+       every level in a session of its own, and holds each aged path's change within a quarter
+       of ngspice's change or 0.5 ps. The register macro itself is not built yet (nudge:macro)
+     - tests/test_paths.py ``test_change_gate``, ``test_arrival_gate``; `make paths` in CI
    * - M4 the SDF round trip fails on the kit's tables
      - hold slack moves 0.12 ps after ``read_sdf``
      - medium

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file */
+/* nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file */
 
 library (nudge_ci_tt) {
-  comment : "nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file";
+  comment : "nudge-lib CI library at tt, fresh; cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -96,7 +96,7 @@ library (nudge_ci_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
@@ -126,7 +126,13 @@ library (nudge_ci_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_9x10_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -205,54 +211,54 @@ library (nudge_ci_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
-            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
-            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
-            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
-            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
-            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
-            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
+            "44.47626, 49.33209, 54.39673, 62.61946, 76.34217, 100.6207, 147.5081, 240.8432", \
+            "46.2719, 51.12778, 56.19247, 64.41514, 78.13836, 102.4165, 149.3016, 242.638", \
+            "49.83768, 54.69354, 59.75867, 67.98109, 81.70445, 105.9821, 152.87, 246.2048", \
+            "55.81297, 60.66768, 65.73541, 73.95938, 87.67564, 111.9628, 158.8419, 252.1788", \
+            "64.41055, 69.26144, 74.33337, 82.56068, 96.28379, 120.5716, 167.4553, 260.792", \
+            "76.42831, 81.30473, 86.37945, 94.60621, 108.3069, 132.5767, 179.4818, 272.8298", \
+            "92.95857, 97.81685, 102.8983, 111.1282, 124.8492, 149.1358, 196.0247, 289.3708" \
           );
         }
         rise_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
-            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
-            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
-            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
-            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
-            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
-            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
+            "12.42905, 18.5572, 25.59474, 38.41646, 62.43662, 111.088, 210.6074, 412.9463", \
+            "12.42846, 18.55727, 25.59453, 38.41584, 62.44119, 111.0866, 210.6207, 412.9474", \
+            "12.43921, 18.56546, 25.59926, 38.30777, 62.44093, 111.0879, 210.621, 412.9422", \
+            "12.47943, 18.56442, 25.62993, 38.40405, 62.37688, 111.1071, 210.6035, 412.9476", \
+            "12.43692, 18.54378, 25.68268, 38.42616, 62.42463, 111.0581, 210.589, 412.9488", \
+            "12.47979, 18.56892, 25.65596, 38.34671, 62.35831, 111.0219, 210.5867, 412.9522", \
+            "12.4356, 18.5798, 25.62357, 38.4613, 62.40422, 111.1469, 210.6066, 412.9433" \
           );
         }
         cell_fall (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "45.19066, 48.57177, 54.09064, 62.79968, 75.779, 97.37181, 137.4449, 216.2282", \
-            "47.01352, 50.3934, 55.91379, 64.62268, 77.60081, 99.19492, 139.2693, 218.052", \
-            "50.63508, 54.01709, 59.53826, 68.24894, 81.22856, 102.8225, 142.8981, 221.683", \
-            "56.76341, 60.14398, 65.66397, 74.37548, 87.3591, 108.9582, 149.0366, 227.8246", \
-            "65.63276, 69.01236, 74.53399, 83.24676, 96.23528, 117.8391, 157.9225, 236.7155", \
-            "78.07904, 81.44899, 86.95368, 95.65906, 108.6543, 130.2688, 170.3656, 249.1659", \
-            "95.37498, 98.72888, 104.2154, 112.9096, 125.9065, 147.5298, 187.6323, 266.4415" \
+            "43.21418, 48.58776, 54.10782, 62.80599, 75.84605, 97.48382, 137.4912, 216.266", \
+            "45.03818, 50.40722, 55.92758, 64.62624, 77.66495, 99.30467, 139.316, 218.0866", \
+            "48.65065, 54.02114, 59.54602, 68.24626, 81.28624, 102.9275, 142.9398, 221.7121", \
+            "54.77047, 60.15115, 65.66628, 74.36829, 87.41249, 109.0576, 149.0702, 227.8453", \
+            "63.61691, 68.99051, 74.51416, 83.23172, 96.27582, 117.9219, 157.9439, 236.7222", \
+            "76.01548, 81.38116, 86.88283, 95.58134, 108.6157, 130.256, 170.3135, 249.1055", \
+            "93.34201, 98.67636, 104.1648, 112.8666, 125.9197, 147.5632, 187.6234, 266.4234" \
           );
         }
         fall_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.96532, 19.64058, 26.04111, 36.38006, 55.17486, 92.32782, 168.8587, 326.3507", \
-            "15.97835, 19.64194, 26.04649, 36.37911, 55.17638, 92.3275, 168.8593, 326.3507", \
-            "15.99546, 19.65635, 26.06427, 36.39302, 55.18409, 92.33101, 168.8601, 326.351", \
-            "16.01567, 19.67865, 26.08479, 36.4109, 55.19619, 92.33639, 168.8625, 326.3517", \
-            "16.06827, 19.72808, 26.13741, 36.45386, 55.22337, 92.34681, 168.8655, 326.3528", \
-            "16.07568, 19.74613, 26.15247, 36.47583, 55.2408, 92.3655, 168.8808, 326.3635", \
-            "16.16553, 19.81968, 26.21565, 36.52144, 55.26751, 92.37265, 168.8824, 326.3647" \
+            "14.13876, 19.87363, 26.20914, 36.62842, 55.38185, 92.58115, 168.9543, 326.25", \
+            "14.13326, 19.86101, 26.21643, 36.62946, 55.39968, 92.58785, 168.961, 326.2527", \
+            "14.16881, 19.87487, 26.23302, 36.64241, 55.40616, 92.59563, 168.9605, 326.2506", \
+            "14.17068, 19.92741, 26.26108, 36.68363, 55.42634, 92.61357, 168.9244, 326.2377", \
+            "14.16684, 19.83992, 26.26362, 36.63822, 55.44641, 92.60576, 168.9604, 326.2443", \
+            "14.22148, 19.97335, 26.3206, 36.64796, 55.43298, 92.59234, 168.9157, 326.2466", \
+            "14.28796, 20.03544, 26.42087, 36.75873, 55.52975, 92.58746, 168.9364, 326.2457" \
           );
         }
       }
@@ -266,9 +272,11 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469676;
-      rise_capacitance : 0.469676;
-      fall_capacitance : 0.469661;
+      capacitance : 0.329662;
+      rise_capacitance : 0.328522;
+      rise_capacitance_range (0.327758, 0.328522);
+      fall_capacitance : 0.329662;
+      fall_capacitance_range (0.329486, 0.329662);
       timing () {
         related_pin : "CLK";
         sdf_cond : "D";
@@ -277,13 +285,13 @@ library (nudge_ci_tt) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "37.901235, 38.123457, 39.45679, 43.45679, 52.987654, 71.45679, 86.419753, 98.765432" \
+            "38.679013, 38.901235, 40.012346, 44.012346, 53.320987, 71.45679, 86.419753, 98.765432" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+            "19.469136, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
           );
         }
       }
@@ -295,13 +303,13 @@ library (nudge_ci_tt) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "28.148148, 28.592593, 29.703704, 34.814815, 46.716049, 64.592593, 77.580247, 88.049383" \
+            "28.814815, 29.037037, 30.148148, 34.925926, 46.82716, 64.703704, 77.802469, 88.271605" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
           );
         }
       }
@@ -314,9 +322,11 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.548696;
-      rise_capacitance : 0.548696;
-      fall_capacitance : 0.548451;
+      capacitance : 0.425894;
+      rise_capacitance : 0.425894;
+      rise_capacitance_range (0.420041, 0.425894);
+      fall_capacitance : 0.422178;
+      fall_capacitance_range (0.415811, 0.422178);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -327,21 +337,21 @@ library (nudge_ci_tt) {
             "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.716049, 14.938272", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.82716", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.160494", \
-            "-22.17284, -18.395062, -14.395062, -11.950617, -8.17284, -5.283951, -1.283951", \
+            "-22.17284, -18.395062, -14.395062, -11.839506, -8.17284, -5.283951, -1.283951", \
             "-24.938272, -21.111111, -17.111111, -14.37037, -10.617284, -7.703704, -3.382716", \
-            "-27.382716, -23.555556, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
+            "-27.271605, -23.444445, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
           );
         }
         fall_constraint (constraint_template_7x7_6x7) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 25.075446, 30.60631, 39.050754, 45.51989, 55.495199", \
-            "8.186557, 13.51989, 21.51989, 27.272977, 35.865569, 42.482853, 52.828532", \
-            "2.853224, 8.075446, 16.705075, 22.828532, 31.668038, 38.334705, 48.60631", \
-            "-3.146776, 1.51989, 11.14952, 18.161866, 27.989026, 35.445816, 46.384088", \
-            "-5.492455, -1.081961, 8.655693, 15.668038, 26.211248, 33.865569, 45.272977", \
-            "-7.714678, -3.443073, 5.989026, 13.445816, 24.359396, 32.310014, 44.161866" \
+            "11.853223, 17.075446, 25.075446, 30.717421, 39.161865, 45.631001, 55.60631", \
+            "8.186557, 13.51989, 21.631001, 27.384088, 35.97668, 42.593964, 52.828532", \
+            "2.964335, 8.186557, 16.816186, 22.939643, 31.779149, 38.445816, 48.60631", \
+            "-3.035665, 1.742112, 11.371742, 18.384088, 28.211248, 35.556927, 46.384088", \
+            "-5.270233, -0.748628, 8.766804, 16.001371, 26.43347, 34.087791, 45.272977", \
+            "-7.381345, -3.10974, 6.322359, 13.779149, 24.692729, 32.643347, 44.272977" \
           );
         }
       }
@@ -352,22 +362,22 @@ library (nudge_ci_tt) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.315501, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
-            "14.093278, 9.648834, 5.426612, 2.537723, -1.462277, -4.573388, -9.264746", \
-            "23.525377, 18.340192, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
-            "34.340192, 28.759945, 22.364883, 18.636488, 13.747599, 10.315501, 5.179698", \
-            "41.895748, 36.11797, 29.229081, 25.155007, 19.821674, 15.673525, 9.994513" \
+            "10.537723, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
+            "14.204389, 9.648834, 5.426612, 2.648834, -1.351166, -4.573388, -9.264746", \
+            "23.636488, 18.451303, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
+            "34.562414, 28.982167, 22.475994, 18.747599, 13.747599, 10.315501, 5.179698", \
+            "42.11797, 36.229081, 29.340192, 25.266118, 19.821674, 15.784636, 10.105624" \
           );
         }
         fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -2.757202, -12.226338, -18.90535, -28.633745, -35.942387, -47.201646", \
-            "6.576132, 1.020576, -8.213992, -14.90535, -24.781893, -32.238683, -43.646091", \
-            "18.625514, 12.576132, 3.440329, -3.497942, -14.312757, -22.609053, -35.102881", \
-            "32.748971, 26.600823, 17.218107, 10.279835, -0.683128, -9.522634, -23.596708", \
-            "42.674897, 36.477366, 26.897119, 19.909465, 8.897119, -0.041152, -14.510288" \
+            "3.020576, -2.757202, -12.226338, -18.794239, -28.522634, -35.831276, -47.090535", \
+            "6.798354, 1.020576, -8.102881, -14.794239, -24.670782, -32.127572, -43.53498", \
+            "18.736625, 12.687243, 3.55144, -3.386831, -14.090535, -22.497942, -35.102881", \
+            "32.860082, 26.711934, 17.329218, 10.390946, -0.572017, -9.300412, -23.485597", \
+            "42.786008, 36.588477, 27.00823, 20.020576, 9.119341, 0.18107, -14.288066" \
           );
         }
       }
@@ -404,62 +414,62 @@ library (nudge_ci_tt) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
-            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
-            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
-            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
-            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
-            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
-            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
-            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
-            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
+            "4.782262, 7.146974, 10.15937, 16.06194, 27.76983, 39.45103, 51.12464, 74.46479, 97.80083, 191.1348", \
+            "6.281019, 9.015598, 12.04558, 17.97933, 29.71426, 41.40682, 53.08663, 76.43336, 99.77285, 193.1121", \
+            "8.299646, 12.1159, 15.81583, 21.83677, 33.6106, 45.32192, 57.01298, 80.3716, 103.7177, 197.0674", \
+            "11.02604, 16.39735, 21.5455, 29.28689, 41.4119, 53.15677, 64.86759, 88.24872, 111.6071, 204.9774", \
+            "14.60201, 22.19525, 29.47364, 40.30735, 56.18508, 68.78897, 80.55511, 103.9906, 127.377, 220.7919", \
+            "17.21604, 26.40272, 35.34774, 48.63177, 67.94429, 83.07259, 96.07903, 119.6962, 143.125, 236.5983", \
+            "19.34638, 29.82179, 40.13486, 55.48791, 77.77406, 95.1446, 109.958, 135.3403, 158.8379, 252.3941", \
+            "22.83072, 35.39894, 47.84955, 66.70892, 94.04795, 115.2278, 133.2302, 163.7269, 189.8758, 283.94", \
+            "25.68098, 39.9473, 54.14967, 75.82346, 107.4375, 131.9701, 152.678, 187.7023, 217.494, 315.4028" \
           );
         }
         rise_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
-            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
-            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
-            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
-            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
-            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
-            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
-            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
-            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
+            "4.4121, 8.922914, 15.24816, 28.02081, 53.57449, 79.12657, 104.6811, 155.787, 206.8937, 411.324", \
+            "5.783584, 9.788881, 15.72885, 28.11492, 53.57448, 79.12673, 104.6811, 155.7871, 206.8938, 411.3241", \
+            "8.301574, 12.48621, 17.83649, 29.47073, 53.9889, 79.1741, 104.681, 155.7873, 206.894, 411.3241", \
+            "11.89006, 17.6349, 23.52399, 34.05498, 57.04549, 81.14136, 105.7768, 155.9758, 206.8939, 411.3239", \
+            "17.19018, 25.15808, 33.00484, 45.3188, 66.5618, 89.00766, 112.2681, 160.2536, 209.383, 411.324", \
+            "21.33323, 31.12189, 40.6072, 55.13983, 77.74896, 99.08763, 121.324, 167.5029, 215.1761, 412.8249", \
+            "24.93153, 36.25199, 47.13228, 63.65436, 88.90655, 110.1604, 131.6214, 176.3653, 222.7426, 416.6131", \
+            "31.25603, 44.93864, 58.31173, 78.3057, 108.2057, 132.5064, 154.0289, 196.6921, 241.0634, 428.4182", \
+            "36.82754, 52.44946, 67.8752, 90.88334, 124.9184, 152.1988, 176.1059, 218.8761, 261.7669, 443.7157" \
           );
         }
         cell_fall (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.086808, 6.39488, 8.915042, 13.86613, 23.70376, 33.52468, 43.34091, 62.96859, 82.59389, 161.0888", \
-            "6.649827, 8.20935, 10.76743, 15.74493, 25.60172, 35.43042, 45.25067, 64.88261, 84.5101, 163.0084", \
-            "8.770207, 10.92385, 14.28598, 19.51773, 29.40487, 39.24623, 49.07347, 68.71294, 88.3444, 166.8489", \
-            "11.66353, 14.6691, 19.34332, 26.37505, 37.01806, 46.88485, 56.72476, 76.37751, 96.01592, 174.5313", \
-            "15.51019, 19.74041, 26.29072, 36.09739, 50.51278, 61.95673, 72.01499, 91.70838, 111.3625, 189.8987", \
-            "18.29842, 23.42069, 31.44361, 43.39277, 60.88183, 74.64149, 86.46339, 107.0122, 126.702, 205.269", \
-            "20.53474, 26.41548, 35.62799, 49.42201, 69.551, 85.28658, 98.76735, 121.833, 142.0091, 220.6381", \
-            "24.07987, 31.20831, 42.38287, 59.26019, 83.82113, 102.9922, 119.2775, 147.0162, 170.7919, 251.3541", \
-            "26.8701, 35.03336, 47.87139, 67.2379, 95.62047, 117.6706, 136.4295, 168.1468, 195.2634, 281.9963" \
+            "4.400763, 6.394961, 8.9151, 13.86637, 23.70412, 33.52512, 43.34142, 62.96908, 82.59425, 161.0889", \
+            "5.69397, 8.209348, 10.76749, 15.74505, 25.60214, 35.43091, 45.25124, 64.88317, 84.51053, 163.0085", \
+            "7.444115, 10.92385, 14.28613, 19.51787, 29.40515, 39.2467, 49.07405, 68.7135, 88.34484, 166.849", \
+            "9.821939, 14.66927, 19.34349, 26.37523, 37.01826, 46.88555, 56.72556, 76.37819, 96.01643, 174.5316", \
+            "12.94838, 19.74091, 26.29142, 36.09811, 50.51418, 61.958, 72.01624, 91.70948, 111.3634, 189.8992", \
+            "15.18218, 23.42088, 31.44386, 43.39359, 60.88282, 74.64206, 86.46388, 107.0126, 126.7024, 205.2692", \
+            "16.9665, 26.41507, 35.62802, 49.42272, 69.55196, 85.28709, 98.7677, 121.8332, 142.0094, 220.6383", \
+            "19.75884, 31.20866, 42.38346, 59.26124, 83.82192, 102.9926, 119.2778, 147.0164, 170.792, 251.3542", \
+            "21.9203, 35.03432, 47.87248, 67.23903, 95.62121, 117.671, 136.4298, 168.1469, 195.2633, 281.9961" \
           );
         }
         fall_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "4.665802, 7.01033, 11.86606, 21.81158, 41.70568, 61.59951, 81.49621, 121.2876, 161.079, 320.2467", \
-            "5.798376, 7.921975, 12.47438, 22.00615, 41.70535, 61.59977, 81.49621, 121.2876, 161.079, 320.2467", \
-            "8.1214, 10.49118, 14.62703, 23.51392, 42.34895, 61.77198, 81.49755, 121.2876, 161.079, 320.2467", \
-            "11.62157, 14.61325, 19.65088, 28.144, 45.7041, 64.15667, 83.0855, 121.7738, 161.1286, 320.2467", \
-            "17.08838, 21.08929, 27.57975, 38.02667, 55.27363, 72.41224, 90.14929, 126.8614, 164.5866, 320.3962", \
-            "21.57895, 26.44685, 34.12132, 46.23316, 65.59527, 82.42259, 99.40948, 134.6114, 171.0327, 322.9367", \
-            "25.54555, 31.14458, 39.88871, 53.48612, 74.82812, 92.88614, 109.5759, 143.7349, 179.078, 327.6066", \
-            "32.6412, 39.38971, 50.04497, 66.17997, 91.00187, 111.6367, 130.1089, 163.8879, 197.7879, 340.7057", \
-            "38.96941, 46.75815, 58.93768, 77.4037, 105.2815, 128.1183, 148.449, 184.7394, 218.2022, 356.9557" \
+            "3.561019, 7.010349, 11.86611, 21.81176, 41.70603, 61.59995, 81.49672, 121.288, 161.0786, 320.2468", \
+            "4.854192, 7.921977, 12.47444, 22.00627, 41.70573, 61.60021, 81.49673, 121.288, 161.0787, 320.2467", \
+            "6.790636, 10.49071, 14.62713, 23.51405, 42.3492, 61.7724, 81.49808, 121.288, 161.0787, 320.2468", \
+            "9.846447, 14.61318, 19.65094, 28.1437, 45.70419, 64.15719, 83.08615, 121.7742, 161.1282, 320.2468", \
+            "14.65472, 21.08933, 27.57994, 38.02683, 55.2741, 72.41334, 90.15043, 126.8623, 164.5866, 320.3964", \
+            "18.61181, 26.44307, 34.12174, 46.2336, 65.58784, 82.41812, 99.40839, 134.6116, 171.0323, 322.9368", \
+            "22.16716, 31.13933, 39.8891, 53.48477, 74.81763, 92.87862, 109.5718, 143.7345, 179.0772, 327.6066", \
+            "28.47997, 39.38141, 50.04384, 66.17354, 90.99195, 111.6293, 130.1032, 163.8851, 197.7865, 340.7057", \
+            "34.14727, 46.74474, 58.93266, 77.3913, 105.2716, 128.1113, 148.4436, 184.7366, 218.2007, 356.956" \
           );
         }
       }
@@ -471,9 +481,11 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.614991;
-      rise_capacitance : 0.614991;
-      fall_capacitance : 0.614754;
+      capacitance : 0.438517;
+      rise_capacitance : 0.431985;
+      rise_capacitance_range (0.431985, 0.431985);
+      fall_capacitance : 0.438517;
+      fall_capacitance_range (0.438517, 0.438517);
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -500,56 +512,64 @@ library (nudge_ci_tt) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.152818, 10.41596, 14.85814, 23.65578, 41.1828, 76.19003, 146.1764", \
-            "10.02362, 12.30485, 16.77161, 25.59223, 43.13561, 78.15268, 148.1444", \
-            "13.46312, 16.1013, 20.63365, 29.4867, 47.05729, 82.09249, 152.0949", \
-            "18.36337, 21.99835, 27.90497, 37.29014, 54.91021, 89.97914, 160.0021", \
-            "25.16333, 30.25429, 38.48241, 51.2147, 70.58785, 105.7471, 175.8161", \
-            "34.51995, 41.64357, 53.18218, 71.02267, 97.63523, 137.1671, 207.4132", \
-            "47.66476, 57.34879, 73.41189, 98.43688, 135.8099, 190.3513, 270.3141" \
+            "6.993284, 8.15282, 10.41596, 14.85814, 23.65577, 32.42435, 41.1828, 58.68933, 76.18992, 146.1761", \
+            "8.853637, 10.02361, 12.30483, 16.77161, 25.59222, 34.37122, 43.13561, 60.64856, 78.15258, 148.1442", \
+            "11.92816, 13.46313, 16.1013, 20.63364, 29.48669, 38.28239, 47.05728, 64.58194, 82.09244, 152.0946", \
+            "16.23639, 18.36338, 21.99836, 27.90498, 37.29014, 46.11671, 54.91029, 72.45646, 89.97914, 160.0019", \
+            "22.19707, 25.16335, 30.2543, 38.48239, 51.21464, 61.52336, 70.58781, 88.19469, 105.7472, 175.816", \
+            "26.66193, 30.27807, 36.47293, 46.51241, 61.9862, 74.43814, 85.20671, 103.8786, 121.4849, 191.6219", \
+            "30.39669, 34.51996, 41.64357, 53.18215, 71.02267, 85.30437, 97.63493, 118.7917, 137.167, 207.4133", \
+            "36.71224, 41.61828, 50.17895, 64.24692, 85.98392, 103.4347, 118.3971, 144.0004, 165.9558, 238.929", \
+            "42.0979, 47.66499, 57.34897, 73.41183, 98.43673, 118.5293, 135.8096, 165.1842, 190.3508, 270.3136" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.902253, 14.65819, 24.2321, 43.40033, 81.72652, 158.3624, 311.6076", \
-            "10.62003, 15.1169, 24.39052, 43.40116, 81.7264, 158.3623, 311.6076", \
-            "13.06128, 17.16324, 25.86738, 44.08361, 81.75461, 158.3626, 311.6077", \
-            "18.20492, 22.65495, 30.62083, 47.60411, 83.59129, 158.5248, 311.6074", \
-            "25.84427, 31.76038, 41.49649, 57.70901, 91.21848, 162.663, 312.0628", \
-            "36.9984, 45.18807, 58.35456, 78.97466, 111.9575, 178.5081, 320.82", \
-            "53.194, 64.72767, 83.02351, 111.153, 153.7742, 220.4563, 353.0991" \
+            "7.568625, 9.902252, 14.65819, 24.2321, 43.40033, 62.5642, 81.72652, 120.0466, 158.3626, 311.6078", \
+            "8.434077, 10.62003, 15.11688, 24.39052, 43.40116, 62.56432, 81.7264, 120.0465, 158.3625, 311.6078", \
+            "11.11425, 13.06129, 17.16324, 25.86737, 44.0836, 62.79063, 81.7546, 120.0466, 158.3629, 311.6078", \
+            "15.64475, 18.20489, 22.65493, 30.62083, 47.6041, 65.38601, 83.59137, 120.7548, 158.525, 311.6076", \
+            "22.35371, 25.84424, 31.76036, 41.49653, 57.70895, 74.17077, 91.21845, 126.4623, 162.6631, 312.063", \
+            "27.63008, 31.84684, 39.00894, 50.55281, 68.90375, 84.83217, 101.0892, 134.8604, 169.7806, 315.3887", \
+            "32.137, 36.99837, 45.18808, 58.35463, 78.9747, 96.12012, 111.9579, 144.6309, 178.5081, 320.8203", \
+            "39.77525, 45.73629, 55.72844, 71.6656, 96.27265, 116.3856, 134.1254, 166.2094, 198.5666, 335.3921", \
+            "46.36185, 53.19337, 64.72708, 83.02366, 111.1533, 133.8849, 153.7754, 188.674, 220.4579, 353.0991" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.473184, 9.68224, 14.04484, 22.71717, 40.02636, 74.62314, 143.8052", \
-            "8.804096, 11.03892, 15.42545, 24.11665, 41.43823, 76.04201, 145.2278", \
-            "10.81606, 13.42354, 18.06337, 26.78819, 44.13362, 78.7519, 147.9456", \
-            "13.82243, 17.04795, 22.53034, 32.02665, 49.46192, 84.11361, 153.3257", \
-            "17.82287, 22.21905, 29.26958, 40.67354, 59.89566, 94.79569, 164.0575", \
-            "22.50656, 28.76094, 38.59246, 53.56819, 76.93303, 115.6426, 185.4639", \
-            "27.44264, 36.35255, 50.26953, 71.1723, 102.1299, 149.4605, 227.1533" \
+            "6.345198, 7.473278, 9.682317, 14.04492, 22.71738, 31.37438, 40.02657, 57.32631, 74.62337, 143.8055", \
+            "7.581972, 8.804199, 11.03903, 15.42559, 24.11674, 32.78176, 41.43831, 58.74262, 76.04211, 145.228", \
+            "9.367328, 10.81616, 13.42363, 18.06348, 26.78833, 35.4683, 44.13372, 61.44733, 78.75201, 147.9457", \
+            "11.95857, 13.82275, 17.04822, 22.53045, 32.02675, 40.77709, 49.46232, 66.7977, 84.11371, 153.3258", \
+            "15.19094, 17.82306, 22.21922, 29.26972, 40.6739, 50.62888, 59.89603, 77.44604, 94.79614, 164.0576", \
+            "17.24674, 20.50406, 25.89813, 34.42387, 47.65642, 58.80405, 68.97503, 87.76834, 105.4306, 174.771", \
+            "18.69921, 22.50677, 28.7611, 38.5926, 53.56831, 65.8971, 76.93344, 97.02827, 115.643, 185.4643", \
+            "20.68954, 25.3865, 33.11101, 45.13968, 63.32177, 77.84788, 90.5939, 113.1952, 133.6804, 206.7694", \
+            "22.02934, 27.44358, 36.3531, 50.26962, 71.17239, 87.80154, 102.13, 127.1798, 149.4608, 227.1536" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.440382, 12.89552, 21.84059, 39.74805, 75.56656, 147.2038, 290.4798", \
-            "8.904026, 13.22774, 21.99733, 39.7511, 75.56657, 147.2037, 290.4798", \
-            "10.43248, 14.44905, 22.92557, 40.31005, 75.66764, 147.2034, 290.4799", \
-            "13.18948, 17.63101, 25.88031, 42.49287, 76.97294, 147.5103, 290.4797", \
-            "18.24907, 23.279, 32.33275, 49.02333, 81.79073, 150.3471, 291.1828", \
-            "27.18882, 33.25109, 43.69834, 62.02038, 95.32714, 160.4996, 297.1299", \
-            "42.66809, 50.19012, 63.07927, 84.61279, 121.5224, 188.0253, 317.9764" \
+            "6.239717, 8.440374, 12.89552, 21.84059, 39.74805, 57.65753, 75.56656, 111.3845, 147.2039, 290.4801", \
+            "6.780942, 8.904012, 13.22775, 21.99736, 39.7511, 57.6574, 75.56657, 111.3846, 147.2038, 290.4801", \
+            "8.289979, 10.43239, 14.44899, 22.92555, 40.31008, 57.92591, 75.66765, 111.385, 147.2034, 290.4802", \
+            "10.82729, 13.18917, 17.63076, 25.88022, 42.49282, 59.61319, 76.97322, 112.0895, 147.5104, 290.48", \
+            "15.48397, 18.2488, 23.27879, 32.33262, 49.02344, 65.16764, 81.79094, 115.7825, 150.3474, 291.183", \
+            "19.74135, 22.87702, 28.43313, 38.21729, 55.71155, 72.16599, 88.18674, 121.1385, 154.9045, 293.5951", \
+            "23.75918, 27.18844, 33.25079, 43.69811, 62.02021, 78.98089, 95.32724, 127.4892, 160.4998, 297.1303", \
+            "31.37281, 35.22767, 42.07254, 53.83731, 73.77583, 91.77002, 108.8566, 141.6718, 173.6603, 306.5321", \
+            "38.38531, 42.66536, 50.18876, 63.07907, 84.61258, 103.6684, 121.5224, 155.4093, 188.0255, 317.9765" \
           );
         }
       }
@@ -557,56 +577,64 @@ library (nudge_ci_tt) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.425717, 9.781946, 14.3005, 23.14359, 40.69348, 75.71109, 145.702", \
-            "9.226045, 11.59017, 16.15426, 25.04939, 42.63714, 77.6775, 147.6808", \
-            "12.26359, 15.20864, 19.92319, 28.87521, 46.51993, 81.59986, 151.6263", \
-            "16.45571, 20.52454, 26.88012, 36.57582, 54.29916, 89.44323, 159.5116", \
-            "22.24746, 27.93287, 36.80031, 50.09856, 69.86765, 105.1348, 175.2803", \
-            "30.14796, 38.1037, 50.54031, 69.18812, 96.45698, 136.4414, 206.7994", \
-            "41.22759, 52.06685, 69.33026, 95.54197, 133.8634, 189.1319, 269.583" \
+            "6.181781, 7.425712, 9.781936, 14.3005, 23.14359, 31.92762, 40.69346, 58.20711, 75.71108, 145.702", \
+            "7.956977, 9.226033, 11.59017, 16.15428, 25.04939, 33.85756, 42.63714, 60.16566, 77.67751, 147.6808", \
+            "10.46544, 12.26351, 15.20876, 19.92319, 28.87524, 37.71833, 46.51996, 64.07389, 81.59988, 151.6264", \
+            "13.96719, 16.4557, 20.52466, 26.88024, 36.57611, 45.46564, 54.29944, 71.89351, 89.44347, 159.5118", \
+            "18.77077, 22.24758, 27.93294, 36.8004, 50.09873, 60.67744, 69.86787, 87.54094, 105.135, 175.2805", \
+            "22.35974, 26.5604, 33.50608, 44.30401, 60.48057, 73.28241, 84.26166, 103.1554, 120.8108, 191.0452", \
+            "25.38496, 30.14813, 38.10383, 50.54035, 69.18818, 83.87191, 96.45712, 117.9128, 136.4416, 206.7996", \
+            "30.44877, 36.16422, 45.69155, 60.83674, 83.57218, 101.5316, 116.8091, 142.7969, 164.9804, 238.2517", \
+            "34.748, 41.22776, 52.06703, 69.33039, 95.54203, 116.2076, 133.8634, 163.6903, 189.132, 269.5831" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.470824, 13.24804, 22.82261, 41.97395, 80.274, 156.8763, 310.0827", \
-            "9.227032, 13.65785, 22.91621, 41.97421, 80.27396, 156.8764, 310.0827", \
-            "11.90152, 15.81136, 24.38477, 42.56816, 80.27531, 156.8767, 310.0827", \
-            "16.96596, 21.50257, 29.26022, 46.07496, 82.02881, 157.0048, 310.0825", \
-            "24.22349, 30.3509, 40.24541, 56.32806, 89.64485, 161.0533, 310.4987", \
-            "34.85162, 43.37709, 56.85292, 77.65742, 110.5514, 176.8892, 319.1644", \
-            "50.44002, 62.44632, 81.19326, 109.6428, 152.4318, 219.0292, 351.4384" \
+            "6.13347, 8.470824, 13.24804, 22.82261, 41.97395, 61.12436, 80.274, 118.5752, 156.8767, 310.0825", \
+            "7.151516, 9.227016, 13.65785, 22.91621, 41.97421, 61.12424, 80.27396, 118.5752, 156.8768, 310.0826", \
+            "10.06327, 11.90146, 15.81147, 24.38478, 42.56818, 61.29214, 80.27531, 118.5756, 156.8771, 310.0826", \
+            "14.27698, 16.96595, 21.50266, 29.26029, 46.07524, 63.82534, 82.02894, 119.2136, 157.0051, 310.0823", \
+            "20.51261, 24.22357, 30.35089, 40.2455, 56.3282, 72.65623, 89.64508, 124.8541, 161.0539, 310.4986", \
+            "25.44545, 29.93428, 37.38384, 49.16683, 67.65514, 83.43645, 99.58402, 133.261, 168.149, 313.7667", \
+            "29.64867, 34.85174, 43.37716, 56.85294, 77.65747, 94.85991, 110.5515, 143.0766, 176.8898, 319.1645", \
+            "36.88096, 43.21098, 53.65916, 69.96212, 94.84065, 115.0479, 132.8318, 164.7898, 197.026, 333.7151", \
+            "43.28065, 50.44005, 62.44646, 81.19325, 109.6428, 132.4823, 152.4318, 187.3782, 219.0296, 351.4385" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.288766, 9.5518, 13.9554, 22.65316, 39.97701, 74.58132, 143.7673", \
-            "8.921917, 11.21219, 15.65231, 24.38387, 41.72918, 76.3462, 145.5388", \
-            "11.44181, 14.39219, 19.10172, 27.87179, 45.24948, 79.88713, 149.0916", \
-            "14.77805, 18.79021, 25.12281, 34.89665, 52.31787, 86.9834, 156.2053", \
-            "19.11883, 24.61605, 33.2801, 46.48755, 66.48524, 101.2123, 170.4525", \
-            "24.54692, 32.0558, 43.99388, 62.11635, 89.15966, 129.6111, 199.0018", \
-            "30.99522, 41.23488, 57.52059, 82.54658, 119.7095, 174.4717, 255.8548" \
+            "6.10488, 7.288762, 9.551794, 13.9554, 22.65316, 31.31979, 39.97693, 57.2816, 74.58125, 143.7672", \
+            "7.636594, 8.921888, 11.21219, 15.65234, 24.38382, 33.06395, 41.72913, 59.04201, 76.34615, 145.5387", \
+            "9.657433, 11.44169, 14.39236, 19.10172, 27.87182, 36.57264, 45.24952, 62.57591, 79.88716, 149.0917", \
+            "12.3577, 14.77804, 18.79037, 25.12298, 34.89703, 43.62613, 52.31831, 69.66231, 86.98383, 156.2057", \
+            "15.79967, 19.1189, 24.61617, 33.28024, 46.48779, 57.15138, 66.48554, 83.87773, 101.2127, 170.4529", \
+            "18.19083, 22.14981, 28.76903, 39.20116, 55.08686, 67.82736, 78.87315, 98.04933, 115.4616, 184.7205", \
+            "20.03664, 24.54692, 32.05581, 43.99396, 62.11644, 76.61578, 89.15987, 110.7776, 129.6114, 199.0021", \
+            "22.81821, 28.21181, 37.22392, 51.54744, 73.4362, 90.91757, 105.9871, 131.8177, 154.1318, 227.5703", \
+            "24.85097, 30.99521, 41.23487, 57.52066, 82.54668, 102.4995, 119.7096, 149.1371, 174.4719, 255.855" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.415944, 12.88781, 21.84225, 39.7471, 75.56654, 147.2035, 290.4797", \
-            "9.253715, 13.39296, 22.00438, 39.74923, 75.56578, 147.2034, 290.4798", \
-            "11.82852, 15.53432, 23.55981, 40.49136, 75.60487, 147.2037, 290.4796", \
-            "15.68095, 20.38712, 28.26728, 44.0864, 77.56977, 147.4215, 290.4797", \
-            "21.74568, 27.52885, 37.31791, 53.80514, 85.25552, 151.7829, 291.0765", \
-            "31.35115, 38.8885, 51.16827, 71.29478, 104.8438, 167.6581, 300.2441", \
-            "46.59608, 56.61607, 72.85572, 98.40113, 139.3134, 206.8723, 332.4959" \
+            "6.254691, 8.415944, 12.88781, 21.84225, 39.7471, 57.65725, 75.56654, 111.3848, 147.2038, 290.4795", \
+            "7.282824, 9.253687, 13.39296, 22.00438, 39.74923, 57.65689, 75.56578, 111.3851, 147.2036, 290.4796", \
+            "9.812977, 11.82839, 15.53445, 23.55982, 40.49141, 57.91947, 75.60486, 111.3846, 147.2039, 290.4794", \
+            "13.04222, 15.68089, 20.38724, 28.26736, 44.08677, 60.6152, 77.5701, 112.1967, 147.4216, 290.4795", \
+            "18.41816, 21.74586, 27.5289, 37.31802, 53.80535, 69.33834, 85.25581, 118.0615, 151.7834, 291.0764", \
+            "22.88178, 26.85773, 33.52718, 44.64489, 63.16382, 79.32957, 94.81934, 126.4534, 158.982, 294.6529", \
+            "26.89778, 31.35165, 38.88877, 51.16832, 71.29485, 88.81763, 104.844, 135.9478, 167.6585, 300.2442", \
+            "34.10419, 39.37686, 48.27231, 62.67338, 85.68423, 105.3001, 123.1749, 155.863, 186.9465, 314.9479", \
+            "40.56512, 46.59722, 56.61665, 72.85598, 98.40118, 119.9114, 139.3135, 174.556, 206.8724, 332.496" \
           );
         }
       }
@@ -618,9 +646,11 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.480194;
-      rise_capacitance : 0.47987;
-      fall_capacitance : 0.480194;
+      capacitance : 0.393635;
+      rise_capacitance : 0.341588;
+      rise_capacitance_range (0.3383, 0.341588);
+      fall_capacitance : 0.393635;
+      fall_capacitance_range (0.389479, 0.393635);
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -629,9 +659,11 @@ library (nudge_ci_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515246;
-      rise_capacitance : 0.515004;
-      fall_capacitance : 0.515246;
+      capacitance : 0.352049;
+      rise_capacitance : 0.323282;
+      rise_capacitance_range (0.314638, 0.323282);
+      fall_capacitance : 0.352049;
+      fall_capacitance_range (0.24509, 0.352049);
     }
   }
 }

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -96,7 +96,7 @@ library (nudge_ci_tt_hci10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
@@ -126,7 +126,13 @@ library (nudge_ci_tt_hci10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_9x10_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -205,54 +211,54 @@ library (nudge_ci_tt_hci10) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
-            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
-            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
-            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
-            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
-            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
-            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
+            "44.47626, 49.33209, 54.39673, 62.61946, 76.34217, 100.6207, 147.5081, 240.8432", \
+            "46.2719, 51.12778, 56.19247, 64.41514, 78.13836, 102.4165, 149.3016, 242.638", \
+            "49.83768, 54.69354, 59.75867, 67.98109, 81.70445, 105.9821, 152.87, 246.2048", \
+            "55.81297, 60.66768, 65.73541, 73.95938, 87.67564, 111.9628, 158.8419, 252.1788", \
+            "64.41055, 69.26144, 74.33337, 82.56068, 96.28379, 120.5716, 167.4553, 260.792", \
+            "76.42831, 81.30473, 86.37945, 94.60621, 108.3069, 132.5767, 179.4818, 272.8298", \
+            "92.95857, 97.81685, 102.8983, 111.1282, 124.8492, 149.1358, 196.0247, 289.3708" \
           );
         }
         rise_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
-            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
-            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
-            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
-            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
-            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
-            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
+            "12.42905, 18.5572, 25.59474, 38.41646, 62.43662, 111.088, 210.6074, 412.9463", \
+            "12.42846, 18.55727, 25.59453, 38.41584, 62.44119, 111.0866, 210.6207, 412.9474", \
+            "12.43921, 18.56546, 25.59926, 38.30777, 62.44093, 111.0879, 210.621, 412.9422", \
+            "12.47943, 18.56442, 25.62993, 38.40405, 62.37688, 111.1071, 210.6035, 412.9476", \
+            "12.43692, 18.54378, 25.68268, 38.42616, 62.42463, 111.0581, 210.589, 412.9488", \
+            "12.47979, 18.56892, 25.65596, 38.34671, 62.35831, 111.0219, 210.5867, 412.9522", \
+            "12.4356, 18.5798, 25.62357, 38.4613, 62.40422, 111.1469, 210.6066, 412.9433" \
           );
         }
         cell_fall (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "45.214897, 48.617272, 54.164197, 62.913931, 75.954646, 97.673937, 138.016149, 217.357672", \
-            "47.037748, 50.438894, 55.987361, 64.736926, 77.776447, 99.497062, 139.84056, 219.181463", \
-            "50.659323, 54.062606, 59.611843, 68.363207, 81.404211, 103.124644, 143.469377, 222.812495", \
-            "56.787643, 60.18948, 65.737543, 74.489765, 87.534802, 109.2604, 149.607911, 228.954139", \
-            "65.656986, 69.057854, 74.607582, 83.361068, 96.41104, 118.141357, 158.493871, 237.845111", \
-            "78.103197, 81.494352, 87.027092, 95.773314, 108.830149, 130.571191, 170.937116, 250.295616", \
-            "95.399021, 98.774045, 104.288612, 113.023751, 126.082386, 147.832289, 188.203892, 267.571343" \
+            "43.22702, 48.634066, 54.181362, 62.920282, 76.022383, 97.78622, 138.061801, 217.39535", \
+            "45.051009, 50.453502, 56.001126, 64.740533, 77.841275, 99.607098, 139.886628, 219.21589", \
+            "48.663482, 54.067444, 59.619613, 68.360571, 81.462581, 103.229945, 143.510442, 222.841414", \
+            "54.783327, 60.19748, 65.739784, 74.482628, 87.588881, 109.360082, 149.640851, 228.974655", \
+            "63.62975, 69.036827, 74.587783, 83.346207, 96.452212, 118.224414, 158.514649, 237.8516", \
+            "76.028301, 81.427366, 86.956197, 95.695622, 108.791985, 130.558544, 170.884621, 250.235097", \
+            "93.354756, 98.722355, 104.238049, 112.980958, 126.096172, 147.865781, 188.194566, 267.553112" \
           );
         }
         fall_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "16.089858, 19.878925, 26.447069, 37.059469, 56.443666, 94.870836, 174.095296, 337.024053", \
-            "16.102492, 19.879803, 26.452559, 37.058261, 56.445277, 94.870443, 174.095931, 337.024012", \
-            "16.119511, 19.894129, 26.470448, 37.071926, 56.452659, 94.873733, 174.096603, 337.024278", \
-            "16.139791, 19.916503, 26.490857, 37.089621, 56.464422, 94.878775, 174.098849, 337.024863", \
-            "16.192284, 19.965826, 26.543512, 37.131966, 56.4907, 94.888354, 174.101492, 337.025834", \
-            "16.200055, 19.984323, 26.558515, 37.154197, 56.507939, 94.907063, 174.116587, 337.036223", \
-            "16.289352, 20.05702, 26.621028, 37.1988, 56.533574, 94.913266, 174.117932, 337.037395" \
+            "14.203536, 20.113696, 26.613069, 37.310991, 56.64931, 95.124478, 174.181553, 336.910049", \
+            "14.197956, 20.101181, 26.621188, 37.311938, 56.667773, 95.130675, 174.188207, 336.912478", \
+            "14.233261, 20.114521, 26.63786, 37.32465, 56.673976, 95.13842, 174.187315, 336.91027", \
+            "14.235703, 20.168013, 26.664962, 37.366227, 56.69318, 95.155648, 174.149036, 336.898942", \
+            "14.230918, 20.079671, 26.671028, 37.319391, 56.715893, 95.147074, 174.186683, 336.90355", \
+            "14.286448, 20.214025, 26.724021, 37.326735, 56.701416, 95.133301, 174.141101, 336.909035", \
+            "14.352879, 20.276556, 26.826134, 37.437821, 56.796406, 95.124117, 174.162712, 336.906671" \
           );
         }
       }
@@ -266,9 +272,11 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469676;
-      rise_capacitance : 0.469676;
-      fall_capacitance : 0.469661;
+      capacitance : 0.329662;
+      rise_capacitance : 0.328522;
+      rise_capacitance_range (0.327758, 0.328522);
+      fall_capacitance : 0.329662;
+      fall_capacitance_range (0.329486, 0.329662);
       timing () {
         related_pin : "CLK";
         sdf_cond : "D";
@@ -277,13 +285,13 @@ library (nudge_ci_tt_hci10) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "37.901235, 38.123457, 39.45679, 43.45679, 52.987654, 71.45679, 86.419753, 98.765432" \
+            "38.679013, 38.901235, 40.012346, 44.012346, 53.320987, 71.45679, 86.419753, 98.765432" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+            "19.469136, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
           );
         }
       }
@@ -295,13 +303,13 @@ library (nudge_ci_tt_hci10) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "28.148148, 28.592593, 29.703704, 34.814815, 46.716049, 64.592593, 77.580247, 88.049383" \
+            "28.814815, 29.037037, 30.148148, 34.925926, 46.82716, 64.703704, 77.802469, 88.271605" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
           );
         }
       }
@@ -314,9 +322,11 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.548696;
-      rise_capacitance : 0.548696;
-      fall_capacitance : 0.548451;
+      capacitance : 0.425894;
+      rise_capacitance : 0.425894;
+      rise_capacitance_range (0.420041, 0.425894);
+      fall_capacitance : 0.422178;
+      fall_capacitance_range (0.415811, 0.422178);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -327,21 +337,21 @@ library (nudge_ci_tt_hci10) {
             "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.716049, 14.938272", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.82716", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.160494", \
-            "-22.17284, -18.395062, -14.395062, -11.950617, -8.17284, -5.283951, -1.283951", \
+            "-22.17284, -18.395062, -14.395062, -11.839506, -8.17284, -5.283951, -1.283951", \
             "-24.938272, -21.111111, -17.111111, -14.37037, -10.617284, -7.703704, -3.382716", \
-            "-27.382716, -23.555556, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
+            "-27.271605, -23.444445, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
           );
         }
         fall_constraint (constraint_template_7x7_6x7) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 25.075446, 30.60631, 39.050754, 45.51989, 55.495199", \
-            "8.186557, 13.51989, 21.51989, 27.272977, 35.865569, 42.482853, 52.828532", \
-            "2.853224, 8.075446, 16.705075, 22.828532, 31.668038, 38.334705, 48.60631", \
-            "-3.146776, 1.51989, 11.14952, 18.161866, 27.989026, 35.445816, 46.384088", \
-            "-5.492455, -1.081961, 8.655693, 15.668038, 26.211248, 33.865569, 45.272977", \
-            "-7.714678, -3.443073, 5.989026, 13.445816, 24.359396, 32.310014, 44.161866" \
+            "11.853223, 17.075446, 25.075446, 30.717421, 39.161865, 45.631001, 55.60631", \
+            "8.186557, 13.51989, 21.631001, 27.384088, 35.97668, 42.593964, 52.828532", \
+            "2.964335, 8.186557, 16.816186, 22.939643, 31.779149, 38.445816, 48.60631", \
+            "-3.035665, 1.742112, 11.371742, 18.384088, 28.211248, 35.556927, 46.384088", \
+            "-5.270233, -0.748628, 8.766804, 16.001371, 26.43347, 34.087791, 45.272977", \
+            "-7.381345, -3.10974, 6.322359, 13.779149, 24.692729, 32.643347, 44.272977" \
           );
         }
       }
@@ -352,22 +362,22 @@ library (nudge_ci_tt_hci10) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.315501, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
-            "14.093278, 9.648834, 5.426612, 2.537723, -1.462277, -4.573388, -9.264746", \
-            "23.525377, 18.340192, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
-            "34.340192, 28.759945, 22.364883, 18.636488, 13.747599, 10.315501, 5.179698", \
-            "41.895748, 36.11797, 29.229081, 25.155007, 19.821674, 15.673525, 9.994513" \
+            "10.537723, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
+            "14.204389, 9.648834, 5.426612, 2.648834, -1.351166, -4.573388, -9.264746", \
+            "23.636488, 18.451303, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
+            "34.562414, 28.982167, 22.475994, 18.747599, 13.747599, 10.315501, 5.179698", \
+            "42.11797, 36.229081, 29.340192, 25.266118, 19.821674, 15.784636, 10.105624" \
           );
         }
         fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -2.757202, -12.226338, -18.90535, -28.633745, -35.942387, -47.201646", \
-            "6.576132, 1.020576, -8.213992, -14.90535, -24.781893, -32.238683, -43.646091", \
-            "18.625514, 12.576132, 3.440329, -3.497942, -14.312757, -22.609053, -35.102881", \
-            "32.748971, 26.600823, 17.218107, 10.279835, -0.683128, -9.522634, -23.596708", \
-            "42.674897, 36.477366, 26.897119, 19.909465, 8.897119, -0.041152, -14.510288" \
+            "3.020576, -2.757202, -12.226338, -18.794239, -28.522634, -35.831276, -47.090535", \
+            "6.798354, 1.020576, -8.102881, -14.794239, -24.670782, -32.127572, -43.53498", \
+            "18.736625, 12.687243, 3.55144, -3.386831, -14.090535, -22.497942, -35.102881", \
+            "32.860082, 26.711934, 17.329218, 10.390946, -0.572017, -9.300412, -23.485597", \
+            "42.786008, 36.588477, 27.00823, 20.020576, 9.119341, 0.18107, -14.288066" \
           );
         }
       }
@@ -404,62 +414,62 @@ library (nudge_ci_tt_hci10) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
-            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
-            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
-            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
-            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
-            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
-            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
-            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
-            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
+            "4.782262, 7.146974, 10.15937, 16.06194, 27.76983, 39.45103, 51.12464, 74.46479, 97.80083, 191.1348", \
+            "6.281019, 9.015598, 12.04558, 17.97933, 29.71426, 41.40682, 53.08663, 76.43336, 99.77285, 193.1121", \
+            "8.299646, 12.1159, 15.81583, 21.83677, 33.6106, 45.32192, 57.01298, 80.3716, 103.7177, 197.0674", \
+            "11.02604, 16.39735, 21.5455, 29.28689, 41.4119, 53.15677, 64.86759, 88.24872, 111.6071, 204.9774", \
+            "14.60201, 22.19525, 29.47364, 40.30735, 56.18508, 68.78897, 80.55511, 103.9906, 127.377, 220.7919", \
+            "17.21604, 26.40272, 35.34774, 48.63177, 67.94429, 83.07259, 96.07903, 119.6962, 143.125, 236.5983", \
+            "19.34638, 29.82179, 40.13486, 55.48791, 77.77406, 95.1446, 109.958, 135.3403, 158.8379, 252.3941", \
+            "22.83072, 35.39894, 47.84955, 66.70892, 94.04795, 115.2278, 133.2302, 163.7269, 189.8758, 283.94", \
+            "25.68098, 39.9473, 54.14967, 75.82346, 107.4375, 131.9701, 152.678, 187.7023, 217.494, 315.4028" \
           );
         }
         rise_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
-            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
-            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
-            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
-            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
-            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
-            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
-            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
-            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
+            "4.4121, 8.922914, 15.24816, 28.02081, 53.57449, 79.12657, 104.6811, 155.787, 206.8937, 411.324", \
+            "5.783584, 9.788881, 15.72885, 28.11492, 53.57448, 79.12673, 104.6811, 155.7871, 206.8938, 411.3241", \
+            "8.301574, 12.48621, 17.83649, 29.47073, 53.9889, 79.1741, 104.681, 155.7873, 206.894, 411.3241", \
+            "11.89006, 17.6349, 23.52399, 34.05498, 57.04549, 81.14136, 105.7768, 155.9758, 206.8939, 411.3239", \
+            "17.19018, 25.15808, 33.00484, 45.3188, 66.5618, 89.00766, 112.2681, 160.2536, 209.383, 411.324", \
+            "21.33323, 31.12189, 40.6072, 55.13983, 77.74896, 99.08763, 121.324, 167.5029, 215.1761, 412.8249", \
+            "24.93153, 36.25199, 47.13228, 63.65436, 88.90655, 110.1604, 131.6214, 176.3653, 222.7426, 416.6131", \
+            "31.25603, 44.93864, 58.31173, 78.3057, 108.2057, 132.5064, 154.0289, 196.6921, 241.0634, 428.4182", \
+            "36.82754, 52.44946, 67.8752, 90.88334, 124.9184, 152.1988, 176.1059, 218.8761, 261.7669, 443.7157" \
           );
         }
         cell_fall (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.099801, 6.417523, 8.955704, 13.942101, 23.850008, 33.7412, 43.627836, 63.39613, 83.161301, 162.217696", \
-            "6.659802, 8.226393, 10.803429, 15.817415, 25.744974, 35.643999, 45.534465, 65.307128, 85.074895, 164.135116", \
-            "8.77904, 10.937949, 14.312729, 19.580123, 29.540988, 39.453471, 49.351244, 69.131603, 88.903975, 167.971", \
-            "11.672125, 14.682165, 19.366077, 26.421675, 37.132966, 47.075828, 56.988111, 76.78315, 96.562944, 175.641272", \
-            "15.519128, 19.753526, 26.312342, 36.13782, 50.59947, 62.10157, 72.234733, 92.081256, 111.880439, 190.983926", \
-            "18.307715, 23.434128, 31.465384, 43.431927, 60.961048, 74.768325, 86.645959, 107.336755, 127.182392, 206.32664", \
-            "20.544341, 26.429229, 35.650077, 49.460754, 69.626965, 85.405269, 98.934264, 122.114793, 142.438408, 221.66524", \
-            "24.089799, 31.222745, 42.405637, 59.299659, 83.894969, 103.103706, 119.430601, 147.263518, 171.149848, 252.305556", \
-            "26.880508, 35.048178, 47.894892, 67.27823, 95.693796, 117.780002, 136.576553, 168.378814, 195.590891, 282.844735" \
+            "4.40971, 6.418141, 8.956282, 13.942884, 23.851049, 33.742329, 43.628803, 63.397091, 83.162145, 162.218288", \
+            "5.701311, 8.226855, 10.804047, 15.818074, 25.74597, 35.645165, 45.535722, 65.308121, 85.075774, 164.135694", \
+            "7.45087, 10.938257, 14.313295, 19.580833, 29.54182, 39.454425, 49.352399, 69.132845, 88.904831, 167.971548", \
+            "9.828732, 14.68259, 19.366579, 26.422253, 37.13376, 47.077067, 56.989485, 76.784393, 96.563821, 175.641943", \
+            "12.955453, 19.754292, 26.313299, 36.138791, 50.601183, 62.10332, 72.23656, 92.082853, 111.881781, 190.985002", \
+            "15.189581, 23.434574, 31.465844, 43.433113, 60.962402, 74.769184, 86.646934, 107.33774, 127.183331, 206.327394", \
+            "16.974182, 26.42905, 35.65047, 49.461825, 69.628054, 85.406193, 98.935063, 122.115472, 142.43934, 221.665833", \
+            "19.766801, 31.223314, 42.406379, 59.300901, 83.896123, 103.104406, 119.4313, 147.264006, 171.15035, 252.30622", \
+            "21.928612, 35.04934, 47.8961, 67.279404, 95.69474, 117.780374, 136.577231, 168.379229, 195.591142, 282.845126" \
           );
         }
         fall_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "4.828439, 7.257885, 12.282126, 22.56378, 43.127503, 63.690807, 84.256996, 125.387365, 166.517725, 331.041273", \
-            "5.946259, 8.161377, 12.885671, 22.754955, 43.126568, 63.691067, 84.257001, 125.387333, 166.517759, 331.04129", \
-            "8.245318, 10.69528, 15.01707, 24.252373, 43.763188, 63.85921, 84.256903, 125.387296, 166.517737, 331.041268", \
-            "11.726023, 14.787426, 19.978222, 28.832723, 47.096601, 66.227467, 85.830607, 125.865127, 166.564258, 331.041138", \
-            "17.173799, 21.23469, 27.857784, 38.602106, 56.557966, 74.421624, 92.849607, 130.919232, 169.993576, 331.184089", \
-            "21.654853, 26.575784, 34.371332, 46.757144, 66.740899, 84.302568, 102.025252, 138.619606, 176.401232, 333.698714", \
-            "25.616464, 31.263763, 40.11837, 53.97176, 75.901908, 94.608099, 112.051131, 147.666418, 184.394178, 338.337304", \
-            "32.704444, 39.498628, 50.247773, 66.617668, 91.978414, 113.208537, 132.318279, 167.553557, 202.930675, 351.358852", \
-            "39.026666, 46.858536, 59.130097, 77.809313, 106.187625, 129.589067, 150.519007, 188.101751, 223.058389, 367.503106" \
+            "3.685437, 7.262854, 12.28711, 22.568869, 43.132737, 63.696139, 84.262399, 125.392661, 166.522221, 331.046268", \
+            "4.960696, 8.166539, 12.890696, 22.760016, 43.131994, 63.696376, 84.262403, 125.392625, 166.522351, 331.046184", \
+            "6.881601, 10.69969, 15.022493, 24.257476, 43.768413, 63.864543, 84.26255, 125.392569, 166.522317, 331.046262", \
+            "9.922554, 14.79158, 19.982972, 28.837934, 47.101652, 66.232881, 85.836275, 125.870263, 166.56878, 331.046192", \
+            "14.716797, 21.239056, 27.861624, 38.607062, 56.563965, 74.427909, 92.855815, 130.925141, 169.99839, 331.189427", \
+            "18.668156, 26.577231, 34.375524, 46.761759, 66.738811, 84.303819, 102.029509, 138.625051, 176.405717, 333.703808", \
+            "22.217058, 31.2603, 40.122411, 53.974735, 75.8956, 94.605655, 112.052675, 147.671428, 184.398361, 338.342078", \
+            "28.526459, 39.493272, 50.251777, 66.616776, 91.973502, 113.205587, 132.318409, 167.556673, 202.93436, 351.363657", \
+            "34.189142, 46.847845, 59.122031, 77.795649, 106.180197, 129.585792, 150.518378, 188.101919, 223.062435, 367.508419" \
           );
         }
       }
@@ -471,9 +481,11 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.614991;
-      rise_capacitance : 0.614991;
-      fall_capacitance : 0.614754;
+      capacitance : 0.438517;
+      rise_capacitance : 0.431985;
+      rise_capacitance_range (0.431985, 0.431985);
+      fall_capacitance : 0.438517;
+      fall_capacitance_range (0.438517, 0.438517);
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -500,56 +512,64 @@ library (nudge_ci_tt_hci10) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.152818, 10.41596, 14.85814, 23.65578, 41.1828, 76.19003, 146.1764", \
-            "10.02362, 12.30485, 16.77161, 25.59223, 43.13561, 78.15268, 148.1444", \
-            "13.46312, 16.1013, 20.63365, 29.4867, 47.05729, 82.09249, 152.0949", \
-            "18.36337, 21.99835, 27.90497, 37.29014, 54.91021, 89.97914, 160.0021", \
-            "25.16333, 30.25429, 38.48241, 51.2147, 70.58785, 105.7471, 175.8161", \
-            "34.51995, 41.64357, 53.18218, 71.02267, 97.63523, 137.1671, 207.4132", \
-            "47.66476, 57.34879, 73.41189, 98.43688, 135.8099, 190.3513, 270.3141" \
+            "6.993284, 8.15282, 10.41596, 14.85814, 23.65577, 32.42435, 41.1828, 58.68933, 76.18992, 146.1761", \
+            "8.853637, 10.02361, 12.30483, 16.77161, 25.59222, 34.37122, 43.13561, 60.64856, 78.15258, 148.1442", \
+            "11.92816, 13.46313, 16.1013, 20.63364, 29.48669, 38.28239, 47.05728, 64.58194, 82.09244, 152.0946", \
+            "16.23639, 18.36338, 21.99836, 27.90498, 37.29014, 46.11671, 54.91029, 72.45646, 89.97914, 160.0019", \
+            "22.19707, 25.16335, 30.2543, 38.48239, 51.21464, 61.52336, 70.58781, 88.19469, 105.7472, 175.816", \
+            "26.66193, 30.27807, 36.47293, 46.51241, 61.9862, 74.43814, 85.20671, 103.8786, 121.4849, 191.6219", \
+            "30.39669, 34.51996, 41.64357, 53.18215, 71.02267, 85.30437, 97.63493, 118.7917, 137.167, 207.4133", \
+            "36.71224, 41.61828, 50.17895, 64.24692, 85.98392, 103.4347, 118.3971, 144.0004, 165.9558, 238.929", \
+            "42.0979, 47.66499, 57.34897, 73.41183, 98.43673, 118.5293, 135.8096, 165.1842, 190.3508, 270.3136" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.902253, 14.65819, 24.2321, 43.40033, 81.72652, 158.3624, 311.6076", \
-            "10.62003, 15.1169, 24.39052, 43.40116, 81.7264, 158.3623, 311.6076", \
-            "13.06128, 17.16324, 25.86738, 44.08361, 81.75461, 158.3626, 311.6077", \
-            "18.20492, 22.65495, 30.62083, 47.60411, 83.59129, 158.5248, 311.6074", \
-            "25.84427, 31.76038, 41.49649, 57.70901, 91.21848, 162.663, 312.0628", \
-            "36.9984, 45.18807, 58.35456, 78.97466, 111.9575, 178.5081, 320.82", \
-            "53.194, 64.72767, 83.02351, 111.153, 153.7742, 220.4563, 353.0991" \
+            "7.568625, 9.902252, 14.65819, 24.2321, 43.40033, 62.5642, 81.72652, 120.0466, 158.3626, 311.6078", \
+            "8.434077, 10.62003, 15.11688, 24.39052, 43.40116, 62.56432, 81.7264, 120.0465, 158.3625, 311.6078", \
+            "11.11425, 13.06129, 17.16324, 25.86737, 44.0836, 62.79063, 81.7546, 120.0466, 158.3629, 311.6078", \
+            "15.64475, 18.20489, 22.65493, 30.62083, 47.6041, 65.38601, 83.59137, 120.7548, 158.525, 311.6076", \
+            "22.35371, 25.84424, 31.76036, 41.49653, 57.70895, 74.17077, 91.21845, 126.4623, 162.6631, 312.063", \
+            "27.63008, 31.84684, 39.00894, 50.55281, 68.90375, 84.83217, 101.0892, 134.8604, 169.7806, 315.3887", \
+            "32.137, 36.99837, 45.18808, 58.35463, 78.9747, 96.12012, 111.9579, 144.6309, 178.5081, 320.8203", \
+            "39.77525, 45.73629, 55.72844, 71.6656, 96.27265, 116.3856, 134.1254, 166.2094, 198.5666, 335.3921", \
+            "46.36185, 53.19337, 64.72708, 83.02366, 111.1533, 133.8849, 153.7754, 188.674, 220.4579, 353.0991" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.580186, 9.864822, 14.378631, 23.353487, 41.267768, 77.074272, 148.676281", \
-            "8.881253, 11.185346, 15.722997, 24.71661, 42.643067, 78.457083, 150.062633", \
-            "10.863006, 13.523344, 18.290673, 27.315667, 45.265858, 81.094, 152.707454", \
-            "13.847135, 17.104169, 22.680051, 32.420965, 50.449256, 86.310499, 157.942342", \
-            "17.838828, 22.249742, 29.350745, 40.92596, 60.625238, 96.702789, 168.383588", \
-            "22.520016, 28.783285, 38.639226, 53.702675, 77.392446, 117.043269, 189.210542", \
-            "27.455954, 36.372716, 50.305892, 71.253123, 102.37361, 150.334993, 229.89664" \
+            "6.416177, 7.582029, 9.866651, 14.380478, 23.355436, 32.314946, 41.269752, 59.174516, 77.076276, 148.678294", \
+            "7.630179, 8.882829, 11.187203, 15.724891, 24.718462, 33.685956, 42.644966, 60.5544, 78.458934, 150.06458", \
+            "9.39433, 10.864178, 13.52477, 18.29236, 27.317563, 36.299895, 45.267788, 63.186366, 81.095914, 152.709353", \
+            "11.97338, 13.848036, 17.105297, 22.681401, 32.422606, 41.463986, 50.451474, 68.391499, 86.312435, 157.944232", \
+            "15.201823, 17.839386, 22.25034, 29.351602, 40.92751, 51.107081, 60.627122, 78.750507, 96.705026, 168.385433", \
+            "17.256793, 20.518445, 25.923076, 34.480859, 47.83396, 59.161057, 69.548099, 88.834937, 107.050478, 178.808996", \
+            "18.709112, 22.520505, 28.783527, 38.639809, 53.703561, 66.174755, 77.394013, 97.929797, 117.045167, 189.212696", \
+            "20.69949, 25.399873, 33.131839, 45.178878, 63.417963, 78.037504, 90.914479, 113.863242, 134.774307, 209.939827", \
+            "22.039335, 27.456907, 36.373532, 50.306278, 71.253619, 87.949432, 102.374214, 127.697817, 150.336442, 229.89842" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.910358, 13.628014, 23.092921, 42.02942, 79.899845, 155.64091, 307.124605", \
-            "9.340612, 13.930897, 23.228176, 42.024054, 79.899928, 155.640786, 307.124904", \
-            "10.807025, 15.082269, 24.093991, 42.536771, 79.981624, 155.640511, 307.124973", \
-            "13.505313, 18.169359, 26.906241, 44.591053, 81.190991, 155.905868, 307.124466", \
-            "18.505656, 23.727336, 33.206784, 50.841555, 85.748232, 158.547751, 307.741936", \
-            "27.39037, 33.608666, 44.417988, 63.569639, 98.743917, 168.175802, 313.295397", \
-            "42.820767, 50.464854, 63.647339, 85.879908, 124.426718, 194.642548, 333.09036" \
+            "6.583447, 8.91646, 13.634075, 23.098895, 42.03534, 60.970795, 79.905781, 117.77571, 155.646945, 307.130845", \
+            "7.089599, 9.346805, 13.937043, 23.234292, 42.030052, 60.970286, 79.905854, 117.775825, 155.646822, 307.131137", \
+            "8.552391, 10.812539, 15.088441, 24.100128, 42.542894, 61.205563, 79.987628, 117.774, 155.64642, 307.131204", \
+            "11.045225, 13.510387, 18.174559, 26.912406, 44.597288, 62.781081, 81.197399, 118.409332, 155.912093, 307.130721", \
+            "15.6579, 18.509395, 23.731504, 33.211846, 50.846947, 68.060129, 85.75486, 121.875057, 158.554084, 307.74816", \
+            "19.893333, 23.103286, 28.830366, 39.005442, 57.380589, 74.789282, 91.865351, 126.961427, 162.859725, 309.984915", \
+            "23.893235, 27.394925, 33.612217, 44.422301, 63.575923, 81.445989, 98.750121, 133.028136, 168.182214, 313.301916", \
+            "31.487982, 35.40454, 42.386287, 54.471129, 75.167254, 94.002523, 111.984107, 146.694206, 180.770494, 322.198633", \
+            "38.485566, 42.821544, 50.46831, 63.653044, 85.885338, 105.729771, 124.431296, 160.125155, 194.648732, 333.096372" \
           );
         }
       }
@@ -557,56 +577,64 @@ library (nudge_ci_tt_hci10) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.425717, 9.781946, 14.3005, 23.14359, 40.69348, 75.71109, 145.702", \
-            "9.226045, 11.59017, 16.15426, 25.04939, 42.63714, 77.6775, 147.6808", \
-            "12.26359, 15.20864, 19.92319, 28.87521, 46.51993, 81.59986, 151.6263", \
-            "16.45571, 20.52454, 26.88012, 36.57582, 54.29916, 89.44323, 159.5116", \
-            "22.24746, 27.93287, 36.80031, 50.09856, 69.86765, 105.1348, 175.2803", \
-            "30.14796, 38.1037, 50.54031, 69.18812, 96.45698, 136.4414, 206.7994", \
-            "41.22759, 52.06685, 69.33026, 95.54197, 133.8634, 189.1319, 269.583" \
+            "6.181781, 7.425712, 9.781936, 14.3005, 23.14359, 31.92762, 40.69346, 58.20711, 75.71108, 145.702", \
+            "7.956977, 9.226033, 11.59017, 16.15428, 25.04939, 33.85756, 42.63714, 60.16566, 77.67751, 147.6808", \
+            "10.46544, 12.26351, 15.20876, 19.92319, 28.87524, 37.71833, 46.51996, 64.07389, 81.59988, 151.6264", \
+            "13.96719, 16.4557, 20.52466, 26.88024, 36.57611, 45.46564, 54.29944, 71.89351, 89.44347, 159.5118", \
+            "18.77077, 22.24758, 27.93294, 36.8004, 50.09873, 60.67744, 69.86787, 87.54094, 105.135, 175.2805", \
+            "22.35974, 26.5604, 33.50608, 44.30401, 60.48057, 73.28241, 84.26166, 103.1554, 120.8108, 191.0452", \
+            "25.38496, 30.14813, 38.10383, 50.54035, 69.18818, 83.87191, 96.45712, 117.9128, 136.4416, 206.7996", \
+            "30.44877, 36.16422, 45.69155, 60.83674, 83.57218, 101.5316, 116.8091, 142.7969, 164.9804, 238.2517", \
+            "34.748, 41.22776, 52.06703, 69.33039, 95.54203, 116.2076, 133.8634, 163.6903, 189.132, 269.5831" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.470824, 13.24804, 22.82261, 41.97395, 80.274, 156.8763, 310.0827", \
-            "9.227032, 13.65785, 22.91621, 41.97421, 80.27396, 156.8764, 310.0827", \
-            "11.90152, 15.81136, 24.38477, 42.56816, 80.27531, 156.8767, 310.0827", \
-            "16.96596, 21.50257, 29.26022, 46.07496, 82.02881, 157.0048, 310.0825", \
-            "24.22349, 30.3509, 40.24541, 56.32806, 89.64485, 161.0533, 310.4987", \
-            "34.85162, 43.37709, 56.85292, 77.65742, 110.5514, 176.8892, 319.1644", \
-            "50.44002, 62.44632, 81.19326, 109.6428, 152.4318, 219.0292, 351.4384" \
+            "6.13347, 8.470824, 13.24804, 22.82261, 41.97395, 61.12436, 80.274, 118.5752, 156.8767, 310.0825", \
+            "7.151516, 9.227016, 13.65785, 22.91621, 41.97421, 61.12424, 80.27396, 118.5752, 156.8768, 310.0826", \
+            "10.06327, 11.90146, 15.81147, 24.38478, 42.56818, 61.29214, 80.27531, 118.5756, 156.8771, 310.0826", \
+            "14.27698, 16.96595, 21.50266, 29.26029, 46.07524, 63.82534, 82.02894, 119.2136, 157.0051, 310.0823", \
+            "20.51261, 24.22357, 30.35089, 40.2455, 56.3282, 72.65623, 89.64508, 124.8541, 161.0539, 310.4986", \
+            "25.44545, 29.93428, 37.38384, 49.16683, 67.65514, 83.43645, 99.58402, 133.261, 168.149, 313.7667", \
+            "29.64867, 34.85174, 43.37716, 56.85294, 77.65747, 94.85991, 110.5515, 143.0766, 176.8898, 319.1645", \
+            "36.88096, 43.21098, 53.65916, 69.96212, 94.84065, 115.0479, 132.8318, 164.7898, 197.026, 333.7151", \
+            "43.28065, 50.44005, 62.44646, 81.19325, 109.6428, 132.4823, 152.4318, 187.3782, 219.0296, 351.4385" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.432457, 9.771321, 14.326342, 23.32671, 41.255652, 77.069575, 148.674834", \
-            "9.072622, 11.432452, 16.024523, 25.058978, 43.009464, 78.836595, 150.449626", \
-            "11.63568, 14.645897, 19.474781, 28.54932, 46.532922, 82.380961, 154.005618", \
-            "15.02717, 19.116581, 25.579472, 35.574939, 53.606071, 89.483453, 161.126503", \
-            "19.436388, 25.033788, 33.868684, 47.348498, 67.785729, 103.721739, 175.38587", \
-            "24.942064, 32.585773, 44.74605, 63.225077, 90.82733, 132.166835, 203.953653", \
-            "31.478251, 41.88858, 58.463265, 83.962239, 121.855864, 177.75196, 260.920777" \
+            "6.21547, 7.437391, 9.776247, 14.331236, 23.331582, 32.300726, 41.260625, 59.170206, 77.074446, 148.679358", \
+            "7.76379, 9.07602, 11.437413, 16.029483, 25.063823, 34.046709, 43.014419, 60.932383, 78.841471, 150.454389", \
+            "9.821016, 11.639787, 14.649748, 19.479764, 28.554284, 37.558245, 46.537896, 64.46965, 82.385977, 154.010675", \
+            "12.567177, 15.032727, 19.121243, 25.583421, 35.58033, 44.615319, 53.611415, 71.561785, 89.489042, 161.131952", \
+            "16.065258, 19.443624, 25.039723, 33.873829, 47.352668, 58.244794, 67.789336, 85.784031, 103.727068, 175.391189", \
+            "18.492389, 22.519347, 29.259155, 39.885952, 56.087053, 69.095858, 80.375743, 99.980843, 117.979789, 189.66932", \
+            "20.364699, 24.951268, 32.593713, 44.752507, 63.230281, 78.022808, 90.831605, 112.91281, 132.170501, 203.958934", \
+            "23.18704, 28.66777, 37.834577, 52.4189, 74.716348, 92.550547, 107.921052, 134.295597, 157.082539, 232.534319", \
+            "25.246958, 31.490357, 41.899409, 58.472088, 83.969054, 104.302216, 121.861299, 151.883217, 177.756095, 260.92434" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.884909, 13.614933, 23.090769, 42.02527, 79.89661, 155.637373, 307.121295", \
-            "9.710269, 14.104363, 23.23025, 42.015599, 79.895844, 155.637306, 307.121627", \
-            "12.264746, 16.222644, 24.757387, 42.715488, 79.907202, 155.637576, 307.121353", \
-            "16.137498, 21.064009, 29.419522, 46.257047, 81.790849, 155.795466, 307.121217", \
-            "22.242274, 28.246295, 38.475853, 55.885322, 89.372415, 159.998164, 307.594225", \
-            "31.914444, 39.681989, 52.410106, 73.418126, 108.780166, 175.668091, 316.447712", \
-            "47.250664, 57.527754, 74.242105, 100.690303, 143.367521, 214.522091, 348.291814" \
+            "6.611935, 8.901607, 13.631794, 23.107741, 42.041926, 60.978046, 79.913281, 117.78347, 155.654334, 307.13777", \
+            "7.628473, 9.726834, 14.121027, 23.247047, 42.032573, 60.977691, 79.91252, 117.783872, 155.654175, 307.138081", \
+            "10.152772, 12.279365, 16.239279, 24.773976, 42.732274, 61.196707, 79.924009, 117.783271, 155.65446, 307.137819", \
+            "13.402471, 16.151612, 21.078562, 29.436117, 46.273823, 63.82453, 81.807897, 118.504688, 155.812776, 307.137653", \
+            "18.816218, 22.258346, 28.261046, 38.490696, 55.901848, 72.452945, 89.389266, 124.237313, 160.015505, 307.611192", \
+            "23.313147, 27.404738, 34.302078, 45.859684, 65.261335, 82.354695, 98.861196, 132.533487, 167.100366, 311.00937", \
+            "27.357113, 31.930396, 39.697219, 52.42538, 73.432655, 91.839652, 108.797092, 141.935575, 175.684836, 316.464676", \
+            "34.601362, 40.001879, 49.146182, 64.006865, 87.903475, 108.402416, 127.159493, 161.672748, 194.789325, 330.942721", \
+            "41.099686, 47.270809, 57.546015, 74.255198, 100.70536, 123.098211, 143.380351, 180.389198, 214.537176, 348.309058" \
           );
         }
       }
@@ -618,9 +646,11 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.480194;
-      rise_capacitance : 0.47987;
-      fall_capacitance : 0.480194;
+      capacitance : 0.393635;
+      rise_capacitance : 0.341588;
+      rise_capacitance_range (0.3383, 0.341588);
+      fall_capacitance : 0.393635;
+      fall_capacitance_range (0.389479, 0.393635);
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -629,9 +659,11 @@ library (nudge_ci_tt_hci10) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515246;
-      rise_capacitance : 0.515004;
-      fall_capacitance : 0.515246;
+      capacitance : 0.352049;
+      rise_capacitance : 0.323282;
+      rise_capacitance_range (0.314638, 0.323282);
+      fall_capacitance : 0.352049;
+      fall_capacitance_range (0.24509, 0.352049);
     }
   }
 }

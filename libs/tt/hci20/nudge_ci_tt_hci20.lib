@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file */
 
 library (nudge_ci_tt_hci20) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 20%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -96,7 +96,7 @@ library (nudge_ci_tt_hci20) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
@@ -126,7 +126,13 @@ library (nudge_ci_tt_hci20) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_9x10_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -205,54 +211,54 @@ library (nudge_ci_tt_hci20) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
-            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
-            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
-            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
-            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
-            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
-            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
+            "44.47626, 49.33209, 54.39673, 62.61946, 76.34217, 100.6207, 147.5081, 240.8432", \
+            "46.2719, 51.12778, 56.19247, 64.41514, 78.13836, 102.4165, 149.3016, 242.638", \
+            "49.83768, 54.69354, 59.75867, 67.98109, 81.70445, 105.9821, 152.87, 246.2048", \
+            "55.81297, 60.66768, 65.73541, 73.95938, 87.67564, 111.9628, 158.8419, 252.1788", \
+            "64.41055, 69.26144, 74.33337, 82.56068, 96.28379, 120.5716, 167.4553, 260.792", \
+            "76.42831, 81.30473, 86.37945, 94.60621, 108.3069, 132.5767, 179.4818, 272.8298", \
+            "92.95857, 97.81685, 102.8983, 111.1282, 124.8492, 149.1358, 196.0247, 289.3708" \
           );
         }
         rise_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
-            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
-            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
-            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
-            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
-            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
-            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
+            "12.42905, 18.5572, 25.59474, 38.41646, 62.43662, 111.088, 210.6074, 412.9463", \
+            "12.42846, 18.55727, 25.59453, 38.41584, 62.44119, 111.0866, 210.6207, 412.9474", \
+            "12.43921, 18.56546, 25.59926, 38.30777, 62.44093, 111.0879, 210.621, 412.9422", \
+            "12.47943, 18.56442, 25.62993, 38.40405, 62.37688, 111.1071, 210.6035, 412.9476", \
+            "12.43692, 18.54378, 25.68268, 38.42616, 62.42463, 111.0581, 210.589, 412.9488", \
+            "12.47979, 18.56892, 25.65596, 38.34671, 62.35831, 111.0219, 210.5867, 412.9522", \
+            "12.4356, 18.5798, 25.62357, 38.4613, 62.40422, 111.1469, 210.6066, 412.9433" \
           );
         }
         cell_fall (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "45.241578, 48.667365, 54.245175, 63.039709, 76.148013, 98.006547, 138.645035, 218.601104", \
-            "47.06442, 50.488978, 56.068355, 64.8627, 77.969806, 99.82969, 140.469458, 220.424886", \
-            "50.686012, 54.112715, 59.69285, 68.489003, 81.597585, 103.457273, 144.098293, 224.055952", \
-            "56.81432, 60.23957, 65.81854, 74.61558, 87.728231, 109.59309, 150.236865, 230.197646", \
-            "65.683656, 69.107939, 74.688599, 83.48691, 96.604533, 118.47411, 159.122891, 239.088696", \
-            "78.12979, 81.54429, 87.107912, 95.899095, 109.023742, 130.904092, 171.566296, 251.539316", \
-            "95.425489, 98.823767, 104.369211, 113.149419, 126.276019, 148.165297, 188.833156, 268.815184" \
+            "43.241155, 48.685044, 54.262324, 63.046105, 76.216508, 98.11913, 138.689973, 218.638648", \
+            "45.065132, 50.504454, 56.082093, 64.866358, 78.035391, 99.940039, 140.514831, 220.459121", \
+            "48.677609, 54.11842, 59.700632, 68.486417, 81.656714, 103.562905, 144.138659, 224.084673", \
+            "54.79748, 60.248484, 65.820705, 74.608503, 87.783068, 109.693084, 150.269079, 230.217957", \
+            "63.643885, 69.087817, 74.668834, 83.472245, 96.646401, 118.557451, 159.142984, 239.094953", \
+            "76.042415, 81.478235, 87.036967, 95.821434, 108.986057, 130.891613, 171.513366, 251.478666", \
+            "93.368788, 98.77299, 104.318688, 113.106854, 126.290449, 148.198891, 188.82336, 268.796807" \
           );
         }
         fall_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "16.222402, 20.132593, 26.879127, 37.782557, 57.794044, 97.577343, 179.668556, 348.3836", \
-            "16.234615, 20.132958, 26.884735, 37.781074, 57.795752, 97.576873, 179.669227, 348.383516", \
-            "16.251537, 20.147195, 26.902739, 37.794479, 57.802785, 97.579928, 179.669763, 348.383747", \
-            "16.271893, 20.169649, 26.923031, 37.811978, 57.81419, 97.584612, 179.671845, 348.384209", \
-            "16.324271, 20.218857, 26.975723, 37.853669, 57.839507, 97.593295, 179.674109, 348.385043", \
-            "16.332425, 20.23783, 26.990666, 37.876177, 57.856543, 97.612024, 179.688986, 348.395099", \
-            "16.421135, 20.309618, 27.052469, 37.919708, 57.881034, 97.61722, 179.690059, 348.396243" \
+            "14.272477, 20.369196, 27.042966, 38.037444, 57.998256, 97.831317, 179.744868, 348.255438", \
+            "14.266811, 20.356793, 27.051967, 38.038293, 58.017393, 97.836979, 179.751474, 348.257579", \
+            "14.301855, 20.369579, 27.068727, 38.050752, 58.0233, 97.844687, 179.750165, 348.255255", \
+            "14.304906, 20.424085, 27.094811, 38.092709, 58.041465, 97.861158, 179.709566, 348.245601", \
+            "14.299116, 20.334836, 27.104629, 38.044354, 58.066992, 97.85177, 179.748966, 348.248088", \
+            "14.355593, 20.470174, 27.153378, 38.049148, 58.051401, 97.837621, 179.702445, 348.256963", \
+            "14.421971, 20.533174, 27.257453, 38.160571, 58.144495, 97.823857, 179.725027, 348.253041" \
           );
         }
       }
@@ -266,9 +272,11 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469676;
-      rise_capacitance : 0.469676;
-      fall_capacitance : 0.469661;
+      capacitance : 0.329662;
+      rise_capacitance : 0.328522;
+      rise_capacitance_range (0.327758, 0.328522);
+      fall_capacitance : 0.329662;
+      fall_capacitance_range (0.329486, 0.329662);
       timing () {
         related_pin : "CLK";
         sdf_cond : "D";
@@ -277,13 +285,13 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "37.901235, 38.123457, 39.45679, 43.45679, 52.987654, 71.45679, 86.419753, 98.765432" \
+            "38.679013, 38.901235, 40.012346, 44.012346, 53.320987, 71.45679, 86.419753, 98.765432" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+            "19.469136, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
           );
         }
       }
@@ -295,13 +303,13 @@ library (nudge_ci_tt_hci20) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "28.148148, 28.592593, 29.703704, 34.814815, 46.716049, 64.592593, 77.580247, 88.049383" \
+            "28.814815, 29.037037, 30.148148, 34.925926, 46.82716, 64.703704, 77.802469, 88.271605" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
           );
         }
       }
@@ -314,9 +322,11 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.548696;
-      rise_capacitance : 0.548696;
-      fall_capacitance : 0.548451;
+      capacitance : 0.425894;
+      rise_capacitance : 0.425894;
+      rise_capacitance_range (0.420041, 0.425894);
+      fall_capacitance : 0.422178;
+      fall_capacitance_range (0.415811, 0.422178);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -327,21 +337,21 @@ library (nudge_ci_tt_hci20) {
             "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.716049, 14.938272", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.82716", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.160494", \
-            "-22.17284, -18.395062, -14.395062, -11.950617, -8.17284, -5.283951, -1.283951", \
+            "-22.17284, -18.395062, -14.395062, -11.839506, -8.17284, -5.283951, -1.283951", \
             "-24.938272, -21.111111, -17.111111, -14.37037, -10.617284, -7.703704, -3.382716", \
-            "-27.382716, -23.555556, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
+            "-27.271605, -23.444445, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
           );
         }
         fall_constraint (constraint_template_7x7_6x7) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 25.075446, 30.60631, 39.050754, 45.51989, 55.495199", \
-            "8.186557, 13.51989, 21.51989, 27.272977, 35.865569, 42.482853, 52.828532", \
-            "2.853224, 8.075446, 16.705075, 22.828532, 31.668038, 38.334705, 48.60631", \
-            "-3.146776, 1.51989, 11.14952, 18.161866, 27.989026, 35.445816, 46.384088", \
-            "-5.492455, -1.081961, 8.655693, 15.668038, 26.211248, 33.865569, 45.272977", \
-            "-7.714678, -3.443073, 5.989026, 13.445816, 24.359396, 32.310014, 44.161866" \
+            "11.853223, 17.075446, 25.075446, 30.717421, 39.161865, 45.631001, 55.60631", \
+            "8.186557, 13.51989, 21.631001, 27.384088, 35.97668, 42.593964, 52.828532", \
+            "2.964335, 8.186557, 16.816186, 22.939643, 31.779149, 38.445816, 48.60631", \
+            "-3.035665, 1.742112, 11.371742, 18.384088, 28.211248, 35.556927, 46.384088", \
+            "-5.270233, -0.748628, 8.766804, 16.001371, 26.43347, 34.087791, 45.272977", \
+            "-7.381345, -3.10974, 6.322359, 13.779149, 24.692729, 32.643347, 44.272977" \
           );
         }
       }
@@ -352,22 +362,22 @@ library (nudge_ci_tt_hci20) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.315501, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
-            "14.093278, 9.648834, 5.426612, 2.537723, -1.462277, -4.573388, -9.264746", \
-            "23.525377, 18.340192, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
-            "34.340192, 28.759945, 22.364883, 18.636488, 13.747599, 10.315501, 5.179698", \
-            "41.895748, 36.11797, 29.229081, 25.155007, 19.821674, 15.673525, 9.994513" \
+            "10.537723, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
+            "14.204389, 9.648834, 5.426612, 2.648834, -1.351166, -4.573388, -9.264746", \
+            "23.636488, 18.451303, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
+            "34.562414, 28.982167, 22.475994, 18.747599, 13.747599, 10.315501, 5.179698", \
+            "42.11797, 36.229081, 29.340192, 25.266118, 19.821674, 15.784636, 10.105624" \
           );
         }
         fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -2.757202, -12.226338, -18.90535, -28.633745, -35.942387, -47.201646", \
-            "6.576132, 1.020576, -8.213992, -14.90535, -24.781893, -32.238683, -43.646091", \
-            "18.625514, 12.576132, 3.440329, -3.497942, -14.312757, -22.609053, -35.102881", \
-            "32.748971, 26.600823, 17.218107, 10.279835, -0.683128, -9.522634, -23.596708", \
-            "42.674897, 36.477366, 26.897119, 19.909465, 8.897119, -0.041152, -14.510288" \
+            "3.020576, -2.757202, -12.226338, -18.794239, -28.522634, -35.831276, -47.090535", \
+            "6.798354, 1.020576, -8.102881, -14.794239, -24.670782, -32.127572, -43.53498", \
+            "18.736625, 12.687243, 3.55144, -3.386831, -14.090535, -22.497942, -35.102881", \
+            "32.860082, 26.711934, 17.329218, 10.390946, -0.572017, -9.300412, -23.485597", \
+            "42.786008, 36.588477, 27.00823, 20.020576, 9.119341, 0.18107, -14.288066" \
           );
         }
       }
@@ -404,62 +414,62 @@ library (nudge_ci_tt_hci20) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
-            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
-            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
-            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
-            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
-            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
-            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
-            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
-            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
+            "4.782262, 7.146974, 10.15937, 16.06194, 27.76983, 39.45103, 51.12464, 74.46479, 97.80083, 191.1348", \
+            "6.281019, 9.015598, 12.04558, 17.97933, 29.71426, 41.40682, 53.08663, 76.43336, 99.77285, 193.1121", \
+            "8.299646, 12.1159, 15.81583, 21.83677, 33.6106, 45.32192, 57.01298, 80.3716, 103.7177, 197.0674", \
+            "11.02604, 16.39735, 21.5455, 29.28689, 41.4119, 53.15677, 64.86759, 88.24872, 111.6071, 204.9774", \
+            "14.60201, 22.19525, 29.47364, 40.30735, 56.18508, 68.78897, 80.55511, 103.9906, 127.377, 220.7919", \
+            "17.21604, 26.40272, 35.34774, 48.63177, 67.94429, 83.07259, 96.07903, 119.6962, 143.125, 236.5983", \
+            "19.34638, 29.82179, 40.13486, 55.48791, 77.77406, 95.1446, 109.958, 135.3403, 158.8379, 252.3941", \
+            "22.83072, 35.39894, 47.84955, 66.70892, 94.04795, 115.2278, 133.2302, 163.7269, 189.8758, 283.94", \
+            "25.68098, 39.9473, 54.14967, 75.82346, 107.4375, 131.9701, 152.678, 187.7023, 217.494, 315.4028" \
           );
         }
         rise_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
-            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
-            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
-            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
-            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
-            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
-            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
-            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
-            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
+            "4.4121, 8.922914, 15.24816, 28.02081, 53.57449, 79.12657, 104.6811, 155.787, 206.8937, 411.324", \
+            "5.783584, 9.788881, 15.72885, 28.11492, 53.57448, 79.12673, 104.6811, 155.7871, 206.8938, 411.3241", \
+            "8.301574, 12.48621, 17.83649, 29.47073, 53.9889, 79.1741, 104.681, 155.7873, 206.894, 411.3241", \
+            "11.89006, 17.6349, 23.52399, 34.05498, 57.04549, 81.14136, 105.7768, 155.9758, 206.8939, 411.3239", \
+            "17.19018, 25.15808, 33.00484, 45.3188, 66.5618, 89.00766, 112.2681, 160.2536, 209.383, 411.324", \
+            "21.33323, 31.12189, 40.6072, 55.13983, 77.74896, 99.08763, 121.324, 167.5029, 215.1761, 412.8249", \
+            "24.93153, 36.25199, 47.13228, 63.65436, 88.90655, 110.1604, 131.6214, 176.3653, 222.7426, 416.6131", \
+            "31.25603, 44.93864, 58.31173, 78.3057, 108.2057, 132.5064, 154.0289, 196.6921, 241.0634, 428.4182", \
+            "36.82754, 52.44946, 67.8752, 90.88334, 124.9184, 152.1988, 176.1059, 218.8761, 261.7669, 443.7157" \
           );
         }
         cell_fall (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.114048, 6.44245, 9.000493, 14.025839, 24.011254, 33.979881, 43.943642, 63.866715, 83.785968, 163.460376", \
-            "6.670351, 8.244812, 10.843026, 15.897297, 25.902844, 35.879463, 45.847398, 65.774334, 85.696558, 165.375328", \
-            "8.788113, 10.952636, 14.341346, 19.64867, 29.690997, 39.681768, 49.657369, 69.592747, 89.519756, 169.205887", \
-            "11.680833, 14.695446, 19.389659, 26.471282, 37.259099, 47.286133, 57.278355, 77.230178, 97.165566, 176.862792", \
-            "15.528121, 19.766766, 26.334329, 36.179507, 50.691332, 62.25847, 72.475834, 92.491835, 112.451035, 192.179074", \
-            "18.317046, 23.447649, 31.487391, 43.471898, 61.043499, 74.90261, 86.842338, 107.692812, 127.711063, 207.492093", \
-            "20.55397, 26.44304, 35.672336, 49.500084, 69.705162, 85.52937, 99.111068, 122.419698, 142.909401, 222.796472", \
-            "24.099747, 31.237071, 42.428518, 59.339503, 83.970251, 103.2185, 119.589829, 147.525134, 171.534393, 253.352607", \
-            "26.89093, 35.063027, 47.91848, 67.318589, 95.768001, 117.891547, 136.727928, 168.620799, 195.937537, 283.775297" \
+            "4.419396, 6.443668, 9.001649, 14.027155, 24.012777, 33.981468, 43.945123, 63.868203, 83.787369, 163.461512", \
+            "5.708984, 8.245794, 10.84426, 15.89851, 25.90439, 35.881008, 45.849114, 65.775804, 85.697955, 165.376435", \
+            "7.45777, 10.953306, 14.342372, 19.650026, 29.69237, 39.683309, 49.658974, 69.594385, 89.521063, 169.206916", \
+            "9.835592, 14.696191, 19.390514, 26.472301, 37.260557, 47.287954, 57.280254, 77.23191, 97.166986, 176.86421", \
+            "12.962559, 19.767802, 26.335553, 36.1808, 50.693519, 62.260744, 72.478365, 92.494013, 112.453006, 192.180753", \
+            "15.197005, 23.448354, 31.488067, 43.47346, 61.045278, 74.903955, 86.843781, 107.69443, 127.712608, 207.493593", \
+            "16.981881, 26.443095, 35.673096, 49.501521, 69.706465, 85.530659, 99.112206, 122.420917, 142.910973, 222.797778", \
+            "19.774774, 31.238011, 42.429416, 59.340825, 83.971777, 103.219233, 119.590715, 147.526104, 171.535427, 253.353882", \
+            "21.936933, 35.064393, 47.919809, 67.320061, 95.769316, 117.892063, 136.728597, 168.621508, 195.938257, 283.776328" \
           );
         }
         fall_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.001357, 7.521279, 12.724937, 23.364353, 44.640738, 65.916572, 87.195293, 129.75074, 172.306128, 342.529793", \
-            "6.103374, 8.415628, 13.32321, 23.551908, 44.639304, 65.916807, 87.195286, 129.750683, 172.306142, 342.529873", \
-            "8.376813, 10.912085, 15.431069, 25.037779, 45.26836, 66.080721, 87.193812, 129.750646, 172.306128, 342.529946", \
-            "11.836512, 14.972177, 20.325771, 29.564009, 48.577412, 68.430833, 88.752166, 130.219643, 172.349579, 342.529874", \
-            "17.265753, 21.389137, 28.15195, 39.213888, 57.922294, 76.556033, 95.721066, 135.23699, 175.747863, 342.665979", \
-            "21.737101, 26.713444, 34.636069, 47.313148, 67.958211, 86.299294, 104.802777, 142.881731, 182.112741, 345.152529", \
-            "25.692138, 31.388551, 40.364203, 54.488295, 77.042132, 96.437682, 114.680942, 151.842546, 190.046939, 349.756987", \
-            "32.769598, 39.611663, 50.467164, 67.08057, 93.014247, 114.878392, 134.666739, 171.447887, 208.390886, 362.692553", \
-            "39.085512, 46.961882, 59.330576, 78.232138, 107.145913, 131.148861, 152.717637, 191.671599, 228.2185, 378.717905" \
+            "3.817591, 7.531513, 12.735171, 23.374666, 44.651175, 65.927116, 87.205908, 129.761249, 172.315835, 342.53999", \
+            "5.073843, 8.426302, 13.333513, 23.562191, 44.649872, 65.927361, 87.20589, 129.761187, 172.315944, 342.539979", \
+            "6.978096, 10.92164, 15.442128, 25.048179, 45.278787, 66.091298, 87.204495, 129.761197, 172.315909, 342.540153", \
+            "10.00307, 14.9809, 20.335479, 29.57494, 48.587793, 68.44158, 88.763028, 130.230003, 172.359148, 342.540129", \
+            "14.783358, 21.397207, 28.160784, 39.223719, 57.934057, 76.567773, 95.732653, 135.248195, 175.757942, 342.676424", \
+            "18.727469, 26.71658, 34.644136, 47.321804, 67.960715, 86.306296, 104.812364, 142.892617, 182.122579, 345.163158", \
+            "22.271536, 31.391231, 40.371888, 54.494984, 77.041096, 96.439894, 114.687389, 151.852824, 190.05638, 349.76708", \
+            "28.574261, 39.608532, 50.471718, 67.084786, 93.013938, 114.879616, 134.670946, 171.456353, 208.400409, 362.702535", \
+            "34.231914, 46.954175, 59.326425, 78.228394, 107.146715, 131.152323, 152.72124, 191.677674, 228.227948, 378.728602" \
           );
         }
       }
@@ -471,9 +481,11 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.614991;
-      rise_capacitance : 0.614991;
-      fall_capacitance : 0.614754;
+      capacitance : 0.438517;
+      rise_capacitance : 0.431985;
+      rise_capacitance_range (0.431985, 0.431985);
+      fall_capacitance : 0.438517;
+      fall_capacitance_range (0.438517, 0.438517);
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -500,56 +512,64 @@ library (nudge_ci_tt_hci20) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.152818, 10.41596, 14.85814, 23.65578, 41.1828, 76.19003, 146.1764", \
-            "10.02362, 12.30485, 16.77161, 25.59223, 43.13561, 78.15268, 148.1444", \
-            "13.46312, 16.1013, 20.63365, 29.4867, 47.05729, 82.09249, 152.0949", \
-            "18.36337, 21.99835, 27.90497, 37.29014, 54.91021, 89.97914, 160.0021", \
-            "25.16333, 30.25429, 38.48241, 51.2147, 70.58785, 105.7471, 175.8161", \
-            "34.51995, 41.64357, 53.18218, 71.02267, 97.63523, 137.1671, 207.4132", \
-            "47.66476, 57.34879, 73.41189, 98.43688, 135.8099, 190.3513, 270.3141" \
+            "6.993284, 8.15282, 10.41596, 14.85814, 23.65577, 32.42435, 41.1828, 58.68933, 76.18992, 146.1761", \
+            "8.853637, 10.02361, 12.30483, 16.77161, 25.59222, 34.37122, 43.13561, 60.64856, 78.15258, 148.1442", \
+            "11.92816, 13.46313, 16.1013, 20.63364, 29.48669, 38.28239, 47.05728, 64.58194, 82.09244, 152.0946", \
+            "16.23639, 18.36338, 21.99836, 27.90498, 37.29014, 46.11671, 54.91029, 72.45646, 89.97914, 160.0019", \
+            "22.19707, 25.16335, 30.2543, 38.48239, 51.21464, 61.52336, 70.58781, 88.19469, 105.7472, 175.816", \
+            "26.66193, 30.27807, 36.47293, 46.51241, 61.9862, 74.43814, 85.20671, 103.8786, 121.4849, 191.6219", \
+            "30.39669, 34.51996, 41.64357, 53.18215, 71.02267, 85.30437, 97.63493, 118.7917, 137.167, 207.4133", \
+            "36.71224, 41.61828, 50.17895, 64.24692, 85.98392, 103.4347, 118.3971, 144.0004, 165.9558, 238.929", \
+            "42.0979, 47.66499, 57.34897, 73.41183, 98.43673, 118.5293, 135.8096, 165.1842, 190.3508, 270.3136" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.902253, 14.65819, 24.2321, 43.40033, 81.72652, 158.3624, 311.6076", \
-            "10.62003, 15.1169, 24.39052, 43.40116, 81.7264, 158.3623, 311.6076", \
-            "13.06128, 17.16324, 25.86738, 44.08361, 81.75461, 158.3626, 311.6077", \
-            "18.20492, 22.65495, 30.62083, 47.60411, 83.59129, 158.5248, 311.6074", \
-            "25.84427, 31.76038, 41.49649, 57.70901, 91.21848, 162.663, 312.0628", \
-            "36.9984, 45.18807, 58.35456, 78.97466, 111.9575, 178.5081, 320.82", \
-            "53.194, 64.72767, 83.02351, 111.153, 153.7742, 220.4563, 353.0991" \
+            "7.568625, 9.902252, 14.65819, 24.2321, 43.40033, 62.5642, 81.72652, 120.0466, 158.3626, 311.6078", \
+            "8.434077, 10.62003, 15.11688, 24.39052, 43.40116, 62.56432, 81.7264, 120.0465, 158.3625, 311.6078", \
+            "11.11425, 13.06129, 17.16324, 25.86737, 44.0836, 62.79063, 81.7546, 120.0466, 158.3629, 311.6078", \
+            "15.64475, 18.20489, 22.65493, 30.62083, 47.6041, 65.38601, 83.59137, 120.7548, 158.525, 311.6076", \
+            "22.35371, 25.84424, 31.76036, 41.49653, 57.70895, 74.17077, 91.21845, 126.4623, 162.6631, 312.063", \
+            "27.63008, 31.84684, 39.00894, 50.55281, 68.90375, 84.83217, 101.0892, 134.8604, 169.7806, 315.3887", \
+            "32.137, 36.99837, 45.18808, 58.35463, 78.9747, 96.12012, 111.9579, 144.6309, 178.5081, 320.8203", \
+            "39.77525, 45.73629, 55.72844, 71.6656, 96.27265, 116.3856, 134.1254, 166.2094, 198.5666, 335.3921", \
+            "46.36185, 53.19337, 64.72708, 83.02366, 111.1533, 133.8849, 153.7754, 188.674, 220.4579, 353.0991" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.691034, 10.052648, 14.720498, 24.003476, 42.534088, 79.573504, 153.6412", \
-            "8.962665, 11.338223, 16.029778, 25.331449, 43.874292, 80.920821, 154.992413", \
-            "10.913514, 13.629497, 18.528802, 27.860382, 46.42663, 83.487356, 157.565935", \
-            "13.873546, 17.164809, 22.840074, 32.835169, 51.469858, 88.56306, 162.660033", \
-            "17.855304, 22.282079, 29.438102, 41.196512, 61.392615, 98.675085, 172.819871", \
-            "22.53366, 28.806143, 38.688066, 53.847303, 77.885622, 118.517755, 193.086365", \
-            "27.469361, 36.393093, 50.342935, 71.337131, 102.634599, 151.274297, 232.785495" \
+            "6.49034, 7.694661, 10.056264, 14.724112, 24.007211, 33.274825, 42.53784, 61.05906, 79.577201, 153.645048", \
+            "7.681483, 8.965771, 11.34186, 16.033461, 25.335042, 34.610638, 43.877937, 62.403551, 80.924398, 154.996164", \
+            "9.423455, 10.915833, 13.632326, 18.53211, 27.86406, 37.15438, 46.430286, 64.96508, 83.49102, 157.56961", \
+            "11.988945, 13.87506, 17.166891, 22.842731, 32.838412, 42.178546, 51.473824, 70.029744, 88.566764, 162.663722", \
+            "15.21295, 17.856245, 22.283042, 29.439788, 41.199313, 51.61407, 61.396083, 80.108999, 98.679088, 172.823491", \
+            "17.266986, 20.533114, 25.948855, 34.541326, 48.025533, 59.544087, 70.158107, 89.95744, 108.745244, 182.966486", \
+            "18.719116, 22.534434, 28.806481, 38.689116, 53.848987, 66.474179, 77.888421, 98.886601, 118.521239, 193.090307", \
+            "20.709509, 25.413369, 33.152969, 45.219138, 63.519471, 78.241147, 91.260255, 114.580591, 135.93983, 213.258762", \
+            "22.049385, 27.470329, 36.394178, 50.343622, 71.338053, 88.106236, 102.635988, 128.256563, 151.276946, 232.788852" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.392559, 14.378267, 24.374257, 44.362849, 84.33203, 164.270538, 324.149347", \
-            "9.790953, 14.653496, 24.489584, 44.349948, 84.332098, 164.270527, 324.149517", \
-            "11.196158, 15.737972, 25.296246, 44.819657, 84.396421, 164.270165, 324.149524", \
-            "13.835951, 18.729853, 27.972445, 46.751939, 85.516492, 164.498398, 324.149142", \
-            "18.77422, 24.19612, 34.118597, 52.729295, 89.825949, 166.958109, 324.689334", \
-            "27.603138, 33.985001, 45.172789, 65.188296, 102.290776, 176.087084, 329.875648", \
-            "42.978327, 50.756051, 64.249997, 87.210648, 127.460171, 201.511374, 348.668177" \
+            "6.936724, 9.404906, 14.390523, 24.386386, 44.374855, 64.359668, 84.34405, 124.31267, 164.282654, 324.161667", \
+            "7.409337, 9.803487, 14.665921, 24.501899, 44.362116, 64.358986, 84.344106, 124.312791, 164.282646, 324.161827", \
+            "8.825682, 11.207404, 15.750522, 25.308665, 44.832047, 64.563735, 84.408544, 124.309535, 164.282156, 324.161838", \
+            "11.273595, 13.846027, 18.740832, 27.985068, 46.76439, 66.03428, 85.529077, 124.881306, 164.510716, 324.161468", \
+            "15.840996, 18.782571, 24.205055, 34.129171, 52.74119, 71.050115, 89.83874, 128.133025, 166.970704, 324.701684", \
+            "20.051542, 23.342457, 29.249134, 39.83059, 59.118434, 77.511473, 95.676457, 132.96208, 171.037957, 326.775673", \
+            "24.033432, 27.608946, 33.992497, 45.18281, 65.198534, 84.011517, 102.302683, 138.756701, 176.099527, 329.888448", \
+            "31.606721, 35.586064, 42.713234, 55.136556, 76.623035, 96.333904, 115.241179, 151.908066, 188.141078, 338.306163", \
+            "38.589153, 42.988587, 50.764873, 64.256934, 87.221159, 107.887798, 127.469107, 165.033189, 201.523721, 348.680395" \
           );
         }
       }
@@ -557,56 +577,64 @@ library (nudge_ci_tt_hci20) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.425717, 9.781946, 14.3005, 23.14359, 40.69348, 75.71109, 145.702", \
-            "9.226045, 11.59017, 16.15426, 25.04939, 42.63714, 77.6775, 147.6808", \
-            "12.26359, 15.20864, 19.92319, 28.87521, 46.51993, 81.59986, 151.6263", \
-            "16.45571, 20.52454, 26.88012, 36.57582, 54.29916, 89.44323, 159.5116", \
-            "22.24746, 27.93287, 36.80031, 50.09856, 69.86765, 105.1348, 175.2803", \
-            "30.14796, 38.1037, 50.54031, 69.18812, 96.45698, 136.4414, 206.7994", \
-            "41.22759, 52.06685, 69.33026, 95.54197, 133.8634, 189.1319, 269.583" \
+            "6.181781, 7.425712, 9.781936, 14.3005, 23.14359, 31.92762, 40.69346, 58.20711, 75.71108, 145.702", \
+            "7.956977, 9.226033, 11.59017, 16.15428, 25.04939, 33.85756, 42.63714, 60.16566, 77.67751, 147.6808", \
+            "10.46544, 12.26351, 15.20876, 19.92319, 28.87524, 37.71833, 46.51996, 64.07389, 81.59988, 151.6264", \
+            "13.96719, 16.4557, 20.52466, 26.88024, 36.57611, 45.46564, 54.29944, 71.89351, 89.44347, 159.5118", \
+            "18.77077, 22.24758, 27.93294, 36.8004, 50.09873, 60.67744, 69.86787, 87.54094, 105.135, 175.2805", \
+            "22.35974, 26.5604, 33.50608, 44.30401, 60.48057, 73.28241, 84.26166, 103.1554, 120.8108, 191.0452", \
+            "25.38496, 30.14813, 38.10383, 50.54035, 69.18818, 83.87191, 96.45712, 117.9128, 136.4416, 206.7996", \
+            "30.44877, 36.16422, 45.69155, 60.83674, 83.57218, 101.5316, 116.8091, 142.7969, 164.9804, 238.2517", \
+            "34.748, 41.22776, 52.06703, 69.33039, 95.54203, 116.2076, 133.8634, 163.6903, 189.132, 269.5831" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.470824, 13.24804, 22.82261, 41.97395, 80.274, 156.8763, 310.0827", \
-            "9.227032, 13.65785, 22.91621, 41.97421, 80.27396, 156.8764, 310.0827", \
-            "11.90152, 15.81136, 24.38477, 42.56816, 80.27531, 156.8767, 310.0827", \
-            "16.96596, 21.50257, 29.26022, 46.07496, 82.02881, 157.0048, 310.0825", \
-            "24.22349, 30.3509, 40.24541, 56.32806, 89.64485, 161.0533, 310.4987", \
-            "34.85162, 43.37709, 56.85292, 77.65742, 110.5514, 176.8892, 319.1644", \
-            "50.44002, 62.44632, 81.19326, 109.6428, 152.4318, 219.0292, 351.4384" \
+            "6.13347, 8.470824, 13.24804, 22.82261, 41.97395, 61.12436, 80.274, 118.5752, 156.8767, 310.0825", \
+            "7.151516, 9.227016, 13.65785, 22.91621, 41.97421, 61.12424, 80.27396, 118.5752, 156.8768, 310.0826", \
+            "10.06327, 11.90146, 15.81147, 24.38478, 42.56818, 61.29214, 80.27531, 118.5756, 156.8771, 310.0826", \
+            "14.27698, 16.96595, 21.50266, 29.26029, 46.07524, 63.82534, 82.02894, 119.2136, 157.0051, 310.0823", \
+            "20.51261, 24.22357, 30.35089, 40.2455, 56.3282, 72.65623, 89.64508, 124.8541, 161.0539, 310.4986", \
+            "25.44545, 29.93428, 37.38384, 49.16683, 67.65514, 83.43645, 99.58402, 133.261, 168.149, 313.7667", \
+            "29.64867, 34.85174, 43.37716, 56.85294, 77.65747, 94.85991, 110.5515, 143.0766, 176.8898, 319.1645", \
+            "36.88096, 43.21098, 53.65916, 69.96212, 94.84065, 115.0479, 132.8318, 164.7898, 197.026, 333.7151", \
+            "43.28065, 50.44005, 62.44646, 81.19325, 109.6428, 132.4823, 152.4318, 187.3782, 219.0296, 351.4385" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.577841, 9.993927, 14.703153, 24.011768, 42.556966, 79.604286, 153.675302", \
-            "9.222348, 11.654906, 16.401673, 25.744575, 44.311694, 81.371812, 155.450538", \
-            "11.82686, 14.89691, 19.851056, 29.235513, 47.836188, 84.917434, 159.006633", \
-            "15.272556, 19.437954, 26.03028, 36.258547, 54.910328, 92.021928, 166.130564", \
-            "19.7493, 25.444999, 34.448245, 48.197962, 69.084352, 106.262024, 180.39486", \
-            "25.331904, 33.10825, 45.48656, 64.316829, 92.472385, 134.709998, 208.966119", \
-            "31.954516, 42.534382, 59.393642, 85.356314, 123.96953, 180.98721, 265.960659" \
+            "6.327165, 7.587807, 10.003867, 14.713056, 24.021664, 33.29892, 42.567094, 61.093307, 79.613706, 153.685171", \
+            "7.88964, 9.229229, 11.664913, 16.411651, 25.754484, 35.045602, 44.321542, 62.85595, 81.381394, 155.460387", \
+            "9.982135, 11.835171, 14.904437, 19.86112, 29.245498, 38.558123, 47.846179, 66.394271, 84.92726, 159.016755", \
+            "12.773271, 15.283579, 19.447322, 26.037991, 36.269048, 45.615202, 54.920668, 73.488395, 92.032599, 166.141278", \
+            "16.327413, 19.763544, 25.456762, 34.458163, 48.206054, 59.327897, 69.092699, 87.710374, 106.272443, 180.405387", \
+            "18.78989, 22.88341, 29.74201, 40.560522, 57.073094, 70.347134, 81.862147, 101.904076, 120.522071, 194.686131", \
+            "20.688521, 25.350211, 33.124669, 45.49929, 64.32708, 79.410161, 92.480773, 115.026996, 134.717076, 208.976606", \
+            "23.550983, 29.118075, 38.437024, 53.278388, 75.977375, 94.158566, 109.825062, 136.739973, 160.000606, 237.545274", \
+            "25.63843, 31.980191, 42.555734, 59.410767, 85.369624, 106.079225, 123.980155, 154.590989, 180.995639, 265.967653" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.364917, 14.359305, 24.368729, 44.355392, 84.32551, 164.263747, 324.142736", \
-            "10.177369, 14.832442, 24.485154, 44.335572, 84.324735, 164.263754, 324.142985", \
-            "12.709869, 16.926786, 25.982745, 44.992199, 84.311373, 164.264022, 324.14246", \
-            "16.598889, 21.751514, 30.598778, 48.47771, 86.111689, 164.368036, 324.14273", \
-            "22.741727, 28.969977, 39.650404, 58.015436, 93.58414, 168.407389, 324.503977", \
-            "32.475845, 40.47574, 53.659864, 75.567911, 112.811754, 183.861811, 333.033791", \
-            "47.898797, 58.432311, 75.62716, 102.990489, 147.469505, 222.356765, 364.449881" \
+            "6.977552, 9.39872, 14.39345, 24.403125, 44.389112, 64.374582, 84.359274, 124.328168, 164.297768, 324.176278", \
+            "7.982116, 10.210844, 14.866159, 24.519163, 44.369968, 64.374237, 84.358497, 124.328538, 164.297716, 324.176502", \
+            "10.497881, 12.741129, 16.960355, 26.016351, 45.026148, 64.551754, 84.345519, 124.328034, 164.297965, 324.175999", \
+            "13.765558, 16.627825, 21.780835, 30.632153, 48.511494, 67.109416, 86.14584, 124.962682, 164.40281, 324.176265", \
+            "19.215057, 22.770889, 28.999229, 39.679857, 58.048863, 75.639068, 93.617796, 130.558344, 168.441637, 324.538398", \
+            "23.742079, 27.950412, 35.077297, 47.08651, 67.392664, 85.45248, 102.996325, 138.75305, 175.408501, 327.75437", \
+            "27.809184, 32.507362, 40.504651, 53.688399, 75.597686, 94.913216, 112.845504, 148.060871, 183.895619, 333.068038", \
+            "35.099708, 40.628463, 50.018771, 65.34068, 90.142658, 111.542864, 131.205796, 167.622694, 202.813507, 347.310969", \
+            "41.629936, 47.938455, 58.466743, 75.658829, 103.01902, 126.314372, 147.496578, 186.321234, 222.390063, 364.48344" \
           );
         }
       }
@@ -618,9 +646,11 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.480194;
-      rise_capacitance : 0.47987;
-      fall_capacitance : 0.480194;
+      capacitance : 0.393635;
+      rise_capacitance : 0.341588;
+      rise_capacitance_range (0.3383, 0.341588);
+      fall_capacitance : 0.393635;
+      fall_capacitance_range (0.389479, 0.393635);
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -629,9 +659,11 @@ library (nudge_ci_tt_hci20) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515246;
-      rise_capacitance : 0.515004;
-      fall_capacitance : 0.515246;
+      capacitance : 0.352049;
+      rise_capacitance : 0.323282;
+      rise_capacitance_range (0.314638, 0.323282);
+      fall_capacitance : 0.352049;
+      fall_capacitance_range (0.24509, 0.352049);
     }
   }
 }

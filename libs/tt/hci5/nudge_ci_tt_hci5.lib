@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file */
 
 library (nudge_ci_tt_hci5) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit f1c581c; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 5%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -96,7 +96,7 @@ library (nudge_ci_tt_hci5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
@@ -126,7 +126,13 @@ library (nudge_ci_tt_hci5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+    index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_9x10_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+    index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -205,54 +211,54 @@ library (nudge_ci_tt_hci5) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "46.21896, 49.28109, 54.35014, 62.57865, 76.23773, 100.5178, 147.4608, 240.8048", \
-            "48.01904, 51.08129, 56.1503, 64.37913, 78.03779, 102.3173, 149.26, 242.6041", \
-            "51.58238, 54.64489, 59.71377, 67.94293, 81.60147, 105.8807, 152.8231, 246.167", \
-            "57.57199, 60.63589, 65.70702, 73.93657, 87.59498, 111.8747, 158.8168, 252.161", \
-            "66.1823, 69.24722, 74.31747, 82.54717, 96.20633, 120.4856, 167.4283, 260.7736", \
-            "78.24331, 81.31203, 86.39009, 94.62283, 108.2854, 132.5655, 179.5059, 272.8529", \
-            "94.77166, 97.842, 102.9248, 111.1578, 124.8276, 149.1105, 196.0559, 289.4037" \
+            "44.47626, 49.33209, 54.39673, 62.61946, 76.34217, 100.6207, 147.5081, 240.8432", \
+            "46.2719, 51.12778, 56.19247, 64.41514, 78.13836, 102.4165, 149.3016, 242.638", \
+            "49.83768, 54.69354, 59.75867, 67.98109, 81.70445, 105.9821, 152.87, 246.2048", \
+            "55.81297, 60.66768, 65.73541, 73.95938, 87.67564, 111.9628, 158.8419, 252.1788", \
+            "64.41055, 69.26144, 74.33337, 82.56068, 96.28379, 120.5716, 167.4553, 260.792", \
+            "76.42831, 81.30473, 86.37945, 94.60621, 108.3069, 132.5767, 179.4818, 272.8298", \
+            "92.95857, 97.81685, 102.8983, 111.1282, 124.8492, 149.1358, 196.0247, 289.3708" \
           );
         }
         rise_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.51784, 18.4531, 25.53361, 38.09515, 62.18827, 110.9715, 210.6172, 413.0369", \
-            "14.50853, 18.45444, 25.53352, 38.09556, 62.18807, 110.9711, 210.6172, 413.0369", \
-            "14.51703, 18.45244, 25.52993, 38.09353, 62.18724, 110.972, 210.6178, 413.037", \
-            "14.52397, 18.45597, 25.5357, 38.09813, 62.19141, 110.9751, 210.6188, 413.0372", \
-            "14.52551, 18.45658, 25.53356, 38.09748, 62.19338, 110.9788, 210.6214, 413.0379", \
-            "14.53701, 18.47338, 25.55407, 38.1201, 62.20977, 110.9858, 210.6223, 413.0351", \
-            "14.54971, 18.49213, 25.57089, 38.14178, 62.23256, 111.0034, 210.6325, 413.0379" \
+            "12.42905, 18.5572, 25.59474, 38.41646, 62.43662, 111.088, 210.6074, 412.9463", \
+            "12.42846, 18.55727, 25.59453, 38.41584, 62.44119, 111.0866, 210.6207, 412.9474", \
+            "12.43921, 18.56546, 25.59926, 38.30777, 62.44093, 111.0879, 210.621, 412.9422", \
+            "12.47943, 18.56442, 25.62993, 38.40405, 62.37688, 111.1071, 210.6035, 412.9476", \
+            "12.43692, 18.54378, 25.68268, 38.42616, 62.42463, 111.0581, 210.589, 412.9488", \
+            "12.47979, 18.56892, 25.65596, 38.34671, 62.35831, 111.0219, 210.5867, 412.9522", \
+            "12.4356, 18.5798, 25.62357, 38.4613, 62.40422, 111.1469, 210.6066, 412.9433" \
           );
         }
         cell_fall (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "45.202492, 48.593984, 54.12655, 62.855457, 75.86475, 97.519308, 137.723784, 216.779608", \
-            "47.025348, 50.41561, 55.949707, 64.678455, 77.686556, 99.342426, 139.548189, 218.603404", \
-            "50.646915, 54.039311, 59.574183, 68.304725, 81.314313, 102.970007, 143.176997, 222.234419", \
-            "56.77524, 60.166193, 65.699888, 74.431274, 87.444878, 109.105734, 149.315514, 228.376041", \
-            "65.644587, 69.03457, 74.569918, 83.302565, 96.321086, 117.986662, 158.201443, 237.266976", \
-            "78.090833, 81.471136, 86.98952, 95.714839, 108.74015, 130.416427, 170.644614, 249.717427", \
-            "95.386717, 98.750929, 104.251142, 112.965328, 125.992368, 147.677475, 187.911351, 266.993089" \
+            "43.220448, 48.610367, 54.143723, 62.861787, 75.932136, 97.631451, 137.769767, 216.817349", \
+            "45.044443, 50.429815, 55.963485, 64.682038, 77.751032, 99.452315, 139.594581, 218.637919", \
+            "48.656915, 54.043746, 59.581948, 68.302067, 81.37233, 103.075153, 143.218387, 222.263431", \
+            "54.776747, 60.173768, 65.702165, 74.42411, 87.498604, 109.205272, 149.348792, 228.396651", \
+            "63.623178, 69.013122, 74.550103, 83.287612, 96.361935, 118.069587, 158.222539, 237.273573", \
+            "76.021739, 81.403718, 86.918648, 95.637132, 108.701762, 130.403702, 170.592321, 249.656969", \
+            "93.348233, 98.698815, 104.20056, 112.922429, 126.005854, 147.71092, 187.902243, 266.974925" \
           );
         }
         fall_transition (delay_template_7x7_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "16.026553, 19.757771, 26.240714, 36.714115, 55.798712, 93.578182, 171.433454, 331.598624", \
-            "16.039389, 19.758894, 26.246148, 36.713038, 55.800277, 93.577826, 171.434071, 331.598604", \
-            "16.056454, 19.773262, 26.263981, 36.726828, 55.807826, 93.581228, 171.434808, 331.598887", \
-            "16.076699, 19.795599, 26.284447, 36.744617, 55.81976, 93.586442, 171.437133, 331.599531", \
-            "16.129246, 19.844976, 26.337084, 36.787275, 55.846497, 93.596448, 171.439957, 331.600567", \
-            "16.136833, 19.863246, 26.352116, 36.809373, 55.863833, 93.615147, 171.455156, 331.611114", \
-            "16.226412, 19.936376, 26.414968, 36.854488, 55.890014, 93.621832, 171.456631, 331.612301" \
+            "14.170609, 19.991667, 26.407746, 36.96403, 56.005041, 93.831665, 171.52446, 331.491383", \
+            "14.16507, 19.979098, 26.415443, 36.965024, 56.023182, 93.838118, 171.531138, 331.49395", \
+            "14.200499, 19.992703, 26.432074, 36.977857, 56.029525, 93.845881, 171.530445, 331.491796", \
+            "14.202651, 20.045711, 26.459663, 37.019253, 56.049226, 93.863471, 171.493273, 331.479669", \
+            "14.198346, 19.957802, 26.463936, 36.973141, 56.070595, 93.855285, 171.530083, 331.48529", \
+            "14.253424, 20.091686, 26.518956, 36.981703, 56.056651, 93.841691, 171.484949, 331.489156", \
+            "14.319879, 20.153993, 26.620132, 37.092629, 56.152545, 93.834695, 171.506098, 331.487536" \
           );
         }
       }
@@ -266,9 +272,11 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469676;
-      rise_capacitance : 0.469676;
-      fall_capacitance : 0.469661;
+      capacitance : 0.329662;
+      rise_capacitance : 0.328522;
+      rise_capacitance_range (0.327758, 0.328522);
+      fall_capacitance : 0.329662;
+      fall_capacitance_range (0.329486, 0.329662);
       timing () {
         related_pin : "CLK";
         sdf_cond : "D";
@@ -277,13 +285,13 @@ library (nudge_ci_tt_hci5) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "37.901235, 38.123457, 39.45679, 43.45679, 52.987654, 71.45679, 86.419753, 98.765432" \
+            "38.679013, 38.901235, 40.012346, 44.012346, 53.320987, 71.45679, 86.419753, 98.765432" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "19.358025, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
+            "19.469136, 20.691358, 25.135802, 33.82716, 46.024691, 62.518519, 74.469136, 84.296296" \
           );
         }
       }
@@ -295,13 +303,13 @@ library (nudge_ci_tt_hci5) {
         rise_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "28.148148, 28.592593, 29.703704, 34.814815, 46.716049, 64.592593, 77.580247, 88.049383" \
+            "28.814815, 29.037037, 30.148148, 34.925926, 46.82716, 64.703704, 77.802469, 88.271605" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.098765, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
           );
         }
       }
@@ -314,9 +322,11 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.548696;
-      rise_capacitance : 0.548696;
-      fall_capacitance : 0.548451;
+      capacitance : 0.425894;
+      rise_capacitance : 0.425894;
+      rise_capacitance_range (0.420041, 0.425894);
+      fall_capacitance : 0.422178;
+      fall_capacitance_range (0.415811, 0.422178);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -327,21 +337,21 @@ library (nudge_ci_tt_hci5) {
             "-3.950617, -1.061728, 2.271605, 4.716049, 8.049383, 10.716049, 14.938272", \
             "-7.283951, -4.395062, -1.061728, 1.382716, 4.938272, 7.604938, 11.82716", \
             "-14.395062, -11.061728, -7.506173, -5.061728, -1.506173, 1.160494, 5.160494", \
-            "-22.17284, -18.395062, -14.395062, -11.950617, -8.17284, -5.283951, -1.283951", \
+            "-22.17284, -18.395062, -14.395062, -11.839506, -8.17284, -5.283951, -1.283951", \
             "-24.938272, -21.111111, -17.111111, -14.37037, -10.617284, -7.703704, -3.382716", \
-            "-27.382716, -23.555556, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
+            "-27.271605, -23.444445, -19.333333, -16.814815, -12.814815, -9.925926, -5.604938" \
           );
         }
         fall_constraint (constraint_template_7x7_6x7) {
           index_1 ("5, 20, 80, 200, 260, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "11.742112, 17.075446, 25.075446, 30.60631, 39.050754, 45.51989, 55.495199", \
-            "8.186557, 13.51989, 21.51989, 27.272977, 35.865569, 42.482853, 52.828532", \
-            "2.853224, 8.075446, 16.705075, 22.828532, 31.668038, 38.334705, 48.60631", \
-            "-3.146776, 1.51989, 11.14952, 18.161866, 27.989026, 35.445816, 46.384088", \
-            "-5.492455, -1.081961, 8.655693, 15.668038, 26.211248, 33.865569, 45.272977", \
-            "-7.714678, -3.443073, 5.989026, 13.445816, 24.359396, 32.310014, 44.161866" \
+            "11.853223, 17.075446, 25.075446, 30.717421, 39.161865, 45.631001, 55.60631", \
+            "8.186557, 13.51989, 21.631001, 27.384088, 35.97668, 42.593964, 52.828532", \
+            "2.964335, 8.186557, 16.816186, 22.939643, 31.779149, 38.445816, 48.60631", \
+            "-3.035665, 1.742112, 11.371742, 18.384088, 28.211248, 35.556927, 46.384088", \
+            "-5.270233, -0.748628, 8.766804, 16.001371, 26.43347, 34.087791, 45.272977", \
+            "-7.381345, -3.10974, 6.322359, 13.779149, 24.692729, 32.643347, 44.272977" \
           );
         }
       }
@@ -352,22 +362,22 @@ library (nudge_ci_tt_hci5) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "10.315501, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
-            "14.093278, 9.648834, 5.426612, 2.537723, -1.462277, -4.573388, -9.264746", \
-            "23.525377, 18.340192, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
-            "34.340192, 28.759945, 22.364883, 18.636488, 13.747599, 10.315501, 5.179698", \
-            "41.895748, 36.11797, 29.229081, 25.155007, 19.821674, 15.673525, 9.994513" \
+            "10.537723, 6.093278, 1.871056, -0.79561, -4.79561, -7.684499, -12.59808", \
+            "14.204389, 9.648834, 5.426612, 2.648834, -1.351166, -4.573388, -9.264746", \
+            "23.636488, 18.451303, 13.229081, 10.093278, 5.871056, 2.759945, -2.153635", \
+            "34.562414, 28.982167, 22.475994, 18.747599, 13.747599, 10.315501, 5.179698", \
+            "42.11797, 36.229081, 29.340192, 25.266118, 19.821674, 15.784636, 10.105624" \
           );
         }
         fall_constraint (constraint_template_7x7_5x7) {
           index_1 ("5, 20, 80, 200, 320");
           index_2 ("5, 20, 50, 80, 140, 200, 320");
           values ( \
-            "2.798354, -2.757202, -12.226338, -18.90535, -28.633745, -35.942387, -47.201646", \
-            "6.576132, 1.020576, -8.213992, -14.90535, -24.781893, -32.238683, -43.646091", \
-            "18.625514, 12.576132, 3.440329, -3.497942, -14.312757, -22.609053, -35.102881", \
-            "32.748971, 26.600823, 17.218107, 10.279835, -0.683128, -9.522634, -23.596708", \
-            "42.674897, 36.477366, 26.897119, 19.909465, 8.897119, -0.041152, -14.510288" \
+            "3.020576, -2.757202, -12.226338, -18.794239, -28.522634, -35.831276, -47.090535", \
+            "6.798354, 1.020576, -8.102881, -14.794239, -24.670782, -32.127572, -43.53498", \
+            "18.736625, 12.687243, 3.55144, -3.386831, -14.090535, -22.497942, -35.102881", \
+            "32.860082, 26.711934, 17.329218, 10.390946, -0.572017, -9.300412, -23.485597", \
+            "42.786008, 36.588477, 27.00823, 20.020576, 9.119341, 0.18107, -14.288066" \
           );
         }
       }
@@ -404,62 +414,62 @@ library (nudge_ci_tt_hci5) {
         timing_type : combinational;
         cell_rise (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.588616, 7.146911, 10.15931, 16.06168, 27.76943, 39.45059, 51.12419, 74.46432, 97.80042, 191.1347", \
-            "7.326029, 9.0156, 12.04553, 17.97922, 29.71385, 41.40637, 53.08616, 76.43285, 99.7724, 193.112", \
-            "9.745553, 12.1159, 15.81574, 21.83666, 33.61036, 45.32151, 57.01252, 80.37109, 103.7173, 197.0673", \
-            "13.06584, 16.39729, 21.54544, 29.28679, 41.41175, 53.15615, 64.86695, 88.24815, 111.6066, 204.9772", \
-            "17.47457, 22.19477, 29.47332, 40.30703, 56.18417, 68.78811, 80.5542, 103.9899, 127.3764, 220.7917", \
-            "20.66908, 26.40204, 35.3474, 48.63126, 67.94375, 83.07241, 96.07919, 119.696, 143.1248, 236.5983", \
-            "23.2869, 29.8217, 40.13443, 55.48721, 77.77363, 95.14448, 109.9579, 135.3402, 158.8376, 252.394", \
-            "27.53316, 35.39827, 47.8487, 66.70787, 94.04748, 115.2275, 133.2301, 163.7268, 189.8758, 283.94", \
-            "31.02345, 39.94629, 54.14858, 75.82245, 107.437, 131.9698, 152.6778, 187.7022, 217.4942, 315.403" \
+            "4.782262, 7.146974, 10.15937, 16.06194, 27.76983, 39.45103, 51.12464, 74.46479, 97.80083, 191.1348", \
+            "6.281019, 9.015598, 12.04558, 17.97933, 29.71426, 41.40682, 53.08663, 76.43336, 99.77285, 193.1121", \
+            "8.299646, 12.1159, 15.81583, 21.83677, 33.6106, 45.32192, 57.01298, 80.3716, 103.7177, 197.0674", \
+            "11.02604, 16.39735, 21.5455, 29.28689, 41.4119, 53.15677, 64.86759, 88.24872, 111.6071, 204.9774", \
+            "14.60201, 22.19525, 29.47364, 40.30735, 56.18508, 68.78897, 80.55511, 103.9906, 127.377, 220.7919", \
+            "17.21604, 26.40272, 35.34774, 48.63177, 67.94429, 83.07259, 96.07903, 119.6962, 143.125, 236.5983", \
+            "19.34638, 29.82179, 40.13486, 55.48791, 77.77406, 95.1446, 109.958, 135.3403, 158.8379, 252.3941", \
+            "22.83072, 35.39894, 47.84955, 66.70892, 94.04795, 115.2278, 133.2302, 163.7269, 189.8758, 283.94", \
+            "25.68098, 39.9473, 54.14967, 75.82346, 107.4375, 131.9701, 152.678, 187.7023, 217.494, 315.4028" \
           );
         }
         rise_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.863875, 8.922875, 15.24811, 28.02064, 53.57416, 79.12604, 104.6803, 155.7869, 206.8939, 411.324", \
-            "7.019042, 9.78888, 15.72879, 28.11481, 53.57412, 79.1262, 104.6803, 155.787, 206.894, 411.324", \
-            "9.892567, 12.48661, 17.8364, 29.47063, 53.98869, 79.17362, 104.6802, 155.7871, 206.8943, 411.324", \
-            "14.03784, 17.63487, 23.52423, 34.05514, 57.04539, 81.1407, 105.7759, 155.9757, 206.8942, 411.3239", \
-            "20.20195, 25.15791, 33.00482, 45.31939, 66.56114, 89.00648, 112.2666, 160.2531, 209.383, 411.3239", \
-            "25.07019, 31.12325, 40.60707, 55.14552, 77.75579, 99.08973, 121.324, 167.5029, 215.1764, 412.8248", \
-            "29.20523, 36.2528, 47.13252, 63.66258, 88.91532, 110.1655, 131.6232, 176.3658, 222.7432, 416.6131", \
-            "36.39402, 44.9411, 58.31422, 78.3171, 108.2144, 132.5121, 154.0324, 196.6939, 241.0642, 428.4182", \
-            "42.72289, 52.45351, 67.88317, 90.89618, 124.927, 152.2042, 176.1095, 218.8777, 261.7677, 443.7155" \
+            "4.4121, 8.922914, 15.24816, 28.02081, 53.57449, 79.12657, 104.6811, 155.787, 206.8937, 411.324", \
+            "5.783584, 9.788881, 15.72885, 28.11492, 53.57448, 79.12673, 104.6811, 155.7871, 206.8938, 411.3241", \
+            "8.301574, 12.48621, 17.83649, 29.47073, 53.9889, 79.1741, 104.681, 155.7873, 206.894, 411.3241", \
+            "11.89006, 17.6349, 23.52399, 34.05498, 57.04549, 81.14136, 105.7768, 155.9758, 206.8939, 411.3239", \
+            "17.19018, 25.15808, 33.00484, 45.3188, 66.5618, 89.00766, 112.2681, 160.2536, 209.383, 411.324", \
+            "21.33323, 31.12189, 40.6072, 55.13983, 77.74896, 99.08763, 121.324, 167.5029, 215.1761, 412.8249", \
+            "24.93153, 36.25199, 47.13228, 63.65436, 88.90655, 110.1604, 131.6214, 176.3653, 222.7426, 416.6131", \
+            "31.25603, 44.93864, 58.31173, 78.3057, 108.2057, 132.5064, 154.0289, 196.6921, 241.0634, 428.4182", \
+            "36.82754, 52.44946, 67.8752, 90.88334, 124.9184, 152.1988, 176.1059, 218.8761, 261.7669, 443.7157" \
           );
         }
         cell_fall (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "5.093156, 6.405935, 8.934884, 13.903222, 23.775172, 33.630399, 43.481003, 63.177335, 82.870917, 161.639885", \
-            "6.654747, 8.217712, 10.785008, 15.780314, 25.671674, 35.534707, 45.389234, 65.089889, 84.785825, 163.558478", \
-            "8.774598, 10.930827, 14.299141, 19.548208, 29.471322, 39.34744, 49.209112, 68.917183, 88.617606, 167.396762", \
-            "11.667814, 14.675601, 19.3546, 26.39801, 37.074195, 46.978086, 56.853325, 76.575411, 96.28303, 175.073289", \
-            "15.514652, 19.746953, 26.301487, 36.11745, 50.555504, 62.027744, 72.122344, 91.890414, 111.615259, 190.428288", \
-            "18.303062, 23.427399, 31.454469, 43.41225, 60.921072, 74.704032, 86.55305, 107.17081, 126.936548, 205.785244", \
-            "20.539537, 26.422347, 35.639012, 49.441311, 69.588707, 85.345285, 98.849638, 121.971176, 142.218916, 221.139503", \
-            "24.084831, 31.215522, 42.394239, 59.279878, 83.857875, 103.047557, 119.353324, 147.138204, 170.967742, 251.818645", \
-            "26.875301, 35.040764, 47.88313, 67.258031, 95.657087, 117.725016, 136.502509, 168.261584, 195.424931, 282.410904" \
+            "4.40515, 6.406279, 8.935196, 13.903699, 23.775849, 33.63111, 43.481745, 63.178051, 82.871516, 161.640227", \
+            "5.697601, 8.217934, 10.785341, 15.780693, 25.672364, 35.535452, 45.390009, 65.090656, 84.786481, 163.558816", \
+            "7.447475, 10.930978, 14.299492, 19.548624, 29.471854, 39.348079, 49.209823, 68.918206, 88.618274, 167.397081", \
+            "9.825327, 14.675896, 19.354934, 26.398384, 37.074693, 46.979038, 56.854342, 76.576512, 96.283697, 175.073764", \
+            "12.951912, 19.747585, 26.302314, 36.118293, 50.557054, 62.02924, 72.123902, 91.891783, 111.61646, 190.428936", \
+            "15.185878, 23.427716, 31.454823, 43.413252, 60.92222, 74.704733, 86.553776, 107.171454, 126.937203, 205.785855", \
+            "16.970338, 26.422052, 35.639223, 49.4422, 69.589735, 85.345999, 98.85021, 121.971628, 142.219505, 221.139779", \
+            "19.762818, 31.215981, 42.394905, 59.281082, 83.858846, 103.048145, 119.353821, 147.138559, 170.96808, 251.819021", \
+            "21.924453, 35.041825, 47.884278, 67.259182, 95.657847, 117.725435, 136.502997, 168.261885, 195.424955, 282.410949" \
           );
         }
         fall_transition (delay_template_7x7_9x10) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
+          index_2 ("0.18, 0.72, 1.44, 2.88, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "4.745788, 7.13205, 12.07062, 22.18141, 42.40475, 62.627777, 82.853648, 123.303449, 163.75309, 325.554227", \
-            "5.87112, 8.039735, 12.676631, 22.374336, 42.404149, 62.628016, 82.853613, 123.303419, 163.753151, 325.554032", \
-            "8.18242, 10.591623, 14.818924, 23.877042, 43.044297, 62.798272, 82.854252, 123.303381, 163.753056, 325.554402", \
-            "11.672746, 14.698992, 19.811962, 28.482807, 46.388888, 65.174879, 84.435135, 123.785436, 163.801189, 325.554326", \
-            "17.130761, 21.16151, 27.716749, 38.309939, 55.905554, 73.40061, 91.47716, 128.856489, 167.24522, 325.700053", \
-            "21.616332, 26.510203, 34.244935, 46.491086, 66.158966, 83.347059, 100.696258, 136.582393, 173.672475, 328.228223", \
-            "25.57975, 31.203723, 40.002715, 53.725708, 75.35621, 93.733787, 110.793975, 145.668656, 181.692615, 332.882828", \
-            "32.672594, 39.443353, 50.145521, 66.395539, 91.482578, 112.410761, 131.196012, 165.690838, 200.31797, 345.943935", \
-            "38.997834, 46.807963, 59.032117, 77.602664, 105.725218, 128.842223, 149.465719, 186.394413, 220.591849, 362.143014" \
+            "3.622226, 7.134511, 12.073098, 22.183996, 42.407522, 62.630639, 82.856576, 123.306264, 163.755103, 325.556728", \
+            "4.90659, 8.042297, 12.679123, 22.376882, 42.407023, 62.63088, 82.856555, 123.306241, 163.755232, 325.556445", \
+            "6.835405, 10.59357, 14.821618, 23.879629, 43.047044, 62.801036, 82.857231, 123.306207, 163.75518, 325.556921", \
+            "9.883821, 14.700983, 19.814333, 28.485281, 46.391398, 65.177835, 84.438402, 123.788308, 163.803237, 325.556854", \
+            "14.685127, 21.163498, 27.718289, 38.312509, 55.908671, 73.404334, 91.480748, 128.860083, 167.247469, 325.702565", \
+            "18.639172, 26.509655, 34.246554, 46.493605, 66.154089, 83.34585, 100.697926, 136.585419, 173.674511, 328.231021", \
+            "22.191932, 31.199106, 40.004966, 53.725446, 75.348532, 93.72761, 110.791866, 145.671319, 181.693923, 332.88488", \
+            "28.50307, 39.43687, 50.146987, 66.39323, 91.475274, 112.403591, 131.192995, 165.6906, 200.318968, 345.946419", \
+            "34.168099, 46.795929, 59.02663, 77.591942, 105.720272, 128.837144, 149.464668, 186.392936, 220.592238, 362.145384" \
           );
         }
       }
@@ -471,9 +481,11 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.614991;
-      rise_capacitance : 0.614991;
-      fall_capacitance : 0.614754;
+      capacitance : 0.438517;
+      rise_capacitance : 0.431985;
+      rise_capacitance_range (0.431985, 0.431985);
+      fall_capacitance : 0.438517;
+      fall_capacitance_range (0.438517, 0.438517);
     }
   }
   cell (NAND2xp5_ASAP7_75t_R) {
@@ -500,56 +512,64 @@ library (nudge_ci_tt_hci5) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.152818, 10.41596, 14.85814, 23.65578, 41.1828, 76.19003, 146.1764", \
-            "10.02362, 12.30485, 16.77161, 25.59223, 43.13561, 78.15268, 148.1444", \
-            "13.46312, 16.1013, 20.63365, 29.4867, 47.05729, 82.09249, 152.0949", \
-            "18.36337, 21.99835, 27.90497, 37.29014, 54.91021, 89.97914, 160.0021", \
-            "25.16333, 30.25429, 38.48241, 51.2147, 70.58785, 105.7471, 175.8161", \
-            "34.51995, 41.64357, 53.18218, 71.02267, 97.63523, 137.1671, 207.4132", \
-            "47.66476, 57.34879, 73.41189, 98.43688, 135.8099, 190.3513, 270.3141" \
+            "6.993284, 8.15282, 10.41596, 14.85814, 23.65577, 32.42435, 41.1828, 58.68933, 76.18992, 146.1761", \
+            "8.853637, 10.02361, 12.30483, 16.77161, 25.59222, 34.37122, 43.13561, 60.64856, 78.15258, 148.1442", \
+            "11.92816, 13.46313, 16.1013, 20.63364, 29.48669, 38.28239, 47.05728, 64.58194, 82.09244, 152.0946", \
+            "16.23639, 18.36338, 21.99836, 27.90498, 37.29014, 46.11671, 54.91029, 72.45646, 89.97914, 160.0019", \
+            "22.19707, 25.16335, 30.2543, 38.48239, 51.21464, 61.52336, 70.58781, 88.19469, 105.7472, 175.816", \
+            "26.66193, 30.27807, 36.47293, 46.51241, 61.9862, 74.43814, 85.20671, 103.8786, 121.4849, 191.6219", \
+            "30.39669, 34.51996, 41.64357, 53.18215, 71.02267, 85.30437, 97.63493, 118.7917, 137.167, 207.4133", \
+            "36.71224, 41.61828, 50.17895, 64.24692, 85.98392, 103.4347, 118.3971, 144.0004, 165.9558, 238.929", \
+            "42.0979, 47.66499, 57.34897, 73.41183, 98.43673, 118.5293, 135.8096, 165.1842, 190.3508, 270.3136" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "9.902253, 14.65819, 24.2321, 43.40033, 81.72652, 158.3624, 311.6076", \
-            "10.62003, 15.1169, 24.39052, 43.40116, 81.7264, 158.3623, 311.6076", \
-            "13.06128, 17.16324, 25.86738, 44.08361, 81.75461, 158.3626, 311.6077", \
-            "18.20492, 22.65495, 30.62083, 47.60411, 83.59129, 158.5248, 311.6074", \
-            "25.84427, 31.76038, 41.49649, 57.70901, 91.21848, 162.663, 312.0628", \
-            "36.9984, 45.18807, 58.35456, 78.97466, 111.9575, 178.5081, 320.82", \
-            "53.194, 64.72767, 83.02351, 111.153, 153.7742, 220.4563, 353.0991" \
+            "7.568625, 9.902252, 14.65819, 24.2321, 43.40033, 62.5642, 81.72652, 120.0466, 158.3626, 311.6078", \
+            "8.434077, 10.62003, 15.11688, 24.39052, 43.40116, 62.56432, 81.7264, 120.0465, 158.3625, 311.6078", \
+            "11.11425, 13.06129, 17.16324, 25.86737, 44.0836, 62.79063, 81.7546, 120.0466, 158.3629, 311.6078", \
+            "15.64475, 18.20489, 22.65493, 30.62083, 47.6041, 65.38601, 83.59137, 120.7548, 158.525, 311.6076", \
+            "22.35371, 25.84424, 31.76036, 41.49653, 57.70895, 74.17077, 91.21845, 126.4623, 162.6631, 312.063", \
+            "27.63008, 31.84684, 39.00894, 50.55281, 68.90375, 84.83217, 101.0892, 134.8604, 169.7806, 315.3887", \
+            "32.137, 36.99837, 45.18808, 58.35463, 78.9747, 96.12012, 111.9579, 144.6309, 178.5081, 320.8203", \
+            "39.77525, 45.73629, 55.72844, 71.6656, 96.27265, 116.3856, 134.1254, 166.2094, 198.5666, 335.3921", \
+            "46.36185, 53.19337, 64.72708, 83.02366, 111.1533, 133.8849, 153.7754, 188.674, 220.4579, 353.0991" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.526192, 9.772859, 14.210687, 23.033577, 40.643742, 75.842642, 146.229505", \
-            "8.842135, 11.111308, 15.573033, 24.414718, 42.037243, 77.242843, 147.633218", \
-            "10.839097, 13.472647, 18.175643, 27.049708, 44.696065, 79.91627, 150.314527", \
-            "13.83458, 17.075515, 22.603911, 32.221274, 49.951319, 85.204859, 155.620849", \
-            "17.830787, 22.2342, 29.309401, 40.797504, 60.255647, 95.740857, 166.206115", \
-            "22.513265, 28.772051, 38.615596, 53.634216, 77.158562, 116.333579, 187.320653", \
-            "27.449286, 36.362607, 50.287629, 71.212331, 102.249647, 149.889746, 228.506521" \
+            "6.38028, 7.527153, 9.773804, 14.211646, 23.034608, 31.842258, 40.644772, 58.245887, 75.843682, 146.230652", \
+            "7.605686, 8.842969, 11.112287, 15.574048, 24.415652, 33.231154, 42.038185, 59.643741, 77.243789, 147.634338", \
+            "9.380568, 10.83972, 13.473396, 18.176533, 27.050716, 35.881126, 44.696991, 62.31169, 79.91727, 150.315544", \
+            "11.965895, 13.835194, 17.076204, 22.604632, 32.222143, 41.116991, 49.952613, 67.588868, 85.205891, 155.621843", \
+            "15.196352, 17.831159, 22.234621, 29.309936, 40.798446, 50.86435, 60.256768, 78.091333, 95.742174, 166.207135", \
+            "17.251749, 20.511219, 25.910504, 34.451951, 47.743486, 58.979326, 69.256935, 88.294542, 106.230951, 176.774493", \
+            "18.704149, 22.513614, 28.77225, 38.615955, 53.634712, 66.033292, 77.159535, 97.472089, 116.334717, 187.321957", \
+            "20.694507, 25.393172, 33.121388, 45.159151, 63.369235, 77.940997, 90.751215, 113.523136, 134.218384, 208.335606", \
+            "22.034331, 27.450232, 36.36329, 50.287866, 71.212623, 87.874427, 102.250115, 127.433956, 149.890625, 228.507557" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.673724, 13.259356, 22.462833, 40.881667, 77.719828, 151.396243, 298.75067", \
-            "9.120483, 13.576701, 22.608626, 40.8804, 77.719877, 151.39621, 298.750988", \
-            "10.617854, 14.762669, 23.505251, 41.41578, 77.810975, 151.395859, 298.751035", \
-            "13.345483, 17.897263, 26.387864, 43.533584, 79.067462, 151.681554, 298.75065", \
-            "18.375584, 23.500548, 32.764851, 49.923473, 83.753484, 154.419118, 299.409529", \
-            "27.289147, 33.429141, 44.053593, 62.786092, 97.018399, 164.306284, 305.156779", \
-            "42.743751, 50.326623, 63.361966, 85.23822, 122.957585, 191.301059, 325.471631" \
+            "6.4103, 8.676759, 13.262382, 22.46579, 40.884624, 59.303921, 77.722778, 114.560379, 151.399299, 298.753925", \
+            "6.933797, 9.123558, 13.579772, 22.611688, 40.883384, 59.303553, 77.722808, 114.560484, 151.399261, 298.754231", \
+            "8.419763, 10.62052, 14.765681, 23.50831, 41.418932, 59.555131, 77.813955, 114.559641, 151.398819, 298.754282", \
+            "10.934719, 13.347922, 17.899674, 26.390943, 43.536664, 61.185663, 79.070818, 115.228834, 151.68463, 298.75391", \
+            "15.568986, 18.377164, 23.502194, 32.767677, 49.926218, 66.600969, 83.756887, 118.806519, 154.422346, 299.412709", \
+            "19.816983, 22.989621, 28.6287, 38.606659, 56.537127, 73.464673, 90.008467, 124.026288, 158.852253, 301.735669", \
+            "23.825773, 27.290186, 33.42721, 44.055528, 62.789278, 80.200978, 97.021604, 130.233472, 164.309621, 305.160226", \
+            "31.429972, 35.315434, 42.224499, 54.147942, 74.463176, 92.87302, 110.403406, 144.157232, 177.180343, 314.306228", \
+            "38.434969, 42.739907, 50.322764, 63.358757, 85.240846, 104.685093, 122.959895, 157.742476, 191.30398, 325.474399" \
           );
         }
       }
@@ -557,56 +577,64 @@ library (nudge_ci_tt_hci5) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.425717, 9.781946, 14.3005, 23.14359, 40.69348, 75.71109, 145.702", \
-            "9.226045, 11.59017, 16.15426, 25.04939, 42.63714, 77.6775, 147.6808", \
-            "12.26359, 15.20864, 19.92319, 28.87521, 46.51993, 81.59986, 151.6263", \
-            "16.45571, 20.52454, 26.88012, 36.57582, 54.29916, 89.44323, 159.5116", \
-            "22.24746, 27.93287, 36.80031, 50.09856, 69.86765, 105.1348, 175.2803", \
-            "30.14796, 38.1037, 50.54031, 69.18812, 96.45698, 136.4414, 206.7994", \
-            "41.22759, 52.06685, 69.33026, 95.54197, 133.8634, 189.1319, 269.583" \
+            "6.181781, 7.425712, 9.781936, 14.3005, 23.14359, 31.92762, 40.69346, 58.20711, 75.71108, 145.702", \
+            "7.956977, 9.226033, 11.59017, 16.15428, 25.04939, 33.85756, 42.63714, 60.16566, 77.67751, 147.6808", \
+            "10.46544, 12.26351, 15.20876, 19.92319, 28.87524, 37.71833, 46.51996, 64.07389, 81.59988, 151.6264", \
+            "13.96719, 16.4557, 20.52466, 26.88024, 36.57611, 45.46564, 54.29944, 71.89351, 89.44347, 159.5118", \
+            "18.77077, 22.24758, 27.93294, 36.8004, 50.09873, 60.67744, 69.86787, 87.54094, 105.135, 175.2805", \
+            "22.35974, 26.5604, 33.50608, 44.30401, 60.48057, 73.28241, 84.26166, 103.1554, 120.8108, 191.0452", \
+            "25.38496, 30.14813, 38.10383, 50.54035, 69.18818, 83.87191, 96.45712, 117.9128, 136.4416, 206.7996", \
+            "30.44877, 36.16422, 45.69155, 60.83674, 83.57218, 101.5316, 116.8091, 142.7969, 164.9804, 238.2517", \
+            "34.748, 41.22776, 52.06703, 69.33039, 95.54203, 116.2076, 133.8634, 163.6903, 189.132, 269.5831" \
           );
         }
-        rise_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.470824, 13.24804, 22.82261, 41.97395, 80.274, 156.8763, 310.0827", \
-            "9.227032, 13.65785, 22.91621, 41.97421, 80.27396, 156.8764, 310.0827", \
-            "11.90152, 15.81136, 24.38477, 42.56816, 80.27531, 156.8767, 310.0827", \
-            "16.96596, 21.50257, 29.26022, 46.07496, 82.02881, 157.0048, 310.0825", \
-            "24.22349, 30.3509, 40.24541, 56.32806, 89.64485, 161.0533, 310.4987", \
-            "34.85162, 43.37709, 56.85292, 77.65742, 110.5514, 176.8892, 319.1644", \
-            "50.44002, 62.44632, 81.19326, 109.6428, 152.4318, 219.0292, 351.4384" \
+            "6.13347, 8.470824, 13.24804, 22.82261, 41.97395, 61.12436, 80.274, 118.5752, 156.8767, 310.0825", \
+            "7.151516, 9.227016, 13.65785, 22.91621, 41.97421, 61.12424, 80.27396, 118.5752, 156.8768, 310.0826", \
+            "10.06327, 11.90146, 15.81147, 24.38478, 42.56818, 61.29214, 80.27531, 118.5756, 156.8771, 310.0826", \
+            "14.27698, 16.96595, 21.50266, 29.26029, 46.07524, 63.82534, 82.02894, 119.2136, 157.0051, 310.0823", \
+            "20.51261, 24.22357, 30.35089, 40.2455, 56.3282, 72.65623, 89.64508, 124.8541, 161.0539, 310.4986", \
+            "25.44545, 29.93428, 37.38384, 49.16683, 67.65514, 83.43645, 99.58402, 133.261, 168.149, 313.7667", \
+            "29.64867, 34.85174, 43.37716, 56.85294, 77.65747, 94.85991, 110.5515, 143.0766, 176.8898, 319.1645", \
+            "36.88096, 43.21098, 53.65916, 69.96212, 94.84065, 115.0479, 132.8318, 164.7898, 197.026, 333.7151", \
+            "43.28065, 50.44005, 62.44646, 81.19325, 109.6428, 132.4823, 152.4318, 187.3782, 219.0296, 351.4385" \
           );
         }
-        cell_fall (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.360395, 9.661162, 14.140114, 22.988473, 40.613428, 75.820542, 146.210643", \
-            "8.997408, 11.322047, 15.837784, 24.720054, 42.366451, 77.585598, 147.981814", \
-            "11.53909, 14.519398, 19.287856, 28.209448, 45.888621, 81.128523, 151.537199", \
-            "14.903097, 18.954038, 25.351916, 35.235152, 52.959932, 88.228465, 158.65507", \
-            "19.278206, 24.825753, 33.57558, 46.919535, 67.136331, 102.463107, 172.909263", \
-            "24.745537, 32.321634, 44.371461, 62.673045, 89.996359, 130.89076, 201.469991", \
-            "31.236854, 41.562382, 57.993745, 83.257178, 120.787018, 176.117586, 258.391614" \
+            "6.160037, 7.362851, 9.663616, 14.142536, 22.990895, 31.808081, 40.615857, 58.221896, 75.822627, 146.212822", \
+            "7.700368, 8.999081, 11.324516, 15.840266, 24.722449, 33.55324, 42.368949, 59.982782, 77.588018, 147.984417", \
+            "9.739547, 11.541087, 14.521407, 19.290337, 28.211935, 37.06359, 45.891063, 63.518615, 81.131037, 151.539768", \
+            "12.462858, 14.905919, 18.956465, 25.35397, 35.23802, 44.119394, 52.96279, 70.608521, 88.231514, 158.657982", \
+            "15.93289, 19.281879, 24.828794, 33.578197, 46.921756, 57.699469, 67.138283, 84.828346, 102.465966, 172.912256", \
+            "18.342058, 22.335123, 29.015024, 39.544848, 55.588826, 68.463795, 79.626589, 99.016397, 116.717702, 187.186029", \
+            "20.200761, 24.749813, 32.325681, 44.374742, 62.675523, 77.321818, 89.998728, 111.84797, 130.89273, 201.472779", \
+            "23.002717, 28.440442, 37.530362, 51.984711, 74.078822, 91.737442, 106.958038, 133.060931, 155.611434, 230.046488", \
+            "25.050142, 31.244104, 41.567774, 57.997705, 83.26066, 103.404257, 120.789687, 150.515095, 176.119954, 258.393442" \
           );
         }
-        fall_transition (delay_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_7x7_9x10_2) {
+          index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
+          index_2 ("0.18, 0.36, 0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.648938, 13.249042, 22.462524, 40.879159, 77.718211, 151.394343, 298.748978", \
-            "9.480577, 13.746431, 22.613395, 40.875133, 77.717406, 151.394325, 298.749304", \
-            "12.045573, 15.876366, 24.154839, 41.59632, 77.742282, 151.394581, 298.749054", \
-            "15.908605, 20.72418, 28.839839, 45.16501, 79.6669, 151.581694, 298.749052", \
-            "21.994093, 27.887147, 37.894822, 54.838555, 87.301298, 155.86444, 299.282427", \
-            "31.633207, 39.284789, 51.788707, 72.353638, 106.798781, 171.638271, 308.294446", \
-            "46.922366, 57.073779, 73.550148, 99.543995, 141.332572, 210.672367, 340.344917" \
+            "6.432183, 8.657237, 13.257421, 22.47096, 40.887412, 59.307372, 77.726496, 114.564364, 151.402942, 298.757075", \
+            "7.454579, 9.488805, 13.754697, 22.621716, 40.883591, 59.307032, 77.725757, 114.564705, 151.402809, 298.757363", \
+            "9.982221, 12.052634, 15.884686, 24.163096, 41.604722, 59.547661, 77.750585, 114.564185, 151.40313, 298.75714", \
+            "13.221807, 15.915601, 20.731255, 28.847997, 45.17351, 62.209718, 79.675492, 115.33056, 151.590302, 298.757202", \
+            "18.617577, 22.001695, 27.894208, 37.902082, 54.846838, 70.886067, 87.309654, 121.129909, 155.873311, 299.290802", \
+            "23.097771, 27.131866, 33.914802, 45.250176, 64.208317, 80.832458, 96.827576, 129.474815, 163.015789, 302.778621", \
+            "27.128327, 31.641424, 39.291702, 51.795427, 72.360724, 90.322086, 106.807347, 138.922876, 171.646686, 308.302744", \
+            "34.356403, 39.69138, 48.709382, 63.337706, 86.791022, 106.846228, 125.158878, 158.748954, 190.843212, 322.894924", \
+            "40.83132, 46.931343, 57.082312, 73.556242, 99.551257, 121.500688, 141.340575, 177.460326, 210.679654, 340.354075" \
           );
         }
       }
@@ -618,9 +646,11 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.480194;
-      rise_capacitance : 0.47987;
-      fall_capacitance : 0.480194;
+      capacitance : 0.393635;
+      rise_capacitance : 0.341588;
+      rise_capacitance_range (0.3383, 0.341588);
+      fall_capacitance : 0.393635;
+      fall_capacitance_range (0.389479, 0.393635);
     }
     pin (B) {
       driver_waveform_fall : "PreDriver20.5:fall";
@@ -629,9 +659,11 @@ library (nudge_ci_tt_hci5) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.515246;
-      rise_capacitance : 0.515004;
-      fall_capacitance : 0.515246;
+      capacitance : 0.352049;
+      rise_capacitance : 0.323282;
+      rise_capacitance_range (0.314638, 0.323282);
+      fall_capacitance : 0.352049;
+      fall_capacitance_range (0.24509, 0.352049);
     }
   }
 }

@@ -31,10 +31,10 @@ ARISING IN ANY WAY OUT OF THE USE OF THIS SOFTWARE, EVEN IF ADVISED OF THE
 POSSIBILITY OF SUCH DAMAGE.
 */
 
-/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file */
+/* nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit c3e0b96+uncommitted; generated file */
 
 library (nudge_ci_tt_hci10) {
-  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit a1a552c+uncommitted; generated file";
+  comment : "nudge-lib CI library at tt, hot-carrier aged at dR3/R3 = 10%: the degradation is emulated (a series resistor on each output-driving NMOS after the hot-carrier delay paper, not a measured aged device; only the output stage is aged); cells DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R; constraint searches seeded at nudge_ci_tt.lib, each value confirmed by simulation; merged by nudge-lib (nudge char / nudge study ageing), commit c3e0b96+uncommitted; generated file";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
@@ -309,7 +309,7 @@ library (nudge_ci_tt_hci10) {
         fall_constraint (mpw_constraint_template_7x7_8) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.345679" \
+            "26.209876, 26.54321, 28.765432, 36.54321, 48.259259, 64.592593, 76.555555, 86.45679" \
           );
         }
       }

@@ -185,7 +185,7 @@ def test_one_stage_playback_gives_the_launching_table_value(one_stage):
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending nudge:paths:one_stage_inverter): "
                    "the INVx1 stage is driven by the flip-flop's own output, not the library's driver "
-                   "waveform, and runs 13 to 18% faster than its table")
+                   "waveform, and runs 10.5% faster than its table")
 def test_one_stage_playback_gives_the_inverter_table_value(one_stage):
     lib, (_, inverter), figures = one_stage
     assert _stage_miss(lib, inverter, INV, "Y", "A", figures.slews[0], figures.delays[1]) is None

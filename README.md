@@ -47,15 +47,19 @@ holds. The same command run again resumes: every result in build/runs/ is read, 
 
 `.ci/run` installs what it needs, runs `make test`, then `make ci-build` (the CI sample, fresh and
 aged, the ageing study and `nudge map`), `make paths` (the path playback and its gates), then
-`signoff run` on signoff/ci.toml and on
-signoff/ci_aged.toml at each of the five levels. It prints the cores it may use (the ngspice pool
+`signoff run` on signoff/ci.toml and on signoff/ci_aged.toml at each of the five levels. A signoff
+run whose only failing items stand on signoff/pending ends SIGNOFF OPEN, which CI accepts: the
+capacitance items of the flip-flops' CLK and INVx1 A do (rows starting 'tool:'). It prints the cores it may use (the ngspice pool
 is sized to them, not to the machine), the wall time of each step, the number of ngspice runs
 (at most 1,000) and signoff/pending.
 
 CI seeds every setup, hold and min_pulse_width search at the value of the committed library
-(libs/tt/fresh/nudge_ci_tt.lib), which was itself built seeded at the whole library's values
-(`nudge ci --seed-library libs/tt/fresh/nudge_tt.lib` at f1c581c) and holds the same tables for
-its three cells but one DFFHQNx1 min_pulse_width value, 0.11 ps apart. The first run of a
+(libs/tt/fresh/nudge_ci_tt.lib). It was built seeded at the whole library's values (`nudge ci
+--seed-library libs/tt/fresh/nudge_tt.lib` at 4ff67cd, every run read from the store of the
+whole library's build) and then once more at its own (`nudge ci --seed-library
+libs/tt/fresh/nudge_ci_tt.lib` at c3e0b96, 102 runs), which moved one DFFHQNx1 min_pulse_width
+value by 0.11 ps (86.346 to 86.457 ps at a 320 ps clock slew); it holds the same tables as the
+whole library's three cells but that value. The first run of a
 search tests the value, the value less 0.25 ps and both ends of a ± 1 ps bracket, so a value
 that still holds is confirmed by simulation in that run; a bracket that does not hold is widened
 and counted in the report. A seeded search thus keeps any value that passes while 0.25 ps less
@@ -289,7 +293,7 @@ misses, and CI runs them on the CI libraries fresh and at 20% (`make paths`, eig
 `make paths-all` runs them on the committed whole library and writes reports/paths-tt.md. A
 one-stage path (a flip-flop into one INVx1 into a flip-flop, tests/test_paths.py) checks the
 decks against the library's own tables: the CLK->QN stage, driven by the library's waveform,
-agrees within 2%, while the INVx1 stage, driven by the flip-flop's own output, runs 13% faster
+agrees within 0.7%, while the INVx1 stage, driven by the flip-flop's own output, runs 10.5% faster
 than its table and stands on signoff/pending as a listed miss.
 
 ## Layout

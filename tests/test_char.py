@@ -399,3 +399,29 @@ def test_bench_load_is_the_first_written_load():
         edge = plan.plan_arcs(cell, iface, kit.cell_ports(cell))[0]
         assert plan.kit_index(head, iface, edge)[1][0] == (0.72 if cell.endswith("x1_ASAP7_75t_R") else 1.44)
         assert plan.bench_load(head, iface, edge) == 0.18
+
+
+RETRIED_OP = """Warning: singular matrix:  check node x2.n_clk_3
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+q_rise = -3.2e-16
+"""
+
+
+@pytest.mark.parametrize("log, fails", [
+    (RETRIED_OP, False),
+    (RETRIED_OP.replace("dynamic gmin stepping\n", "source stepping\n").replace(
+        "Dynamic gmin stepping completed", "Source stepping completed"), False),
+    (RETRIED_OP.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"), True),
+    (RETRIED_OP.replace("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", ""), True),
+    ("doAnalyses: TRAN: singular matrix: check node x1.a\nNote: Starting dynamic gmin stepping\n", True),
+    ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xstage6.nm3#t\n\n"
+     "Note: Dynamic gmin stepping completed\n", False),
+    ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x.nm3#t\n"
+     "Warning: Dynamic gmin stepping failed\n", True),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+     "Warning: singular matrix:  check node x1.a\n", True),
+])
+def test_a_singular_matrix_passes_only_where_stepping_found_the_operating_point(log, fails):
+    assert bool(run.failed_lines(log)) is fails

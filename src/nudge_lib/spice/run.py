@@ -153,6 +153,34 @@ def _optional_failure(line: str, optional: set[str]) -> bool:
     return bool(m) and (m.group(1) or m.group(2) or "").lower() in optional
 
 
+_STEPPING_START = re.compile(r"^Note: Starting (dynamic gmin|source) stepping", re.I)
+_STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|Source) stepping completed", re.I)
+
+
+def failed_lines(log: str, optional: set[str] = frozenset()) -> list[str]:
+    """Lines of an ngspice log that make the run a failure. A singular matrix met by the first
+    attempt at the operating point, right before gmin or source stepping starts, or inside that
+    stepping, is no failure where the stepping completes: it is the retry that found the point
+    (SDFHx1's capacitance deck at CLK with D=0, SE=1, SI=1 met one before, a counter's path deck
+    one inside)."""
+    lines = [ln.strip() for ln in log.splitlines()]
+    filled = [n for n, ln in enumerate(lines) if ln]
+    retried = set()
+    for k, n in enumerate(filled):
+        if not _STEPPING_START.match(lines[n]):
+            continue
+        done = next((m for m in filled[k + 1:] if _STEPPING_DONE.match(lines[m])
+                     or re.search(r"stepping failed", lines[m], re.I)), None)
+        if done is None or not _STEPPING_DONE.match(lines[done]):
+            continue
+        inside = [m for m in filled if n < m < done]
+        before = [m for m in filled[:k][-1:] if re.search(r"\bsingular matrix\b", lines[m], re.I)]
+        retried.update(m for m in inside + before if re.search(r"\bsingular matrix\b", lines[m], re.I))
+    return [ln for n, ln in enumerate(log.splitlines())
+            if n not in retried and re.search(r"\b(error|failed|timestep too small|singular matrix)\b", ln, re.I)
+            and not _optional_failure(ln, optional)]
+
+
 class Runner:
     """A pool of ngspice workers with a result store keyed by the hash of all that a run reads."""
 
@@ -257,9 +285,7 @@ class Runner:
             if proc.returncode != 0:
                 raise SpiceError(f"{job.name}: ngspice exited {proc.returncode}", job.deck, tail)
             optional = {x.lower() for x in job.optional}
-            bad = [ln for ln in log.splitlines()
-                   if re.search(r"\b(error|failed|timestep too small|singular matrix)\b", ln, re.I)
-                   and not _optional_failure(ln, optional)]
+            bad = failed_lines(log, optional)
             values: dict[str, float] = {}
             wanted = {x.lower() for x in job.measures} | optional
             for ln in log.splitlines():

@@ -2,10 +2,8 @@
 .include "${model_file}"
 .include "${netlist}"
 .temp ${temp}
-* the solver settings of the sequential decks (see the pin capacitance deck); the operating point
-* by source stepping, because gmin stepping met a singular matrix at a device's internal node in a
-* counter's path (NAND2xp5 with one input at VDD) before it completed
-.option klu rshunt=1e11 method=gear chgtol=1e-16 trtol=0.15 abstol=1.17e-09 gminsteps=0
+* the solver settings of the sequential decks (see the pin capacitance deck)
+.option klu rshunt=1e11 method=gear chgtol=1e-16 trtol=0.15 abstol=1.17e-09
 VVDD VDD 0 ${vdd}
 VVSS VSS 0 0
 * path nets ${nets}

@@ -72,13 +72,12 @@ comes from an ngspice run of that CI run. The cells of the
 sample build side by side on one pool, and the ageing study starts the point runs of each cell as
 one batch.
 
-Measured with `taskset -c 6,7 bash .ci/run` on a clean clone of commit 1f3e168 with an empty
-HOME (two cores, while the other six ran little): 2107 s wall time in all (install 46 s, tests
-204 s, build 1520 s, signoff of signoff/ci.toml with its five faults 253 s, each aged level 13 to
-19 s) and 870 ngspice runs started by the project. That run failed one test, the circuit-history
-test, whose offset then came from the committed library and sat 0.012 ps off at a finer time
-step for the lone test; it now uses a fixed offset and one time step. Every signoff run passed.
-CI has 60 minutes, and the budget of the plan is 45 minutes on two cores.
+Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit e4717ac with an empty
+HOME (two cores, while a library build ran on the other six): 1801 s wall time in all (install
+42 s, tests 260 s, build 1112 s, path playback 82 s, signoff of signoff/ci.toml with its six
+faults 210 s, each aged level 16 to 23 s) and 704 ngspice runs started by the project. Every
+signoff run ended SIGNOFF OPEN on the capacitance rows only. CI has 60 minutes, and the budget of
+the plan is 45 minutes on two cores.
 
 ## Tools it needs
 
@@ -127,22 +126,21 @@ DFFHQNx1, INVx1 and NAND2xp5.
 
 The committed library (libs/tt/*/nudge_tt*.lib) comes from `nudge lib --corner tt --jobs 6
 --seed-library libs/tt/fresh/nudge_tt.lib` (`make`, then `make libs`), seeded at the library
-that an unseeded build at commit a741b9c had written. The searches ran at commit d881586, the
-first with the warm-up test: 5936 s, 2000 ngspice runs started and 3274 results read from a
-store that held the delay and slew runs of earlier builds, whose deck text had not changed, beside other
-builds that kept all eight cores of the machine busy. A second run at 8b15f21 read all but
-7 results from the store and wrote the files. Against the library before it, 28 constraint
-values moved by more than the 0.25 ps resolution (rise_constraint 9 of 1107, fall_constraint
-19 of 1091; 27 setup values, one min_pulse_width value and no hold value; the largest 1.28 ps in
-DHLx2's setup_falling table, which lost one split), and no delay or slew value moved. The rise
-capacitance of D fell by 1.0 to 2.3% on the flip-flops and the latch (DHLx2 D 0.5524 to
-0.5396 fF), that of NAND2xp5 A by 1.7% and of SDFHx1 SE by 0.7%, and SDFHx1 SI rose by 0.7%. DLLx1 is left
-out: its setup, hold and pulse decks at a 320 ps clock slew stop on "Timestep too small"
-(signoff/pending). `make signoff-all` at commit f1c581c signed off the fresh library and the
-levels 5, 10 and 20% (SIGNOFF PASS each, 139 of 139 arcs items) and put the constraints at
-17.4% from the kit's tables at the median, hold at 23.2%, setup at 9.3% and min_pulse_width at
-19.7% (reports/signoff-tt.md). The ageing report of that build is
-reports/ageing-library-tt.md.
+before it. The build started from an empty store at fca6be1 and was stopped and resumed three
+times, for the clock-edge decks' largest step, the row decks of the combinational arcs and the
+operating-point rule of the runner; its files were written at 10b0bf5 by a run that started 7
+ngspice runs and read 5369 results from the store. The longest of the runs took 5441 s and
+started 2062 ngspice runs; the store holds the results of 5661 runs in all, abandoned deck texts
+included. The first load of 0.18 fF and the bench load it sets moved values against the library
+before it (interpolated at the new points, below 0.36 fF by extrapolation): rise_constraint 46 of
+1082 and fall_constraint 67 of 1066 by more than 0.25 ps, and 68 to 95 of the 550 values of each
+delay and slew table kind by more than 0.25 ps. DLLx1 is left out: its setup and hold decks at a
+320 ps clock slew stop on "Timestep too small" (signoff/pending). `make signoff-all` at commit
+75fd81c judged the fresh library and the levels 5, 10 and 20%: SIGNOFF OPEN each, with only the
+capacitance items of the four clock pins and INVx1 A failing (rows starting 'tool:'), and put the
+constraints at 17.24% from the kit's tables at the median and delays and slews at 4.04%
+(reports/signoff-tt.md). The ageing report of that build is reports/ageing-library-tt.md, and
+`make paths-all` played the gated paths back on it (reports/paths-tt.md).
 
 - Flip-flops: the CLK→QN `rising_edge` arc (`cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`) over every side state its `when` allows, the slowest written; every

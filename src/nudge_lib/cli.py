@@ -291,20 +291,11 @@ def cmd_paths(args) -> int:
     from nudge_lib.header import HeaderError
     from nudge_lib.macro import playback
 
-    # the stop handlers of main cover the builds only, so this command installs its own
-    replaced = spice_run.install_stop_handlers()
     try:
         return playback.run_command(args)
-    except Stopped as e:
-        print(f"nudge paths: {e}; the same command resumes from the store in {Path(args.build) / 'runs'}",
-              file=sys.stderr)
-        return 128 + (e.signum or 2)
     except (playback.PathError, mapper.MapError, HeaderError) as e:
         print(f"nudge paths: error: {e}", file=sys.stderr)
         return 2
-    finally:
-        for sig, handler in replaced.items():
-            signal.signal(sig, handler)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -389,7 +380,7 @@ def main(argv: list[str] | None = None) -> int:
         return mapper.main(argv[1:])
     args = p.parse_args(argv)
     replaced = {}
-    if args.func in (cmd_char, cmd_study, cmd_ci, cmd_lib):
+    if args.func in (cmd_char, cmd_study, cmd_ci, cmd_lib, cmd_paths):
         replaced = spice_run.install_stop_handlers()
         store = Path(args.build) / "runs"
         before = sum(1 for _ in store.glob("*.json")) if store.is_dir() else 0

@@ -39,6 +39,17 @@ def _cap(value: float) -> str:
     return format_number(round(value, 6))
 
 
+def cap_attrs(cap: capmod.PinCap, head: Header) -> list:
+    """A pin's capacitance attributes in the header's unit: capacitance (the larger edge), each
+    edge's value and its range over the side states."""
+    rise, fall = (cap_to_liberty(c, head) for c in (cap.rise, cap.fall))
+    ranges = [[cap_to_liberty(c, head) for c in r] for r in (cap.rise_range, cap.fall_range)]
+    return [Attr("capacitance", _cap(max(rise, fall))), Attr("rise_capacitance", _cap(rise)),
+            Complex("rise_capacitance_range", [_cap(c) for c in ranges[0]]),
+            Attr("fall_capacitance", _cap(fall)),
+            Complex("fall_capacitance_range", [_cap(c) for c in ranges[1]])]
+
+
 def _row(values) -> str:
     return quote(", ".join(format_number(round(float(v), 6)) for v in values))
 
@@ -75,13 +86,7 @@ def cell_group(iface: Group, head: Header, arcs: dict, caps: dict) -> Group:
             if pin.name not in caps:
                 raise KeyError(f"{iface.name}/{pin.name}: no measured capacitance")
             cap = capmod.written(caps[pin.name])
-            rise, fall = (cap_to_liberty(c, head) for c in (cap.rise, cap.fall))
-            ranges = [[cap_to_liberty(c, head) for c in r] for r in (cap.rise_range, cap.fall_range)]
-            out.children.append(Attr("capacitance", _cap(max(rise, fall))))
-            out.children.append(Attr("rise_capacitance", _cap(rise)))
-            out.children.append(Complex("rise_capacitance_range", [_cap(c) for c in ranges[0]]))
-            out.children.append(Attr("fall_capacitance", _cap(fall)))
-            out.children.append(Complex("fall_capacitance_range", [_cap(c) for c in ranges[1]]))
+            out.children += cap_attrs(cap, head)
         for t in pin.groups("timing"):
             key = timing_key(pin.name, t.attr("related_pin"), t.attr("timing_type", "combinational"),
                              t.attr("when", None))

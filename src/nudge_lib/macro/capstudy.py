@@ -33,7 +33,8 @@ class StudyError(RuntimeError):
 
 
 def with_basis(lib: Library, records: dict[str, dict], basis: str, corner: str) -> Library:
-    """A copy of lib whose input pins carry the capacitance of one basis, from the cells' records."""
+    """A copy of lib whose input pins carry the capacitance of one basis, from the cells' records,
+    written as the library writer writes it."""
     head = project_header(corner)
     out = lib.copy()
     for cell in out.cells():
@@ -45,17 +46,13 @@ def with_basis(lib: Library, records: dict[str, dict], basis: str, corner: str) 
             record = records[cell.name]["caps"].get(pin.name)
             if record is None:
                 raise StudyError(f"{cell.name}/{pin.name}: no capacitance record")
-            cap = capmod.written(record, basis)
-            values = {"capacitance": [max(cap.rise, cap.fall)], "rise_capacitance": [cap.rise],
-                      "fall_capacitance": [cap.fall], "rise_capacitance_range": list(cap.rise_range),
-                      "fall_capacitance_range": list(cap.fall_range)}
-            for child in pin.children:
-                if isinstance(child, (Attr, Complex)) and child.name in CAP_ATTRS:
-                    text = [format(round(libwrite.cap_to_liberty(v, head), 6), "g") for v in values[child.name]]
-                    if isinstance(child, Attr):
-                        child.value = text[0]
-                    else:
-                        child.args = text
+            attrs = libwrite.cap_attrs(capmod.written(record, basis), head)
+            written = [n for n, c in enumerate(pin.children)
+                       if isinstance(c, (Attr, Complex)) and c.name in CAP_ATTRS]
+            if not written:
+                raise StudyError(f"{cell.name}/{pin.name}: no capacitance attribute to replace")
+            kept = [c for n, c in enumerate(pin.children) if n not in written]
+            pin.children[:] = kept[:written[0]] + attrs + kept[written[0]:]
     return out
 
 

@@ -237,6 +237,12 @@ Review of the register macro plan
        faults ``cap_half`` and ``cap_full_swing`` (signoff/ci.toml), the second caught by the
        path gate on the counter (+13.2%) and not by the fixed design's four-stage paths alone
        (+8.9%, inside 10%)
+   * - M2 on a clock net (issue 36)
+     - many DFFHQNx1 CLK pins on one INVx1, timed early
+     - medium
+     - none in the library. README says the value matches delay, not slew, and paths are proven
+       port-clocked
+     - none, no run here
    * - M3 the aged macro gate cannot see the derate
      - a 20% library holding fresh tables passes a 10% path gate
      - high

@@ -184,8 +184,12 @@ constraints at 17.24% from the kit's tables at the median and delays and slews a
   warm-up. Without it the first test of a deck ran from the DC operating point, where DFFHQNx1's
   CLK→QN came out 1.05 ps slower than in the tests after it; with it the first, a later and a
   lone test agree within 0.01 ps (tests/test_constraints.py).
-- Input capacitance is the capacitance that times the driving stage. Each input is measured in
-  every side state of the other inputs, and the largest is written as `rise_capacitance` and
+- Input capacitance is the capacitance that times the driving stage. It matches the driver's
+  delay, not its output slew. The pin takes the rest of its charge after the delay threshold, so
+  OpenSTA gives a driver of many such pins too short a slew, and paths clocked from many clock
+  pins on one weak driver (DFFHQNx1 CLK pins on one INVx1) are timed early. That case is taken
+  to fail the 10% path limit, and no run here measures it. Each input is measured in every side
+  state of the other inputs, and the largest is written as `rise_capacitance` and
   `fall_capacitance` (`capacitance` the larger of the two), with `rise_capacitance_range` and
   `fall_capacitance_range` over the states. In each state a written INVx1 drives the pin with
   the header's driver waveform at 20 ps on its own input, and the charge into the pin while the
@@ -279,7 +283,9 @@ gate on a path net is a real load with its other inputs in a sensitising state, 
 flip-flop's state is set two clock edges earlier, and the capturing flip-flop is an instance of
 its own whose output must take the new value after the capture edge. The clock is ideal, with the
 header's driver waveform at 20 ps, and OpenSTA is given the same clock slew
-(`set_clock_transition`). The deck stops 200 ps after the capture edge.
+(`set_clock_transition`). Whole paths are proven with the clock port on the flip-flops' clock
+pins, and a clock driven through the library's cells is not played back. The deck stops 200 ps
+after the capture edge.
 
 | gate | limit |
 |---|---|
